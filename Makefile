@@ -1,0 +1,45 @@
+# siloop: `make` installs and builds the library; `make test` runs the tests (CI calls it).
+SHELL   := /bin/bash
+PY      ?= python3.11
+VENV    := .venv
+SILOOP  := $(VENV)/bin/siloop
+PYTEST  := $(VENV)/bin/pytest
+export PDK := ihp-sg13g2
+
+.PHONY: all install build test check quick ring rules bench clean
+
+all: build
+
+$(VENV)/.installed: pyproject.toml
+	$(PY) -m venv $(VENV) || python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e .
+	touch $@
+
+install: $(VENV)/.installed
+
+build: install
+	$(SILOOP) ring --n 2..16,4/5,5/6,6/7,10/11 --out build/ring.json
+	@if $(SILOOP) --help | grep -q ' build '; then $(SILOOP) build all; fi
+
+# The CI test command: the quick tests plus the slow ones that run the kit tools.
+test: install
+	$(PYTEST) -q
+
+quick: install
+	$(PYTEST) -q -m "not slow"
+
+check: install
+	$(PYTEST) -q -m slow
+
+ring: install
+	$(SILOOP) ring --n 2..16,4/5,5/6,6/7,10/11
+
+rules: install
+	$(SILOOP) rules --kit $$PDK_ROOT/ihp-sg13g2
+
+bench: install
+	$(VENV)/bin/python bench/ring_enum.py
+
+clean:
+	rm -rf build
