@@ -1,0 +1,1 @@
+"""Circuit simulation: ngspice batch runs with the kit models, .measure parsing."""

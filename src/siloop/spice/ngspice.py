@@ -1,0 +1,58 @@
+"""ngspice batch runs with the kit models, and .measure parsing.
+
+Each run writes the deck into its work dir beside a copy of the kit's .spiceinit (which loads
+the PSP103 OSDI models and needs PDK and PDK_ROOT set), runs ``ngspice -b`` as a subprocess
+and returns the .measure results. A failed measure comes back as None.
+"""
+
+from __future__ import annotations
+
+import re
+import shutil
+from pathlib import Path
+
+from siloop.errors import SiloopError
+from siloop.kit import kit_file, run_tool
+
+CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_MEAS = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({_NUM})(?:\s|$)")
+_FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\S+)\s.*failed!", re.IGNORECASE)
+_ERROR = re.compile(r"^\s*Error:(?!\s*measure)(.*)", re.IGNORECASE)
+
+
+def model_lib_line(corner: str = "mos_tt") -> str:
+    """The ``.lib`` line of the kit's low-voltage MOS models for ``corner`` (mos_tt, mos_ss, ...)."""
+    if corner not in CORNERS:
+        raise SiloopError(f"unknown MOS corner {corner!r}; expected one of {', '.join(CORNERS)}")
+    return f".lib {kit_file('libs.tech', 'ngspice', 'models', 'cornerMOSlv.lib')} {corner}"
+
+
+def parse_measures(text: str) -> dict[str, float | None]:
+    """``name = value`` lines of ngspice output; measures that failed map to None."""
+    res: dict[str, float | None] = {}
+    for line in text.splitlines():
+        if m := _FAILED.match(line):
+            res[m.group(1).lower()] = None
+        elif m := _MEAS.match(line):
+            name = m.group(1).lower()
+            if name not in ("temp", "tnom"):
+                res[name] = float(m.group(2))
+    return res
+
+
+def run_ngspice(deck_text: str, work_dir: Path, name: str = "deck", timeout: float = 1800) -> dict[str, float | None]:
+    """Write ``deck_text`` to ``work_dir/<name>.cir``, run ``ngspice -b``, return its measures."""
+    work_dir = Path(work_dir).resolve()
+    work_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit_file("libs.tech", "ngspice", ".spiceinit"), work_dir / ".spiceinit")
+    deck = work_dir / f"{name}.cir"
+    deck.write_text(deck_text)
+    log = work_dir / f"{name}.out"
+    proc = run_tool(["ngspice", "-b", deck.name], cwd=work_dir, log=log, timeout=timeout)
+    errors = [m.group(1).strip() for l in proc.stdout.splitlines() if (m := _ERROR.match(l))]
+    if proc.returncode != 0 or errors:
+        why = errors[0] if errors else f"exit {proc.returncode}"
+        raise SiloopError(f"ngspice failed on {deck}: {why} (log: {log})")
+    return parse_measures(proc.stdout)
