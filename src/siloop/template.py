@@ -73,12 +73,14 @@ def derive(r: Rules, hard: dict) -> Template:
     ring = hard["guard_ring_width"]["value"]
     t.set("ring_w", max(ring, r["Cnt.a"] + 2 * r["Cnt.c"], r["Act.a"]),
           "max(hardening guard_ring_width, Cnt.a + 2*Cnt.c, Act.a)")
-    t.set("psd_ring_w", max(t.ring_w, r["pSD.a"]), "max(ring_w, pSD.a): pSD over the substrate ring")
+    t.set("psd_enc", max(r["pSD.c1"], r["Cnt.g2"] - r["Cnt.c"]),
+          "max(pSD.c1, Cnt.g2 - Cnt.c): pSD beyond the substrate-ring Activ on every side")
+    t.set("psd_ring_w", max(t.ring_w + 2 * t.psd_enc, r["pSD.a"]), "max(ring_w + 2*psd_enc, pSD.a)")
     t.set("rail_w", t.ring_w + 2 * r["M1.c1"], "ring_w + 2*M1.c1 (rail covers the ring contacts with endcap)")
     t.set("ring_cont_pitch", SITE_W, "site_w: ring contacts at site centres, so abutted cells keep Cnt.b")
     # NMOS row
-    t.set("n_act_lo", t.ring_w / 2 + max(r["Act.b"], r["pSD.j"]),
-          "ring_w/2 + max(Act.b, pSD.j): NMOS Activ above the substrate ring")
+    t.set("n_act_lo", t.ring_w / 2 + max(r["Act.b"], t.psd_enc + r["pSD.j"]),
+          "ring_w/2 + max(Act.b, psd_enc + pSD.j): NMOS Activ above the substrate ring")
     t.set("sd_ext", r["Cnt.c"] + r["Cnt.a"] + r["Cnt.f"],
           "Cnt.c + Cnt.a + Cnt.f: Activ edge to gate with a contact between")
     t.set("sd_pitch", r["Cnt.a"] + 2 * r["Cnt.f"] + r["Gat.a"],
@@ -93,7 +95,7 @@ def derive(r: Rules, hard: dict) -> Template:
     t.set("n_ring_top_lo", t.n_pad_y + r["Cnt.a"] / 2 + r["Cnt.d"] + r["Gat.d"],
           "n_pad_y + Cnt.a/2 + Cnt.d + Gat.d: GatPoly head to ring Activ")
     t.set("n_ring_top_hi", t.n_ring_top_lo + t.ring_w, "n_ring_top_lo + ring_w")
-    t.set("psd_top", t.n_ring_top_hi + (t.psd_ring_w - t.ring_w), "n_ring_top_hi + (psd_ring_w - ring_w)")
+    t.set("psd_top", t.n_ring_top_hi + t.psd_enc, "n_ring_top_hi + psd_enc")
     # NWell and the NWell tap ring
     t.set("nwell_lo", t.n_ring_top_hi + r["NW.f"], "n_ring_top_hi + NW.f: NWell edge (published)")
     t.set("p_ring_bot_lo", t.nwell_lo + r["NW.e"], "nwell_lo + NW.e")
@@ -110,9 +112,9 @@ def derive(r: Rules, hard: dict) -> Template:
     t.set("nwell_side", t.ring_w / 2 + r["NW.e"], "ring_w/2 + NW.e: NWell beyond each cell edge")
     t.set("psd_p_inset", t.ring_w / 2 + r["pSD.d1"], "ring_w/2 + pSD.d1: PMOS pSD clear of the n+ ring")
     # Horizontal
-    t.set("act_x_lo", max(t.ring_w / 2 + r["Act.b"], t.psd_ring_w / 2 + r["pSD.d"],
+    t.set("act_x_lo", max(t.ring_w / 2 + r["Act.b"], t.ring_w / 2 + t.psd_enc + r["pSD.d"],
                           t.psd_p_inset + r["pSD.c"]),
-          "max(ring_w/2 + Act.b, psd_ring_w/2 + pSD.d, psd_p_inset + pSD.c): first Activ from the cell edge")
+          "max(ring_w/2 + Act.b, ring_w/2 + psd_enc + pSD.d, psd_p_inset + pSD.c): first Activ from the cell edge")
     # Metal1 channel between the pads (pins live here) and Metal2 tracks in the rows
     t.set("pad_m1_h", r["Cnt.a"] + 2 * r["M1.c1"], "Cnt.a + 2*M1.c1")
     t.set("chan_lo", t.n_pad_y + t.pad_m1_h / 2 + r["M1.b"], "n_pad_y + pad_m1_h/2 + M1.b")

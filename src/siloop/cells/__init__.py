@@ -1,0 +1,24 @@
+"""The siloop cell catalogue: every cell is a `CellSpec` (transistor rows + pins) built by a family module."""
+
+from __future__ import annotations
+
+from ..errors import SiloopError
+from .spec import CellSpec
+from . import combinational, physical
+
+_FAMILIES = (physical, combinational)
+
+
+def catalogue() -> dict[str, CellSpec]:
+    cells: dict[str, CellSpec] = {}
+    for fam in _FAMILIES:
+        for spec in fam.cells():
+            cells[spec.name] = spec
+    return dict(sorted(cells.items()))
+
+
+def get(name: str) -> CellSpec:
+    cells = catalogue()
+    if name not in cells:
+        raise SiloopError(f"unknown cell {name!r}; known cells: {', '.join(cells)}")
+    return cells[name]

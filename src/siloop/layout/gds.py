@@ -1,0 +1,40 @@
+"""Write a generated Layout to GDS with gdstk, on the kit's layer numbers (siloop.layers)."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+
+from ..fsio import write_atomic
+from ..layers import layer, lvs_label_layer
+from .cell import Layout
+
+_PURPOSE = {"prBoundary": ("prBoundary", "drawing")}
+
+
+def to_gdstk(lay: Layout) -> gdstk.Cell:
+    cell = gdstk.Cell(lay.spec.name)
+    for rc in lay.shapes.rects:
+        name, purpose = _PURPOSE.get(rc.layer, (rc.layer, "drawing"))
+        ln, dt = layer(name, purpose)
+        cell.add(gdstk.rectangle((rc.x0, rc.y0), (rc.x1, rc.y1), layer=ln, datatype=dt))
+    pl, pd = layer("Metal1", "pin")
+    for pins in lay.shapes.pins.values():
+        for rc in pins:
+            cell.add(gdstk.rectangle((rc.x0, rc.y0), (rc.x1, rc.y1), layer=pl, datatype=pd))
+    tl, td = lvs_label_layer("Metal1")
+    for text, x, y in lay.shapes.labels:
+        cell.add(gdstk.Label(text, (x, y), layer=tl, texttype=td))
+    return cell
+
+
+def write_gds(lays: list[Layout], path: Path) -> Path:
+    lib = gdstk.Library("siloop", unit=1e-6, precision=1e-9)
+    for lay in lays:
+        lib.add(to_gdstk(lay))
+    tmp = path.with_suffix(".tmp.gds")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(tmp))
+    tmp.replace(path)
+    return path
