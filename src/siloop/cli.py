@@ -15,6 +15,18 @@ def _ring(args: argparse.Namespace) -> None:
     print(f"{len(recs)} divider(s) correct; wrote {args.out}")
 
 
+def _rules(args: argparse.Namespace) -> None:
+    from .rules import write_rules
+    out = write_rules(Path(args.kit), Path(args.out))
+    print(f"wrote {out}")
+
+
+def _build(args: argparse.Namespace) -> None:
+    from .build import build
+    names = build(args.cell, jobs=args.jobs, quiet=args.quiet)
+    print(f"built {len(names)} cell(s) into build/cells; library views in lib/")
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(
         prog="siloop",
@@ -33,6 +45,24 @@ def build_parser() -> argparse.ArgumentParser:
     r.add_argument("--out", default="tests/cases/ring.json", help="json to write (default: %(default)s)")
     r.add_argument("--quiet", action="store_true", help="no progress lines")
     r.set_defaults(func=_ring)
+
+    ru = sub.add_parser(
+        "rules", help="read the kit DRC deck into rules/sg13g2.toml",
+        description="Read every rule value the generator uses from the kit's own KLayout DRC deck "
+                    "(its JSON tech file and the extra deck), each tagged with its rule name and "
+                    "source, and write rules/sg13g2.toml atomically.")
+    ru.add_argument("--kit", required=True, help="the kit folder, e.g. $PDK_ROOT/ihp-sg13g2")
+    ru.add_argument("--out", default="rules/sg13g2.toml", help="toml to write (default: %(default)s)")
+    ru.set_defaults(func=_rules)
+
+    b = sub.add_parser(
+        "build", help="generate cell layouts (GDS) and views (CDL, LEF, Verilog)",
+        description="Generate each cell's GDS and views into build/cells/CELL/ (cached by a hash of "
+                    "the inputs, in parallel) and the library views lib/siloop.{cdl,lef,v}.")
+    b.add_argument("cell", help="a cell name (e.g. sl_inv_1) or 'all'")
+    b.add_argument("--jobs", type=int, default=None, help="parallel workers (default: nproc)")
+    b.add_argument("--quiet", action="store_true", help="no progress lines")
+    b.set_defaults(func=_build)
     return p
 
 

@@ -21,10 +21,10 @@ def inv(drive: int) -> CellSpec:
 
 
 def buf(drive: int) -> CellSpec:
-    # First stage one finger between net `a` and the rail, then `drive` output fingers.
-    gates = _g("A", *["a"] * drive)
-    n_sd = ("a",) + _alt(drive, "VSS", "X")
-    p_sd = ("a",) + _alt(drive, "VDD", "X")
+    # First stage one finger between net `n1` and the rail, then `drive` output fingers.
+    gates = _g("A", *["n1"] * drive)
+    n_sd = ("n1",) + _alt(drive, "VSS", "X")
+    p_sd = ("n1",) + _alt(drive, "VDD", "X")
     return CellSpec(name=f"sl_buf_{drive}", inputs=("A",), outputs=("X",), function={"X": "A"},
                     gates=gates, n_sd=n_sd, p_sd=p_sd, kit_ref=f"sg13g2_buf_{drive}",
                     description=f"buffer, drive {drive}")

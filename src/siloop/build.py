@@ -1,0 +1,125 @@
+"""`siloop build CELL|all`: generate each cell's GDS and views into build/cells/, in parallel, cached.
+
+A cell is rebuilt only when the hash of its inputs changes: the siloop sources, the two rule
+tables and the cell name.  Library views (lib/siloop.cdl, .lef, .v) are regenerated from the
+whole catalogue and written atomically.
+"""
+
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import cells as cellmod
+from .errors import SiloopError
+from .fsio import write_atomic
+from .rules import REPO_RULES
+
+REPO = REPO_RULES.parents[1]
+BUILD = REPO / "build"
+CELLS_DIR = BUILD / "cells"
+LIB_DIR = REPO / "lib"
+
+
+def inputs_hash(name: str) -> str:
+    """Hash of everything a cell's build depends on."""
+    h = hashlib.sha256(name.encode())
+    src = Path(__file__).parent
+    for p in sorted(src.rglob("*.py")) + sorted(src.rglob("*.j2")):
+        h.update(p.relative_to(src).as_posix().encode())
+        h.update(p.read_bytes())
+    for p in (REPO_RULES, REPO_RULES.parent / "hardening.toml"):
+        h.update(p.read_bytes())
+    return h.hexdigest()[:16]
+
+
+def cell_dir(name: str) -> Path:
+    return CELLS_DIR / name
+
+
+def _views():
+    from .views import cdl
+    lef = verilog = None
+    try:
+        from .views import lef, verilog   # noqa: F811  (written by the views module)
+    except ImportError:
+        pass
+    return cdl, lef, verilog
+
+
+def build_one(name: str) -> tuple[str, bool, float]:
+    """Build one cell; returns (name, rebuilt?, seconds)."""
+    t0 = time.perf_counter()
+    d = cell_dir(name)
+    stamp = d / "inputs.hash"
+    key = inputs_hash(name)
+    if stamp.exists() and stamp.read_text().strip() == key and (d / f"{name}.gds").exists():
+        return name, False, time.perf_counter() - t0
+    from .layout.cell import generate
+    from .layout.gds import write_gds
+    spec = cellmod.get(name)
+    lay = generate(spec)
+    d.mkdir(parents=True, exist_ok=True)
+    write_gds([lay], d / f"{name}.gds")
+    cdl, lef, verilog = _views()
+    write_atomic(d / f"{name}.cdl", cdl.cdl(spec))
+    if lef is not None:
+        write_atomic(d / f"{name}.lef", lef.lef(lay))
+    if verilog is not None:
+        write_atomic(d / f"{name}.v", verilog.verilog(spec))
+    write_atomic(d / "layout.json", json.dumps({"width": lay.width, "sites": lay.sites}) + "\n")
+    write_atomic(stamp, key + "\n")
+    return name, True, time.perf_counter() - t0
+
+
+def names_for(target: str) -> list[str]:
+    cat = cellmod.catalogue()
+    if target == "all":
+        return list(cat)
+    cellmod.get(target)            # raises with the list of known cells
+    return [target]
+
+
+def build(target: str, jobs: int | None = None, quiet: bool = False) -> list[str]:
+    names = names_for(target)
+    jobs = jobs or os.cpu_count() or 1
+    done = 0
+    with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:
+        for name, rebuilt, dt in ex.map(build_one, names):
+            done += 1
+            if not quiet:
+                print(f"[{done}/{len(names)}] {name}: {'built' if rebuilt else 'cached'} ({dt:.2f} s)",
+                      file=sys.stderr)
+    write_library()
+    return names
+
+
+def library_layouts():
+    from .layout.cell import generate
+    return [generate(s) for s in cellmod.catalogue().values()]
+
+
+def write_library() -> None:
+    """lib/siloop.cdl/.lef/.v and build/siloop.gds from the whole catalogue."""
+    from .layout.gds import write_gds
+    specs = list(cellmod.catalogue().values())
+    lays = library_layouts()
+    cdl, lef, verilog = _views()
+    write_atomic(LIB_DIR / "siloop.cdl", cdl.library_cdl(specs))
+    if lef is not None:
+        write_atomic(LIB_DIR / "siloop.lef", lef.library_lef(lays))
+    if verilog is not None:
+        write_atomic(LIB_DIR / "siloop.v", verilog.library_verilog(specs))
+    write_gds(lays, BUILD / "siloop.gds")
+
+
+def gds_of(name: str) -> Path:
+    p = cell_dir(name) / f"{name}.gds"
+    if not p.exists():
+        raise SiloopError(f"{name} is not built: run `siloop build {name}`")
+    return p
