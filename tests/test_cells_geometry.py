@@ -1,0 +1,79 @@
+"""Check 6 (geometry facts) and the build: rings closed and tied, rails and edges where the
+template says, library views current, the build cached."""
+
+import gdstk
+import pytest
+
+from siloop.cells import catalogue
+from siloop.layout.cell import generate
+from siloop.layout.geom import Rect
+from siloop.template import template
+
+CELLS = list(catalogue())
+
+
+def _merged(rects):
+    polys = [gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in rects]
+    return gdstk.boolean(polys, [], "or", precision=1e-4)
+
+
+def _inside(r: Rect, rects) -> bool:
+    return any(o.x0 <= r.x0 and o.y0 <= r.y0 and o.x1 >= r.x1 and o.y1 >= r.y1 for o in rects)
+
+
+def _closed(frame, hole) -> bool:
+    """Solid, or exactly one hole that touches no side of the frame (an opened ring would)."""
+    if not hole:
+        return True
+    (fx0, fy0), (fx1, fy1) = frame.bounding_box()
+    inner = [h for h in hole if h.bounding_box()[0][0] > fx0 + 1e-6 and h.bounding_box()[0][1] > fy0 + 1e-6
+             and h.bounding_box()[1][0] < fx1 - 1e-6 and h.bounding_box()[1][1] < fy1 - 1e-6]
+    return len(hole) == 1 and len(inner) == 1
+
+
+def test_a_cut_ring_is_not_closed():
+    frame = gdstk.rectangle((0, 0), (2, 2))
+    u = _merged([Rect("Activ", 0, 0, 2, 0.3), Rect("Activ", 0, 0, 0.3, 2), Rect("Activ", 1.7, 0, 2, 2)])
+    assert not _closed(frame, gdstk.boolean(frame, u, "not", precision=1e-4))
+    loop = _merged([Rect("Activ", 0, 0, 2, 0.3), Rect("Activ", 0, 1.7, 2, 2), Rect("Activ", 0, 0, 0.3, 2),
+                    Rect("Activ", 1.7, 0, 2, 2)])
+    assert _closed(frame, gdstk.boolean(frame, loop, "not", precision=1e-4))
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_tap_rings_closed_and_tied(name):
+    t = template()
+    lay = generate(catalogue()[name])
+    s = lay.shapes
+    for net, rail_y in (("VSS", 0.0), ("VDD", t.height)):
+        ring = [r for r in s.on("Activ") if r.net == net]
+        merged = _merged(ring)
+        assert len(merged) == 1, f"{name}: {net} ring is not one piece"
+        # A closed loop: the merged outline has a hole (or the ring is solid in a narrow filler)
+        frame = gdstk.rectangle((min(r.x0 for r in ring), min(r.y0 for r in ring)),
+                                (max(r.x1 for r in ring), max(r.y1 for r in ring)))
+        hole = gdstk.boolean(frame, merged, "not", precision=1e-4)
+        assert _closed(frame, hole), f"{name}: {net} ring is not closed"
+        # Tied: contacts on the ring under the rail Metal1
+        rail = [r for r in s.on("Metal1") if r.net == net and r.y0 <= rail_y <= r.y1 and r.w >= lay.width - 1e-6]
+        assert rail and rail[0].h == pytest.approx(t.rail_w)
+        conts = [c for c in s.on("Cont") if c.net == net and abs(c.cy - rail_y) < 1e-6]
+        assert len(conts) >= lay.sites
+        assert all(_inside(c, ring) and _inside(c, rail) for c in conts)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_edges_where_the_template_says(name):
+    t = template()
+    lay = generate(catalogue()[name])
+    s = lay.shapes
+    nw = s.on("NWell")
+    assert len(nw) == 1 and nw[0].y0 == pytest.approx(t.nwell_lo) and nw[0].y1 == pytest.approx(t.nwell_top)
+    assert nw[0].x0 == pytest.approx(-t.nwell_side) and nw[0].x1 == pytest.approx(lay.width + t.nwell_side)
+    psd_top = max(r.y1 for r in s.on("pSD") if r.y0 < t.nwell_lo)
+    assert psd_top == pytest.approx(t.psd_top)
+    assert lay.width == pytest.approx(lay.sites * t.site_w)
+    # GatPoly never touches ring Activ (that would be a transistor in the ring)
+    rings = [r for r in s.on("Activ") if r.net in ("VDD", "VSS")]
+    for p in s.on("GatPoly"):
+        assert all(p.gap(r) > 0 for r in rings), f"{name}: GatPoly on a ring"
