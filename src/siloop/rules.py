@@ -93,6 +93,8 @@ REQUIRED: tuple[str, ...] = (
     "M2.c",  # Metal2 enclosure of Via1
     "M2.c1",  # Metal2 endcap enclosure of Via1
     "M2.d",  # min Metal2 area
+    "pSD.c1",  # pSD enclosure of P+Activ in PWell: pSD beyond the substrate ring on every side
+    "Cnt.g2",  # pSD overlap of Cont on p+ Activ: pSD beyond the ring contacts
     # Latch-up: tap distance (our rings are far inside it, still checked)
     "LU.a",  # max space P+Activ (PMOS) to NWell tie
     "LU.b",  # max space N+Activ (NMOS) to substrate tie
