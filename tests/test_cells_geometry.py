@@ -77,3 +77,30 @@ def test_edges_where_the_template_says(name):
     rings = [r for r in s.on("Activ") if r.net in ("VDD", "VSS")]
     for p in s.on("GatPoly"):
         assert all(p.gap(r) > 0 for r in rings), f"{name}: GatPoly on a ring"
+
+
+def test_template_doc_is_current():
+    from siloop.template_doc import DOC, render
+    assert DOC.read_text() == render(), "docs/template.md is stale: run `siloop template`"
+
+
+def test_template_fits_the_rules():
+    from siloop.rules import load_rules
+    t, r = template(), load_rules()
+    assert t.ring_w >= r["Act.a"] and t.ring_w >= r["Cnt.a"] + 2 * r["Cnt.c"] - 1e-9
+    assert t.nwell_side - t.ring_w / 2 >= r["NW.e"] - 1e-9           # NWell encloses the n+ ring
+    assert t.p_ring_bot_lo - t.nwell_lo >= r["NW.e"] - 1e-9
+    assert t.nwell_lo - t.n_ring_top_hi >= r["NW.f"] - 1e-9          # NWell clear of the p+ ring
+    assert t.rail_w >= t.cont + 2 * r["M1.c1"] - 1e-9
+    assert t.psd_ring_w >= r["pSD.a"] - 1e-9
+    assert t.height == pytest.approx(12 * 0.42)
+    assert t.wn_max > 0.7 and t.wp_max > 1.1                            # the kit inv_1 fits one finger
+
+
+def test_library_views_are_current(tmp_path):
+    from siloop.build import LIB_DIR, library_layouts
+    from siloop.views import cdl, lef, verilog
+    specs = list(catalogue().values())
+    assert (LIB_DIR / "siloop.cdl").read_text() == cdl.library_cdl(specs)
+    assert (LIB_DIR / "siloop.lef").read_text() == lef.library_lef(library_layouts())
+    assert (LIB_DIR / "siloop.v").read_text() == verilog.library_verilog(specs)

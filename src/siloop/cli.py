@@ -27,6 +27,11 @@ def _build(args: argparse.Namespace) -> None:
     print(f"built {len(names)} cell(s) into build/cells; library views in lib/")
 
 
+def _template(args: argparse.Namespace) -> None:
+    from .template_doc import write
+    print(f"wrote {write()}")
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(
         prog="siloop",
@@ -54,6 +59,11 @@ def build_parser() -> argparse.ArgumentParser:
     ru.add_argument("--kit", required=True, help="the kit folder, e.g. $PDK_ROOT/ihp-sg13g2")
     ru.add_argument("--out", default="rules/sg13g2.toml", help="toml to write (default: %(default)s)")
     ru.set_defaults(func=_rules)
+
+    tp = sub.add_parser("template", help="write docs/template.md (the template and its derivations)",
+                        description="Derive the 5.04 um template from rules/sg13g2.toml and "
+                                    "rules/hardening.toml and write docs/template.md.")
+    tp.set_defaults(func=_template)
 
     b = sub.add_parser(
         "build", help="generate cell layouts (GDS) and views (CDL, LEF, Verilog)",

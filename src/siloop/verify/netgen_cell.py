@@ -1,0 +1,91 @@
+"""Checklist item 4: Netgen LVS of one built cell, Magic extraction against its CDL.
+
+The built GDS is extracted by Magic in LVS style (no parasitic capacitors) and compared by
+Netgen with the cell's CDL rewritten to SPICE (``M`` devices become ``XM`` calls, the form
+Magic writes). The verdict is Netgen's "Circuits match uniquely".
+
+Cells with no devices (fill): Netgen does not compare a circuit with no elements -- it
+reports "has no elements and/or nodes.  Not checked." and, inside a wrapper, treats the
+empty subcircuits as equivalent black boxes, so a stray transistor in the layout would pass.
+To make the comparison real, the same anchor transistor (``XSILOOP_ANCHOR``: drain VDD,
+gate and source on a private net, bulk VSS) is added inside the subcircuit of *both*
+netlists; its private net keeps Netgen from merging a stray device in parallel with it. Netgen then compares
+two non-empty circuits: identical if the layout holds nothing else, a device-count or pin
+mismatch if the layout holds any extra device or shorts/misses a rail.
+
+Property errors: Netgen's final line still says "Circuits match uniquely" when the topology
+matches but device properties (W, L) differ ("Netlists match uniquely with property
+errors"). A wrong W is a wrong cell, so the verdict here also requires that the report
+holds no "property errors" (see ``verdict``).
+"""
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from siloop.build import cell_dir, gds_of
+from siloop.errors import SiloopError
+from siloop.verify.extract import magic_extract
+from siloop.verify.netgen import cdl_to_spice, netgen_lvs
+
+ANCHOR_NAME = "XSILOOP_ANCHOR"
+ANCHOR_NET = "SILOOP_ANCHOR_NET"     # a net no layout can name: nothing can merge with the anchor
+ANCHOR = f"{ANCHOR_NAME} VDD {ANCHOR_NET} {ANCHOR_NET} VSS sg13_lv_nmos w=1u l=1u"
+
+_DEVICE = re.compile(r"^\s*[XxMm]", re.M)
+
+
+def _has_devices(spice_text: str) -> bool:
+    """True if any line of the netlist is a device (M) or subcircuit (X) instance."""
+    return bool(_DEVICE.search(spice_text))
+
+
+def add_anchor(spice_text: str, cell: str) -> str:
+    """``spice_text`` with the anchor transistor inserted just before ``.ends`` of ``cell``."""
+    pat = re.compile(rf"(^\.subckt\s+{re.escape(cell)}\b.*?)(^\.ends\b)", re.I | re.M | re.S)
+    if not pat.search(spice_text):
+        raise SiloopError(f"Netgen: no .subckt {cell} ... .ends in netlist")
+    return pat.sub(lambda m: m.group(1) + ANCHOR + "\n" + m.group(2), spice_text, count=1)
+
+
+def netgen_compare(extracted: Path, reference_cdl_text: str, cell: str, work: Path) -> tuple[bool, Path]:
+    """Netgen ``cell`` of the Magic netlist ``extracted`` against a CDL text; (match?, report).
+
+    Writes ``work/<cell>_ref.spice`` (and ``_anchored`` copies for device-less cells).
+    """
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    ref_text = cdl_to_spice(reference_cdl_text)
+    ext_text = Path(extracted).read_text()
+    ref = work / f"{cell}_ref.spice"
+    if not _has_devices(ref_text):
+        # Netgen skips empty circuits ("Not checked"): compare both with one anchor device.
+        ref_text = add_anchor(ref_text, cell)
+        extracted = work / f"{cell}_ext_anchored.spice"
+        extracted.write_text(add_anchor(ext_text, cell))
+    ref.write_text(ref_text)
+    report = work / f"{cell}_netgen.out"
+    ok = netgen_lvs(extracted, cell, ref, cell, report)
+    return ok and verdict(report), report
+
+
+def verdict(report: Path) -> bool:
+    """True if the Netgen report says the circuits match uniquely with no property errors."""
+    text = Path(report).read_text(errors="replace")
+    return "Circuits match uniquely" in text and "property errors" not in text
+
+
+def netgen_cell(name: str) -> tuple[bool, Path]:
+    """Magic-extract the built ``name`` (LVS style) and Netgen it against its CDL.
+
+    Returns (circuits match uniquely?, path of the Netgen report). Work dir:
+    build/cells/<name>/netgen. The cell must be built (``siloop build``).
+    """
+    gds = gds_of(name)
+    cdl = cell_dir(name) / f"{name}.cdl"
+    if not cdl.is_file():
+        raise SiloopError(f"{name}: CDL not built ({cdl}): run `siloop build {name}`")
+    work = cell_dir(name) / "netgen"
+    extracted = magic_extract(gds, name, work, rc=False, caps=False)
+    return netgen_compare(extracted, cdl.read_text(), name, work)

@@ -1,0 +1,154 @@
+"""Checklist items 4 and 5 on every built cell: Netgen LVS of the Magic extraction against the
+CDL, and the function of the RC-extracted cell in ngspice (typ; one cell also at slow).
+
+All cells are computed once, in parallel threads (the tools are subprocesses), by a module
+fixture; the parametrised tests read its results. Negative tests show that a rewired CDL, a
+stray transistor in a fill cell and a wrong expected function are each caught.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from siloop.build import build, cell_dir
+from siloop.cells import catalogue
+from siloop.verify.function import (HIGH_MIN, IDD, LOW_MAX, Row, check_function, default_vdd,
+                                    evaluate, judge, vectors)
+from siloop.verify.netgen_cell import netgen_cell, netgen_compare
+
+pytestmark = pytest.mark.slow
+
+CELLS = list(catalogue())
+SLOW_CELL = "sl_nor4_1"      # the tallest series stack: the hardest output at mos_ss / 1.08 V
+
+
+def _one(name: str) -> dict:
+    """Netgen and function results of one cell; tool errors are kept, not raised, here."""
+    res: dict = {}
+    t0 = time.perf_counter()
+    try:
+        res["netgen"] = netgen_cell(name)
+    except Exception as exc:          # reported by the test of this cell
+        res["netgen_error"] = exc
+    corners = ["mos_tt"] + (["mos_ss"] if name == SLOW_CELL else [])
+    for corner in corners:
+        try:
+            res[corner] = check_function(name, corner)
+        except Exception as exc:
+            res[f"{corner}_error"] = exc
+    res["seconds"] = time.perf_counter() - t0
+    return res
+
+
+@pytest.fixture(scope="module")
+def results() -> dict[str, dict]:
+    build("all", quiet=True)
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as ex:
+        return dict(zip(CELLS, ex.map(_one, CELLS)))
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_netgen_match(results, name):
+    res = results[name]
+    if "netgen_error" in res:
+        raise res["netgen_error"]
+    ok, report = res["netgen"]
+    assert ok, f"{name}: Netgen does not match uniquely; see {report}"
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_function_typ(results, name):
+    res = results[name]
+    if "mos_tt_error" in res:
+        raise res["mos_tt_error"]
+    rows = res["mos_tt"]
+    spec = catalogue()[name]
+    if spec.kind in ("fill", "decap"):
+        assert len(rows) == 1 and IDD in rows[0].measured
+    else:
+        seen = {tuple(sorted(r.vector.items())) for r in rows}
+        assert seen == {tuple(sorted(v.items())) for v in vectors(spec.inputs)}
+    errors = judge(rows, default_vdd("mos_tt"))
+    assert not errors, f"{name} at mos_tt:\n" + "\n".join(errors)
+
+
+def test_function_slow(results):
+    res = results[SLOW_CELL]
+    if "mos_ss_error" in res:
+        raise res["mos_ss_error"]
+    errors = judge(res["mos_ss"], default_vdd("mos_ss"))
+    assert default_vdd("mos_ss") == pytest.approx(1.08)
+    assert not errors, f"{SLOW_CELL} at mos_ss:\n" + "\n".join(errors)
+
+
+def test_wrong_cdl_fails_netgen(results, tmp_path):
+    """sl_nor2_1 with gate A and drain Y swapped on one NMOS must not match."""
+    name = "sl_nor2_1"
+    assert results[name]["netgen"][0]
+    extracted = cell_dir(name) / "netgen" / f"{name}_lvs.spice"
+    cdl = (cell_dir(name) / f"{name}.cdl").read_text()
+    line = next(l for l in cdl.splitlines() if l.startswith("MN") and set(l.split()[1:4]) >= {"A", "Y"})
+    f = line.split()
+    swap = {"A": "Y", "Y": "A"}
+    swapped = " ".join(f[:1] + [swap.get(w, w) for w in f[1:4]] + f[4:])
+    assert swapped != line
+    ok, report = netgen_compare(extracted, cdl.replace(line, swapped), name, tmp_path)
+    assert not ok, f"a rewired {name} CDL matched: {report}"
+    # The untouched CDL through the same path matches (the failure is the rewiring).
+    ok, _ = netgen_compare(extracted, cdl, name, tmp_path / "good")
+    assert ok
+
+
+@pytest.mark.parametrize("stray", [
+    "XSTRAY VDD VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u",
+    "XSTRAY VSS VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u",
+])
+def test_fill_with_stray_transistor_fails_netgen(results, tmp_path, stray):
+    """A device-less cell is really compared: a stray transistor in its layout fails."""
+    name = "sl_fill_1"
+    assert results[name]["netgen"][0]
+    text = (cell_dir(name) / "netgen" / f"{name}_lvs.spice").read_text()
+    bad = tmp_path / f"{name}_lvs.spice"
+    bad.write_text(re.sub(r"^\.ends", stray + "\n.ends", text, count=1, flags=re.M | re.I))
+    cdl = (cell_dir(name) / f"{name}.cdl").read_text()
+    ok, report = netgen_compare(bad, cdl, name, tmp_path)
+    assert not ok, f"{name} with a stray transistor matched: {report}"
+
+
+def test_wrong_function_detected(results):
+    """The measured sl_nor2_1 judged against "A | B" is a mismatch (every vector)."""
+    rows = results["sl_nor2_1"]["mos_tt"]
+    vdd = default_vdd("mos_tt")
+    assert not judge(rows, vdd)
+    wrong = [Row(r.vector, {"Y": evaluate("A | B", r.vector)}, r.measured) for r in rows]
+    errors = judge(wrong, vdd)
+    assert len(errors) == len(rows), errors
+
+
+def test_evaluate_and_thresholds():
+    assert [evaluate("~(A | B)", {"A": a, "B": b}) for a in (0, 1) for b in (0, 1)] == [1, 0, 0, 0]
+    assert evaluate("A & B | ~A & ~B", {"A": 0, "B": 0}) == 1
+    assert evaluate("A ^ B", {"A": 1, "B": 1}) == 0
+    assert evaluate("1'b1", {}) == 1 and evaluate("1'b0", {}) == 0
+    rows = [Row({"A": 0}, {"Y": 1}, {"Y": HIGH_MIN * 1.2 - 1e-3}),
+            Row({"A": 1}, {"Y": 0}, {"Y": LOW_MAX * 1.2 + 1e-3})]
+    assert len(judge(rows, 1.2)) == 2
+
+
+def test_wrong_width_fails_netgen(results, tmp_path):
+    """Netgen's final line alone passes a W mismatch ("match uniquely with property errors"):
+    netgen_cell's verdict must not."""
+    name = "sl_nor2_1"
+    assert results[name]["netgen"][0]
+    extracted = cell_dir(name) / "netgen" / f"{name}_lvs.spice"
+    cdl = (cell_dir(name) / f"{name}.cdl").read_text()
+    line = next(l for l in cdl.splitlines() if l.startswith("MN"))
+    wide = re.sub(r"\bw=([\d.]+)u", lambda m: f"w={float(m.group(1)) * 2:.3f}u", line)
+    assert wide != line
+    ok, report = netgen_compare(extracted, cdl.replace(line, wide), name, tmp_path)
+    assert not ok, f"a {name} CDL with a doubled W matched: {report}"
