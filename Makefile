@@ -19,27 +19,30 @@ $(VENV)/.installed: pyproject.toml
 install: $(VENV)/.installed
 
 build: install
-	$(SILOOP) ring --n 2..16,4/5,5/6,6/7,10/11 --out build/ring.json
-	@if $(SILOOP) --help | grep -q ' build '; then $(SILOOP) build all; fi
+	$(SILOOP) ring --n 2..16,3/4,4/5,5/6,6/7,10/11 --out build/ring.json
+	$(SILOOP) build all
 
-# The CI test command: the quick tests plus the slow ones that run the kit tools.
+# The CI test command: the quick tests plus the slow ones that run the kit tools on every cell.
 test: install
 	$(PYTEST) -q
+	$(SILOOP) report
 
 quick: install
 	$(PYTEST) -q -m "not slow"
 
 check: install
 	$(PYTEST) -q -m slow
+	$(SILOOP) report
 
 ring: install
-	$(SILOOP) ring --n 2..16,4/5,5/6,6/7,10/11
+	$(SILOOP) ring --n 2..16,3/4,4/5,5/6,6/7,10/11
 
 rules: install
 	$(SILOOP) rules --kit $$PDK_ROOT/ihp-sg13g2
 
 bench: install
 	$(VENV)/bin/python bench/ring_enum.py
+	$(VENV)/bin/python bench/build_check.py
 
 clean:
 	rm -rf build

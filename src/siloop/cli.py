@@ -32,6 +32,11 @@ def _template(args: argparse.Namespace) -> None:
     print(f"wrote {write()}")
 
 
+def _report(args: argparse.Namespace) -> None:
+    from . import report_cells
+    print(f"wrote {report_cells.write()}")
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(
         prog="siloop",
@@ -64,6 +69,11 @@ def build_parser() -> argparse.ArgumentParser:
                         description="Derive the 5.04 um template from rules/sg13g2.toml and "
                                     "rules/hardening.toml and write docs/template.md.")
     tp.set_defaults(func=_template)
+
+    rp = sub.add_parser("report", help="write docs/reports/cells.md (area vs kit, DRC/LVS status)",
+                        description="Write docs/reports/cells.md from the built cells, the last kit "
+                                    "DRC/LVS runs under build/, and the kit LEF.")
+    rp.set_defaults(func=_report)
 
     b = sub.add_parser(
         "build", help="generate cell layouts (GDS) and views (CDL, LEF, Verilog)",
