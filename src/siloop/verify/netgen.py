@@ -51,4 +51,11 @@ def netgen_lvs(spice_a: Path, cell_a: str, spice_b: Path, cell_b: str, out: Path
                      str(setup), str(out), "-json"], cwd=out.parent, log=log, timeout=timeout)
     if not out.is_file():
         raise SiloopError(f"Netgen LVS of {cell_a} wrote no report (exit {proc.returncode}; log: {log})")
-    return "Circuits match uniquely" in out.read_text(errors="replace")
+    return verdict(out)
+
+
+def verdict(report: Path) -> bool:
+    """Circuits match uniquely and no property errors: "match uniquely with property errors"
+    (W/L differ) still ends in "Circuits match uniquely"."""
+    text = Path(report).read_text(errors="replace")
+    return "Circuits match uniquely" in text and "property errors" not in text

@@ -27,7 +27,7 @@ from pathlib import Path
 from siloop.build import cell_dir, gds_of
 from siloop.errors import SiloopError
 from siloop.verify.extract import magic_extract
-from siloop.verify.netgen import cdl_to_spice, netgen_lvs
+from siloop.verify.netgen import cdl_to_spice, netgen_lvs, verdict
 
 ANCHOR_NAME = "XSILOOP_ANCHOR"
 ANCHOR_NET = "SILOOP_ANCHOR_NET"     # a net no layout can name: nothing can merge with the anchor
@@ -68,12 +68,6 @@ def netgen_compare(extracted: Path, reference_cdl_text: str, cell: str, work: Pa
     report = work / f"{cell}_netgen.out"
     ok = netgen_lvs(extracted, cell, ref, cell, report)
     return ok and verdict(report), report
-
-
-def verdict(report: Path) -> bool:
-    """True if the Netgen report says the circuits match uniquely with no property errors."""
-    text = Path(report).read_text(errors="replace")
-    return "Circuits match uniquely" in text and "property errors" not in text
 
 
 def netgen_cell(name: str) -> tuple[bool, Path]:
