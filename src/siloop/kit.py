@@ -77,3 +77,13 @@ def run_tool(cmd: list[str], cwd: Path, log: Path, timeout: float = 1800) -> sub
         raise SiloopError(f"{Path(cmd[0]).name} timed out after {timeout:.0f} s (log: {log})") from None
     log.write_text(proc.stdout)
     return proc
+
+
+def read_kit_text(path: Path, what: str = "kit file") -> str:
+    """Text of a kit file, or a one-line SiloopError naming it (`what`: e.g. "deck file")."""
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise SiloopError(f"{what} missing: {path}") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise SiloopError(f"cannot read {what} {path}: {exc}") from None

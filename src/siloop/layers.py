@@ -24,6 +24,7 @@ import re
 from pathlib import Path
 
 from siloop.errors import SiloopError
+from siloop.kit import read_kit_text
 
 DRC_LAYERS = Path("libs.tech/klayout/tech/drc/rule_decks/layers_def.drc")
 LVS_LAYERS = Path("libs.tech/klayout/tech/lvs/rule_decks/layers_definitions.lvs")
@@ -43,12 +44,7 @@ def default_kit() -> Path:
 
 
 def _read(path: Path) -> str:
-    try:
-        return path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise SiloopError(f"kit layer file missing: {path}") from None
-    except (OSError, UnicodeDecodeError) as exc:
-        raise SiloopError(f"cannot read kit layer file {path}: {exc}") from None
+    return read_kit_text(path, "kit layer file")
 
 
 def parse_layer_defs(text: str, where: str = "") -> dict[str, tuple[int, int]]:

@@ -27,6 +27,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from siloop.errors import SiloopError
+from siloop.kit import read_kit_text
 from siloop.fsio import write_atomic
 
 DECK_DIR = Path("libs.tech/klayout/tech/drc")
@@ -188,12 +189,7 @@ def _clean(desc: str) -> str:
 
 
 def _read_text(path: Path) -> str:
-    try:
-        return path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise SiloopError(f"kit deck file missing: {path}") from None
-    except (OSError, UnicodeDecodeError) as exc:
-        raise SiloopError(f"cannot read kit deck file {path}: {exc}") from None
+    return read_kit_text(path, "kit deck file")
 
 
 def _deck_dir(kit: Path) -> Path:
