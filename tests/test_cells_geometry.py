@@ -104,3 +104,17 @@ def test_library_views_are_current(tmp_path):
     assert (LIB_DIR / "siloop.cdl").read_text() == cdl.library_cdl(specs)
     assert (LIB_DIR / "siloop.lef").read_text() == lef.library_lef(library_layouts())
     assert (LIB_DIR / "siloop.v").read_text() == verilog.library_verilog(specs)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_transistor_within_tap_distance_of_its_ring(name):
+    """No point of a transistor's Activ farther than the hardening table's tap distance from its ring."""
+    from siloop.template import load_hardening
+    limit = load_hardening()["tap_distance"]["value"]
+    s = generate(catalogue()[name]).shapes
+    for act in [r for r in s.on("Activ") if r.net is None]:
+        ring_net = "VSS" if act.y1 < template().nwell_lo else "VDD"
+        ring = [r for r in s.on("Activ") if r.net == ring_net]
+        corners = [(x, y) for x in (act.x0, act.cx, act.x1) for y in (act.y0, act.cy, act.y1)]
+        worst = max(min(Rect("p", x, y, x + 1e-4, y + 1e-4).gap(r) for r in ring) for x, y in corners)
+        assert worst <= limit, f"{name}: Activ point {worst:.2f} um from its {ring_net} ring"
