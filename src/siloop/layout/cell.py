@@ -136,7 +136,6 @@ def generate(spec: CellSpec) -> Layout:
     cx = [round(x + shift, 4) for x in cx]
     gx = [round(x + shift, 4) for x in gx]
 
-    has_n = any(g.n for g in spec.gates)
     has_p = any(g.p for g in spec.gates)
     draw_frame(s, t, r, width, sites, has_p)
     if not G:
@@ -298,7 +297,6 @@ def _route_m2(s: Shapes, spec: CellSpec, t, r, terms: list[Terminal], chan_track
             s.add(x)
         for v in vias:
             s.add(v)
-            # Metal1 landing under each via (straps and lines already cover it; pads get an endcap)
     # Metal1 landing: extend any Metal1 under a via that lacks the V1.c1 endcap
     m1 = s.on("Metal1")
     for v in s.on("Via1"):
