@@ -297,7 +297,7 @@ def _route_m2(s: Shapes, spec: CellSpec, t, r, terms: list[Terminal], chan_track
             s.add(x)
         for v in vias:
             s.add(v)
-    # Metal1 landing: extend any Metal1 under a via that lacks the V1.c1 endcap
+    # Every Via1 must land on Metal1 of its own net with the V1.c1 endcap: fail loudly if not
     m1 = s.on("Metal1")
     for v in s.on("Via1"):
         host = [m for m in m1 if m.net == v.net and m.x0 <= v.x0 and m.x1 >= v.x1
