@@ -111,11 +111,15 @@ def test_lef_geometry_is_the_layout(name):
     sites = w / t.site_w
     assert sites == pytest.approx(round(sites)) and round(sites) == lay.sites
     for p, (_, _, rects) in pins.items():
-        assert sorted(key(*r) for r in rects) == sorted(
-            key(r.layer, r.x0, r.y0, r.x1, r.y1) for r in lay.shapes.pins[p])
+        own = list(lay.shapes.pins[p])
+        if p not in RAILS:     # a signal pin's port also holds its own net's Metal1/Via1/Metal2
+            own += [r for r in lay.shapes.rects if r.net == p and r.layer in ("Metal1", "Via1", "Metal2")
+                    and r not in own]
+        assert sorted(key(*r) for r in rects) == sorted(key(r.layer, r.x0, r.y0, r.x1, r.y1) for r in own)
         if p in RAILS:
             continue
-        for _, x0, _, x1, _ in rects:
+        for q in lay.shapes.pins[p]:         # the drawn pin shapes sit on the site grid
+            x0, x1 = q.x0, q.x1
             k = ((x0 + x1) / 2 - t.site_w / 2) / t.site_w
             assert k == pytest.approx(round(k), abs=1e-6), f"{name}.{p} off the site grid"
 

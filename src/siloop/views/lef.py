@@ -2,8 +2,9 @@
 
 Layers are the kit's (sg13g2_tech.lef); this file never defines layers or units, like the kit's
 own sg13g2_stdcell.lef.  Pins are the layout's Metal1 pin shapes exactly as drawn (rails included,
-which extend rail_w/2 beyond the cell box, as in the kit LEF).  Every other Metal1 shape and all
-Via1/Metal2 shapes go to OBS.
+which extend rail_w/2 beyond the cell box, as in the kit LEF), plus, for a signal pin, every
+Metal1/Via1/Metal2 shape of the pin's own net: the router may then land on that net's Metal2
+instead of treating it as a blockage over its own pin.  Every other shape goes to OBS.
 """
 
 from __future__ import annotations
@@ -70,6 +71,9 @@ def lef(layout: Layout) -> str:
         rects = sh.pins.get(pin)
         if not rects:
             raise ValueError(f"{name}: pin {pin} has no shape in the layout")
+        if pin not in RAILS:
+            rects = list(rects) + [r for r in sh.rects if r.net == pin and r.layer in OBS_LAYERS
+                                   and r not in rects]
         pin_rects.update(rects)
         out += [f"  PIN {pin}",
                 f"    DIRECTION {spec.direction(pin).upper()} ;",

@@ -1,0 +1,15 @@
+# Divider bank: one clock on port clk (a virtual clock when a stand-in netlist has no clk port).
+set clk_period 4.0
+if {[llength [get_ports -quiet clk]]} {
+  create_clock -name clk -period $clk_period [get_ports clk]
+  set_clock_uncertainty 0.05 [get_clocks clk]
+} else {
+  create_clock -name clk -period $clk_period
+}
+set inputs [all_inputs]
+if {[llength [get_ports -quiet clk]]} {
+  set inputs [lsearch -inline -all -not -exact $inputs [get_ports clk]]
+}
+set_input_delay [expr {0.2 * $clk_period}] -clock clk $inputs
+set_output_delay [expr {0.2 * $clk_period}] -clock clk [all_outputs]
+set_load 0.01 [all_outputs]

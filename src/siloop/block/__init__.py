@@ -1,0 +1,1 @@
+"""The demo block (divider bank) and the `make shuttle` flow: netlist, ORFS platform, sign-off, report."""

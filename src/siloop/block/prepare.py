@@ -1,0 +1,76 @@
+"""Inputs of a shuttle run: which cells exist (catalogue and Liberty), the netlist, the platform.
+
+A cell is usable when the catalogue builds it and our Liberty characterises it.  If the full
+divider bank needs a cell that is not usable yet, the run is a stand-in: those instances are cut
+(netlist.cut_missing) and the report says which.  Kit cells are never substituted.
+"""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..cells import catalogue
+from ..errors import SiloopError
+from ..fsio import write_atomic
+from . import netlist, platform, verilog
+
+REPO = Path(__file__).resolve().parents[3]
+CORNERS = ("typ", "slow", "fast")
+
+
+@dataclass
+class Inputs:
+    run: Path
+    libs: dict[str, Path]
+    block: netlist.Block
+    full: netlist.Block
+    cut: list[str] = field(default_factory=list)
+
+
+def liberty_cells(lib: Path) -> set[str]:
+    return set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", lib.read_text(), re.M))
+
+
+def find_libs(lib_dir: Path) -> dict[str, Path]:
+    libs = {c: lib_dir / f"siloop_{c}.lib" for c in CORNERS if (lib_dir / f"siloop_{c}.lib").is_file()}
+    if "typ" not in libs:
+        raise SiloopError(f"no siloop_typ.lib in {lib_dir}: run `siloop lib` first (or give --lib-dir)")
+    return libs
+
+
+def reachable_cells() -> set[str]:
+    """Catalogue cells whose every signal pin takes a via (verify.pinaccess)."""
+    from ..layout.cell import generate
+    from ..verify.pinaccess import blocked_pins
+    return {n for n, s in catalogue().items() if not blocked_pins(generate(s))}
+
+
+def full_block(usable: set[str] | None = None) -> netlist.Block:
+    """The divider bank from the usable cells (default: the reachable catalogue cells).
+
+    With the default this is blocks/divbank/divbank.v, committed and checked current by a test.
+    """
+    return netlist.divbank(reachable_cells() if usable is None else usable)
+
+
+def prepare(run: Path, lib_dir: Path) -> Inputs:
+    """Write run/divbank.v (full or stand-in) and run/platform; return what was used."""
+    run = run.resolve()
+    libs = find_libs(lib_dir)
+    # the Liberty and LEF live in the run folder, so a run never reads a moving file twice
+    local = {}
+    for corner, path in libs.items():
+        local[corner] = run / "lib" / path.name
+        write_atomic(local[corner], path.read_text())
+    usable = reachable_cells() & liberty_cells(local["typ"])
+    full = full_block(usable)
+    block, cut = netlist.cut_missing(full, usable)
+    write_atomic(run / "divbank.v", verilog.write(block))
+    lef = REPO / "lib" / "siloop.lef"
+    gds = REPO / "build" / "siloop.gds"
+    if not gds.is_file():
+        raise SiloopError(f"{gds} missing: run `siloop build all` first")
+    platform.write(run / "platform", lef, gds, local)
+    return Inputs(run=run, libs=local, block=block, full=full, cut=cut)
