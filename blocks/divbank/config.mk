@@ -11,9 +11,15 @@ export SYNTH_NETLIST_FILES = $(SILOOP_RUN)/divbank.v
 export SDC_FILE = $(dir $(DESIGN_CONFIG))constraint.sdc
 export CORE_UTILIZATION ?= 35
 export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN = 4.0
+# a fill margin round the core: our rows alone are below the global density minima (GatPoly,
+# Metal1-3); the kit filler brings the die up to them there (the report gives core-only figures)
+export CORE_MARGIN = 60.0
 export PLACE_DENSITY = 0.55
 export SKIP_LAST_GASP = 1
 export PRE_FLOORPLAN_TCL = $(dir $(DESIGN_CONFIG))keep_bus.tcl
+export POST_FLOORPLAN_TCL = $(dir $(DESIGN_CONFIG))release_bus.tcl
 # the block's ports are its netlist's ports; no extra port buffers
 export DONT_BUFFER_PORTS = 1
+# one free site beside every cell: some of our pins are reachable only from certain neighbours
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

@@ -84,14 +84,14 @@ export KIT_ROOT = {k}
 
 
 def _pdn(rail: float) -> str:
-    return f"""# siloop PDN: Metal1 followpins on our rails, Metal4 straps to the block pins
+    return f"""# siloop PDN: Metal1 followpins on our rails, Metal4 straps (the block pins) over the core only, so the fill margin stays whole
 add_global_connection -net {{VDD}} -pin_pattern {{^VDD$}} -power
 add_global_connection -net {{VSS}} -pin_pattern {{^VSS$}} -ground
 global_connect
 set_voltage_domain -name {{CORE}} -power {{VDD}} -ground {{VSS}}
 define_pdn_grid -name {{grid}} -voltage_domains {{CORE}} -pins {{Metal4}}
 add_pdn_stripe -grid {{grid}} -layer {{Metal1}} -width {{{rail}}} -followpins
-add_pdn_stripe -grid {{grid}} -layer {{Metal4}} -width {{1.0}} -pitch {{{STRAP_PITCH}}} -offset {{2.4}} -extend_to_boundary
+add_pdn_stripe -grid {{grid}} -layer {{Metal4}} -width {{1.0}} -pitch {{{STRAP_PITCH}}} -offset {{2.4}}
 add_pdn_connect -grid {{grid}} -layers {{Metal1 Metal4}}
 """
 
