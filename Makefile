@@ -6,7 +6,7 @@ SILOOP  := $(VENV)/bin/siloop
 PYTEST  := $(VENV)/bin/pytest
 export PDK := ihp-sg13g2
 
-.PHONY: all install build test check quick ring rules bench strike clean
+.PHONY: all install build test check quick ring rules bench strike shuttle clean
 
 all: build
 
@@ -51,6 +51,13 @@ strike: install
 	$(SILOOP) strike sl_inv_1 --corner typ,slow,fast
 	$(SILOOP) strike div7 --corner typ
 	$(SILOOP) strike hardening --corner typ
+
+# The demo block: ORFS with our platform, kit fill/DRC (density, antenna)/LVS, Icarus, OpenSTA
+# -> docs/reports/shuttle.md.  SHUTTLE_LIB_DIR: where siloop_<corner>.lib are (default lib/).
+SHUTTLE_LIB_DIR ?= lib
+NUM_CORES ?= 3
+shuttle: build
+	$(SILOOP) shuttle --lib-dir $(SHUTTLE_LIB_DIR) --cores $(NUM_CORES)
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@
 // select logic: sl_nor3_1 of SEL literals (sl_mux4_1 is not usable yet)
 // bus drivers: sl_ebuf_8
 // bus codes: 0=2, 1=3, 2=4, 3=5, 4=6, 5=7, 6=10/11, 7=low
+// not used, a signal pin takes no via (verify.pinaccess): sl_and2_1, sl_buf_2, sl_ebuf_2, sl_ebuf_4, sl_mux2_1, sl_mux2_2, sl_mux2_4, sl_nor4_1
 module divbank (clk, mc, sel, bus);
   input clk;
   input mc;

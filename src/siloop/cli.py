@@ -44,6 +44,21 @@ def _strike(args: argparse.Namespace) -> None:
         print(line)
 
 
+def _shuttle(args: argparse.Namespace) -> None:
+    if args.netlist:
+        from .block import prepare, verilog
+        from .fsio import write_atomic
+        out = write_atomic(prepare.REPO / "blocks" / "divbank" / "divbank.v", verilog.write(prepare.full_block()))
+        print(f"wrote {out}")
+        return
+    from .block import flow, report
+    res = flow.run(Path(args.run_dir), Path(args.lib_dir), cores=args.cores,
+                   say=(lambda *_: None) if args.quiet else print)
+    print(f"wrote {report.write(res)}")
+    if not res.ok:
+        raise SiloopError("the shuttle is not clean: see docs/reports/shuttle.md")
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(
         prog="siloop",
@@ -106,6 +121,20 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--jobs", type=int, default=None, help="parallel workers (default: nproc)")
     s.add_argument("--quiet", action="store_true", help="no progress lines")
     s.set_defaults(func=_strike)
+
+    sh = sub.add_parser(
+        "shuttle", help="place, route, fill and sign off the divider bank (docs/reports/shuttle.md)",
+        description="Generate the divider bank from siloop.ring and our cells, run ORFS with our "
+                    "own platform (floorplan, PDN, place, CTS, route), the kit filler, the kit DRC "
+                    "with density and antenna, the kit LVS (deep), an Icarus simulation of the "
+                    "routed netlist and OpenSTA at typ/slow; write docs/reports/shuttle.md. Exits "
+                    "non-zero unless DRC is clean, LVS matches and every divider shows its period.")
+    sh.add_argument("--lib-dir", default="lib", help="folder with siloop_{typ,slow,fast}.lib (default: %(default)s)")
+    sh.add_argument("--run-dir", default="build/shuttle", help="work folder (default: %(default)s)")
+    sh.add_argument("--cores", type=int, default=3, help="threads for the flow and DRC (default: %(default)s)")
+    sh.add_argument("--netlist", action="store_true", help="only write blocks/divbank/divbank.v")
+    sh.add_argument("--quiet", action="store_true", help="no progress lines")
+    sh.set_defaults(func=_shuttle)
     return p
 
 

@@ -52,7 +52,12 @@ def full_block(usable: set[str] | None = None) -> netlist.Block:
 
     With the default this is blocks/divbank/divbank.v, committed and checked current by a test.
     """
-    return netlist.divbank(reachable_cells() if usable is None else usable)
+    reachable = reachable_cells()
+    block = netlist.divbank(reachable if usable is None else usable)
+    blocked = sorted(set(catalogue()) - reachable)
+    if blocked:
+        block.notes.append("not used, a signal pin takes no via (verify.pinaccess): " + ", ".join(blocked))
+    return block
 
 
 def prepare(run: Path, lib_dir: Path) -> Inputs:
@@ -72,5 +77,5 @@ def prepare(run: Path, lib_dir: Path) -> Inputs:
     gds = REPO / "build" / "siloop.gds"
     if not gds.is_file():
         raise SiloopError(f"{gds} missing: run `siloop build all` first")
-    platform.write(run / "platform", lef, gds, local)
+    platform.write(run / "platform", lef, gds, local, usable)
     return Inputs(run=run, libs=local, block=block, full=full, cut=cut)

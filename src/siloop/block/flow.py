@@ -1,0 +1,67 @@
+"""`siloop shuttle`: the divider bank from netlist to signed-off GDS, and its report.
+
+Steps (each one's numbers go into docs/reports/shuttle.md as measured, nothing typed):
+prepare (netlist, platform) -> Yosys check with our Liberty -> ORFS (floorplan, PDN, place, CTS,
+route) -> kit filler -> kit DRC (density, antenna) -> kit LVS (deep) -> Icarus gate-level sim
+of the routed netlist -> OpenSTA at typ and slow.
+"""
+
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cdl, orfs, prepare, signoff, sim, sta, synth
+from .prepare import REPO
+
+
+@dataclass
+class Result:
+    inputs: prepare.Inputs
+    synth_area: float = 0.0
+    routed: orfs.Routed | None = None
+    drc: object = None
+    lvs: object = None
+    checks: list = field(default_factory=list)
+    idle_low: bool = False
+    timing: list = field(default_factory=list)
+    seconds: dict[str, float] = field(default_factory=dict)
+
+    @property
+    def ok(self) -> bool:
+        return (self.drc is not None and self.drc.clean and self.lvs is not None and self.lvs.matched
+                and bool(self.checks) and all(c.ok for c in self.checks) and self.idle_low)
+
+
+def run(run_dir: Path, lib_dir: Path, cores: int = 3, say=print) -> Result:
+    run_dir = run_dir.resolve()
+    clock = {}
+
+    def step(name, fn):
+        t = time.monotonic()
+        say(f"[shuttle] {name} ...")
+        out = fn()
+        clock[name] = time.monotonic() - t
+        return out
+
+    inputs = step("prepare", lambda: prepare.prepare(run_dir, lib_dir))
+    res = Result(inputs=inputs, seconds=clock)
+    if inputs.cut:
+        say(f"[shuttle] stand-in: {', '.join(inputs.cut)} not usable yet, cut from the block")
+    res.synth_area = step("yosys check", lambda: synth.check(run_dir / "divbank.v", inputs.libs["typ"], run_dir))
+    res.routed = r = step("orfs", lambda: orfs.run(run_dir, cores))
+    filled = step("fill", lambda: signoff.fill(r.file("6_final.gds"), "divbank", run_dir / "fill"))
+    res.drc = step("drc", lambda: signoff.drc(filled, "divbank", run_dir / "drc", cores))
+    block_cdl = step("cdl", lambda: cdl.write_block_cdl(r.file("6_final.odb"), REPO / "lib" / "siloop.cdl",
+                                                        run_dir / "lvs" / "divbank.cdl"))
+    res.lvs = step("lvs", lambda: signoff.lvs(filled, block_cdl, "divbank", run_dir / "lvs" / "run"))
+    tb = sim.testbench(inputs.full, inputs.block)
+    out = step("sim", lambda: sim.run(r.file("6_final.v"), REPO / "lib" / "siloop.v", tb, run_dir / "sim"))
+    res.checks, res.idle_low = sim.judge(out)
+    for corner in ("typ", "slow"):
+        if corner in inputs.libs:
+            res.timing.append(step(f"sta {corner}", lambda c=corner: sta.run(
+                inputs.libs[c], c, r.file("6_final.v"), r.file("6_final.spef"), r.file("6_final.sdc"),
+                run_dir / "sta")))
+    return res

@@ -1,0 +1,85 @@
+"""docs/reports/shuttle.md from a `flow.Result`: every number comes from the run."""
+
+from __future__ import annotations
+
+import datetime
+import re
+from pathlib import Path
+
+from ..fsio import write_atomic
+from .flow import Result
+from .prepare import REPO
+
+OUT = REPO / "docs" / "reports" / "shuttle.md"
+
+
+def _f(v, fmt="{:.3f}"):
+    return "—" if v is None else fmt.format(v)
+
+
+def lib_name(lib: Path) -> str:
+    m = re.search(r"library\s*\(\s*\"?([\w.]+)", lib.read_text()[:2000])
+    return m[1] if m else lib.name
+
+
+def density_table(drc_dir: Path) -> list[tuple[str, str, str]]:
+    """(layer, density, limits) from the kit density deck's log of this run."""
+    rows = []
+    for log in sorted(drc_dir.glob("*_density.log")):
+        for m in re.finditer(r"(\w+)\s+Density % =\s*([\d.]+%)\s*\[([^\]]*)\]", log.read_text()):
+            rows.append((m[1], m[2], m[3]))
+    return rows
+
+
+def render(res: Result) -> str:
+    r, i = res.routed, res.inputs
+    logic = {m: n for m, n in r.cells.items() if not m.startswith("sl_fill")}
+    fill = sum(n for m, n in r.cells.items() if m.startswith("sl_fill"))
+    L = ["# Shuttle: the divider bank, placed, routed, filled and signed off", "",
+         f"Written by `siloop shuttle` on {datetime.date.today().isoformat()}; every number below is read "
+         "from that run (ORFS logs, the kit's DRC/LVS reports, Icarus, OpenSTA).", ""]
+    if i.cut:
+        L += ["**Stand-in run.** Not usable yet, so cut from the block: " + ", ".join(f"`{c}`" for c in i.cut)
+              + ". Their nets became block ports; in the simulation the cut flip-flops are modelled in "
+              "the testbench, everything else (divider NOR/AND logic, select decoder, bus drivers) "
+              "is the routed netlist of our cells. fmax needs the flip-flop and is left open.", ""]
+    libs = ", ".join(f"{c}: `{lib_name(p)}`" for c, p in i.libs.items())
+    L += ["## Block", "", f"Liberty used: {libs}."]
+    L += [f"- {n}" for n in i.block.notes]
+    L += ["", "| quantity | value |", "|---|---|",
+          f"| die | {r.die_um[0]:.2f} x {r.die_um[1]:.2f} um |",
+          f"| cell area (ORFS) | {r.design_area_um2:.0f} um^2 |",
+          f"| utilisation of the core | {r.utilisation_pct:.0f} % |",
+          f"| cell area by our Liberty (Yosys stat) | {res.synth_area:.1f} um^2 |",
+          f"| logic cells | {sum(logic.values())} ({', '.join(f'{m} x{n}' for m, n in logic.items())}) |",
+          f"| fill cells (ours) | {fill} |", "",
+          "## Sign-off", "",
+          f"- Kit DRC with density and antenna (`run_drc.py --antenna`, no rule disabled) on the filled GDS: "
+          f"**{res.drc.total} violations**" + ("" if res.drc.clean else f" {res.drc.counts}"),
+          f"- Kit LVS (`run_lvs.py --run_mode=deep`), final GDS vs the routed netlist's CDL: "
+          f"**{'match' if res.lvs.matched else 'MISMATCH'}** ({res.lvs.reason})", "",
+          "Global densities the kit deck measured over the die (prBoundary); the rows alone are "
+          "below the minima for some layers, the fill margin round the core brings the die above:", "",
+          "| layer | density | kit limits |", "|---|---|---|"]
+    L += [f"| {layer} | {d} | {lim} |" for layer, d, lim in density_table(res.drc.log.parent)]
+    L += ["",
+          "## Function after route (Icarus, routed netlist + lib/siloop.v)", "",
+          "| SEL | divider | MC | period on the bus | expected | one period = ring.fb_clk rotation |",
+          "|---|---|---|---|---|---|"]
+    L += [f"| {c.sel} | {c.label} | {c.mc} | {_f(c.period, '{}')} | {c.expect} | {'yes' if c.pattern_ok else 'NO'} |"
+          for c in res.checks]
+    L += ["", f"Idle code (SEL = {len(res.checks) and res.checks[-1].sel + 1}) holds the bus low: "
+          f"{'yes' if res.idle_low else 'NO'}.", "",
+          "## Timing (OpenSTA, routed parasitics from 6_final.spef)", "",
+          "| corner | clock | worst reg-to-reg slack | fmax | worst input-to-output delay |",
+          "|---|---|---|---|---|"]
+    L += [f"| {t.corner} | {t.period:.2f} ns | {_f(t.reg2reg_slack, '{:.3f} ns')} | {_f(t.fmax_mhz, '{:.0f} MHz')} | "
+          f"{_f(t.comb_delay)} ns |" for t in res.timing]
+    L += ["", "## Run time (this machine, wall clock)", "", "| step | s |", "|---|---|"]
+    L += [f"| {k} | {v:.2f} |" for k, v in res.seconds.items()]
+    L += [f"| total | {sum(res.seconds.values()):.1f} |", ""]
+    return "\n".join(L)
+
+
+def write(res: Result, out: Path = OUT) -> Path:
+    return write_atomic(out, render(res))
