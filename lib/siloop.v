@@ -56,6 +56,42 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
+// sl_dff_1: positive-edge D flip-flop, drive 1, no reset
+module sl_dff_1 (Q, D, CLK);
+  output Q;
+  input D, CLK;
+  reg state, notifier;
+  assign Q = state;
+  always @(posedge CLK) state <= D;
+  always @(CLK) if (CLK === 1'bx && state !== D) state <= 1'bx;
+  always @(notifier) state <= 1'bx;
+  specify
+    (posedge CLK => (Q +: D)) = (1, 1);
+    $setuphold(posedge CLK, D, 0, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// sl_dff_2: positive-edge D flip-flop, drive 2, no reset
+module sl_dff_2 (Q, D, CLK);
+  output Q;
+  input D, CLK;
+  reg state, notifier;
+  assign Q = state;
+  always @(posedge CLK) state <= D;
+  always @(CLK) if (CLK === 1'bx && state !== D) state <= 1'bx;
+  always @(notifier) state <= 1'bx;
+  specify
+    (posedge CLK => (Q +: D)) = (1, 1);
+    $setuphold(posedge CLK, D, 0, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
 // sl_ebuf_2: tristate buffer, drive 2: Z = A when E = 1, else high impedance
 module sl_ebuf_2 (Z, A, E);
   output Z;

@@ -69,6 +69,10 @@ def render() -> str:
              f"sit; every cell spends {ring_x:.2f} um of its width between its Activ and the shared ring "
              "segments on its edges, and one site column per pin in the channel (pins on the site grid).",
              ""]
+    seq = [n for n, sp in catalogue().items() if sp.kind == "seq"]
+    if seq:
+        rows += [f"Flip-flops ({', '.join(seq)}): the kit has no plain D flip-flop (every kit flop has a "
+                 "reset), so they stand beside sg13g2_dfrbpq_1/2, which carry a reset ours does not.", ""]
     return "\n".join(rows)
 
 

@@ -15,14 +15,17 @@ from .spec import CellSpec
 
 
 def dff(drive: int) -> CellSpec:
-    # [clock inverter, Q inverter] | [I1, I6, I4, I3: one chain m1 -> s1 -> m1, the enables of
-    # I1/I6 and of I4/I3 side by side, so each pair shares its pads] | [I5, I2]
-    n = ["cb", "CLK", "VSS", "s1", "Q"] + (["s1", "VSS"] if drive > 1 else []) + [None,
-         "m1", "D", "x1", "cb", "VSS", "cb", "x6", "s2", "s1", "m2", "x4", "CLK", "VSS", "CLK", "x3", "m2", "m1",
-         None, "s2", "s1", "VSS", "m1", "m2"]
-    p = ["cb", "CLK", "VDD", "s1", "Q"] + (["s1", "VDD"] if drive > 1 else []) + [None,
-         "m1", "D", "y1", "CLK", "VDD", "CLK", "y6", "s2", "s1", "m2", "y4", "cb", "VDD", "cb", "y3", "m2", "m1",
-         None, "s2", "s1", "VDD", "m1", "m2"]
+    # [clock inverter, I2] | two empty columns | [I1, I6, I4, I3: one chain m1 -> s1 -> m1, the
+    # enables of I1/I6 and of I4/I3 side by side, so each pair shares its pads] | [I5, Q inverter,
+    # both gated by s1, so s1 stays local].  The empty columns keep I2's drain (m2) the storage
+    # drain spacing from the chain's m1 drain; their S/D nodes (e1, e2) carry no device.
+    loop_n = ["m1", "D", "x1", "cb", "VSS", "cb", "x6", "s2", "s1", "m2", "x4", "CLK", "VSS", "CLK", "x3", "m2", "m1"]
+    loop_p = ["m1", "D", "y1", "CLK", "VDD", "CLK", "y6", "s2", "s1", "m2", "y4", "cb", "VDD", "cb", "y3", "m2", "m1"]
+    gap = [None, "e1", None, "e2", None]
+    n = ["cb", "CLK", "VSS", "m1", "m2"] + gap + loop_n + [None, "s2", "s1", "VSS", "s1", "Q"] + \
+        (["s1", "VSS"] if drive > 1 else [])
+    p = ["cb", "CLK", "VDD", "m1", "m2"] + gap + loop_p + [None, "s2", "s1", "VDD", "s1", "Q"] + \
+        (["s1", "VDD"] if drive > 1 else [])
     return CellSpec(name=f"sl_dff_{drive}", inputs=("D", "CLK"), outputs=("Q",), function={"Q": "D"},
                     kind="seq", clock="CLK", storage=(("m1", "m2"), ("s1", "s2")),
                     kit_ref=f"sg13g2_dfrbpq_{drive}",
@@ -30,7 +33,4 @@ def dff(drive: int) -> CellSpec:
 
 
 def cells() -> list[CellSpec]:
-    # dff(1) and dff(2) were clean in kit DRC alone and in LVS, but broke M1.e and the abutment's
-    # M2.b; with those rules respected (M1.e spacing in the channel, Metal2 off the cell edges)
-    # their Metal2 wiring no longer closes.  Out of the catalogue until it does (issue 5 open).
-    return []
+    return [dff(1), dff(2)]

@@ -210,8 +210,8 @@ def _draw(spec: CellSpec, t, r, sites: int, shift: float, col: dict, cx: list[fl
     for it, px in col.items():
         if it.kind == "join":
             i = it.idx[0]
-            s.add(Rect("Metal1", round(px - t.m1_line / 2, 4), round(n_strap_top - 0.01, 4),
-                       round(px + t.m1_line / 2, 4), round(p_strap_bot + 0.01, 4), it.net))
+            y0, y1 = channel.m1_span(it, px, col, t, r)
+            s.add(Rect("Metal1", round(px - t.m1_line / 2, 4), y0, round(px + t.m1_line / 2, 4), y1, it.net))
             a, b = straps.pop(("N", i)), straps.pop(("P", i))
             straps[("J", i)] = Terminal(it.net, px, a.ylo, b.yhi)
     terms += list(straps.values())
@@ -232,18 +232,12 @@ def _draw(spec: CellSpec, t, r, sites: int, shift: float, col: dict, cx: list[fl
             s.add(Rect("GatPoly", round(h0, 4), round(pad_y - t.pad_h / 2, 4), round(h1, 4),
                        round(pad_y + t.pad_h / 2, 4), it.net))
             s.add(centred("Cont", px, pad_y, t.cont, t.cont, it.net))
-    lo_pad = round(t.n_pad_y - t.pad_m1_h / 2, 4)
-    hi_pad = round(t.p_pad_y + t.pad_m1_h / 2, 4)
-    mid = (t.chan_lo + t.chan_hi) / 2
-    split_lo, split_hi = t.snap(mid - r["M1.b"] / 2), t.snap(mid + r["M1.b"] / 2)
     m1_gap = t.m1_line + r["M1.b"] - 1e-6
     pins = channel.carriers(col, spec, m1_gap)
     for it, px in col.items():
         if it.kind == "join":
             continue
-        y0, y1 = {"padN": (lo_pad, split_lo), "padP": (split_hi, hi_pad)}.get(it.kind, (lo_pad, hi_pad))
-        if channel.full_channel(it, px, col, m1_gap):   # a pad with the other half free there
-            y0, y1 = lo_pad, hi_pad
+        y0, y1 = channel.m1_span(it, px, col, t, r)
         m = Rect("Metal1", round(px - t.m1_line / 2, 4), y0, round(px + t.m1_line / 2, 4), y1, it.net)
         s.add(m)
         if pins.get(it.net) is it:

@@ -89,6 +89,45 @@ def full_channel(it: Item, x: float, col: dict, m1_gap: float) -> bool:
                    for o, ox in col.items() if ox is not None)
 
 
+def m1_span(it: Item, x: float, col: dict, t, r) -> tuple[float, float]:
+    """y extent of the item's channel Metal1 (as drawn): a join from strap to strap, a pad to the
+    channel middle (or across it when the other half is free there), a line or stub across."""
+    if it.kind == "join":
+        return (round(t.n_pad_y - t.pad_m1_h / 2 - r["M1.b"] - 0.01, 4),
+                round(t.p_pad_y + t.pad_m1_h / 2 + r["M1.b"] + 0.01, 4))
+    lo_pad = round(t.n_pad_y - t.pad_m1_h / 2, 4)
+    hi_pad = round(t.p_pad_y + t.pad_m1_h / 2, 4)
+    mid = (t.chan_lo + t.chan_hi) / 2
+    split_lo, split_hi = t.snap(mid - r["M1.b"] / 2), t.snap(mid + r["M1.b"] / 2)
+    if full_channel(it, x, col, t.m1_line + r["M1.b"] - 1e-6):
+        return lo_pad, hi_pad
+    return {"padN": (lo_pad, split_lo), "padP": (split_hi, hi_pad)}[it.kind]
+
+
+def m1e_clean(col: dict, t, r) -> bool:
+    """Rule M1.e, exactly as the kit deck checks it: where same-net Metal1 lines overlap into a
+    piece at least M1.e_w wide (both ways), no other net's Metal1 may run beside that piece
+    closer than M1.e over more than M1.e_cr."""
+    hw = t.m1_line / 2
+    rects = [(x - hw, x + hw, *m1_span(it, x, col, t, r), it.net) for it, x in col.items() if x is not None]
+    wide = []
+    for k, a in enumerate(rects):
+        for b in rects[k + 1:]:
+            if a[4] != b[4] or max(a[0], b[0]) > min(a[1], b[1]) + 1e-6:
+                continue
+            y0, y1 = max(a[2], b[2]), min(a[3], b[3])
+            x0, x1 = min(a[0], b[0]), max(a[1], b[1])
+            if x1 - x0 >= r["M1.e_w"] - 1e-6 and y1 - y0 >= r["M1.e_w"] - 1e-6:
+                wide.append((x0, x1, y0, y1, a[4]))
+    for w in wide:
+        for o in rects:
+            run = min(w[3], o[3]) - max(w[2], o[2])
+            gap = max(o[0] - w[1], w[0] - o[1])
+            if o[4] != w[4] and run > r["M1.e_cr"] + 1e-6 and gap < r["M1.e"] - 1e-6:
+                return False
+    return True
+
+
 def carriers(col: dict, spec: CellSpec, m1_gap: float) -> dict[str, Item] | None:
     """The item that carries each pin: on a site centre and across the whole channel."""
     out = {}
@@ -179,7 +218,7 @@ def assign(its: list[Item], spec: CellSpec, gx: list[float], cx: list[float], sd
 
     def place(k: int) -> bool:
         if k == len(order):
-            return carriers(out, spec, m1_gap) is not None
+            return carriers(out, spec, m1_gap) is not None and m1e_clean(out, t, r)
         budget[0] -= 1
         if budget[0] < 0:
             return False

@@ -8,6 +8,8 @@ Height 5.04 um (kit sg13g2_stdcell: 3.78 um). Status from the last `make check`.
 | sl_buf_2 | 2.88 | 14.52 | sg13g2_buf_2 | 9.07 | 1.60 | 6 | clean | match |
 | sl_buf_4 | 4.32 | 21.77 | sg13g2_buf_4 | 14.52 | 1.50 | 10 | clean | match |
 | sl_decap_4 | 1.92 | 9.68 | sg13g2_decap_4 | 7.26 | 1.33 | 2 | clean | match |
+| sl_dff_1 | 10.08 | 50.80 | sg13g2_dfrbpq_1 | 48.99 | 1.04 | 24 | clean | match |
+| sl_dff_2 | 10.56 | 53.22 | sg13g2_dfrbpq_2 | 50.80 | 1.05 | 26 | clean | match |
 | sl_ebuf_2 | 4.32 | 21.77 | sg13g2_ebufn_2 | 18.14 | 1.20 | 12 | clean | match |
 | sl_ebuf_4 | 6.72 | 33.87 | sg13g2_ebufn_4 | 27.22 | 1.24 | 20 | clean | match |
 | sl_ebuf_8 | 11.52 | 58.06 | sg13g2_ebufn_8 | 45.36 | 1.28 | 38 | clean | match |
@@ -19,7 +21,7 @@ Height 5.04 um (kit sg13g2_stdcell: 3.78 um). Status from the last `make check`.
 | sl_inv_1 | 1.92 | 9.68 | sg13g2_inv_1 | 5.44 | 1.78 | 2 | clean | match |
 | sl_inv_2 | 2.40 | 12.10 | sg13g2_inv_2 | 7.26 | 1.67 | 4 | clean | match |
 | sl_inv_4 | 3.84 | 19.35 | sg13g2_inv_4 | 10.89 | 1.78 | 8 | clean | match |
-| sl_mux2_1 | 4.80 | 24.19 | sg13g2_mux2_1 | 18.14 | 1.33 | 12 | clean | match |
+| sl_mux2_1 | 5.28 | 26.61 | sg13g2_mux2_1 | 18.14 | 1.47 | 12 | clean | match |
 | sl_mux2_2 | 5.28 | 26.61 | sg13g2_mux2_2 | 19.96 | 1.33 | 14 | clean | match |
 | sl_mux2_4 | 6.24 | 31.45 | sg13g2_mux2_2 | 19.96 | 1.58 | 18 | clean | match |
 | sl_nor2_1 | 2.40 | 12.10 | sg13g2_nor2_1 | 7.26 | 1.67 | 4 | clean | match |
@@ -29,3 +31,5 @@ Height 5.04 um (kit sg13g2_stdcell: 3.78 um). Status from the last `make check`.
 | sl_tielo | 1.92 | 9.68 | sg13g2_tielo | 7.26 | 1.33 | 2 | clean | match |
 
 Where the area goes: the row is 5.04/3.78 = 1.33x taller than the kit's, to fit both tap rings (each 0.3 um wide) and the Metal1 channel between them where the pins sit; every cell spends 0.72 um of its width between its Activ and the shared ring segments on its edges, and one site column per pin in the channel (pins on the site grid).
+
+Flip-flops (sl_dff_1, sl_dff_2): the kit has no plain D flip-flop (every kit flop has a reset), so they stand beside sg13g2_dfrbpq_1/2, which carry a reset ours does not.
