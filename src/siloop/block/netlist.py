@@ -3,8 +3,8 @@
 Every divider of the bank is a shift register of sl_dff_1 whose first flip-flop takes the NOR of
 its taps (the MC gate an sl_and2_1), exactly as `Divider.nor_inputs` / `and_gate` describe; its
 FB_CLK (Q[K-1]) drives the shared bus through an sl_ebuf_2.  SEL[2:0] picks the driver; the
-code after the last divider drives the bus low (sl_tielo into its own sl_ebuf), so the bus never
-floats.  The one-hot enables come from sl_mux4_1 (constant data, SEL[1:0] as selects) and an
+code after the last divider drives the bus low (its own sl_ebuf, data an inverted SEL bit that
+is 0 for that code), so the bus never floats.  The one-hot enables come from sl_mux4_1 (constant data, SEL[1:0] as selects) and an
 sl_and2_1 with SEL[2] when sl_mux4_1 is in the catalogue, else from an sl_nor3_1 of SEL literals.
 
 `usable` is the set of cells the block may use (built, characterised, every signal pin reachable
@@ -133,9 +133,11 @@ def divbank(usable: set[str], spec: str = BANK) -> Block:
     divs = parse_n(spec)
     b = Block("divbank", inputs=["clk", "mc", "sel[0]", "sel[1]", "sel[2]"], outputs=["bus"])
     fbs = [add_divider(b, d, usable) for d in divs]
-    b.add("tie_lo", "sl_tielo", ("L_LO",), L_LO="bus_idle")
-    sources = fbs + ["bus_idle"]
-    en = add_select(b, len(sources), usable)
+    en = add_select(b, len(fbs) + 1, usable)
+    # the idle driver's data is a SEL literal that is 0 whenever its code is selected (all ones
+    # for the last code): no tie cell, whose pin the router could not always reach
+    idle = len(fbs)
+    sources = fbs + [f"sel_n{max(j for j in range(3) if (idle >> j) & 1)}"]
     ebuf = next((c for c in EBUFS if c in usable), EBUFS[0])
     b.notes.append(f"bus drivers: {ebuf}")
     for i, (src, e) in enumerate(zip(sources, en)):

@@ -76,6 +76,9 @@ def prepare(run: Path, lib_dir: Path) -> Inputs:
     lef = REPO / "lib" / "siloop.lef"
     gds = REPO / "build" / "siloop.gds"
     if not gds.is_file():
-        raise SiloopError(f"{gds} missing: run `siloop build all` first")
+        from ..build import build
+        build("all", quiet=True)
+    if not gds.is_file():
+        raise SiloopError(f"{gds} missing after `siloop build all`")
     platform.write(run / "platform", lef, gds, local, usable)
     return Inputs(run=run, libs=local, block=block, full=full, cut=cut)

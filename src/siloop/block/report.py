@@ -40,9 +40,11 @@ def render(res: Result) -> str:
          "from that run (ORFS logs, the kit's DRC/LVS reports, Icarus, OpenSTA).", ""]
     if i.cut:
         L += ["**Stand-in run.** Not usable yet, so cut from the block: " + ", ".join(f"`{c}`" for c in i.cut)
-              + ". Their nets became block ports; in the simulation the cut flip-flops are modelled in "
-              "the testbench, everything else (divider NOR/AND logic, select decoder, bus drivers) "
-              "is the routed netlist of our cells. fmax needs the flip-flop and is left open.", ""]
+              + ". Their nets became block ports, and the layout, DRC, LVS and STA below are of the rest; "
+              "in the simulation the cut cells are modelled in the testbench (a flip-flop as "
+              "`always @(posedge clk) q <= d` from a random start, a bus driver as `assign Z = E ? A : 1'bz`), "
+              "everything else is the routed netlist of our cells. Without the flip-flop there is no "
+              "register path, so fmax is left open.", ""]
     libs = ", ".join(f"{c}: `{lib_name(p)}`" for c, p in i.libs.items())
     L += ["## Block", "", f"Liberty used: {libs}."]
     L += [f"- {n}" for n in i.block.notes]

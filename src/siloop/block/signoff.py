@@ -10,6 +10,7 @@ of the final GDS against the CDL written from the routed netlist with our cells'
 
 from __future__ import annotations
 
+import shutil
 from pathlib import Path
 
 import gdstk
@@ -57,7 +58,9 @@ def fill(gds: Path, top: str, work: Path) -> Path:
 
 
 def drc(gds: Path, top: str, work: Path, threads: int = 3) -> DrcResult:
-    """Kit DRC with density and antenna rules on the filled block."""
+    """Kit DRC with density and antenna rules on the filled block (in a fresh folder)."""
+    if work.exists():
+        shutil.rmtree(work)
     return run_drc(gds, top, work, density=True,
                    extra_args=["--antenna", f"--mp={threads}", f"--density_thr={threads}"])
 

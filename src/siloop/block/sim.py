@@ -6,7 +6,7 @@ checks each sampled sequence against `ring`: its period is the divider's modulus
 is a rotation of ring.fb_clk (four ones then six or seven zeros for 10/11).  The last code must
 hold the bus low.  Flip-flops start from random states (the dividers self-start): a flip-flop
 in the routed netlist gets its D net forced to a random value over the first edge; in a stand-in
-run the cut flip-flops are modelled in the testbench (and the report says so).
+run the cut flip-flops and bus drivers are modelled in the testbench (and the report says so).
 """
 
 from __future__ import annotations
@@ -53,14 +53,17 @@ def testbench(full: Block, cut: Block, spec: str = BANK, seed: int = 1) -> str:
     ports = set(cut.inputs) | set(cut.outputs)
     kept = {i.name for i in cut.insts}
     gone = [i for i in full.insts if i.name not in kept]
-    if any(i.cell != FF for i in gone):
-        raise SiloopError("the testbench models only cut flip-flops")
+    if any(i.cell != FF and not i.cell.startswith("sl_ebuf") for i in gone):
+        raise SiloopError("the testbench models only cut flip-flops and bus drivers")
     nets = sorted({n for i in gone for n in i.pins.values()} | ports)
     lines = ["`timescale 1ns/10ps", "module tb;", "  reg clk = 0;", "  reg mc = 0;", "  reg [2:0] sel = 0;"]
     lines += [f"  wire {n};" for n in nets if not n.startswith("sel[") and n not in ("clk", "mc")]
     conns = sorted({re.sub(r"\[\d+\]$", "", p) for p in ports})
     lines.append(f"  divbank dut ({', '.join(f'.{p}({p})' for p in conns)});")
-    for i in gone:                       # stand-in: the cut flip-flops, modelled here
+    for i in gone:                       # stand-in: the cut cells, modelled here
+        if i.cell.startswith("sl_ebuf"):
+            lines.append(f"  assign {i.pins['Z']} = {i.pins['E']} ? {i.pins['A']} : 1'bz;")
+            continue
         q = f"{i.name}_q"
         lines += [f"  reg {q} = 1'b{rng.randint(0, 1)};", f"  assign {i.pins['Q']} = {q};",
                   f"  always @(posedge clk) {q} <= {i.pins['D']};"]

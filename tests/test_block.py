@@ -1,0 +1,118 @@
+"""The divider bank: netlist from siloop.ring, stand-in cutting, testbench judging, pin access."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from siloop.block import netlist, prepare, sim, verilog
+from siloop.layout.geom import Rect, Shapes
+from siloop.ring import parse_n
+from siloop.verify.pinaccess import access_points
+
+REPO = Path(__file__).resolve().parents[1]
+ALL = {"sl_dff_1", "sl_inv_1", "sl_nor2_1", "sl_nor3_1", "sl_nor4_1", "sl_and2_1", "sl_ebuf_2",
+       "sl_tiehi", "sl_tielo", "sl_mux4_1"}
+
+
+def _simulate_comb(block, values):
+    """Evaluate the combinational cells of `block` for the given net values (dict, updated)."""
+    fn = {"sl_inv_1": lambda p: 1 - p["A"],
+          "sl_nor2_1": lambda p: 1 - (p["A"] | p["B"]),
+          "sl_nor3_1": lambda p: 1 - (p["A"] | p["B"] | p["C"]),
+          "sl_nor4_1": lambda p: 1 - (p["A"] | p["B"] | p["C"] | p["D"]),
+          "sl_and2_1": lambda p: p["A"] & p["B"],
+          "sl_tiehi": lambda p: 1, "sl_tielo": lambda p: 0,
+          "sl_mux4_1": lambda p: p[f"A{p['S0'] + 2 * p['S1']}"]}
+    for _ in range(len(block.insts)):
+        for i in block.insts:
+            if i.cell in fn:
+                ins = {k: values.get(n) for k, n in i.pins.items() if k not in i.outputs}
+                if None not in ins.values():
+                    values[i.pins[i.outputs[0]]] = fn[i.cell](ins)
+    return values
+
+
+@pytest.mark.parametrize("usable", [ALL, ALL - {"sl_mux4_1", "sl_and2_1", "sl_nor4_1"}])
+def test_each_divider_steps_as_ring_defines_it(usable):
+    b = netlist.divbank(usable)
+    for d in parse_n(netlist.BANK):
+        p = netlist.net_name(d)
+        for mc in d.mc_values:
+            for state in range(1 << d.k):
+                v = {f"{p}_q{i}": (state >> i) & 1 for i in range(d.k)}
+                v["mc"] = mc
+                v = _simulate_comb(b, v)
+                assert v[f"{p}_fb"] == d.feedback(state, mc), (d.key, state, mc)
+        ffs = [i for i in b.insts if i.cell == "sl_dff_1" and i.name.startswith(p + "_ff")]
+        assert len(ffs) == d.k
+
+
+@pytest.mark.parametrize("usable", [ALL, ALL - {"sl_mux4_1", "sl_and2_1"}])
+def test_exactly_one_bus_driver_enabled_per_code(usable):
+    b = netlist.divbank(usable)
+    drivers = [i for i in b.insts if i.cell.startswith("sl_ebuf")]
+    assert len(drivers) == len(parse_n(netlist.BANK)) + 1
+    for code in range(8):
+        v = _simulate_comb(b, {f"sel[{j}]": (code >> j) & 1 for j in range(3)})
+        on = [i for i in drivers if v[i.pins["E"]] == 1]
+        assert len(on) == 1 and on[0].name == f"bus_drv{code}"
+    idle = _simulate_comb(b, {f"sel[{j}]": 1 for j in range(3)})
+    assert idle[drivers[-1].pins["A"]] == 0
+
+
+def test_cut_missing_turns_cut_nets_into_ports():
+    b = netlist.divbank(ALL)
+    cut, gone = netlist.cut_missing(b, ALL - {"sl_dff_1"})
+    assert gone == ["sl_dff_1"]
+    assert "div7_fb" in cut.outputs and "div7_q0" in cut.inputs and "bus" in cut.outputs
+    assert "clk" not in cut.inputs
+
+
+def test_committed_netlist_is_current():
+    text = (REPO / "blocks" / "divbank" / "divbank.v").read_text()
+    assert text == verilog.write(prepare.full_block())
+
+
+def test_judge_reads_periods_and_patterns():
+    out = "\n".join(["SEL 0 MC 0 BITS " + "10" * 20, "SEL 1 MC 0 BITS " + "100" * 14,
+                     "SEL 2 MC 0 BITS " + "1100" * 10, "SEL 3 MC 0 BITS " + "11000" * 8,
+                     "SEL 4 MC 0 BITS " + "110000" * 7, "SEL 5 MC 0 BITS " + "1110000" * 6,
+                     "SEL 6 MC 0 BITS " + "1111000000" * 5, "SEL 6 MC 1 BITS " + "11110000000" * 5,
+                     "SEL 7 MC 0 BITS " + "0" * 40])
+    checks, idle = sim.judge(out)
+    assert idle and all(c.ok for c in checks)
+    bad = out.replace("11110000000" * 5, "11110000000" * 4 + "1111000000x")
+    assert not all(c.ok for c in sim.judge(bad)[0])
+
+
+def test_pin_access_sees_a_foreign_metal2_over_a_pin():
+    class Spec:
+        ports = ("A",)
+
+    class Lay:
+        spec = Spec()
+        shapes = Shapes()
+    pin = Rect("Metal1", 0.615, 1.42, 0.825, 3.2, net="A")
+    Lay.shapes.rects.append(pin)
+    Lay.shapes.pins["A"] = [pin]
+    assert access_points(Lay, "A")
+    Lay.shapes.rects.append(Rect("Metal2", 0.62, 0.9, 0.82, 3.7, net="other"))
+    assert not access_points(Lay, "A")
+    Lay.shapes.rects[-1] = Rect("Metal2", 0.62, 0.9, 0.82, 3.7, net="A")   # its own net: fine
+    assert access_points(Lay, "A")
+
+
+@pytest.mark.slow
+def test_shuttle_signs_off(tmp_path):
+    """The whole `siloop shuttle` (a few minutes): DRC clean with density, LVS match, periods."""
+    from siloop.block import flow
+    lib_dir = REPO / "lib"
+    if not (lib_dir / "siloop_typ.lib").is_file():
+        pytest.fail("lib/siloop_typ.lib missing: the shuttle needs our Liberty (`siloop lib`)")
+    res = flow.run(tmp_path / "shuttle", lib_dir, cores=2, say=lambda *_: None)
+    assert res.drc.clean, res.drc.counts
+    assert res.lvs.matched, res.lvs.reason
+    assert res.idle_low and all(c.ok for c in res.checks), res.checks
+    assert {t.corner for t in res.timing} >= {"typ", "slow"}

@@ -18,6 +18,7 @@ and the Python tool that draws, verifies, characterises and strike-tests it. See
 | `siloop template` | `docs/template.md`: the 5.04 um template and how each number derives from the rules |
 | `siloop build CELL\|all` | GDS + CDL/LEF/Verilog per cell in `build/cells/`, library views in `lib/` (cached, parallel) |
 | `siloop strike CELL\|div7\|hardening --corner typ` | critical charge per drain node (Magic RC extraction, double-exponential pulses, bisection, worst over the tau sweep) -> `build/strike/`, `docs/reports/strike/`; `div7`: recovery of the transistor-level divide-by-7 after Q strikes; `hardening`: the evidence for `rules/hardening.toml` |
+| `siloop shuttle` / `make shuttle` | the divider bank (`blocks/divbank/`, generated from `ring`) through ORFS with our own platform (written into `build/shuttle/platform`), the kit filler, the kit DRC with density and antenna, the kit LVS (deep), Icarus on the routed netlist and OpenSTA typ/slow -> `docs/reports/shuttle.md`; cells not yet built or characterised are cut and the report says so (`--lib-dir` names the Liberty folder) |
 | `siloop report` | `docs/reports/cells.md`: area vs the kit cells, last kit DRC/LVS status |
 
 Every sub-command has `--help`. Errors are one line on stderr with a non-zero exit; results are
