@@ -6,7 +6,7 @@ SILOOP  := $(VENV)/bin/siloop
 PYTEST  := $(VENV)/bin/pytest
 export PDK := ihp-sg13g2
 
-.PHONY: all install build test check quick ring rules bench strike clean
+.PHONY: all install build test check quick ring rules bench strike damage hardening clean
 
 all: build
 
@@ -30,9 +30,18 @@ test: install
 quick: install
 	$(PYTEST) -q -m "not slow"
 
-check: install
+check: install hardening
 	$(PYTEST) -q -m slow
 	$(SILOOP) report
+
+# Our hardening deck (tech/klayout/siloop_hardening.drc) on every cell and the abutment array.
+hardening: build
+	$(SILOOP) hardening all
+	$(SILOOP) hardening array
+
+# Damage tests: every damaged copy must fail a check; writes docs/reports/damage.md.
+damage: build
+	$(SILOOP) damage
 
 ring: install
 	$(SILOOP) ring --n 2..16,3/4,4/5,5/6,6/7,10/11

@@ -44,6 +44,18 @@ def _strike(args: argparse.Namespace) -> None:
         print(line)
 
 
+def _hardening(args: argparse.Namespace) -> None:
+    from .verify.hardening import run_command
+    for line in run_command(args.target, top=args.top):
+        print(line)
+
+
+def _damage(args: argparse.Namespace) -> None:
+    from .damage import command
+    for line in command.run(args.cells, jobs=args.jobs, quiet=args.quiet):
+        print(line)
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(
         prog="siloop",
@@ -106,6 +118,27 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--jobs", type=int, default=None, help="parallel workers (default: nproc)")
     s.add_argument("--quiet", action="store_true", help="no progress lines")
     s.set_defaults(func=_strike)
+
+    h = sub.add_parser(
+        "hardening", help="run our hardening deck (guard rings, tap distance, storage drains)",
+        description="Run tech/klayout/siloop_hardening.drc (KLayout, batch) against rules/hardening.toml "
+                    "on a built cell, every cell ('all'), the abutment array ('array') or a GDS file "
+                    "(with --top). Non-zero exit if any layout has a violation.")
+    h.add_argument("target", help="a cell, 'all', 'array' or FILE.gds")
+    h.add_argument("--top", default=None, help="top cell of FILE.gds")
+    h.set_defaults(func=_hardening)
+
+    dm = sub.add_parser(
+        "damage", help="damage tests: every damaged copy must fail one of our checks",
+        description="Apply the damage set to copies of the built cells, the abutment array and the div7 "
+                    "definition under build/damage/; run the checks cheapest first (ring, our deck, kit "
+                    "LVS, Netgen, kit DRC) until one fails; write docs/reports/damage.md. Non-zero exit "
+                    "if any damage survives.")
+    dm.add_argument("--cells", default=None, help="comma list of cells (default: all, plus array, storage case, div7; "
+                                                   "the report is written only for the full run)")
+    dm.add_argument("--jobs", type=int, default=None, help="parallel workers (default: $SILOOP_JOBS or 3)")
+    dm.add_argument("--quiet", action="store_true", help="no progress lines")
+    dm.set_defaults(func=_damage)
     return p
 
 

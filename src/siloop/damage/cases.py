@@ -1,0 +1,81 @@
+"""Targets the damage harness works on: catalogue cells, the synthetic storage case, the abutment array.
+
+A target is a GDS + CDL pair with its top cell and (for cells) its CellSpec and generated Layout,
+which tell the damage operations where each net's shapes are. The synthetic storage case
+(tests/cases/storage_latch.json) is a latch drawn by our own generator into build/cases/, so the
+storage-drain rule is exercised while the flip-flop is out of the catalogue.
+"""
+
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from siloop.build import BUILD, REPO, cell_dir
+from siloop.cells.rows import rows
+from siloop.cells.spec import CellSpec
+from siloop.errors import SiloopError
+from siloop.fsio import write_atomic
+
+CASES = REPO / "tests" / "cases"
+STORAGE_CASE = CASES / "storage_latch.json"
+
+
+@dataclass
+class Target:
+    """One undamaged thing to damage: a GDS with its top cell, its CDL, and how it was drawn."""
+
+    name: str
+    gds: Path
+    cdl: Path | None
+    spec: CellSpec | None = None
+    layout: object | None = None
+
+
+def spec_from_case(path: Path = STORAGE_CASE) -> CellSpec:
+    """The CellSpec of a synthetic case file (rows as in cells/rows.py)."""
+    try:
+        d = json.loads(Path(path).read_text())
+        return CellSpec(name=d["name"], inputs=tuple(d["inputs"]), outputs=tuple(d["outputs"]),
+                        function={}, kind="seq", storage=tuple(tuple(p) for p in d["storage"]),
+                        description=d.get("about", ""), **rows(d["n"], d["p"]))
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        raise SiloopError(f"bad case file {path}: {exc}") from None
+
+
+def draw_spec(spec: CellSpec, out_dir: Path) -> Target:
+    """Draw ``spec`` with our generator and write its GDS and CDL into ``out_dir``."""
+    from siloop.layout.cell import generate
+    from siloop.layout.gds import write_gds
+    from siloop.views.cdl import cdl
+    lay = generate(spec)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = write_gds([lay], out_dir / f"{spec.name}.gds")
+    c = write_atomic(out_dir / f"{spec.name}.cdl", cdl(spec))
+    return Target(spec.name, gds, c, spec, lay)
+
+
+def storage_case() -> Target:
+    spec = spec_from_case()
+    return draw_spec(spec, BUILD / "cases" / spec.name)
+
+
+def cell_target(name: str) -> Target:
+    """A built catalogue cell (run `siloop build` first)."""
+    from siloop.cells import get
+    from siloop.layout.cell import generate
+    spec = get(name)
+    d = cell_dir(name)
+    gds = d / f"{name}.gds"
+    if not gds.is_file():
+        raise SiloopError(f"{name} is not built: run `siloop build {name}`")
+    return Target(name, gds, d / f"{name}.cdl", spec, generate(spec))
+
+
+def array_target() -> Target:
+    """The abutment array of every catalogue cell (R0 and MX rows), as the kit DRC test builds it."""
+    from siloop.abut import abut_gds
+    from siloop.cells import catalogue
+    gds = abut_gds({n: cell_dir(n) / f"{n}.gds" for n in catalogue()}, BUILD / "abut" / "sl_abut.gds")
+    return Target("sl_abut", gds, None)

@@ -1,0 +1,176 @@
+# frozen_string_literal: true
+
+#=========================================================================================
+# siloop hardening deck: our own rules on top of the kit DRC (never instead of it).
+#
+# Checks a layout against rules/hardening.toml:
+#   RING  guard-ring continuity and rail contacts (pSD tap ring round NMOS, NWell tap ring round PMOS)
+#   TAP   tap distance: every transistor Activ within the table's tap_distance of its ring
+#   STOR  storage-node drain spacing (drains marked with text "siloop_storage:<net>" on TEXT 63/0)
+#
+# Run:
+#   klayout -b -r tech/klayout/siloop_hardening.drc -rd input=CELL.gds -rd report=OUT.lyrdb
+# Optional: -rd topcell=NAME  -rd hardening=rules/hardening.toml  -rd site=0.48
+#           -rd pairs="m1:m2;s1:s2"   (storage pairs; default: every two marked nets form a pair)
+#           -rd kit=$PDK_ROOT/ihp-sg13g2
+# Layer numbers are read from the kit's own layers_def.drc (kit layer names, no retyped numbers);
+# the hardening values from rules/hardening.toml; the site width (ring contact pitch) from the
+# published SITE in lib/siloop.lef. Exit code 0; the verdict is the number of items in the report.
+#=========================================================================================
+
+require 'pathname'
+
+here = Pathname.new(__FILE__).realpath.dirname
+repo = here.parent.parent
+
+def siloop_fail(msg)
+  $stderr.puts("siloop_hardening.drc: error: #{msg}")
+  exit(2)
+end
+
+siloop_fail('no input: pass -rd input=FILE.gds') if $input.to_s.empty?
+siloop_fail("input not found: #{$input}") unless File.file?($input.to_s)
+siloop_fail('no report: pass -rd report=FILE.lyrdb') if $report.to_s.empty?
+
+#================================================
+#---------------- Parameters --------------------
+#================================================
+
+# Hardening table: value of each [section] (a tiny TOML subset: we read only `value = <number>`).
+hard_path = $hardening.to_s.empty? ? (repo + 'rules' + 'hardening.toml').to_s : $hardening.to_s
+siloop_fail("hardening table not found: #{hard_path}") unless File.file?(hard_path)
+hard = {}
+section = nil
+File.readlines(hard_path).each do |line|
+  if (m = line.match(/^\s*\[([\w.]+)\]\s*$/))
+    section = m[1]
+  elsif section && (m = line.match(/^\s*value\s*=\s*([-+0-9.eE]+)\s*$/))
+    hard[section] = m[1].to_f
+  end
+end
+%w[guard_ring_width storage_drain_spacing tap_distance].each do |k|
+  siloop_fail("#{hard_path}: no value for [#{k}]") unless hard[k]
+end
+storage_spacing = hard['storage_drain_spacing']
+tap_distance = hard['tap_distance']
+ring_width = hard['guard_ring_width']   # only to span the ring across when testing contact gaps
+
+# Ring contact pitch: one Cont per site, the published SITE width of our LEF.
+site = $site.to_s.empty? ? nil : $site.to_f
+unless site
+  lef = (repo + 'lib' + 'siloop.lef').to_s
+  siloop_fail("no -rd site and no #{lef}") unless File.file?(lef)
+  m = File.read(lef).match(/SITE\s+\w+.*?SIZE\s+([0-9.]+)\s+BY/m)
+  siloop_fail("#{lef}: no SITE ... SIZE") unless m
+  site = m[1].to_f
+end
+
+# Kit layer numbers from the kit's own layer definitions.
+kit = $kit.to_s.empty? ? File.join(ENV['PDK_ROOT'].to_s, 'ihp-sg13g2') : $kit.to_s
+layers_def = File.join(kit, 'libs.tech', 'klayout', 'tech', 'drc', 'rule_decks', 'layers_def.drc')
+siloop_fail("kit layer definitions not found: #{layers_def}") unless File.file?(layers_def)
+kit_layers = {}
+File.read(layers_def).scan(/^\s*(\w+)\s*=\s*(?:get_polygons|labels)\((\d+),\s*(\d+)\)/) do |name, l, d|
+  kit_layers[name] = [l.to_i, d.to_i]
+end
+%w[activ_drw gatpoly_drw cont_drw metal1_drw metal1_text psd_drw nwell_drw text_drw prboundary_drw].each do |k|
+  siloop_fail("#{layers_def}: no #{k}") unless kit_layers[k]
+end
+
+source($input, $topcell.to_s.empty? ? nil : $topcell)
+report('siloop hardening deck', $report)
+flat
+verbose(false)
+
+#================================================
+#---------------- Layers ------------------------
+#================================================
+
+activ_drw = polygons(*kit_layers['activ_drw'])
+gatpoly_drw = polygons(*kit_layers['gatpoly_drw'])
+cont_drw = polygons(*kit_layers['cont_drw'])
+metal1_drw = polygons(*kit_layers['metal1_drw'])
+metal1_text = labels(*kit_layers['metal1_text'])
+psd_drw = polygons(*kit_layers['psd_drw'])
+nwell_drw = polygons(*kit_layers['nwell_drw'])
+text_drw = labels(*kit_layers['text_drw'])
+prboundary_drw = polygons(*kit_layers['prboundary_drw'])
+
+# Derived layers
+ptap = activ_drw.and(psd_drw).not(nwell_drw)          # p+ Activ in the substrate: pSD tap ring
+ntap = activ_drw.and(nwell_drw).not(psd_drw)          # n+ Activ in NWell: NWell tap ring
+nact = activ_drw.not(psd_drw).not(nwell_drw)          # n+ Activ in the substrate: NMOS
+pact = activ_drw.and(nwell_drw).and(psd_drw)          # p+ Activ in NWell: PMOS
+vss_rail = metal1_drw.interacting(metal1_text.texts('VSS')).not_interacting(metal1_text.texts('VDD'))
+vdd_rail = metal1_drw.interacting(metal1_text.texts('VDD')).not_interacting(metal1_text.texts('VSS'))
+
+#================================================
+#---------------- RING: guard rings -------------
+#================================================
+
+# RING.a: every NMOS Activ lies inside the hole of a closed p+ (pSD) tap ring.
+nact.not_inside(ptap.holes).output('RING.a', 'RING.a : NMOS Activ not enclosed by a closed pSD tap ring (p+ Activ loop)')
+
+# RING.b: every PMOS Activ lies inside the hole of a closed n+ (NWell) tap ring.
+pact.not_inside(ntap.holes).output('RING.b', 'RING.b : PMOS Activ not enclosed by a closed NWell tap ring (n+ Activ loop)')
+
+# RING.c: each pSD tap ring has Cont to the VSS rail (Metal1 labelled VSS, not shorted to VDD),
+# with no gap between its rail contacts wider than one site (one Cont per site).
+vss_cont = cont_drw.and(ptap).and(vss_rail)
+cont_drw.and(ptap).not(vss_rail).output('RING.c', 'RING.c : Cont on the pSD tap ring not landing on the VSS rail')
+ptap.not_interacting(vss_cont).output('RING.c', 'RING.c : pSD tap ring without Cont to the VSS rail')
+ptap.and(vss_rail).and(prboundary_drw).not(vss_cont.sized(site / 2.0, ring_width))
+    .output('RING.c', "RING.c : pSD tap ring under the VSS rail: Cont gap wider than one site (#{site} um)")
+
+# RING.d: each NWell tap ring has Cont to the VDD rail, one Cont per site.
+vdd_cont = cont_drw.and(ntap).and(vdd_rail)
+cont_drw.and(ntap).not(vdd_rail).output('RING.d', 'RING.d : Cont on the NWell tap ring not landing on the VDD rail')
+ntap.not_interacting(vdd_cont).output('RING.d', 'RING.d : NWell tap ring without Cont to the VDD rail')
+ntap.and(vdd_rail).and(prboundary_drw).not(vdd_cont.sized(site / 2.0, ring_width))
+    .output('RING.d', "RING.d : NWell tap ring under the VDD rail: Cont gap wider than one site (#{site} um)")
+
+# RING.f: every tap ring is a closed loop (it has a hole) or a solid block (a rectangle).
+ptap.with_holes(0).non_rectangles.output('RING.f', 'RING.f : pSD tap ring open (neither a closed loop nor a solid block)')
+ntap.with_holes(0).non_rectangles.output('RING.f', 'RING.f : NWell tap ring open (neither a closed loop nor a solid block)')
+
+# RING.e: no GatPoly over a tap ring (it would make a transistor out of the ring).
+gatpoly_drw.and(ptap.or(ntap)).output('RING.e', 'RING.e : GatPoly over a tap ring')
+
+#================================================
+#---------------- TAP: tap distance -------------
+#================================================
+
+# TAP.a: every point of an NMOS/PMOS Activ within tap_distance of the inner edge of its ring:
+# what is left of a ring hole shrunk by tap_distance must hold no transistor Activ.
+nact.and(ptap.holes.sized(-tap_distance))
+    .output('TAP.a', "TAP.a : NMOS Activ farther than #{tap_distance} um from its pSD tap ring")
+pact.and(ntap.holes.sized(-tap_distance))
+    .output('TAP.b', "TAP.b : PMOS Activ farther than #{tap_distance} um from its NWell tap ring")
+
+#================================================
+#---------------- STOR: storage-node drains -----
+#================================================
+
+# STOR.a: drains of the two nodes of a storage pair at least storage_drain_spacing apart, edge to
+# edge. A drain is the S/D diffusion (Activ not under GatPoly) holding a "siloop_storage:<net>" text.
+marker = 'siloop_storage:'
+sd = activ_drw.not(gatpoly_drw)
+nets = []
+text_drw.data.each { |t| nets << t.string[marker.length..] if t.string.start_with?(marker) }
+nets = nets.uniq.sort
+pairs = if $pairs.to_s.empty?
+          nets.combination(2).to_a
+        else
+          $pairs.to_s.split(';').map { |p| p.split(':') }
+        end
+pairs.each do |a, b|
+  next unless nets.include?(a) && nets.include?(b)
+  da = sd.interacting(text_drw.texts(marker + a))
+  db = sd.interacting(text_drw.texts(marker + b))
+  da.separation(db, storage_spacing.um, euclidian)
+    .output('STOR.a', "STOR.a : storage drains #{a} and #{b} closer than #{storage_spacing} um")
+  da.and(db).output('STOR.a', "STOR.a : storage nodes #{a} and #{b} on one drain")
+end
+# STOR.b: every storage marker sits on a drain (a marker off the diffusion checks nothing).
+text_drw.texts(marker + '*').not_interacting(sd)
+    .output('STOR.b', 'STOR.b : storage marker not on an S/D diffusion')

@@ -1,0 +1,118 @@
+"""Our hardening deck (tech/klayout/siloop_hardening.drc): clean on every cell and the abutment
+array, reads its values from rules/hardening.toml, and fires on the synthetic storage case when the
+table asks for more than the layout gives.
+
+Slow: runs KLayout in batch on every cell.
+"""
+
+import os
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from siloop.build import BUILD, build
+from siloop.cells import catalogue
+from siloop.damage.cases import array_target, storage_case
+from siloop.template import HARDENING
+from siloop.verify.hardening import DECK, hardening_cell, run_hardening
+
+pytestmark = pytest.mark.slow
+CELLS = list(catalogue())
+JOBS = int(os.environ.get("SILOOP_JOBS", "3"))
+
+
+@pytest.fixture(scope="module")
+def deck_results():
+    build("all", quiet=True)
+    with ThreadPoolExecutor(JOBS) as ex:
+        return dict(zip(CELLS, ex.map(hardening_cell, CELLS)))
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_deck_clean_on_cell(deck_results, name):
+    r = deck_results[name]
+    assert r.total == 0, f"{name}: hardening deck {r.counts}"
+
+
+def test_deck_clean_on_abutment_array(deck_results):
+    a = array_target()
+    r = run_hardening(a.gds, a.name, BUILD / "abut" / "hardening")
+    assert r.total == 0, f"abutment array: hardening deck {r.counts}"
+
+
+def _table(tmp_path, **values):
+    """A copy of rules/hardening.toml with some `value =` lines replaced."""
+    text, section, out = HARDENING.read_text(), None, []
+    for line in text.splitlines():
+        if line.startswith("["):
+            section = line.strip("[] ")
+        if line.startswith("value =") and section in values:
+            line = f"value = {values[section]}"
+        out.append(line)
+    p = tmp_path / "hardening.toml"
+    p.write_text("\n".join(out) + "\n")
+    return p
+
+
+def _deck(gds, top, report, table=None, pairs=None):
+    cmd = ["klayout", "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}",
+           "-rd", f"topcell={top}"]
+    if table:
+        cmd += ["-rd", f"hardening={table}"]
+    if pairs:
+        cmd += ["-rd", "pairs=" + ";".join(f"{a}:{b}" for a, b in pairs)]
+    return subprocess.run(cmd, capture_output=True, text=True)
+
+
+def _rules(report):
+    from siloop.verify.drc import parse_lyrdb
+    return parse_lyrdb(report)
+
+
+def test_storage_case_clean_at_table_spacing(tmp_path):
+    c = storage_case()
+    r = run_hardening(c.gds, c.name, tmp_path, pairs=list(c.spec.storage))
+    assert r.total == 0, r.counts
+    assert len(c.layout.shapes.marks) == 4      # both drains of Q and QN in both rows are marked
+
+
+def test_deck_reads_spacing_from_table(tmp_path):
+    """The same layout fails STOR.a once the table's spacing exceeds the drawn ~1.2 um."""
+    c = storage_case()
+    rep = tmp_path / "r.lyrdb"
+    p = _deck(c.gds, c.name, rep, table=_table(tmp_path, storage_drain_spacing=2.0), pairs=c.spec.storage)
+    assert p.returncode == 0, p.stderr
+    assert _rules(rep).get("STOR.a", 0) >= 2, _rules(rep)
+
+
+def test_deck_reads_tap_distance_from_table(tmp_path):
+    c = storage_case()
+    rep = tmp_path / "r.lyrdb"
+    p = _deck(c.gds, c.name, rep, table=_table(tmp_path, tap_distance=0.2))
+    assert p.returncode == 0, p.stderr
+    got = _rules(rep)
+    assert got.get("TAP.a", 0) >= 1 and got.get("TAP.b", 0) >= 1, got
+
+
+def test_deck_pairs_limit_the_storage_rule(tmp_path):
+    """With a pair list that does not name (Q, QN) the spacing rule does not compare them."""
+    c = storage_case()
+    rep = tmp_path / "r.lyrdb"
+    p = _deck(c.gds, c.name, rep, table=_table(tmp_path, storage_drain_spacing=2.0), pairs=[("m1", "m2")])
+    assert p.returncode == 0, p.stderr
+    assert "STOR.a" not in _rules(rep)
+
+
+def test_deck_bad_input_one_line_error(tmp_path):
+    p = _deck(tmp_path / "missing.gds", "x", tmp_path / "r.lyrdb")
+    assert p.returncode != 0
+    assert "siloop_hardening.drc: error: input not found" in p.stderr
+    assert not (tmp_path / "r.lyrdb").exists()
+
+
+def test_cli_unknown_cell_fails():
+    p = subprocess.run(["siloop", "hardening", "sl_nosuch"], capture_output=True, text=True,
+                       env={**os.environ, "PATH": f"{os.path.dirname(os.sys.executable)}:{os.environ['PATH']}"})
+    assert p.returncode == 1
+    assert p.stderr.strip().count("\n") == 0 and "unknown cell" in p.stderr
