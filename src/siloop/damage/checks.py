@@ -10,6 +10,7 @@ from __future__ import annotations
 import hashlib
 import json
 import re
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -99,6 +100,9 @@ def _kit_drc(c: Case) -> Verdict:
     return Verdict("kit_drc", r.total > 0, ", ".join(f"{k} {v}" for k, v in r.counts.items())[:200], r.counts)
 
 
+_LOCKS: dict[str, threading.Lock] = {}
+_LOCKS_GUARD = threading.Lock()
+
 RUN = {"ring": _ring, "deck": _deck, "kit_lvs": _kit_lvs, "netgen": _netgen, "kit_drc": _kit_drc}
 
 
@@ -106,9 +110,12 @@ def run_check(check: str, c: Case) -> Verdict:
     """Run one check (or read its cached verdict for identical inputs)."""
     key = _key(check, c)
     cached = CACHE / f"{key}.json"
-    if cached.is_file():
-        d = json.loads(cached.read_text())
-        return Verdict(check, d["caught"], d["detail"], d.get("extra", {}))
-    v = RUN[check](c)
-    write_atomic(cached, json.dumps({"caught": v.caught, "detail": v.detail, "extra": v.extra}))
-    return v
+    with _LOCKS_GUARD:
+        lock = _LOCKS.setdefault(key, threading.Lock())
+    with lock:       # one run per input: parallel damages of one cell share its undamaged baseline
+        if cached.is_file():
+            d = json.loads(cached.read_text())
+            return Verdict(check, d["caught"], d["detail"], d.get("extra", {}))
+        v = RUN[check](c)
+        write_atomic(cached, json.dumps({"caught": v.caught, "detail": v.detail, "extra": v.extra}))
+        return v
