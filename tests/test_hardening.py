@@ -116,3 +116,14 @@ def test_cli_unknown_cell_fails():
                        env={**os.environ, "PATH": f"{os.path.dirname(os.sys.executable)}:{os.environ['PATH']}"})
     assert p.returncode == 1
     assert p.stderr.strip().count("\n") == 0 and "unknown cell" in p.stderr
+
+
+def test_storage_case_is_kit_clean(tmp_path):
+    """The synthetic latch is a real layout: kit DRC clean and kit LVS matched against its CDL."""
+    from siloop.verify.drc import run_drc
+    from siloop.verify.lvs import run_lvs
+    c = storage_case()
+    drc = run_drc(c.gds, c.name, tmp_path / "drc")
+    assert drc.total == 0, drc.counts
+    lvs = run_lvs(c.gds, c.cdl, c.name, tmp_path / "lvs")
+    assert lvs.matched, lvs.reason
