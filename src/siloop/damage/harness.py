@@ -48,11 +48,16 @@ class Outcome:
         return not self.applicable or (self.caught_by is not None and self.baseline_ok)
 
 
+def catalogue_pairs():
+    from siloop.verify.hardening import catalogue_pairs as pairs
+    return pairs()
+
+
 def _case(t: Target, work, gds=None) -> Case:
     spec = t.spec
     return Case(name=t.name, work=work, gds=gds or t.gds, cdl=t.cdl,
                 devices=bool(spec.devices()) if spec else True,
-                pairs=tuple(spec.storage) if spec else ())
+                pairs=tuple(spec.storage) if spec else tuple(catalogue_pairs()))   # the array: every cell's
 
 
 def _gds_job(t: Target, dname: str, fn) -> Job:

@@ -6,14 +6,14 @@ cheapest first (ring -> deck -> kit_lvs -> netgen -> kit_drc) and stop at the fi
 that check is then run on the undamaged original, which must pass. 'pass' = the check ran and
 did not see the damage; empty = not run (an earlier check caught it, or it does not apply).
 
-Damages: 194; applicable 194; survived 0. Caught by: deck 95, kit_lvs 98, ring 1.
-Wall time of this run: 101 s (cached verdicts are reused).
+Damages: 212; applicable 210; survived 0. Caught by: deck 101, kit_lvs 108, ring 1.
+Wall time of this run: 137 s (cached verdicts are reused).
 
 | target | damage | what | ring | deck | kit_lvs | netgen | kit_drc |
 |---|---|---|---|---|---|---|---|
 | div7 | div7_tap_moved | NOR taps Q[1, 2] instead of Q[0, 1] | **caught** |  |  |  |  |
-| sl_abut | ring_gap_nwell | gap at x=984.00 in the NWell ring |  | **caught** (RING.b 1) |  |  |  |
-| sl_abut | ring_gap_psd | gap at x=984.00 in the pSD ring |  | **caught** (RING.a 1) |  |  |  |
+| sl_abut | ring_gap_nwell | gap at x=1333.44 in the NWell ring |  | **caught** (RING.b 1) |  |  |  |
+| sl_abut | ring_gap_psd | gap at x=1333.44 in the pSD ring |  | **caught** (RING.a 1) |  |  |  |
 | sl_and2_1 | cont_removed | gate-pad Cont of A |  | pass | **caught** |  |  |
 | sl_and2_1 | m1_open | input A line cut |  | pass | **caught** |  |  |
 | sl_and2_1 | m1_short | A shorted to B |  | pass | **caught** |  |  |
@@ -47,6 +47,24 @@ Wall time of this run: 101 s (cached verdicts are reused).
 | sl_decap_4 | ring_gap_psd | gap at x=0.96 in the pSD ring |  | **caught** (RING.a 1, RING.f 1) |  |  |  |
 | sl_decap_4 | ring_segment_removed | pSD ring top segment removed |  | **caught** (RING.a 1, RING.f 1) |  |  |  |
 | sl_decap_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) |  | pass | **caught** |  |  |
+| sl_dff_1 | cont_removed | gate-pad Cont of s2 |  | pass | **caught** |  |  |
+| sl_dff_1 | m1_open | input D line cut |  | pass | **caught** |  |  |
+| sl_dff_1 | m1_short | D shorted to CLK |  | pass | **caught** |  |  |
+| sl_dff_1 | pin_shifted | label D moved +0.48 um |  | pass | **caught** |  |  |
+| sl_dff_1 | ring_gap_nwell | gap at x=5.04 in the NWell ring |  | **caught** (RING.b 3, RING.f 1) |  |  |  |
+| sl_dff_1 | ring_gap_psd | gap at x=5.04 in the pSD ring |  | **caught** (RING.a 3, RING.f 1) |  |  |  |
+| sl_dff_1 | ring_segment_removed | pSD ring top segment removed |  | **caught** (RING.a 3, RING.f 1) |  |  |  |
+| sl_dff_1 | storage_drains_squeezed | n/a: sl_dff_1: no removable diffusion break between storage drains |  |  |  |  |  |
+| sl_dff_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) |  | pass | **caught** |  |  |
+| sl_dff_2 | cont_removed | gate-pad Cont of s2 |  | pass | **caught** |  |  |
+| sl_dff_2 | m1_open | input D line cut |  | pass | **caught** |  |  |
+| sl_dff_2 | m1_short | D shorted to CLK |  | pass | **caught** |  |  |
+| sl_dff_2 | pin_shifted | label D moved +0.48 um |  | pass | **caught** |  |  |
+| sl_dff_2 | ring_gap_nwell | gap at x=5.28 in the NWell ring |  | **caught** (RING.b 3, RING.f 1) |  |  |  |
+| sl_dff_2 | ring_gap_psd | gap at x=5.28 in the pSD ring |  | **caught** (RING.a 3, RING.f 1) |  |  |  |
+| sl_dff_2 | ring_segment_removed | pSD ring top segment removed |  | **caught** (RING.a 3, RING.f 1) |  |  |  |
+| sl_dff_2 | storage_drains_squeezed | n/a: sl_dff_2: no removable diffusion break between storage drains |  |  |  |  |  |
+| sl_dff_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) |  | pass | **caught** |  |  |
 | sl_ebuf_2 | cont_removed | gate-pad Cont of Ab |  | pass | **caught** |  |  |
 | sl_ebuf_2 | ebuf_a_e_swapped | pin labels A and E swapped |  | pass | **caught** |  |  |
 | sl_ebuf_2 | m1_open | input A line cut |  | pass | **caught** |  |  |
@@ -140,11 +158,11 @@ Wall time of this run: 101 s (cached verdicts are reused).
 | sl_inv_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) |  | pass | **caught** |  |  |
 | sl_mux2_1 | cont_removed | gate-pad Cont of A0 |  | pass | **caught** |  |  |
 | sl_mux2_1 | m1_open | input A0 line cut |  | pass | **caught** |  |  |
-| sl_mux2_1 | m1_short | A0 shorted to S |  | pass | **caught** |  |  |
+| sl_mux2_1 | m1_short | A1 shorted to X |  | pass | **caught** |  |  |
 | sl_mux2_1 | mux2_data_swapped | pin labels A0 and A1 swapped |  | pass | **caught** |  |  |
 | sl_mux2_1 | pin_shifted | label A0 moved +0.48 um |  | pass | **caught** |  |  |
-| sl_mux2_1 | ring_gap_nwell | gap at x=2.40 in the NWell ring |  | **caught** (RING.b 1, RING.f 1) |  |  |  |
-| sl_mux2_1 | ring_gap_psd | gap at x=2.40 in the pSD ring |  | **caught** (RING.a 1, RING.f 1) |  |  |  |
+| sl_mux2_1 | ring_gap_nwell | gap at x=2.64 in the NWell ring |  | **caught** (RING.b 1, RING.f 1) |  |  |  |
+| sl_mux2_1 | ring_gap_psd | gap at x=2.64 in the pSD ring |  | **caught** (RING.a 1, RING.f 1) |  |  |  |
 | sl_mux2_1 | ring_segment_removed | pSD ring top segment removed |  | **caught** (RING.a 1, RING.f 1) |  |  |  |
 | sl_mux2_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) |  | pass | **caught** |  |  |
 | sl_mux2_2 | cont_removed | gate-pad Cont of S |  | pass | **caught** |  |  |
