@@ -56,8 +56,10 @@ bench: install
 
 # Critical charge of the flip-flop at every corner, divider recovery, hardening evidence (reports in docs/reports/strike).
 strike: install
-	$(SILOOP) strike sg13g2_dfrbpq_1 --corner typ,slow,fast
+	$(SILOOP) strike sl_dff_1 --corner typ,slow,fast
+	$(SILOOP) strike sl_dff_2 --corner typ,slow,fast
 	$(SILOOP) strike sl_inv_1 --corner typ,slow,fast
+	$(SILOOP) strike sg13g2_dfrbpq_1 --corner typ
 	$(SILOOP) strike div7 --corner typ
 	$(SILOOP) strike hardening --corner typ
 

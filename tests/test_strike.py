@@ -24,7 +24,7 @@ from siloop.strike.pulse import TAUS, peak_param, source
 from siloop.strike.qcrit import find_qcrit
 from siloop.strike.states import states
 
-FF = divider.DEFAULT_FF        # the one line to change when sl_dff lands (see divider.DEFAULT_FF)
+FF = divider.DEFAULT_FF        # sl_dff_1
 TYP = corner("typ")
 PHASES = (0.6, 0.9)            # div7 test: two of divider.PHASES (the CLI runs all four)
 

@@ -37,7 +37,7 @@ from .nodes import drain_nodes
 from .pulse import source
 from .report import DOCS
 
-DEFAULT_FF = "sg13g2_dfrbpq_1"     # switch to "sl_dff_1" once our flip-flop is in the catalogue
+DEFAULT_FF = "sl_dff_1"             # our flip-flop (the kit's sg13g2_dfrbpq_1 can be named for comparison)
 N = 7
 T_CLK = 2e-9                       # 500 MHz
 RAMP = 40e-12

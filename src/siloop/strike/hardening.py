@@ -1,7 +1,7 @@
 """`siloop strike hardening`: the strike numbers behind each entry of rules/hardening.toml.
 
 Reference charge: Qs, the smallest finite Qcrit of the flip-flop's nodes (its weakest storage
-node) from its strike campaign at the corner (``divider.DEFAULT_FF`` until sl_dff lands). Each
+node) from its strike campaign at the corner (``divider.DEFAULT_FF``: sl_dff_1). Each
 entry is evaluated with the collection model (siloop.strike.collection) at the chosen value and
 at a worse one, against one criterion: the geometric mechanism must need at least ``MARGIN``
 times the charge (or LET) of a plain single-node upset of Qs, so the layout value does not erode
