@@ -6,7 +6,7 @@ SILOOP  := $(VENV)/bin/siloop
 PYTEST  := $(VENV)/bin/pytest
 export PDK := ihp-sg13g2
 
-.PHONY: all install build test check quick ring rules bench strike clean
+.PHONY: all install build lib test check quick ring rules bench strike clean
 
 all: build
 
@@ -18,9 +18,21 @@ $(VENV)/.installed: pyproject.toml
 
 install: $(VENV)/.installed
 
+# JOBS=n caps the parallel simulations of `siloop lib` and of the tests (default: all cores).
+JOBS    ?=
+JOBS_ARG := $(if $(JOBS),--jobs $(JOBS),)
+ifneq ($(JOBS),)
+export SILOOP_JOBS := $(JOBS)
+endif
+
 build: install
 	$(SILOOP) ring --n 2..16,3/4,4/5,5/6,6/7,10/11 --out build/ring.json
 	$(SILOOP) build all
+	$(SILOOP) lib --corner typ,slow,fast $(JOBS_ARG)
+
+# Liberty of every cell at the three corners (cached under build/lib; lib/siloop_<corner>.lib).
+lib: install
+	$(SILOOP) lib --corner typ,slow,fast $(JOBS_ARG)
 
 # The CI test command: the quick tests plus the slow ones that run the kit tools on every cell.
 test: install
@@ -44,6 +56,7 @@ bench: install
 	$(VENV)/bin/python bench/ring_enum.py
 	$(VENV)/bin/python bench/build_check.py
 	$(VENV)/bin/python bench/strike_cell.py
+	$(VENV)/bin/python bench/lib_char.py $(JOBS_ARG)
 
 # Critical charge of the flip-flop at every corner, divider recovery, hardening evidence (reports in docs/reports/strike).
 strike: install

@@ -43,6 +43,11 @@ def _strike(args: argparse.Namespace) -> None:
                             quiet=args.quiet, charge=args.charge):
         print(line)
 
+def _lib(args: argparse.Namespace) -> None:
+    from .lib.run import run
+    for path in run(args.corner, args.cells or None, jobs=args.jobs, quiet=args.quiet):
+        print(f"wrote {path}")
+
 
 def build_parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(
@@ -106,6 +111,18 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--jobs", type=int, default=None, help="parallel workers (default: nproc)")
     s.add_argument("--quiet", action="store_true", help="no progress lines")
     s.set_defaults(func=_strike)
+
+    li = sub.add_parser(
+        "lib", help="characterise the cells into Liberty (lib/siloop_<corner>.lib)",
+        description="Characterise each cell from its Magic RC extraction in ngspice (NLDM delay and "
+                    "transition, internal and leakage power, pin capacitance, setup/hold, tristate "
+                    "timing) at each corner, in parallel and cached under build/lib, and write "
+                    "lib/siloop_<corner>.lib once every cell succeeded.")
+    li.add_argument("--corner", default="typ", help="comma-separated corners: typ, slow, fast (default: %(default)s)")
+    li.add_argument("cells", nargs="*", help="cells to characterise (default: the whole catalogue)")
+    li.add_argument("--jobs", type=int, default=None, help="parallel workers (default: nproc)")
+    li.add_argument("--quiet", action="store_true", help="no progress lines")
+    li.set_defaults(func=_lib)
     return p
 
 

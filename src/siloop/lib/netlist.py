@@ -1,0 +1,34 @@
+"""RC netlists for characterisation: Magic extraction (R and C) of a cell's GDS, cached.
+
+The extracted deck gets ``pre_layout=0`` on every device (the parasitics are extracted; the
+model's estimated fringe caps would count them twice). Cached under build/lib/extract/<cell>
+by a hash of the GDS file and the extraction script.
+"""
+
+from __future__ import annotations
+
+import hashlib
+from pathlib import Path
+
+from siloop.build import BUILD
+from siloop.fsio import write_atomic
+from siloop.verify.extract import TEMPLATE, magic_extract
+from siloop.verify.function import prepare_netlist, subckt_ports
+
+EXTRACT_DIR = BUILD / "lib" / "extract"
+
+
+def rc_netlist(gds: Path, cell: str) -> tuple[Path, tuple[str, ...]]:
+    """(path of the prepared RC netlist of ``cell``, its .subckt port order)."""
+    h = hashlib.sha256(cell.encode())
+    h.update(Path(gds).read_bytes())
+    h.update(TEMPLATE.read_bytes())
+    key = h.hexdigest()[:16]
+    work = EXTRACT_DIR / cell
+    out = work / f"{cell}_rc_sim.spice"
+    stamp = work / "inputs.hash"
+    if not (out.is_file() and stamp.is_file() and stamp.read_text().strip() == key):
+        raw = magic_extract(gds, cell, work, rc=True, caps=True)
+        write_atomic(out, prepare_netlist(raw.read_text()))
+        write_atomic(stamp, key + "\n")
+    return out, tuple(subckt_ports(out.read_text(), cell))

@@ -1,0 +1,147 @@
+"""Tristate arcs: enable (Z -> driven) and disable (driven -> Z) tables.
+
+Enable: per (slew, load) point the output is first driven to the opposite value, disabled (it
+floats there on its load), the data inputs are set for the new value, and the enable pin then
+ramps with the point's slew: delay 50 %-50 %, transition and internal energy of the output
+edge; both output edges in one point. The enable pin's disabling ramps have the point's slew
+too, and give its capacitance for that direction.
+
+Disable: the output is held at VDD/2 by a voltage source, so the load plays no part; the
+disable time is from the enable pin's 50 % crossing to the output current falling to 10 %
+of its driven value. The table is flat in load (one simulation per slew, copied across the
+loads). Disable arcs carry no transition table: a released output does not move by itself.
+"""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+from siloop.errors import SiloopError
+from siloop.lib import measure
+from siloop.lib.arcs import Arc, tristate_data_sides
+from siloop.lib.bench import Point, const, node, simulate
+from siloop.lib.corners import Corner
+from siloop.lib.model import CellModel
+from siloop.lib.nldm import EPS, Grid, T0, empty_tables, point_error, settle, store_edge
+from siloop.lib.thresholds import Thresholds
+
+FAST = 20e-12        # ramp of the preparatory (unmeasured) input moves (s)
+OFF_FRACTION = 0.1   # disabled: output current below 10 % of its driven value
+
+
+def _steps(pts, t: float, ramp: float, v_from: float, v_to: float):
+    if v_from != v_to:
+        pts += [(t, v_from), (t + ramp, v_to)]
+
+
+def enable_tables(model: CellModel, corner: Corner, thr: Thresholds, arc: Arc, grid: Grid,
+                  work: Path) -> dict:
+    vdd = corner.vdd
+    sides = tristate_data_sides(model, arc)
+    en = 0 if model.three_state[arc.out] and _dis(model, arc, sides[1], 1) else 1
+    dis = 1 - en
+    points, windows, disables = [], {}, {}
+    for i, s in enumerate(grid.slews):
+        for j, c in enumerate(grid.loads):
+            ramp = thr.ramp(s)
+            st = settle(c)
+            # phases: drive opposite -> disable -> set data -> enable (measure); twice
+            waves = {p: [(0.0, sides[0][p] * vdd)] for p in sides[0]}
+            waves[arc.pin] = [(0.0, en * vdd)]
+            t = T0
+            for k, target in enumerate((1, 0)):
+                before = sides[1 - target]
+                for p in before:                       # drive the opposite value
+                    _steps(waves[p], t, FAST, waves[p][-1][1], before[p] * vdd)
+                t += FAST + st
+                _steps(waves[arc.pin], t, ramp, waves[arc.pin][-1][1], dis * vdd)   # disable
+                disables[f"p{i}_{j}{'ab'[k]}x"] = (t, t + ramp)
+                t += ramp + 0.2e-9
+                for p in sides[target]:                # set the data for the new value
+                    _steps(waves[p], t, FAST, waves[p][-1][1], sides[target][p] * vdd)
+                t += FAST + 0.3e-9
+                t_en = t
+                _steps(waves[arc.pin], t, ramp, waves[arc.pin][-1][1], en * vdd)     # enable
+                t += ramp + st
+                tag = f"p{i}_{j}{'ab'[k]}"
+                odir = "rise" if target else "fall"
+                windows[tag] = (t_en - EPS, t - EPS, odir)
+            meas = []
+            for tag, (tf, tt, odir) in windows.items():
+                if tag.startswith(f"p{i}_{j}"):
+                    idir = "rise" if en else "fall"
+                    meas += measure.edge_lines(tag, arc.pin, idir, arc.out, odir, tf, tt, vdd, thr,
+                                               ramp=(tf + EPS, tf + EPS + thr.ramp(grid.slews[i])))
+            for tag in (f"p{i}_{j}ax", f"p{i}_{j}bx"):
+                meas += measure.edge_lines(tag, arc.pin, "", None, "", 0, 0, vdd, thr, delay=False,
+                                           energy=False, ramp=disables[tag])
+            loads = {o: (c if o == arc.out else grid.loads[0]) for o in model.outputs}
+            points.append(Point({p: w for p, w in waves.items()}, loads, t + 0.1e-9, meas))
+    name = f"enable_{arc.pin}_{arc.out}".lower()
+    res = simulate(model, corner, points, work, name)
+    log = Path(work) / f"{name}.out"
+    tab = empty_tables(grid)
+    idir = "rise" if en else "fall"
+    charges = {"rise": [], "fall": []}
+    for i in range(len(grid.slews)):
+        for j in range(len(grid.loads)):
+            for tag_k in "ab":
+                tag = f"p{i}_{j}{tag_k}"
+                tf, tt, odir = windows[tag]
+                fail = lambda what: point_error(model, corner, f"{arc.label} (output {odir})", i, j, grid,
+                                                what, log)
+                store_edge(tab, res, tag, (tf, tt), odir, i, j, grid, vdd, thr, fail)
+                q = measure.charge(res, tag)
+                if q is None:
+                    raise fail("input charge")
+                charges[idir].append(abs(q))
+                q = measure.charge(res, tag + "x")
+                if q is None:
+                    raise point_error(model, corner, f"{arc.label} (disabling)", i, j, grid, "input charge", log)
+                charges["fall" if en else "rise"].append(abs(q))
+    tab["pin_charge"] = charges
+    return tab
+
+
+def _dis(model: CellModel, arc: Arc, side: dict[str, int], lvl: int) -> bool:
+    from siloop.lib.arcs import disabled
+    return disabled(model, arc.out, {**side, arc.pin: lvl})
+
+
+def disable_tables(model: CellModel, corner: Corner, thr: Thresholds, arc: Arc, grid: Grid,
+                   work: Path) -> dict:
+    vdd = corner.vdd
+    sides = tristate_data_sides(model, arc)
+    en = 0 if _dis(model, arc, sides[1], 1) else 1
+    dis = 1 - en
+    idir = "rise" if dis else "fall"
+
+    points = []
+    for i, s in enumerate(grid.slews):
+        ramp = thr.ramp(s)
+        for k, driven in enumerate((0, 1)):      # cell_rise: released from 0; cell_fall: from 1
+            waves = {p: const(v * vdd) for p, v in sides[driven].items()}
+            t_dis = T0 + 0.5e-9
+            waves[arc.pin] = [(0.0, en * vdd), (t_dis, en * vdd), (t_dis + ramp, dis * vdd)]
+            tag = f"s{i}{'rf'[k]}"
+            h = thr.delay * vdd
+            iz = f"i(vh{'x'}_{arc.out})".lower()
+            meas = [f"meas tran {tag}_i0 FIND {iz} AT={t_dis - EPS:.6g}",
+                    f"let {tag}_thr = {OFF_FRACTION} * {tag}_i0",
+                    f"meas tran {tag}_d TRIG v({node(arc.pin)}) VAL={h:.6g} TD={t_dis - EPS:.6g} "
+                    f"{'RISE' if dis else 'FALL'}=1 TARG {iz} VAL=$&{tag}_thr TD={t_dis - EPS:.6g} CROSS=1"]
+            points.append(Point(waves, {o: grid.loads[0] for o in model.outputs},
+                                t_dis + ramp + 2e-9, meas))
+    name = f"disable_{arc.pin}_{arc.out}".lower()
+    res = simulate(model, corner, points, work, name, holds={arc.out: vdd / 2})
+    log = Path(work) / f"{name}.out"
+    n, m = len(grid.slews), len(grid.loads)
+    tab = {"cell_rise": [[0.0] * m for _ in range(n)], "cell_fall": [[0.0] * m for _ in range(n)]}
+    for i in range(n):
+        for k, key in enumerate(("cell_rise", "cell_fall")):
+            d = res.get(f"s{i}{'rf'[k]}_d")
+            if d is None:
+                raise SiloopError(f"{model.name} ({corner.name}) arc {arc.label} ({idir} {arc.pin}) point "
+                                  f"slew={grid.slews[i] * 1e9:.4g} ns: disable time not measured (log: {log})")
+            tab[key][i] = [d] * m
+    return tab

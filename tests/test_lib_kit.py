@@ -1,0 +1,76 @@
+"""The engine proven on the kit's own cells: sg13g2_inv_1, nor2_1, mux2_1, dfrbpq_1 and ebufn_2,
+Magic-extracted from the kit GDS and characterised exactly as our cells are, against the kit's
+typ Liberty at its own index points. Writes docs/reports/lib_vs_kit.md. The aims of issue 7
+are asserted as stated: delay and transition median within 5 %, pin capacitance within 5 %."""
+
+from __future__ import annotations
+
+import os
+import statistics
+
+import pytest
+
+from siloop.errors import SiloopError
+from siloop.fsio import write_atomic
+from siloop.lib.arcs import Arc
+from siloop.lib.corners import CORNERS
+from siloop.lib.kit_cells import kit_model
+from siloop.lib.kit_compare import KIT_CELLS, REPORT, report, run_kit
+from siloop.lib.nldm import Grid, characterise_arc
+from siloop.lib.thresholds import from_kit
+
+pytestmark = pytest.mark.slow
+
+
+@pytest.fixture(scope="module")
+def kit():
+    res = run_kit(KIT_CELLS, jobs=int(os.environ.get("SILOOP_JOBS", "0")) or None)
+    write_atomic(REPORT, report(res))
+    return res
+
+
+def _all(kit, q):
+    return [abs(e) for r in kit.values() for e in r["errors"][q]]
+
+
+def test_delay_median_within_5_percent(kit):
+    assert statistics.median(_all(kit, "delay")) < 0.05
+
+
+def test_transition_median_within_5_percent(kit):
+    assert statistics.median(_all(kit, "transition")) < 0.05
+
+
+@pytest.mark.parametrize("cell", KIT_CELLS)
+def test_pin_capacitance_within_5_percent(kit, cell):
+    errs = kit[cell]["errors"]["pin_cap"]
+    assert errs and max(abs(e) for e in errs) < 0.05, errs
+
+
+def test_flipflop_has_setup_hold_and_clock(kit):
+    rec = kit["sg13g2_dfrbpq_1"]["record"]
+    assert set(rec["constraints"]) == {"setup", "hold"}
+    for kind in ("setup", "hold"):
+        assert set(rec["constraints"][kind]) == {"rise", "fall"}
+    types = {a["type"] for a in rec["arcs"]}
+    assert types == {"rising_edge", "clear"}
+    assert rec["clock_pins"] == ["CLK"] and rec["ff"]["clocked_on"] == "CLK"
+    # setup and hold compared with the kit's: within 100 ps median (they are small differences
+    # of large numbers; the report gives the numbers)
+    assert statistics.median(abs(e) for e in kit["sg13g2_dfrbpq_1"]["errors"]["setup_hold"]) < 100e-12
+
+
+def test_tristate_has_enable_and_disable(kit):
+    rec = kit["sg13g2_ebufn_2"]["record"]
+    assert {a["type"] for a in rec["arcs"]} == {"combinational", "three_state_enable", "three_state_disable"}
+    dis = next(a for a in rec["arcs"] if a["type"] == "three_state_disable")
+    assert all(v > 0 for row in dis["tables"]["cell_rise"] for v in row)
+
+
+def test_failed_simulation_names_cell_arc_and_point(tmp_path):
+    m = kit_model("sg13g2_inv_1")
+    wrong = Arc("A", "Y", "combinational", "positive_unate", ())     # an inverter does not rise on A rising
+    g = Grid((0.0186e-9, 0.3294e-9), (1e-15, 20e-15))
+    with pytest.raises(SiloopError, match=r"sg13g2_inv_1 \(typ\) arc A->Y:combinational .*point slew=0.0186 ns "
+                                          r"load=0.001 pF: measure delay failed"):
+        characterise_arc(m, CORNERS["typ"], from_kit(), wrong, g, tmp_path)

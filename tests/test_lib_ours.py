@@ -1,0 +1,161 @@
+"""`siloop lib` on our cells at typ, slow and fast: the Liberty files parse in liberty-parser,
+OpenSTA (no warnings) and Yosys; a netlist synthesised onto the typ library times in OpenSTA;
+the tables are physically sane; the Verilog specify delays are the typ Liberty's; a failure
+leaves no partial .lib."""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from siloop.build import LIB_DIR
+from siloop.cells import catalogue
+from siloop.errors import SiloopError
+from siloop.lib import run as librun
+from siloop.lib.corners import parse_corners
+from siloop.lib.specify import POINT
+
+pytestmark = pytest.mark.slow
+CORNERS = ("typ", "slow", "fast")
+LOGIC = [n for n, s in catalogue().items() if s.kind == "logic"]
+
+
+@pytest.fixture(scope="module")
+def libs() -> dict[str, Path]:
+    paths = librun.run(",".join(CORNERS), jobs=int(os.environ.get("SILOOP_JOBS", "0")) or None, quiet=True)
+    return {p.stem.split("_", 1)[1]: p for p in paths}
+
+
+@pytest.fixture(scope="module")
+def parsed(libs):
+    return {c: parse_liberty(p.read_text()) for c, p in libs.items()}
+
+
+def test_every_cell_in_every_corner(parsed):
+    for c in CORNERS:
+        names = {str(g.args[0]) for g in parsed[c].get_groups("cell")}
+        assert names == set(catalogue()), c
+
+
+def _cell_rise(lib, cell, pin="A"):
+    g = lib.get_group("cell", cell)
+    for p in g.get_groups("pin"):
+        for t in p.get_groups("timing"):
+            if str(t["related_pin"]).strip('"') == pin:
+                return np.array(t.get_groups("cell_rise")[0].get_array("values"), float)
+    raise KeyError(cell)
+
+
+def test_tables_monotonic_and_corners_ordered(parsed):
+    for cell in LOGIC:
+        typ = _cell_rise(parsed["typ"], cell)
+        assert typ.shape == (7, 7)
+        assert np.all(np.diff(typ, axis=1) > 0), f"{cell}: delay must grow with load"
+        slow, fast = _cell_rise(parsed["slow"], cell), _cell_rise(parsed["fast"], cell)
+        assert np.all(slow > typ) and np.all(fast < typ), f"{cell}: slow > typ > fast"
+
+
+def test_drive_strength_shows(parsed):
+    lib = parsed["typ"]
+    # the same absolute load (index 1 of inv_1 = 0.0234 pF; index 1 of inv_4 = 0.0936 pF):
+    # at 4x the load the 4x inverter is about as fast as the 1x one
+    r1, r4 = _cell_rise(lib, "sl_inv_1")[1, 1], _cell_rise(lib, "sl_inv_4")[1, 1]
+    assert 0.6 < r4 / r1 < 1.4
+
+
+def test_leakage_and_pin_caps_present(parsed):
+    for cell in LOGIC:
+        g = parsed["typ"].get_group("cell", cell)
+        assert float(g["cell_leakage_power"]) > 0
+        spec = catalogue()[cell]
+        assert len(g.get_groups("leakage_power")) == 2 ** len(spec.inputs)
+        for p in spec.inputs:
+            cap = float(g.get_group("pin", p)["capacitance"])
+            assert 0.5e-3 < cap < 20e-3, f"{cell}.{p}: {cap} pF"
+
+
+def test_operating_conditions(parsed):
+    for name, c in zip(CORNERS, parse_corners(",".join(CORNERS))):
+        oc = parsed[name].get_groups("operating_conditions")[0]
+        assert float(oc["voltage"]) == c.vdd and float(oc["temperature"]) == c.temp
+
+
+needs_sta = pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA not on PATH")
+needs_yosys = pytest.mark.skipif(not shutil.which("yosys"), reason="Yosys not on PATH")
+
+
+@needs_sta
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads_without_warnings(libs, corner, tmp_path):
+    tcl = tmp_path / "r.tcl"
+    tcl.write_text(f"read_liberty {libs[corner]}\nputs SILOOP_OK\n")
+    r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    out = r.stdout + r.stderr
+    assert "SILOOP_OK" in out and not re.search(r"(?i)warning|error", out), out
+
+
+@needs_yosys
+@pytest.mark.parametrize("corner", CORNERS)
+def test_yosys_reads(libs, corner):
+    r = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {libs[corner]}"], capture_output=True,
+                       text=True, timeout=120)
+    assert r.returncode == 0 and "ERROR" not in r.stdout + r.stderr, r.stdout + r.stderr
+
+
+DESIGN = """
+module top (input a, b, c, d, output y, z);
+  assign y = ~((a | b) & (c | ~d));
+  assign z = a & b & c & d;
+endmodule
+"""
+
+
+@needs_sta
+@needs_yosys
+def test_synthesised_netlist_times_in_opensta(libs, tmp_path):
+    (tmp_path / "top.v").write_text(DESIGN)
+    lib = libs["typ"]
+    r = subprocess.run(["yosys", "-q", "-p", f"read_verilog {tmp_path / 'top.v'}; synth -top top; "
+                        f"abc -liberty {lib}; opt_clean; write_verilog -noattr {tmp_path / 'net.v'}"],
+                       capture_output=True, text=True, timeout=300, env={**os.environ, "TMPDIR": "/tmp"})
+    assert r.returncode == 0, r.stdout + r.stderr
+    net = (tmp_path / "net.v").read_text()
+    assert "sl_" in net
+    (tmp_path / "t.tcl").write_text(
+        f"read_liberty {lib}\nread_verilog {tmp_path / 'net.v'}\nlink_design top\n"
+        "create_clock -name vclk -period 5\nset_input_delay 0 -clock vclk [all_inputs]\n"
+        "set_output_delay 0 -clock vclk [all_outputs]\nset_load 0.01 [all_outputs]\n"
+        "set_input_transition 0.05 [all_inputs]\nreport_checks -digits 4\n")
+    r = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / "t.tcl")], capture_output=True, text=True,
+                       timeout=120)
+    out = r.stdout + r.stderr
+    m = re.search(r"([\d.]+)\s+data arrival time", out)
+    assert m, out
+    assert 0.02 < float(m.group(1)) < 2.0, out            # a few gates: tens to hundreds of ps
+    assert "sl_" in out and not re.search(r"(?i)warning", out), out
+
+
+def test_verilog_specify_from_typ_liberty(parsed):
+    v = (LIB_DIR / "siloop.v").read_text()
+    for cell in LOGIC:
+        rise = _cell_rise(parsed["typ"], cell)[POINT]
+        body = v.split(f"module {cell} ", 1)[1].split("endmodule", 1)[0]
+        assert "from lib/siloop_typ.lib" in body
+        m = re.search(r"\(A => \w+\) = \(([\d.]+), ([\d.]+)\);", body)
+        assert m and float(m.group(1)) == pytest.approx(rise, abs=6e-4), cell
+
+
+def test_failure_leaves_no_partial_lib(monkeypatch, tmp_path):
+    def boom(*a, **k):
+        raise SiloopError("sl_inv_1 (slow) arc A->Y: simulated failure")
+    monkeypatch.setattr(librun, "characterise", boom)
+    with pytest.raises(SiloopError, match="sl_inv_1"):
+        librun.run("typ,slow", out_dir=tmp_path)
+    assert list(tmp_path.iterdir()) == []
