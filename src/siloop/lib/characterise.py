@@ -84,7 +84,6 @@ def _jobs(task: Task) -> list[tuple]:
 
 def run_job(task: Task, job: tuple):
     """One simulation job; returns (job, result, seconds, ngspice runs)."""
-    os.environ.setdefault("OMP_NUM_THREADS", "1")
     t0 = time.perf_counter()
     m, c, thr, g, w = task.model, task.corner, task.thr, task.grid, task.work
     kind = job[0]

@@ -115,7 +115,10 @@ def compare(rec: dict, model) -> dict[str, list[float]]:
         if t is not None:
             for k, q in (("cell_rise", "delay"), ("cell_fall", "delay"),
                          ("rise_transition", "transition"), ("fall_transition", "transition")):
-                if k in arc["tables"] and t.get_groups(k):
+                # a disable arc's "transition" is a convention (the kit repeats its delay there;
+                # we give the output current's release time): not compared
+                released = q == "transition" and arc["type"] == "three_state_disable"
+                if k in arc["tables"] and t.get_groups(k) and not released:
                     kit = _arr(t.get_groups(k)[0], "values") * NS
                     errs[q] += _rel(arc["tables"][k], kit)
         g = _power_group(cell, arc, side if arc["type"] == "combinational" else {})

@@ -9,7 +9,9 @@ too, and give its capacitance for that direction.
 Disable: the output is held at VDD/2 by a voltage source, so the load plays no part; the
 disable time is from the enable pin's 50 % crossing to the output current falling to 10 %
 of its driven value. The table is flat in load (one simulation per slew, copied across the
-loads). Disable arcs carry no transition table: a released output does not move by itself.
+loads). A released output does not move by itself, so its transition tables (which STA tools
+expect on every arc) hold the release time instead: the output current falling from 90 % to
+10 % of its driven value.
 """
 
 from __future__ import annotations
@@ -128,20 +130,25 @@ def disable_tables(model: CellModel, corner: Corner, thr: Thresholds, arc: Arc, 
             iz = f"i(vh{'x'}_{arc.out})".lower()
             meas = [f"meas tran {tag}_i0 FIND {iz} AT={t_dis - EPS:.6g}",
                     f"let {tag}_thr = {OFF_FRACTION} * {tag}_i0",
+                    f"let {tag}_on = {1 - OFF_FRACTION} * {tag}_i0",
                     f"meas tran {tag}_d TRIG v({node(arc.pin)}) VAL={h:.6g} TD={t_dis - EPS:.6g} "
-                    f"{'RISE' if dis else 'FALL'}=1 TARG {iz} VAL=$&{tag}_thr TD={t_dis - EPS:.6g} CROSS=1"]
+                    f"{'RISE' if dis else 'FALL'}=1 TARG {iz} VAL=$&{tag}_thr TD={t_dis - EPS:.6g} CROSS=1",
+                    f"meas tran {tag}_t TRIG {iz} VAL=$&{tag}_on TD={t_dis - EPS:.6g} CROSS=1 "
+                    f"TARG {iz} VAL=$&{tag}_thr TD={t_dis - EPS:.6g} CROSS=1"]
             points.append(Point(waves, {o: grid.loads[0] for o in model.outputs},
                                 t_dis + ramp + 2e-9, meas))
     name = f"disable_{arc.pin}_{arc.out}".lower()
     res = simulate(model, corner, points, work, name, holds={arc.out: vdd / 2})
     log = Path(work) / f"{name}.out"
     n, m = len(grid.slews), len(grid.loads)
-    tab = {"cell_rise": [[0.0] * m for _ in range(n)], "cell_fall": [[0.0] * m for _ in range(n)]}
+    keys = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
+    tab = {key: [[0.0] * m for _ in range(n)] for pair in keys for key in pair}
     for i in range(n):
-        for k, key in enumerate(("cell_rise", "cell_fall")):
-            d = res.get(f"s{i}{'rf'[k]}_d")
-            if d is None:
+        for k, (key, tkey) in enumerate(keys):
+            d, t = res.get(f"s{i}{'rf'[k]}_d"), res.get(f"s{i}{'rf'[k]}_t")
+            if d is None or t is None:
                 raise SiloopError(f"{model.name} ({corner.name}) arc {arc.label} ({idir} {arc.pin}) point "
                                   f"slew={grid.slews[i] * 1e9:.4g} ns: disable time not measured (log: {log})")
             tab[key][i] = [d] * m
+            tab[tkey][i] = [abs(t)] * m
     return tab

@@ -42,13 +42,35 @@ def parse_measures(text: str) -> dict[str, float | None]:
     return res
 
 
+THREADS = "set num_threads=1"
+
+
+def single_threaded(deck_text: str) -> str:
+    """``deck_text`` with ngspice's OpenMP model evaluation set to one thread.
+
+    This ngspice is built with OpenMP and evaluates the OSDI models on its ``num_threads``
+    (a ngspice variable; OMP_NUM_THREADS does not change it). With several simulations in
+    parallel, the threads' spin barriers oversubscribe the cores: an inverter transient took
+    3.4 s of CPU instead of 0.14 s. We run one simulation per core instead. The line goes first
+    in the deck's ``.control`` section, or in one of its own (the dot analyses still run in
+    batch mode)."""
+    lines = deck_text.splitlines()
+    for i, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            return "\n".join(lines[:i + 1] + [THREADS] + lines[i + 1:]) + "\n"
+    for i in range(len(lines) - 1, -1, -1):
+        if lines[i].strip().lower() == ".end":
+            return "\n".join(lines[:i] + [".control", THREADS, ".endc"] + lines[i:]) + "\n"
+    raise SiloopError("ngspice deck has no .end line")
+
+
 def run_ngspice(deck_text: str, work_dir: Path, name: str = "deck", timeout: float = 1800) -> dict[str, float | None]:
     """Write ``deck_text`` to ``work_dir/<name>.cir``, run ``ngspice -b``, return its measures."""
     work_dir = Path(work_dir).resolve()
     work_dir.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(kit_file("libs.tech", "ngspice", ".spiceinit"), work_dir / ".spiceinit")
     deck = work_dir / f"{name}.cir"
-    deck.write_text(deck_text)
+    deck.write_text(single_threaded(deck_text))
     log = work_dir / f"{name}.out"
     proc = run_tool(["ngspice", "-b", deck.name], cwd=work_dir, log=log, timeout=timeout)
     errors = [m.group(1).strip() for l in proc.stdout.splitlines() if (m := _ERROR.match(l))]
