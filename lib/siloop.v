@@ -10,8 +10,8 @@ module sl_and2_1 (X, A, B);
   assign X = A & B;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => X) = (0.161, 0.136);
-    (B => X) = (0.164, 0.141);
+    (A => X) = (0.156, 0.132);
+    (B => X) = (0.159, 0.137);
   endspecify
 endmodule
 `endcelldefine
@@ -25,7 +25,7 @@ module sl_buf_2 (X, A);
   assign X = A;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => X) = (0.149, 0.144);
+    (A => X) = (0.145, 0.140);
   endspecify
 endmodule
 `endcelldefine
@@ -39,7 +39,7 @@ module sl_buf_4 (X, A);
   assign X = A;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => X) = (0.167, 0.169);
+    (A => X) = (0.166, 0.168);
   endspecify
 endmodule
 `endcelldefine
@@ -66,7 +66,7 @@ module sl_dff_1 (Q, D, CLK);
   always @(CLK) if (CLK === 1'bx && state !== D) state <= 1'bx;
   always @(notifier) state <= 1'bx;
   specify
-    (posedge CLK => (Q +: D)) = (1, 1);
+    (posedge CLK => (Q +: D)) = (0.200, 0.268);
     $setuphold(posedge CLK, D, 0, 0, notifier);
   endspecify
 endmodule
@@ -84,7 +84,7 @@ module sl_dff_2 (Q, D, CLK);
   always @(CLK) if (CLK === 1'bx && state !== D) state <= 1'bx;
   always @(notifier) state <= 1'bx;
   specify
-    (posedge CLK => (Q +: D)) = (1, 1);
+    (posedge CLK => (Q +: D)) = (0.215, 0.289);
     $setuphold(posedge CLK, D, 0, 0, notifier);
   endspecify
 endmodule
@@ -97,10 +97,10 @@ module sl_ebuf_2 (Z, A, E);
   output Z;
   input A, E;
   assign Z = E ? (A) : 1'bz;
-  // unit delays until the Liberty exists
+  // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Z) = (1, 1);
-    (E => Z) = (1, 1);
+    (A => Z) = (0.239, 0.199);
+    (E => Z) = (0.207, 0.148);
   endspecify
 endmodule
 `endcelldefine
@@ -112,10 +112,10 @@ module sl_ebuf_4 (Z, A, E);
   output Z;
   input A, E;
   assign Z = E ? (A) : 1'bz;
-  // unit delays until the Liberty exists
+  // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Z) = (1, 1);
-    (E => Z) = (1, 1);
+    (A => Z) = (0.264, 0.230);
+    (E => Z) = (0.225, 0.150);
   endspecify
 endmodule
 `endcelldefine
@@ -127,10 +127,10 @@ module sl_ebuf_8 (Z, A, E);
   output Z;
   input A, E;
   assign Z = E ? (A) : 1'bz;
-  // unit delays until the Liberty exists
+  // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Z) = (1, 1);
-    (E => Z) = (1, 1);
+    (A => Z) = (0.265, 0.226);
+    (E => Z) = (0.246, 0.150);
   endspecify
 endmodule
 `endcelldefine
@@ -142,10 +142,10 @@ module sl_einv_2 (Z, A, E);
   output Z;
   input A, E;
   assign Z = E ? (~A) : 1'bz;
-  // unit delays until the Liberty exists
+  // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Z) = (1, 1);
-    (E => Z) = (1, 1);
+    (A => Z) = (0.204, 0.159);
+    (E => Z) = (0.216, 0.152);
   endspecify
 endmodule
 `endcelldefine
@@ -157,10 +157,10 @@ module sl_einv_4 (Z, A, E);
   output Z;
   input A, E;
   assign Z = E ? (~A) : 1'bz;
-  // unit delays until the Liberty exists
+  // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Z) = (1, 1);
-    (E => Z) = (1, 1);
+    (A => Z) = (0.203, 0.158);
+    (E => Z) = (0.226, 0.151);
   endspecify
 endmodule
 `endcelldefine
@@ -204,7 +204,7 @@ module sl_inv_1 (Y, A);
   assign Y = ~A;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Y) = (0.118, 0.106);
+    (A => Y) = (0.119, 0.106);
   endspecify
 endmodule
 `endcelldefine
@@ -244,11 +244,11 @@ module sl_mux2_1 (X, A0, A1, S);
   output X;
   input A0, A1, S;
   assign X = (A0 & ~S) | (A1 & S);
-  // unit delays until the Liberty exists
+  // delays (ns) from lib/siloop_typ.lib
   specify
-    (A0 => X) = (1, 1);
-    (A1 => X) = (1, 1);
-    (S => X) = (1, 1);
+    (A0 => X) = (0.172, 0.178);
+    (A1 => X) = (0.171, 0.179);
+    (S => X) = (0.196, 0.200);
   endspecify
 endmodule
 `endcelldefine
@@ -260,11 +260,11 @@ module sl_mux2_2 (X, A0, A1, S);
   output X;
   input A0, A1, S;
   assign X = (A0 & ~S) | (A1 & S);
-  // unit delays until the Liberty exists
+  // delays (ns) from lib/siloop_typ.lib
   specify
-    (A0 => X) = (1, 1);
-    (A1 => X) = (1, 1);
-    (S => X) = (1, 1);
+    (A0 => X) = (0.185, 0.197);
+    (A1 => X) = (0.183, 0.198);
+    (S => X) = (0.207, 0.219);
   endspecify
 endmodule
 `endcelldefine
@@ -276,11 +276,11 @@ module sl_mux2_4 (X, A0, A1, S);
   output X;
   input A0, A1, S;
   assign X = (A0 & ~S) | (A1 & S);
-  // unit delays until the Liberty exists
+  // delays (ns) from lib/siloop_typ.lib
   specify
-    (A0 => X) = (1, 1);
-    (A1 => X) = (1, 1);
-    (S => X) = (1, 1);
+    (A0 => X) = (0.219, 0.245);
+    (A1 => X) = (0.217, 0.246);
+    (S => X) = (0.240, 0.266);
   endspecify
 endmodule
 `endcelldefine
@@ -294,8 +294,8 @@ module sl_nor2_1 (Y, A, B);
   assign Y = ~(A | B);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Y) = (0.200, 0.110);
-    (B => Y) = (0.199, 0.108);
+    (A => Y) = (0.203, 0.111);
+    (B => Y) = (0.202, 0.109);
   endspecify
 endmodule
 `endcelldefine
@@ -309,9 +309,9 @@ module sl_nor3_1 (Y, A, B, C);
   assign Y = ~(A | B | C);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Y) = (0.292, 0.113);
-    (B => Y) = (0.291, 0.111);
-    (C => Y) = (0.283, 0.109);
+    (A => Y) = (0.293, 0.113);
+    (B => Y) = (0.292, 0.112);
+    (C => Y) = (0.287, 0.110);
   endspecify
 endmodule
 `endcelldefine
@@ -325,10 +325,10 @@ module sl_nor4_1 (Y, A, B, C, D);
   assign Y = ~(A | B | C | D);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Y) = (0.392, 0.116);
-    (B => Y) = (0.390, 0.115);
-    (C => Y) = (0.383, 0.113);
-    (D => Y) = (0.370, 0.110);
+    (A => Y) = (0.394, 0.116);
+    (B => Y) = (0.393, 0.115);
+    (C => Y) = (0.386, 0.113);
+    (D => Y) = (0.374, 0.111);
   endspecify
 endmodule
 `endcelldefine

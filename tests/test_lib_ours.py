@@ -44,13 +44,16 @@ def test_every_cell_in_every_corner(parsed):
         assert names == set(catalogue()), c
 
 
-def _cell_rise(lib, cell, pin="A"):
+def _cell_rise(lib, cell, pin=None):
+    """cell_rise from the cell's first input pin (or ``pin``): the worst over its timing groups."""
+    pin = pin or catalogue()[cell].inputs[0]
     g = lib.get_group("cell", cell)
-    for p in g.get_groups("pin"):
-        for t in p.get_groups("timing"):
-            if str(t["related_pin"]).strip('"') == pin:
-                return np.array(t.get_groups("cell_rise")[0].get_array("values"), float)
-    raise KeyError(cell)
+    tabs = [np.array(t.get_groups("cell_rise")[0].get_array("values"), float)
+            for p in g.get_groups("pin") for t in p.get_groups("timing")
+            if str(t["related_pin"]).strip('"') == pin]
+    if not tabs:
+        raise KeyError(f"{cell}: no timing from {pin}")
+    return np.max(tabs, axis=0)
 
 
 def test_tables_monotonic_and_corners_ordered(parsed):
@@ -148,7 +151,7 @@ def test_verilog_specify_from_typ_liberty(parsed):
         rise = _cell_rise(parsed["typ"], cell)[POINT]
         body = v.split(f"module {cell} ", 1)[1].split("endmodule", 1)[0]
         assert "from lib/siloop_typ.lib" in body
-        m = re.search(r"\(A => \w+\) = \(([\d.]+), ([\d.]+)\);", body)
+        m = re.search(rf"\({catalogue()[cell].inputs[0]} => \w+\) = \(([\d.]+), ([\d.]+)\);", body)
         assert m and float(m.group(1)) == pytest.approx(rise, abs=6e-4), cell
 
 

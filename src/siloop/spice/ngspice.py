@@ -7,6 +7,7 @@ and returns the .measure results. A failed measure comes back as None.
 
 from __future__ import annotations
 
+import os
 import re
 import shutil
 from pathlib import Path
@@ -68,7 +69,11 @@ def run_ngspice(deck_text: str, work_dir: Path, name: str = "deck", timeout: flo
     """Write ``deck_text`` to ``work_dir/<name>.cir``, run ``ngspice -b``, return its measures."""
     work_dir = Path(work_dir).resolve()
     work_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit_file("libs.tech", "ngspice", ".spiceinit"), work_dir / ".spiceinit")
+    # several runs may share a work dir: an in-place copy could be read half-written (no OSDI
+    # models loaded), so copy to a private name and rename over it
+    tmp = work_dir / f".spiceinit.{os.getpid()}.{name}"
+    shutil.copyfile(kit_file("libs.tech", "ngspice", ".spiceinit"), tmp)
+    os.replace(tmp, work_dir / ".spiceinit")
     deck = work_dir / f"{name}.cir"
     deck.write_text(single_threaded(deck_text))
     log = work_dir / f"{name}.out"
