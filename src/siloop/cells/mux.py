@@ -3,7 +3,8 @@
 Each data input drives a tristate inverter enabled by its select value; the enabled one sets the
 shared node, and output inverters restore the polarity and give the drive.  The select signal
 and its complement swap between the NMOS and PMOS of a tristate inverter, so those columns carry
-different gate nets in the two rows.
+different gate nets in the two rows.  sl_mux4_1 joins its two halves with an OAI22 instead of a
+second tristate level: its columns carry one gate net in both rows, which keeps the channel free.
 """
 
 from __future__ import annotations
@@ -21,17 +22,21 @@ def mux2(drive: int) -> CellSpec:
 
 
 def mux4() -> CellSpec:
-    n = ["S0b", "S0", "VSS", "A0", "n1", "S0b", "y01", "S0", "n2", "A1", "VSS", "A2", "n3", "S0b", "y23",
-         "S0", "n4", "A3", "VSS", "S1", "S1b", None,
-         "wb", "w", "VSS", "y01", "n5", "S1b", "w", "S1", "n6", "y23", "VSS", "wb", "X"]
-    p = ["S0b", "S0", "VDD", "A0", "p1", "S0", "y01", "S0b", "p2", "A1", "VDD", "A2", "p3", "S0", "y23",
-         "S0b", "p4", "A3", "VDD", "S1", "S1b", None,
-         "wb", "w", "VDD", "y01", "p5", "S1", "w", "S1b", "p6", "y23", "VDD", "wb", "X"]
+    # [S0 inverter] | [A0, A1 clocked inverters -> y01 = ~(S0 ? A1 : A0); A2, A3 -> y23, sharing
+    # the rail between A1 and A2] | [OAI22: X = ~((y01 | S1) & (y23 | S1b))] | [S1 inverter].
+    # The breaks leave the outer data gates (A0, A3) and both select gates room to reach a site
+    # centre; the OAI22 output stage has the same gate net in both rows, so it needs no split pads.
+    n = ["S0b", "S0", "VSS", None,
+         "VSS", "A0", "n1", "S0b", "y01", "S0", "n2", "A1", "VSS", "A2", "n3", "S0b", "y23", "S0", "n4", "A3", "VSS",
+         None, "m", "y23", "VSS", "S1b", "m", "y01", "X", "S1", "m", None, "VSS", "S1", "S1b"]
+    p = ["S0b", "S0", "VDD", None,
+         "VDD", "A0", "p1", "S0", "y01", "S0b", "p2", "A1", "VDD", "A2", "p3", "S0", "y23", "S0b", "p4", "A3", "VDD",
+         None, "VDD", "y23", "q2", "S1b", "X", "y01", "q1", "S1", "VDD", None, "VDD", "S1", "S1b"]
     return CellSpec(name="sl_mux4_1", inputs=("A0", "A1", "A2", "A3", "S0", "S1"), outputs=("X",),
-                    function={"X": "(A0 & ~S0 & ~S1) | (A1 & S0 & ~S1) | (A2 & ~S0 & S1) | (A3 & S0 & S1)"}, kit_ref="sg13g2_mux4_1",
-                    description="4-input multiplexer", **rows(n, p))
+                    function={"X": "(A0 & ~S0 & ~S1) | (A1 & S0 & ~S1) | (A2 & ~S0 & S1) | (A3 & S0 & S1)"},
+                    kit_ref="sg13g2_mux4_1", description="4-input multiplexer (two clocked-inverter halves, OAI22 output)",
+                    **rows(n, p))
 
 
 def cells() -> list[CellSpec]:
-    # mux4() is defined above but does not place yet (issue 5 open)
-    return [mux2(1), mux2(2), mux2(4)]
+    return [mux2(1), mux2(2), mux2(4), mux4()]
