@@ -287,6 +287,25 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
+// sl_mux4_1: 4-input multiplexer (two clocked-inverter halves, OAI22 output)
+module sl_mux4_1 (X, A0, A1, A2, A3, S0, S1);
+  output X;
+  input A0, A1, A2, A3, S0, S1;
+  assign X = (A0 & ~S0 & ~S1) | (A1 & S0 & ~S1) | (A2 & ~S0 & S1) | (A3 & S0 & S1);
+  // unit delays until the Liberty exists
+  specify
+    (A0 => X) = (1, 1);
+    (A1 => X) = (1, 1);
+    (A2 => X) = (1, 1);
+    (A3 => X) = (1, 1);
+    (S0 => X) = (1, 1);
+    (S1 => X) = (1, 1);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
 // sl_nor2_1: 2-input NOR
 module sl_nor2_1 (Y, A, B);
   output Y;
