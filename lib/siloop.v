@@ -292,14 +292,14 @@ module sl_mux4_1 (X, A0, A1, A2, A3, S0, S1);
   output X;
   input A0, A1, A2, A3, S0, S1;
   assign X = (A0 & ~S0 & ~S1) | (A1 & S0 & ~S1) | (A2 & ~S0 & S1) | (A3 & S0 & S1);
-  // unit delays until the Liberty exists
+  // delays (ns) from lib/siloop_typ.lib
   specify
-    (A0 => X) = (1, 1);
-    (A1 => X) = (1, 1);
-    (A2 => X) = (1, 1);
-    (A3 => X) = (1, 1);
-    (S0 => X) = (1, 1);
-    (S1 => X) = (1, 1);
+    (A0 => X) = (0.269, 0.219);
+    (A1 => X) = (0.267, 0.220);
+    (A2 => X) = (0.288, 0.227);
+    (A3 => X) = (0.287, 0.228);
+    (S0 => X) = (0.330, 0.268);
+    (S1 => X) = (0.242, 0.196);
   endspecify
 endmodule
 `endcelldefine
