@@ -61,6 +61,12 @@ def _damage(args: argparse.Namespace) -> None:
         print(line)
 
 
+def _parallel(p: argparse.ArgumentParser, default: str = "nproc") -> None:
+    """The --jobs / --quiet pair of every sub-command that runs work in parallel."""
+    p.add_argument("--jobs", type=int, default=None, help=f"parallel workers (default: {default})")
+    p.add_argument("--quiet", action="store_true", help="no progress lines")
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(
         prog="siloop",
@@ -104,8 +110,7 @@ def build_parser() -> argparse.ArgumentParser:
         description="Generate each cell's GDS and views into build/cells/CELL/ (cached by a hash of "
                     "the inputs, in parallel) and the library views lib/siloop.{cdl,lef,v}.")
     b.add_argument("cell", help="a cell name (e.g. sl_inv_1) or 'all'")
-    b.add_argument("--jobs", type=int, default=None, help="parallel workers (default: nproc)")
-    b.add_argument("--quiet", action="store_true", help="no progress lines")
+    _parallel(b)
     b.set_defaults(func=_build)
 
     s = sub.add_parser(
@@ -120,8 +125,7 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--node", action="append", default=None, help="strike only this net (repeatable)")
     s.add_argument("--charge", type=float, default=None,
                    help="div7: strike charge in fC (default: 2 x the flip-flop's largest finite Qcrit)")
-    s.add_argument("--jobs", type=int, default=None, help="parallel workers (default: nproc)")
-    s.add_argument("--quiet", action="store_true", help="no progress lines")
+    _parallel(s)
     s.set_defaults(func=_strike)
 
     h = sub.add_parser(
@@ -141,8 +145,7 @@ def build_parser() -> argparse.ArgumentParser:
                     "if any damage survives.")
     dm.add_argument("--cells", default=None, help="comma list of cells (default: all, plus array, storage case, div7; "
                                                    "the report is written only for the full run)")
-    dm.add_argument("--jobs", type=int, default=None, help="parallel workers (default: $SILOOP_JOBS or 3)")
-    dm.add_argument("--quiet", action="store_true", help="no progress lines")
+    _parallel(dm, "$SILOOP_JOBS or 3")
     dm.set_defaults(func=_damage)
 
     li = sub.add_parser(
@@ -153,8 +156,7 @@ def build_parser() -> argparse.ArgumentParser:
                     "lib/siloop_<corner>.lib once every cell succeeded.")
     li.add_argument("--corner", default="typ", help="comma-separated corners: typ, slow, fast (default: %(default)s)")
     li.add_argument("cells", nargs="*", help="cells to characterise (default: the whole catalogue)")
-    li.add_argument("--jobs", type=int, default=None, help="parallel workers (default: nproc)")
-    li.add_argument("--quiet", action="store_true", help="no progress lines")
+    _parallel(li)
     li.set_defaults(func=_lib)
     return p
 

@@ -15,6 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 from siloop.build import BUILD
+from siloop.verify.hardening import catalogue_pairs
 
 from . import gdsops, mutations
 from .cases import Target, array_target, cell_target, storage_case
@@ -46,11 +47,6 @@ class Outcome:
     @property
     def ok(self) -> bool:
         return not self.applicable or (self.caught_by is not None and self.baseline_ok)
-
-
-def catalogue_pairs():
-    from siloop.verify.hardening import catalogue_pairs as pairs
-    return pairs()
 
 
 def _case(t: Target, work, gds=None) -> Case:
