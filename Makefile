@@ -36,7 +36,7 @@ lib: install
 
 # The CI test command: the quick tests plus the slow ones that run the kit tools on every cell.
 test: install
-	$(PYTEST) -q
+	$(PYTEST) -q --durations=25
 	$(SILOOP) report
 
 quick: install

@@ -66,8 +66,16 @@ def _gds_job(t: Target, dname: str, fn) -> Job:
 
 
 def _storage_job(t: Target) -> Job:
+    """Drains closer: the spec redrawn without its diffusion breaks, else (no break to remove, as
+    in sl_dff) one drain's diffusion grown toward its partner in the GDS."""
     def make(out):
-        d = mutations.storage_squeezed(t, out)
+        try:
+            d = mutations.storage_squeezed(t, out)
+        except mutations.NotApplicable:
+            lib, cell = gdsops.load(t.gds, t.name)
+            what = mutations.storage_drain_grown(t, cell)
+            gds = gdsops.save(lib, out / f"{t.name}.gds")
+            return _case(t, out, gds), _case(t, WORK / t.name / "_undamaged"), what
         return _case(d, out), _case(t, WORK / t.name / "_undamaged"), \
             "diffusion breaks between the storage drains removed (same circuit, drains closer)"
     return Job(t.name, "storage_drains_squeezed", make)

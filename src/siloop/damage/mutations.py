@@ -4,7 +4,8 @@ Common set (every cell): cont_removed, m1_open, m1_short, wrong_device, pin_shif
 ring_segment_removed. Specials: ring_gap_psd / ring_gap_nwell (a gap cut into one guard ring;
 cells with transistors and the abutment array), mux2_data_swapped, ebuf_a_e_swapped,
 storage_drains_squeezed (spec level: diffusion breaks between a storage pair removed, the same
-circuit with the drains moved inside the spacing rule) and div7_tap_moved (divider level).
+circuit with the drains moved inside the spacing rule; on cells with no such break, one storage
+drain's diffusion grown toward its partner at GDS level) and div7_tap_moved (divider level).
 Where a cell has nothing a damage needs (no transistor, no signal pin), the damage hits the
 nearest thing of the same kind (a ring contact, a rail, a stray gate on the ring) and says so.
 """
@@ -16,7 +17,8 @@ from pathlib import Path
 
 from siloop.cells.spec import RAILS, CellSpec
 from siloop.rules import load_rules
-from siloop.template import grid_x, template
+from siloop.layers import layer
+from siloop.template import grid_x, load_hardening, template
 
 from . import gdsops
 from .cases import Target, draw_spec
@@ -192,6 +194,46 @@ def squeeze_storage(spec: CellSpec) -> CellSpec:
     if not changed:
         raise NotApplicable(f"{spec.name}: no removable diffusion break between storage drains")
     return dataclasses.replace(spec, gates=tuple(gates), n_sd=tuple(n_sd), p_sd=tuple(p_sd))
+
+
+def storage_drain_grown(t: Target, cell) -> str:
+    """Grow one storage drain's diffusion toward its partner's, inside the spacing rule (the same
+    circuit): for cells whose storage drains stand apart across device-less spacer columns, where
+    there is no diffusion break to remove. The new Activ crosses no GatPoly and no other Activ."""
+    import gdstk
+    from siloop.layout.cell import STORAGE_MARK
+    if t.spec is None or not t.spec.storage:
+        raise NotApplicable("no storage pair")
+    spacing = load_hardening()["storage_drain_spacing"]["value"]
+    act, poly = layer("Activ"), layer("GatPoly")
+    acts = [p for p in cell.polygons if (p.layer, p.datatype) == act]
+    polys = [p for p in cell.polygons if (p.layer, p.datatype) == poly]
+    sd = gdstk.boolean(acts, polys, "not")
+
+    def drains(net):
+        pts = [lb.origin for lb in cell.labels if lb.text == STORAGE_MARK + net]
+        return [d for d in sd if any(d.contain(pt) for pt in pts)]
+
+    for a, b in t.spec.storage:
+        for da in drains(a):
+            (ax0, ay0), (ax1, ay1) = da.bounding_box()
+            for db in drains(b):
+                (bx0, by0), (bx1, by1) = db.bounding_box()
+                if min(ay1, by1) - max(ay0, by0) <= 0:
+                    continue                                 # not in the same row
+                lo, hi = (ax1, bx0) if ax1 <= bx0 else (bx1, ax0)
+                if hi - lo < spacing:
+                    continue
+                gap = template().snap(spacing / 2)
+                box = (lo, ay0, hi - gap, ay1) if ax1 <= bx0 else (lo + gap, ay0, hi, ay1)
+                rect = gdstk.rectangle(box[:2], box[2:])
+                if gdstk.boolean(rect, polys, "and") or gdstk.boolean(
+                        rect, [p for p in acts if not gdstk.boolean(p, da, "and")], "and"):
+                    continue
+                gdsops.add(cell, "Activ", box)
+                return (f"{a}'s drain diffusion grown {box[2] - box[0]:.2f} um toward {b}'s "
+                        f"(gap {gap:.2f} um < {spacing:.2f}; same circuit)")
+    raise NotApplicable(f"{t.name}: no storage drain can grow toward its partner")
 
 
 def storage_squeezed(t: Target, out_dir: Path) -> Target:
