@@ -26,7 +26,7 @@ from siloop.strike.states import states
 
 FF = divider.DEFAULT_FF        # sl_dff_1
 TYP = corner("typ")
-PHASES = (0.6, 0.9)            # div7 test: two of divider.PHASES (the CLI runs all four)
+PHASES = (0.1, 0.6)            # div7 test: two of divider.PHASES, clock high and low (the CLI runs all four)
 
 
 # ---------------------------------------------------------------- quick
@@ -179,8 +179,9 @@ def test_ngspice_failure_is_one_error_and_writes_nothing(monkeypatch, inv):
 
 @pytest.mark.slow
 def test_div7_recovers_from_every_q_strike():
-    """Each Q struck (both drains, two of the CLI's clock phases) with 150 fC, several times the largest
-    finite Qcrit of the kit flip-flop at typ; FB_CLK back in the 7-loop within the ring bound."""
+    """Each flip-flop's state struck (both drains, clock high and low: master and slave latch) with
+    150 fC, several times its nodes' Qcrit at typ: every strike corrupts the state, and FB_CLK is
+    back in the 7-loop within the ring bound."""
     ring = json.loads(open("tests/cases/ring.json").read())["7"]
     rec = divider.run("typ", ff=FF, charge_fc=150.0, quiet=True, jobs=3, phases=PHASES)
     assert rec["bound"] == ring["longest_transient"]
@@ -188,7 +189,7 @@ def test_div7_recovers_from_every_q_strike():
     s = rec["strikes"]
     assert len(s) == 4 * 2 * len(PHASES)
     for x in s:
+        assert x["corrupted"], x    # the struck node held the state: the strike really changed it
         assert x["recovered"], x
         assert x["follows_definition"], x
-    for i in range(4):              # every flip-flop's Q strike corrupts the state at some phase
-        assert any(x["corrupted"] for x in s if x["ff"] == i), i
+    assert {x["node"] for x in s if x["phase"] < 0.5}.isdisjoint({x["node"] for x in s if x["phase"] > 0.5})

@@ -7,8 +7,12 @@ pins tied inactive) and our ``sl_nor<R>_1``. Clock period ``T_CLK``.
 
 Method: a clean run (no strike) gives the state before every rising edge. For each flip-flop,
 each polarity and each phase in ``PHASES`` (fraction of the clock period after a rising edge) a
-strike of ``charge`` is put on the flip-flop's Q net in a cycle where Q holds the value that
-polarity can flip (1 for an NMOS-drain strike, 0 for a PMOS-drain one), after ``WARM`` cycles.
+strike of ``charge`` is put, after ``WARM`` cycles, on the node that holds the flip-flop's state
+at that moment: from the flip-flop's own strike campaign at the corner, the drain node with the
+smallest Qcrit for the stored value and clock level at the strike and the drain polarity (with
+the clock high the master latch holds the state, with it low the slave). Q itself is not struck:
+behind its output inverter a hit on Q is a glitch, not a changed state. ``charge`` defaults to
+twice the largest finite Qcrit of the campaign, so every strike flips the state it hits.
 The state sampled before each later edge is compared with the clean run: the first differing
 state is the corrupted state. Recovery is counted in clock edges from the first sample after
 the strike: by state (first sample in the loop) and from FB_CLK alone (first sample from which
@@ -52,6 +56,8 @@ class Strike:
     ff: int           # flip-flop index i of Q[i]
     polarity: str     # 'n' | 'p'
     phase: float
+    node: str         # the struck drain node of the flip-flop (extracted net name)
+    site: str         # its drain terminal (the pulse goes there)
     edge: int         # strike in the cycle after this rising edge
     charge: float     # C
 
@@ -76,9 +82,7 @@ def netlist(d: Divider, ff: str, cor: Corner, n_edges: int, strike: Strike | Non
     nor_name = f"sl_nor{d.r}_1"
     ni = cell_info(nor_name)
     fx, nx_ = extracted(fi), extracted(ni)
-    q_node = drain_nodes(fx.text).get(fi.q) or next(
-        v for k, v in drain_nodes(fx.text).items() if k.lower() == fi.q.lower())
-    sites = (q_node.nmos, q_node.pmos)
+    sites = (strike.site,) if strike is not None else ()
     lines = [f"* siloop div{d.n}: {ff} x{d.k} + {nor_name}", model_lib_line(cor.mos),
              f".temp {cor.temp:g}", probe_subckt(fx, "ff_cell", sites), nx_.text,
              f"VVDD VDD 0 {cor.vdd:g}", "VVSS VSS 0 0",
@@ -96,7 +100,7 @@ def netlist(d: Divider, ff: str, cor: Corner, n_edges: int, strike: Strike | Non
     nor_conn.update({ni.inputs[j]: f"Q{t}" for j, t in enumerate(d.nor_inputs)})
     lines.append(f"XNOR {_bind(nx_.ports, nor_conn)} {nor_name}")
     if strike is not None:
-        site = f"S{strike.ff}_{0 if strike.polarity == 'n' else 1}"
+        site = f"S{strike.ff}_0"
         t = _edge(strike.edge) + strike.phase * T_CLK
         lines.append(source("STRIKE", site, strike.polarity, strike.charge, *TAU, t))
     names, meas = [], []
@@ -148,7 +152,7 @@ def _one(args) -> dict:
     after = got[first:]
     ref = clean[first:]
     diff = [j for j, (a, b) in enumerate(zip(after, ref)) if a != b]
-    rec = {"ff": strike.ff, "q": f"Q{strike.ff}", "polarity": strike.polarity,
+    rec = {"ff": strike.ff, "q": f"Q{strike.ff}", "node": strike.node, "polarity": strike.polarity,
            "drain": "nmos" if strike.polarity == "n" else "pmos", "phase": strike.phase,
            "edge": strike.edge, "charge_fC": strike.charge * 1e15,
            "states": [d.fmt(s) for s in after], "expected": [d.fmt(s) for s in ref],
@@ -166,17 +170,31 @@ def _one(args) -> dict:
     return rec
 
 
-def default_charge(ff: str, corner: str) -> float:
-    """2 x the largest finite Qcrit of the flip-flop at ``corner`` (its campaign is run if needed)."""
+def campaign_of(ff: str, corner: str, jobs: int | None = None, quiet: bool = True) -> dict:
+    """The flip-flop's strike campaign at ``corner`` (cached per job by input hash; never a stale json)."""
     from . import campaign, report
-    rec = report.load(ff, corner)
-    if rec is None:
-        rec = campaign.run(ff, corner, quiet=True)
-        report.write_json(rec)
-    finite = [r["qcrit_fC"] for r in rec["results"] if r["qcrit_fC"] is not None]
+    rec = campaign.run(ff, corner, jobs=jobs, quiet=quiet)
+    report.write_json(rec)
+    return rec
+
+
+def default_charge(camp: dict) -> float:
+    """2 x the largest finite Qcrit of the flip-flop's campaign."""
+    finite = [r["qcrit_fC"] for r in camp["results"] if r["qcrit_fC"] is not None]
     if not finite:
-        raise SiloopError(f"{ff} ({corner}): no node upsets below the Qcrit search limit")
+        raise SiloopError(f"{camp['cell']} ({camp['corner']}): no node upsets below the Qcrit search limit")
     return 2 * max(finite) * 1e-15
+
+
+def holding_node(camp: dict, q: int, clk: int, polarity: str) -> tuple[str, str, float]:
+    """(node, site, Qcrit fC) of the most sensitive drain for stored value q at clock level clk."""
+    want = f"Q={q} CLK={clk}"
+    hits = [r for r in camp["results"] if r["state"] == want and r["polarity"] == polarity
+            and r["qcrit_fC"] is not None]
+    if not hits:
+        raise SiloopError(f"{camp['cell']}: no {polarity}-drain node upsets in state {want}")
+    r = min(hits, key=lambda r: r["qcrit_fC"])
+    return r["node"], r["site"], r["qcrit_fC"]
 
 
 def run(corner: str = "typ", ff: str = DEFAULT_FF, jobs: int | None = None, quiet: bool = False,
@@ -184,7 +202,8 @@ def run(corner: str = "typ", ff: str = DEFAULT_FF, jobs: int | None = None, quie
     t0 = time.perf_counter()
     d, cor = divider(n), get_corner(corner)
     mode = analyse_mode(d)
-    charge = charge_fc * 1e-15 if charge_fc is not None else default_charge(ff, corner)
+    camp = campaign_of(ff, corner, jobs=jobs)
+    charge = charge_fc * 1e-15 if charge_fc is not None else default_charge(camp)
     n_edges = WARM + n + mode.longest_transient + n + 2
     clean = simulate(d, ff, cor, n_edges, None)
     warm = clean[WARM - 1:]
@@ -198,7 +217,8 @@ def run(corner: str = "typ", ff: str = DEFAULT_FF, jobs: int | None = None, quie
             # clean[k] is the state before edge k+1, i.e. during the cycle after edge k
             e = next(k for k in range(WARM, WARM + n) if (clean[k] >> i) & 1 == want)
             for ph in phases:
-                strikes.append(Strike(i, pol, ph, e, charge))
+                node, site, _ = holding_node(camp, want, 1 if ph < 0.5 else 0, pol)
+                strikes.append(Strike(ff=i, polarity=pol, phase=ph, node=node, site=site, edge=e, charge=charge))
     args = [(n, ff, corner, s, clean, n_edges) for s in strikes]
     out = []
     with ProcessPoolExecutor(max_workers=max(1, min(jobs or os.cpu_count() or 1, len(args)))) as ex:
@@ -221,15 +241,18 @@ def run(corner: str = "typ", ff: str = DEFAULT_FF, jobs: int | None = None, quie
 def markdown(rec: dict) -> str:
     L = [f"# div{rec['divider']} strike recovery ({rec['corner']})", "",
          f"Divide-by-{rec['divider']} of `siloop.ring.divider({rec['divider']})`: K={rec['K']} x {rec['ff']} "
-         f"(RC-extracted) + {rec['nor']}, clock {rec['clock_hz'] / 1e6:.0f} MHz. Each Q net struck with "
-         f"{rec['charge_fC']:.0f} fC (tau {rec['tau_ps'][0]:g}/{rec['tau_ps'][1]:g} ps) on its NMOS drain (Q=1) or "
-         f"PMOS drain (Q=0), at phases {', '.join(f'{p:g}' for p in PHASES)} of the period after a rising edge. "
+         f"(RC-extracted) + {rec['nor']}, clock {rec['clock_hz'] / 1e6:.0f} MHz. Each flip-flop's state struck with "
+         f"{rec['charge_fC']:.0f} fC (tau {rec['tau_ps'][0]:g}/{rec['tau_ps'][1]:g} ps) on an NMOS drain (Q=1) or "
+         f"PMOS drain (Q=0), at phases {', '.join(f'{p:g}' for p in PHASES)} of the period after a rising edge; "
+         f"the node struck is the one holding the state then (clock high: master, low: slave), the drain with "
+         f"the smallest Qcrit for that stored value and clock level in `siloop strike {rec['ff']}` (Q itself, "
+         f"behind the output inverter, only glitches). "
          f"Recovery in clock edges from the first sample after the strike (by state / from FB_CLK alone); "
          f"bound = longest transient of `siloop ring` for N={rec['divider']}: {rec['bound']}.", "",
-         "| Q | drain | phase | corrupted state | cycles (state) | cycles (FB_CLK) | bound | recovered |",
-         "|---|---|---|---|---|---|---|---|"]
+         "| Q | node struck | drain | phase | corrupted state | cycles (state) | cycles (FB_CLK) | bound | recovered |",
+         "|---|---|---|---|---|---|---|---|---|"]
     for x in rec["strikes"]:
-        L.append(f"| {x['q']} | {x['drain']} | {x['phase']:g} | {x['corrupted_state'] or 'not corrupted'} | "
+        L.append(f"| {x['q']} | {x['node']} | {x['drain']} | {x['phase']:g} | {x['corrupted_state'] or 'not corrupted'} | "
                  f"{x['cycles_state']} | {x['cycles_fb_clk']} | {x['bound']} | {'yes' if x['recovered'] else 'NO'} |")
     return "\n".join(L) + "\n"
 
