@@ -59,6 +59,13 @@ def test_combinational_states_follow_the_function():
         ("A=0 B=0", 1), ("A=0 B=1", 0), ("A=1 B=0", 0), ("A=1 B=1", 0)]
 
 
+def test_tristate_struck_only_while_it_drives():
+    """Disabled, a tristate output belongs to the bus (another driver holds it): not a state of the cell."""
+    for name, on in (("sl_ebuf_2", "E=1"), ("sl_einv_2", "E=1"), ("sg13g2_ebufn_2", "TE_B=0")):
+        labels = [s.label for s in states(cell_info(name))]
+        assert len(labels) == 2 and all(on in lab for lab in labels), (name, labels)
+
+
 @pytest.mark.parametrize("bad", ["sl_nope_1", "sg13g2_nope_1"])
 def test_unknown_cell(bad):
     with pytest.raises(SiloopError, match="unknown"):

@@ -26,11 +26,19 @@ CELLS_DIR = BUILD / "cells"
 LIB_DIR = REPO / "lib"
 
 
+# What a cell's GDS and views are made from: these packages and modules of siloop (not the
+# engines that read the built cells: lib, strike, verify, damage, datasheet ...).
+BUILD_SOURCES = ("cells", "layout", "views", "build.py", "template.py", "rules.py", "layers.py",
+                 "errors.py", "fsio.py", "kit.py", "lib/specify.py")
+
+
 def inputs_hash(name: str) -> str:
     """Hash of everything a cell's build depends on."""
     h = hashlib.sha256(name.encode())
     src = Path(__file__).parent
-    for p in sorted(src.rglob("*.py")) + sorted(src.rglob("*.j2")):
+    files = [p for p in src.rglob("*") if p.suffix in (".py", ".j2")
+             and (p.relative_to(src).parts[0] in BUILD_SOURCES or p.relative_to(src).as_posix() in BUILD_SOURCES)]
+    for p in sorted(files):
         h.update(p.relative_to(src).as_posix().encode())
         h.update(p.read_bytes())
     for p in (REPO_RULES, REPO_RULES.parent / "hardening.toml"):

@@ -34,6 +34,7 @@ class CellInfo:
     q: str = "Q"
     ties: dict[str, int] = field(default_factory=dict)       # pins held at a constant (0/1)
     kit: bool = False
+    disabled: str = ""          # tristate: expression true when the outputs are high impedance
 
     @property
     def driven(self) -> tuple[str, ...]:
@@ -89,7 +90,7 @@ def kit_cell(name: str) -> CellInfo:
     if not m:
         raise SiloopError(f"unknown kit cell {name!r} (not in the kit typ Liberty)")
     body = _block(text, m.start())
-    ins, outs, func = [], [], {}
+    ins, outs, func, disabled = [], [], {}, ""
     for pin, pbody in _groups(body, "pin"):
         direction = _attr(pbody, "direction")
         if direction == "input":
@@ -98,9 +99,11 @@ def kit_cell(name: str) -> CellInfo:
             outs.append(pin)
             if (f := _attr(pbody, "function")) is not None:
                 func[pin] = _lib_expr(f)
+            if (z := _attr(pbody, "three_state")) is not None:
+                disabled = _lib_expr(z)
     ffs = _groups(body, "ff")
     if not ffs:
-        return CellInfo(name, tuple(ins), tuple(outs), func, kit=True)
+        return CellInfo(name, tuple(ins), tuple(outs), func, kit=True, disabled=disabled)
     ff = ffs[0][1]
     ties: dict[str, int] = {}
     for key in ("clear", "preset"):
@@ -125,7 +128,8 @@ def our_cell(name: str) -> CellInfo:
         if not {"D"} <= set(spec.inputs) or "Q" not in spec.outputs:
             raise SiloopError(f"{name}: a flip-flop must have pins D, CLK, Q")
         return CellInfo(name, spec.inputs, spec.outputs, {}, True)
-    return CellInfo(name, spec.inputs, spec.outputs, dict(spec.function))
+    disabled = f"~{spec.enable}" if spec.kind == "tristate" else ""
+    return CellInfo(name, spec.inputs, spec.outputs, dict(spec.function), disabled=disabled)
 
 
 def cell_info(name: str) -> CellInfo:

@@ -1,7 +1,8 @@
 """The stable states a cell is struck in, and the stimulus that puts it there.
 
 Combinational cell: every combination of its inputs (held constant); the expected outputs from
-its function. Sequential cell (D flip-flop, rising edge): both stored values and both clock
+its function; a tristate cell only in the states that enable it (disabled, its output is the
+bus's, held by another driver, not a state of this cell). Sequential cell (D flip-flop, rising edge): both stored values and both clock
 levels: D = the value, one rising clock edge at T_EDGE stores it, and for the clock-low state
 the clock falls again at T_FALL. Asynchronous pins stay tied inactive. The strike comes at
 T_STRIKE, when every node has settled; the cell is watched until T_STRIKE + T_WATCH.
@@ -64,6 +65,8 @@ def states(info: CellInfo) -> list[State]:
     res = []
     for v in vectors(info.driven):
         lv = {**v, **info.ties}
+        if info.disabled and evaluate(info.disabled, lv):
+            continue
         exp = {o: evaluate(f, lv) for o, f in info.function.items()}
         label = " ".join(f"{p}={b}" for p, b in v.items()) or "const"
         res.append(State(label, lv, exp, False))
