@@ -6,7 +6,9 @@ upset there is reported as not sensitive up to Q_MAX). Each later round places `
 trial charges inside every open bracket (geometrically spaced: one run holds all of them, so a
 round divides the bracket ratio by POINTS+1, where a plain bisection halves it) until
 hi - lo <= max(REL_TOL * hi, ABS_TOL). Qcrit is the bracket's hi (the smallest charge seen
-to upset); the worst case over the sweep is the smallest Qcrit.
+to upset); the worst case over the sweep is the smallest Qcrit. A tau whose lo already reaches
+the smallest hi of another tau cannot be the worst: its bracket is left open (still true: lo
+does not upset, hi does) and it takes no more trials.
 """
 
 from __future__ import annotations
@@ -70,7 +72,8 @@ def find_qcrit(ex, info, corner, st, site: str, polarity: str, c_add: float = 0.
         else:
             res.per_tau[tau_key(tr, tf)] = {"lo": Q_MAX / FC, "hi": None}
     for _ in range(MAX_ROUNDS):
-        todo = {t: b for t, b in open_.items() if not _closed(*b)}
+        best = min(b[1] for b in open_.values()) if open_ else Q_MAX
+        todo = {t: b for t, b in open_.items() if not _closed(*b) and b[0] < best}
         if not todo:
             break
         trials, owner = [], []
