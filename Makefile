@@ -6,7 +6,7 @@ SILOOP  := $(VENV)/bin/siloop
 PYTEST  := $(VENV)/bin/pytest
 export PDK := ihp-sg13g2
 
-.PHONY: all install build test check quick ring rules bench strike shuttle clean
+.PHONY: all install build lib test check quick ring rules bench strike damage hardening shuttle clean
 
 all: build
 
@@ -18,21 +18,42 @@ $(VENV)/.installed: pyproject.toml
 
 install: $(VENV)/.installed
 
+# JOBS=n caps the parallel simulations of `siloop lib` and of the tests (default: all cores).
+JOBS    ?=
+JOBS_ARG := $(if $(JOBS),--jobs $(JOBS),)
+ifneq ($(JOBS),)
+export SILOOP_JOBS := $(JOBS)
+endif
+
 build: install
 	$(SILOOP) ring --n 2..16,3/4,4/5,5/6,6/7,10/11 --out build/ring.json
 	$(SILOOP) build all
+	$(SILOOP) lib --corner typ,slow,fast $(JOBS_ARG)
+
+# Liberty of every cell at the three corners (cached under build/lib; lib/siloop_<corner>.lib).
+lib: install
+	$(SILOOP) lib --corner typ,slow,fast $(JOBS_ARG)
 
 # The CI test command: the quick tests plus the slow ones that run the kit tools on every cell.
 test: install
-	$(PYTEST) -q
+	$(PYTEST) -q --durations=25
 	$(SILOOP) report
 
 quick: install
 	$(PYTEST) -q -m "not slow"
 
-check: install
+check: install hardening
 	$(PYTEST) -q -m slow
 	$(SILOOP) report
+
+# Our hardening deck (tech/klayout/siloop_hardening.drc) on every cell and the abutment array.
+hardening: build
+	$(SILOOP) hardening all
+	$(SILOOP) hardening array
+
+# Damage tests: every damaged copy must fail a check; writes docs/reports/damage.md.
+damage: build
+	$(SILOOP) damage
 
 ring: install
 	$(SILOOP) ring --n 2..16,3/4,4/5,5/6,6/7,10/11
@@ -44,11 +65,14 @@ bench: install
 	$(VENV)/bin/python bench/ring_enum.py
 	$(VENV)/bin/python bench/build_check.py
 	$(VENV)/bin/python bench/strike_cell.py
+	$(VENV)/bin/python bench/lib_char.py $(JOBS_ARG)
 
 # Critical charge of the flip-flop at every corner, divider recovery, hardening evidence (reports in docs/reports/strike).
 strike: install
-	$(SILOOP) strike sg13g2_dfrbpq_1 --corner typ,slow,fast
+	$(SILOOP) strike sl_dff_1 --corner typ,slow,fast
+	$(SILOOP) strike sl_dff_2 --corner typ,slow,fast
 	$(SILOOP) strike sl_inv_1 --corner typ,slow,fast
+	$(SILOOP) strike sg13g2_dfrbpq_1 --corner typ
 	$(SILOOP) strike div7 --corner typ
 	$(SILOOP) strike hardening --corner typ
 

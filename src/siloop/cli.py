@@ -43,6 +43,29 @@ def _strike(args: argparse.Namespace) -> None:
                             quiet=args.quiet, charge=args.charge):
         print(line)
 
+def _lib(args: argparse.Namespace) -> None:
+    from .lib.run import run
+    for path in run(args.corner, args.cells or None, jobs=args.jobs, quiet=args.quiet):
+        print(f"wrote {path}")
+
+
+def _hardening(args: argparse.Namespace) -> None:
+    from .verify.hardening import run_command
+    for line in run_command(args.target, top=args.top):
+        print(line)
+
+
+def _damage(args: argparse.Namespace) -> None:
+    from .damage import command
+    for line in command.run(args.cells, jobs=args.jobs, quiet=args.quiet):
+        print(line)
+
+
+def _parallel(p: argparse.ArgumentParser, default: str = "nproc") -> None:
+    """The --jobs / --quiet pair of every sub-command that runs work in parallel."""
+    p.add_argument("--jobs", type=int, default=None, help=f"parallel workers (default: {default})")
+    p.add_argument("--quiet", action="store_true", help="no progress lines")
+
 
 def _shuttle(args: argparse.Namespace) -> None:
     if args.netlist:
@@ -102,8 +125,7 @@ def build_parser() -> argparse.ArgumentParser:
         description="Generate each cell's GDS and views into build/cells/CELL/ (cached by a hash of "
                     "the inputs, in parallel) and the library views lib/siloop.{cdl,lef,v}.")
     b.add_argument("cell", help="a cell name (e.g. sl_inv_1) or 'all'")
-    b.add_argument("--jobs", type=int, default=None, help="parallel workers (default: nproc)")
-    b.add_argument("--quiet", action="store_true", help="no progress lines")
+    _parallel(b)
     b.set_defaults(func=_build)
 
     s = sub.add_parser(
@@ -118,10 +140,39 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--node", action="append", default=None, help="strike only this net (repeatable)")
     s.add_argument("--charge", type=float, default=None,
                    help="div7: strike charge in fC (default: 2 x the flip-flop's largest finite Qcrit)")
-    s.add_argument("--jobs", type=int, default=None, help="parallel workers (default: nproc)")
-    s.add_argument("--quiet", action="store_true", help="no progress lines")
+    _parallel(s)
     s.set_defaults(func=_strike)
 
+    h = sub.add_parser(
+        "hardening", help="run our hardening deck (guard rings, tap distance, storage drains)",
+        description="Run tech/klayout/siloop_hardening.drc (KLayout, batch) against rules/hardening.toml "
+                    "on a built cell, every cell ('all'), the abutment array ('array') or a GDS file "
+                    "(with --top). Non-zero exit if any layout has a violation.")
+    h.add_argument("target", help="a cell, 'all', 'array' or FILE.gds")
+    h.add_argument("--top", default=None, help="top cell of FILE.gds")
+    h.set_defaults(func=_hardening)
+
+    dm = sub.add_parser(
+        "damage", help="damage tests: every damaged copy must fail one of our checks",
+        description="Apply the damage set to copies of the built cells, the abutment array and the div7 "
+                    "definition under build/damage/; run the checks cheapest first (ring, our deck, kit "
+                    "LVS, Netgen, kit DRC) until one fails; write docs/reports/damage.md. Non-zero exit "
+                    "if any damage survives.")
+    dm.add_argument("--cells", default=None, help="comma list of cells (default: all, plus array, storage case, div7; "
+                                                   "the report is written only for the full run)")
+    _parallel(dm, "$SILOOP_JOBS or 3")
+    dm.set_defaults(func=_damage)
+
+    li = sub.add_parser(
+        "lib", help="characterise the cells into Liberty (lib/siloop_<corner>.lib)",
+        description="Characterise each cell from its Magic RC extraction in ngspice (NLDM delay and "
+                    "transition, internal and leakage power, pin capacitance, setup/hold, tristate "
+                    "timing) at each corner, in parallel and cached under build/lib, and write "
+                    "lib/siloop_<corner>.lib once every cell succeeded.")
+    li.add_argument("--corner", default="typ", help="comma-separated corners: typ, slow, fast (default: %(default)s)")
+    li.add_argument("cells", nargs="*", help="cells to characterise (default: the whole catalogue)")
+    _parallel(li)
+    li.set_defaults(func=_lib)
     sh = sub.add_parser(
         "shuttle", help="place, route, fill and sign off the divider bank (docs/reports/shuttle.md)",
         description="Generate the divider bank from siloop.ring and our cells, run ORFS with our "
