@@ -1,7 +1,9 @@
-"""`siloop lib` on our cells at typ, slow and fast: the Liberty files parse in liberty-parser,
-OpenSTA (no warnings) and Yosys; a netlist synthesised onto the typ library times in OpenSTA;
-the tables are physically sane; the Verilog specify delays are the typ Liberty's; a failure
-leaves no partial .lib."""
+"""`siloop lib` on our cells at typ, slow and fast: the committed Liberty files parse in
+liberty-parser, OpenSTA (no warnings) and Yosys; a netlist synthesised onto the typ library times
+in OpenSTA; the tables are physically sane; the Verilog specify delays are the typ Liberty's; a
+failure leaves no partial .lib. The committed files are the engine's output for the current
+layouts: a sample of cells (one of each kind, the flip-flop at typ) is characterised afresh from
+its extraction and must reproduce the committed entries (`make` rewrites all of them)."""
 
 from __future__ import annotations
 
@@ -27,10 +29,61 @@ CORNERS = ("typ", "slow", "fast")
 LOGIC = [n for n, s in catalogue().items() if s.kind == "logic"]
 
 
+SAMPLE = ("sl_inv_1", "sl_nor2_1", "sl_mux2_1", "sl_ebuf_2", "sl_einv_2", "sl_tiehi")
+SAMPLE_TYP = ("sl_dff_1",)
+JOBS = int(os.environ.get("SILOOP_JOBS", "0")) or None
+
+
 @pytest.fixture(scope="module")
 def libs() -> dict[str, Path]:
-    paths = librun.run(",".join(CORNERS), jobs=int(os.environ.get("SILOOP_JOBS", "0")) or None, quiet=True)
-    return {p.stem.split("_", 1)[1]: p for p in paths}
+    return {c: LIB_DIR / f"siloop_{c}.lib" for c in CORNERS}
+
+
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory) -> dict[str, object]:
+    """The sample characterised now, each corner's Liberty parsed (the flip-flop: typ only)."""
+    a, b = tmp_path_factory.mktemp("lib_all"), tmp_path_factory.mktemp("lib_typ")
+    librun.run(",".join(CORNERS), list(SAMPLE), jobs=JOBS, quiet=True, out_dir=a)
+    librun.run("typ", list(SAMPLE_TYP), jobs=JOBS, quiet=True, out_dir=b)
+    return {"all": {c: parse_liberty((a / f"siloop_{c}.lib").read_text()) for c in CORNERS},
+            "typ": parse_liberty((b / "siloop_typ.lib").read_text())}
+
+
+def _numbers(group, path=""):
+    """Every numeric attribute and table of a Liberty group, keyed by its place in the group."""
+    out = {}
+    for a in group.attributes:
+        try:
+            out[f"{path}/{a.name}"] = float(str(a.value).strip('"'))
+        except ValueError:
+            pass
+    try:
+        vals = group.get_array("values")
+        out[f"{path}/values"] = np.array(vals, float)
+    except Exception:
+        pass
+    seen = {}
+    for g in group.groups:
+        key = f"{g.group_name}({','.join(str(a) for a in g.args)})"
+        seen[key] = seen.get(key, -1) + 1
+        out.update(_numbers(g, f"{path}/{key}#{seen[key]}"))
+    return out
+
+
+def _same(committed, now, cell):
+    c, n = _numbers(committed.get_group("cell", cell)), _numbers(now.get_group("cell", cell))
+    assert sorted(c) == sorted(n), f"{cell}: the committed Liberty has other groups than the engine gives now"
+    for k in c:
+        assert np.allclose(c[k], n[k], rtol=1e-3, atol=1e-6), f"{cell} {k}: committed {c[k]} vs now {n[k]}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_is_what_the_engine_gives(parsed, fresh, corner):
+    for cell in SAMPLE:
+        _same(parsed[corner], fresh["all"][corner], cell)
+    if corner == "typ":
+        for cell in SAMPLE_TYP:
+            _same(parsed["typ"], fresh["typ"], cell)
 
 
 @pytest.fixture(scope="module")

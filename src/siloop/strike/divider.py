@@ -46,7 +46,9 @@ N = 7
 T_CLK = 2e-9                       # 500 MHz
 RAMP = 40e-12
 WARM = 7                           # edges before any strike: > the N=7 bound (5) from any start
-PHASES = (0.1, 0.35, 0.6, 0.9)     # strike time after a rising edge, fraction of T_CLK
+# strike time after a rising edge, fraction of T_CLK; the last leaves 0.15 T_CLK (3 tau_fall)
+# before the state is read (at 0.9 the struck Q was still between levels when sampled)
+PHASES = (0.1, 0.35, 0.6, 0.8)
 TAU = (5e-12, 100e-12)             # the fastest pulse of the sweep (the worst case for every node)
 SAMPLE_BEFORE = 0.05               # sample Q this fraction of T_CLK before each rising edge
 
