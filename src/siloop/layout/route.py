@@ -4,7 +4,8 @@ A terminal is a vertical Metal1 piece of a net with the y range where a Via1 cen
 it (keeping the V1.c1 endcap).  A net is wired by one or more horizontal Metal2 tracks, each
 reaching its terminals, joined by one vertical Metal2 trunk.  Nets are routed one after another,
 most constrained first, by a backtracking search that keeps M2.b between Metal2 of different
-nets and V1.b between their vias.  Tracks are the candidate heights of the template's regions.
+nets and V1.b between their vias, and that leaves every signal pin a Via1 landing a router can
+use (access.py).  Tracks are the candidate heights of the template's regions.
 """
 
 from __future__ import annotations
@@ -12,7 +13,9 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass
 
+from ..cells.spec import RAILS as RAIL_NETS
 from ..errors import SiloopError
+from .access import pin_landings, usable
 from .geom import Rect, Shapes, centred
 
 
@@ -186,12 +189,20 @@ def route(s: Shapes, name: str, terms: list[Terminal], tracks: list[float], colu
         by_net.setdefault(tm.net, []).append(tm)
     by_net = {n: _clusters(ts, t.m1_line) for n, ts in by_net.items()}
     nets = {n: ts for n, ts in by_net.items() if len(ts) > 1}
+    pins = {p: pin_landings(s.pins, p, r) for p in s.pins if p not in RAIL_NETS}
+    short = sorted(p for p, lds in pins.items() if not lds)
+    if short:
+        raise RoutingError(f"{name}: pin(s) {short} too short for a Via1 landing")
     if not nets:
         return
     EDGE[:] = list(x_range)
     opts = {n: [o for o in _options(ts, tracks, columns, t, r)
                 if all(x_range[0] - 1e-6 <= m.x0 and m.x1 <= x_range[1] + 1e-6 for m in o[0]) and not _notch(o[0], r)]
             for n, ts in nets.items()}
+    # an option that alone leaves some pin no landing can never be part of a wiring
+    opts = {n: [o for o in os_ if all(any(usable(ld, p, o[0], o[1], r) for ld in lds)
+                                      for p, lds in pins.items() if p != n)]
+            for n, os_ in opts.items()}
     for n, o in opts.items():
         if not o:
             raise RoutingError(f"{name}: net {n} has no Metal2 track reaching all its terminals")
@@ -202,8 +213,9 @@ def route(s: Shapes, name: str, terms: list[Terminal], tracks: list[float], colu
         return any(x.gap(y) < r["M2.b"] - 1e-6 for x in a[0] for y in b[0]) or \
             any(x.gap(y) < r["V1.b"] - 1e-6 for x in a[1] for y in b[1])
 
-    def go(rem: dict[str, list]) -> bool:
-        """Most-constrained net first; after each choice drop the options it rules out."""
+    def go(rem: dict[str, list], alive: dict[str, list]) -> bool:
+        """Most-constrained net first; after each choice drop the options it rules out and the
+        pin landings it blocks (a choice that leaves a pin none is not taken)."""
         if not rem:
             return True
         net = min(rem, key=lambda n: (len(rem[n]), n))
@@ -219,15 +231,19 @@ def route(s: Shapes, name: str, terms: list[Terminal], tracks: list[float], colu
                 if not nxt[n]:
                     break
             else:
+                still = {p: [ld for ld in lds if usable(ld, p, o[0], o[1], r)] for p, lds in alive.items()}
+                if any(not lds for lds in still.values()):
+                    continue
                 placed.append(o)
-                if go(nxt):
+                if go(nxt, still):
                     return True
                 placed.pop()
         return False
 
-    if not go(opts):
+    if not go(opts, pins):
         why = "search budget spent" if left[0] < 0 else "none exists"
-        raise RoutingError(f"{name}: no Metal2 wiring keeps nets {sorted(nets)} apart ({why}); change the placement")
+        raise RoutingError(f"{name}: no Metal2 wiring keeps nets {sorted(nets)} apart and every pin "
+                           f"reachable by a Via1 ({why}); change the placement")
     for m2, vias, _ in placed:
         for x in m2 + vias:
             s.add(x)

@@ -1,0 +1,66 @@
+"""Pin access: where a router can land a Via1, with its Metal2 pad, on a cell's Metal1 pin.
+
+A landing is a Via1 (V1.a square, Metal1 enclosure M1.c at the sides and M1.c1 at the ends of
+the pin) at one position along the pin, with its Metal2 pad (enclosure M2.c on two sides and
+M2.c1 on the other two, either way round, at least M2.a wide).  It is usable when the pad keeps
+M2.b from every Metal2 of another net and the via keeps V1.b from every Via1 of another net.
+The generator keeps one usable landing on every signal pin while it wires Metal2 (route.py);
+a pin with none can only be reached by a Metal1 stub, which OpenROAD's detailed router does not
+find (DRT-0073 "No access point").
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from .geom import Rect
+
+STEP = 0.005        # um, the kit's manufacturing grid
+
+
+@dataclass(frozen=True)
+class Landing:
+    via: Rect
+    pads: tuple[Rect, ...]      # the Metal2 pad, long side across and along the pin
+
+    @property
+    def xy(self) -> tuple[float, float]:
+        return round(self.via.cx, 3), round(self.via.cy, 3)
+
+
+def landings(pin: Rect, r) -> list[Landing]:
+    """Every Via1 position along a Metal1 pin rectangle, on the manufacturing grid."""
+    via, m1c, m1e = r["V1.a"], r["M1.c"], r["M1.c1"]
+    m2c, m2e, m2a = r["M2.c"], r["M2.c1"], r["M2.a"]
+    vertical = pin.h >= pin.w
+    if (pin.w if vertical else pin.h) < via + 2 * m1c - 1e-9:
+        return []
+    lo = (pin.y0 if vertical else pin.x0) + via / 2 + m1e
+    hi = (pin.y1 if vertical else pin.x1) - via / 2 - m1e
+    if hi < lo - 1e-9:
+        return []
+    out = []
+    for i in range(int(round((hi - lo) / STEP)) + 1):
+        t = lo + i * STEP
+        x, y = (pin.cx, t) if vertical else (t, pin.cy)
+        v = Rect("Via1", round(x - via / 2, 4), round(y - via / 2, 4), round(x + via / 2, 4),
+                 round(y + via / 2, 4), pin.net)
+        pads = []
+        for ex, ey in ((m2c, m2e), (m2e, m2c)):
+            hx, hy = max(via / 2 + ex, m2a / 2), max(via / 2 + ey, m2a / 2)
+            pads.append(Rect("Metal2", round(x - hx, 4), round(y - hy, 4), round(x + hx, 4),
+                             round(y + hy, 4), pin.net))
+        out.append(Landing(v, tuple(pads)))
+    return out
+
+
+def usable(land: Landing, net: str, m2: list[Rect], v1: list[Rect], r) -> bool:
+    """The landing keeps V1.b from other nets' Via1 and one of its pads M2.b from their Metal2."""
+    if any(s.net != net and land.via.gap(s) < r["V1.b"] - 1e-9 for s in v1):
+        return False
+    return any(all(s.net == net or pad.gap(s) >= r["M2.b"] - 1e-9 for s in m2) for pad in land.pads)
+
+
+def pin_landings(pins: dict[str, list[Rect]], net: str, r) -> list[Landing]:
+    """Every landing on the Metal1 pin shapes of `net`."""
+    return [ld for p in pins.get(net, []) if p.layer == "Metal1" for ld in landings(p, r)]
