@@ -287,7 +287,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// sl_mux4_1: 4-input multiplexer (two clocked-inverter halves, OAI22 output)
+// sl_mux4_1: 4-input multiplexer (two clocked-inverter halves with the selects at their ends, OAI22 output)
 module sl_mux4_1 (X, A0, A1, A2, A3, S0, S1);
   output X;
   input A0, A1, A2, A3, S0, S1;

@@ -24,7 +24,7 @@ Height 5.04 um (kit sg13g2_stdcell: 3.78 um). Status from the last `make check`.
 | sl_mux2_1 | 5.28 | 26.61 | sg13g2_mux2_1 | 18.14 | 1.47 | 12 | clean | match |
 | sl_mux2_2 | 5.28 | 26.61 | sg13g2_mux2_2 | 19.96 | 1.33 | 14 | clean | match |
 | sl_mux2_4 | 6.24 | 31.45 | sg13g2_mux2_2 | 19.96 | 1.58 | 18 | clean | match |
-| sl_mux4_1 | 10.56 | 53.22 | sg13g2_mux4_1 | 38.10 | 1.40 | 28 | clean | match |
+| sl_mux4_1 | 11.04 | 55.64 | sg13g2_mux4_1 | 38.10 | 1.46 | 28 | clean | match |
 | sl_nor2_1 | 2.40 | 12.10 | sg13g2_nor2_1 | 7.26 | 1.67 | 4 | clean | match |
 | sl_nor3_1 | 2.88 | 14.52 | sg13g2_nor3_1 | 9.07 | 1.60 | 6 | clean | match |
 | sl_nor4_1 | 3.36 | 16.93 | sg13g2_nor4_1 | 10.89 | 1.56 | 8 | clean | match |
