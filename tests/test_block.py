@@ -116,3 +116,10 @@ def test_shuttle_signs_off(tmp_path):
     assert res.lvs.matched, res.lvs.reason
     assert res.idle_low and all(c.ok for c in res.checks), res.checks
     assert {t.corner for t in res.timing} >= {"typ", "slow"}
+
+
+def test_every_catalogue_cell_is_reachable():
+    """Every signal pin of every cell keeps a Via1 landing (the router needs one): the block may use them all."""
+    from siloop.block.prepare import reachable_cells
+    from siloop.cells import catalogue
+    assert reachable_cells() == set(catalogue())
