@@ -114,7 +114,7 @@ module sl_ebuf_4 (Z, A, E);
   assign Z = E ? (A) : 1'bz;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Z) = (0.264, 0.230);
+    (A => Z) = (0.265, 0.230);
     (E => Z) = (0.225, 0.150);
   endspecify
 endmodule
@@ -246,9 +246,9 @@ module sl_mux2_1 (X, A0, A1, S);
   assign X = (A0 & ~S) | (A1 & S);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A0 => X) = (0.172, 0.178);
-    (A1 => X) = (0.171, 0.179);
-    (S => X) = (0.196, 0.200);
+    (A0 => X) = (0.172, 0.177);
+    (A1 => X) = (0.170, 0.178);
+    (S => X) = (0.195, 0.199);
   endspecify
 endmodule
 `endcelldefine
@@ -262,7 +262,7 @@ module sl_mux2_2 (X, A0, A1, S);
   assign X = (A0 & ~S) | (A1 & S);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A0 => X) = (0.185, 0.197);
+    (A0 => X) = (0.184, 0.197);
     (A1 => X) = (0.183, 0.198);
     (S => X) = (0.207, 0.219);
   endspecify
@@ -278,9 +278,9 @@ module sl_mux2_4 (X, A0, A1, S);
   assign X = (A0 & ~S) | (A1 & S);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A0 => X) = (0.219, 0.245);
-    (A1 => X) = (0.217, 0.246);
-    (S => X) = (0.240, 0.266);
+    (A0 => X) = (0.218, 0.245);
+    (A1 => X) = (0.216, 0.246);
+    (S => X) = (0.239, 0.266);
   endspecify
 endmodule
 `endcelldefine
@@ -294,12 +294,12 @@ module sl_mux4_1 (X, A0, A1, A2, A3, S0, S1);
   assign X = (A0 & ~S0 & ~S1) | (A1 & S0 & ~S1) | (A2 & ~S0 & S1) | (A3 & S0 & S1);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A0 => X) = (0.269, 0.219);
-    (A1 => X) = (0.267, 0.220);
-    (A2 => X) = (0.288, 0.227);
-    (A3 => X) = (0.287, 0.228);
-    (S0 => X) = (0.330, 0.268);
-    (S1 => X) = (0.242, 0.196);
+    (A0 => X) = (0.287, 0.242);
+    (A1 => X) = (0.285, 0.242);
+    (A2 => X) = (0.301, 0.246);
+    (A3 => X) = (0.299, 0.247);
+    (S0 => X) = (0.341, 0.284);
+    (S1 => X) = (0.252, 0.203);
   endspecify
 endmodule
 `endcelldefine
@@ -345,8 +345,8 @@ module sl_nor4_1 (Y, A, B, C, D);
   // delays (ns) from lib/siloop_typ.lib
   specify
     (A => Y) = (0.394, 0.116);
-    (B => Y) = (0.393, 0.115);
-    (C => Y) = (0.386, 0.113);
+    (B => Y) = (0.392, 0.115);
+    (C => Y) = (0.385, 0.113);
     (D => Y) = (0.374, 0.111);
   endspecify
 endmodule
