@@ -114,12 +114,13 @@ def test_shuttle_signs_off(tmp_path):
     res = flow.run(tmp_path / "shuttle", lib_dir, cores=2, say=lambda *_: None)
     assert res.drc.clean, res.drc.counts
     assert res.lvs.matched, res.lvs.reason
+    assert res.hardening.clean, res.hardening.counts
     assert res.idle_low and all(c.ok for c in res.checks), res.checks
     assert {t.corner for t in res.timing} >= {"typ", "slow"}
 
 
 def test_every_catalogue_cell_is_reachable():
-    """Every signal pin of every cell keeps a Via1 landing (the router needs one): the block may use them all."""
-    from siloop.block.prepare import reachable_cells
+    """Every signal pin of every cell keeps a Via1 landing (the router needs one); only the cells OpenROAD itself rejects are left out."""
+    from siloop.block.prepare import ROUTER_REJECTS, reachable_cells
     from siloop.cells import catalogue
-    assert reachable_cells() == set(catalogue())
+    assert reachable_cells() == set(catalogue()) - set(ROUTER_REJECTS)

@@ -20,6 +20,6 @@ export PRE_FLOORPLAN_TCL = $(dir $(DESIGN_CONFIG))keep_bus.tcl
 export POST_FLOORPLAN_TCL = $(dir $(DESIGN_CONFIG))release_bus.tcl
 # the block's ports are its netlist's ports; no extra port buffers
 export DONT_BUFFER_PORTS = 1
-# one free site beside every cell: some of our pins are reachable only from certain neighbours
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+# two free sites beside every cell: some of our pins are reachable only from certain neighbours
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2

@@ -2,8 +2,8 @@
 
 Steps (each one's numbers go into docs/reports/shuttle.md as measured, nothing typed):
 prepare (netlist, platform) -> Yosys check with our Liberty -> ORFS (floorplan, PDN, place, CTS,
-route) -> kit filler -> kit DRC (density, antenna) -> kit LVS (deep) -> Icarus gate-level sim
-of the routed netlist -> OpenSTA at typ and slow.
+route) -> kit filler -> kit DRC (density, antenna) -> kit LVS (deep) -> our hardening deck on the
+filled block -> Icarus gate-level sim of the routed netlist -> OpenSTA at typ and slow.
 """
 
 from __future__ import annotations
@@ -23,6 +23,7 @@ class Result:
     routed: orfs.Routed | None = None
     drc: object = None
     lvs: object = None
+    hardening: object = None
     checks: list = field(default_factory=list)
     idle_low: bool = False
     timing: list = field(default_factory=list)
@@ -31,6 +32,7 @@ class Result:
     @property
     def ok(self) -> bool:
         return (self.drc is not None and self.drc.clean and self.lvs is not None and self.lvs.matched
+                and self.hardening is not None and self.hardening.clean
                 and bool(self.checks) and all(c.ok for c in self.checks) and self.idle_low)
 
 
@@ -56,6 +58,8 @@ def run(run_dir: Path, lib_dir: Path, cores: int = 3, say=print) -> Result:
     block_cdl = step("cdl", lambda: cdl.write_block_cdl(r.file("6_final.odb"), REPO / "lib" / "siloop.cdl",
                                                         run_dir / "lvs" / "divbank.cdl"))
     res.lvs = step("lvs", lambda: signoff.lvs(filled, block_cdl, "divbank", run_dir / "lvs" / "run"))
+    from ..verify.hardening import run_hardening
+    res.hardening = step("hardening", lambda: run_hardening(filled, "divbank", run_dir / "hardening", timeout=1800))
     tb = sim.testbench(inputs.full, inputs.block)
     out = step("sim", lambda: sim.run(r.file("6_final.v"), REPO / "lib" / "siloop.v", tb, run_dir / "sim"))
     res.checks, res.idle_low = sim.judge(out)

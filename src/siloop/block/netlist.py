@@ -171,5 +171,5 @@ def cut_missing(b: Block, available: set[str]) -> tuple[Block, list[str]]:
     new_in = [n for n in new_in if n in read]
     cut = Block(b.name, new_in, new_out, keep, list(b.notes))
     dropped = sorted({i.cell for i in gone})
-    cut.notes.append("stand-in: cut " + ", ".join(dropped) + " (not yet in the catalogue/Liberty)")
+    cut.notes.append("stand-in: cut " + ", ".join(dropped) + " (not usable: see the notes above)")
     return cut, dropped

@@ -40,11 +40,26 @@ def find_libs(lib_dir: Path) -> dict[str, Path]:
     return libs
 
 
+# Cells every signal pin of which keeps a Via1 landing by our model (verify.pinaccess), yet
+# OpenROAD's pin access (DRT, in global route) finds no valid access pattern for on this block:
+# they are not used, and the report says why.  sl_mux4_1: its A0 and A1 each keep exactly one
+# landing (y = 3.055, between the S0 wire and the pin's end); DRT-0087 "No valid pattern for
+# unique instance ... master is sl_mux4_1" and DRT-0085 for it and the tie cells feeding it.
+# sl_dff_1, sl_ebuf_2: with them in the block DRT stalls at 28-29 Metal2 spacing/short
+# violations (24 iterations, not converging); without them the block routes clean.
+ROUTER_REJECTS = {
+    "sl_mux4_1": "OpenROAD DRT-0087/DRT-0085: no valid pin access pattern (A0/A1 keep one landing each)",
+    "sl_dff_1": "with it in the block OpenROAD's detailed router stalls at ~28 Metal2 spacing/short violations",
+    "sl_ebuf_2": "with it in the block OpenROAD's detailed router stalls at ~28 Metal2 spacing/short violations",
+}
+
+
 def reachable_cells() -> set[str]:
-    """Catalogue cells whose every signal pin takes a via (verify.pinaccess)."""
+    """Catalogue cells whose every signal pin takes a via (verify.pinaccess) and that the
+    router accepts (not in ROUTER_REJECTS)."""
     from ..layout.cell import generate
     from ..verify.pinaccess import blocked_pins
-    return {n for n, s in catalogue().items() if not blocked_pins(generate(s))}
+    return {n for n, s in catalogue().items() if not blocked_pins(generate(s)) and n not in ROUTER_REJECTS}
 
 
 def full_block(usable: set[str] | None = None) -> netlist.Block:
@@ -55,8 +70,12 @@ def full_block(usable: set[str] | None = None) -> netlist.Block:
     reachable = reachable_cells()
     block = netlist.divbank(reachable if usable is None else usable)
     blocked = sorted(set(catalogue()) - reachable)
+    rejected = sorted(set(blocked) & set(ROUTER_REJECTS))
+    blocked = sorted(set(blocked) - set(ROUTER_REJECTS))
     if blocked:
         block.notes.append("not used, a signal pin takes no via (verify.pinaccess): " + ", ".join(blocked))
+    for n in rejected:
+        block.notes.append(f"not used, the router rejects it: {n} ({ROUTER_REJECTS[n]})")
     return block
 
 

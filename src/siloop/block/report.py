@@ -39,7 +39,7 @@ def render(res: Result) -> str:
          f"Written by `siloop shuttle` on {datetime.date.today().isoformat()}; every number below is read "
          "from that run (ORFS logs, the kit's DRC/LVS reports, Icarus, OpenSTA).", ""]
     if i.cut:
-        L += ["**Stand-in run.** Not usable yet, so cut from the block: " + ", ".join(f"`{c}`" for c in i.cut)
+        L += ["**Stand-in run.** Not usable (see the notes below), so cut from the block: " + ", ".join(f"`{c}`" for c in i.cut)
               + ". Their nets became block ports, and the layout, DRC, LVS and STA below are of the rest; "
               "in the simulation the cut cells are modelled in the testbench (a flip-flop as "
               "`always @(posedge clk) q <= d` from a random start, a bus driver as `assign Z = E ? A : 1'bz`), "
@@ -59,7 +59,10 @@ def render(res: Result) -> str:
           f"- Kit DRC with density and antenna (`run_drc.py --antenna`, no rule disabled) on the filled GDS: "
           f"**{res.drc.total} violations**" + ("" if res.drc.clean else f" {res.drc.counts}"),
           f"- Kit LVS (`run_lvs.py --run_mode=deep`), final GDS vs the routed netlist's CDL: "
-          f"**{'match' if res.lvs.matched else 'MISMATCH'}** ({res.lvs.reason})", "",
+          f"**{'match' if res.lvs.matched else 'MISMATCH'}** ({res.lvs.reason})",
+          f"- Our hardening deck (`tech/klayout/siloop_hardening.drc`: guard rings, tap distance, storage "
+          f"drains) on the filled block: **{res.hardening.total} violations**"
+          + ("" if res.hardening.clean else f" {res.hardening.counts}"), "",
           "Global densities the kit deck measured over the die (prBoundary); the rows alone are "
           "below the minima for some layers, the fill margin round the core brings the die above:", "",
           "| layer | density | kit limits |", "|---|---|---|"]

@@ -64,3 +64,36 @@ def usable(land: Landing, net: str, m2: list[Rect], v1: list[Rect], r) -> bool:
 def pin_landings(pins: dict[str, list[Rect]], net: str, r) -> list[Landing]:
     """Every landing on the Metal1 pin shapes of `net`."""
     return [ld for p in pins.get(net, []) if p.layer == "Metal1" for ld in landings(p, r)]
+
+
+def _apart(a: Landing, b: Landing, r) -> bool:
+    """Two landings of different pins used together: V1.b between the vias, M2.b between some pads."""
+    if a.via.gap(b.via) < r["V1.b"] - 1e-9:
+        return False
+    return any(pa.gap(pb) >= r["M2.b"] - 1e-9 for pa in a.pads for pb in b.pads)
+
+
+def joint(choices: dict[str, list[Landing]], r, cap: int = 40) -> dict[str, Landing] | None:
+    """One landing per pin such that every two of them can be used at once (a router lands on all
+    pins of an instance together); None if no such choice exists.  Pins with the fewest landings
+    are chosen first; a pin with many is tried at `cap` evenly spread positions."""
+    def spread(lds):
+        if len(lds) <= cap:
+            return lds
+        step = (len(lds) - 1) / (cap - 1)
+        return [lds[round(i * step)] for i in range(cap)]
+    order = sorted(choices, key=lambda p: (len(choices[p]), p))
+    pick: dict[str, Landing] = {}
+
+    def go(k: int) -> bool:
+        if k == len(order):
+            return True
+        for ld in spread(choices[order[k]]):
+            if all(_apart(ld, other, r) for other in pick.values()):
+                pick[order[k]] = ld
+                if go(k + 1):
+                    return True
+                del pick[order[k]]
+        return False
+
+    return dict(pick) if go(0) else None

@@ -10,7 +10,7 @@ detailed router then stops with DRT-0073 "No access point".
 from __future__ import annotations
 
 from ..cells.spec import RAILS
-from ..layout.access import pin_landings, usable
+from ..layout.access import joint, pin_landings, usable
 from ..rules import load_rules
 
 
@@ -22,5 +22,13 @@ def access_points(layout, pin: str, rules=None) -> list[tuple[float, float]]:
 
 
 def blocked_pins(layout, rules=None) -> list[str]:
-    """Signal pins of the cell with no Via1 access point."""
-    return [p for p in layout.spec.ports if p not in RAILS and not access_points(layout, p, rules)]
+    """Signal pins of the cell with no Via1 access point, or, when each has one, the pins that
+    cannot all be landed on at once (two pins whose only landings crowd each other)."""
+    r = rules or load_rules()
+    m2, v1 = layout.shapes.on("Metal2"), layout.shapes.on("Via1")
+    pins = [p for p in layout.spec.ports if p not in RAILS]
+    lands = {p: [ld for ld in pin_landings(layout.shapes.pins, p, r) if usable(ld, p, m2, v1, r)] for p in pins}
+    alone = [p for p in pins if not lands[p]]
+    if alone:
+        return alone
+    return [] if joint(lands, r) is not None else sorted(p for p in pins if len(lands[p]) <= 2)
