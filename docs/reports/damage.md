@@ -6,14 +6,14 @@ cheapest first (ring -> deck -> kit_lvs -> netgen -> kit_drc) and stop at the fi
 that check is then run on the undamaged original, which must pass. 'pass' = the check ran and
 did not see the damage; empty = not run (an earlier check caught it, or it does not apply).
 
-Damages: 212; applicable 210; survived 0. Caught by: deck 101, kit_lvs 108, ring 1.
-Wall time of this run: 137 s (cached verdicts are reused).
+Damages: 220; applicable 220; survived 0. Caught by: deck 106, kit_lvs 113, ring 1.
+Wall time of this run: 524 s (cached verdicts are reused).
 
 | target | damage | what | ring | deck | kit_lvs | netgen | kit_drc |
 |---|---|---|---|---|---|---|---|
 | div7 | div7_tap_moved | NOR taps Q[1, 2] instead of Q[0, 1] | **caught** |  |  |  |  |
-| sl_abut | ring_gap_nwell | gap at x=1333.44 in the NWell ring |  | **caught** (RING.b 1) |  |  |  |
-| sl_abut | ring_gap_psd | gap at x=1333.44 in the pSD ring |  | **caught** (RING.a 1) |  |  |  |
+| sl_abut | ring_gap_nwell | gap at x=1530.24 in the NWell ring |  | **caught** (RING.b 1) |  |  |  |
+| sl_abut | ring_gap_psd | gap at x=1530.24 in the pSD ring |  | **caught** (RING.a 1) |  |  |  |
 | sl_and2_1 | cont_removed | gate-pad Cont of A |  | pass | **caught** |  |  |
 | sl_and2_1 | m1_open | input A line cut |  | pass | **caught** |  |  |
 | sl_and2_1 | m1_short | A shorted to B |  | pass | **caught** |  |  |
@@ -54,7 +54,7 @@ Wall time of this run: 137 s (cached verdicts are reused).
 | sl_dff_1 | ring_gap_nwell | gap at x=5.04 in the NWell ring |  | **caught** (RING.b 3, RING.f 1) |  |  |  |
 | sl_dff_1 | ring_gap_psd | gap at x=5.04 in the pSD ring |  | **caught** (RING.a 3, RING.f 1) |  |  |  |
 | sl_dff_1 | ring_segment_removed | pSD ring top segment removed |  | **caught** (RING.a 3, RING.f 1) |  |  |  |
-| sl_dff_1 | storage_drains_squeezed | n/a: sl_dff_1: no removable diffusion break between storage drains |  |  |  |  |  |
+| sl_dff_1 | storage_drains_squeezed | m1's drain diffusion grown 0.79 um toward m2's (gap 0.50 um < 1.00; same circuit) |  | **caught** (STOR.a 1) |  |  |  |
 | sl_dff_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) |  | pass | **caught** |  |  |
 | sl_dff_2 | cont_removed | gate-pad Cont of s2 |  | pass | **caught** |  |  |
 | sl_dff_2 | m1_open | input D line cut |  | pass | **caught** |  |  |
@@ -63,7 +63,7 @@ Wall time of this run: 137 s (cached verdicts are reused).
 | sl_dff_2 | ring_gap_nwell | gap at x=5.28 in the NWell ring |  | **caught** (RING.b 3, RING.f 1) |  |  |  |
 | sl_dff_2 | ring_gap_psd | gap at x=5.28 in the pSD ring |  | **caught** (RING.a 3, RING.f 1) |  |  |  |
 | sl_dff_2 | ring_segment_removed | pSD ring top segment removed |  | **caught** (RING.a 3, RING.f 1) |  |  |  |
-| sl_dff_2 | storage_drains_squeezed | n/a: sl_dff_2: no removable diffusion break between storage drains |  |  |  |  |  |
+| sl_dff_2 | storage_drains_squeezed | m1's drain diffusion grown 0.79 um toward m2's (gap 0.50 um < 1.00; same circuit) |  | **caught** (STOR.a 1) |  |  |  |
 | sl_dff_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) |  | pass | **caught** |  |  |
 | sl_ebuf_2 | cont_removed | gate-pad Cont of Ab |  | pass | **caught** |  |  |
 | sl_ebuf_2 | ebuf_a_e_swapped | pin labels A and E swapped |  | pass | **caught** |  |  |
@@ -183,6 +183,14 @@ Wall time of this run: 137 s (cached verdicts are reused).
 | sl_mux2_4 | ring_gap_psd | gap at x=3.12 in the pSD ring |  | **caught** (RING.a 1, RING.f 1) |  |  |  |
 | sl_mux2_4 | ring_segment_removed | pSD ring top segment removed |  | **caught** (RING.a 1, RING.f 1) |  |  |  |
 | sl_mux2_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) |  | pass | **caught** |  |  |
+| sl_mux4_1 | cont_removed | gate-pad Cont of S1b |  | pass | **caught** |  |  |
+| sl_mux4_1 | m1_open | input A0 line cut |  | pass | **caught** |  |  |
+| sl_mux4_1 | m1_short | A0 shorted to A1 |  | pass | **caught** |  |  |
+| sl_mux4_1 | pin_shifted | label A0 moved +0.48 um |  | pass | **caught** |  |  |
+| sl_mux4_1 | ring_gap_nwell | gap at x=5.52 in the NWell ring |  | **caught** (RING.b 5, RING.f 1) |  |  |  |
+| sl_mux4_1 | ring_gap_psd | gap at x=5.52 in the pSD ring |  | **caught** (RING.a 5, RING.f 1) |  |  |  |
+| sl_mux4_1 | ring_segment_removed | pSD ring top segment removed |  | **caught** (RING.a 5, RING.f 1) |  |  |  |
+| sl_mux4_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) |  | pass | **caught** |  |  |
 | sl_nor2_1 | cont_removed | gate-pad Cont of A |  | pass | **caught** |  |  |
 | sl_nor2_1 | m1_open | input A line cut |  | pass | **caught** |  |  |
 | sl_nor2_1 | m1_short | A shorted to Y |  | pass | **caught** |  |  |
