@@ -6,7 +6,7 @@ SILOOP  := $(VENV)/bin/siloop
 PYTEST  := $(VENV)/bin/pytest
 export PDK := ihp-sg13g2
 
-.PHONY: all install build lib test check quick ring rules bench strike damage hardening shuttle clean
+.PHONY: all install build lib test check quick ring rules bench strike damage hardening shuttle datasheet clean
 
 all: build
 
@@ -54,6 +54,10 @@ hardening: build
 # Damage tests: every damaged copy must fail a check; writes docs/reports/damage.md.
 damage: build
 	$(SILOOP) damage
+
+# Datasheets: each cell beside its kit cell (same engine), docs/datasheets/CELL.md and README.md.
+datasheet: build
+	$(SILOOP) datasheet all $(JOBS_ARG)
 
 ring: install
 	$(SILOOP) ring --n 2..16,3/4,4/5,5/6,6/7,10/11

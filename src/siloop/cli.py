@@ -61,6 +61,12 @@ def _damage(args: argparse.Namespace) -> None:
         print(line)
 
 
+def _datasheet(args: argparse.Namespace) -> None:
+    from .datasheet import command
+    for line in command.run(args.target, jobs=args.jobs, quiet=args.quiet, budget=args.qcrit_budget):
+        print(line)
+
+
 def _parallel(p: argparse.ArgumentParser, default: str = "nproc") -> None:
     """The --jobs / --quiet pair of every sub-command that runs work in parallel."""
     p.add_argument("--jobs", type=int, default=None, help=f"parallel workers (default: {default})")
@@ -186,6 +192,17 @@ def build_parser() -> argparse.ArgumentParser:
     sh.add_argument("--netlist", action="store_true", help="only write blocks/divbank/divbank.v")
     sh.add_argument("--quiet", action="store_true", help="no progress lines")
     sh.set_defaults(func=_shuttle)
+
+    ds = sub.add_parser(
+        "datasheet", help="write docs/datasheets/CELL.md: each cell beside the nearest kit cell",
+        description="Measure the cell and its kit cell with the same engine (Magic RC extraction, "
+                    "ngspice) at one slew and load at typ and slow, strike both at typ, render the layout "
+                    "with KLayout, and write docs/datasheets/CELL.md, its json and the index README.md.")
+    ds.add_argument("target", help="a cell of ours or 'all'")
+    ds.add_argument("--qcrit-budget", type=int, default=None,
+                    help="strike cases per cell above which its critical charge is marked pending (default: no limit)")
+    _parallel(ds)
+    ds.set_defaults(func=_datasheet)
     return p
 
 

@@ -1,0 +1,1 @@
+"""Datasheets: every cell of ours beside the nearest kit cell (`siloop datasheet CELL|all`)."""

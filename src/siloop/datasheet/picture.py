@@ -1,0 +1,47 @@
+"""Layout pictures: each cell's GDS rendered by KLayout (batch) with the kit's layer colours.
+
+tech/klayout/siloop_png.py draws one PNG into build/datasheet/img/; a picture under MAX_BYTES is
+copied to docs/datasheets/img/ for the committed datasheet, a larger one stays in build/.
+"""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from ..build import REPO, gds_of
+from ..errors import SiloopError
+from ..kit import kit_file
+from .point import ROOT
+
+SCRIPT = REPO / "tech" / "klayout" / "siloop_png.py"
+MAX_BYTES = 100_000
+PIXELS_PER_UM = 60
+DOCS_IMG = REPO / "docs" / "datasheets" / "img"
+
+
+def render(name: str, width_um: float) -> Path:
+    out = ROOT / "img" / f"{name}.png"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp.png")
+    lyp = kit_file("libs.tech", "klayout", "tech", "sg13g2.lyp")
+    cmd = ["klayout", "-b", "-r", str(SCRIPT), "-rd", f"gds={gds_of(name)}", "-rd", f"top={name}",
+           "-rd", f"lyp={lyp}", "-rd", f"out={tmp}", "-rd", f"width={max(200, int(width_um * PIXELS_PER_UM))}"]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    if p.returncode != 0 or not tmp.is_file():
+        raise SiloopError(f"{name}: KLayout could not render the layout: {(p.stderr or p.stdout).strip()[-200:]}")
+    os.replace(tmp, out)
+    return out
+
+
+def publish(png: Path) -> str | None:
+    """Copy a small picture next to the datasheets; its path relative to docs/datasheets."""
+    if png.stat().st_size >= MAX_BYTES:
+        return None
+    DOCS_IMG.mkdir(parents=True, exist_ok=True)
+    tmp = DOCS_IMG / f".{png.name}.tmp"
+    shutil.copyfile(png, tmp)
+    os.replace(tmp, DOCS_IMG / png.name)
+    return f"img/{png.name}"
