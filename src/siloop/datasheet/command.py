@@ -13,7 +13,7 @@ import json
 import sys
 
 from .. import cells as cellmod
-from ..build import REPO, build, cell_dir
+from ..build import REPO, build
 from ..fsio import write_atomic
 from . import collect, picture, point, qcrit, render
 from .pairs import characterised
@@ -51,7 +51,7 @@ def run(target: str, jobs: int | None = None, quiet: bool = False, budget: int |
                 for cell in (n, s.kit_ref):
                     _say(quiet, f"datasheet: [{k}/{len(specs)}] strike {cell}")
                     strikes[cell] = qcrit.per_node(cell, jobs=jobs)
-        png = picture.render(n, json.loads((cell_dir(n) / "layout.json").read_text())["width"])
+        png = picture.render(n)
         rec = collect.record(n, engine if characterised(s) else None, strikes.get(n), strikes.get(s.kit_ref),
                              picture.publish(png), pending=strikes.get("pending"))
         text = json.dumps(rec, indent=1, sort_keys=True) + "\n"

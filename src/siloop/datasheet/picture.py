@@ -6,12 +6,13 @@ copied to docs/datasheets/img/ for the committed datasheet, a larger one stays i
 
 from __future__ import annotations
 
+import json
 import os
 import shutil
 import subprocess
 from pathlib import Path
 
-from ..build import REPO, gds_of
+from ..build import REPO, cell_dir, gds_of
 from ..errors import SiloopError
 from ..kit import kit_file
 from .point import ROOT
@@ -22,7 +23,8 @@ PIXELS_PER_UM = 60
 DOCS_IMG = REPO / "docs" / "datasheets" / "img"
 
 
-def render(name: str, width_um: float) -> Path:
+def render(name: str) -> Path:
+    width_um = json.loads((cell_dir(name) / "layout.json").read_text())["width"]
     out = ROOT / "img" / f"{name}.png"
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".tmp.png")
