@@ -66,7 +66,7 @@ module sl_dff_1 (Q, D, CLK);
   always @(CLK) if (CLK === 1'bx && state !== D) state <= 1'bx;
   always @(notifier) state <= 1'bx;
   specify
-    (posedge CLK => (Q +: D)) = (0.200, 0.268);
+    (posedge CLK => (Q +: D)) = (0.207, 0.279);
     $setuphold(posedge CLK, D, 0, 0, notifier);
   endspecify
 endmodule
@@ -84,7 +84,7 @@ module sl_dff_2 (Q, D, CLK);
   always @(CLK) if (CLK === 1'bx && state !== D) state <= 1'bx;
   always @(notifier) state <= 1'bx;
   specify
-    (posedge CLK => (Q +: D)) = (0.215, 0.289);
+    (posedge CLK => (Q +: D)) = (0.221, 0.299);
     $setuphold(posedge CLK, D, 0, 0, notifier);
   endspecify
 endmodule
@@ -114,8 +114,8 @@ module sl_ebuf_4 (Z, A, E);
   assign Z = E ? (A) : 1'bz;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Z) = (0.265, 0.230);
-    (E => Z) = (0.225, 0.150);
+    (A => Z) = (0.264, 0.230);
+    (E => Z) = (0.224, 0.150);
   endspecify
 endmodule
 `endcelldefine
@@ -130,7 +130,7 @@ module sl_ebuf_8 (Z, A, E);
   // delays (ns) from lib/siloop_typ.lib
   specify
     (A => Z) = (0.265, 0.226);
-    (E => Z) = (0.246, 0.150);
+    (E => Z) = (0.245, 0.150);
   endspecify
 endmodule
 `endcelldefine
@@ -144,8 +144,8 @@ module sl_einv_2 (Z, A, E);
   assign Z = E ? (~A) : 1'bz;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Z) = (0.204, 0.159);
-    (E => Z) = (0.216, 0.152);
+    (A => Z) = (0.205, 0.161);
+    (E => Z) = (0.216, 0.153);
   endspecify
 endmodule
 `endcelldefine
@@ -246,9 +246,9 @@ module sl_mux2_1 (X, A0, A1, S);
   assign X = (A0 & ~S) | (A1 & S);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A0 => X) = (0.172, 0.177);
-    (A1 => X) = (0.170, 0.178);
-    (S => X) = (0.195, 0.199);
+    (A0 => X) = (0.187, 0.198);
+    (A1 => X) = (0.185, 0.199);
+    (S => X) = (0.212, 0.222);
   endspecify
 endmodule
 `endcelldefine
@@ -262,9 +262,9 @@ module sl_mux2_2 (X, A0, A1, S);
   assign X = (A0 & ~S) | (A1 & S);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A0 => X) = (0.184, 0.197);
-    (A1 => X) = (0.183, 0.198);
-    (S => X) = (0.207, 0.219);
+    (A0 => X) = (0.202, 0.221);
+    (A1 => X) = (0.200, 0.222);
+    (S => X) = (0.225, 0.244);
   endspecify
 endmodule
 `endcelldefine
@@ -278,9 +278,9 @@ module sl_mux2_4 (X, A0, A1, S);
   assign X = (A0 & ~S) | (A1 & S);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A0 => X) = (0.218, 0.245);
-    (A1 => X) = (0.216, 0.246);
-    (S => X) = (0.239, 0.266);
+    (A0 => X) = (0.235, 0.268);
+    (A1 => X) = (0.233, 0.269);
+    (S => X) = (0.257, 0.290);
   endspecify
 endmodule
 `endcelldefine
@@ -294,11 +294,11 @@ module sl_mux4_1 (X, A0, A1, A2, A3, S0, S1);
   assign X = (A0 & ~S0 & ~S1) | (A1 & S0 & ~S1) | (A2 & ~S0 & S1) | (A3 & S0 & S1);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A0 => X) = (0.287, 0.242);
-    (A1 => X) = (0.285, 0.242);
-    (A2 => X) = (0.301, 0.246);
-    (A3 => X) = (0.299, 0.247);
-    (S0 => X) = (0.341, 0.284);
+    (A0 => X) = (0.288, 0.243);
+    (A1 => X) = (0.286, 0.244);
+    (A2 => X) = (0.304, 0.251);
+    (A3 => X) = (0.302, 0.252);
+    (S0 => X) = (0.343, 0.289);
     (S1 => X) = (0.252, 0.203);
   endspecify
 endmodule

@@ -119,8 +119,54 @@ def test_shuttle_signs_off(tmp_path):
     assert {t.corner for t in res.timing} >= {"typ", "slow"}
 
 
+def test_pin_access_needs_room_for_a_minimum_area_stub():
+    """A via pad fits between two foreign Metal2 wires 0.95 um apart, but the Metal2 stub the
+    router must leave on it (M2.d at M2.a width, along Metal2's direction) does not."""
+    from siloop.layout.access import stub_length
+    from siloop.rules import load_rules
+
+    class Spec:
+        ports = ("A",)
+
+    class Lay:
+        spec = Spec()
+        shapes = Shapes()
+    r = load_rules()
+    assert stub_length(r) * r["M2.a"] >= r["M2.d"] - 1e-9
+    pin = Rect("Metal1", 0.615, 1.42, 0.825, 3.2, net="A")
+    Lay.shapes.rects.append(pin)
+    Lay.shapes.pins["A"] = [pin]
+    Lay.shapes.rects += [Rect("Metal2", 0.2, 1.40, 1.3, 1.60, net="b"), Rect("Metal2", 0.2, 2.55, 1.3, 2.75, net="c")]
+    assert not access_points(Lay, "A")          # 0.95 - 2 x M2.b = 0.53 um of room: a 0.72 um stub does not fit
+    Lay.shapes.rects[-1] = Rect("Metal2", 0.2, 3.00, 1.3, 3.20, net="c")
+    assert access_points(Lay, "A")              # 0.98 um of room: it fits
+
+
 def test_every_catalogue_cell_is_reachable():
-    """Every signal pin of every cell keeps a Via1 landing (the router needs one); only the cells OpenROAD itself rejects are left out."""
+    """Every signal pin of every cell keeps a Via1 landing with its Metal2 stub, and no cell is
+    left out of the block as one OpenROAD rejects."""
     from siloop.block.prepare import ROUTER_REJECTS, reachable_cells
     from siloop.cells import catalogue
-    assert reachable_cells() == set(catalogue()) - set(ROUTER_REJECTS)
+    assert not ROUTER_REJECTS
+    assert reachable_cells() == set(catalogue())
+
+
+@pytest.mark.slow
+def test_openroad_pin_access_on_every_cell(tmp_path):
+    """OpenROAD's own pin access (the detailed router's first step) finds a valid pattern for
+    every cell of lib/siloop.lef in all four orientations; a Metal2 bar laid over sl_inv_1's
+    pins in a copy of the LEF is caught."""
+    import re
+    from siloop.cells import catalogue
+    from siloop.verify import drt_access
+    lef = REPO / "lib" / "siloop.lef"
+    res = drt_access.check(lef, list(catalogue()), tmp_path / "ok")
+    assert res.clean, res.failed
+    text = lef.read_text()
+    body = re.search(r"MACRO sl_inv_1\n.*?END sl_inv_1\n", text, re.S)[0]
+    bad = body.replace("  OBS\n", "  OBS\n    LAYER Metal2 ;\n      RECT 0 0.3 1.92 4.7 ;\n", 1)
+    assert bad != body
+    damaged = tmp_path / "damaged.lef"
+    damaged.write_text(text.replace(body, bad))
+    res = drt_access.check(damaged, ["sl_inv_1", "sl_nor2_1"], tmp_path / "bad")
+    assert set(res.failed) == {"sl_inv_1"}, res.failed

@@ -127,3 +127,40 @@ def test_storage_case_is_kit_clean(tmp_path):
     assert drc.total == 0, drc.counts
     lvs = run_lvs(c.gds, c.cdl, c.name, tmp_path / "lvs")
     assert lvs.matched, lvs.reason
+
+
+def test_storage_rule_pairs_drains_of_one_cell_only(tmp_path):
+    """Two flip-flops stacked on a shared VSS rail (the upper one mirrored, as rows are placed):
+    the s2 drain of one beside the m1 drain of the other belongs to no latch, so STOR.a counts
+    only what each cell alone has; with the table's spacing above the drawn one, each cell's own
+    pairs are still caught, once per cell."""
+    import gdstk
+    from siloop.build import cell_dir
+    from siloop.template import template
+    build("sl_dff_1", quiet=True)
+    src = gdstk.read_gds(str(cell_dir("sl_dff_1") / "sl_dff_1.gds"))
+    cell = next(c for c in src.cells if c.name == "sl_dff_1")
+    from siloop.cells import get
+    from siloop.layout.cell import generate
+    t = template()
+    marks = {m[0].split(":")[1]: m[1] for m in generate(get("sl_dff_1")).shapes.marks}
+    # the lower cell sits so that its s1 drain faces the upper cell's s2 drain across the rail
+    dx = round((marks["s2"] - marks["s1"]) / t.site_w) * t.site_w
+    top = gdstk.Cell("two_ff")
+    top.add(gdstk.Reference(cell, (0, 0)), gdstk.Reference(cell, (dx, 0), x_reflection=True))
+    lib = gdstk.Library()
+    lib.add(top, *src.cells)
+    gds = tmp_path / "two_ff.gds"
+    lib.write_gds(str(gds))
+    pairs = [("m1", "m2"), ("s1", "s2")]
+    rep = tmp_path / "ok.lyrdb"
+    p = _deck(gds, "two_ff", rep, pairs=pairs)
+    assert p.returncode == 0, p.stderr
+    assert "STOR.a" not in _rules(rep), _rules(rep)
+    alone = tmp_path / "alone.lyrdb"
+    big = _table(tmp_path, storage_drain_spacing=4.0)
+    assert _deck(cell_dir("sl_dff_1") / "sl_dff_1.gds", "sl_dff_1", alone, table=big, pairs=pairs).returncode == 0
+    both = tmp_path / "both.lyrdb"
+    assert _deck(gds, "two_ff", both, table=big, pairs=pairs).returncode == 0
+    n = _rules(alone).get("STOR.a", 0)
+    assert n >= 1 and _rules(both).get("STOR.a", 0) == 2 * n, (_rules(alone), _rules(both))

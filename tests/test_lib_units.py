@@ -113,3 +113,18 @@ def test_liberty_writer_units_and_parse():
     assert float(t.get_groups("cell_fall")[0].get_array("values")[1][1]) == pytest.approx(0.08)   # ns
     p = cell.get_group("pin", "Y").get_groups("internal_power")[0]
     assert float(p.get_groups("fall_power")[0].get_array("values")[0][0]) == pytest.approx(0.002)  # pJ
+
+
+def test_update_merge_replaces_only_the_named_cells():
+    from siloop.errors import SiloopError
+    from siloop.lib.merge import merge, split
+    head = "library (x) {\n  time_unit : \"1ns\";\n"
+    old = head + "  cell (a) {\n    area : 1;\n  }\n  cell (b) {\n    area : 2;\n  }\n}\n"
+    new = head + "  cell (b) {\n    area : 5;\n  }\n  cell (c) {\n    area : 7;\n  }\n}\n"
+    out = merge(old, new, ["a", "b", "c"])
+    _, cells = split(out)
+    assert list(cells) == ["a", "b", "c"]
+    assert "area : 1;" in cells["a"] and "area : 5;" in cells["b"] and "area : 7;" in cells["c"]
+    assert out.endswith("  }\n}\n")
+    with pytest.raises(SiloopError):
+        merge(old, new.replace("1ns", "1ps"), ["a", "b", "c"])

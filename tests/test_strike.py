@@ -185,12 +185,14 @@ def test_ngspice_failure_is_one_error_and_writes_nothing(monkeypatch, inv):
 
 
 @pytest.mark.slow
-def test_div7_recovers_from_every_q_strike():
+def test_div7_recovers_from_every_q_strike(tmp_path):
     """Each flip-flop's state struck (both drains, clock high and low: master and slave latch) with
     150 fC, several times its nodes' Qcrit at typ: every strike corrupts the state, and FB_CLK is
     back in the 7-loop within the ring bound."""
     ring = json.loads(open("tests/cases/ring.json").read())["7"]
-    rec = divider.run("typ", ff=FF, charge_fc=150.0, quiet=True, jobs=3, phases=PHASES)
+    rec = divider.run("typ", ff=FF, charge_fc=150.0, quiet=True, jobs=3, phases=PHASES, report_dir=tmp_path)
+    md = (tmp_path / "div7_typ.md").read_text()         # the committed full-run report is left alone
+    assert f"at phases {', '.join(f'{p:g}' for p in PHASES)} of the period" in md
     assert rec["bound"] == ring["longest_transient"]
     assert rec["loop"] == ring["loop"]
     s = rec["strikes"]

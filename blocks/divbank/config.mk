@@ -23,3 +23,6 @@ export DONT_BUFFER_PORTS = 1
 # two free sites beside every cell: some of our pins are reachable only from certain neighbours
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+# no dummy clock loads: an inverter with its output left open is no part of the design, and the
+# block CDL (write_cdl) must name every pin's net for the kit LVS
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load

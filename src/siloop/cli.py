@@ -45,7 +45,9 @@ def _strike(args: argparse.Namespace) -> None:
 
 def _lib(args: argparse.Namespace) -> None:
     from .lib.run import run
-    for path in run(args.corner, args.cells or None, jobs=args.jobs, quiet=args.quiet):
+    if args.update and not args.cells:
+        raise SiloopError("--update needs the cells to characterise again")
+    for path in run(args.corner, args.cells or None, jobs=args.jobs, quiet=args.quiet, update=args.update):
         print(f"wrote {path}")
 
 
@@ -177,6 +179,8 @@ def build_parser() -> argparse.ArgumentParser:
                     "lib/siloop_<corner>.lib once every cell succeeded.")
     li.add_argument("--corner", default="typ", help="comma-separated corners: typ, slow, fast (default: %(default)s)")
     li.add_argument("cells", nargs="*", help="cells to characterise (default: the whole catalogue)")
+    li.add_argument("--update", action="store_true",
+                    help="replace only these cells in the existing lib/siloop_<corner>.lib (the others are kept)")
     _parallel(li)
     li.set_defaults(func=_lib)
     sh = sub.add_parser(

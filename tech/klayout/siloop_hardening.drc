@@ -64,6 +64,10 @@ unless site
   siloop_fail("#{lef}: no SITE ... SIZE") unless m
   site = m[1].to_f
 end
+# Row height of the SITE: a cell's prBoundary is one row high (a block's own boundary is not).
+lef = (repo + 'lib' + 'siloop.lef').to_s
+m = File.file?(lef) ? File.read(lef).match(/SITE\s+\w+.*?SIZE\s+[0-9.]+\s+BY\s+([0-9.]+)/m) : nil
+row_height = m ? m[1].to_f : nil
 
 # Kit layer numbers from the kit's own layer definitions.
 kit = $kit.to_s.empty? ? File.join(ENV['PDK_ROOT'].to_s, 'ihp-sg13g2') : $kit.to_s
@@ -153,8 +157,26 @@ pact.and(ntap.holes.sized(-tap_distance))
 
 # STOR.a: drains of the two nodes of a storage pair at least storage_drain_spacing apart, edge to
 # edge. A drain is the S/D diffusion (Activ not under GatPoly) holding a "siloop_storage:<net>" text.
+# A pair is the two nodes of one latch, so both drains of a violation must lie in the prBoundary
+# of one cell: in a placed block, the m1 drain of one flip-flop beside the s2 drain of the next
+# (another latch of another cell) is no storage pair.  Each prBoundary shape is taken as drawn
+# (unmerged: abutted cells keep their own boxes), those one row high.
 marker = 'siloop_storage:'
 sd = activ_drw.not(gatpoly_drw)
+cell_boxes = []
+dbu_um = dbu
+prboundary_drw.data.each do |poly|
+  b = poly.bbox
+  cell_boxes << b if row_height.nil? || (b.height * dbu_um - row_height).abs < 1e-6
+end
+one_cell = lambda do |pairs_layer|
+  kept = RBA::EdgePairs.new
+  pairs_layer.data.each do |ep|
+    b = ep.bbox
+    kept.insert(ep) if cell_boxes.any? { |c| c.contains?(b.p1) && c.contains?(b.p2) }
+  end
+  DRC::DRCLayer.new(self, kept)
+end
 nets = []
 text_drw.data.each { |t| nets << t.string[marker.length..] if t.string.start_with?(marker) }
 nets = nets.uniq.sort
@@ -167,7 +189,7 @@ pairs.each do |a, b|
   next unless nets.include?(a) && nets.include?(b)
   da = sd.interacting(text_drw.texts(marker + a))
   db = sd.interacting(text_drw.texts(marker + b))
-  da.separation(db, storage_spacing.um, euclidian)
+  one_cell.call(da.separation(db, storage_spacing.um, euclidian))
     .output('STOR.a', "STOR.a : storage drains #{a} and #{b} closer than #{storage_spacing} um")
   da.and(db).output('STOR.a', "STOR.a : storage nodes #{a} and #{b} on one drain")
 end

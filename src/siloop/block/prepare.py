@@ -40,18 +40,13 @@ def find_libs(lib_dir: Path) -> dict[str, Path]:
     return libs
 
 
-# Cells every signal pin of which keeps a Via1 landing by our model (verify.pinaccess), yet
-# OpenROAD's pin access (DRT, in global route) finds no valid access pattern for on this block:
-# they are not used, and the report says why.  sl_mux4_1: its A0 and A1 each keep exactly one
-# landing (y = 3.055, between the S0 wire and the pin's end); DRT-0087 "No valid pattern for
-# unique instance ... master is sl_mux4_1" and DRT-0085 for it and the tie cells feeding it.
-# sl_dff_1, sl_ebuf_2: with them in the block DRT stalls at 28-29 Metal2 spacing/short
-# violations (24 iterations, not converging); without them the block routes clean.
-ROUTER_REJECTS = {
-    "sl_mux4_1": "OpenROAD DRT-0087/DRT-0085: no valid pin access pattern (A0/A1 keep one landing each)",
-    "sl_dff_1": "with it in the block OpenROAD's detailed router stalls at ~28 Metal2 spacing/short violations",
-    "sl_ebuf_2": "with it in the block OpenROAD's detailed router stalls at ~28 Metal2 spacing/short violations",
-}
+# Cells OpenROAD would not route on this block though our access model (verify.pinaccess) passes
+# them, each with the router's reason: they are left out of the block and the report says why.
+# Empty since the access model asks for what OpenROAD's router needs: a Via1 on each pin with a
+# minimum-area Metal2 stub in Metal2's direction (layout/access.py).  Before that, sl_mux4_1
+# (DRT-0087, no valid access pattern) and sl_dff_1 (DRT stalled at ~28 Metal2 spacing
+# violations round its D pin) were listed here; sl_ebuf_2 was cut with them but routes.
+ROUTER_REJECTS: dict[str, str] = {}
 
 
 def reachable_cells() -> set[str]:

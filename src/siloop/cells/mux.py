@@ -18,8 +18,12 @@ from .spec import CellSpec
 
 
 def mux2(drive: int) -> CellSpec:
-    n = ["Sb", "S", "VSS", "A0", "na", "Sb", "Yb", "S", "nb", "A1", "VSS"] + fingers("Yb", "X", "VSS", drive)
-    p = ["Sb", "S", "VDD", "A0", "pa", "S", "Yb", "Sb", "pb", "A1", "VDD"] + fingers("Yb", "X", "VDD", drive)
+    # [tristate half: Yb-Sb-na-A0-VSS-A1-nb-S-Yb, the select gates at its ends, Yb joined at both
+    # ends] | [S inverter, output inverter sharing its rail].  Only the S/Sb wires cross the
+    # data pins low in the cell, so each data pin keeps room for a Via1 with a Metal2 stub of
+    # minimum area (layout/access.py) in Metal2's own direction.
+    n = ["Yb", "Sb", "na", "A0", "VSS", "A1", "nb", "S", "Yb", None, "Sb", "S", "VSS"] + fingers("Yb", "X", "VSS", drive)
+    p = ["Yb", "S", "pa", "A0", "VDD", "A1", "pb", "Sb", "Yb", None, "Sb", "S", "VDD"] + fingers("Yb", "X", "VDD", drive)
     return CellSpec(name=f"sl_mux2_{drive}", inputs=("A0", "A1", "S"), outputs=("X",),
                     function={"X": "(A0 & ~S) | (A1 & S)"}, kit_ref=f"sg13g2_mux2_{min(drive, 2)}",
                     description=f"2-input multiplexer, drive {drive}", **rows(n, p))

@@ -15,16 +15,18 @@ from .spec import CellSpec
 
 
 def dff(drive: int) -> CellSpec:
-    # [clock inverter, I2] | two empty columns | [I1, I6, I4, I3: one chain m1 -> s1 -> m1, the
-    # enables of I1/I6 and of I4/I3 side by side, so each pair shares its pads] | [I5, Q inverter,
+    # [I1, I6, I4, I3: one chain m1 -> s1 -> m1, the enables of I1/I6 and of I4/I3 side by side,
+    # so each pair shares its pads] | two empty columns | [I2, clock inverter] | [I5, Q inverter,
     # both gated by s1, so s1 stays local].  The empty columns keep I2's drain (m2) the storage
-    # drain spacing from the chain's m1 drain; their S/D nodes (e1, e2) carry no device.
+    # drain spacing from the chain's m1 drain; their S/D nodes (e1, e2) carry no device.  With
+    # the chain first, D's gate line stands at the cell's left end, where only the m1 and clock
+    # wires cross it: D keeps room for a Via1 with a minimum-area Metal2 stub (layout/access.py).
     loop_n = ["m1", "D", "x1", "cb", "VSS", "cb", "x6", "s2", "s1", "m2", "x4", "CLK", "VSS", "CLK", "x3", "m2", "m1"]
     loop_p = ["m1", "D", "y1", "CLK", "VDD", "CLK", "y6", "s2", "s1", "m2", "y4", "cb", "VDD", "cb", "y3", "m2", "m1"]
     gap = [None, "e1", None, "e2", None]
-    n = ["cb", "CLK", "VSS", "m1", "m2"] + gap + loop_n + [None, "s2", "s1", "VSS", "s1", "Q"] + \
+    n = loop_n + gap + ["m2", "m1", "VSS", "CLK", "cb"] + [None, "s2", "s1", "VSS", "s1", "Q"] + \
         (["s1", "VSS"] if drive > 1 else [])
-    p = ["cb", "CLK", "VDD", "m1", "m2"] + gap + loop_p + [None, "s2", "s1", "VDD", "s1", "Q"] + \
+    p = loop_p + gap + ["m2", "m1", "VDD", "CLK", "cb"] + [None, "s2", "s1", "VDD", "s1", "Q"] + \
         (["s1", "VDD"] if drive > 1 else [])
     return CellSpec(name=f"sl_dff_{drive}", inputs=("D", "CLK"), outputs=("Q",), function={"Q": "D"},
                     kind="seq", clock="CLK", storage=(("m1", "m2"), ("s1", "s2")),

@@ -11,6 +11,7 @@ find (DRT-0073 "No access point").
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from .geom import Rect
@@ -28,8 +29,24 @@ class Landing:
         return round(self.via.cx, 3), round(self.via.cy, 3)
 
 
+def stub_length(r) -> float:
+    """Length of the shortest Metal2 a router can leave on a Via1: the V1 endcaps (M2.c1) and
+    the minimum Metal2 area (M2.d) at the minimum width (M2.a), on the manufacturing grid."""
+    need = max(r["V1.a"] + 2 * r["M2.c1"], r["M2.d"] / r["M2.a"])
+    return math.ceil(round(need / STEP, 6)) * STEP
+
+
 def landings(pin: Rect, r) -> list[Landing]:
-    """Every Via1 position along a Metal1 pin rectangle, on the manufacturing grid."""
+    """Every Via1 position along a Metal1 pin rectangle, on the manufacturing grid.
+
+    Its pads are Metal2 stubs in Metal2's preferred (vertical) direction, M2.a wide and as long
+    as the minimum area asks (stub_length): one reaching down from the via, one centred on it,
+    one reaching up, each a landing of its own (so
+    a search that rules out landings one wiring at a time never keeps a via whose every stub is
+    blocked by different wirings).  A bare via pad is not enough: OpenROAD's router must leave M2.d of Metal2
+    on the via (a stacked Via2 sits on it, or the wire runs on), and without room for it the
+    detailed router stalls on Metal2 spacing and area violations round the pin.
+    """
     via, m1c, m1e = r["V1.a"], r["M1.c"], r["M1.c1"]
     m2c, m2e, m2a = r["M2.c"], r["M2.c1"], r["M2.a"]
     vertical = pin.h >= pin.w
@@ -39,18 +56,17 @@ def landings(pin: Rect, r) -> list[Landing]:
     hi = (pin.y1 if vertical else pin.x1) - via / 2 - m1e
     if hi < lo - 1e-9:
         return []
+    hw = max(via / 2 + m2c, m2a / 2)
+    L, cap = stub_length(r), via / 2 + m2e
     out = []
     for i in range(int(round((hi - lo) / STEP)) + 1):
         t = lo + i * STEP
         x, y = (pin.cx, t) if vertical else (t, pin.cy)
         v = Rect("Via1", round(x - via / 2, 4), round(y - via / 2, 4), round(x + via / 2, 4),
                  round(y + via / 2, 4), pin.net)
-        pads = []
-        for ex, ey in ((m2c, m2e), (m2e, m2c)):
-            hx, hy = max(via / 2 + ex, m2a / 2), max(via / 2 + ey, m2a / 2)
-            pads.append(Rect("Metal2", round(x - hx, 4), round(y - hy, 4), round(x + hx, 4),
-                             round(y + hy, 4), pin.net))
-        out.append(Landing(v, tuple(pads)))
+        for y0 in (y + cap - L, y - L / 2, y - cap):
+            pad = Rect("Metal2", round(x - hw, 4), round(y0, 4), round(x + hw, 4), round(y0 + L, 4), pin.net)
+            out.append(Landing(v, (pad,)))
     return out
 
 

@@ -12,7 +12,9 @@ from pathlib import Path
 from siloop import cells as cellmod
 from siloop.build import LIB_DIR, build
 from siloop.fsio import write_atomic
+from siloop.errors import SiloopError
 from siloop.lib import liberty_writer
+from siloop.lib.merge import merge
 from siloop.lib.characterise import Task, characterise
 from siloop.lib.corners import Corner, parse_corners
 from siloop.lib.ours import CONSTRAINT_SLEWS, from_spec, grid_for
@@ -30,7 +32,9 @@ def tasks_for(names: list[str], corners: list[Corner]) -> list[Task]:
 
 
 def run(corner_text: str, cells: list[str] | None = None, jobs: int | None = None,
-        quiet: bool = False, out_dir: Path | None = None) -> list[Path]:
+        quiet: bool = False, out_dir: Path | None = None, update: bool = False) -> list[Path]:
+    """Characterise `cells` (default: all) and write one Liberty per corner; with `update` the
+    cells replace their own groups in the existing files and every other cell stays (lib/merge.py)."""
     corners = parse_corners(corner_text)
     names = cells or list(cellmod.catalogue())
     for n in names:
@@ -43,6 +47,10 @@ def run(corner_text: str, cells: list[str] | None = None, jobs: int | None = Non
     for c in corners:
         text = liberty_writer.library(c, thr, [recs[(n, c.name)] for n in names])
         path = (out_dir or LIB_DIR) / f"siloop_{c.name}.lib"
+        if update:
+            if not path.is_file():
+                raise SiloopError(f"--update: {path} does not exist yet; characterise every cell first")
+            text = merge(path.read_text(), text, list(cellmod.catalogue()))
         written.append(write_atomic(path, text))
     if out_dir is None and any(c.name == "typ" for c in corners):
         refresh_verilog()

@@ -28,6 +28,7 @@ import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 
 from ..errors import SiloopError
 from ..fsio import write_atomic
@@ -200,7 +201,10 @@ def holding_node(camp: dict, q: int, clk: int, polarity: str) -> tuple[str, str,
 
 
 def run(corner: str = "typ", ff: str = DEFAULT_FF, jobs: int | None = None, quiet: bool = False,
-        charge_fc: float | None = None, phases=PHASES, n: int = N) -> dict:
+        charge_fc: float | None = None, phases=PHASES, n: int = N, report_dir: Path | None = DOCS) -> dict:
+    """Strike each flip-flop of div`n` at every phase; the record goes to build/strike/div`n`/ and
+    its markdown to `report_dir` (docs/reports/strike by default; None: build/strike/div`n`/ only,
+    as a test with fewer phases does, so the committed report stays the full run's)."""
     t0 = time.perf_counter()
     d, cor = divider(n), get_corner(corner)
     mode = analyse_mode(d)
@@ -233,10 +237,12 @@ def run(corner: str = "typ", ff: str = DEFAULT_FF, jobs: int | None = None, quie
                       file=sys.stderr)
     rec = {"divider": n, "K": d.k, "R": d.r, "ff": ff, "nor": f"sl_nor{d.r}_1", "corner": corner,
            "clock_hz": 1 / T_CLK, "tau_ps": [t * 1e12 for t in TAU], "charge_fC": charge * 1e15,
+           "phases": list(phases),
            "bound": mode.longest_transient, "loop": [d.fmt(s) for s in mode.loop],
            "clean": [d.fmt(s) for s in clean], "strikes": out, "seconds": time.perf_counter() - t0}
     write_atomic(STRIKE_DIR / f"div{n}" / f"{corner}.json", json.dumps(rec, indent=1) + "\n")
-    write_atomic(DOCS / f"div{n}_{corner}.md", markdown(rec))
+    md = (report_dir or STRIKE_DIR / f"div{n}") / f"div{n}_{corner}.md"
+    write_atomic(md, markdown(rec))
     return rec
 
 
@@ -245,7 +251,7 @@ def markdown(rec: dict) -> str:
          f"Divide-by-{rec['divider']} of `siloop.ring.divider({rec['divider']})`: K={rec['K']} x {rec['ff']} "
          f"(RC-extracted) + {rec['nor']}, clock {rec['clock_hz'] / 1e6:.0f} MHz. Each flip-flop's state struck with "
          f"{rec['charge_fC']:.0f} fC (tau {rec['tau_ps'][0]:g}/{rec['tau_ps'][1]:g} ps) on an NMOS drain (Q=1) or "
-         f"PMOS drain (Q=0), at phases {', '.join(f'{p:g}' for p in PHASES)} of the period after a rising edge; "
+         f"PMOS drain (Q=0), at phases {', '.join(f'{p:g}' for p in rec.get('phases', PHASES))} of the period after a rising edge; "
          f"the node struck is the one holding the state then (clock high: master, low: slave), the drain with "
          f"the smallest Qcrit for that stored value and clock level in `siloop strike {rec['ff']}` (Q itself, "
          f"behind the output inverter, only glitches). "

@@ -20,8 +20,8 @@ and the Python tool that draws, verifies, characterises and strike-tests it. See
 | `siloop strike CELL\|div7\|hardening --corner typ` | critical charge per drain node (Magic RC extraction, double-exponential pulses, bisection, worst over the tau sweep) -> `build/strike/`, `docs/reports/strike/`; `div7`: recovery of the transistor-level divide-by-7 after Q strikes; `hardening`: the evidence for `rules/hardening.toml` |
 | `siloop hardening CELL\|all\|array\|FILE.gds` | our KLayout deck `tech/klayout/siloop_hardening.drc` against `rules/hardening.toml`: closed, contacted tap rings (RING.*), tap distance (TAP.*), storage-drain spacing between the drains marked `siloop_storage:<net>` on TEXT 63/0 (STOR.*); non-zero exit on any violation |
 | `siloop damage [--cells A,B]` | damage tests: removed Cont, opened/shorted Metal1, wrong W, shifted pin label, removed ring segment, ring gaps, swapped mux/ebuf inputs, squeezed storage drains, moved div7 NOR tap; checks run cheapest first (ring, our deck, kit LVS, Netgen, kit DRC) until one fails; writes `docs/reports/damage.md`; non-zero exit if a damage survives |
-| `siloop lib --corner typ,slow,fast` | Liberty `lib/siloop_<corner>.lib` from ngspice on each cell's Magic RC extraction (NLDM, power, leakage, pin caps, setup/hold, tristate); cached in `build/lib`, parallel |
-| `siloop shuttle` / `make shuttle` | the divider bank (`blocks/divbank/`, generated from `ring`) through ORFS with our own platform (written into `build/shuttle/platform`), the kit filler, the kit DRC with density and antenna, the kit LVS (deep), Icarus on the routed netlist and OpenSTA typ/slow -> `docs/reports/shuttle.md`; cells not yet built or characterised, or that OpenROAD rejects (`block/prepare.py` ROUTER_REJECTS, with the reason), are cut and the report says so (`--lib-dir` names the Liberty folder) |
+| `siloop lib --corner typ,slow,fast [--update CELL ...]` | Liberty `lib/siloop_<corner>.lib` from ngspice on each cell's Magic RC extraction (NLDM, power, leakage, pin caps, setup/hold, tristate); cached in `build/lib`, parallel; `--update` characterises only the named cells (their layouts changed) and replaces their groups in the existing files |
+| `siloop shuttle` / `make shuttle` | the divider bank (`blocks/divbank/`, generated from `ring`) through ORFS with our own platform (written into `build/shuttle/platform`), the kit filler, the kit DRC with density and antenna, the kit LVS (deep), Icarus on the routed netlist and OpenSTA typ/slow -> `docs/reports/shuttle.md`; cells not yet built or characterised are cut and the report says so (`--lib-dir` names the Liberty folder); every cell must pass OpenROAD's own pin access (`verify/drt_access.py`, a test) |
 | `siloop datasheet CELL\|all [--qcrit-budget N]` | `docs/datasheets/CELL.md` + index: each cell beside its kit cell, both through the same engine (delay, transition, energy, leakage, input capacitance at typ/slow, Qcrit at typ), kit Liberty delay beside, KLayout picture |
 | `siloop report` | `docs/reports/cells.md`: area vs the kit cells, last kit DRC/LVS status |
 

@@ -16,9 +16,9 @@ positive-edge D flip-flop, drive 2, no reset. Set beside the kit's `sg13g2_dfrbp
 
 | quantity | ours | kit | ours / kit |
 |---|---|---|---|
-| width (um) | 10.56 | - | - |
+| width (um) | 10.08 | - | - |
 | height (um) | 5.04 | - | - |
-| area (um2) | 53.22 | 50.80 | 1.05 |
+| area (um2) | 50.80 | 50.80 | 1.00 |
 
 ## Timing at input slew 100 ps, external load 10 fF
 
@@ -28,19 +28,19 @@ Both cells from their Magic RC extraction through `siloop lib`'s engine (same be
 
 | arc | quantity | ours | kit (same engine) | kit Liberty | ours / kit |
 |---|---|---|---|---|---|
-| CLK -> Q (clock -> Q) | delay, output rising (ps) | 151.5 | 193.2 | 220.3 | 0.78 |
-| CLK -> Q (clock -> Q) | delay, output falling (ps) | 224.6 | 195.7 | 217.7 | 1.15 |
-| CLK -> Q (clock -> Q) | transition, rising (ps) | 46.6 | 33.5 | - | 1.39 |
-| CLK -> Q (clock -> Q) | transition, falling (ps) | 51.9 | 29.5 | - | 1.76 |
+| CLK -> Q (clock -> Q) | delay, output rising (ps) | 156.6 | 193.2 | 220.3 | 0.81 |
+| CLK -> Q (clock -> Q) | delay, output falling (ps) | 232.6 | 195.7 | 217.7 | 1.19 |
+| CLK -> Q (clock -> Q) | transition, rising (ps) | 46.9 | 33.5 | - | 1.40 |
+| CLK -> Q (clock -> Q) | transition, falling (ps) | 52.2 | 29.5 | - | 1.77 |
 
 ### slow
 
 | arc | quantity | ours | kit (same engine) | kit Liberty | ours / kit |
 |---|---|---|---|---|---|
-| CLK -> Q (clock -> Q) | delay, output rising (ps) | 226.5 | 286.3 | 326.5 | 0.79 |
-| CLK -> Q (clock -> Q) | delay, output falling (ps) | 333.4 | 291.6 | 324.3 | 1.14 |
-| CLK -> Q (clock -> Q) | transition, rising (ps) | 72.7 | 51.3 | - | 1.42 |
-| CLK -> Q (clock -> Q) | transition, falling (ps) | 81.5 | 46.1 | - | 1.77 |
+| CLK -> Q (clock -> Q) | delay, output rising (ps) | 235.1 | 286.3 | 326.5 | 0.82 |
+| CLK -> Q (clock -> Q) | delay, output falling (ps) | 346.5 | 291.6 | 324.3 | 1.19 |
+| CLK -> Q (clock -> Q) | transition, rising (ps) | 73.2 | 51.3 | - | 1.43 |
+| CLK -> Q (clock -> Q) | transition, falling (ps) | 82.0 | 46.1 | - | 1.78 |
 
 ## Energy, leakage and input capacitance
 
@@ -48,21 +48,21 @@ Both cells from their Magic RC extraction through `siloop lib`'s engine (same be
 
 | quantity | ours | kit (same engine) | ours / kit |
 |---|---|---|---|
-| internal energy CLK -> Q rising (fJ) | 27.37 | 26.22 | 1.04 |
-| internal energy CLK -> Q falling (fJ) | 26.35 | 27.93 | 0.94 |
-| leakage, mean over input states (nW) | 0.513 | 0.483 | 1.06 |
-| input capacitance D (fF) | 2.74 | 1.37 | 2.00 |
-| input capacitance CLK (fF) | 11.31 | 3.20 | 3.53 |
+| internal energy CLK -> Q rising (fJ) | 27.90 | 26.22 | 1.06 |
+| internal energy CLK -> Q falling (fJ) | 27.31 | 27.93 | 0.98 |
+| leakage, mean over input states (nW) | 0.514 | 0.483 | 1.06 |
+| input capacitance D (fF) | 2.42 | 1.37 | 1.76 |
+| input capacitance CLK (fF) | 10.47 | 3.20 | 3.27 |
 
 ### slow
 
 | quantity | ours | kit (same engine) | ours / kit |
 |---|---|---|---|
-| internal energy CLK -> Q rising (fJ) | 21.78 | 20.12 | 1.08 |
-| internal energy CLK -> Q falling (fJ) | 20.41 | 18.50 | 1.10 |
+| internal energy CLK -> Q rising (fJ) | 22.20 | 20.12 | 1.10 |
+| internal energy CLK -> Q falling (fJ) | 21.10 | 18.50 | 1.14 |
 | leakage, mean over input states (nW) | 2.534 | 2.673 | 0.95 |
-| input capacitance D (fF) | 2.64 | 1.32 | 2.00 |
-| input capacitance CLK (fF) | 10.76 | 2.88 | 3.74 |
+| input capacitance D (fF) | 2.32 | 1.32 | 1.75 |
+| input capacitance CLK (fF) | 9.92 | 2.88 | 3.45 |
 
 ## Critical charge
 
@@ -70,13 +70,13 @@ Strike campaign (`siloop strike`) at typ: the worst (smallest) critical charge o
 
 | node | state | drain | Qcrit (fC) | tau rise/fall (ps) |
 |---|---|---|---|---|
-| a_258_280 | Q=0 CLK=1 | nmos | 23.99 | 5/100 |
-| a_1062_96 | Q=0 CLK=0 | nmos | 26.48 | 5/100 |
-| a_997_280 | Q=1 CLK=0 | nmos | 37.39 | 5/100 |
-| a_324_96 | Q=1 CLK=1 | nmos | 40.21 | 5/100 |
+| a_72_96 | Q=0 CLK=1 | nmos | 24.24 | 5/100 |
+| a_478_96 | Q=0 CLK=0 | nmos | 27.67 | 5/100 |
+| a_412_280 | Q=1 CLK=0 | nmos | 38.68 | 5/100 |
+| a_566_60 | Q=1 CLK=1 | nmos | 40.01 | 5/100 |
 | Q | Q=0 CLK=0 | pmos | none | - |
-| a_122_96 | Q=0 CLK=0 | nmos | none | - |
+| a_210_280 | Q=0 CLK=0 | nmos | none | - |
 
 | minimum Qcrit (fC) | ours | kit | ours / kit |
 |---|---|---|---|
-| over all nodes | 23.99 | 11.51 | 2.08 |
+| over all nodes | 24.24 | 11.51 | 2.11 |

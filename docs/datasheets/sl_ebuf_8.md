@@ -28,35 +28,35 @@ Both cells from their Magic RC extraction through `siloop lib`'s engine (same be
 
 | arc | quantity | ours | kit (same engine) | kit Liberty | ours / kit |
 |---|---|---|---|---|---|
-| A -> Z (comb.) | delay, output rising (ps) | 134.7 | 108.3 | 123.2 | 1.24 |
-| A -> Z (comb.) | delay, output falling (ps) | 130.2 | 113.3 | 123.3 | 1.15 |
+| A -> Z (comb.) | delay, output rising (ps) | 134.2 | 108.3 | 123.2 | 1.24 |
+| A -> Z (comb.) | delay, output falling (ps) | 129.4 | 113.3 | 123.3 | 1.14 |
 | A -> Z (comb.) | transition, rising (ps) | 39.4 | 29.7 | - | 1.33 |
-| A -> Z (comb.) | transition, falling (ps) | 30.9 | 27.4 | - | 1.13 |
-| E -> Z (disable) | delay, output rising (ps) | 1.8 | 87.8 | 106.9 | 0.02 |
-| E -> Z (disable) | delay, output falling (ps) | 90.3 | 23.2 | 29.9 | 3.89 |
+| A -> Z (comb.) | transition, falling (ps) | 30.8 | 27.4 | - | 1.12 |
+| E -> Z (disable) | delay, output rising (ps) | 1.7 | 87.8 | 106.9 | 0.02 |
+| E -> Z (disable) | delay, output falling (ps) | 89.4 | 23.2 | 29.9 | 3.85 |
 | E -> Z (disable) | transition, rising (ps) | 73.6 | 49.0 | - | 1.50 |
-| E -> Z (disable) | transition, falling (ps) | 65.1 | 82.1 | - | 0.79 |
-| E -> Z (enable) | delay, output rising (ps) | 113.9 | 61.7 | 64.0 | 1.85 |
+| E -> Z (disable) | transition, falling (ps) | 64.6 | 82.1 | - | 0.79 |
+| E -> Z (enable) | delay, output rising (ps) | 113.0 | 61.7 | 64.0 | 1.83 |
 | E -> Z (enable) | delay, output falling (ps) | 52.3 | 118.9 | 138.3 | 0.44 |
-| E -> Z (enable) | transition, rising (ps) | 50.1 | 32.9 | - | 1.52 |
-| E -> Z (enable) | transition, falling (ps) | 30.9 | 24.9 | - | 1.24 |
+| E -> Z (enable) | transition, rising (ps) | 49.7 | 32.9 | - | 1.51 |
+| E -> Z (enable) | transition, falling (ps) | 31.0 | 24.9 | - | 1.25 |
 
 ### slow
 
 | arc | quantity | ours | kit (same engine) | kit Liberty | ours / kit |
 |---|---|---|---|---|---|
-| A -> Z (comb.) | delay, output rising (ps) | 190.2 | 148.6 | 170.1 | 1.28 |
-| A -> Z (comb.) | delay, output falling (ps) | 183.5 | 155.2 | 164.0 | 1.18 |
+| A -> Z (comb.) | delay, output rising (ps) | 189.3 | 148.6 | 170.1 | 1.27 |
+| A -> Z (comb.) | delay, output falling (ps) | 182.3 | 155.2 | 164.0 | 1.17 |
 | A -> Z (comb.) | transition, rising (ps) | 60.3 | 45.4 | - | 1.33 |
-| A -> Z (comb.) | transition, falling (ps) | 48.5 | 42.7 | - | 1.13 |
+| A -> Z (comb.) | transition, falling (ps) | 48.4 | 42.7 | - | 1.13 |
 | E -> Z (disable) | delay, output rising (ps) | 3.8 | 114.7 | 143.9 | 0.03 |
-| E -> Z (disable) | delay, output falling (ps) | 115.0 | 33.9 | 42.4 | 3.40 |
+| E -> Z (disable) | delay, output falling (ps) | 113.8 | 33.9 | 42.4 | 3.36 |
 | E -> Z (disable) | transition, rising (ps) | 74.9 | 62.6 | - | 1.20 |
-| E -> Z (disable) | transition, falling (ps) | 80.4 | 92.1 | - | 0.87 |
-| E -> Z (enable) | delay, output rising (ps) | 160.5 | 84.9 | 90.6 | 1.89 |
+| E -> Z (disable) | transition, falling (ps) | 79.5 | 92.1 | - | 0.86 |
+| E -> Z (enable) | delay, output rising (ps) | 159.0 | 84.9 | 90.6 | 1.87 |
 | E -> Z (enable) | delay, output falling (ps) | 71.1 | 164.2 | 190.0 | 0.43 |
-| E -> Z (enable) | transition, rising (ps) | 72.2 | 45.0 | - | 1.61 |
-| E -> Z (enable) | transition, falling (ps) | 37.4 | 39.4 | - | 0.95 |
+| E -> Z (enable) | transition, rising (ps) | 71.7 | 45.0 | - | 1.60 |
+| E -> Z (enable) | transition, falling (ps) | 37.5 | 39.4 | - | 0.95 |
 
 ## Energy, leakage and input capacitance
 
@@ -64,25 +64,25 @@ Both cells from their Magic RC extraction through `siloop lib`'s engine (same be
 
 | quantity | ours | kit (same engine) | ours / kit |
 |---|---|---|---|
-| internal energy A -> Z rising (fJ) | 51.50 | 29.69 | 1.73 |
-| internal energy A -> Z falling (fJ) | 41.85 | 31.37 | 1.33 |
-| internal energy E -> Z rising (fJ) | 36.73 | 42.89 | 0.86 |
-| internal energy E -> Z falling (fJ) | 26.77 | 37.33 | 0.72 |
+| internal energy A -> Z rising (fJ) | 51.60 | 29.69 | 1.74 |
+| internal energy A -> Z falling (fJ) | 41.32 | 31.37 | 1.32 |
+| internal energy E -> Z rising (fJ) | 37.04 | 42.89 | 0.86 |
+| internal energy E -> Z falling (fJ) | 26.92 | 37.33 | 0.72 |
 | leakage, mean over input states (nW) | 0.500 | 0.597 | 0.84 |
-| input capacitance A (fF) | 5.82 | 5.51 | 1.06 |
-| input capacitance E (fF) | 17.11 | 13.10 | 1.31 |
+| input capacitance A (fF) | 5.83 | 5.51 | 1.06 |
+| input capacitance E (fF) | 17.10 | 13.10 | 1.31 |
 
 ### slow
 
 | quantity | ours | kit (same engine) | ours / kit |
 |---|---|---|---|
-| internal energy A -> Z rising (fJ) | 40.78 | 23.73 | 1.72 |
-| internal energy A -> Z falling (fJ) | 33.78 | 25.11 | 1.35 |
-| internal energy E -> Z rising (fJ) | 29.49 | 32.75 | 0.90 |
-| internal energy E -> Z falling (fJ) | 22.12 | 28.03 | 0.79 |
+| internal energy A -> Z rising (fJ) | 40.87 | 23.73 | 1.72 |
+| internal energy A -> Z falling (fJ) | 33.35 | 25.11 | 1.33 |
+| internal energy E -> Z rising (fJ) | 29.53 | 32.75 | 0.90 |
+| internal energy E -> Z falling (fJ) | 22.11 | 28.03 | 0.79 |
 | leakage, mean over input states (nW) | 2.709 | 2.448 | 1.11 |
-| input capacitance A (fF) | 5.28 | 4.94 | 1.07 |
-| input capacitance E (fF) | 16.11 | 12.29 | 1.31 |
+| input capacitance A (fF) | 5.29 | 4.94 | 1.07 |
+| input capacitance E (fF) | 16.10 | 12.29 | 1.31 |
 
 ## Critical charge
 
@@ -90,16 +90,16 @@ Strike campaign (`siloop strike`) at typ: the worst (smallest) critical charge o
 
 | node | state | drain | Qcrit (fC) | tau rise/fall (ps) |
 |---|---|---|---|---|
-| a_283_280 | A=0 E=1 | nmos | 91.33 | 5/100 |
+| a_283_280 | A=0 E=1 | nmos | 90.86 | 5/100 |
 | Z | A=1 E=1 | nmos | 129.32 | 5/100 |
-| a_542_96 | A=1 E=1 | nmos | 151.90 | 5/100 |
 | a_326_96 | A=1 E=1 | nmos | 152.69 | 5/100 |
+| a_542_96 | A=1 E=1 | nmos | 152.69 | 5/100 |
 | a_1166_96 | A=1 E=1 | nmos | 155.09 | 5/100 |
 | a_1382_96 | A=1 E=1 | nmos | 155.09 | 5/100 |
 | a_1586_96 | A=1 E=1 | nmos | 155.09 | 5/100 |
-| a_1802_96 | A=1 E=1 | nmos | 155.09 | 5/100 |
 | a_746_96 | A=1 E=1 | nmos | 155.09 | 5/100 |
 | a_962_96 | A=1 E=1 | nmos | 155.09 | 5/100 |
+| a_1802_96 | A=1 E=1 | nmos | 155.90 | 5/100 |
 | a_1166_688 | A=0 E=1 | pmos | none | - |
 | a_124_96 | A=0 E=1 | pmos | none | - |
 | a_1382_688 | A=0 E=1 | pmos | none | - |
@@ -112,4 +112,4 @@ Strike campaign (`siloop strike`) at typ: the worst (smallest) critical charge o
 
 | minimum Qcrit (fC) | ours | kit | ours / kit |
 |---|---|---|---|
-| over all nodes | 91.33 | 83.61 | 1.09 |
+| over all nodes | 90.86 | 83.61 | 1.09 |

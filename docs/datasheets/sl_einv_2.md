@@ -28,35 +28,35 @@ Both cells from their Magic RC extraction through `siloop lib`'s engine (same be
 
 | arc | quantity | ours | kit (same engine) | kit Liberty | ours / kit |
 |---|---|---|---|---|---|
-| A -> Z (comb.) | delay, output rising (ps) | 97.0 | 81.7 | 76.4 | 1.19 |
-| A -> Z (comb.) | delay, output falling (ps) | 83.9 | 71.9 | 59.0 | 1.17 |
-| A -> Z (comb.) | transition, rising (ps) | 70.6 | 62.2 | - | 1.14 |
-| A -> Z (comb.) | transition, falling (ps) | 49.9 | 46.6 | - | 1.07 |
+| A -> Z (comb.) | delay, output rising (ps) | 98.7 | 81.7 | 76.4 | 1.21 |
+| A -> Z (comb.) | delay, output falling (ps) | 85.1 | 71.9 | 59.0 | 1.18 |
+| A -> Z (comb.) | transition, rising (ps) | 71.7 | 62.2 | - | 1.15 |
+| A -> Z (comb.) | transition, falling (ps) | 50.5 | 46.6 | - | 1.08 |
 | E -> Z (disable) | delay, output rising (ps) | -0.1 | 73.9 | - | -0.00 |
-| E -> Z (disable) | delay, output falling (ps) | 57.8 | 24.7 | - | 2.34 |
-| E -> Z (disable) | transition, rising (ps) | 72.1 | 43.8 | - | 1.65 |
-| E -> Z (disable) | transition, falling (ps) | 43.5 | 83.9 | - | 0.52 |
-| E -> Z (enable) | delay, output rising (ps) | 108.9 | 85.7 | - | 1.27 |
-| E -> Z (enable) | delay, output falling (ps) | 77.6 | 113.1 | - | 0.69 |
-| E -> Z (enable) | transition, rising (ps) | 67.7 | 57.8 | - | 1.17 |
-| E -> Z (enable) | transition, falling (ps) | 50.4 | 38.3 | - | 1.32 |
+| E -> Z (disable) | delay, output falling (ps) | 56.6 | 24.7 | - | 2.29 |
+| E -> Z (disable) | transition, rising (ps) | 72.1 | 43.8 | - | 1.64 |
+| E -> Z (disable) | transition, falling (ps) | 42.8 | 83.9 | - | 0.51 |
+| E -> Z (enable) | delay, output rising (ps) | 109.6 | 85.7 | - | 1.28 |
+| E -> Z (enable) | delay, output falling (ps) | 79.1 | 113.1 | - | 0.70 |
+| E -> Z (enable) | transition, rising (ps) | 68.9 | 57.8 | - | 1.19 |
+| E -> Z (enable) | transition, falling (ps) | 50.6 | 38.3 | - | 1.32 |
 
 ### slow
 
 | arc | quantity | ours | kit (same engine) | kit Liberty | ours / kit |
 |---|---|---|---|---|---|
-| A -> Z (comb.) | delay, output rising (ps) | 137.7 | 109.2 | 108.8 | 1.26 |
-| A -> Z (comb.) | delay, output falling (ps) | 117.2 | 95.3 | 80.7 | 1.23 |
-| A -> Z (comb.) | transition, rising (ps) | 104.4 | 85.9 | - | 1.21 |
-| A -> Z (comb.) | transition, falling (ps) | 75.5 | 63.3 | - | 1.19 |
+| A -> Z (comb.) | delay, output rising (ps) | 140.5 | 109.2 | 108.8 | 1.29 |
+| A -> Z (comb.) | delay, output falling (ps) | 119.3 | 95.3 | 80.7 | 1.25 |
+| A -> Z (comb.) | transition, rising (ps) | 106.3 | 85.9 | - | 1.24 |
+| A -> Z (comb.) | transition, falling (ps) | 76.7 | 63.3 | - | 1.21 |
 | E -> Z (disable) | delay, output rising (ps) | 1.6 | 101.8 | - | 0.02 |
-| E -> Z (disable) | delay, output falling (ps) | 75.8 | 37.2 | - | 2.04 |
-| E -> Z (disable) | transition, rising (ps) | 73.1 | 58.4 | - | 1.25 |
-| E -> Z (disable) | transition, falling (ps) | 51.7 | 95.4 | - | 0.54 |
-| E -> Z (enable) | delay, output rising (ps) | 156.9 | 117.3 | - | 1.34 |
-| E -> Z (enable) | delay, output falling (ps) | 104.4 | 159.4 | - | 0.65 |
-| E -> Z (enable) | transition, rising (ps) | 104.5 | 84.9 | - | 1.23 |
-| E -> Z (enable) | transition, falling (ps) | 73.4 | 61.9 | - | 1.19 |
+| E -> Z (disable) | delay, output falling (ps) | 74.5 | 37.2 | - | 2.00 |
+| E -> Z (disable) | transition, rising (ps) | 73.0 | 58.4 | - | 1.25 |
+| E -> Z (disable) | transition, falling (ps) | 51.0 | 95.4 | - | 0.53 |
+| E -> Z (enable) | delay, output rising (ps) | 158.5 | 117.3 | - | 1.35 |
+| E -> Z (enable) | delay, output falling (ps) | 106.8 | 159.4 | - | 0.67 |
+| E -> Z (enable) | transition, rising (ps) | 106.3 | 84.9 | - | 1.25 |
+| E -> Z (enable) | transition, falling (ps) | 74.6 | 61.9 | - | 1.21 |
 
 ## Energy, leakage and input capacitance
 
@@ -64,25 +64,25 @@ Both cells from their Magic RC extraction through `siloop lib`'s engine (same be
 
 | quantity | ours | kit (same engine) | ours / kit |
 |---|---|---|---|
-| internal energy A -> Z rising (fJ) | 7.90 | 2.85 | 2.77 |
-| internal energy A -> Z falling (fJ) | 6.33 | 2.88 | 2.20 |
-| internal energy E -> Z rising (fJ) | 10.89 | 10.10 | 1.08 |
-| internal energy E -> Z falling (fJ) | 8.97 | 8.48 | 1.06 |
+| internal energy A -> Z rising (fJ) | 8.16 | 2.85 | 2.86 |
+| internal energy A -> Z falling (fJ) | 6.61 | 2.88 | 2.30 |
+| internal energy E -> Z rising (fJ) | 11.44 | 10.10 | 1.13 |
+| internal energy E -> Z falling (fJ) | 9.02 | 8.48 | 1.06 |
 | leakage, mean over input states (nW) | 0.112 | 0.129 | 0.87 |
-| input capacitance A (fF) | 8.20 | 5.56 | 1.48 |
-| input capacitance E (fF) | 7.46 | 4.87 | 1.53 |
+| input capacitance A (fF) | 8.66 | 5.56 | 1.56 |
+| input capacitance E (fF) | 7.38 | 4.87 | 1.52 |
 
 ### slow
 
 | quantity | ours | kit (same engine) | ours / kit |
 |---|---|---|---|
-| internal energy A -> Z rising (fJ) | 6.38 | 2.36 | 2.70 |
-| internal energy A -> Z falling (fJ) | 5.30 | 2.41 | 2.20 |
-| internal energy E -> Z rising (fJ) | 8.83 | 7.72 | 1.14 |
-| internal energy E -> Z falling (fJ) | 7.46 | 6.53 | 1.14 |
+| internal energy A -> Z rising (fJ) | 6.61 | 2.36 | 2.80 |
+| internal energy A -> Z falling (fJ) | 5.55 | 2.41 | 2.30 |
+| internal energy E -> Z rising (fJ) | 9.28 | 7.72 | 1.20 |
+| internal energy E -> Z falling (fJ) | 7.49 | 6.53 | 1.15 |
 | leakage, mean over input states (nW) | 0.749 | 0.548 | 1.37 |
-| input capacitance A (fF) | 7.72 | 4.91 | 1.57 |
-| input capacitance E (fF) | 7.16 | 4.57 | 1.57 |
+| input capacitance A (fF) | 8.13 | 4.91 | 1.66 |
+| input capacitance E (fF) | 7.10 | 4.57 | 1.55 |
 
 ## Critical charge
 
@@ -90,13 +90,13 @@ Strike campaign (`siloop strike`) at typ: the worst (smallest) critical charge o
 
 | node | state | drain | Qcrit (fC) | tau rise/fall (ps) |
 |---|---|---|---|---|
-| Z | A=0 E=1 | nmos | 33.10 | 5/100 |
-| a_334_96 | A=0 E=1 | nmos | 33.53 | 5/100 |
-| a_550_96 | A=0 E=1 | nmos | 33.53 | 5/100 |
-| a_334_688 | A=1 E=1 | pmos | 44.38 | 5/100 |
-| a_550_688 | A=1 E=1 | pmos | 44.38 | 5/100 |
+| Z | A=0 E=1 | nmos | 33.45 | 5/100 |
+| a_334_96 | A=0 E=1 | nmos | 33.88 | 5/100 |
+| a_550_96 | A=0 E=1 | nmos | 33.88 | 5/100 |
+| a_334_688 | A=1 E=1 | pmos | 44.85 | 5/100 |
+| a_550_688 | A=1 E=1 | pmos | 44.85 | 5/100 |
 | a_132_96 | A=0 E=1 | pmos | none | - |
 
 | minimum Qcrit (fC) | ours | kit | ours / kit |
 |---|---|---|---|
-| over all nodes | 33.10 | 30.15 | 1.10 |
+| over all nodes | 33.45 | 30.15 | 1.11 |

@@ -28,35 +28,35 @@ Both cells from their Magic RC extraction through `siloop lib`'s engine (same be
 
 | arc | quantity | ours | kit (same engine) | kit Liberty | ours / kit |
 |---|---|---|---|---|---|
-| A -> Z (comb.) | delay, output rising (ps) | 80.3 | 64.4 | 57.8 | 1.25 |
+| A -> Z (comb.) | delay, output rising (ps) | 80.4 | 64.4 | 57.8 | 1.25 |
 | A -> Z (comb.) | delay, output falling (ps) | 70.4 | 57.6 | 44.3 | 1.22 |
-| A -> Z (comb.) | transition, rising (ps) | 51.5 | 47.8 | - | 1.08 |
+| A -> Z (comb.) | transition, rising (ps) | 51.6 | 47.8 | - | 1.08 |
 | A -> Z (comb.) | transition, falling (ps) | 37.6 | 37.1 | - | 1.01 |
 | E -> Z (disable) | delay, output rising (ps) | 0.9 | 73.5 | - | 0.01 |
-| E -> Z (disable) | delay, output falling (ps) | 69.0 | 24.4 | - | 2.82 |
+| E -> Z (disable) | delay, output falling (ps) | 68.5 | 24.4 | - | 2.80 |
 | E -> Z (disable) | transition, rising (ps) | 72.9 | 44.0 | - | 1.65 |
-| E -> Z (disable) | transition, falling (ps) | 50.8 | 83.5 | - | 0.61 |
-| E -> Z (enable) | delay, output rising (ps) | 104.6 | 70.1 | - | 1.49 |
-| E -> Z (enable) | delay, output falling (ps) | 62.6 | 101.7 | - | 0.62 |
+| E -> Z (disable) | transition, falling (ps) | 50.5 | 83.5 | - | 0.60 |
+| E -> Z (enable) | delay, output rising (ps) | 104.0 | 70.1 | - | 1.48 |
+| E -> Z (enable) | delay, output falling (ps) | 62.7 | 101.7 | - | 0.62 |
 | E -> Z (enable) | transition, rising (ps) | 49.0 | 40.1 | - | 1.22 |
-| E -> Z (enable) | transition, falling (ps) | 38.7 | 25.3 | - | 1.53 |
+| E -> Z (enable) | transition, falling (ps) | 38.8 | 25.3 | - | 1.53 |
 
 ### slow
 
 | arc | quantity | ours | kit (same engine) | kit Liberty | ours / kit |
 |---|---|---|---|---|---|
-| A -> Z (comb.) | delay, output rising (ps) | 112.5 | 86.3 | 82.3 | 1.30 |
-| A -> Z (comb.) | delay, output falling (ps) | 96.7 | 77.4 | 59.9 | 1.25 |
-| A -> Z (comb.) | transition, rising (ps) | 72.6 | 59.3 | - | 1.22 |
-| A -> Z (comb.) | transition, falling (ps) | 52.8 | 45.5 | - | 1.16 |
+| A -> Z (comb.) | delay, output rising (ps) | 112.7 | 86.3 | 82.3 | 1.31 |
+| A -> Z (comb.) | delay, output falling (ps) | 96.8 | 77.4 | 59.9 | 1.25 |
+| A -> Z (comb.) | transition, rising (ps) | 72.7 | 59.3 | - | 1.23 |
+| A -> Z (comb.) | transition, falling (ps) | 52.9 | 45.5 | - | 1.16 |
 | E -> Z (disable) | delay, output rising (ps) | 2.9 | 100.4 | - | 0.03 |
-| E -> Z (disable) | delay, output falling (ps) | 94.8 | 36.3 | - | 2.61 |
+| E -> Z (disable) | delay, output falling (ps) | 94.2 | 36.3 | - | 2.60 |
 | E -> Z (disable) | transition, rising (ps) | 74.1 | 58.8 | - | 1.26 |
-| E -> Z (disable) | transition, falling (ps) | 67.0 | 94.6 | - | 0.71 |
-| E -> Z (enable) | delay, output rising (ps) | 146.5 | 94.6 | - | 1.55 |
-| E -> Z (enable) | delay, output falling (ps) | 84.1 | 141.0 | - | 0.60 |
+| E -> Z (disable) | transition, falling (ps) | 66.6 | 94.6 | - | 0.70 |
+| E -> Z (enable) | delay, output rising (ps) | 145.8 | 94.6 | - | 1.54 |
+| E -> Z (enable) | delay, output falling (ps) | 84.2 | 141.0 | - | 0.60 |
 | E -> Z (enable) | transition, rising (ps) | 73.8 | 55.4 | - | 1.33 |
-| E -> Z (enable) | transition, falling (ps) | 50.1 | 40.4 | - | 1.24 |
+| E -> Z (enable) | transition, falling (ps) | 50.3 | 40.4 | - | 1.25 |
 
 ## Energy, leakage and input capacitance
 
@@ -64,25 +64,25 @@ Both cells from their Magic RC extraction through `siloop lib`'s engine (same be
 
 | quantity | ours | kit (same engine) | ours / kit |
 |---|---|---|---|
-| internal energy A -> Z rising (fJ) | 15.06 | 5.86 | 2.57 |
+| internal energy A -> Z rising (fJ) | 15.13 | 5.86 | 2.58 |
 | internal energy A -> Z falling (fJ) | 11.62 | 5.38 | 2.16 |
-| internal energy E -> Z rising (fJ) | 19.25 | 19.64 | 0.98 |
-| internal energy E -> Z falling (fJ) | 15.04 | 16.25 | 0.93 |
+| internal energy E -> Z rising (fJ) | 19.17 | 19.64 | 0.98 |
+| internal energy E -> Z falling (fJ) | 14.91 | 16.25 | 0.92 |
 | leakage, mean over input states (nW) | 0.179 | 0.251 | 0.71 |
-| input capacitance A (fF) | 15.16 | 11.99 | 1.26 |
-| input capacitance E (fF) | 11.66 | 8.20 | 1.42 |
+| input capacitance A (fF) | 15.17 | 11.99 | 1.26 |
+| input capacitance E (fF) | 11.52 | 8.20 | 1.40 |
 
 ### slow
 
 | quantity | ours | kit (same engine) | ours / kit |
 |---|---|---|---|
-| internal energy A -> Z rising (fJ) | 12.12 | 4.73 | 2.56 |
+| internal energy A -> Z rising (fJ) | 12.17 | 4.73 | 2.57 |
 | internal energy A -> Z falling (fJ) | 9.72 | 4.42 | 2.20 |
-| internal energy E -> Z rising (fJ) | 15.67 | 14.97 | 1.05 |
-| internal energy E -> Z falling (fJ) | 12.58 | 12.53 | 1.00 |
+| internal energy E -> Z rising (fJ) | 15.60 | 14.97 | 1.04 |
+| internal energy E -> Z falling (fJ) | 12.47 | 12.53 | 1.00 |
 | leakage, mean over input states (nW) | 1.196 | 1.069 | 1.12 |
 | input capacitance A (fF) | 14.20 | 10.33 | 1.37 |
-| input capacitance E (fF) | 11.09 | 7.66 | 1.45 |
+| input capacitance E (fF) | 10.95 | 7.66 | 1.43 |
 
 ## Critical charge
 

@@ -2,27 +2,21 @@
 
 Written by `siloop shuttle` on 2026-12-16; every number below is read from that run (ORFS logs, the kit's DRC/LVS reports, Icarus, OpenSTA).
 
-**Stand-in run.** Not usable (see the notes below), so cut from the block: `sl_dff_1`. Their nets became block ports, and the layout, DRC, LVS and STA below are of the rest; in the simulation the cut cells are modelled in the testbench (a flip-flop as `always @(posedge clk) q <= d` from a random start, a bus driver as `assign Z = E ? A : 1'bz`), everything else is the routed netlist of our cells. Without the flip-flop there is no register path, so fmax is left open.
-
 ## Block
 
 Liberty used: typ: `siloop_typ_1p20V_25C`, slow: `siloop_slow_1p08V_125C`, fast: `siloop_fast_1p32V_m40C`.
-- select logic: sl_nor3_1 of SEL literals (sl_mux4_1 is not usable yet)
-- bus drivers: sl_ebuf_4
+- select logic: sl_mux4_1 (constant data, S0/S1 = SEL[1:0]) and sl_and2_1 with SEL[2]
+- bus drivers: sl_ebuf_2
 - bus codes: 0=2, 1=3, 2=4, 3=5, 4=6, 5=7, 6=10/11, 7=low
-- not used, the router rejects it: sl_dff_1 (with it in the block OpenROAD's detailed router stalls at ~28 Metal2 spacing/short violations)
-- not used, the router rejects it: sl_ebuf_2 (with it in the block OpenROAD's detailed router stalls at ~28 Metal2 spacing/short violations)
-- not used, the router rejects it: sl_mux4_1 (OpenROAD DRT-0087/DRT-0085: no valid pin access pattern (A0/A1 keep one landing each))
-- stand-in: cut sl_dff_1 (not usable: see the notes above)
 
 | quantity | value |
 |---|---|
-| die | 158.46 x 158.46 um |
-| cell area (ORFS) | 518 um^2 |
-| utilisation of the core | 38 % |
-| cell area by our Liberty (Yosys stat) | 517.7 um^2 |
-| logic cells | 27 (sl_and2_1 x1, sl_ebuf_4 x8, sl_inv_1 x5, sl_nor2_1 x3, sl_nor3_1 x9, sl_nor4_1 x1) |
-| fill cells (ours) | 102 |
+| die | 195.19 x 195.19 um |
+| cell area (ORFS) | 2335 um^2 |
+| utilisation of the core | 44 % |
+| cell area by our Liberty (Yosys stat) | 1978.9 um^2 |
+| logic cells | 91 (sl_and2_1 x9, sl_buf_4 x3, sl_dff_1 x23, sl_ebuf_2 x8, sl_inv_1 x3, sl_mux4_1 x8, sl_nor2_1 x3, sl_nor3_1 x1, sl_nor4_1 x1, sl_tiehi x8, sl_tielo x24) |
+| fill cells (ours) | 348 |
 
 ## Sign-off
 
@@ -34,15 +28,15 @@ Global densities the kit deck measured over the die (prBoundary); the rows alone
 
 | layer | density | kit limits |
 |---|---|---|
-| Activ | 43.85% | Min = 35.00%,  Max = 55.00% |
-| GatPoly | 25.51% | Min = 15.00% |
-| Metal1 | 44.71% | Min = 35.00%,  Max = 60.00% |
-| Metal2 | 42.10% | Min = 35.00%,  Max = 60.00% |
-| Metal3 | 36.25% | Min = 35.00%,  Max = 60.00% |
-| Metal4 | 40.79% | Min = 35.00%,  Max = 60.00% |
-| Metal5 | 43.08% | Min = 35.00%,  Max = 60.00% |
-| TopMetal1 | 45.40% | Min = 25.00%,  Max = 70.00% |
-| TopMetal2 | 45.40% | Min = 25.00%,  Max = 70.00% |
+| Activ | 43.30% | Min = 35.00%,  Max = 55.00% |
+| GatPoly | 23.73% | Min = 15.00% |
+| Metal1 | 43.41% | Min = 35.00%,  Max = 60.00% |
+| Metal2 | 42.83% | Min = 35.00%,  Max = 60.00% |
+| Metal3 | 37.08% | Min = 35.00%,  Max = 60.00% |
+| Metal4 | 39.28% | Min = 35.00%,  Max = 60.00% |
+| Metal5 | 43.34% | Min = 35.00%,  Max = 60.00% |
+| TopMetal1 | 44.09% | Min = 25.00%,  Max = 70.00% |
+| TopMetal2 | 44.09% | Min = 25.00%,  Max = 70.00% |
 | LBE | 0.00% | Max = 20.00% |
 
 ## Function after route (Icarus, routed netlist + lib/siloop.v)
@@ -64,22 +58,22 @@ Idle code (SEL = 7) holds the bus low: yes.
 
 | corner | clock | worst reg-to-reg slack | fmax | worst input-to-output delay |
 |---|---|---|---|---|
-| typ | 4.00 ns | — | — | 0.441 ns |
-| slow | 4.00 ns | — | — | 0.707 ns |
+| typ | 4.00 ns | 3.381 ns | 1614 MHz | 0.439 ns |
+| slow | 4.00 ns | 3.046 ns | 1049 MHz | 0.690 ns |
 
 ## Run time (this machine, wall clock)
 
 | step | s |
 |---|---|
-| prepare | 83.46 |
-| yosys check | 0.05 |
-| orfs | 41.38 |
-| fill | 3.30 |
-| drc | 55.20 |
-| cdl | 0.16 |
-| lvs | 7.15 |
-| hardening | 2.76 |
-| sim | 0.04 |
-| sta typ | 0.08 |
-| sta slow | 0.08 |
-| total | 193.7 |
+| prepare | 136.79 |
+| yosys check | 0.11 |
+| orfs | 63.33 |
+| fill | 4.43 |
+| drc | 145.68 |
+| cdl | 0.34 |
+| lvs | 21.07 |
+| hardening | 5.44 |
+| sim | 0.13 |
+| sta typ | 0.22 |
+| sta slow | 0.19 |
+| total | 377.7 |
