@@ -57,7 +57,8 @@ def run(target: str, jobs: int | None = None, quiet: bool = False, budget: int |
         text = json.dumps(rec, indent=1, sort_keys=True) + "\n"
         write_atomic(point.ROOT / f"{n}.json", text)
         write_atomic(DATA / f"{n}.json", text)
-        out.append(f"wrote {write_atomic(DOCS / f'{n}.md', render.datasheet(rec))}")
+        # rendered from the record as committed (keys sorted), so the page is its json rendered
+        out.append(f"wrote {write_atomic(DOCS / f'{n}.md', render.datasheet(json.loads(text)))}")
     order = list(cellmod.catalogue())
     all_recs = [json.loads((DATA / f"{n}.json").read_text()) for n in order if (DATA / f"{n}.json").is_file()]
     out.append(f"wrote {write_atomic(DOCS / 'README.md', render.index(all_recs))}")

@@ -138,4 +138,4 @@ Both cells from their Magic RC extraction through `siloop lib`'s engine (same be
 
 ## Critical charge
 
-**Pending.** The strike campaigns at typ (sl_mux4_1: 480, sg13g2_mux4_1: 512 (node, state, drain) cases, every input state) were over this build's budget; run `siloop datasheet sl_mux4_1` (no budget) to measure them.
+**Pending.** The strike campaigns at typ (sg13g2_mux4_1: 512, sl_mux4_1: 480 (node, state, drain) cases, every input state) were over this build's budget; run `siloop datasheet sl_mux4_1` (no budget) to measure them.
