@@ -8,8 +8,8 @@ Height 5.04 um (kit sg13g2_stdcell: 3.78 um). Status from the last `make check`.
 | sl_buf_2 | 2.88 | 14.52 | sg13g2_buf_2 | 9.07 | 1.60 | 6 | clean | match |
 | sl_buf_4 | 4.32 | 21.77 | sg13g2_buf_4 | 14.52 | 1.50 | 10 | clean | match |
 | sl_decap_4 | 1.92 | 9.68 | sg13g2_decap_4 | 7.26 | 1.33 | 2 | clean | match |
-| sl_dff_1 | 10.08 | 50.80 | sg13g2_dfrbpq_1 | 48.99 | 1.04 | 24 | clean | match |
-| sl_dff_2 | 10.56 | 53.22 | sg13g2_dfrbpq_2 | 50.80 | 1.05 | 26 | clean | match |
+| sl_dff_1 | 9.60 | 48.38 | sg13g2_dfrbpq_1 | 48.99 | 0.99 | 24 | clean | match |
+| sl_dff_2 | 10.08 | 50.80 | sg13g2_dfrbpq_2 | 50.80 | 1.00 | 26 | clean | match |
 | sl_ebuf_2 | 4.32 | 21.77 | sg13g2_ebufn_2 | 18.14 | 1.20 | 12 | clean | match |
 | sl_ebuf_4 | 6.72 | 33.87 | sg13g2_ebufn_4 | 27.22 | 1.24 | 20 | clean | match |
 | sl_ebuf_8 | 11.52 | 58.06 | sg13g2_ebufn_8 | 45.36 | 1.28 | 38 | clean | match |
@@ -21,9 +21,9 @@ Height 5.04 um (kit sg13g2_stdcell: 3.78 um). Status from the last `make check`.
 | sl_inv_1 | 1.92 | 9.68 | sg13g2_inv_1 | 5.44 | 1.78 | 2 | clean | match |
 | sl_inv_2 | 2.40 | 12.10 | sg13g2_inv_2 | 7.26 | 1.67 | 4 | clean | match |
 | sl_inv_4 | 3.84 | 19.35 | sg13g2_inv_4 | 10.89 | 1.78 | 8 | clean | match |
-| sl_mux2_1 | 5.28 | 26.61 | sg13g2_mux2_1 | 18.14 | 1.47 | 12 | clean | match |
-| sl_mux2_2 | 5.28 | 26.61 | sg13g2_mux2_2 | 19.96 | 1.33 | 14 | clean | match |
-| sl_mux2_4 | 6.24 | 31.45 | sg13g2_mux2_2 | 19.96 | 1.58 | 18 | clean | match |
+| sl_mux2_1 | 5.76 | 29.03 | sg13g2_mux2_1 | 18.14 | 1.60 | 12 | clean | match |
+| sl_mux2_2 | 5.76 | 29.03 | sg13g2_mux2_2 | 19.96 | 1.45 | 14 | clean | match |
+| sl_mux2_4 | 6.72 | 33.87 | sg13g2_mux2_2 | 19.96 | 1.70 | 18 | clean | match |
 | sl_mux4_1 | 11.04 | 55.64 | sg13g2_mux4_1 | 38.10 | 1.46 | 28 | clean | match |
 | sl_nor2_1 | 2.40 | 12.10 | sg13g2_nor2_1 | 7.26 | 1.67 | 4 | clean | match |
 | sl_nor3_1 | 2.88 | 14.52 | sg13g2_nor3_1 | 9.07 | 1.60 | 6 | clean | match |

@@ -7,13 +7,13 @@ that check is then run on the undamaged original, which must pass. 'pass' = the 
 did not see the damage; empty = not run (an earlier check caught it, or it does not apply).
 
 Damages: 220; applicable 220; survived 0. Caught by: deck 106, kit_lvs 113, ring 1.
-Wall time of this run: 524 s (cached verdicts are reused).
+Wall time of this run: 635 s (cached verdicts are reused).
 
 | target | damage | what | ring | deck | kit_lvs | netgen | kit_drc |
 |---|---|---|---|---|---|---|---|
 | div7 | div7_tap_moved | NOR taps Q[1, 2] instead of Q[0, 1] | **caught** |  |  |  |  |
-| sl_abut | ring_gap_nwell | gap at x=1530.24 in the NWell ring |  | **caught** (RING.b 1) |  |  |  |
-| sl_abut | ring_gap_psd | gap at x=1530.24 in the pSD ring |  | **caught** (RING.a 1) |  |  |  |
+| sl_abut | ring_gap_nwell | gap at x=1536.48 in the NWell ring |  | **caught** (RING.b 1) |  |  |  |
+| sl_abut | ring_gap_psd | gap at x=1536.48 in the pSD ring |  | **caught** (RING.a 1) |  |  |  |
 | sl_and2_1 | cont_removed | gate-pad Cont of A |  | pass | **caught** |  |  |
 | sl_and2_1 | m1_open | input A line cut |  | pass | **caught** |  |  |
 | sl_and2_1 | m1_short | A shorted to B |  | pass | **caught** |  |  |
@@ -51,8 +51,8 @@ Wall time of this run: 524 s (cached verdicts are reused).
 | sl_dff_1 | m1_open | input D line cut |  | pass | **caught** |  |  |
 | sl_dff_1 | m1_short | D shorted to CLK |  | pass | **caught** |  |  |
 | sl_dff_1 | pin_shifted | label D moved +0.48 um |  | pass | **caught** |  |  |
-| sl_dff_1 | ring_gap_nwell | gap at x=5.04 in the NWell ring |  | **caught** (RING.b 3, RING.f 1) |  |  |  |
-| sl_dff_1 | ring_gap_psd | gap at x=5.04 in the pSD ring |  | **caught** (RING.a 3, RING.f 1) |  |  |  |
+| sl_dff_1 | ring_gap_nwell | gap at x=4.80 in the NWell ring |  | **caught** (RING.b 3, RING.f 1) |  |  |  |
+| sl_dff_1 | ring_gap_psd | gap at x=4.80 in the pSD ring |  | **caught** (RING.a 3, RING.f 1) |  |  |  |
 | sl_dff_1 | ring_segment_removed | pSD ring top segment removed |  | **caught** (RING.a 3, RING.f 1) |  |  |  |
 | sl_dff_1 | storage_drains_squeezed | m1's drain diffusion grown 0.79 um toward m2's (gap 0.50 um < 1.00; same circuit) |  | **caught** (STOR.a 1) |  |  |  |
 | sl_dff_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) |  | pass | **caught** |  |  |
@@ -60,8 +60,8 @@ Wall time of this run: 524 s (cached verdicts are reused).
 | sl_dff_2 | m1_open | input D line cut |  | pass | **caught** |  |  |
 | sl_dff_2 | m1_short | D shorted to CLK |  | pass | **caught** |  |  |
 | sl_dff_2 | pin_shifted | label D moved +0.48 um |  | pass | **caught** |  |  |
-| sl_dff_2 | ring_gap_nwell | gap at x=5.28 in the NWell ring |  | **caught** (RING.b 3, RING.f 1) |  |  |  |
-| sl_dff_2 | ring_gap_psd | gap at x=5.28 in the pSD ring |  | **caught** (RING.a 3, RING.f 1) |  |  |  |
+| sl_dff_2 | ring_gap_nwell | gap at x=5.04 in the NWell ring |  | **caught** (RING.b 3, RING.f 1) |  |  |  |
+| sl_dff_2 | ring_gap_psd | gap at x=5.04 in the pSD ring |  | **caught** (RING.a 3, RING.f 1) |  |  |  |
 | sl_dff_2 | ring_segment_removed | pSD ring top segment removed |  | **caught** (RING.a 3, RING.f 1) |  |  |  |
 | sl_dff_2 | storage_drains_squeezed | m1's drain diffusion grown 0.79 um toward m2's (gap 0.50 um < 1.00; same circuit) |  | **caught** (STOR.a 1) |  |  |  |
 | sl_dff_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) |  | pass | **caught** |  |  |
@@ -158,30 +158,30 @@ Wall time of this run: 524 s (cached verdicts are reused).
 | sl_inv_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) |  | pass | **caught** |  |  |
 | sl_mux2_1 | cont_removed | gate-pad Cont of A0 |  | pass | **caught** |  |  |
 | sl_mux2_1 | m1_open | input A0 line cut |  | pass | **caught** |  |  |
-| sl_mux2_1 | m1_short | A1 shorted to X |  | pass | **caught** |  |  |
+| sl_mux2_1 | m1_short | A1 shorted to S |  | pass | **caught** |  |  |
 | sl_mux2_1 | mux2_data_swapped | pin labels A0 and A1 swapped |  | pass | **caught** |  |  |
 | sl_mux2_1 | pin_shifted | label A0 moved +0.48 um |  | pass | **caught** |  |  |
-| sl_mux2_1 | ring_gap_nwell | gap at x=2.64 in the NWell ring |  | **caught** (RING.b 1, RING.f 1) |  |  |  |
-| sl_mux2_1 | ring_gap_psd | gap at x=2.64 in the pSD ring |  | **caught** (RING.a 1, RING.f 1) |  |  |  |
-| sl_mux2_1 | ring_segment_removed | pSD ring top segment removed |  | **caught** (RING.a 1, RING.f 1) |  |  |  |
+| sl_mux2_1 | ring_gap_nwell | gap at x=2.88 in the NWell ring |  | **caught** (RING.b 2, RING.f 1) |  |  |  |
+| sl_mux2_1 | ring_gap_psd | gap at x=2.88 in the pSD ring |  | **caught** (RING.a 2, RING.f 1) |  |  |  |
+| sl_mux2_1 | ring_segment_removed | pSD ring top segment removed |  | **caught** (RING.a 2, RING.f 1) |  |  |  |
 | sl_mux2_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) |  | pass | **caught** |  |  |
-| sl_mux2_2 | cont_removed | gate-pad Cont of S |  | pass | **caught** |  |  |
+| sl_mux2_2 | cont_removed | gate-pad Cont of Sb |  | pass | **caught** |  |  |
 | sl_mux2_2 | m1_open | input A0 line cut |  | pass | **caught** |  |  |
 | sl_mux2_2 | m1_short | A0 shorted to S |  | pass | **caught** |  |  |
 | sl_mux2_2 | mux2_data_swapped | pin labels A0 and A1 swapped |  | pass | **caught** |  |  |
 | sl_mux2_2 | pin_shifted | label A0 moved +0.48 um |  | pass | **caught** |  |  |
-| sl_mux2_2 | ring_gap_nwell | gap at x=2.64 in the NWell ring |  | **caught** (RING.b 1, RING.f 1) |  |  |  |
-| sl_mux2_2 | ring_gap_psd | gap at x=2.64 in the pSD ring |  | **caught** (RING.a 1, RING.f 1) |  |  |  |
-| sl_mux2_2 | ring_segment_removed | pSD ring top segment removed |  | **caught** (RING.a 1, RING.f 1) |  |  |  |
+| sl_mux2_2 | ring_gap_nwell | gap at x=2.88 in the NWell ring |  | **caught** (RING.b 2, RING.f 1) |  |  |  |
+| sl_mux2_2 | ring_gap_psd | gap at x=2.88 in the pSD ring |  | **caught** (RING.a 2, RING.f 1) |  |  |  |
+| sl_mux2_2 | ring_segment_removed | pSD ring top segment removed |  | **caught** (RING.a 2, RING.f 1) |  |  |  |
 | sl_mux2_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) |  | pass | **caught** |  |  |
-| sl_mux2_4 | cont_removed | gate-pad Cont of S |  | pass | **caught** |  |  |
+| sl_mux2_4 | cont_removed | gate-pad Cont of Sb |  | pass | **caught** |  |  |
 | sl_mux2_4 | m1_open | input A0 line cut |  | pass | **caught** |  |  |
 | sl_mux2_4 | m1_short | A0 shorted to S |  | pass | **caught** |  |  |
 | sl_mux2_4 | mux2_data_swapped | pin labels A0 and A1 swapped |  | pass | **caught** |  |  |
 | sl_mux2_4 | pin_shifted | label A0 moved +0.48 um |  | pass | **caught** |  |  |
-| sl_mux2_4 | ring_gap_nwell | gap at x=3.12 in the NWell ring |  | **caught** (RING.b 1, RING.f 1) |  |  |  |
-| sl_mux2_4 | ring_gap_psd | gap at x=3.12 in the pSD ring |  | **caught** (RING.a 1, RING.f 1) |  |  |  |
-| sl_mux2_4 | ring_segment_removed | pSD ring top segment removed |  | **caught** (RING.a 1, RING.f 1) |  |  |  |
+| sl_mux2_4 | ring_gap_nwell | gap at x=3.36 in the NWell ring |  | **caught** (RING.b 2, RING.f 1) |  |  |  |
+| sl_mux2_4 | ring_gap_psd | gap at x=3.36 in the pSD ring |  | **caught** (RING.a 2, RING.f 1) |  |  |  |
+| sl_mux2_4 | ring_segment_removed | pSD ring top segment removed |  | **caught** (RING.a 2, RING.f 1) |  |  |  |
 | sl_mux2_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) |  | pass | **caught** |  |  |
 | sl_mux4_1 | cont_removed | gate-pad Cont of S1b |  | pass | **caught** |  |  |
 | sl_mux4_1 | m1_open | input A0 line cut |  | pass | **caught** |  |  |
