@@ -50,7 +50,7 @@ def run(target: str, jobs: int | None = None, quiet: bool = False, budget: int |
             else:
                 for cell in (n, s.kit_ref):
                     _say(quiet, f"datasheet: [{k}/{len(specs)}] strike {cell}")
-                    strikes[cell] = qcrit.per_node(cell, jobs=jobs)
+                    strikes[cell] = qcrit.per_node(cell, jobs=jobs, quiet=quiet)
         png = picture.render(n)
         rec = collect.record(n, engine if characterised(s) else None, strikes.get(n), strikes.get(s.kit_ref),
                              picture.publish(png), pending=strikes.get("pending"))
