@@ -87,7 +87,8 @@ def test_judge_reads_periods_and_patterns():
     assert not all(c.ok for c in sim.judge(bad)[0])
 
 
-def test_pin_access_sees_a_foreign_metal2_over_a_pin():
+def _one_pin_layout():
+    """A fake generated cell: one vertical Metal1 pin A, nothing else (pin-access tests)."""
     class Spec:
         ports = ("A",)
 
@@ -97,6 +98,11 @@ def test_pin_access_sees_a_foreign_metal2_over_a_pin():
     pin = Rect("Metal1", 0.615, 1.42, 0.825, 3.2, net="A")
     Lay.shapes.rects.append(pin)
     Lay.shapes.pins["A"] = [pin]
+    return Lay
+
+
+def test_pin_access_sees_a_foreign_metal2_over_a_pin():
+    Lay = _one_pin_layout()
     assert access_points(Lay, "A")
     Lay.shapes.rects.append(Rect("Metal2", 0.62, 0.9, 0.82, 3.7, net="other"))
     assert not access_points(Lay, "A")
@@ -125,17 +131,9 @@ def test_pin_access_needs_room_for_a_minimum_area_stub():
     from siloop.layout.access import stub_length
     from siloop.rules import load_rules
 
-    class Spec:
-        ports = ("A",)
-
-    class Lay:
-        spec = Spec()
-        shapes = Shapes()
     r = load_rules()
     assert stub_length(r) * r["M2.a"] >= r["M2.d"] - 1e-9
-    pin = Rect("Metal1", 0.615, 1.42, 0.825, 3.2, net="A")
-    Lay.shapes.rects.append(pin)
-    Lay.shapes.pins["A"] = [pin]
+    Lay = _one_pin_layout()
     Lay.shapes.rects += [Rect("Metal2", 0.2, 1.40, 1.3, 1.60, net="b"), Rect("Metal2", 0.2, 2.55, 1.3, 2.75, net="c")]
     assert not access_points(Lay, "A")          # 0.95 - 2 x M2.b = 0.53 um of room: a 0.72 um stub does not fit
     Lay.shapes.rects[-1] = Rect("Metal2", 0.2, 3.00, 1.3, 3.20, net="c")

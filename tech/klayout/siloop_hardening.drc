@@ -55,19 +55,17 @@ storage_spacing = hard['storage_drain_spacing']
 tap_distance = hard['tap_distance']
 ring_width = hard['guard_ring_width']   # only to span the ring across when testing contact gaps
 
-# Ring contact pitch: one Cont per site, the published SITE width of our LEF.
+# Our SITE from lib/siloop.lef: its width is the ring contact pitch (one Cont per site), its
+# height the row height (a cell's prBoundary is one row high; a block's own boundary is not).
+lef = (repo + 'lib' + 'siloop.lef').to_s
+m = File.file?(lef) ? File.read(lef).match(/SITE\s+\w+.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)/m) : nil
 site = $site.to_s.empty? ? nil : $site.to_f
 unless site
-  lef = (repo + 'lib' + 'siloop.lef').to_s
   siloop_fail("no -rd site and no #{lef}") unless File.file?(lef)
-  m = File.read(lef).match(/SITE\s+\w+.*?SIZE\s+([0-9.]+)\s+BY/m)
   siloop_fail("#{lef}: no SITE ... SIZE") unless m
   site = m[1].to_f
 end
-# Row height of the SITE: a cell's prBoundary is one row high (a block's own boundary is not).
-lef = (repo + 'lib' + 'siloop.lef').to_s
-m = File.file?(lef) ? File.read(lef).match(/SITE\s+\w+.*?SIZE\s+[0-9.]+\s+BY\s+([0-9.]+)/m) : nil
-row_height = m ? m[1].to_f : nil
+row_height = m ? m[2].to_f : nil
 
 # Kit layer numbers from the kit's own layer definitions.
 kit = $kit.to_s.empty? ? File.join(ENV['PDK_ROOT'].to_s, 'ihp-sg13g2') : $kit.to_s

@@ -104,7 +104,7 @@ add_pdn_connect -grid {{grid}} -layers {{Metal1 Metal4}}
 TAPCELL = "# siloop cells carry their own tap rings: no tap or endcap cells, only cut rows\ncut_rows\n"
 
 
-def _tracks(site_w: float) -> str:
+def tracks(site_w: float) -> str:
     half = site_w / 2
     return f"""# tracks from the kit tech LEF pitches; vertical tracks on our pin columns (half a site in)
 make_tracks Metal1 -x_offset {half} -x_pitch {site_w} -y_offset 0.21 -y_pitch 0.42
@@ -141,7 +141,7 @@ def write(out: Path, lef: Path, gds: Path, libs: dict[str, Path], usable: set[st
     out.mkdir(parents=True, exist_ok=True)
     name, sw, _ = site(lef)
     files = {"config.mk": _config(lef, gds, libs, name, usable), "pdn.tcl": _pdn(rail_width(lef)),
-             "tapcell.tcl": TAPCELL, "make_tracks.tcl": _tracks(sw), "setRC.tcl": _set_rc(),
+             "tapcell.tcl": TAPCELL, "make_tracks.tcl": tracks(sw), "setRC.tcl": _set_rc(),
              "siloop.lyt": _lyt()}
     for fname, text in files.items():
         (out / fname).write_text(text)

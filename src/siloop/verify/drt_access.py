@@ -74,7 +74,7 @@ def write_def(lef_text: str, cells: list[str], site: tuple[str, float, float]) -
 
 def check(lef: Path, cells: list[str], work: Path, timeout: float = 600) -> AccessResult:
     """Run OpenROAD's pin access on every cell in `cells` (from `lef`) and name the failures."""
-    from ..block.platform import _tracks, site, tech_lef
+    from ..block.platform import site, tech_lef, tracks
     if shutil.which("openroad") is None:
         raise SiloopError("openroad not found on PATH")
     work.mkdir(parents=True, exist_ok=True)
@@ -82,7 +82,7 @@ def check(lef: Path, cells: list[str], work: Path, timeout: float = 600) -> Acce
     s = site(lef)
     text, inst_master = write_def(lef_text, cells, s)
     (work / "drt_access.def").write_text(text)
-    (work / "tracks.tcl").write_text(_tracks(s[1]))
+    (work / "tracks.tcl").write_text(tracks(s[1]))
     (work / "run.tcl").write_text(
         f"read_lef {tech_lef()}\nread_lef {lef.resolve()}\nread_def {work / 'drt_access.def'}\n"
         f"source {work / 'tracks.tcl'}\nset_routing_layers -signal Metal2-Metal5\n"
