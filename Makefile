@@ -6,7 +6,7 @@ SILOOP  := $(VENV)/bin/siloop
 PYTEST  := $(VENV)/bin/pytest
 export PDK := ihp-sg13g2
 
-.PHONY: all install build lib test check quick ring rules bench strike damage hardening shuttle datasheet clean
+.PHONY: all install build lib publish release test check quick ring rules bench strike damage hardening shuttle datasheet clean
 
 all: build
 
@@ -30,21 +30,29 @@ build: install
 	$(SILOOP) build all
 	$(SILOOP) lib --corner typ,slow,fast $(JOBS_ARG)
 
-# Liberty of every cell at the three corners (cached under build/lib; lib/siloop_<corner>.lib).
+# Liberty of every cell at the three corners (cached under build/lib; build/lib/siloop_<corner>.lib).
 lib: install
 	$(SILOOP) lib --corner typ,slow,fast $(JOBS_ARG)
 
+# The only target that writes the committed views: build/lib/*.lib and build/views/* -> lib/,
+# build/reports/*.md (written by the tests) -> docs/reports/.
+publish: install
+	$(SILOOP) publish
+
+# A versioned bundle under build/release/; refused while docs/unmet.md holds a row.
+release: install
+	$(SILOOP) release
+
 # The CI test command: the quick tests plus the slow ones that run the kit tools on every cell.
+# Tests write only under build/; they compare it with lib/ and docs/ (git status stays clean).
 test: install
 	$(PYTEST) -q --durations=25
-	$(SILOOP) report
 
 quick: install
 	$(PYTEST) -q -m "not slow"
 
 check: install hardening
 	$(PYTEST) -q -m slow
-	$(SILOOP) report
 
 # Our hardening deck (tech/klayout/siloop_hardening.drc) on every cell and the abutment array.
 hardening: build

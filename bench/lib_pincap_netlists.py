@@ -20,7 +20,7 @@ from siloop.lib.kit_compare import kit_grid
 from siloop.lib.nldm import characterise_arc
 from siloop.lib.seqchar import clock_tables
 from siloop.lib.thresholds import from_kit
-from siloop.verify.function import prepare_netlist
+from siloop.verify.simnet import prepare_netlist
 
 ap = argparse.ArgumentParser()
 ap.add_argument("cells", nargs="*", default=["sg13g2_inv_1", "sg13g2_mux2_1", "sg13g2_dfrbpq_1"])

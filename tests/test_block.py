@@ -9,6 +9,7 @@ import pytest
 from siloop.block import netlist, prepare, sim, verilog
 from siloop.layout.geom import Rect, Shapes
 from siloop.ring import parse_n
+from siloop.unmet import gate
 from siloop.verify.pinaccess import access_points
 
 REPO = Path(__file__).resolve().parents[1]
@@ -118,6 +119,10 @@ def test_shuttle_signs_off(tmp_path):
     if not (lib_dir / "siloop_typ.lib").is_file():
         pytest.fail("lib/siloop_typ.lib missing: the shuttle needs our Liberty (`siloop lib`)")
     res = flow.run(tmp_path / "shuttle", lib_dir, cores=2, say=lambda *_: None)
+    from siloop.cells import catalogue
+    placed = sorted(set(res.routed.cells) & set(catalogue()))
+    gate("catalogue cells in the routed shuttle block (contract 5)", met=len(placed) == len(catalogue()),
+         measured=f"{len(placed)} of {len(catalogue())}", rel=0)
     assert res.drc.clean, res.drc.counts
     assert res.lvs.matched, res.lvs.reason
     assert res.hardening.clean, res.hardening.counts
@@ -168,3 +173,15 @@ def test_openroad_pin_access_on_every_cell(tmp_path):
     damaged.write_text(text.replace(body, bad))
     res = drt_access.check(damaged, ["sl_inv_1", "sl_nor2_1"], tmp_path / "bad")
     assert set(res.failed) == {"sl_inv_1"}, res.failed
+
+
+def test_platform_fixes_openroad_seed(tmp_path):
+    """OpenROAD's only seed (OR_SEED, read by the detailed router) is fixed in our platform."""
+    import re
+    from siloop.block import platform
+    from siloop.cells import catalogue
+    libs = {c: REPO / "lib" / f"siloop_{c}.lib" for c in ("typ", "slow", "fast")}
+    out = platform.write(tmp_path / "platform", REPO / "lib" / "siloop.lef", tmp_path / "x.gds", libs,
+                         set(catalogue()))
+    seeds = re.findall(r"^export OR_SEED = (\d+)$", (out / "config.mk").read_text(), re.M)
+    assert seeds == [str(platform.OR_SEED)]

@@ -1,5 +1,6 @@
 """Checklist items 4 and 5 on every built cell: Netgen LVS of the Magic extraction against the
-CDL, and the function of the RC-extracted cell in ngspice (typ; one cell also at slow).
+CDL, and the function of the RC-extracted cell in ngspice at typ (mos_tt, 1.2 V) and at slow
+(mos_ss, 1.08 V) for every cell; fill and decap cells get the DC supply-current test at both.
 
 All cells are computed once, in parallel threads (the tools are subprocesses), by a module
 fixture; the parametrised tests read its results. Negative tests show that a rewired CDL, a
@@ -24,8 +25,7 @@ from siloop.verify.netgen_cell import netgen_cell, netgen_compare
 pytestmark = pytest.mark.slow
 
 CELLS = list(catalogue())
-SLOW_CELL = "sl_nor4_1"      # the tallest series stack: the hardest output at mos_ss / 1.08 V
-SLOW_CELLS = tuple(n for n in (SLOW_CELL, "sl_dff_1", "sl_dff_2") if n in CELLS)   # and the flip-flops
+MOS_CORNERS = ("mos_tt", "mos_ss")      # the Liberty's typ and slow corners
 
 
 def _one(name: str) -> dict:
@@ -36,8 +36,7 @@ def _one(name: str) -> dict:
         res["netgen"] = netgen_cell(name)
     except Exception as exc:          # reported by the test of this cell
         res["netgen_error"] = exc
-    corners = ["mos_tt"] + (["mos_ss"] if name in SLOW_CELLS else [])
-    for corner in corners:
+    for corner in MOS_CORNERS:
         try:
             res[corner] = check_function(name, corner)
         except Exception as exc:
@@ -62,12 +61,13 @@ def test_netgen_match(results, name):
     assert ok, f"{name}: Netgen does not match uniquely; see {report}"
 
 
+@pytest.mark.parametrize("corner", MOS_CORNERS)
 @pytest.mark.parametrize("name", CELLS)
-def test_function_typ(results, name):
+def test_function(results, name, corner):
     res = results[name]
-    if "mos_tt_error" in res:
-        raise res["mos_tt_error"]
-    rows = res["mos_tt"]
+    if f"{corner}_error" in res:
+        raise res[f"{corner}_error"]
+    rows = res[corner]
     spec = catalogue()[name]
     if spec.kind in ("fill", "decap"):
         assert len(rows) == 1 and IDD in rows[0].measured
@@ -85,18 +85,9 @@ def test_function_typ(results, name):
     else:
         seen = {tuple(sorted(r.vector.items())) for r in rows}
         assert seen == {tuple(sorted(v.items())) for v in vectors(spec.inputs)}
-    errors = judge(rows, default_vdd("mos_tt"))
-    assert not errors, f"{name} at mos_tt:\n" + "\n".join(errors)
-
-
-@pytest.mark.parametrize("name", SLOW_CELLS)
-def test_function_slow(results, name):
-    res = results[name]
-    if "mos_ss_error" in res:
-        raise res["mos_ss_error"]
-    errors = judge(res["mos_ss"], default_vdd("mos_ss"))
-    assert default_vdd("mos_ss") == pytest.approx(1.08)
-    assert not errors, f"{name} at mos_ss:\n" + "\n".join(errors)
+    assert default_vdd(corner) == pytest.approx({"mos_tt": 1.2, "mos_ss": 1.08}[corner])
+    errors = judge(rows, default_vdd(corner))
+    assert not errors, f"{name} at {corner}:\n" + "\n".join(errors)
 
 
 def test_wrong_cdl_fails_netgen(results, tmp_path):

@@ -97,13 +97,46 @@ def test_template_fits_the_rules():
     assert t.wn_max > 0.7 and t.wp_max > 1.1                            # the kit inv_1 fits one finger
 
 
-def test_library_views_are_current(tmp_path):
-    from siloop.build import LIB_DIR, library_layouts
-    from siloop.views import cdl, lef, verilog
-    specs = list(catalogue().values())
-    assert (LIB_DIR / "siloop.cdl").read_text() == cdl.library_cdl(specs)
-    assert (LIB_DIR / "siloop.lef").read_text() == lef.library_lef(library_layouts())
-    assert (LIB_DIR / "siloop.v").read_text() == verilog.library_verilog(specs)
+@pytest.fixture(scope="module")
+def views(tmp_path_factory):
+    """The library views regenerated from the sources now, in a folder of their own."""
+    from siloop.build import write_library
+    return write_library(tmp_path_factory.mktemp("views"))
+
+
+def test_library_views_are_current(views):
+    """lib/siloop.{cdl,lef,v} as committed are what the sources give (builds never write lib/)."""
+    from siloop.build import LIB_DIR
+    from siloop.publish import differences
+    assert not differences(LIB_DIR, views), "run `siloop publish`: " + "; ".join(differences(LIB_DIR, views))
+
+
+@pytest.mark.parametrize("view,old,new", [
+    ("siloop.lef", "sl_nor2_1", 0.48),            # a pin RECT of sl_nor2_1 moved by one site
+    ("siloop.cdl", "sl_nor2_1", "swap"),          # two nets of one transistor swapped
+    ("siloop.v", "sl_nor2_1", "function"),        # the model computes OR instead of NOR
+])
+def test_a_damaged_committed_view_is_caught(views, tmp_path, view, old, new):
+    import re
+    import shutil
+    from siloop.build import LIB_DIR, VIEWS
+    from siloop.publish import differences
+    for name in VIEWS:
+        shutil.copy(LIB_DIR / name, tmp_path / name)
+    text = (tmp_path / view).read_text()
+    body = re.search(rf"(MACRO|\.SUBCKT|module) {old}\b.*?(END {old}|\.ENDS|endmodule)", text, re.S)[0]
+    if new == 0.48:
+        m = re.search(r"PIN A\b.*?RECT (\S+) ", body, re.S)
+        bad = body[:m.start(1)] + f"{float(m[1]) + new:.3f}" + body[m.end(1):]
+    elif new == "swap":
+        m = re.search(r"^(M\S+) (\S+) (\S+) ", body, re.M)
+        bad = body[:m.start(2)] + f"{m[3]} {m[2]}" + body[m.end(3):]
+    else:
+        bad = body.replace("~(", "(", 1)
+    assert bad != body
+    (tmp_path / view).write_text(text.replace(body, bad))
+    diff = differences(tmp_path, views)
+    assert len(diff) == 1 and diff[0].startswith(view), diff
 
 
 @pytest.mark.parametrize("name", CELLS)

@@ -1,17 +1,18 @@
 """Damage tests: every damaged copy must fail at least one of our checks (and its undamaged original
-must pass that check). Writes docs/reports/damage.md, the damage x check matrix.
+must pass that check). Writes build/reports/damage.md, the damage x check matrix, which must be the
+committed docs/reports/damage.md byte for byte (the matrix has no simulated number).
 
 Slow: runs the check ladder (ring, our deck, kit LVS, Netgen, kit DRC; cheapest first, stop at the
 first catch) on ~200 damaged copies, SILOOP_JOBS (default 3) at a time; verdicts cached by input hash.
 """
 
-import time
-
 import pytest
 
-from siloop.build import build
+from siloop.build import BUILD, build
 from siloop.cells import catalogue
 from siloop.damage import harness, mutations, report
+from siloop.reportcmp import differences
+from siloop.unmet import gate
 
 pytestmark = pytest.mark.slow
 TARGETS = list(catalogue()) + ["sl_case_latch", "sl_abut", "div7"]
@@ -20,10 +21,17 @@ TARGETS = list(catalogue()) + ["sl_case_latch", "sl_abut", "div7"]
 @pytest.fixture(scope="module")
 def outcomes():
     build("all", quiet=True)
-    t0 = time.perf_counter()
     res = harness.run(harness.jobs())
-    report.write(res, time.perf_counter() - t0)
+    report.write(res, FRESH)
     return res
+
+
+FRESH = BUILD / "reports" / "damage.md"
+
+
+def test_committed_matrix_is_this_run(outcomes):
+    diff = differences(report.REPORT.read_text(), FRESH.read_text())
+    assert not diff, f"{report.REPORT} is not this run's matrix ({FRESH}): " + "; ".join(diff)
 
 
 @pytest.mark.parametrize("target", TARGETS)
@@ -70,3 +78,22 @@ def test_ring_gaps_caught_by_ring_rules(outcomes):
         if o.damage.startswith("ring_gap_"):
             assert o.caught_by == "deck" and any(k.startswith("RING.") for k in o.verdicts[-1].extra), \
                 (o.target, o.damage, o.verdicts)
+
+
+# The damage kinds of SPEC.md's CI contract (item 8), by the damage names that make them. A kind
+# counts when one of its damages ran and was caught; the kinds still missing stand in docs/unmet.md.
+CONTRACT_KINDS = {
+    "spacing below its rule (kit DRC)": ("spacing_below_rule",),
+    "the only contact of a node removed": ("sd_cont_removed",),
+    "two inputs of an asymmetric cell swapped": ("mux2_data_swapped", "ebuf_a_e_swapped"),
+    "an inner node cut": ("inner_node_cut",),
+    "a LEF pin moved off its shape": ("lef_pin_moved",),
+    "a Liberty delay halved": ("liberty_delay_halved",),
+}
+
+
+def test_contract_damage_kinds(outcomes):
+    made = [k for k, names in CONTRACT_KINDS.items()
+            if any(o.damage in names and o.applicable and o.ok for o in outcomes)]
+    gate("damage kinds of the contract made and caught (contract 8)", met=len(made) == len(CONTRACT_KINDS),
+         measured=f"{len(made)} of {len(CONTRACT_KINDS)}: {', '.join(made) or 'none'}", rel=0)

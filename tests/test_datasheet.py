@@ -14,6 +14,7 @@ from siloop.cli import main
 from siloop.datasheet import kitlib, render
 from siloop.datasheet.command import DATA, DOCS
 from siloop.lib.kit_cells import kit_cell_group
+from siloop.unmet import gate
 
 REPO = Path(__file__).resolve().parents[1]
 RECS = {p.stem: json.loads(p.read_text()) for p in sorted(DATA.glob("*.json"))}
@@ -65,7 +66,11 @@ def test_kit_liberty_delay_and_summaries(name):
     typ = rec["corners"]["typ"]["worst_delay"]
     assert rec["summary"]["delay_ratio"] == pytest.approx(typ["ours"] / typ["kit"])
     q = rec["qcrit"]
-    if "pending_cases" in q:          # over the build's budget: says so, with the case counts
+    pending = "pending_cases" in q    # over the build's budget: says so, with the case counts
+    cases = " + ".join(str(q["pending_cases"][c]) for c in (name, rec["kit"])) if pending else ""
+    gate(f"critical charge of {name} beside {rec['kit']} (datasheet)", met=not pending,
+         measured=f"pending: {cases} strike cases not run", rel=0)
+    if pending:
         assert set(q["pending_cases"]) == {name, rec["kit"]} and rec["summary"]["qcrit_ratio"] is None
         assert "**Pending.**" in (DOCS / f"{name}.md").read_text()
         return
@@ -75,19 +80,18 @@ def test_kit_liberty_delay_and_summaries(name):
     assert q["ours"], f"{name}: no node struck"
 
 
-@pytest.mark.parametrize("name", sorted(n for n, r in RECS.items() if r["corners"] and r["kind"] != "tristate"))
+@pytest.mark.parametrize("name", sorted(n for n, r in RECS.items() if r["corners"]))
 def test_engine_agrees_with_kit_liberty(name):
     """The same engine proven on the kit: its kit-cell delay at the datasheet point lies within
-    25 % of the kit's own Liberty (lib_vs_kit.md: 4 % median, 27 % worst over full tables).
-    Data arcs of cells that are not tristate: the kit's tristate tables fold the output pin's own
-    capacitance into the load, a convention we only approximate (einvn_4 A->Z differs by ~30 %;
-    the datasheet shows both numbers)."""
-    for blk in RECS[name]["corners"].values():
-        for a in blk["arcs"]:
-            if a["type"] not in ("combinational", "rising_edge"):
-                continue
-            for k, v in a["kit_liberty"].items():
-                assert a["kit"][k] == pytest.approx(v, rel=0.25), (a["pin"], a["out"], a["type"], k)
+    25 % of the kit's own Liberty (lib_vs_kit.md: 4 % median, 27 % worst over full tables), for
+    the data and clock arcs of every cell. A kit cell that misses it stands in docs/unmet.md
+    (the kit's tristate tables fold the output pin's own capacitance into the load, a convention
+    we only approximate: sg13g2_einvn_4 A->Z differs by ~30 %; the datasheet shows both numbers)."""
+    rec = RECS[name]
+    worst = max(abs(a["kit"][k] / v - 1) for blk in rec["corners"].values() for a in blk["arcs"]
+                if a["type"] in ("combinational", "rising_edge") for k, v in a["kit_liberty"].items())
+    gate(f"engine vs kit Liberty delay at the datasheet point, {rec['kit']} ({name}'s kit cell)",
+         met=worst <= 0.25, measured=f"{worst * 100:.1f} %", rel=0.02)
 
 
 def test_bilinear_hits_index_points_and_midpoints():

@@ -1,6 +1,5 @@
 """The generator draws the same layout whatever Python's string-hash seed (no set-order leaks)."""
 
-import hashlib
 import os
 import subprocess
 import sys

@@ -1,7 +1,9 @@
 """The engine proven on the kit's own cells: sg13g2_inv_1, nor2_1, mux2_1, dfrbpq_1 and ebufn_2,
 Magic-extracted from the kit GDS and characterised exactly as our cells are, against the kit's
-typ Liberty at its own index points. Writes docs/reports/lib_vs_kit.md. The aims of issue 7
-are asserted as stated: delay and transition median within 5 %, pin capacitance within 5 %."""
+typ Liberty at its own index points. Writes build/reports/lib_vs_kit.md, which must agree with
+the committed docs/reports/lib_vs_kit.md (to one unit of each printed digit). The aims of issue 7
+as stated: delay and transition median within 5 % (asserted), pin capacitance within 5 % (each
+cell that misses it stands in docs/unmet.md)."""
 
 from __future__ import annotations
 
@@ -15,9 +17,11 @@ from siloop.fsio import write_atomic
 from siloop.lib.arcs import Arc
 from siloop.lib.corners import CORNERS
 from siloop.lib.kit_cells import kit_model
-from siloop.lib.kit_compare import KIT_CELLS, REPORT, report, run_kit
+from siloop.lib.kit_compare import FRESH, KIT_CELLS, REPORT, report, run_kit
+from siloop.reportcmp import differences
 from siloop.lib.nldm import Grid, characterise_arc
 from siloop.lib.thresholds import from_kit
+from siloop.unmet import gate
 
 pytestmark = pytest.mark.slow
 
@@ -25,8 +29,13 @@ pytestmark = pytest.mark.slow
 @pytest.fixture(scope="module")
 def kit():
     res = run_kit(KIT_CELLS, jobs=int(os.environ.get("SILOOP_JOBS", "0")) or None)
-    write_atomic(REPORT, report(res))
+    write_atomic(FRESH, report(res))
     return res
+
+
+def test_committed_report_is_what_the_engine_gives(kit):
+    diff = differences(REPORT.read_text(), FRESH.read_text(), last_digits=1)
+    assert not diff, f"{REPORT} is not what this run gives ({FRESH}; `siloop publish` copies it): " + "; ".join(diff)
 
 
 def _all(kit, q):
@@ -49,16 +58,17 @@ def test_every_input_pin_has_rise_and_fall_capacitance(kit):
             assert all(0.5e-15 < c[d][0] < 50e-15 for d in ("rise", "fall")), (cell, p, c)
 
 
-# Pin capacitance within 5 % of the kit: met on the cells whose input pins are a gate pair and a
-# short wire. On mux2_1 (A1 +33 %), ebufn_2 and dfrbpq_1 (RESET_B +42 %) the aim is NOT met: the
-# Magic extraction sees long input wires that the kit's Liberate numbers do not (the kit's own
-# schematic netlist does not reproduce them either; bench/lib_pincap_netlists.py and
-# docs/reports/lib_vs_kit.md give the numbers). Those cells are reported, not asserted; issue 7
-# stays open on this point.
-@pytest.mark.parametrize("cell", ["sg13g2_inv_1", "sg13g2_nor2_1"])
+# Pin capacitance within 5 % of the kit (issue 7's aim), on every kit cell: met on the cells whose
+# input pins are a gate pair and a short wire; on mux2_1, ebufn_2 and dfrbpq_1 the Magic
+# extraction sees long input wires that the kit's numbers do not (bench/lib_pincap_netlists.py
+# and docs/reports/lib_vs_kit.md give the numbers). A miss must stand in docs/unmet.md.
+@pytest.mark.parametrize("cell", KIT_CELLS)
 def test_pin_capacitance_within_5_percent(kit, cell):
     errs = kit[cell]["errors"]["pin_cap"]
-    assert errs and max(abs(e) for e in errs) < 0.05, errs
+    assert errs
+    worst = max(abs(e) for e in errs)
+    gate(f"pin capacitance vs the kit Liberty, {cell} (engine on the kit cell, worst pin and edge)",
+         met=worst < 0.05, measured=f"{worst * 100:.1f} %", rel=0.05)
 
 
 def test_flipflop_has_setup_hold_and_clock(kit):

@@ -1,15 +1,21 @@
 """`siloop lib` on our cells at typ, slow and fast: the committed Liberty files parse in
 liberty-parser, OpenSTA (no warnings) and Yosys; a netlist synthesised onto the typ library times
 in OpenSTA; the tables are physically sane; the Verilog specify delays are the typ Liberty's; a
-failure leaves no partial .lib. The committed files are the engine's output for the current
-layouts: a sample of cells (one of each kind, the flip-flop at typ) is characterised afresh from
-its extraction and must reproduce the committed entries (`make` rewrites all of them)."""
+failure leaves no partial .lib.
+
+The committed files are the engine's output for the current layouts, shown three ways:
+- every cell group carries the key of the inputs it was characterised from (its RC extraction,
+  corner, grids, thresholds, the engine's sources) and a digest of its own text
+  (lib/provenance.py): the key must equal the key of the cell as built now (a changed layout or
+  engine fails), the digest the text as committed (a number edited by hand fails);
+- the header is the writer's for each corner;
+- a sample of cells (one of each kind, the flip-flop at typ) characterised afresh reproduces the
+  committed numbers within 0.1 % (see `_same` for why not byte for byte)."""
 
 from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -20,9 +26,14 @@ from liberty.parser import parse_liberty
 from siloop.build import LIB_DIR
 from siloop.cells import catalogue
 from siloop.errors import SiloopError
+from siloop.lib import liberty_writer, provenance
 from siloop.lib import run as librun
 from siloop.lib.corners import parse_corners
+from siloop.lib.ours import CONSTRAINT_SLEWS, grid_for
+from siloop.lib.thresholds import from_kit
 from siloop.lib.specify import POINT
+from siloop.tools import require
+from siloop.unmet import gate
 
 pytestmark = pytest.mark.slow
 CORNERS = ("typ", "slow", "fast")
@@ -37,6 +48,61 @@ JOBS = int(os.environ.get("SILOOP_JOBS", "0")) or None
 @pytest.fixture(scope="module")
 def libs() -> dict[str, Path]:
     return {c: LIB_DIR / f"siloop_{c}.lib" for c in CORNERS}
+
+
+@pytest.fixture(scope="module")
+def keys() -> dict[str, dict[str, str]]:
+    """{corner: {cell: the task key of the cell as built now}} (extracts every cell)."""
+    out: dict[str, dict[str, str]] = {}
+    for t in librun.tasks_for(list(catalogue()), parse_corners(",".join(CORNERS))):
+        out.setdefault(t.corner.name, {})[t.model.name] = t.key()
+    return out
+
+
+def _head(corner: str) -> str:
+    g = grid_for(next(iter(catalogue())))
+    return liberty_writer.head_text(parse_corners(corner)[0], from_kit(), g.slews, g.loads, CONSTRAINT_SLEWS)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_is_the_engines_for_the_current_cells(libs, keys, corner):
+    problems = provenance.audit(libs[corner].read_text(), keys[corner], _head(corner))
+    assert not problems, f"lib/siloop_{corner}.lib: " + "; ".join(problems)
+
+
+def _bump_one_number(text: str, seed: int) -> tuple[str, str]:
+    """`text` with one table value (a seeded pick over all cells) changed in its last digit."""
+    import random
+    from siloop.lib.merge import split
+    _, groups = split(text)
+    cell = random.Random(seed).choice(sorted(groups))
+    group = groups[cell]
+    vals = [m for m in re.finditer(r'(?<=[" ,])(\d+\.\d+)(?=[,"])', group)]
+    m = random.Random(seed + 1).choice(vals)
+    v = m.group(1)
+    bumped = v[:-1] + str((int(v[-1]) + 1) % 10)
+    return text.replace(group, group[:m.start()] + bumped + group[m.end():]), cell
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_one_number_changed_is_caught(libs, keys, seed):
+    text = libs["typ"].read_text()
+    bad, cell = _bump_one_number(text, seed)
+    assert bad != text
+    problems = provenance.audit(bad, keys["typ"], _head("typ"))
+    assert len(problems) == 1 and problems[0].startswith(f"{cell}: its text was changed"), problems
+
+
+def test_stale_cell_header_and_missing_cell_are_caught(libs, keys):
+    text = libs["slow"].read_text()
+    stale = dict(keys["slow"], sl_nor2_1="0" * 16)           # as if sl_nor2_1's layout had changed
+    problems = provenance.audit(text, stale, _head("slow"))
+    assert len(problems) == 1 and problems[0].startswith("sl_nor2_1: characterised from other inputs"), problems
+    assert provenance.audit(text, keys["slow"], _head("typ")) == [
+        "the header is not what the writer gives for this corner and grid"]
+    from siloop.lib.merge import split
+    dropped = text.replace(split(text)[1]["sl_tielo"], "")
+    assert provenance.audit(dropped, keys["slow"], _head("slow")) == ["sl_tielo: missing"]
 
 
 @pytest.fixture(scope="module")
@@ -71,6 +137,9 @@ def _numbers(group, path=""):
 
 
 def _same(committed, now, cell):
+    """Every number of the cell's group within 0.1 % (or 1e-6 absolute): a fresh run of ngspice
+    on the same deck gives the same numbers, but the committed groups were written over several
+    runs; 0.1 % is far below what any figure of the library is judged at (10 % for delay)."""
     c, n = _numbers(committed.get_group("cell", cell)), _numbers(now.get_group("cell", cell))
     assert sorted(c) == sorted(n), f"{cell}: the committed Liberty has other groups than the engine gives now"
     for k in c:
@@ -137,19 +206,34 @@ def test_leakage_and_pin_caps_present(parsed):
             assert 0.5e-3 < cap < 20e-3, f"{cell}.{p}: {cap} pF"
 
 
+def test_flipflop_clock_power_and_pulse_width(parsed):
+    """What a block's power and timing analysis needs of a flip-flop beyond clock->Q: the
+    internal power of a CLK edge (and a D edge) with Q held, and the shortest CLK pulse."""
+    flops = [n for n, s in catalogue().items() if s.kind == "seq"]
+    power = pulse = 0
+    for c in CORNERS:
+        for cell in flops:
+            spec, g = catalogue()[cell], parsed[c].get_group("cell", cell)
+            pins = {str(p.args[0]): p for p in g.get_groups("pin")}
+            power += all(pins[p].get_groups("internal_power") for p in (spec.clock, spec.inputs[0]))
+            pulse += any(str(t["timing_type"]) in ("min_pulse_width",) for t in pins[spec.clock].get_groups("timing")) \
+                or pins[spec.clock]["min_pulse_width_high"] is not None
+    n = len(CORNERS) * len(flops)
+    gate("clock internal power of sl_dff_1/2 with Q held (CLK and D), typ/slow/fast", met=power == n,
+         measured=f"{power} of {n} groups", rel=0)
+    gate("min_pulse_width on CLK of sl_dff_1/2, typ/slow/fast", met=pulse == n, measured=f"{pulse} of {n} groups",
+         rel=0)
+
+
 def test_operating_conditions(parsed):
     for name, c in zip(CORNERS, parse_corners(",".join(CORNERS))):
         oc = parsed[name].get_groups("operating_conditions")[0]
         assert float(oc["voltage"]) == c.vdd and float(oc["temperature"]) == c.temp
 
 
-needs_sta = pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA not on PATH")
-needs_yosys = pytest.mark.skipif(not shutil.which("yosys"), reason="Yosys not on PATH")
-
-
-@needs_sta
 @pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_reads_without_warnings(libs, corner, tmp_path):
+    require("sta")
     tcl = tmp_path / "r.tcl"
     tcl.write_text(f"read_liberty {libs[corner]}\nputs SILOOP_OK\n")
     r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
@@ -157,9 +241,9 @@ def test_opensta_reads_without_warnings(libs, corner, tmp_path):
     assert "SILOOP_OK" in out and not re.search(r"(?i)warning|error", out), out
 
 
-@needs_yosys
 @pytest.mark.parametrize("corner", CORNERS)
 def test_yosys_reads(libs, corner):
+    require("yosys")
     r = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {libs[corner]}"], capture_output=True,
                        text=True, timeout=120)
     assert r.returncode == 0 and "ERROR" not in r.stdout + r.stderr, r.stdout + r.stderr
@@ -173,9 +257,9 @@ endmodule
 """
 
 
-@needs_sta
-@needs_yosys
 def test_synthesised_netlist_times_in_opensta(libs, tmp_path):
+    require("sta")
+    require("yosys")
     (tmp_path / "top.v").write_text(DESIGN)
     lib = libs["typ"]
     r = subprocess.run(["yosys", "-q", "-p", f"read_verilog {tmp_path / 'top.v'}; synth -top top; "

@@ -91,7 +91,7 @@ def test_thresholds_read_from_the_kit():
 def _record() -> dict:
     s, l = [1e-11, 1e-10], [1e-15, 1e-14]
     tab = lambda v: [[v, 2 * v], [3 * v, 4 * v]]
-    return {"cell": "t_inv", "area": 9.6768, "inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "~A"},
+    return {"cell": "t_inv", "key": "0123456789abcdef", "area": 9.6768, "inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "~A"},
             "three_state": {}, "ff": None, "clock_pins": [], "grid": {"slews": s, "loads": l}, "cgrid": [],
             "arcs": [{"pin": "A", "out": "Y", "type": "combinational", "sense": "negative_unate", "when": "",
                       "tables": {"cell_rise": tab(1e-11), "cell_fall": tab(2e-11), "rise_transition": tab(3e-11),
@@ -113,6 +113,22 @@ def test_liberty_writer_units_and_parse():
     assert float(t.get_groups("cell_fall")[0].get_array("values")[1][1]) == pytest.approx(0.08)   # ns
     p = cell.get_group("pin", "Y").get_groups("internal_power")[0]
     assert float(p.get_groups("fall_power")[0].get_array("values")[0][0]) == pytest.approx(0.002)  # pJ
+
+
+def test_provenance_line_catches_an_edit_and_names_the_inputs():
+    from siloop.errors import SiloopError
+    from siloop.lib import provenance
+    from siloop.lib.merge import split
+    text = liberty_writer.library(CORNERS["typ"], from_kit(), [_record()])
+    group = split(text)[1]["t_inv"]
+    key, recorded, now = provenance.read(group)
+    assert key == "0123456789abcdef" and recorded == now
+    edited = group.replace("0.08", "0.08001", 1)          # one number in the last digit
+    assert edited != group and provenance.read(edited)[1] != provenance.read(edited)[2]
+    with pytest.raises(SiloopError, match="no provenance"):
+        provenance.read(group.replace("/* siloop lib", "/* lib"))
+    with pytest.raises(SiloopError, match="no input key"):
+        liberty_writer.library(CORNERS["typ"], from_kit(), [dict(_record(), key="")])
 
 
 def test_update_merge_replaces_only_the_named_cells():

@@ -11,24 +11,28 @@ import pytest
 
 from siloop.errors import SiloopError
 from siloop.layers import layer, lvs_label_layer
+from siloop.tools import require
 from siloop.rules import JSON_REL, REPO_RULES, REQUIRED, load_rules, write_rules
 
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+KIT = Path(os.environ.get("PDK_ROOT", "nokit")) / "ihp-sg13g2"
 DECK = KIT / "libs.tech/klayout/tech/drc"
-needs_kit = pytest.mark.skipif(not DECK.is_dir(), reason="IHP SG13G2 kit not installed")
+
+
+@pytest.fixture(autouse=True)
+def needs_kit():
+    """Every test here reads the kit's deck, but the one that shows a missing kit is an error."""
+    require("kit")
 
 
 def _json():
     return json.loads((DECK / JSON_REL).read_text())["drc_rules"]
 
 
-@needs_kit
 def test_committed_table_matches_the_kit(tmp_path):
     out = write_rules(KIT, tmp_path / "sg13g2.toml")
     assert out.read_bytes() == REPO_RULES.read_bytes(), "rules/sg13g2.toml is stale: run siloop rules"
 
 
-@needs_kit
 def test_tomllib_round_trip_and_entries():
     data = tomllib.loads(REPO_RULES.read_text(encoding="utf-8"))
     rules = load_rules(REPO_RULES)
@@ -42,7 +46,6 @@ def test_tomllib_round_trip_and_entries():
     assert "/opt/" not in REPO_RULES.read_text()
 
 
-@needs_kit
 def test_spot_values_equal_the_kit_json():
     js = _json()
     rules = load_rules(REPO_RULES)
@@ -53,7 +56,6 @@ def test_spot_values_equal_the_kit_json():
     assert rules.entry("pSD.k")["unit"] == "um2"
 
 
-@needs_kit
 def test_extra_deck_literal_has_file_and_line():
     rules = load_rules(REPO_RULES)
     e = rules.entry("NW.c1.dig")  # only in the extra deck
@@ -66,7 +68,7 @@ def test_missing_kit_errors_and_keeps_old_file(tmp_path):
     out = tmp_path / "sg13g2.toml"
     out.write_text("old\n")
     with pytest.raises(SiloopError, match="kit not found"):
-        write_rules(tmp_path / "no-such-kit", out)
+        write_rules(tmp_path / "nokit", out)
     assert out.read_text() == "old\n"
 
 
@@ -84,7 +86,6 @@ def _fake_kit(tmp_path, mutate_json=None, maximal_text=None):
     return kit
 
 
-@needs_kit
 def test_deck_missing_a_required_rule_names_it(tmp_path):
     kit = _fake_kit(tmp_path, mutate_json=lambda r: r.pop("M1_b"))
     out = tmp_path / "sg13g2.toml"
@@ -94,7 +95,6 @@ def test_deck_missing_a_required_rule_names_it(tmp_path):
     assert out.read_text() == "old\n"
 
 
-@needs_kit
 def test_malformed_deck_is_one_line_error(tmp_path):
     kit = _fake_kit(tmp_path)
     (kit / "libs.tech/klayout/tech/drc" / JSON_REL).write_text("{ not json")
@@ -104,7 +104,6 @@ def test_malformed_deck_is_one_line_error(tmp_path):
     assert not (tmp_path / "out.toml").exists()
 
 
-@needs_kit
 def test_layers_match_the_kit_map():
     # The kit's stream map (a different file from the decks the parser reads).
     m = {}

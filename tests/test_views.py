@@ -6,7 +6,6 @@ the library Verilog compiles in Icarus, and each cell's simulated truth table eq
 
 import itertools
 import re
-import shutil
 import subprocess
 from functools import lru_cache
 
@@ -17,6 +16,7 @@ from siloop.cells.spec import RAILS
 from siloop.layout.cell import generate
 from siloop.layout.gds import to_gdstk
 from siloop.template import template
+from siloop.tools import require
 from siloop.views.cdl import cdl
 from siloop.views.lef import lef, library_lef
 from siloop.views.verilog import library_verilog, verilog
@@ -135,12 +135,13 @@ def test_library_lef_header_and_site():
 
 # ---------------------------------------------------------------- Verilog in Icarus
 
-needs_iverilog = pytest.mark.skipif(not (shutil.which("iverilog") and shutil.which("vvp")),
-                                    reason="Icarus Verilog not installed")
+def needs_iverilog():
+    require("iverilog")
+    require("vvp")
 
 
-@needs_iverilog
 def test_library_verilog_compiles(tmp_path):
+    needs_iverilog()
     f = tmp_path / "siloop.v"
     f.write_text(library_verilog(list(CELLS.values())))
     r = subprocess.run(["iverilog", "-g2012", "-o", "/dev/null", str(f)], capture_output=True, text=True)
@@ -196,9 +197,9 @@ SIM_CELLS = [n for n in NAMES if CELLS[n].outputs and CELLS[n].kind != "seq"]
 FLOPS = [n for n in NAMES if CELLS[n].kind == "seq"]
 
 
-@needs_iverilog
 @pytest.mark.parametrize("name", SIM_CELLS)
 def test_truth_table_matches_function(name, tmp_path):
+    needs_iverilog()
     spec = CELLS[name]
     (tmp_path / "cell.v").write_text(verilog(spec))
     (tmp_path / "tb.v").write_text(make_testbench(spec))
@@ -219,8 +220,8 @@ def test_truth_table_matches_function(name, tmp_path):
 # ---------------------------------------------------------------- LEF in OpenROAD
 
 @pytest.mark.slow
-@pytest.mark.skipif(not shutil.which("openroad"), reason="OpenROAD not installed")
 def test_library_lef_reads_in_openroad(tmp_path):
+    require("openroad")
     from siloop.kit import kit_root
     tech = kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
     (tmp_path / "siloop.lef").write_text(library_lef([layout(n) for n in NAMES]))
@@ -258,9 +259,9 @@ endmodule
 """
 
 
-@needs_iverilog
 @pytest.mark.parametrize("name", FLOPS)
 def test_flop_model_captures_and_holds(name, tmp_path):
+    needs_iverilog()
     (tmp_path / "cell.v").write_text(verilog(CELLS[name]))
     (tmp_path / "tb.v").write_text(FLOP_TB.format(cell=name))
     r = _icarus(tmp_path)

@@ -1,8 +1,9 @@
 """`siloop build CELL|all`: generate each cell's GDS and views into build/cells/, in parallel, cached.
 
 A cell is rebuilt only when the hash of its inputs changes: the siloop sources, the two rule
-tables and the cell name.  Library views (lib/siloop.cdl, .lef, .v) are regenerated from the
-whole catalogue and written atomically.
+tables and the cell name.  Library views (siloop.cdl, .lef, .v) are regenerated from the
+whole catalogue into build/views/, each written atomically; the committed copies in lib/ are
+written only by `siloop publish` (tests compare the two).
 """
 
 from __future__ import annotations
@@ -23,7 +24,9 @@ from .rules import REPO_RULES
 REPO = REPO_RULES.parents[1]
 BUILD = REPO / "build"
 CELLS_DIR = BUILD / "cells"
-LIB_DIR = REPO / "lib"
+LIB_DIR = REPO / "lib"              # the committed views and Liberty
+VIEWS_DIR = BUILD / "views"         # the views as this build gives them
+VIEWS = ("siloop.cdl", "siloop.lef", "siloop.v")
 
 
 # What a cell's GDS and views are made from: these packages and modules of siloop (not the
@@ -112,18 +115,19 @@ def library_layouts():
     return [generate(s) for s in cellmod.catalogue().values()]
 
 
-def write_library() -> None:
-    """lib/siloop.cdl/.lef/.v and build/siloop.gds from the whole catalogue."""
+def write_library(out: Path = VIEWS_DIR) -> Path:
+    """siloop.cdl/.lef/.v into `out` and build/siloop.gds, from the whole catalogue."""
     from .layout.gds import write_gds
     specs = list(cellmod.catalogue().values())
     lays = library_layouts()
     cdl, lef, verilog = _views()
-    write_atomic(LIB_DIR / "siloop.cdl", cdl.library_cdl(specs))
+    write_atomic(out / "siloop.cdl", cdl.library_cdl(specs))
     if lef is not None:
-        write_atomic(LIB_DIR / "siloop.lef", lef.library_lef(lays))
+        write_atomic(out / "siloop.lef", lef.library_lef(lays))
     if verilog is not None:
-        write_atomic(LIB_DIR / "siloop.v", verilog.library_verilog(specs))
+        write_atomic(out / "siloop.v", verilog.library_verilog(specs))
     write_gds(lays, BUILD / "siloop.gds")
+    return out
 
 
 def gds_of(name: str) -> Path:

@@ -24,7 +24,18 @@ def _rules(args: argparse.Namespace) -> None:
 def _build(args: argparse.Namespace) -> None:
     from .build import build
     names = build(args.cell, jobs=args.jobs, quiet=args.quiet)
-    print(f"built {len(names)} cell(s) into build/cells; library views in lib/")
+    print(f"built {len(names)} cell(s) into build/cells; library views in build/views")
+
+
+def _publish(args: argparse.Namespace) -> None:
+    from .publish import publish
+    changed = publish()
+    print("lib/ is current: nothing changed" if not changed else "wrote " + ", ".join(changed))
+
+
+def _release(args: argparse.Namespace) -> None:
+    from .release import release
+    print(f"wrote {release(args.version, quiet=args.quiet)}")
 
 
 def _template(args: argparse.Namespace) -> None:
@@ -131,7 +142,7 @@ def build_parser() -> argparse.ArgumentParser:
     b = sub.add_parser(
         "build", help="generate cell layouts (GDS) and views (CDL, LEF, Verilog)",
         description="Generate each cell's GDS and views into build/cells/CELL/ (cached by a hash of "
-                    "the inputs, in parallel) and the library views lib/siloop.{cdl,lef,v}.")
+                    "the inputs, in parallel) and the library views build/views/siloop.{cdl,lef,v}.")
     b.add_argument("cell", help="a cell name (e.g. sl_inv_1) or 'all'")
     _parallel(b)
     b.set_defaults(func=_build)
@@ -172,17 +183,35 @@ def build_parser() -> argparse.ArgumentParser:
     dm.set_defaults(func=_damage)
 
     li = sub.add_parser(
-        "lib", help="characterise the cells into Liberty (lib/siloop_<corner>.lib)",
+        "lib", help="characterise the cells into Liberty (build/lib/siloop_<corner>.lib)",
         description="Characterise each cell from its Magic RC extraction in ngspice (NLDM delay and "
                     "transition, internal and leakage power, pin capacitance, setup/hold, tristate "
                     "timing) at each corner, in parallel and cached under build/lib, and write "
-                    "lib/siloop_<corner>.lib once every cell succeeded.")
+                    "build/lib/siloop_<corner>.lib once every cell succeeded (`siloop publish` "
+                    "copies them to lib/).")
     li.add_argument("--corner", default="typ", help="comma-separated corners: typ, slow, fast (default: %(default)s)")
     li.add_argument("cells", nargs="*", help="cells to characterise (default: the whole catalogue)")
     li.add_argument("--update", action="store_true",
-                    help="replace only these cells in the existing lib/siloop_<corner>.lib (the others are kept)")
+                    help="replace only these cells in a copy of the committed lib/siloop_<corner>.lib (the others are kept)")
     _parallel(li)
     li.set_defaults(func=_lib)
+
+    pu = sub.add_parser(
+        "publish", help="copy the built Liberty and views into lib/ (the committed views)",
+        description="Copy build/lib/siloop_<corner>.lib (those `siloop lib` wrote) over lib/, then "
+                    "regenerate the views (their Verilog specify delays come from the typ Liberty) "
+                    "and copy build/views/siloop.{cdl,lef,v} over lib/, and the reports tests wrote in "
+                    "build/reports/ over docs/reports/. The only command that writes lib/.")
+    pu.set_defaults(func=_publish)
+
+    rl = sub.add_parser(
+        "release", help="a versioned bundle of the views in build/release/ (refused while docs/unmet.md has rows)",
+        description="Refuse while docs/unmet.md lists an unmet figure or a committed view is not current; "
+                    "else bundle LEF, Liberty, GDS, CDL, Verilog and the datasheets into "
+                    "build/release/siloop-VERSION/ (with a MANIFEST of sha256 sums) and a .tar.gz.")
+    rl.add_argument("--version", default=None, help="bundle version (default: the package version)")
+    rl.add_argument("--quiet", action="store_true", help="no progress lines")
+    rl.set_defaults(func=_release)
     sh = sub.add_parser(
         "shuttle", help="place, route, fill and sign off the divider bank (docs/reports/shuttle.md)",
         description="Generate the divider bank from siloop.ring and our cells, run ORFS with our "

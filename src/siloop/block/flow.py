@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cdl, orfs, prepare, signoff, sim, sta, synth
-from .prepare import REPO
+from ..build import VIEWS_DIR
 
 
 @dataclass
@@ -55,13 +55,13 @@ def run(run_dir: Path, lib_dir: Path, cores: int = 3, say=print) -> Result:
     res.routed = r = step("orfs", lambda: orfs.run(run_dir, cores))
     filled = step("fill", lambda: signoff.fill(r.file("6_final.gds"), "divbank", run_dir / "fill"))
     res.drc = step("drc", lambda: signoff.drc(filled, "divbank", run_dir / "drc", cores))
-    block_cdl = step("cdl", lambda: cdl.write_block_cdl(r.file("6_final.odb"), REPO / "lib" / "siloop.cdl",
+    block_cdl = step("cdl", lambda: cdl.write_block_cdl(r.file("6_final.odb"), VIEWS_DIR / "siloop.cdl",
                                                         run_dir / "lvs" / "divbank.cdl"))
     res.lvs = step("lvs", lambda: signoff.lvs(filled, block_cdl, "divbank", run_dir / "lvs" / "run"))
     from ..verify.hardening import run_hardening
     res.hardening = step("hardening", lambda: run_hardening(filled, "divbank", run_dir / "hardening", timeout=1800))
     tb = sim.testbench(inputs.full, inputs.block)
-    out = step("sim", lambda: sim.run(r.file("6_final.v"), REPO / "lib" / "siloop.v", tb, run_dir / "sim"))
+    out = step("sim", lambda: sim.run(r.file("6_final.v"), VIEWS_DIR / "siloop.v", tb, run_dir / "sim"))
     res.checks, res.idle_low = sim.judge(out)
     for corner in ("typ", "slow"):
         if corner in inputs.libs:

@@ -18,6 +18,7 @@ from ..errors import SiloopError
 FILL = ("sl_fill_1", "sl_fill_2", "sl_fill_4")
 DONT_USE = ("sl_decap_4",)      # fill only (decap under routing broke M1.b on the kit)
 BUFS = ("sl_buf_2", "sl_buf_4")  # the smallest usable one is the flow's buffer
+OR_SEED = 42                    # OpenROAD's only seed, fixed
 STRAP_PITCH = 20.16             # um, Metal4 straps; 4 sites x 5.04 / 1.0 keeps them on the 0.48 grid
 
 
@@ -77,6 +78,8 @@ export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
 export MAKE_TRACKS = $(PLATFORM_DIR)/make_tracks.tcl
 export SET_RC_TCL = $(PLATFORM_DIR)/setRC.tcl
 export PLACE_DENSITY ?= 0.55
+# a fixed seed for OpenROAD (the detailed router reads OR_SEED): the same block every run
+export OR_SEED = {OR_SEED}
 export MIN_ROUTING_LAYER = Metal2
 export MAX_ROUTING_LAYER = Metal5
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/siloop.lyt

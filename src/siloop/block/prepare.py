@@ -87,12 +87,11 @@ def prepare(run: Path, lib_dir: Path) -> Inputs:
     full = full_block(usable)
     block, cut = netlist.cut_missing(full, usable)
     write_atomic(run / "divbank.v", verilog.write(block))
-    lef = REPO / "lib" / "siloop.lef"
-    gds = REPO / "build" / "siloop.gds"
-    if not gds.is_file():
-        from ..build import build
+    from ..build import BUILD, VIEWS_DIR, build
+    lef, gds = VIEWS_DIR / "siloop.lef", BUILD / "siloop.gds"      # the views built with this GDS
+    if not (gds.is_file() and lef.is_file()):
         build("all", quiet=True)
-    if not gds.is_file():
-        raise SiloopError(f"{gds} missing after `siloop build all`")
+    if not (gds.is_file() and lef.is_file()):
+        raise SiloopError(f"{gds} or {lef} missing after `siloop build all`")
     platform.write(run / "platform", lef, gds, local, usable)
     return Inputs(run=run, libs=local, block=block, full=full, cut=cut)

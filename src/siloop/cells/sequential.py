@@ -10,7 +10,7 @@ hardening table's storage-drain spacing.  Our dividers self-start, so there is n
 
 from __future__ import annotations
 
-from .rows import fingers, rows
+from .rows import rows
 from .spec import CellSpec
 
 

@@ -13,12 +13,12 @@ def run(cells: str | None = None, jobs: int | None = None, quiet: bool = False) 
     names = [c for c in cells.split(",") if c] if cells else None
     t0 = time.perf_counter()
     results = harness.run(harness.jobs(names, extras=names is None), workers=jobs, quiet=quiet)
-    path = report.write(results, time.perf_counter() - t0) if names is None else None
+    path = report.write(results) if names is None else None
     surv = harness.survivors(results)
     if surv:
         raise SiloopError(f"{len(surv)} damage(s) survived every check: "
                           + ", ".join(f"{o.target}/{o.damage}" for o in surv[:8]))
-    out = [f"{len(results)} damage(s), every applicable one caught"]
+    out = [f"{len(results)} damage(s), every applicable one caught ({time.perf_counter() - t0:.0f} s)"]
     if path:
         out.append(f"wrote {path}")
     return out

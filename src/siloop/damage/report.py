@@ -24,7 +24,7 @@ def _cell(o: Outcome, check: str) -> str:
     return "pass"
 
 
-def markdown(results: list[Outcome], seconds: float | None = None) -> str:
+def markdown(results: list[Outcome]) -> str:
     results = sorted(results, key=lambda o: (o.target, o.damage))
     by = Counter(o.caught_by for o in results if o.applicable)
     surv = [o for o in results if not o.ok]
@@ -40,8 +40,6 @@ def markdown(results: list[Outcome], seconds: float | None = None) -> str:
         f"Damages: {len(results)}; applicable {sum(o.applicable for o in results)}; "
         f"survived {len(surv)}. Caught by: " + ", ".join(f"{k} {v}" for k, v in sorted(by.items(), key=str)) + ".",
     ]
-    if seconds is not None:
-        lines.append(f"Wall time of this run: {seconds:.0f} s (cached verdicts are reused).")
     lines += ["", "| target | damage | what | " + " | ".join(ORDER) + " |",
               "|---|---|---|" + "---|" * len(ORDER)]
     for o in results:
@@ -54,5 +52,5 @@ def markdown(results: list[Outcome], seconds: float | None = None) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write(results: list[Outcome], seconds: float | None = None, path: Path = REPORT) -> Path:
-    return write_atomic(path, markdown(results, seconds))
+def write(results: list[Outcome], path: Path = REPORT) -> Path:
+    return write_atomic(path, markdown(results))

@@ -1,16 +1,21 @@
-"""Write a generated Layout to GDS with gdstk, on the kit's layer numbers (siloop.layers)."""
+"""Write a generated Layout to GDS with gdstk, on the kit's layer numbers (siloop.layers).
+
+The GDS header's time stamp is fixed (STAMP), so the same layout gives the same bytes every
+build: caches keyed by the GDS bytes (extraction, checks) survive a rebuild.
+"""
 
 from __future__ import annotations
 
+import datetime
 from pathlib import Path
 
 import gdstk
 
-from ..fsio import write_atomic
 from ..layers import layer, lvs_label_layer
 from .cell import Layout
 
 _PURPOSE = {"prBoundary": ("prBoundary", "drawing")}
+STAMP = datetime.datetime(2026, 1, 1)
 
 
 def to_gdstk(lay: Layout) -> gdstk.Cell:
@@ -38,6 +43,6 @@ def write_gds(lays: list[Layout], path: Path) -> Path:
         lib.add(to_gdstk(lay))
     tmp = path.with_suffix(".tmp.gds")
     path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(tmp))
+    lib.write_gds(str(tmp), timestamp=STAMP)
     tmp.replace(path)
     return path

@@ -82,10 +82,20 @@ def _jobs(task: Task) -> list[tuple]:
     return jobs
 
 
+def job_dir(task: Task, job: tuple) -> Path:
+    """The job's own run folder under the task's: no two jobs (parallel workers) share one.
+    Named from the job itself (kind, arc label with its side inputs, constraint point), so it
+    is the same folder whatever order the pool runs the jobs in."""
+    parts = [job[0]] + [a.label if isinstance(a, arcmod.Arc) else
+                        "+".join(x.label for x in a) if isinstance(a, tuple) else str(a) for a in job[1:]]
+    slug = "_".join(parts).replace("->", "-").replace(":", "_").replace("[", "_").replace("]", "")
+    return task.work / slug
+
+
 def run_job(task: Task, job: tuple):
-    """One simulation job; returns (job, result, seconds, ngspice runs)."""
+    """One simulation job in its own run folder; returns (job, result, seconds, ngspice runs)."""
     t0 = time.perf_counter()
-    m, c, thr, g, w = task.model, task.corner, task.thr, task.grid, task.work
+    m, c, thr, g, w = task.model, task.corner, task.thr, task.grid, job_dir(task, job)
     kind = job[0]
     runs = 1
     if kind == "leak":
@@ -106,7 +116,7 @@ def run_job(task: Task, job: tuple):
     elif kind == "constraint":
         from siloop.lib import seqchar
         _, ck, d, i, j = job
-        res = seqchar.constraint(m, c, thr, ck, d, task.cgrid[i], task.cgrid[j], w / f"{ck}_{d}_{i}{j}")
+        res = seqchar.constraint(m, c, thr, ck, d, task.cgrid[i], task.cgrid[j], w)
         runs = seqchar.ROUNDS
     else:
         raise SiloopError(f"unknown job {kind}")

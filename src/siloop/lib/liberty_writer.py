@@ -8,6 +8,7 @@ from __future__ import annotations
 
 from siloop.lib.boolexpr import to_liberty
 from siloop.lib.corners import Corner
+from siloop.lib.provenance import stamp
 from siloop.lib.thresholds import Thresholds
 
 NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
@@ -141,7 +142,7 @@ def cell(rec: dict) -> list[str]:
                 L.append("      }")
         L.append("    }")
     L.append("  }")
-    return L
+    return stamp(L, rec.get("key", ""))
 
 
 def _sdf(when: str) -> str:
@@ -149,11 +150,16 @@ def _sdf(when: str) -> str:
     return " && ".join(f"{t[1:]} == 1'b0" if t.startswith("!") else f"{t} == 1'b1" for t in terms)
 
 
+def head_text(corner: Corner, thr: Thresholds, slews, loads, cslews) -> str:
+    """The file's text before its first cell group (the templates take the first cell's grid)."""
+    return "\n".join(header(corner, thr, slews, loads, cslews)) + "\n"
+
+
 def library(corner: Corner, thr: Thresholds, recs: list[dict]) -> str:
     g = recs[0]["grid"] if recs else {"slews": [1e-11], "loads": [1e-15]}
     cs = next((r["cgrid"] for r in recs if r.get("cgrid")), [1e-11])
-    L = header(corner, thr, g["slews"], g["loads"], cs)
+    L = []
     for r in recs:
         L += cell(r)
     L.append("}")
-    return "\n".join(L) + "\n"
+    return head_text(corner, thr, g["slews"], g["loads"], cs) + "\n".join(L) + "\n"

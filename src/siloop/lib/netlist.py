@@ -1,8 +1,8 @@
 """RC netlists for characterisation: Magic extraction (R and C) of a cell's GDS, cached.
 
-The extracted deck gets ``pre_layout=0`` on every device (the parasitics are extracted; the
-model's estimated fringe caps would count them twice). Cached under build/lib/extract/<cell>
-by a hash of the GDS file and the extraction script.
+The extracted deck is made ready by verify/simnet.py (``pre_layout=0``, capacitors in canonical
+order: the same bytes every run). Cached under build/lib/extract/<cell> by a hash of the GDS
+file, the extraction script and simnet.py.
 """
 
 from __future__ import annotations
@@ -13,7 +13,8 @@ from pathlib import Path
 from siloop.build import BUILD
 from siloop.fsio import write_atomic
 from siloop.verify.extract import TEMPLATE, magic_extract
-from siloop.verify.function import prepare_netlist, subckt_ports
+from siloop.verify import simnet
+from siloop.verify.simnet import prepare_netlist, subckt_ports
 
 EXTRACT_DIR = BUILD / "lib" / "extract"
 
@@ -23,6 +24,7 @@ def rc_netlist(gds: Path, cell: str) -> tuple[Path, tuple[str, ...]]:
     h = hashlib.sha256(cell.encode())
     h.update(Path(gds).read_bytes())
     h.update(TEMPLATE.read_bytes())
+    h.update(Path(simnet.__file__).read_bytes())        # how the extraction is made ready
     key = h.hexdigest()[:16]
     work = EXTRACT_DIR / cell
     out = work / f"{cell}_rc_sim.spice"

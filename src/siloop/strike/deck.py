@@ -13,7 +13,9 @@ window, when the pulse has long decayed (the flip persists).
 from __future__ import annotations
 
 import hashlib
+import os
 import shutil
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -62,7 +64,7 @@ def _pins(ex: Extracted, info: CellInfo, k: int, suffix: str, extra: list[str]) 
 
 def _run(text: str, work_root: Path, name: str) -> dict:
     key = hashlib.sha256(text.encode()).hexdigest()[:16]
-    work = work_root / f"run_{key}"
+    work = work_root / f"run_{key}_{os.getpid()}_{threading.get_ident()}"    # one folder per worker
     res = run_ngspice(text, work, name=name)
     shutil.rmtree(work, ignore_errors=True)      # kept only when ngspice failed (the log is there)
     return res

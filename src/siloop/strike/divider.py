@@ -38,7 +38,6 @@ from .cellsrc import CellInfo, cell_info
 from .corners import Corner, corner as get_corner
 from .deck import _run
 from .netlist import STRIKE_DIR, extracted, probe_subckt
-from .nodes import drain_nodes
 from .pulse import source
 from .report import DOCS
 

@@ -1,8 +1,7 @@
-"""The Magic RC extraction of a cell, cached by input hash, prepared for ngspice.
+"""The Magic RC extraction of a cell, prepared for ngspice, as the strike campaigns read it.
 
-The extraction (``siloop.verify.extract.magic_extract`` with R and C) is redone only when the
-hash of the GDS, the Magic script template and the cell name changes. ``prepare_netlist`` adds
-``pre_layout=0`` to every device (the extraction already holds the parasitics). ``probe_subckt``
+The extraction is the one `siloop lib` characterises (lib/netlist.rc_netlist: Magic with R and
+C, made ready by verify/simnet.py, cached by input hash). ``probe_subckt``
 renames the subcircuit and brings internal nodes out as extra ports, so that many copies of a
 cell can each be struck at their own node in one ngspice run.
 """
@@ -12,13 +11,10 @@ from __future__ import annotations
 import hashlib
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from ..build import BUILD
 from ..errors import SiloopError
-from ..fsio import write_atomic
-from ..verify.extract import TEMPLATE, magic_extract
-from ..verify.function import prepare_netlist, subckt_ports
+from ..verify.simnet import subckt_ports
 from .cellsrc import CellInfo
 
 STRIKE_DIR = BUILD / "strike"
@@ -32,26 +28,10 @@ class Extracted:
     digest: str             # hash of the prepared text
 
 
-def _hash_file(h, path: Path) -> None:
-    with open(path, "rb") as fh:
-        for chunk in iter(lambda: fh.read(1 << 20), b""):
-            h.update(chunk)
-
-
 def extracted(info: CellInfo) -> Extracted:
     """The prepared RC netlist of ``info`` (extracting with Magic when its inputs changed)."""
-    gds = info.gds()
-    h = hashlib.sha256(info.name.encode())
-    _hash_file(h, gds)
-    h.update(TEMPLATE.read_bytes())
-    key = h.hexdigest()[:16]
-    d = STRIKE_DIR / info.name / "extract"
-    done = d / f"{info.name}_rc_sim.spice"
-    stamp = d / "inputs.hash"
-    if not (done.is_file() and stamp.is_file() and stamp.read_text().strip() == key):
-        raw = magic_extract(gds, info.name, d, rc=True, caps=True)
-        write_atomic(done, prepare_netlist(raw.read_text()))
-        write_atomic(stamp, key + "\n")
+    from ..lib.netlist import rc_netlist
+    done, _ = rc_netlist(info.gds(), info.name)
     text = done.read_text()
     ports = tuple(subckt_ports(text, info.name))
     missing = [p for p in info.inputs + info.outputs if p.lower() not in {x.lower() for x in ports}]

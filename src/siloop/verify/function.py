@@ -38,6 +38,7 @@ from siloop.cells import get
 from siloop.errors import SiloopError
 from siloop.spice.ngspice import model_lib_line, run_ngspice
 from siloop.verify.extract import magic_extract
+from siloop.verify.simnet import prepare_netlist, subckt_ports
 
 VDD_NOMINAL = 1.2
 VDD_SLOW = 1.08          # mos_ss: supply at -10 %
@@ -121,31 +122,6 @@ def expected_rows(function: dict[str, str], inputs: tuple[str, ...]) -> list[tup
 
 
 # ---------------------------------------------------------------- netlist
-
-def prepare_netlist(text: str) -> str:
-    """Join continuation lines and add ``pre_layout=0`` to every sg13_lv device line."""
-    lines: list[str] = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    out = []
-    for line in lines:
-        if re.match(r"^\s*X", line, re.I) and re.search(r"\ssg13_lv_(n|p)mos\s", line + " ") \
-                and "pre_layout" not in line:
-            line += " pre_layout=0"
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
-def subckt_ports(text: str, cell: str) -> list[str]:
-    """The port names on the ``.subckt <cell>`` line of a netlist."""
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b([^\n]*)", text, re.I | re.M)
-    if not m:
-        raise SiloopError(f"extracted netlist has no .subckt {cell}")
-    return m.group(1).split()
-
 
 # ---------------------------------------------------------------- deck
 

@@ -7,6 +7,11 @@ make          # install (a .venv with the package) and build the library into bu
 make test     # run the tests (CI: .ci/run calls exactly this)
 ```
 
+`make` and `make test` write only under the git-ignored `build/`; the committed views in `lib/` and
+the reports in `docs/reports/` are compared with what they regenerate, and only `siloop publish`
+(`make publish`) copies them over. Figures not met yet stand in one list, `docs/unmet.md`, which
+`.ci/run` prints at the end of every run; `make release` refuses while it holds a row.
+
 siloop is an upset-tolerant standard-cell library for the IHP SG13G2 130 nm open process kit,
 and the Python tool that draws, verifies, characterises and strike-tests it. See
 `../shared/SPEC.md` for the mission; the sub-commands are:
@@ -16,17 +21,25 @@ and the Python tool that draws, verifies, characterises and strike-tests it. See
 | `siloop ring --n 2..16,10/11` | state graphs of the self-starting dividers; writes `tests/cases/ring.json` |
 | `siloop rules --kit $PDK_ROOT/ihp-sg13g2` | kit DRC deck values -> `rules/sg13g2.toml` (each with its rule name and source) |
 | `siloop template` | `docs/template.md`: the 5.04 um template and how each number derives from the rules |
-| `siloop build CELL\|all` | GDS + CDL/LEF/Verilog per cell in `build/cells/`, library views in `lib/` (cached, parallel) |
+| `siloop build CELL\|all` | GDS + CDL/LEF/Verilog per cell in `build/cells/`, library views in `build/views/` (cached, parallel) |
 | `siloop strike CELL\|div7\|hardening --corner typ` | critical charge per drain node (Magic RC extraction, double-exponential pulses, bisection, worst over the tau sweep) -> `build/strike/`, `docs/reports/strike/`; `div7`: recovery of the transistor-level divide-by-7 after Q strikes; `hardening`: the evidence for `rules/hardening.toml` |
 | `siloop hardening CELL\|all\|array\|FILE.gds` | our KLayout deck `tech/klayout/siloop_hardening.drc` against `rules/hardening.toml`: closed, contacted tap rings (RING.*), tap distance (TAP.*), storage-drain spacing between the drains marked `siloop_storage:<net>` on TEXT 63/0 (STOR.*); non-zero exit on any violation |
 | `siloop damage [--cells A,B]` | damage tests: removed Cont, opened/shorted Metal1, wrong W, shifted pin label, removed ring segment, ring gaps, swapped mux/ebuf inputs, squeezed storage drains, moved div7 NOR tap; checks run cheapest first (ring, our deck, kit LVS, Netgen, kit DRC) until one fails; writes `docs/reports/damage.md`; non-zero exit if a damage survives |
-| `siloop lib --corner typ,slow,fast [--update CELL ...]` | Liberty `lib/siloop_<corner>.lib` from ngspice on each cell's Magic RC extraction (NLDM, power, leakage, pin caps, setup/hold, tristate); cached in `build/lib`, parallel; `--update` characterises only the named cells (their layouts changed) and replaces their groups in the existing files |
+| `siloop lib --corner typ,slow,fast [--update CELL ...]` | Liberty `build/lib/siloop_<corner>.lib` from ngspice on each cell's Magic RC extraction (NLDM, power, leakage, pin caps, setup/hold, tristate); cached in `build/lib`, parallel, each job in its own run folder; `--update` characterises only the named cells (their layouts changed) and replaces their groups in a copy of the committed files. Each cell group carries a provenance line (the key of its inputs, a digest of its text) that the tests check against the cells as built |
+| `siloop publish` | the only command that writes `lib/`: copies `build/lib/*.lib`, then the regenerated views `build/views/siloop.{cdl,lef,v}` (their specify delays from the typ Liberty), and the reports tests left in `build/reports/` over `docs/reports/` |
+| `siloop release` | `build/release/siloop-<version>/` (+ .tar.gz): LEF, Liberty, GDS, CDL, Verilog, datasheets, MANIFEST of sha256 sums; refused, in one line naming them, while `docs/unmet.md` holds a row or a committed view is not current |
 | `siloop shuttle` / `make shuttle` | the divider bank (`blocks/divbank/`, generated from `ring`) through ORFS with our own platform (written into `build/shuttle/platform`), the kit filler, the kit DRC with density and antenna, the kit LVS (deep), Icarus on the routed netlist and OpenSTA typ/slow -> `docs/reports/shuttle.md`; cells not yet built or characterised are cut and the report says so (`--lib-dir` names the Liberty folder); every cell must pass OpenROAD's own pin access (`verify/drt_access.py`, a test) |
 | `siloop datasheet CELL\|all [--qcrit-budget N]` | `docs/datasheets/CELL.md` + index: each cell beside its kit cell, both through the same engine (delay, transition, energy, leakage, input capacitance at typ/slow, Qcrit at typ), kit Liberty delay beside, KLayout picture |
 | `siloop report` | `docs/reports/cells.md`: area vs the kit cells, last kit DRC/LVS status |
 
 Every sub-command has `--help`. Errors are one line on stderr with a non-zero exit; results are
 written atomically (temp file, then rename).
+
+`python -m siloop.tools [--install]` checks every outside tool siloop calls (ngspice, magic,
+netgen, klayout and `$PYTHON_EXE`'s klayout module, openroad, sta, yosys, iverilog/vvp,
+`$FLOW_HOME`, the kit in `$PDK_ROOT`) and names where a missing one comes from; `--install`
+first installs with apt-get those Debian provides (`.ci/run` does). A test that needs a missing
+tool fails with that message; nothing is skipped.
 
 `make test` runs every test, including the slow ones that run the kit's own DRC (alone and in an
 abutment array, R0 and MX rows), the kit's LVS, Magic + Netgen LVS and ngspice on the extracted
@@ -50,8 +63,9 @@ src/siloop/   cli.py (parsing only), ring.py (divider definition + state graphs)
               strike/ (critical charge, divider recovery), datasheet/ (per-cell datasheets)
 tech/klayout/ siloop_hardening.drc (our own deck, Ruby DSL), siloop_png.py (layout pictures)
 rules/        sg13g2.toml (generated from the kit deck), hardening.toml (ours)
-lib/          siloop.lef, siloop.v, siloop.cdl (generated by siloop build; a test checks they are current),
-              siloop_typ/slow/fast.lib (generated by siloop lib)
+lib/          siloop.lef, siloop.v, siloop.cdl, siloop_typ/slow/fast.lib (written by `siloop publish`
+              from build/; tests check they are what the sources give)
+docs/unmet.md the one list of figures not yet met (figure, aim, measured, where, since)
 tests/        pytest; tests/cases holds inputs we write ourselves
 bench/        benchmark scripts that print seconds and ratios
 ```

@@ -7,7 +7,6 @@ that check is then run on the undamaged original, which must pass. 'pass' = the 
 did not see the damage; empty = not run (an earlier check caught it, or it does not apply).
 
 Damages: 220; applicable 220; survived 0. Caught by: deck 106, kit_lvs 113, ring 1.
-Wall time of this run: 635 s (cached verdicts are reused).
 
 | target | damage | what | ring | deck | kit_lvs | netgen | kit_drc |
 |---|---|---|---|---|---|---|---|
