@@ -103,11 +103,15 @@ def test_ci_time_row_gated_both_ways(tmp_path, monkeypatch):
     p = tmp_path / "unmet.md"
     p.write_text(HEAD + f"| {unmet.CI_FIGURE} | 60 min | 95 min | .ci/run | 2026-12-16 |\n")
     monkeypatch.setattr(unmet, "UNMET", p)
-    assert unmet.ci_time(2 * 3601, 1800, 8) is None                # over 60 min on 2 cores: the row stands
-    assert "stale row" in unmet.ci_time(2 * 3599, 1800, 8)          # just under: the row is stale
+    assert unmet.ci_time(7000, 3601, 2) is None                     # 2 cores, 1 s over: the row stands
+    assert "stale row" in unmet.ci_time(7000, 3599, 2)              # 1 s under: the row is stale
+    assert unmet.ci_time(2 * 3601, 1000, 8) is None                 # 8 cores, CPU / 2 over: missed
+    assert unmet.ci_time(2 * 3599, 1000, 8) is None                 # CPU / 2 under: undecided
     p.write_text(HEAD)
-    assert "aim missed" in unmet.ci_time(2 * 3601, 1800, 8)
-    assert unmet.ci_time(2 * 3599, 1800, 8) is None
+    assert "aim missed" in unmet.ci_time(7000, 3601, 2)
+    assert "aim missed" in unmet.ci_time(2 * 3601, 1000, 8)         # a miss is proven on 8 cores too
+    assert unmet.ci_time(7000, 3599, 2) is None
+    assert unmet.ci_time(2 * 3599, 1000, 8) is None                 # never called met from 8 cores
 
 
 # ---------------------------------------------------------------- the other CI gates

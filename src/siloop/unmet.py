@@ -102,11 +102,20 @@ CI_AIM_S = 3600.0
 
 
 def ci_time(cpu_seconds: float, wall_seconds: float, cores: int) -> str | None:
-    """The gate of the CI-time row, run by .ci/run at its end: a 2-core machine needs at least
-    the run's CPU-seconds / 2 (a lower bound). None when the list agrees, else why not."""
-    est = cpu_seconds / 2
-    measured = f"{est / 60:.0f} min at least (CPU {cpu_seconds:.0f} s / 2; wall {wall_seconds / 60:.0f} min on {cores} cores)"
-    return verdict(CI_FIGURE, est <= CI_AIM_S, measured, rows(), rel=None)
+    """The gate of the CI-time row, run by .ci/run at its end. A run on two cores (a 2-core
+    machine, or `taskset -c 0,1 bash .ci/run`) measures the figure itself: its wall time. A run
+    on more cores only bounds it from below (CPU-seconds / 2): it proves a miss when that bound
+    is over the aim, but it cannot prove the aim met (a 2-core run also waits on its serial
+    parts: measured 3484 s wall for 6403 CPU-s), so then it decides nothing. None when the list
+    agrees (or nothing is decided), else why not."""
+    if cores <= 2:
+        measured = f"{wall_seconds / 60:.0f} min on {cores} cores (CPU {cpu_seconds:.0f} s)"
+        return verdict(CI_FIGURE, wall_seconds <= CI_AIM_S, measured, rows(), rel=None)
+    lo = cpu_seconds / 2
+    if lo <= CI_AIM_S:
+        return None
+    measured = f"{lo / 60:.0f} min at least (CPU {cpu_seconds:.0f} s / 2; wall {wall_seconds / 60:.0f} min on {cores} cores)"
+    return verdict(CI_FIGURE, False, measured, rows(), rel=None)
 
 
 def main(argv: list[str] | None = None) -> int:

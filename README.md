@@ -12,6 +12,11 @@ the reports in `docs/reports/` are compared with what they regenerate, and only 
 (`make publish`) copies them over. Figures not met yet stand in one list, `docs/unmet.md`, which
 `.ci/run` prints at the end of every run; `make release` refuses while it holds a row.
 
+CI (`.ci/run` on a clean clone, empty `HOME`, cold caches), measured 2026-12-17: 32 min wall on 8
+cores, 58 min wall on 2 cores (`taskset -c 0,1 bash .ci/run`; ~6,400-6,800 CPU-seconds either way).
+The spec's limit is 60 min on 2 cores; `.ci/run` checks it at its end (a 2-core run decides; on more
+cores only a proven miss, CPU-seconds / 2 over 60 min, fails).
+
 siloop is an upset-tolerant standard-cell library for the IHP SG13G2 130 nm open process kit,
 and the Python tool that draws, verifies, characterises and strike-tests it. See
 `../shared/SPEC.md` for the mission; the sub-commands are:

@@ -15,7 +15,6 @@ it holds a row. Rows whose figure has no check yet say so in `where` (the issue 
 | critical charge of sl_mux4_1 beside sg13g2_mux4_1 (datasheet) | measured | pending: 480 + 512 strike cases not run | tests/test_datasheet.py::test_kit_liberty_delay_and_summaries | 2026-12-16 (issue 8) |
 | catalogue cells in the routed shuttle block (contract 5) | 26 of 26 | 14 of 26 (the 11 logic cells of the divider bank and sl_fill_1/2/4) | tests/test_block.py::test_shuttle_signs_off | 2026-12-16 (issue 21) |
 | abutment array under the kit DRC (contract 2): R0, MX and MY neighbours, rows sharing VDD and VSS | all five | 2 of 3 orientations (MX, R0), rows sharing VDD | tests/test_cells_kit.py::test_kit_drc_abutment_array_is_clean | 2026-12-16 |
-| CI (.ci/run) on a 2-core machine | 60 min | 95 min at least | .ci/run | 2026-12-16 (issue 17) |
 | clock internal power of sl_dff_1/2 with Q held (CLK and D), typ/slow/fast | in the Liberty | 0 of 6 groups | tests/test_lib_ours.py::test_flipflop_clock_power_and_pulse_width | 2026-12-16 (issue 20) |
 | min_pulse_width on CLK of sl_dff_1/2, typ/slow/fast | in the Liberty | 0 of 6 groups | tests/test_lib_ours.py::test_flipflop_clock_power_and_pulse_width | 2026-12-16 (issue 20) |
 | one arc of every cell simulated by a bench independent of the characteriser, within 10 % of its table (contract 6) | 26 of 26 cells | 0 (no independent bench) | no check yet (issue 19) | 2026-12-16 |
