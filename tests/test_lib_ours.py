@@ -26,11 +26,9 @@ from liberty.parser import parse_liberty
 from siloop.build import LIB_DIR
 from siloop.cells import catalogue
 from siloop.errors import SiloopError
-from siloop.lib import liberty_writer, provenance
+from siloop.lib import provenance
 from siloop.lib import run as librun
 from siloop.lib.corners import parse_corners
-from siloop.lib.ours import CONSTRAINT_SLEWS, grid_for
-from siloop.lib.thresholds import from_kit
 from siloop.lib.specify import POINT
 from siloop.tools import require
 from siloop.unmet import gate
@@ -53,15 +51,11 @@ def libs() -> dict[str, Path]:
 @pytest.fixture(scope="module")
 def keys() -> dict[str, dict[str, str]]:
     """{corner: {cell: the task key of the cell as built now}} (extracts every cell)."""
-    out: dict[str, dict[str, str]] = {}
-    for t in librun.tasks_for(list(catalogue()), parse_corners(",".join(CORNERS))):
-        out.setdefault(t.corner.name, {})[t.model.name] = t.key()
-    return out
+    return librun.current_keys(parse_corners(",".join(CORNERS)))
 
 
 def _head(corner: str) -> str:
-    g = grid_for(next(iter(catalogue())))
-    return liberty_writer.head_text(parse_corners(corner)[0], from_kit(), g.slews, g.loads, CONSTRAINT_SLEWS)
+    return librun.head_for(parse_corners(corner)[0])
 
 
 @pytest.mark.parametrize("corner", CORNERS)

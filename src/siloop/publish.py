@@ -10,13 +10,13 @@ after it) and copies them over lib/, and copies build/reports/*.md over docs/rep
 
 from __future__ import annotations
 
-import difflib
 from pathlib import Path
 
 from .build import BUILD, LIB_DIR, REPO, VIEWS, VIEWS_DIR, write_library
 from .fsio import write_atomic
+from .lib.corners import CORNERS
+from .reportcmp import differences as text_differences
 
-CORNERS = ("typ", "slow", "fast")
 LIB_BUILD = BUILD / "lib"
 REPORTS_BUILD = BUILD / "reports"
 REPORTS = REPO / "docs" / "reports"
@@ -24,21 +24,16 @@ REPORTS = REPO / "docs" / "reports"
 
 def differences(committed: Path, built: Path, names: tuple[str, ...] = VIEWS) -> list[str]:
     """One line per file of `names` that differs between the two folders: the file and its
-    first differing line (with the line number), or that it is missing."""
+    first difference (reportcmp, byte for byte), or that it is missing."""
     out = []
     for name in names:
         a, b = committed / name, built / name
         if not a.is_file() or not b.is_file():
             out.append(f"{name}: missing in {committed if not a.is_file() else built}")
             continue
-        ta, tb = a.read_text().splitlines(), b.read_text().splitlines()
-        if ta == tb:
-            continue
-        sm = difflib.SequenceMatcher(None, ta, tb, autojunk=False)
-        op = next(o for o in sm.get_opcodes() if o[0] != "equal")
-        i = op[1]
-        line = ta[i] if i < len(ta) else "(end of file)"
-        out.append(f"{name}: line {i + 1} differs: committed {line.strip()!r}")
+        diff = text_differences(a.read_text(), b.read_text())
+        if diff:
+            out.append(f"{name}: {diff[0]}")
     return out
 
 

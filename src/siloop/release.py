@@ -22,24 +22,18 @@ from pathlib import Path
 from . import unmet
 from .build import BUILD, LIB_DIR, REPO, VIEWS_DIR, build
 from .errors import SiloopError
+from .lib.corners import CORNERS
 
 OUT = BUILD / "release"
-CORNERS = ("typ", "slow", "fast")
 
 
 def _check_liberty() -> None:
-    from .cells import catalogue
-    from .lib import liberty_writer, provenance
-    from .lib.corners import parse_corners
-    from .lib.ours import CONSTRAINT_SLEWS, grid_for
-    from .lib.run import tasks_for
-    from .lib.thresholds import from_kit
-    thr, g = from_kit(), grid_for(next(iter(catalogue())))
-    for corner in parse_corners(",".join(CORNERS)):
-        keys = {t.model.name: t.key() for t in tasks_for(list(catalogue()), [corner])}
-        head = liberty_writer.head_text(corner, thr, g.slews, g.loads, CONSTRAINT_SLEWS)
-        path = LIB_DIR / f"siloop_{corner.name}.lib"
-        problems = provenance.audit(path.read_text(), keys, head)
+    from .lib import provenance
+    from .lib.run import current_keys, head_for, lib_path
+    keys = current_keys(list(CORNERS.values()))
+    for corner in CORNERS.values():
+        path = lib_path(corner, LIB_DIR)
+        problems = provenance.audit(path.read_text(), keys[corner.name], head_for(corner))
         if problems:
             raise SiloopError(f"{path.name} is not current: {problems[0]}"
                               + (f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""))

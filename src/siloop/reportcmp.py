@@ -11,11 +11,11 @@ from __future__ import annotations
 
 import re
 
-_NUM = re.compile(r"[-+]?\d+(?:\.\d+)?")
+NUMBER = re.compile(r"[-+]?\d+(?:\.\d+)?")
 
 
 def _skeleton(line: str) -> tuple[str, list[str]]:
-    return _NUM.sub("#", line), _NUM.findall(line)
+    return NUMBER.sub("#", line), NUMBER.findall(line)
 
 
 def _close(a: str, b: str, last_digits: int) -> bool:

@@ -14,15 +14,14 @@ A test that measures a figure calls `gate(figure, met, measured)`:
 
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import SiloopError
+from .reportcmp import NUMBER
 
 UNMET = Path(__file__).resolve().parents[2] / "docs" / "unmet.md"
 COLUMNS = ("figure", "aim", "measured", "where", "since")
-_NUM = re.compile(r"[-+]?\d+(?:\.\d+)?")
 
 
 @dataclass(frozen=True)
@@ -63,7 +62,7 @@ def rows(path: Path | None = None) -> dict[str, Row]:
 
 
 def first_number(text: str) -> float | None:
-    m = _NUM.search(text)
+    m = NUMBER.search(text)
     return float(m.group(0)) if m else None
 
 

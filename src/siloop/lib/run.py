@@ -39,6 +39,21 @@ def tasks_for(names: list[str], corners: list[Corner], jobs: int | None = None) 
     return [Task(m, c, thr, grid_for(m.name), CONSTRAINT_SLEWS) for c in corners for m in models]
 
 
+def current_keys(corners: list[Corner], jobs: int | None = None) -> dict[str, dict[str, str]]:
+    """{corner: {cell: the input key of the cell as built now}} for the whole catalogue: what
+    each group's provenance line must name (lib/provenance.py)."""
+    out: dict[str, dict[str, str]] = {}
+    for t in tasks_for(list(cellmod.catalogue()), corners, jobs):
+        out.setdefault(t.corner.name, {})[t.model.name] = t.key()
+    return out
+
+
+def head_for(corner: Corner) -> str:
+    """The header the writer gives this corner's file (the catalogue's grids)."""
+    g = grid_for(next(iter(cellmod.catalogue())))
+    return liberty_writer.head_text(corner, from_kit(), g.slews, g.loads, CONSTRAINT_SLEWS)
+
+
 def run(corner_text: str, cells: list[str] | None = None, jobs: int | None = None,
         quiet: bool = False, out_dir: Path | None = None, update: bool = False) -> list[Path]:
     """Characterise `cells` (default: all) and write one Liberty per corner into `out_dir`
