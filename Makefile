@@ -6,7 +6,7 @@ SILOOP  := $(VENV)/bin/siloop
 PYTEST  := $(VENV)/bin/pytest
 export PDK := ihp-sg13g2
 
-.PHONY: all install build lib publish release test check quick ring rules bench strike damage hardening shuttle datasheet clean
+.PHONY: all install build lib publish release test check quick ring rules bench speed strike damage hardening shuttle datasheet clean
 
 all: build
 
@@ -72,6 +72,11 @@ ring: install
 
 rules: install
 	$(SILOOP) rules --kit $$PDK_ROOT/ihp-sg13g2
+
+# The engine before issue 17 beside HEAD: build, lib (cold, three corners) and the CI test set,
+# CPU-seconds and wall seconds with ratios (the old revision is measured once and kept).
+speed: install
+	$(VENV)/bin/python bench/speed.py $(JOBS_ARG)
 
 bench: install
 	$(VENV)/bin/python bench/ring_enum.py

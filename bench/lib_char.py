@@ -10,9 +10,9 @@ import shutil
 import time
 
 from siloop.cells import catalogue
-from siloop.lib.characterise import CACHE, characterise
-from siloop.lib.corners import parse_corners
-from siloop.lib.run import tasks_for
+from siloop.charlib.characterise import CACHE, characterise
+from siloop.charlib.corners import parse_corners
+from siloop.charlib.run import tasks_for
 
 ap = argparse.ArgumentParser()
 ap.add_argument("--corner", default="typ,slow,fast")

@@ -13,13 +13,13 @@ import statistics
 
 from siloop.build import BUILD
 from siloop.kit import kit_file
-from siloop.lib.arcs import all_arcs
-from siloop.lib.corners import CORNERS
-from siloop.lib.kit_cells import kit_cell_group, kit_model
-from siloop.lib.kit_compare import kit_grid
-from siloop.lib.nldm import characterise_arc
-from siloop.lib.seqchar import clock_tables
-from siloop.lib.thresholds import from_kit
+from siloop.charlib.arcs import all_arcs
+from siloop.charlib.corners import CORNERS
+from siloop.charlib.kit_cells import kit_cell_group, kit_model
+from siloop.charlib.kit_compare import kit_grid
+from siloop.charlib.nldm import characterise_arc
+from siloop.charlib.seqchar import clock_tables
+from siloop.charlib.thresholds import from_kit
 from siloop.verify.simnet import prepare_netlist
 
 ap = argparse.ArgumentParser()

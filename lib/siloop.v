@@ -114,7 +114,7 @@ module sl_ebuf_4 (Z, A, E);
   assign Z = E ? (A) : 1'bz;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Z) = (0.264, 0.230);
+    (A => Z) = (0.264, 0.229);
     (E => Z) = (0.224, 0.150);
   endspecify
 endmodule
@@ -129,7 +129,7 @@ module sl_ebuf_8 (Z, A, E);
   assign Z = E ? (A) : 1'bz;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Z) = (0.265, 0.226);
+    (A => Z) = (0.265, 0.225);
     (E => Z) = (0.245, 0.150);
   endspecify
 endmodule
@@ -296,8 +296,8 @@ module sl_mux4_1 (X, A0, A1, A2, A3, S0, S1);
   specify
     (A0 => X) = (0.288, 0.243);
     (A1 => X) = (0.286, 0.244);
-    (A2 => X) = (0.304, 0.251);
-    (A3 => X) = (0.302, 0.252);
+    (A2 => X) = (0.304, 0.250);
+    (A3 => X) = (0.302, 0.251);
     (S0 => X) = (0.343, 0.289);
     (S1 => X) = (0.252, 0.203);
   endspecify

@@ -13,7 +13,7 @@ from siloop.cells import catalogue
 from siloop.cli import main
 from siloop.datasheet import kitlib, render
 from siloop.datasheet.command import DATA, DOCS
-from siloop.lib.kit_cells import kit_cell_group
+from siloop.charlib.kit_cells import kit_cell_group
 from siloop.unmet import gate
 
 REPO = Path(__file__).resolve().parents[1]

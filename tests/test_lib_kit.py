@@ -14,13 +14,13 @@ import pytest
 
 from siloop.errors import SiloopError
 from siloop.fsio import write_atomic
-from siloop.lib.arcs import Arc
-from siloop.lib.corners import CORNERS
-from siloop.lib.kit_cells import kit_model
-from siloop.lib.kit_compare import FRESH, KIT_CELLS, REPORT, report, run_kit
+from siloop.charlib.arcs import Arc
+from siloop.charlib.corners import CORNERS
+from siloop.charlib.kit_cells import kit_model
+from siloop.charlib.kit_compare import FRESH, KIT_CELLS, REPORT, report, run_kit
 from siloop.reportcmp import differences
-from siloop.lib.nldm import Grid, characterise_arc
-from siloop.lib.thresholds import from_kit
+from siloop.charlib.nldm import Grid, characterise_arc
+from siloop.charlib.thresholds import from_kit
 from siloop.unmet import gate
 
 pytestmark = pytest.mark.slow

@@ -6,11 +6,14 @@ failure leaves no partial .lib.
 The committed files are the engine's output for the current layouts, shown three ways:
 - every cell group carries the key of the inputs it was characterised from (its RC extraction,
   corner, grids, thresholds, the engine's sources) and a digest of its own text
-  (lib/provenance.py): the key must equal the key of the cell as built now (a changed layout or
+  (charlib/provenance.py): the key must equal the key of the cell as built now (a changed layout or
   engine fails), the digest the text as committed (a number edited by hand fails);
 - the header is the writer's for each corner;
-- a sample of cells (one of each kind, the flip-flop at typ) characterised afresh reproduces the
-  committed numbers within 0.1 % (see `_same` for why not byte for byte)."""
+- a sample of cells (one of each kind; the flip-flop and two X4 cells at typ) characterised afresh reproduces the
+  committed numbers within 0.1 % (see `_same` for why not byte for byte).
+
+The same fresh sample holds the engine to the tables of the engine before issue 17 (commit
+0841c41, tests/cases/engine_0841c41/): every table within 1 % or 2 ps (charlib/agree.py)."""
 
 from __future__ import annotations
 
@@ -26,10 +29,11 @@ from liberty.parser import parse_liberty
 from siloop.build import LIB_DIR
 from siloop.cells import catalogue
 from siloop.errors import SiloopError
-from siloop.lib import provenance
-from siloop.lib import run as librun
-from siloop.lib.corners import parse_corners
-from siloop.lib.specify import POINT
+from siloop.charlib import agree, provenance
+from siloop.charlib.agree import numbers
+from siloop.charlib import run as librun
+from siloop.charlib.corners import parse_corners
+from siloop.views.specify import POINT
 from siloop.tools import require
 from siloop.unmet import gate
 
@@ -39,7 +43,7 @@ LOGIC = [n for n, s in catalogue().items() if s.kind == "logic"]
 
 
 SAMPLE = ("sl_inv_1", "sl_nor2_1", "sl_mux2_1", "sl_ebuf_2", "sl_einv_2", "sl_tiehi")
-SAMPLE_TYP = ("sl_dff_1",)
+SAMPLE_TYP = ("sl_dff_1", "sl_inv_4", "sl_buf_4")     # the flip-flop; two X4 cells, whose waits shorten most
 JOBS = int(os.environ.get("SILOOP_JOBS", "0")) or None
 
 
@@ -67,7 +71,7 @@ def test_committed_liberty_is_the_engines_for_the_current_cells(libs, keys, corn
 def _bump_one_number(text: str, seed: int) -> tuple[str, str]:
     """`text` with one table value (a seeded pick over all cells) changed in its last digit."""
     import random
-    from siloop.lib.merge import split
+    from siloop.charlib.merge import split
     _, groups = split(text)
     cell = random.Random(seed).choice(sorted(groups))
     group = groups[cell]
@@ -94,7 +98,7 @@ def test_stale_cell_header_and_missing_cell_are_caught(libs, keys):
     assert len(problems) == 1 and problems[0].startswith("sl_nor2_1: characterised from other inputs"), problems
     assert provenance.audit(text, keys["slow"], _head("typ")) == [
         "the header is not what the writer gives for this corner and grid"]
-    from siloop.lib.merge import split
+    from siloop.charlib.merge import split
     dropped = text.replace(split(text)[1]["sl_tielo"], "")
     assert provenance.audit(dropped, keys["slow"], _head("slow")) == ["sl_tielo: missing"]
 
@@ -109,32 +113,11 @@ def fresh(tmp_path_factory) -> dict[str, object]:
             "typ": parse_liberty((b / "siloop_typ.lib").read_text())}
 
 
-def _numbers(group, path=""):
-    """Every numeric attribute and table of a Liberty group, keyed by its place in the group."""
-    out = {}
-    for a in group.attributes:
-        try:
-            out[f"{path}/{a.name}"] = float(str(a.value).strip('"'))
-        except ValueError:
-            pass
-    try:
-        vals = group.get_array("values")
-        out[f"{path}/values"] = np.array(vals, float)
-    except Exception:
-        pass
-    seen = {}
-    for g in group.groups:
-        key = f"{g.group_name}({','.join(str(a) for a in g.args)})"
-        seen[key] = seen.get(key, -1) + 1
-        out.update(_numbers(g, f"{path}/{key}#{seen[key]}"))
-    return out
-
-
 def _same(committed, now, cell):
     """Every number of the cell's group within 0.1 % (or 1e-6 absolute): a fresh run of ngspice
     on the same deck gives the same numbers, but the committed groups were written over several
     runs; 0.1 % is far below what any figure of the library is judged at (10 % for delay)."""
-    c, n = _numbers(committed.get_group("cell", cell)), _numbers(now.get_group("cell", cell))
+    c, n = numbers(committed.get_group("cell", cell)), numbers(now.get_group("cell", cell))
     assert sorted(c) == sorted(n), f"{cell}: the committed Liberty has other groups than the engine gives now"
     for k in c:
         assert np.allclose(c[k], n[k], rtol=1e-3, atol=1e-6), f"{cell} {k}: committed {c[k]} vs now {n[k]}"
@@ -147,6 +130,42 @@ def test_committed_liberty_is_what_the_engine_gives(parsed, fresh, corner):
     if corner == "typ":
         for cell in SAMPLE_TYP:
             _same(parsed["typ"], fresh["typ"], cell)
+
+
+BEFORE = Path(__file__).parent / "cases" / "engine_0841c41"
+# (fixture folder, corner, cells): the engine before issue 17, as committed ("first") and with its
+# quiescent current averaged as the engine now measures it ("quiet"); README.md there says how
+BEFORE_TABLES = [("typ", ("sl_nor2_1", "sl_mux2_1", "sl_ebuf_2", "sl_dff_1", "sl_inv_4", "sl_buf_4")),
+                 ("slow", ("sl_nor2_1", "sl_mux2_1", "sl_ebuf_2"))]
+ENERGY = ("rise_power", "fall_power")
+
+
+def _fresh_group(fresh, corner: str, cell: str):
+    lib = fresh["typ"] if cell in SAMPLE_TYP else fresh["all"][corner]
+    return lib.get_group("cell", cell)
+
+
+@pytest.mark.parametrize("corner, cells", BEFORE_TABLES)
+def test_engine_gives_the_tables_of_the_engine_before(fresh, corner, cells):
+    """Every table, energies too, of the engine before issue 17 with the same measure of the
+    quiescent current: within 1 % or 2 ps."""
+    old = parse_liberty((BEFORE / "quiet" / f"siloop_{corner}.lib").read_text())
+    problems = []
+    for cell in cells:
+        problems += agree.compare(old.get_group("cell", cell), _fresh_group(fresh, corner, cell), cell)[0]
+    assert not problems, "; ".join(problems[:8])
+
+
+@pytest.mark.parametrize("corner, cells", BEFORE_TABLES)
+def test_engine_gives_the_committed_tables_of_the_engine_before(fresh, corner, cells):
+    """Delays, transitions, setup/hold, pin capacitances and leakage as 0841c41 committed them,
+    within 1 % or 2 ps (its energies differ by its one-sample quiescent current: see README.md)."""
+    old = parse_liberty((BEFORE / "first" / f"siloop_{corner}.lib").read_text())
+    problems = []
+    for cell in cells:
+        found, _ = agree.compare(old.get_group("cell", cell), _fresh_group(fresh, corner, cell), cell)
+        problems += [p for p in found if not any(f"/{e}(" in p for e in ENERGY)]
+    assert not problems, "; ".join(problems[:8])
 
 
 @pytest.fixture(scope="module")

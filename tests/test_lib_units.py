@@ -10,11 +10,11 @@ from liberty.parser import parse_liberty
 
 from siloop.cli import main
 from siloop.errors import SiloopError
-from siloop.lib import arcs, liberty_writer
-from siloop.lib.boolexpr import evaluate, support, to_liberty
-from siloop.lib.corners import CORNERS, parse_corners
-from siloop.lib.model import FF, CellModel
-from siloop.lib.thresholds import from_kit
+from siloop.charlib import arcs, liberty_writer
+from siloop.charlib.boolexpr import evaluate, support, to_liberty
+from siloop.charlib.corners import CORNERS, parse_corners
+from siloop.charlib.model import FF, CellModel
+from siloop.charlib.thresholds import from_kit
 
 
 def _model(**kw) -> CellModel:
@@ -117,8 +117,8 @@ def test_liberty_writer_units_and_parse():
 
 def test_provenance_line_catches_an_edit_and_names_the_inputs():
     from siloop.errors import SiloopError
-    from siloop.lib import provenance
-    from siloop.lib.merge import split
+    from siloop.charlib import provenance
+    from siloop.charlib.merge import split
     text = liberty_writer.library(CORNERS["typ"], from_kit(), [_record()])
     group = split(text)[1]["t_inv"]
     key, recorded, now = provenance.read(group)
@@ -133,7 +133,7 @@ def test_provenance_line_catches_an_edit_and_names_the_inputs():
 
 def test_update_merge_replaces_only_the_named_cells():
     from siloop.errors import SiloopError
-    from siloop.lib.merge import merge, split
+    from siloop.charlib.merge import merge, split
     head = "library (x) {\n  time_unit : \"1ns\";\n"
     old = head + "  cell (a) {\n    area : 1;\n  }\n  cell (b) {\n    area : 2;\n  }\n}\n"
     new = head + "  cell (b) {\n    area : 5;\n  }\n  cell (c) {\n    area : 7;\n  }\n}\n"

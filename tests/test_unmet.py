@@ -66,11 +66,16 @@ def test_malformed_list_is_a_one_line_error(tmp_path, text, msg):
 
 
 def test_every_row_names_where_it_is_measured():
-    """`where` is a test that exists and calls the gate, .ci/run, or 'no check yet (issue N)'."""
+    """`where` is a test that exists and calls the gate, .ci/run, a benchmark that prints the
+    figure (speed is measured in a benchmark, never asserted in a test), or 'no check yet
+    (issue N)'."""
     for row in unmet.rows().values():
         if row.where == ".ci/run":
             assert row.figure == unmet.CI_FIGURE
             assert "--ci-time" in (REPO / ".ci" / "run").read_text()
+            continue
+        if re.fullmatch(r"bench/\w+\.py", row.where):
+            assert (REPO / row.where).is_file(), f"{row.figure}: {row.where} does not exist"
             continue
         if re.fullmatch(r"no check yet \(issue \d+\)", row.where):
             continue

@@ -19,12 +19,10 @@ from pathlib import Path
 from . import cells as cellmod
 from .errors import SiloopError
 from .fsio import write_atomic
+from .paths import BUILD, LIB_DIR, REPO
 from .rules import REPO_RULES
 
-REPO = REPO_RULES.parents[1]
-BUILD = REPO / "build"
 CELLS_DIR = BUILD / "cells"
-LIB_DIR = REPO / "lib"              # the committed views and Liberty
 VIEWS_DIR = BUILD / "views"         # the views as this build gives them
 VIEWS = ("siloop.cdl", "siloop.lef", "siloop.v")
 
@@ -32,7 +30,7 @@ VIEWS = ("siloop.cdl", "siloop.lef", "siloop.v")
 # What a cell's GDS and views are made from: these packages and modules of siloop (not the
 # engines that read the built cells: lib, strike, verify, damage, datasheet ...).
 BUILD_SOURCES = ("cells", "layout", "views", "build.py", "template.py", "rules.py", "layers.py",
-                 "errors.py", "fsio.py", "kit.py", "lib/specify.py")
+                 "errors.py", "fsio.py", "kit.py", "paths.py")
 
 
 def inputs_hash(name: str) -> str:

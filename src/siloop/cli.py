@@ -55,7 +55,7 @@ def _strike(args: argparse.Namespace) -> None:
         print(line)
 
 def _lib(args: argparse.Namespace) -> None:
-    from .lib.run import run
+    from .charlib.run import run
     if args.update and not args.cells:
         raise SiloopError("--update needs the cells to characterise again")
     for path in run(args.corner, args.cells or None, jobs=args.jobs, quiet=args.quiet, update=args.update):

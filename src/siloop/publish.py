@@ -14,7 +14,7 @@ from pathlib import Path
 
 from .build import BUILD, LIB_DIR, REPO, VIEWS, VIEWS_DIR, write_library
 from .fsio import write_atomic
-from .lib.corners import CORNERS
+from .charlib.corners import CORNERS
 from .reportcmp import differences as text_differences
 
 LIB_BUILD = BUILD / "lib"

@@ -2,7 +2,7 @@
 
 Refused (one-line error naming them) while docs/unmet.md holds a row, or while a committed view
 is not what the sources give: the LEF, CDL and Verilog are compared with a fresh build, and
-each Liberty group's provenance with the cells as built now (lib/provenance.py).
+each Liberty group's provenance with the cells as built now (charlib/provenance.py).
 
 build/release/siloop-<version>/ holds lef/siloop.lef, lib/siloop_<corner>.lib, gds/siloop.gds,
 cdl/siloop.cdl, verilog/siloop.v, the datasheets and template, and MANIFEST (sha256 per file);
@@ -22,14 +22,14 @@ from pathlib import Path
 from . import unmet
 from .build import BUILD, LIB_DIR, REPO, VIEWS_DIR, build
 from .errors import SiloopError
-from .lib.corners import CORNERS
+from .charlib.corners import CORNERS
 
 OUT = BUILD / "release"
 
 
 def _check_liberty() -> None:
-    from .lib import provenance
-    from .lib.run import current_keys, head_for, lib_path
+    from .charlib import provenance
+    from .charlib.run import current_keys, head_for, lib_path
     keys = current_keys(list(CORNERS.values()))
     for corner in CORNERS.values():
         path = lib_path(corner, LIB_DIR)

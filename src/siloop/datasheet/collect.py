@@ -13,7 +13,7 @@ import statistics
 
 from ..build import cell_dir
 from ..cells import get
-from ..lib.kit_cells import kit_cell_group
+from ..charlib.kit_cells import kit_cell_group
 from ..template import HEIGHT
 from . import kitlib, point
 from .pairs import characterised, kit_pin

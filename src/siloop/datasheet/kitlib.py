@@ -13,8 +13,8 @@ import bisect
 
 import numpy as np
 
-from ..lib.kit_cells import _s, kit_cell_group
-from ..lib.corners import CORNERS
+from ..charlib.kit_cells import _s, kit_cell_group
+from ..charlib.corners import CORNERS
 
 NS, PF = 1e-9, 1e-12
 

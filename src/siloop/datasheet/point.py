@@ -11,12 +11,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..build import BUILD
-from ..lib.characterise import Task, characterise
-from ..lib.corners import CORNERS
-from ..lib.kit_cells import kit_model
-from ..lib.nldm import Grid
-from ..lib.ours import from_spec
-from ..lib.thresholds import from_kit
+from ..charlib.characterise import Task, characterise
+from ..charlib.corners import CORNERS
+from ..charlib.kit_cells import kit_model
+from ..charlib.nldm import Grid
+from ..charlib.ours import from_spec
+from ..charlib.thresholds import from_kit
 from ..cells import get
 
 SLEW = 100e-12          # s, input transition (Liberty slew, 20-80 %)

@@ -1,6 +1,6 @@
 """The Magic RC extraction of a cell, prepared for ngspice, as the strike campaigns read it.
 
-The extraction is the one `siloop lib` characterises (lib/netlist.rc_netlist: Magic with R and
+The extraction is the one `siloop lib` characterises (charlib/netlist.rc_netlist: Magic with R and
 C, made ready by verify/simnet.py, cached by input hash). ``probe_subckt``
 renames the subcircuit and brings internal nodes out as extra ports, so that many copies of a
 cell can each be struck at their own node in one ngspice run.
@@ -30,7 +30,7 @@ class Extracted:
 
 def extracted(info: CellInfo) -> Extracted:
     """The prepared RC netlist of ``info`` (extracting with Magic when its inputs changed)."""
-    from ..lib.netlist import rc_netlist
+    from ..charlib.netlist import rc_netlist
     done, _ = rc_netlist(info.gds(), info.name)
     text = done.read_text()
     ports = tuple(subckt_ports(text, info.name))

@@ -4,7 +4,7 @@ Logic cells are continuous assignments of `spec.function`; tristate cells assign
 when the enable is 1 and 1'bz when it is 0 (x when it is x), with enable arcs; tie cells drive a constant; fill and
 decap cells are empty modules with no ports (as the kit's fill/decap).  No power ports.
 The specify blocks carry each path's (rise, fall) delay from the typ Liberty lib/siloop_typ.lib
-(`siloop.lib.specify`: one light-load point of the tables); before that Liberty exists, or for a
+(`siloop.views.specify`: one light-load point of the tables); before that Liberty exists, or for a
 cell it lacks, UNIT DELAYS (1.0 ns). Use the Liberty, not these numbers, for timing.
 """
 
@@ -46,7 +46,7 @@ def verilog(spec: CellSpec) -> str:
     paths = [(i, o) for o in spec.outputs for i in depends_on(spec, o)]
     if spec.kind == "tristate":         # enable and disable arcs
         paths += [(spec.enable, o) for o in spec.outputs]
-    from ..lib.specify import delays
+    from .specify import delays
     lib = delays(spec.name) or {}
     if not paths:
         lines.append("  // no timing arcs")
@@ -67,7 +67,7 @@ def _flop(spec: CellSpec) -> str:
     """Positive-edge D flip-flop: Q starts at x, takes D on a rising CLK edge, goes x on a
     timing violation (notifier) and when CLK goes to x while D differs from Q."""
     (q,), d, clk = spec.outputs, spec.function[spec.outputs[0]], spec.clock
-    from ..lib.specify import delays
+    from .specify import delays
     lib = delays(spec.name) or {}
     rise, fall = (f"{lib[(clk, q)][0]:.3f}", f"{lib[(clk, q)][1]:.3f}") if (clk, q) in lib else (UNIT_DELAY, UNIT_DELAY)
     return "\n".join([

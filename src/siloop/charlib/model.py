@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from siloop.errors import SiloopError
-from siloop.lib.boolexpr import support
+from siloop.charlib.boolexpr import support
 
 
 @dataclass(frozen=True)

@@ -16,8 +16,8 @@ import itertools
 from dataclasses import dataclass
 
 from siloop.errors import SiloopError
-from siloop.lib.boolexpr import evaluate, support
-from siloop.lib.model import CellModel
+from siloop.charlib.boolexpr import evaluate, support
+from siloop.charlib.model import CellModel
 
 
 @dataclass(frozen=True)

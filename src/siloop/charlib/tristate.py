@@ -3,7 +3,8 @@
 Enable: per (slew, load) point the output is first driven to the opposite value, disabled (it
 floats there on its load), the data inputs are set for the new value, and the enable pin then
 ramps with the point's slew: delay 50 %-50 %, transition and internal energy of the output
-edge; both output edges in one point. The enable pin's disabling ramps have the point's slew
+edge (its leakage taken in the settled state before the disable); both output edges in one
+point. The enable pin's disabling ramps have the point's slew
 too, and give its capacitance for that direction.
 
 Disable: the output is held at VDD/2 by a voltage source, so the load plays no part; the
@@ -19,13 +20,13 @@ from __future__ import annotations
 from pathlib import Path
 
 from siloop.errors import SiloopError
-from siloop.lib import measure
-from siloop.lib.arcs import Arc, tristate_data_sides
-from siloop.lib.bench import Point, const, node, simulate
-from siloop.lib.corners import Corner
-from siloop.lib.model import CellModel
-from siloop.lib.nldm import EPS, Grid, T0, empty_tables, point_error, settle, store_edge
-from siloop.lib.thresholds import Thresholds
+from siloop.charlib import measure, settle as settling
+from siloop.charlib.arcs import Arc, tristate_data_sides
+from siloop.charlib.bench import Point, const, node, simulate
+from siloop.charlib.corners import Corner
+from siloop.charlib.model import CellModel
+from siloop.charlib.nldm import EPS, Grid, T0, empty_tables, point_error, run_table, store_edge
+from siloop.charlib.thresholds import Thresholds
 
 FAST = 20e-12        # ramp of the preparatory (unmeasured) input moves (s)
 OFF_FRACTION = 0.1   # disabled: output current below 10 % of its driven value
@@ -42,71 +43,72 @@ def enable_tables(model: CellModel, corner: Corner, thr: Thresholds, arc: Arc, g
     sides = tristate_data_sides(model, arc)
     en = 0 if model.three_state[arc.out] and _dis(model, arc, sides[1], 1) else 1
     dis = 1 - en
-    points, windows, disables = [], {}, {}
-    for i, s in enumerate(grid.slews):
-        for j, c in enumerate(grid.loads):
-            ramp = thr.ramp(s)
-            st = settle(c)
-            # phases: drive opposite -> disable -> set data -> enable (measure); twice
-            waves = {p: [(0.0, sides[0][p] * vdd)] for p in sides[0]}
-            waves[arc.pin] = [(0.0, en * vdd)]
-            t = T0
-            for k, target in enumerate((1, 0)):
-                before = sides[1 - target]
-                for p in before:                       # drive the opposite value
-                    _steps(waves[p], t, FAST, waves[p][-1][1], before[p] * vdd)
-                t += FAST + st
-                _steps(waves[arc.pin], t, ramp, waves[arc.pin][-1][1], dis * vdd)   # disable
-                disables[f"p{i}_{j}{'ab'[k]}x"] = (t, t + ramp)
-                t += ramp + 0.2e-9
-                for p in sides[target]:                # set the data for the new value
-                    _steps(waves[p], t, FAST, waves[p][-1][1], sides[target][p] * vdd)
-                t += FAST + 0.3e-9
-                t_en = t
-                _steps(waves[arc.pin], t, ramp, waves[arc.pin][-1][1], en * vdd)     # enable
-                t += ramp + st
-                tag = f"p{i}_{j}{'ab'[k]}"
-                odir = "rise" if target else "fall"
-                windows[tag] = (t_en - EPS, t - EPS, odir)
-            meas = []
-            for tag, (tf, tt, odir) in windows.items():
-                if tag.startswith(f"p{i}_{j}"):
-                    idir = "rise" if en else "fall"
-                    meas += measure.edge_lines(tag, arc.pin, idir, arc.out, odir, tf, tt, vdd, thr,
-                                               ramp=(tf + EPS, tf + EPS + thr.ramp(grid.slews[i])))
-            for tag in (f"p{i}_{j}ax", f"p{i}_{j}bx"):
-                meas += measure.edge_lines(tag, arc.pin, "", None, "", 0, 0, vdd, thr, delay=False,
-                                           energy=False, ramp=disables[tag])
-            loads = {o: (c if o == arc.out else grid.loads[0]) for o in model.outputs}
-            points.append(Point({p: w for p, w in waves.items()}, loads, t + 0.1e-9, meas))
-    name = f"enable_{arc.pin}_{arc.out}".lower()
-    res = simulate(model, corner, points, work, name)
-    log = Path(work) / f"{name}.out"
-    tab = empty_tables(grid)
     idir = "rise" if en else "fall"
+    odirs: dict[str, str] = {}
+
+    def build(i: int, j: int, wt: settling.Waits):
+        s, c = grid.slews[i], grid.loads[j]
+        ramp = thr.ramp(s)
+        # phases: drive opposite -> disable -> set data -> enable (measure); twice
+        waves = {p: [(0.0, sides[0][p] * vdd)] for p in sides[0]}
+        waves[arc.pin] = [(0.0, en * vdd)]
+        t = T0
+        windows, disables, meas, edges = {}, {}, [], []
+        for k, target in enumerate((1, 0)):
+            before = sides[1 - target]
+            for p in before:                       # drive the opposite value
+                _steps(waves[p], t, FAST, waves[p][-1][1], before[p] * vdd)
+            t += FAST + (wt.first if k == 0 else wt.between)
+            _steps(waves[arc.pin], t, ramp, waves[arc.pin][-1][1], dis * vdd)   # disable
+            disables[f"p{i}_{j}{'ab'[k]}x"] = (t, t + ramp)
+            t += ramp + 0.2e-9
+            for p in sides[target]:                # set the data for the new value
+                _steps(waves[p], t, FAST, waves[p][-1][1], sides[target][p] * vdd)
+            t += FAST + 0.3e-9
+            t_en = t
+            _steps(waves[arc.pin], t, ramp, waves[arc.pin][-1][1], en * vdd)     # enable
+            t += ramp + (wt.last if k == 1 else wt.between)
+            tag = f"p{i}_{j}{'ab'[k]}"
+            odir = "rise" if target else "fall"
+            windows[tag] = (t_en - EPS, t - EPS, odir, disables[f"p{i}_{j}{'ab'[k]}x"][0])
+            odirs[tag] = odir
+            edges.append(settling.Edge(tag, t_en - EPS, t - EPS, arc.out, vdd if target else 0.0))
+        for tag, (tf, tt, odir, t_dis) in windows.items():
+            meas += measure.edge_lines(tag, arc.pin, idir, arc.out, odir, tf, tt, vdd, thr,
+                                       ramp=(tf + EPS, tf + EPS + ramp),
+                                       quiet=(t_dis - measure.QUIET, t_dis))
+        for tag in (f"p{i}_{j}ax", f"p{i}_{j}bx"):
+            meas += measure.edge_lines(tag, arc.pin, "", None, "", 0, 0, vdd, thr, delay=False,
+                                       energy=False, ramp=disables[tag])
+        loads = {o: (c if o == arc.out else grid.loads[0]) for o in model.outputs}
+        return Point(waves, loads, t + 0.1e-9, meas), edges
+
+    name = f"enable_{arc.pin}_{arc.out}".lower()
+    res, used, log = run_table(model, corner, grid, build, work, name)
+    tab = empty_tables(grid)
     charges = {"rise": [], "fall": []}
     for i in range(len(grid.slews)):
         for j in range(len(grid.loads)):
             for tag_k in "ab":
                 tag = f"p{i}_{j}{tag_k}"
-                tf, tt, odir = windows[tag]
+                odir, e = odirs[tag], used[tag]
                 fail = lambda what: point_error(model, corner, f"{arc.label} (output {odir})", i, j, grid,
-                                                what, log)
-                store_edge(tab, res, tag, (tf, tt), odir, i, j, grid, vdd, thr, fail)
+                                                what, log(i))
+                store_edge(tab, res, tag, (e.t_from, e.t_to), odir, i, j, grid, vdd, thr, fail)
                 q = measure.charge(res, tag)
                 if q is None:
                     raise fail("input charge")
                 charges[idir].append(abs(q))
                 q = measure.charge(res, tag + "x")
                 if q is None:
-                    raise point_error(model, corner, f"{arc.label} (disabling)", i, j, grid, "input charge", log)
+                    raise point_error(model, corner, f"{arc.label} (disabling)", i, j, grid, "input charge", log(i))
                 charges["fall" if en else "rise"].append(abs(q))
     tab["pin_charge"] = charges
     return tab
 
 
 def _dis(model: CellModel, arc: Arc, side: dict[str, int], lvl: int) -> bool:
-    from siloop.lib.arcs import disabled
+    from siloop.charlib.arcs import disabled
     return disabled(model, arc.out, {**side, arc.pin: lvl})
 
 
@@ -138,7 +140,7 @@ def disable_tables(model: CellModel, corner: Corner, thr: Thresholds, arc: Arc, 
             points.append(Point(waves, {o: grid.loads[0] for o in model.outputs},
                                 t_dis + ramp + 2e-9, meas))
     name = f"disable_{arc.pin}_{arc.out}".lower()
-    res = simulate(model, corner, points, work, name, holds={arc.out: vdd / 2})
+    res = simulate(model, corner, points, work, name, holds={arc.out: vdd / 2}, klu=True)
     log = Path(work) / f"{name}.out"
     n, m = len(grid.slews), len(grid.loads)
     keys = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))

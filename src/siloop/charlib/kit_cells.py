@@ -13,9 +13,9 @@ from liberty.parser import parse_liberty
 
 from siloop.errors import SiloopError
 from siloop.kit import kit_file, read_kit_text
-from siloop.lib.model import FF, CellModel
-from siloop.lib.netlist import rc_netlist
-from siloop.lib.thresholds import kit_liberty_path
+from siloop.charlib.model import FF, CellModel
+from siloop.charlib.netlist import rc_netlist
+from siloop.charlib.thresholds import kit_liberty_path
 
 
 def _s(v) -> str:

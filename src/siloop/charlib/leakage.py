@@ -11,9 +11,9 @@ import itertools
 from pathlib import Path
 
 from siloop.errors import SiloopError
-from siloop.lib.bench import Point, const, simulate, src
-from siloop.lib.corners import Corner
-from siloop.lib.model import CellModel
+from siloop.charlib.bench import Point, const, simulate, src
+from siloop.charlib.corners import Corner
+from siloop.charlib.model import CellModel
 
 HOLD = 2e-6          # settle time in each state (s): internal nodes of a flip-flop settle
 AVG = 0.2e-6         # through off transistors for hundreds of ns; average over the end (s)

@@ -6,10 +6,10 @@ pJ (capacitive unit x voltage unit squared). Every table carries its own indices
 
 from __future__ import annotations
 
-from siloop.lib.boolexpr import to_liberty
-from siloop.lib.corners import Corner
-from siloop.lib.provenance import stamp
-from siloop.lib.thresholds import Thresholds
+from siloop.charlib.boolexpr import to_liberty
+from siloop.charlib.corners import Corner
+from siloop.charlib.provenance import stamp
+from siloop.charlib.thresholds import Thresholds
 
 NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
 

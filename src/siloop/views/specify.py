@@ -12,7 +12,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from siloop.build import LIB_DIR
+from siloop.paths import LIB_DIR
 
 TYP_LIB = LIB_DIR / "siloop_typ.lib"
 POINT = (1, 1)

@@ -15,12 +15,12 @@ from pathlib import Path
 
 import numpy as np
 
-from siloop.lib.boolexpr import evaluate, support
-from siloop.lib.characterise import Task, characterise
-from siloop.lib.corners import CORNERS
-from siloop.lib.kit_cells import _s, kit_cell_group, kit_model
-from siloop.lib.nldm import Grid
-from siloop.lib.thresholds import from_kit
+from siloop.charlib.boolexpr import evaluate, support
+from siloop.charlib.characterise import Task, characterise
+from siloop.charlib.corners import CORNERS
+from siloop.charlib.kit_cells import _s, kit_cell_group, kit_model
+from siloop.charlib.nldm import Grid
+from siloop.charlib.thresholds import from_kit
 
 NS, PF, PJ = 1e-9, 1e-12, 1e-12
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_mux2_1", "sg13g2_dfrbpq_1", "sg13g2_ebufn_2")
@@ -108,7 +108,7 @@ def compare(rec: dict, model) -> dict[str, list[float]]:
     cell = kit_cell_group(rec["cell"])
     errs: dict[str, list[float]] = {"delay": [], "transition": [], "pin_cap": [], "internal_power": [],
                                     "setup_hold": []}
-    from siloop.lib.arcs import all_arcs
+    from siloop.charlib.arcs import all_arcs
     sides = {(a.pin, a.out, a.ttype, a.when): a.side_dict for a in all_arcs(model)}
     for arc in rec["arcs"]:
         side = sides.get((arc["pin"], arc["out"], arc["type"], arc["when"]), {})

@@ -13,9 +13,9 @@ import re
 
 from siloop.build import cell_dir, gds_of
 from siloop.cells.spec import CellSpec
-from siloop.lib.model import FF, CellModel
-from siloop.lib.netlist import rc_netlist
-from siloop.lib.nldm import Grid
+from siloop.charlib.model import FF, CellModel
+from siloop.charlib.netlist import rc_netlist
+from siloop.charlib.nldm import Grid
 from siloop.template import HEIGHT
 
 # Index values: the kit's own sg13g2_stdcell ranges (7 slews 18.6 ps..2.5 ns; 7 loads

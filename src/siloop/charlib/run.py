@@ -15,12 +15,12 @@ from siloop import cells as cellmod
 from siloop.build import BUILD, LIB_DIR, build
 from siloop.fsio import write_atomic
 from siloop.errors import SiloopError
-from siloop.lib import liberty_writer
-from siloop.lib.merge import merge
-from siloop.lib.characterise import Task, characterise
-from siloop.lib.corners import Corner, parse_corners
-from siloop.lib.ours import CONSTRAINT_SLEWS, from_spec, grid_for
-from siloop.lib.thresholds import from_kit
+from siloop.charlib import liberty_writer
+from siloop.charlib.merge import merge
+from siloop.charlib.characterise import Task, characterise
+from siloop.charlib.corners import Corner, parse_corners
+from siloop.charlib.ours import CONSTRAINT_SLEWS, from_spec, grid_for
+from siloop.charlib.thresholds import from_kit
 
 
 OUT_DIR = BUILD / "lib"
@@ -41,7 +41,7 @@ def tasks_for(names: list[str], corners: list[Corner], jobs: int | None = None) 
 
 def current_keys(corners: list[Corner], jobs: int | None = None) -> dict[str, dict[str, str]]:
     """{corner: {cell: the input key of the cell as built now}} for the whole catalogue: what
-    each group's provenance line must name (lib/provenance.py)."""
+    each group's provenance line must name (charlib/provenance.py)."""
     out: dict[str, dict[str, str]] = {}
     for t in tasks_for(list(cellmod.catalogue()), corners, jobs):
         out.setdefault(t.corner.name, {})[t.model.name] = t.key()
@@ -58,7 +58,7 @@ def run(corner_text: str, cells: list[str] | None = None, jobs: int | None = Non
         quiet: bool = False, out_dir: Path | None = None, update: bool = False) -> list[Path]:
     """Characterise `cells` (default: all) and write one Liberty per corner into `out_dir`
     (build/lib); with `update` the cells replace their own groups in the committed
-    lib/siloop_<corner>.lib and every other cell stays as committed (lib/merge.py)."""
+    lib/siloop_<corner>.lib and every other cell stays as committed (charlib/merge.py)."""
     corners = parse_corners(corner_text)
     names = cells or list(cellmod.catalogue())
     for n in names:

@@ -6,7 +6,13 @@ For an edge of input ``pin`` (direction ``rise``/``fall``) moving output ``out``
 - transition: output between the slew thresholds (Liberty value via the derate);
 - energy: internal energy E = VDD (Q_VDD + Q_VSS)/2 - C_load VDD^2/2, where Q_VDD is the charge
   drawn from VDD and Q_VSS the charge returned into VSS over the window, each less the
-  quiescent (leakage) current before the edge times the window. Averaging the two rails gives
+  quiescent (leakage) current before the edge times the window: the supply current averaged
+  over the ``QUIET`` before the window, or over the settled interval ``quiet`` a bench names
+  (a tristate enable: before its disable; a clock edge: before its data moved). The first
+  engine took one sample just before the window; it carried the trapezoidal rule's ringing
+  (tens of nA from step to step) and the current of inputs moved shortly before (a tristate's
+  data set 0.3 ns earlier: up to 2 uA; a flip-flop's data 0.5 ns earlier), and the window
+  length multiplied either. Averaging the two rails gives
   both output edges the same share of the cell's own (internal node) capacitance and its
   short-circuit charge, and removes the load's switching energy C V^2/2 (counted by the
   tools as switching power);
@@ -17,8 +23,11 @@ For an edge of input ``pin`` (direction ``rise``/``fall``) moving output ``out``
 
 from __future__ import annotations
 
-from siloop.lib.bench import node, src
-from siloop.lib.thresholds import Thresholds
+from siloop.charlib.bench import node, src
+from siloop.charlib.thresholds import Thresholds
+
+
+QUIET = 100e-12      # the quiescent current is averaged over 100 ps (s)
 
 
 def _dir(d: str) -> str:
@@ -28,7 +37,8 @@ def _dir(d: str) -> str:
 def edge_lines(m: str, pin: str | None, in_dir: str, out: str | None, out_dir: str,
                t_from: float, t_to: float, vdd: float, thr: Thresholds,
                delay: bool = True, energy: bool = True, charge: bool = True,
-               ramp: tuple[float, float] | None = None) -> list[str]:
+               ramp: tuple[float, float] | None = None,
+               quiet: tuple[float, float] | None = None) -> list[str]:
     """Control-mode measures named ``<m>_{d,t,qv,qs,iv,is,qi}``."""
     h, lo, hi = thr.delay * vdd, thr.slew_lo * vdd, thr.slew_hi * vdd
     lines = []
@@ -42,8 +52,9 @@ def edge_lines(m: str, pin: str | None, in_dir: str, out: str | None, out_dir: s
     if energy:
         lines.append(f"meas tran {m}_qv INTEG i({src('VDD')}) FROM={t_from:.6g} TO={t_to:.6g}")
         lines.append(f"meas tran {m}_qs INTEG i({src('VSS')}) FROM={t_from:.6g} TO={t_to:.6g}")
-        lines.append(f"meas tran {m}_iv FIND i({src('VDD')}) AT={t_from:.6g}")
-        lines.append(f"meas tran {m}_is FIND i({src('VSS')}) AT={t_from:.6g}")
+        q0, q1 = quiet or (max(t_from - QUIET, 0.0), t_from)
+        lines.append(f"meas tran {m}_iv AVG i({src('VDD')}) FROM={q0:.6g} TO={q1:.6g}")
+        lines.append(f"meas tran {m}_is AVG i({src('VSS')}) FROM={q0:.6g} TO={q1:.6g}")
     if charge and pin and ramp:
         lines.append(f"meas tran {m}_qi INTEG i({src(pin)}) FROM={ramp[0]:.6g} TO={ramp[1]:.6g}")
     return lines

@@ -1,6 +1,12 @@
 """Characterise cells x corners: split into independent simulation jobs, run them in a
 process pool with progress lines, assemble one result per cell x corner, cache it.
 
+A job is one table (a combinational arc, a tristate enable or disable, a flip-flop's clock->Q
+and async arcs: charlib/settle.py's two runs each), a cell's leakage, or one setup or hold
+table of one data direction (its points in order, each starting from the ones before it).
+The longest kinds go to the pool first, so no long job starts last. Each job reports the
+CPU-seconds of its ngspice runs.
+
 A result (a JSON-able dict, SI units) holds the cell's pins, functions, area, leakage per
 state, pin capacitances, timing and power tables per arc and the setup/hold tables. It is
 cached under build/lib/cache/<corner>/<cell>.json by a hash of the cell (netlist, function),
@@ -12,6 +18,7 @@ from __future__ import annotations
 import hashlib
 import json
 import os
+import resource
 import statistics
 import sys
 import time
@@ -22,18 +29,19 @@ from pathlib import Path
 from siloop.build import BUILD
 from siloop.errors import SiloopError
 from siloop.fsio import write_atomic
-from siloop.lib import arcs as arcmod
-from siloop.lib.corners import Corner
-from siloop.lib.model import CellModel
-from siloop.lib.nldm import Grid
-from siloop.lib.thresholds import Thresholds
+from siloop.charlib import arcs as arcmod, bench
+from siloop.charlib.corners import Corner
+from siloop.charlib.model import CellModel
+from siloop.charlib.nldm import Grid
+from siloop.charlib.thresholds import Thresholds
 
 CACHE = BUILD / "lib" / "cache"
 # the engine modules a record depends on (the writer, reports and CLI glue are not among them)
 SIM_MODULES = ("arcs", "bench", "boolexpr", "characterise", "corners", "leakage", "measure", "model",
-               "netlist", "nldm", "seqchar", "thresholds", "tristate")
+               "netlist", "nldm", "seqchar", "settle", "thresholds", "tristate")
 WORK = BUILD / "lib" / "work"
 DATA_DIRS = ("rise", "fall")
+LONGEST_FIRST = ("constraint", "clock", "enable", "arc", "disable", "leak")     # job kinds, by length
 
 
 @dataclass(frozen=True)
@@ -76,9 +84,7 @@ def _jobs(task: Task) -> list[tuple]:
                                                                     "clear", "preset"))))
         for kind in ("setup", "hold"):
             for d in DATA_DIRS:
-                for i, sd in enumerate(task.cgrid):
-                    for j, sc in enumerate(task.cgrid):
-                        jobs.append(("constraint", kind, d, i, j))
+                jobs.append(("constraint", kind, d))
     return jobs
 
 
@@ -92,35 +98,39 @@ def job_dir(task: Task, job: tuple) -> Path:
     return task.work / slug
 
 
+def _child_cpu() -> float:
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def run_job(task: Task, job: tuple):
-    """One simulation job in its own run folder; returns (job, result, seconds, ngspice runs)."""
-    t0 = time.perf_counter()
+    """One simulation job in its own run folder; returns (job, result, CPU-seconds of its ngspice
+    runs, ngspice runs)."""
+    t0, r0 = _child_cpu(), bench.RUNS[0]
     m, c, thr, g, w = task.model, task.corner, task.thr, task.grid, job_dir(task, job)
     kind = job[0]
-    runs = 1
     if kind == "leak":
-        from siloop.lib.leakage import leakage
+        from siloop.charlib.leakage import leakage
         res = leakage(m, c, w)
     elif kind == "arc":
-        from siloop.lib.nldm import characterise_arc
+        from siloop.charlib.nldm import characterise_arc
         res = characterise_arc(m, c, thr, job[1], g, w)
     elif kind == "enable":
-        from siloop.lib.tristate import enable_tables
+        from siloop.charlib.tristate import enable_tables
         res = enable_tables(m, c, thr, job[1], g, w)
     elif kind == "disable":
-        from siloop.lib.tristate import disable_tables
+        from siloop.charlib.tristate import disable_tables
         res = disable_tables(m, c, thr, job[1], g, w)
     elif kind == "clock":
-        from siloop.lib.seqchar import clock_tables
+        from siloop.charlib.seqchar import clock_tables
         res = clock_tables(m, c, thr, list(job[1]), g, w)
     elif kind == "constraint":
-        from siloop.lib import seqchar
-        _, ck, d, i, j = job
-        res = seqchar.constraint(m, c, thr, ck, d, task.cgrid[i], task.cgrid[j], w)
-        runs = seqchar.ROUNDS
+        from siloop.charlib import seqchar
+        _, ck, d = job
+        res = seqchar.constraint_table(m, c, thr, ck, d, task.cgrid, w)
     else:
         raise SiloopError(f"unknown job {kind}")
-    return job, res, time.perf_counter() - t0, runs
+    return job, res, _child_cpu() - t0, bench.RUNS[0] - r0
 
 
 def _cap(charges: list[list[float]], vdd: float) -> tuple[float, float, float]:
@@ -160,10 +170,8 @@ def assemble(task: Task, results: list[tuple]) -> dict:
                     if dd[d]:
                         charges[p][d].append(dd[d])
         elif kind == "constraint":
-            _, ck, d, i, j = job
-            n = len(task.cgrid)
-            tab = rec["constraints"].setdefault(ck, {}).setdefault(d, [[0.0] * n for _ in range(n)])
-            tab[i][j] = res
+            _, ck, d = job
+            rec["constraints"].setdefault(ck, {})[d] = res
     for p in m.inputs:
         caps = {}
         for d in ("rise", "fall"):
@@ -191,6 +199,7 @@ def characterise(tasks: list[Task], jobs: int | None = None, quiet: bool = False
     if not todo:
         return out
     work = [(ti, job) for ti, t in enumerate(todo) for job in _jobs(t)]
+    work.sort(key=lambda w: LONGEST_FIRST.index(w[1][0]))
     per_task: dict[int, list] = {i: [] for i in range(len(todo))}
     stats: dict[int, list[float]] = {i: [0.0, 0] for i in range(len(todo))}
     n = jobs or os.cpu_count() or 1
@@ -209,7 +218,7 @@ def characterise(tasks: list[Task], jobs: int | None = None, quiet: bool = False
                 if not quiet:
                     t = todo[ti]
                     print(f"[{done}/{len(work)}] {t.model.name} ({t.corner.name}) {res[0][0]} "
-                          f"{res[2]:.1f} s", file=sys.stderr)
+                          f"{res[2]:.1f} CPU-s", file=sys.stderr)
         except BaseException:
             for f in futs:
                 f.cancel()

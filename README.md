@@ -30,7 +30,7 @@ and the Python tool that draws, verifies, characterises and strike-tests it. See
 | `siloop strike CELL\|div7\|hardening --corner typ` | critical charge per drain node (Magic RC extraction, double-exponential pulses, bisection, worst over the tau sweep) -> `build/strike/`, `docs/reports/strike/`; `div7`: recovery of the transistor-level divide-by-7 after Q strikes; `hardening`: the evidence for `rules/hardening.toml` |
 | `siloop hardening CELL\|all\|array\|FILE.gds` | our KLayout deck `tech/klayout/siloop_hardening.drc` against `rules/hardening.toml`: closed, contacted tap rings (RING.*), tap distance (TAP.*), storage-drain spacing between the drains marked `siloop_storage:<net>` on TEXT 63/0 (STOR.*); non-zero exit on any violation |
 | `siloop damage [--cells A,B]` | damage tests: removed Cont, opened/shorted Metal1, wrong W, shifted pin label, removed ring segment, ring gaps, swapped mux/ebuf inputs, squeezed storage drains, moved div7 NOR tap; checks run cheapest first (ring, our deck, kit LVS, Netgen, kit DRC) until one fails; writes `docs/reports/damage.md`; non-zero exit if a damage survives |
-| `siloop lib --corner typ,slow,fast [--update CELL ...]` | Liberty `build/lib/siloop_<corner>.lib` from ngspice on each cell's Magic RC extraction (NLDM, power, leakage, pin caps, setup/hold, tristate); cached in `build/lib`, parallel, each job in its own run folder; `--update` characterises only the named cells (their layouts changed) and replaces their groups in a copy of the committed files. Each cell group carries a provenance line (the key of its inputs, a digest of its text) that the tests check against the cells as built |
+| `siloop lib --corner typ,slow,fast [--update CELL ...]` | Liberty `build/lib/siloop_<corner>.lib` from ngspice on each cell's Magic RC extraction (NLDM, power, leakage, pin caps, setup/hold, tristate); a table is two ngspice runs, its first slew row at the full settling wait and the others as long as that row's output transitions ask (`charlib/settle.py`), setup/hold a search on the first engine's lattice of offsets from a guess (`charlib/seqchar.py`); cached in `build/lib`, parallel, each job in its own run folder; `--update` characterises only the named cells (their layouts changed) and replaces their groups in a copy of the committed files. Each cell group carries a provenance line (the key of its inputs, a digest of its text) that the tests check against the cells as built |
 | `siloop publish` | the only command that writes `lib/`: copies `build/lib/*.lib`, then the regenerated views `build/views/siloop.{cdl,lef,v}` (their specify delays from the typ Liberty), and the reports tests left in `build/reports/` over `docs/reports/` |
 | `siloop release` | `build/release/siloop-<version>/` (+ .tar.gz): LEF, Liberty, GDS, CDL, Verilog, datasheets, MANIFEST of sha256 sums; refused, in one line naming them, while `docs/unmet.md` holds a row or a committed view is not current |
 | `siloop shuttle` / `make shuttle` | the divider bank (`blocks/divbank/`, generated from `ring`) through ORFS with our own platform (written into `build/shuttle/platform`), the kit filler, the kit DRC with density and antenna, the kit LVS (deep), Icarus on the routed netlist and OpenSTA typ/slow -> `docs/reports/shuttle.md`; cells not yet built or characterised are cut and the report says so (`--lib-dir` names the Liberty folder); every cell must pass OpenROAD's own pin access (`verify/drt_access.py`, a test) |
@@ -51,7 +51,8 @@ abutment array, R0 and MX rows), the kit's LVS, Magic + Netgen LVS and ngspice o
 netlist of every cell. Other targets: `make quick` (tests that do not run kit tools), `make check`
 (our hardening deck on every cell and the abutment array, then the slow tests), `make hardening`
 (the deck only), `make damage` (the damage matrix only), `make datasheet` (docs/datasheets: every
-cell beside its nearest kit cell), `make bench`, `make clean`.
+cell beside its nearest kit cell), `make bench`, `make speed` (`bench/speed.py`: build, lib and the CI
+test set, the engine before issue 17 beside HEAD, CPU-seconds and wall seconds with ratios), `make clean`.
 The deck runs by hand too:
 `klayout -b -r tech/klayout/siloop_hardening.drc -rd input=$PWD/X.gds -rd report=$PWD/X.lyrdb`
 (absolute paths; it reads `rules/hardening.toml`, the kit's layer table and our SITE from `lib/siloop.lef`).
@@ -60,11 +61,13 @@ Heavy output (GDS, extraction, logs) goes to the git-ignored
 
 ## Layout
 ```
-src/siloop/   cli.py (parsing only), ring.py (divider definition + state graphs),
-              rules.py, layers.py, template.py, cells/ (cell specs), layout/ (generator),
-              views/ (CDL, LEF, Verilog), verify/ (kit DRC/LVS, Magic, Netgen, our hardening deck),
+src/siloop/   cli.py (parsing only), ring.py (divider definition + state graphs), paths.py (the
+              repository's folders), rules.py, layers.py, template.py, cells/ (cell specs),
+              layout/ (generator), views/ (CDL, LEF, Verilog; the specify delays read the typ
+              Liberty, never the characteriser), verify/ (kit DRC/LVS, Magic, Netgen, our hardening deck),
               damage/ (damage tests: mutations, check ladder, report), spice/,
-              lib/ (Liberty characterisation engine; kit cells go through it too),
+              charlib/ (the Liberty characterisation engine, named apart from the views in lib/;
+              kit cells go through it too),
               strike/ (critical charge, divider recovery), datasheet/ (per-cell datasheets)
 tech/klayout/ siloop_hardening.drc (our own deck, Ruby DSL), siloop_png.py (layout pictures)
 rules/        sg13g2.toml (generated from the kit deck), hardening.toml (ours)
@@ -72,5 +75,6 @@ lib/          siloop.lef, siloop.v, siloop.cdl, siloop_typ/slow/fast.lib (writte
               from build/; tests check they are what the sources give)
 docs/unmet.md the one list of figures not yet met (figure, aim, measured, where, since)
 tests/        pytest; tests/cases holds inputs we write ourselves
-bench/        benchmark scripts that print seconds and ratios
+bench/        benchmark scripts that print seconds and ratios (speed.py: the engine before
+              issue 17 beside HEAD; engine_agree.py: every table against an earlier commit's)
 ```

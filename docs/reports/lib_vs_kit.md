@@ -4,12 +4,12 @@ Kit cells extracted from `sg13g2_stdcell.gds` by Magic (R and C) and characteris
 
 | cell | delay median / worst | transition median / worst | pin_cap median / worst | internal_power median / worst | setup_hold median / worst | ngspice runs |
 |---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 5.2 % / 14.5 % | 5.3 % / 18.2 % | 1.2 % / 2.3 % | 15.9 % / 67.2 % | - | 2 |
-| sg13g2_nor2_1 | 3.9 % / 17.8 % | 3.5 % / 18.0 % | 3.5 % / 3.7 % | 24.0 % / 143.0 % | - | 3 |
-| sg13g2_mux2_1 | 2.7 % / 10.4 % | 0.3 % / 28.2 % | 16.4 % / 35.2 % | 14.5 % / 103.6 % | - | 5 |
-| sg13g2_dfrbpq_1 | 7.4 % / 26.9 % | 0.5 % / 25.2 % | 13.1 % / 44.9 % | 4.5 % / 66.0 % | 58.2 / 182.0 ps | 194 |
-| sg13g2_ebufn_2 | 5.4 % / 327.7 % | 0.4 % / 13.9 % | 11.0 % / 18.1 % | 56.3 % / 2209.0 % | - | 4 |
-| **all** | 4.1 % / 327.7 % | 0.6 % / 28.2 % | 7.9 % / 44.9 % | 19.7 % / 2209.0 % | 58.2 / 182.0 ps | |
+| sg13g2_inv_1 | 5.2 % / 14.5 % | 5.3 % / 18.2 % | 1.2 % / 2.3 % | 15.9 % / 67.2 % | - | 4 |
+| sg13g2_nor2_1 | 3.9 % / 17.8 % | 3.5 % / 18.0 % | 3.5 % / 3.8 % | 24.1 % / 143.0 % | - | 7 |
+| sg13g2_mux2_1 | 2.7 % / 10.4 % | 0.3 % / 28.2 % | 16.4 % / 35.2 % | 14.4 % / 103.6 % | - | 13 |
+| sg13g2_dfrbpq_1 | 7.4 % / 26.9 % | 0.5 % / 25.2 % | 13.3 % / 44.9 % | 4.7 % / 64.1 % | 58.2 / 182.0 ps | 223 |
+| sg13g2_ebufn_2 | 5.4 % / 327.7 % | 0.4 % / 13.9 % | 11.0 % / 18.1 % | 56.7 % / 2179.4 % | - | 8 |
+| **all** | 4.1 % / 327.7 % | 0.6 % / 28.2 % | 8.1 % / 44.9 % | 19.7 % / 2179.4 % | 58.2 / 182.0 ps | |
 
 Aims (issue 7): delay and transition median within 5 %, pin capacitance within 5 %.
 Methods: input ramps linear (Liberty slew / (0.8 - 0.2)); delay 50 %-50 %; transition at the kit file's slew thresholds; internal energy = VDD (Q_VDD + Q_VSS) / 2 - C_load VDD^2 / 2 less leakage; pin capacitance = input charge during the input ramp / VDD, averaged over the grid; setup/hold = smallest margin with clock->Q at most 10 % above its ample-margin value; tristate disable = enable pin 50 % to output current below 10 % (output held at VDD/2).
