@@ -13,7 +13,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 from liberty.parser import parse_liberty
 
 from siloop.charlib import agree
@@ -40,12 +39,9 @@ def main() -> int:
             na, nb = agree.numbers(g), agree.numbers(new.get_group("cell", cell))
             for k in set(na) & set(nb):
                 kind = agree.table_kind(k)
-                err = np.abs(nb[k] - na[k])
-                tol = agree.REL * np.abs(na[k])
-                if kind in agree.TIME_TABLES:
-                    tol = np.maximum(tol, agree.TIME_ABS)
-                with np.errstate(divide="ignore", invalid="ignore"):
-                    r = np.where(err == 0, 0.0, err / tol).ravel()
+                r = agree.ratios(na[k], nb[k], kind)
+                if not r.size:
+                    continue
                 s = kinds.setdefault(kind, [0.0, 0, 0, ""])
                 if r.max() > s[0]:
                     s[0], s[3] = float(r.max()), f"{cell} {k.split('/values')[0][-60:]}"

@@ -1,6 +1,6 @@
 """Benchmark: `siloop lib` seconds per cell per corner and ngspice runs, cold (with --cold) or as cached.
 
-The per-cell seconds are the simulation seconds summed over the cell's jobs when it was last
+The per-cell seconds are the CPU-seconds of ngspice summed over the cell's jobs when it was last
 characterised (kept in its cache record); the wall time of this run and of a fully cached
 re-run are printed beside them.
 """

@@ -45,14 +45,19 @@ def table_kind(key: str) -> str:
     return groups[-1] if groups and key.endswith("/values") else key.rsplit("/", 1)[-1]
 
 
-def worst(old: np.ndarray, new: np.ndarray, kind: str) -> float:
-    """The largest error of ``new`` against ``old`` as a multiple of its tolerance (> 1 fails)."""
+def ratios(old: np.ndarray, new: np.ndarray, kind: str) -> np.ndarray:
+    """Each entry's error of ``new`` against ``old`` as a multiple of its tolerance (> 1 fails)."""
     err = np.abs(new - old)
     tol = REL * np.abs(old)
     if kind in TIME_TABLES:
         tol = np.maximum(tol, TIME_ABS)
     with np.errstate(divide="ignore", invalid="ignore"):
-        r = np.where(err == 0, 0.0, err / tol)
+        return np.where(err == 0, 0.0, err / tol).ravel()
+
+
+def worst(old: np.ndarray, new: np.ndarray, kind: str) -> float:
+    """The largest of ``ratios`` (0 for an empty table)."""
+    r = ratios(old, new, kind)
     return float(np.max(r)) if r.size else 0.0
 
 
