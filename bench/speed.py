@@ -15,6 +15,11 @@ both runs side by side. A revision's measurement is kept in build/bench/speed/ b
 the part, --jobs and the core count, so the old engine (an hour of CPU) is measured once;
 ``--fresh`` measures again. Only committed revisions are measured, never the working tree.
 
+This host's CPU-seconds drift (the same work took up to 1.7x as long an hour later), so every
+run also measures the old revision's ``build all`` afresh, as a probe of the host's speed, and
+prints it beside the kept figure: their ratio says how much faster or slower the host runs now
+than when the old figures were measured, and each new CPU figure is printed scaled by it too.
+
     python bench/speed.py [--old REV] [--new REV] [--jobs N] [--parts build,lib,ci] [--fresh]
 """
 
@@ -125,6 +130,12 @@ def result(rev: str, part: str, jobs: int, fresh: bool) -> dict:
     return res
 
 
+def probe(sha: str, jobs: int) -> float:
+    """CPU-seconds of ``sha``'s ``build all`` now (a fresh worktree): the host's speed."""
+    print(f"speed: probing the host: {sha[:10]}'s build all again ...", file=sys.stderr, flush=True)
+    return measure(sha, "build", jobs)["cpu"]
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--old", default=OLD)
@@ -138,14 +149,21 @@ def main() -> int:
     if bad := [p for p in parts if p not in PARTS]:
         sys.exit(f"speed: unknown part {bad[0]!r}; parts: {', '.join(PARTS)}")
     old, new = commit(a.old), commit(a.new)
+    kept = result(old, "build", a.jobs, False)
+    probes = [probe(old, a.jobs)]
     res = {(w, p): result(r, p, a.jobs, a.fresh) for p in parts for w, r in (("old", old), ("new", new))}
+    probes.append(probe(old, a.jobs))
+    speed = kept["cpu"] / (sum(probes) / 2)          # < 1: the host runs slower now than then
     print(f"speed: old {old[:10]}, new {new[:10]}, --jobs {a.jobs}, {os.cpu_count()} cores")
+    print(f"host probe: {old[:10]}'s build all took {probes[0]:.0f} and {probes[1]:.0f} CPU-s before and "
+          f"after this run's measurements, {kept['cpu']:.0f} on {kept.get('when', '?')}: the host runs at "
+          f"{speed:.2f} of that speed (the last column scales the new CPU-s by it)")
     print(f"{'part':6s} {'old CPU-s':>10s} {'old wall':>9s} {'new CPU-s':>10s} {'new wall':>9s} "
-          f"{'CPU new/old':>11s} {'wall new/old':>12s}")
+          f"{'CPU new/old':>11s} {'wall new/old':>12s} {'new CPU-s at old speed':>23s}")
     for p in parts:
         o, n = res[("old", p)], res[("new", p)]
         print(f"{p:6s} {o['cpu']:10.0f} {o['wall']:9.0f} {n['cpu']:10.0f} {n['wall']:9.0f} "
-              f"{n['cpu'] / o['cpu']:11.2f} {n['wall'] / o['wall']:12.2f}")
+              f"{n['cpu'] / o['cpu']:11.2f} {n['wall'] / o['wall']:12.2f} {n['cpu'] * speed:23.0f}")
     if "ci" in parts:
         o, n = res[("old", "ci")]["durations"], res[("new", "ci")]["durations"]
         print(f"\nslowest tests (pytest's durations, s): sum old {sum(o.values()):.0f}, new {sum(n.values()):.0f}")

@@ -2,8 +2,9 @@
 must pass that check). Writes build/reports/damage.md, the damage x check matrix, which must be the
 committed docs/reports/damage.md byte for byte (the matrix has no simulated number).
 
-Slow: runs the check ladder (ring, our deck, kit LVS, Netgen, kit DRC; cheapest first, stop at the
-first catch) on ~200 damaged copies, SILOOP_JOBS (default 3) at a time; verdicts cached by input hash.
+Slow: runs the check ladder (the check a damage is aimed at first, then ring, our deck, kit LVS,
+Netgen, kit DRC; stop at the first catch) on ~200 damaged copies, SILOOP_JOBS (default: one per
+core) at a time; verdicts cached by input hash.
 """
 
 import pytest

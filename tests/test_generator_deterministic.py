@@ -15,13 +15,17 @@ print(h.hexdigest())
 """
 
 
-def _digest(seed: str) -> str:
+def _start(seed: str) -> subprocess.Popen:
     env = dict(os.environ, PYTHONHASHSEED=seed)
-    r = subprocess.run([sys.executable, "-c", SCRIPT], capture_output=True, text=True, env=env, timeout=600)
-    assert r.returncode == 0, r.stderr
-    return r.stdout.strip()
+    return subprocess.Popen([sys.executable, "-c", SCRIPT], stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True, env=env)
 
 
 def test_layout_independent_of_hash_seed():
-    digests = {_digest(s) for s in ("0", "12345")}
+    runs = [_start(s) for s in ("0", "12345")]          # both at once: two cores
+    digests = set()
+    for p in runs:
+        out, err = p.communicate(timeout=600)
+        assert p.returncode == 0, err
+        digests.add(out.strip())
     assert len(digests) == 1

@@ -19,7 +19,7 @@ from siloop.verify.hardening import DECK, hardening_cell, run_hardening
 
 pytestmark = pytest.mark.slow
 CELLS = list(catalogue())
-JOBS = int(os.environ.get("SILOOP_JOBS", "3"))
+JOBS = int(os.environ.get("SILOOP_JOBS", "0")) or os.cpu_count() or 1     # KLayout runs, one per core
 
 
 @pytest.fixture(scope="module")

@@ -9,6 +9,7 @@ flip-flop flips and stays flipped; every strike of the divide-by-7 recovers with
 from __future__ import annotations
 
 import json
+import os
 
 import numpy as np
 import pytest
@@ -26,6 +27,7 @@ from siloop.strike.states import states
 
 FF = divider.DEFAULT_FF        # sl_dff_1
 TYP = corner("typ")
+JOBS = int(os.environ.get("SILOOP_JOBS", "0")) or None    # default: one per core
 PHASES = (0.1, 0.6)            # div7 test: two of divider.PHASES, clock high and low (the CLI runs all four)
 
 
@@ -190,7 +192,7 @@ def test_div7_recovers_from_every_q_strike(tmp_path):
     150 fC, several times its nodes' Qcrit at typ: every strike corrupts the state, and FB_CLK is
     back in the 7-loop within the ring bound."""
     ring = json.loads(open("tests/cases/ring.json").read())["7"]
-    rec = divider.run("typ", ff=FF, charge_fc=150.0, quiet=True, jobs=3, phases=PHASES, report_dir=tmp_path)
+    rec = divider.run("typ", ff=FF, charge_fc=150.0, quiet=True, jobs=JOBS, phases=PHASES, report_dir=tmp_path)
     md = (tmp_path / "div7_typ.md").read_text()         # the committed full-run report is left alone
     assert f"at phases {', '.join(f'{p:g}' for p in PHASES)} of the period" in md
     assert rec["bound"] == ring["longest_transient"]

@@ -174,12 +174,12 @@ def build_parser() -> argparse.ArgumentParser:
     dm = sub.add_parser(
         "damage", help="damage tests: every damaged copy must fail one of our checks",
         description="Apply the damage set to copies of the built cells, the abutment array and the div7 "
-                    "definition under build/damage/; run the checks cheapest first (ring, our deck, kit "
-                    "LVS, Netgen, kit DRC) until one fails; write docs/reports/damage.md. Non-zero exit "
-                    "if any damage survives.")
+                    "definition under build/damage/; run the check each damage is aimed at, then the others "
+                    "cheapest first (ring, our deck, kit LVS, Netgen, kit DRC), until one fails; write "
+                    "docs/reports/damage.md. Non-zero exit if any damage survives.")
     dm.add_argument("--cells", default=None, help="comma list of cells (default: all, plus array, storage case, div7; "
                                                    "the report is written only for the full run)")
-    _parallel(dm, "$SILOOP_JOBS or 3")
+    _parallel(dm, "$SILOOP_JOBS or nproc")
     dm.set_defaults(func=_damage)
 
     li = sub.add_parser(

@@ -144,9 +144,14 @@ class Rules:
     def __init__(self, entries: dict[str, dict], path: Path | None = None):
         self._entries = entries
         self.path = path
+        self._values: dict[str, float] = {}
 
     def __getitem__(self, name: str) -> float:
-        return float(self.entry(name)["value"])
+        try:                     # the generator asks millions of times: no copy of the entry
+            return self._values[name]
+        except KeyError:
+            v = self._values[name] = float(self.entry(name)["value"])
+            return v
 
     def __contains__(self, name: object) -> bool:
         return name in self._entries

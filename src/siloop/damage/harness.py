@@ -1,7 +1,8 @@
-"""Run every damage through the check ladder (cheapest first, stop at the first catch), in parallel.
+"""Run every damage through the check ladder (the check it is aimed at first, then the others
+cheapest first; stop at the first catch), in parallel.
 
-For each damage: write the damaged copy under build/damage/<target>/<damage>/, run the checks of
-checks.ORDER until one fails on it, then run that same check on the undamaged target, which must
+For each damage: write the damaged copy under build/damage/<target>/<damage>/, run the checks
+(``order_for``) until one fails on it, then run that same check on the undamaged target, which must
 pass (else the catch proves nothing). A damage no check catches survives: `run` reports it and the
 test fails. Verdicts are cached by input hash, so a re-run only redoes what changed.
 """
@@ -110,8 +111,18 @@ def jobs(cells: list[str] | None = None, extras: bool = True) -> list[Job]:
     return out
 
 
+def order_for(damage: str, devices: bool = True) -> tuple[str, ...]:
+    """The checks a damage meets: the one it is aimed at (mutations.AIMED), then the rest
+    cheapest first (checks.ORDER). A cell without transistors (fill, decap ring) has no circuit
+    for the kit LVS to compare: what a damage changes there is its rails and ring, our deck's."""
+    aim = mutations.AIMED.get(damage)
+    if aim == "kit_lvs" and not devices:
+        aim = "deck"
+    return ((aim,) if aim else ()) + tuple(c for c in ORDER if c != aim)
+
+
 def run_job(job: Job) -> Outcome:
-    """Damage, then checks cheapest first until one catches; then the baseline of that check."""
+    """Damage, then checks (``order_for``) until one catches; then the baseline of that check."""
     t0 = time.perf_counter()
     o = Outcome(job.target, job.damage)
     out = WORK / job.target / job.damage
@@ -120,7 +131,7 @@ def run_job(job: Job) -> Outcome:
     except mutations.NotApplicable as exc:
         o.applicable, o.what = False, f"n/a: {exc}"
         return o
-    for check in ORDER:
+    for check in order_for(job.damage, bad.devices):
         v = run_check(check, bad)
         if v.caught is None:
             continue
@@ -135,8 +146,9 @@ def run_job(job: Job) -> Outcome:
 
 
 def run(job_list: list[Job], workers: int | None = None, quiet: bool = False) -> list[Outcome]:
-    """Run the jobs in parallel (SILOOP_JOBS, default 3 workers), progress on stderr."""
-    workers = workers or int(os.environ.get("SILOOP_JOBS", "3"))
+    """Run the jobs in parallel (SILOOP_JOBS workers, default one per core: each check is one
+    single-threaded KLayout, Magic or Netgen process), progress on stderr."""
+    workers = workers or int(os.environ.get("SILOOP_JOBS", "0")) or os.cpu_count() or 1
     results: list[Outcome] = []
     with ThreadPoolExecutor(max_workers=workers) as ex:
         for i, o in enumerate(ex.map(run_job, job_list), 1):

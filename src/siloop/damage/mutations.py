@@ -253,6 +253,14 @@ COMMON = {
 }
 GAPS = {"ring_gap_psd": ring_gap_psd, "ring_gap_nwell": ring_gap_nwell}
 
+# The check each damage is aimed at: it meets that one first, then the others cheapest first
+# (harness.run_job). A changed circuit is the kit LVS's to see, a broken ring our deck's: running
+# the deck first on a removed contact only ever showed 'pass', at 3.5 CPU-s a cell.
+AIMED = {"cont_removed": "kit_lvs", "m1_open": "kit_lvs", "m1_short": "kit_lvs",
+         "wrong_device": "kit_lvs", "pin_shifted": "kit_lvs", "mux2_data_swapped": "kit_lvs",
+         "ebuf_a_e_swapped": "kit_lvs", "ring_segment_removed": "deck", "ring_gap_psd": "deck",
+         "ring_gap_nwell": "deck", "storage_drains_squeezed": "deck", "div7_tap_moved": "ring"}
+
 
 def specials(name: str) -> dict:
     """Damages beyond the common set that apply to cell ``name``."""

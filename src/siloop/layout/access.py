@@ -72,9 +72,29 @@ def landings(pin: Rect, r) -> list[Landing]:
 
 def usable(land: Landing, net: str, m2: list[Rect], v1: list[Rect], r) -> bool:
     """The landing keeps V1.b from other nets' Via1 and one of its pads M2.b from their Metal2."""
-    if any(s.net != net and land.via.gap(s) < r["V1.b"] - 1e-9 for s in v1):
+    via, v1b = land.via, r["V1.b"] - 1e-9
+    for s in v1:
+        if s.net != net and _closer(via, s, v1b):
+            return False
+    m2b = r["M2.b"] - 1e-9
+    others = [s for s in m2 if s.net != net]
+    for pad in land.pads:
+        x0, y0, x1, y1 = pad.x0, pad.y0, pad.x1, pad.y1
+        for s in others:      # _closer(pad, s, m2b), inlined: the innermost loop of the search
+            if s.x0 - x1 >= m2b or x0 - s.x1 >= m2b or s.y0 - y1 >= m2b or y0 - s.y1 >= m2b:
+                continue
+            if pad.gap(s) < m2b:
+                break
+        else:
+            return True
+    return False
+
+
+def _closer(a: Rect, b: Rect, d: float) -> bool:
+    """``a.gap(b) < d``, with the far pairs (apart by ``d`` along x or y alone) ruled out first."""
+    if b.x0 - a.x1 >= d or a.x0 - b.x1 >= d or b.y0 - a.y1 >= d or a.y0 - b.y1 >= d:
         return False
-    return any(all(s.net == net or pad.gap(s) >= r["M2.b"] - 1e-9 for s in m2) for pad in land.pads)
+    return a.gap(b) < d
 
 
 def pin_landings(pins: dict[str, list[Rect]], net: str, r) -> list[Landing]:

@@ -201,18 +201,27 @@ def assign(its: list[Item], spec: CellSpec, gx: list[float], cx: list[float], sd
         if it.net in spec.pins and it.kind != "join":
             last_of[it.net] = k
 
+    gat_b, m1_line, pad_h = r["Gat.b"] - 1e-6, t.m1_line, t.pad_h
+    heads: dict[tuple[int, float], tuple[float, float]] = {}
+
+    def head_at(it: Item, x: float) -> tuple[float, float]:
+        k = (id(it), x)
+        if k not in heads:
+            heads[k] = head(it, x, spec, gx, pad_h)
+        return heads[k]
+
     def fits(it: Item, x: float) -> bool:
         for o, ox in out.items():
             if ox is None:
                 continue
             d = abs(ox - x)
-            if set(it.slots) & set(o.slots) and d < m1_gap and not (o.net == it.net and d < t.m1_line):
+            if d < m1_gap and not (o.net == it.net and d < m1_line) and set(it.slots) & set(o.slots):
                 return False
-            for rw in set(it.rows) & set(o.rows):
-                a0, a1 = head(it, x, spec, gx, t.pad_h)
-                b0, b1 = head(o, ox, spec, gx, t.pad_h)
+            if set(it.rows) & set(o.rows):          # a pad row in common: heads keep Gat.b
+                a0, a1 = head_at(it, x)
+                b0, b1 = head_at(o, ox)
                 gap = max(b0 - a1, a0 - b1)
-                if gap < r["Gat.b"] - 1e-6 and not (o.net == it.net and gap <= 0):
+                if gap < gat_b and not (o.net == it.net and gap <= 0):
                     return False
         return True
 

@@ -57,8 +57,9 @@ def job_key(job: Job, digest: str) -> str:
 
 
 def plan(cell: str, corner: str, nets: list[str] | None = None,
-         c_add: float = 0.0, use_cache: bool = True) -> tuple[list[Job], dict]:
-    """The jobs of one cell at one corner, and the node voltages per state (for the report)."""
+         c_add: float = 0.0, use_cache: bool = True, keep=None) -> tuple[list[Job], dict]:
+    """The jobs of one cell at one corner, and the node voltages per state (for the report);
+    ``keep(state, polarity)``, if given, names the jobs wanted (the rest are not planned)."""
     info = cell_info(cell)
     cor = get_corner(corner)
     ex = extracted(info)
@@ -70,7 +71,7 @@ def plan(cell: str, corner: str, nets: list[str] | None = None,
         for net, dn in nodes.items():
             v = volts[st.label][net]
             pol = "n" if v > cor.vdd / 2 else "p"
-            if dn.site(pol) is not None:
+            if dn.site(pol) is not None and (keep is None or keep(st, pol)):
                 jobs.append(Job(cell, corner, k, net, pol, c_add, use_cache))
     return jobs, volts
 
@@ -99,10 +100,11 @@ def run_job(job: Job) -> dict:
 
 
 def run(cell: str, corner: str, nets: list[str] | None = None, jobs: int | None = None,
-        c_add: float = 0.0, quiet: bool = False, use_cache: bool = True) -> dict:
-    """All jobs of ``cell`` at ``corner``; returns the result record (not yet written)."""
+        c_add: float = 0.0, quiet: bool = False, use_cache: bool = True, keep=None) -> dict:
+    """All jobs of ``cell`` at ``corner`` (those ``keep`` names, see ``plan``); returns the result
+    record (not yet written)."""
     t0 = time.perf_counter()
-    todo, volts = plan(cell, corner, nets, c_add, use_cache)
+    todo, volts = plan(cell, corner, nets, c_add, use_cache, keep)
     workers = max(1, min(jobs or os.cpu_count() or 1, len(todo) or 1))
     results = []
     with ProcessPoolExecutor(max_workers=workers) as ex:

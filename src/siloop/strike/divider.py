@@ -51,6 +51,11 @@ WARM = 7                           # edges before any strike: > the N=7 bound (5
 PHASES = (0.1, 0.35, 0.6, 0.8)
 TAU = (5e-12, 100e-12)             # the fastest pulse of the sweep (the worst case for every node)
 SAMPLE_BEFORE = 0.05               # sample Q this fraction of T_CLK before each rising edge
+# ngspice's largest internal step. The clock ramps and the strike pulse are breakpoints and its
+# truncation-error control steps finely through them; between them the circuit is quiet. 50 ps
+# gives every sampled Q of the 32 strikes within 5 mV of a 10 ps run (the same states), at a
+# third of the CPU.
+MAX_STEP = 50e-12
 
 
 @dataclass(frozen=True)
@@ -111,7 +116,7 @@ def netlist(d: Divider, ff: str, cor: Corner, n_edges: int, strike: Strike | Non
         for i in range(d.k):
             names.append(f"q{i}_{k}")
             meas.append(f".meas tran q{i}_{k} FIND v(Q{i}) AT={t:.6g}")
-    lines += [f".tran 2p {_edge(n_edges - 1):.6g} 0 10p"] + meas + [".end", ""]
+    lines += [f".tran 2p {_edge(n_edges - 1):.6g} 0 {MAX_STEP:g}"] + meas + [".end", ""]
     return "\n".join(lines), names
 
 
@@ -180,6 +185,16 @@ def campaign_of(ff: str, corner: str, jobs: int | None = None, quiet: bool = Tru
     return rec
 
 
+def holding_campaign(ff: str, corner: str, jobs: int | None = None) -> dict:
+    """The part of the flip-flop's campaign ``holding_node`` reads: drains of the polarity that
+    upsets the stored value (NMOS with Q=1, PMOS with Q=0), about half the jobs. Not written as
+    the cell's campaign; its jobs share the campaign's cache."""
+    from . import campaign
+    q = cell_info(ff).q
+    return campaign.run(ff, corner, jobs=jobs, quiet=True,
+                        keep=lambda st, pol: st.expected[q] == (1 if pol == "n" else 0))
+
+
 def default_charge(camp: dict) -> float:
     """2 x the largest finite Qcrit of the flip-flop's campaign."""
     finite = [r["qcrit_fC"] for r in camp["results"] if r["qcrit_fC"] is not None]
@@ -207,8 +222,12 @@ def run(corner: str = "typ", ff: str = DEFAULT_FF, jobs: int | None = None, quie
     t0 = time.perf_counter()
     d, cor = divider(n), get_corner(corner)
     mode = analyse_mode(d)
-    camp = campaign_of(ff, corner, jobs=jobs)
-    charge = charge_fc * 1e-15 if charge_fc is not None else default_charge(camp)
+    if charge_fc is None:            # 2 x the largest Qcrit of any node: the whole campaign
+        camp = campaign_of(ff, corner, jobs=jobs)
+        charge = default_charge(camp)
+    else:                            # only the drains that can hold the state are struck
+        camp = holding_campaign(ff, corner, jobs=jobs)
+        charge = charge_fc * 1e-15
     n_edges = WARM + n + mode.longest_transient + n + 2
     clean = simulate(d, ff, cor, n_edges, None)
     warm = clean[WARM - 1:]

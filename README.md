@@ -42,7 +42,7 @@ and the Python tool that draws, verifies, characterises and strike-tests it. See
 | `siloop build CELL\|all` | GDS + CDL/LEF/Verilog per cell in `build/cells/`, library views in `build/views/` (cached, parallel) |
 | `siloop strike CELL\|div7\|hardening --corner typ` | critical charge per drain node (Magic RC extraction, double-exponential pulses, bisection, worst over the tau sweep) -> `build/strike/`, `docs/reports/strike/`; `div7`: recovery of the transistor-level divide-by-7 after Q strikes; `hardening`: the evidence for `rules/hardening.toml` |
 | `siloop hardening CELL\|all\|array\|FILE.gds` | our KLayout deck `tech/klayout/siloop_hardening.drc` against `rules/hardening.toml`: closed, contacted tap rings (RING.*), tap distance (TAP.*), storage-drain spacing between the drains marked `siloop_storage:<net>` on TEXT 63/0 (STOR.*); non-zero exit on any violation |
-| `siloop damage [--cells A,B]` | damage tests: removed Cont, opened/shorted Metal1, wrong W, shifted pin label, removed ring segment, ring gaps, swapped mux/ebuf inputs, squeezed storage drains, moved div7 NOR tap; checks run cheapest first (ring, our deck, kit LVS, Netgen, kit DRC) until one fails; writes `docs/reports/damage.md`; non-zero exit if a damage survives |
+| `siloop damage [--cells A,B]` | damage tests: removed Cont, opened/shorted Metal1, wrong W, shifted pin label, removed ring segment, ring gaps, swapped mux/ebuf inputs, squeezed storage drains, moved div7 NOR tap; each damage meets the check it is aimed at first (`damage/mutations.py` AIMED), then the others cheapest first (ring, our deck, kit LVS, Netgen, kit DRC), until one fails; writes `docs/reports/damage.md`; non-zero exit if a damage survives |
 | `siloop lib --corner typ,slow,fast [--update CELL ...]` | Liberty `build/lib/siloop_<corner>.lib` from ngspice on each cell's Magic RC extraction (NLDM, power, leakage, pin caps, setup/hold, tristate); a table is two ngspice runs, its first slew row at the full settling wait and the others as long as that row's output transitions ask (`charlib/settle.py`), setup/hold a search on the first engine's lattice of offsets from a guess (`charlib/seqchar.py`); cached in `build/lib`, parallel, each job in its own run folder; `--update` characterises only the named cells (their layouts changed) and replaces their groups in a copy of the committed files. Each cell group carries a provenance line (the key of its inputs, a digest of its text) that the tests check against the cells as built |
 | `siloop publish` | the only command that writes `lib/`: copies `build/lib/*.lib`, then the regenerated views `build/views/siloop.{cdl,lef,v}` (their specify delays from the typ Liberty), and the reports tests left in `build/reports/` over `docs/reports/` |
 | `siloop release` | `build/release/siloop-<version>/` (+ .tar.gz): LEF, Liberty, GDS, CDL, Verilog, datasheets, MANIFEST of sha256 sums; refused, in one line naming them, while `docs/unmet.md` holds a row or a committed view is not current |
