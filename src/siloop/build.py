@@ -113,9 +113,25 @@ def library_layouts():
     return [generate(s) for s in cellmod.catalogue().values()]
 
 
+def library_key() -> str:
+    """Hash of what the library views are made from: every cell's inputs (the build sources, the
+    rule tables) and the typ Liberty whose delays the Verilog's specify blocks carry."""
+    from .views.specify import TYP_LIB
+    h = hashlib.sha256()
+    for name in cellmod.catalogue():
+        h.update(f"{name}:{inputs_hash(name)}\n".encode())
+    h.update(TYP_LIB.read_bytes() if TYP_LIB.is_file() else b"")
+    return h.hexdigest()[:16]
+
+
 def write_library(out: Path = VIEWS_DIR) -> Path:
-    """siloop.cdl/.lef/.v into `out` and build/siloop.gds, from the whole catalogue."""
+    """siloop.cdl/.lef/.v into `out` and build/siloop.gds, from the whole catalogue; skipped when
+    they were written from the same inputs (``library_key``) and are all there."""
     from .layout.gds import write_gds
+    key, stamp = library_key(), out / "inputs.hash"
+    if stamp.is_file() and stamp.read_text().strip() == key and \
+            all((out / v).is_file() for v in VIEWS) and (BUILD / "siloop.gds").is_file():
+        return out
     specs = list(cellmod.catalogue().values())
     lays = library_layouts()
     cdl, lef, verilog = _views()
@@ -125,6 +141,7 @@ def write_library(out: Path = VIEWS_DIR) -> Path:
     if verilog is not None:
         write_atomic(out / "siloop.v", verilog.library_verilog(specs))
     write_gds(lays, BUILD / "siloop.gds")
+    write_atomic(stamp, key + "\n")
     return out
 
 
