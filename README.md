@@ -12,23 +12,28 @@ the reports in `docs/reports/` are compared with what they regenerate, and only 
 (`make publish`) copies them over. Figures not met yet stand in one list, `docs/unmet.md`, which
 `.ci/run` prints at the end of every run; `make release` refuses while it holds a row.
 
-Times, measured 2026-12-17 on this 8-core machine (`make speed` runs `bench/speed.py`, the engine
-before issue 17 beside HEAD, and keeps the old engine's figures). CPU-seconds on this host moved by
-up to 1.7x within the hour (the same `siloop build all`: 129 CPU-s at 05:00, 223 at 08:00), so
-compare only figures measured together.
+Times, measured 2026-12-17 on this 8-core machine with `make speed` (`bench/speed.py`: the engine
+before issue 17, 0841c41, beside HEAD in one run, 10:47-13:23, 6 jobs on 6 cores). CPU-seconds on
+this host drift: the same `siloop build all` of 0841c41 took 129 CPU-s on 2026-12-16 at 05:00 and
+210-237 today, so compare only figures measured together (the benchmark re-measures that build
+before and after as a probe of the host's speed).
 
-- `siloop lib --corner typ,slow,fast`, all 26 cells, cold: before issue 17 11,881 CPU-s (49 min
-  wall at 6 jobs); now 4,509 CPU-s and 10.5 min wall at 8 jobs (07:00, extraction cached), and
-  6,660 CPU-s, 29 min wall in `bench/speed.py` at 6 jobs on 4 cores while the host ran 1.7x slower.
-- `make` (ring, build all, lib): 8 cores about 13 min (build all 1.3 to 2.3 min, lib 10.5 min);
-  2 cores (`taskset -c 2,3 make JOBS=2`, clean clone, 08:00, the host slower): 56 min wall,
-  6,512 CPU-s.
-- CI (`.ci/run` on a clean clone, empty `HOME`, cold caches): 8 cores 34 min wall, 5,757 CPU-s
-  (07:17); 2 cores (`taskset -c 0,1 bash .ci/run`, 08:00, the host slower): 56 min wall, 5,827
-  CPU-s. The spec's limit is 60 min on 2 cores;
-  `.ci/run` checks it at its end (a 2-core run decides; on more cores only a proven miss, CPU-seconds
-  / 2 over 60 min, fails). Issue 17's aims (lib at most 4,000 CPU-s; CI at most 5,000 CPU-s, 45
-  min on 2 cores) stand in docs/unmet.md until met.
+| part (bench/speed.py) | before: CPU-s | wall s | now: CPU-s | wall s | CPU now/before |
+|---|---|---|---|---|---|
+| `siloop build all` | 210 | 134 | 85 | 49 | 0.41 |
+| `siloop lib --corner typ,slow,fast`, 26 cells, cold | 21,065 | 3,709 | 6,762 | 1,140 | 0.32 |
+| the CI test set (pytest, fresh worktree) | 8,171 | 2,288 | 4,797 | 1,430 | 0.59 |
+
+- The quick probe of issue 17 (`siloop lib --corner typ --update sl_dff_1 sl_mux2_1 sl_inv_1`,
+  cold, on 2 cores, within the same hour): before 1,906 CPU-s and 1,019 s wall, now 473 CPU-s
+  and 249 s (0.25).
+- `make` (ring, build all, lib): build all 49 s and lib 19 min on 6 cores today (lib 10.5 min
+  at 8 jobs on 2026-12-16 at 07:00, when the host was faster).
+- CI (`.ci/run` on a clean clone, empty `HOME`, cold caches), 2 cores (`taskset -c 6,7 bash
+  .ci/run`): 680 passed, 59.4 min wall, 6,442 CPU-s (10:48, while `bench/speed.py` loaded the
+  other six cores). The spec's limit is 60 min on 2 cores; `.ci/run` checks it at its end (a
+  2-core run decides; on more cores only a proven miss, CPU-seconds / 2 over 60 min, fails).
+- Issue 17's aim for `siloop lib` (at most 4,000 CPU-s) is not met and stands in docs/unmet.md.
 
 siloop is an upset-tolerant standard-cell library for the IHP SG13G2 130 nm open process kit,
 and the Python tool that draws, verifies, characterises and strike-tests it. See

@@ -21,5 +21,5 @@ speed figure names the benchmark that measures it (speed is measured, never asse
 | one arc of every cell simulated by a bench independent of the characteriser, within 10 % of its table (contract 6) | 26 of 26 cells | 0 (no independent bench) | no check yet (issue 19) | 2026-12-16 |
 | KLayout XOR of Activ, GatPoly and Metal1 against every kit cell (contract 7) | 26 of 26 cells | 0 (no XOR check) | no check yet (issue 18) | 2026-12-16 |
 | damage kinds of the contract made and caught (contract 8) | 6 of 6 | 1 of 6: two inputs of an asymmetric cell swapped | tests/test_damage.py::test_contract_damage_kinds | 2026-12-16 (issue 18) |
-| `siloop lib` cold, 26 cells x 3 corners (CPU-seconds, user + sys) | at most 4,000 | 4,509 (8 jobs, extraction cached, 07:00); 6,660 in bench/speed.py at 08:00, on a host then 1.7x slower (its `build all`: 223 CPU-s against 129 for the same work earlier) | bench/speed.py | 2026-12-17 (issue 17) |
-| CI test set, `.ci/run` (CPU-seconds; wall on 2 cores) | at most 5,000 CPU-s; 45 min on 2 cores | 5,757 CPU-s (8 cores, 07:17, the host slowing: div7 strike 405 s, damage matrix 525 s against 235 s and 288 s for unchanged code earlier); 56 min and 5,827 CPU-s on 2 cores (08:00) | bench/speed.py | 2026-12-17 (issue 17) |
+| `siloop lib` cold, 26 cells x 3 corners (CPU-seconds, user + sys) | at most 4,000 | 6,762 in bench/speed.py (2026-12-17, 12:20, 6 jobs), 0.32 of the first engine's 21,065 measured beside it; the host then took 210 CPU-s for the first engine's build all against 129 on 2026-12-16 at 05:00 (about 4,150 at that speed) | bench/speed.py | 2026-12-17 (issue 17) |
+| CI test set, `.ci/run` on 2 cores (wall) | 45 min (its CPU aim, at most 5,000 CPU-s, is met: 4,797 in bench/speed.py beside 8,171 for the engine before issue 17) | 59.4 min, 6,442 CPU-s (`taskset -c 6,7 bash .ci/run`, clean clone, 2026-12-17 10:48, while bench/speed.py loaded the other six cores) | bench/speed.py | 2026-12-17 (issue 17) |
