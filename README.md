@@ -30,8 +30,8 @@ before and after as a probe of the host's speed).
 - `make` (ring, build all, lib): build all 49 s and lib 19 min on 6 cores today (lib 10.5 min
   at 8 jobs on 2026-12-16 at 07:00, when the host was faster).
 - CI (`.ci/run` on a clean clone, empty `HOME`, cold caches), 2 cores (`taskset -c 6,7 bash
-  .ci/run`): 680 passed, 59.4 min wall, 6,442 CPU-s (10:48, while `bench/speed.py` loaded the
-  other six cores). The spec's limit is 60 min on 2 cores; `.ci/run` checks it at its end (a
+  .ci/run`): 680 passed, 52.4 min wall, 5,684 CPU-s (13:20, the other cores idle; 59.4 min and
+  6,442 CPU-s at 10:48 while `bench/speed.py` loaded the other six). The spec's limit is 60 min on 2 cores; `.ci/run` checks it at its end (a
   2-core run decides; on more cores only a proven miss, CPU-seconds / 2 over 60 min, fails).
 - Issue 17's aim for `siloop lib` (at most 4,000 CPU-s) is not met and stands in docs/unmet.md.
 

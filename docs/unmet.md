@@ -22,4 +22,4 @@ speed figure names the benchmark that measures it (speed is measured, never asse
 | KLayout XOR of Activ, GatPoly and Metal1 against every kit cell (contract 7) | 26 of 26 cells | 0 (no XOR check) | no check yet (issue 18) | 2026-12-16 |
 | damage kinds of the contract made and caught (contract 8) | 6 of 6 | 1 of 6: two inputs of an asymmetric cell swapped | tests/test_damage.py::test_contract_damage_kinds | 2026-12-16 (issue 18) |
 | `siloop lib` cold, 26 cells x 3 corners (CPU-seconds, user + sys) | at most 4,000 | 6,762 in bench/speed.py (2026-12-17, 12:20, 6 jobs), 0.32 of the first engine's 21,065 measured beside it; the host then took 210 CPU-s for the first engine's build all against 129 on 2026-12-16 at 05:00 (about 4,150 at that speed) | bench/speed.py | 2026-12-17 (issue 17) |
-| CI test set, `.ci/run` on 2 cores (wall) | 45 min (its CPU aim, at most 5,000 CPU-s, is met: 4,797 in bench/speed.py beside 8,171 for the engine before issue 17) | 59.4 min, 6,442 CPU-s (`taskset -c 6,7 bash .ci/run`, clean clone, 2026-12-17 10:48, while bench/speed.py loaded the other six cores) | bench/speed.py | 2026-12-17 (issue 17) |
+| CI test set, `.ci/run` on 2 cores (wall) | 45 min (its CPU aim, at most 5,000 CPU-s, is met: 4,797 in bench/speed.py beside 8,171 for the engine before issue 17) | 52.4 min, 5,684 CPU-s (`taskset -c 6,7 bash .ci/run`, clean clone, 2026-12-17 13:20, the other cores idle) | bench/speed.py | 2026-12-17 (issue 17) |
