@@ -185,6 +185,12 @@ def campaign_of(ff: str, corner: str, jobs: int | None = None, quiet: bool = Tru
     return rec
 
 
+def stored(polarity: str) -> int:
+    """The stored value a drain of ``polarity`` can upset: an NMOS drain pulls a 1 down, a PMOS
+    drain pulls a 0 up."""
+    return 1 if polarity == "n" else 0
+
+
 def holding_campaign(ff: str, corner: str, jobs: int | None = None) -> dict:
     """The part of the flip-flop's campaign ``holding_node`` reads: drains of the polarity that
     upsets the stored value (NMOS with Q=1, PMOS with Q=0), about half the jobs. Not written as
@@ -192,7 +198,7 @@ def holding_campaign(ff: str, corner: str, jobs: int | None = None) -> dict:
     from . import campaign
     q = cell_info(ff).q
     return campaign.run(ff, corner, jobs=jobs, quiet=True,
-                        keep=lambda st, pol: st.expected[q] == (1 if pol == "n" else 0))
+                        keep=lambda st, pol: st.expected[q] == stored(pol))
 
 
 def default_charge(camp: dict) -> float:
@@ -237,7 +243,7 @@ def run(corner: str = "typ", ff: str = DEFAULT_FF, jobs: int | None = None, quie
     strikes = []
     for i in range(d.k):
         for pol in ("n", "p"):
-            want = 1 if pol == "n" else 0
+            want = stored(pol)
             # clean[k] is the state before edge k+1, i.e. during the cycle after edge k
             e = next(k for k in range(WARM, WARM + n) if (clean[k] >> i) & 1 == want)
             for ph in phases:
