@@ -1,9 +1,10 @@
 """Checklist items 4 and 5 on every built cell: Netgen LVS of the Magic extraction against the
-CDL, and the function of the RC-extracted cell in ngspice at typ (mos_tt, 1.2 V) and at slow
+CDL (from the sign-off batch, tests/conftest.py: one Magic run extracts every cell, Netgen compares
+each), and the function of the RC-extracted cell in ngspice at typ (mos_tt, 1.2 V) and at slow
 (mos_ss, 1.08 V) for every cell; fill and decap cells get the DC supply-current test at both.
 
-All cells are computed once, in parallel threads (the tools are subprocesses), by a module
-fixture; the parametrised tests read its results. Negative tests show that a rewired CDL, a
+The functions of all cells are computed once, in parallel threads (the tools are subprocesses), by a
+module fixture; the parametrised tests read its results. Negative tests show that a rewired CDL, a
 stray transistor in a fill cell and a wrong expected function are each caught.
 """
 
@@ -20,7 +21,7 @@ from siloop.build import build, cell_dir
 from siloop.cells import catalogue
 from siloop.verify.function import (HIGH_MIN, IDD, IZ, LOW_MAX, Row, check_function, default_vdd,
                                     evaluate, judge, vectors)
-from siloop.verify.netgen_cell import netgen_cell, netgen_compare
+from siloop.verify.netgen_cell import netgen_compare
 
 pytestmark = pytest.mark.slow
 
@@ -29,13 +30,9 @@ MOS_CORNERS = ("mos_tt", "mos_ss")      # the Liberty's typ and slow corners
 
 
 def _one(name: str) -> dict:
-    """Netgen and function results of one cell; tool errors are kept, not raised, here."""
+    """Function results of one cell; tool errors are kept, not raised, here."""
     res: dict = {}
     t0 = time.perf_counter()
-    try:
-        res["netgen"] = netgen_cell(name)
-    except Exception as exc:          # reported by the test of this cell
-        res["netgen_error"] = exc
     for corner in MOS_CORNERS:
         try:
             res[corner] = check_function(name, corner)
@@ -53,12 +50,15 @@ def results() -> dict[str, dict]:
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_netgen_match(results, name):
-    res = results[name]
-    if "netgen_error" in res:
-        raise res["netgen_error"]
-    ok, report = res["netgen"]
-    assert ok, f"{name}: Netgen does not match uniquely; see {report}"
+def test_netgen_match(signoff, name):
+    v = signoff.verdict("netgen", name)
+    assert not v.failed, f"{name}: Netgen does not match uniquely ({v.detail})"
+
+
+def _extracted(signoff, name: str):
+    """The batch's Magic netlist of ``name``, after its Netgen verdict is checked to be a match."""
+    assert not signoff.verdict("netgen", name).failed
+    return signoff.batch.work / "netgen" / f"{name}_lvs.spice"
 
 
 @pytest.mark.parametrize("corner", MOS_CORNERS)
@@ -90,11 +90,10 @@ def test_function(results, name, corner):
     assert not errors, f"{name} at {corner}:\n" + "\n".join(errors)
 
 
-def test_wrong_cdl_fails_netgen(results, tmp_path):
+def test_wrong_cdl_fails_netgen(signoff, tmp_path):
     """sl_nor2_1 with gate A and drain Y swapped on one NMOS must not match."""
     name = "sl_nor2_1"
-    assert results[name]["netgen"][0]
-    extracted = cell_dir(name) / "netgen" / f"{name}_lvs.spice"
+    extracted = _extracted(signoff, name)
     cdl = (cell_dir(name) / f"{name}.cdl").read_text()
     line = next(l for l in cdl.splitlines() if l.startswith("MN") and set(l.split()[1:4]) >= {"A", "Y"})
     f = line.split()
@@ -112,11 +111,10 @@ def test_wrong_cdl_fails_netgen(results, tmp_path):
     "XSTRAY VDD VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u",
     "XSTRAY VSS VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u",
 ])
-def test_fill_with_stray_transistor_fails_netgen(results, tmp_path, stray):
+def test_fill_with_stray_transistor_fails_netgen(signoff, tmp_path, stray):
     """A device-less cell is really compared: a stray transistor in its layout fails."""
     name = "sl_fill_1"
-    assert results[name]["netgen"][0]
-    text = (cell_dir(name) / "netgen" / f"{name}_lvs.spice").read_text()
+    text = _extracted(signoff, name).read_text()
     bad = tmp_path / f"{name}_lvs.spice"
     bad.write_text(re.sub(r"^\.ends", stray + "\n.ends", text, count=1, flags=re.M | re.I))
     cdl = (cell_dir(name) / f"{name}.cdl").read_text()
@@ -144,12 +142,11 @@ def test_evaluate_and_thresholds():
     assert len(judge(rows, 1.2)) == 2
 
 
-def test_wrong_width_fails_netgen(results, tmp_path):
+def test_wrong_width_fails_netgen(signoff, tmp_path):
     """Netgen's final line alone passes a W mismatch ("match uniquely with property errors"):
-    netgen_cell's verdict must not."""
+    netgen_compare's verdict must not."""
     name = "sl_nor2_1"
-    assert results[name]["netgen"][0]
-    extracted = cell_dir(name) / "netgen" / f"{name}_lvs.spice"
+    extracted = _extracted(signoff, name)
     cdl = (cell_dir(name) / f"{name}.cdl").read_text()
     line = next(l for l in cdl.splitlines() if l.startswith("MN"))
     wide = re.sub(r"\bw=([\d.]+)u", lambda m: f"w={float(m.group(1)) * 2:.3f}u", line)

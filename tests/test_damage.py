@@ -1,33 +1,38 @@
 """Damage tests: every damaged copy must fail at least one of our checks (and its undamaged original
-must pass that check). Writes build/reports/damage.md, the damage x check matrix, which must be the
-committed docs/reports/damage.md byte for byte (the matrix has no simulated number).
-
-Slow: runs the check ladder (the check a damage is aimed at first, then ring, our deck, kit LVS,
-Netgen, kit DRC; stop at the first catch) on ~200 damaged copies, SILOOP_JOBS (default: one per
-core) at a time; verdicts cached by input hash.
+must pass that check); every control must pass the check it is aimed at. Every check runs on every
+copy, in the one sign-off batch (tests/conftest.py). Writes build/reports/damage.md, the whole
+damage x check matrix, which must be the committed docs/reports/damage.md byte for byte (the
+matrix has no simulated number).
 """
 
 import pytest
 
-from siloop.build import BUILD, build
+from siloop.batch.reach import longest_reach
+from siloop.build import BUILD
 from siloop.cells import catalogue
-from siloop.damage import harness, mutations, report
+from siloop.damage import cdl as cdl_damage
+from siloop.damage import mutations, report
 from siloop.reportcmp import differences
 from siloop.unmet import gate
 
 pytestmark = pytest.mark.slow
-TARGETS = list(catalogue()) + ["sl_case_latch", "sl_abut", "div7"]
+TARGETS = list(catalogue()) + ["sl_case_latch", "sl_abut_strip", "div7"]
+FRESH = BUILD / "reports" / "damage.md"
+WITH_DEVICES = [n for n, s in catalogue().items() if s.devices()]
+LAYOUT_CHECKS = ("deck", "kit_drc")
 
 
 @pytest.fixture(scope="module")
-def outcomes():
-    build("all", quiet=True)
-    res = harness.run(harness.jobs())
-    report.write(res, FRESH)
-    return res
+def outcomes(signoff):
+    r = longest_reach()
+    report.write(signoff.outcomes, signoff.batch.manifest.gap, f"{r.rule} {r.value:g} um", FRESH)
+    return signoff.outcomes
 
 
-FRESH = BUILD / "reports" / "damage.md"
+def _one(outcomes, target, damage):
+    o = next((o for o in outcomes if o.target == target and o.damage == damage), None)
+    assert o is not None and o.applicable, f"{damage} did not run on {target}"
+    return o
 
 
 def test_committed_matrix_is_this_run(outcomes):
@@ -37,11 +42,26 @@ def test_committed_matrix_is_this_run(outcomes):
 
 @pytest.mark.parametrize("target", TARGETS)
 def test_every_damage_caught(outcomes, target):
-    mine = [o for o in outcomes if o.target == target]
+    mine = [o for o in outcomes if o.target == target and not o.control]
     assert mine, f"no damage ran on {target}"
-    bad = [f"{o.damage}: {'survived' if o.caught_by is None else 'undamaged fails ' + o.caught_by}"
-           f" ({o.what})" for o in mine if not o.ok]
+    bad = [f"{o.damage}: survived ({o.what})" for o in mine if not o.ok]
     assert not bad, f"{target}: " + "; ".join(bad)
+
+
+def test_every_check_ran_on_every_copy(outcomes):
+    """The whole matrix: each layout copy has a verdict of the kit DRC and our deck, each copy with
+    a netlist one of the kit LVS and Netgen; no check stopped after an earlier one caught it. A
+    check that ran but could not judge a copy is listed in docs/unmet.md."""
+    undecided = []
+    for o in outcomes:
+        if not o.applicable or o.target == "div7":
+            continue
+        want = set(LAYOUT_CHECKS) | (set() if o.target == "sl_abut_strip" else {"kit_lvs", "netgen"})
+        ran = {c for c, v in o.verdicts.items() if v is not None}
+        assert ran == want, (o.target, o.damage, ran)
+        undecided += [f"{c} on {o.target}/{o.damage}" for c in o.undecided]
+    gate("a verdict of every check on every damaged copy (issue 27)", met=not undecided,
+         measured=f"{len(undecided)} without a verdict: {', '.join(undecided) or 'none'}", rel=0)
 
 
 def test_common_set_on_every_cell(outcomes):
@@ -55,30 +75,74 @@ def test_common_set_on_every_cell(outcomes):
     ("mux2_data_swapped", [n for n in catalogue() if n.startswith("sl_mux2_")]),
     ("ebuf_a_e_swapped", [n for n in catalogue() if n.startswith("sl_ebuf_")]),
     ("div7_tap_moved", ["div7"]),
-    ("ring_gap_psd", list(catalogue()) + ["sl_abut"]),
-    ("ring_gap_nwell", list(catalogue()) + ["sl_abut"]),
+    ("ring_gap_psd", list(catalogue()) + ["sl_abut_strip"]),
+    ("ring_gap_nwell", list(catalogue()) + ["sl_abut_strip"]),
     ("storage_drains_squeezed", ["sl_case_latch"] + [n for n, s in catalogue().items() if s.storage]),
 ])
 def test_special_damage_ran_and_was_caught(outcomes, damage, targets):
     assert targets, f"{damage}: no target in the catalogue"
     for t in targets:
-        o = next((o for o in outcomes if o.target == t and o.damage == damage), None)
-        assert o is not None and o.applicable, f"{damage} did not run on {t}"
+        o = _one(outcomes, t, damage)
         assert o.ok, f"{damage} on {t}: {o.caught_by} ({o.what})"
 
 
-def test_storage_squeeze_caught_by_our_deck_alone(outcomes):
-    """The squeezed latch is the same circuit: only the spacing rule may see it."""
+def test_storage_squeeze_caught_by_our_deck_not_by_lvs(outcomes):
+    """The squeezed latch is the same circuit: our spacing rule sees it, neither LVS does."""
     for o in outcomes:
         if o.damage == "storage_drains_squeezed":
-            assert o.caught_by == "deck" and "STOR.a" in o.verdicts[-1].extra, (o.target, o.verdicts)
+            assert "deck" in o.caught_by and "STOR.a" in o.verdicts["deck"].counts, (o.target, o.verdicts)
+            assert not o.verdicts["kit_lvs"].failed and not o.verdicts["netgen"].failed, (o.target, o.verdicts)
 
 
 def test_ring_gaps_caught_by_ring_rules(outcomes):
     for o in outcomes:
         if o.damage.startswith("ring_gap_"):
-            assert o.caught_by == "deck" and any(k.startswith("RING.") for k in o.verdicts[-1].extra), \
+            assert "deck" in o.caught_by and any(k.startswith("RING.") for k in o.verdicts["deck"].counts), \
                 (o.target, o.damage, o.verdicts)
+
+
+@pytest.mark.parametrize("damage,check", [("w_kit_lvs_past", "kit_lvs"), ("w_netgen_past", "netgen"),
+                                          ("ports_swapped", "kit_lvs")])
+def test_lvs_only_damages(outcomes, damage, check):
+    """On every cell with transistors: the LVS it is aimed at catches it; the layout checks, which
+    see the same layout, pass it."""
+    for name in WITH_DEVICES:
+        o = _one(outcomes, name, damage)
+        assert check in o.caught_by, (name, damage, o.verdicts)
+        assert not any(o.verdicts[c].failed for c in LAYOUT_CHECKS), (name, damage, o.verdicts)
+
+
+def test_port_swap_passes_netgen(outcomes):
+    """Netgen binds pins by name: a .SUBCKT port swap with the body unchanged matches there (the
+    matrix says so); the batched kit LVS is what catches it."""
+    for name in WITH_DEVICES:
+        assert not _one(outcomes, name, "ports_swapped").verdicts["netgen"].failed, name
+
+
+def test_per_cell_kit_lvs_cannot_see_a_port_swap(outcomes, tmp_path):
+    """What the matrix says of a per-cell LVS, measured: the kit's run_lvs.py on sl_nor2_1 alone
+    against its port-swapped CDL says the netlists match (it binds pins by name)."""
+    from siloop.build import cell_dir
+    from siloop.verify.lvs import run_lvs
+    assert "kit_lvs" in _one(outcomes, "sl_nor2_1", "ports_swapped").caught_by
+    d = cell_dir("sl_nor2_1")
+    cdl, _ = cdl_damage.ports_swapped(d / "sl_nor2_1.cdl", tmp_path)
+    assert run_lvs(d / "sl_nor2_1.gds", cdl, "sl_nor2_1", tmp_path / "lvs").matched
+
+
+@pytest.mark.parametrize("control", list(cdl_damage.CONTROLS))
+def test_controls_pass_their_lvs(outcomes, control):
+    """W just inside a setup's tolerance: that setup matches it on every cell with transistors."""
+    for name in WITH_DEVICES:
+        o = _one(outcomes, name, control)
+        assert o.ok, (name, control, o.verdicts)
+
+
+def test_netgen_control_is_caught_by_the_tighter_kit_lvs(outcomes):
+    """0.9 % more W is inside Netgen's 1 % and far past the kit deck's 1e-6: the kit LVS fails it."""
+    for name in WITH_DEVICES:
+        o = _one(outcomes, name, "w_netgen_inside")
+        assert o.verdicts["kit_lvs"].failed, (name, o.verdicts)
 
 
 # The damage kinds of SPEC.md's CI contract (item 8), by the damage names that make them. A kind
@@ -90,6 +154,8 @@ CONTRACT_KINDS = {
     "an inner node cut": ("inner_node_cut",),
     "a LEF pin moved off its shape": ("lef_pin_moved",),
     "a Liberty delay halved": ("liberty_delay_halved",),
+    "a device's W just past an LVS setup's tolerance (LVS alone)": ("w_kit_lvs_past", "w_netgen_past"),
+    "two ports swapped in a .SUBCKT line (LVS alone)": ("ports_swapped",),
 }
 
 

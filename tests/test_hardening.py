@@ -1,44 +1,37 @@
-"""Our hardening deck (tech/klayout/siloop_hardening.drc): clean on every cell and the abutment
-array, reads its values from rules/hardening.toml, and fires on the synthetic storage case when the
-table asks for more than the layout gives.
+"""Our hardening deck (tech/klayout/siloop_hardening.drc): clean on every cell, the abutment pair
+array and strip and the storage case (their verdicts in the sign-off batch, tests/conftest.py),
+reads its values from rules/hardening.toml, and fires on the synthetic storage case when the table
+asks for more than the layout gives.
 
-Slow: runs KLayout in batch on every cell.
+Slow: runs KLayout in batch.
 """
 
 import os
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from siloop.build import BUILD, build
+from siloop.build import build
 from siloop.cells import catalogue
-from siloop.damage.cases import array_target, storage_case
+from siloop.damage.cases import storage_case
+from siloop.signoff import ARRAY
 from siloop.template import HARDENING
-from siloop.verify.hardening import DECK, hardening_cell, run_hardening
+from siloop.verify.hardening import DECK, run_hardening
 
 pytestmark = pytest.mark.slow
 CELLS = list(catalogue())
-JOBS = int(os.environ.get("SILOOP_JOBS", "0")) or os.cpu_count() or 1     # KLayout runs, one per core
-
-
-@pytest.fixture(scope="module")
-def deck_results():
-    build("all", quiet=True)
-    with ThreadPoolExecutor(JOBS) as ex:
-        return dict(zip(CELLS, ex.map(hardening_cell, CELLS)))
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_deck_clean_on_cell(deck_results, name):
-    r = deck_results[name]
-    assert r.total == 0, f"{name}: hardening deck {r.counts}"
+def test_deck_clean_on_cell(signoff, name):
+    v = signoff.verdict("deck", name)
+    assert not v.failed, f"{name}: hardening deck {v.detail}"
 
 
-def test_deck_clean_on_abutment_array(deck_results):
-    a = array_target()
-    r = run_hardening(a.gds, a.name, BUILD / "abut" / "hardening")
-    assert r.total == 0, f"abutment array: hardening deck {r.counts}"
+@pytest.mark.parametrize("name", [ARRAY, "sl_abut_strip", "sl_case_latch"])
+def test_deck_clean_on_arrays_and_case(signoff, name):
+    v = signoff.verdict("deck", name)
+    assert not v.failed, f"{name}: hardening deck {v.detail}"
 
 
 def _table(tmp_path, **values):
@@ -118,15 +111,12 @@ def test_cli_unknown_cell_fails():
     assert p.stderr.strip().count("\n") == 0 and "unknown cell" in p.stderr
 
 
-def test_storage_case_is_kit_clean(tmp_path):
-    """The synthetic latch is a real layout: kit DRC clean and kit LVS matched against its CDL."""
-    from siloop.verify.drc import run_drc
-    from siloop.verify.lvs import run_lvs
-    c = storage_case()
-    drc = run_drc(c.gds, c.name, tmp_path / "drc")
-    assert drc.total == 0, drc.counts
-    lvs = run_lvs(c.gds, c.cdl, c.name, tmp_path / "lvs")
-    assert lvs.matched, lvs.reason
+def test_storage_case_is_kit_clean(signoff):
+    """The synthetic latch is a real layout: kit DRC clean and kit LVS matched against its CDL
+    (its verdicts in the sign-off batch)."""
+    drc, lvs = signoff.verdict("kit_drc", "sl_case_latch"), signoff.verdict("kit_lvs", "sl_case_latch")
+    assert not drc.failed, drc.detail
+    assert not lvs.failed, lvs.detail
 
 
 def test_storage_rule_pairs_drains_of_one_cell_only(tmp_path):

@@ -11,6 +11,7 @@ from __future__ import annotations
 import hashlib
 import json
 import os
+import pickle
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -82,8 +83,23 @@ def build_one(name: str) -> tuple[str, bool, float]:
     if verilog is not None:
         write_atomic(d / f"{name}.v", verilog.verilog(spec))
     write_atomic(d / "layout.json", json.dumps({"width": lay.width, "sites": lay.sites}) + "\n")
+    write_atomic(d / "layout.pickle", pickle.dumps(lay))
     write_atomic(stamp, key + "\n")
     return name, True, time.perf_counter() - t0
+
+
+def built_layout(name: str):
+    """The generator's Layout of ``name`` as its last build drew it (build/cells/<name>/layout.pickle,
+    kept while its inputs are unchanged), else drawn again: the search takes seconds a cell."""
+    d = cell_dir(name)
+    stamp, saved = d / "inputs.hash", d / "layout.pickle"
+    if stamp.is_file() and saved.is_file() and stamp.read_text().strip() == inputs_hash(name):
+        try:
+            return pickle.loads(saved.read_bytes())
+        except (pickle.UnpicklingError, EOFError, AttributeError, ImportError):
+            pass
+    from .layout.cell import generate
+    return generate(cellmod.get(name))
 
 
 def names_for(target: str) -> list[str]:
@@ -109,8 +125,7 @@ def build(target: str, jobs: int | None = None, quiet: bool = False) -> list[str
 
 
 def library_layouts():
-    from .layout.cell import generate
-    return [generate(s) for s in cellmod.catalogue().values()]
+    return [built_layout(n) for n in cellmod.catalogue()]
 
 
 def library_key() -> str:

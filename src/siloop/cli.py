@@ -70,7 +70,7 @@ def _hardening(args: argparse.Namespace) -> None:
 
 def _damage(args: argparse.Namespace) -> None:
     from .damage import command
-    for line in command.run(args.cells, jobs=args.jobs, quiet=args.quiet):
+    for line in command.run(args.cells, quiet=args.quiet):
         print(line)
 
 
@@ -173,13 +173,14 @@ def build_parser() -> argparse.ArgumentParser:
 
     dm = sub.add_parser(
         "damage", help="damage tests: every damaged copy must fail one of our checks",
-        description="Apply the damage set to copies of the built cells, the abutment array and the div7 "
-                    "definition under build/damage/; run the check each damage is aimed at, then the others "
-                    "cheapest first (ring, our deck, kit LVS, Netgen, kit DRC), until one fails; write "
-                    "docs/reports/damage.md. Non-zero exit if any damage survives.")
-    dm.add_argument("--cells", default=None, help="comma list of cells (default: all, plus array, storage case, div7; "
-                                                   "the report is written only for the full run)")
-    _parallel(dm, "$SILOOP_JOBS or nproc")
+        description="Apply the damage set to copies of the built cells, the abutment strip, the storage "
+                    "case and the div7 definition under build/damage/; put every copy and every undamaged "
+                    "cell in one batch and run the kit DRC, the kit LVS, our deck and Magic + Netgen once "
+                    "over it (every check on every copy); write docs/reports/damage.md. Non-zero exit if "
+                    "any damage survives or a control fails.")
+    dm.add_argument("--cells", default=None, help="comma list of cells (default: all, plus strip, storage case, div7 "
+                                                   "and the pair array; the report is written only for the full run)")
+    dm.add_argument("--quiet", action="store_true", help="no progress lines")
     dm.set_defaults(func=_damage)
 
     li = sub.add_parser(

@@ -301,8 +301,17 @@ def _group(name: str) -> str:
     return name.split(".", 1)[0]
 
 
-def collect(kit: Path) -> dict[str, Entry]:
-    """All rules of GROUPS from the kit deck, by deck rule name."""
+def checked_rules(kit: Path) -> dict[str, Entry]:
+    """Every rule a run without density or antenna checks (an output of the main deck's rule files
+    or of the extra deck), whatever its group, by deck rule name."""
+    deck = _deck_dir(kit)
+    values = _read_json(deck)
+    run = set(_main_outputs(deck, values)) | set(_maximal_rules(deck))
+    return {n: e for n, e in collect(kit, groups=None).items() if n in run}
+
+
+def collect(kit: Path, groups: tuple[str, ...] | None = GROUPS) -> dict[str, Entry]:
+    """All rules of ``groups`` (None: every group) from the kit deck, by deck rule name."""
     deck = _deck_dir(kit)
     values = _read_json(deck)
     main = _main_outputs(deck, values)
@@ -314,7 +323,7 @@ def collect(kit: Path) -> dict[str, Entry]:
         if isinstance(raw, bool) or not isinstance(raw, (int, float)):
             continue  # e.g. LBE_h = "No value"
         name = by_norm.get(_norm(_json_name(key)), _json_name(key))
-        if _group(name) not in GROUPS:
+        if groups is not None and _group(name) not in groups:
             continue
         src = f"{JSON_REL}:{key}"
         if name in main or name in maximal:
@@ -340,7 +349,7 @@ def collect(kit: Path) -> dict[str, Entry]:
                 extra_val = maximal[name].value
         entries[name] = Entry(name, float(raw), unit, desc, src, extra_src, extra_val)
     for name, e in maximal.items():
-        if name not in entries and _group(name) in GROUPS:
+        if name not in entries and (groups is None or _group(name) in groups):
             entries[name] = e
     return entries
 

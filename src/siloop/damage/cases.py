@@ -1,4 +1,4 @@
-"""Targets the damage harness works on: catalogue cells, the synthetic storage case, the abutment array.
+"""Targets the damage harness works on: catalogue cells, the synthetic storage case, the abutment strip.
 
 A target is a GDS + CDL pair with its top cell and (for cells) its CellSpec and generated Layout,
 which tell the damage operations where each net's shapes are. The synthetic storage case
@@ -63,19 +63,32 @@ def storage_case() -> Target:
 
 def cell_target(name: str) -> Target:
     """A built catalogue cell (run `siloop build` first)."""
+    from siloop.build import built_layout
     from siloop.cells import get
-    from siloop.layout.cell import generate
     spec = get(name)
     d = cell_dir(name)
     gds = d / f"{name}.gds"
     if not gds.is_file():
         raise SiloopError(f"{name} is not built: run `siloop build {name}`")
-    return Target(name, gds, d / f"{name}.cdl", spec, generate(spec))
+    return Target(name, gds, d / f"{name}.cdl", spec, built_layout(name))
 
 
-def array_target() -> Target:
-    """The abutment array of every catalogue cell (R0 and MX rows), as the kit DRC test builds it."""
-    from siloop.abut import abut_gds
+def strip_target() -> Target:
+    """The abutment strip of every catalogue cell (``abut.strip``: an R0 row and an MX row sharing
+    VDD), which the ring-gap damages cut into; the full pair array is signed off undamaged."""
+    from siloop.abut import strip
     from siloop.cells import catalogue
-    gds = abut_gds({n: cell_dir(n) / f"{n}.gds" for n in catalogue()}, BUILD / "abut" / "sl_abut.gds")
-    return Target("sl_abut", gds, None)
+    gds = strip({n: cell_dir(n) / f"{n}.gds" for n in catalogue()}, BUILD / "abut" / "sl_abut_strip.gds")
+    return Target("sl_abut_strip", gds, None)
+
+
+def member_of(t: Target, name: str | None = None, gds: Path | None = None, cdl: Path | None = None):
+    """``t`` (or a damaged copy of it: another GDS or CDL) as a batch member named ``name``."""
+    from siloop.batch.members import Member
+    from siloop.verify.hardening import catalogue_pairs
+    spec = t.spec
+    cdl = cdl or t.cdl
+    return Member(name or t.name, gds or t.gds, t.name, cdl,
+                  tuple(spec.ports) if spec and cdl else (),
+                  bool(spec.devices()) if spec else True,
+                  tuple(tuple(p) for p in spec.storage) if spec else tuple(catalogue_pairs()))

@@ -1,4 +1,5 @@
-"""`siloop damage`: run the damage matrix, write docs/reports/damage.md, fail if any damage survives."""
+"""`siloop damage`: the sign-off batch with every damaged copy; writes docs/reports/damage.md
+(the whole matrix, on a full run) and fails if any damage survives or any control fails."""
 
 from __future__ import annotations
 
@@ -9,16 +10,20 @@ from siloop.errors import SiloopError
 from . import harness, report
 
 
-def run(cells: str | None = None, jobs: int | None = None, quiet: bool = False) -> list[str]:
+def run(cells: str | None = None, quiet: bool = False) -> list[str]:
+    from siloop import signoff
+    from siloop.batch.reach import longest_reach
     names = [c for c in cells.split(",") if c] if cells else None
     t0 = time.perf_counter()
-    results = harness.run(harness.jobs(names, extras=names is None), workers=jobs, quiet=quiet)
-    path = report.write(results) if names is None else None
-    surv = harness.survivors(results)
-    if surv:
-        raise SiloopError(f"{len(surv)} damage(s) survived every check: "
-                          + ", ".join(f"{o.target}/{o.damage}" for o in surv[:8]))
-    out = [f"{len(results)} damage(s), every applicable one caught ({time.perf_counter() - t0:.0f} s)"]
+    s = signoff.run(names, quiet=quiet)
+    r = longest_reach()
+    path = report.write(s.outcomes, s.batch.manifest.gap, f"{r.rule} {r.value:g} um") if names is None else None
+    bad = harness.survivors(s.outcomes)
+    if bad:
+        raise SiloopError(f"{len(bad)} damage(s) survived every check or control(s) failed: "
+                          + ", ".join(f"{o.target}/{o.damage}" for o in bad[:8]))
+    out = [f"{len(s.outcomes)} damage(s) and control(s), every applicable damage caught, every control "
+           f"passed ({time.perf_counter() - t0:.0f} s)"]
     if path:
         out.append(f"wrote {path}")
     return out

@@ -1,37 +1,57 @@
-"""Run every damage through the check ladder (the check it is aimed at first, then the others
-cheapest first; stop at the first catch), in parallel.
+"""The damage matrix: every damage and every control through every check, in one batch.
 
-For each damage: write the damaged copy under build/damage/<target>/<damage>/, run the checks
-(``order_for``) until one fails on it, then run that same check on the undamaged target, which must
-pass (else the catch proves nothing). A damage no check catches survives: `run` reports it and the
-test fails. Verdicts are cached by input hash, so a re-run only redoes what changed.
+Each job writes its damaged copy under build/damage/<target>/<damage>/: a GDS (a geometric edit,
+``mutations``), a CDL (``cdl``: a W past an LVS tolerance, two ports swapped) or a divider
+definition (div7). A copy of a layout becomes a batch member named ``<target>__<damage>``; the
+sign-off batch (``siloop.signoff``) holds it beside its undamaged target, and each check runs once
+over the whole batch. For every damage and every check the matrix then holds:
+
+* caught: the check fails on the damaged copy and passes on its undamaged target;
+* caught, but the undamaged target fails it too (proves nothing, so it does not count);
+* pass: the check ran and did not see the damage;
+* n/a: the check does not apply (the ring check to layouts, LVS to arrays, the layout checks to
+  a divider definition);
+* no verdict: the check could not judge this copy (a tool hung on it): neither a catch nor a pass.
+
+A damage survives when no check catches it. A control (a W just inside an LVS tolerance) is not a
+damage: it must pass the check it is aimed at.
 """
 
 from __future__ import annotations
 
 import os
-import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from siloop.build import BUILD
-from siloop.verify.hardening import catalogue_pairs
+from siloop.errors import SiloopError
 
+from . import cdl as cdl_damage
 from . import gdsops, mutations
-from .cases import Target, array_target, cell_target, storage_case
-from .checks import ORDER, Case, Verdict, run_check
+from .cases import Target, cell_target, member_of, storage_case, strip_target
 
 WORK = BUILD / "damage"
+CHECKS = ("ring", "deck", "kit_drc", "kit_lvs", "netgen")
+
+
+@dataclass
+class Made:
+    """What a job made: a batch member (a damaged layout or netlist) or a divider definition."""
+
+    what: str
+    member: object | None = None          # siloop.batch.members.Member
+    divider: object | None = None
 
 
 @dataclass
 class Job:
-    """One damage on one target."""
+    """One damage (or control) on one target."""
 
     target: str
     damage: str
-    make: object                       # callable(out_dir) -> (damaged Case, undamaged Case, description)
+    make: object                          # callable(out_dir) -> Made
+    control: str | None = None            # the check a control must pass
 
 
 @dataclass
@@ -39,131 +59,156 @@ class Outcome:
     target: str
     damage: str
     what: str = ""
-    verdicts: list[Verdict] = field(default_factory=list)
-    caught_by: str | None = None
-    baseline_ok: bool = True
+    control: str | None = None
     applicable: bool = True
-    seconds: float = 0.0
+    verdicts: dict[str, object] = field(default_factory=dict)   # check -> MemberVerdict | None (n/a)
+    baseline_ok: dict[str, bool] = field(default_factory=dict)  # check -> undamaged target passes
+
+    @property
+    def caught_by(self) -> list[str]:
+        return [c for c in CHECKS if (v := self.verdicts.get(c)) is not None and not v.error
+                and v.failed and self.baseline_ok.get(c)]
+
+    @property
+    def undecided(self) -> list[str]:
+        """The checks that gave no verdict on this copy."""
+        return [c for c in CHECKS if (v := self.verdicts.get(c)) is not None and v.error]
 
     @property
     def ok(self) -> bool:
-        return not self.applicable or (self.caught_by is not None and self.baseline_ok)
-
-
-def _case(t: Target, work, gds=None) -> Case:
-    spec = t.spec
-    return Case(name=t.name, work=work, gds=gds or t.gds, cdl=t.cdl,
-                devices=bool(spec.devices()) if spec else True,
-                pairs=tuple(spec.storage) if spec else tuple(catalogue_pairs()))   # the array: every cell's
+        if not self.applicable:
+            return True
+        if self.control:
+            v = self.verdicts.get(self.control)
+            return v is not None and not v.error and not v.failed
+        return bool(self.caught_by)
 
 
 def _gds_job(t: Target, dname: str, fn) -> Job:
-    def make(out):
+    def make(out: Path) -> Made:
         lib, cell = gdsops.load(t.gds, t.name)
         what = fn(t, cell)
         gds = gdsops.save(lib, out / f"{t.name}.gds")
-        return _case(t, out, gds), _case(t, WORK / t.name / "_undamaged"), what
+        return Made(what, member_of(t, f"{t.name}__{dname}", gds=gds))
     return Job(t.name, dname, make)
+
+
+def _cdl_job(t: Target, dname: str, fn, control: str | None = None) -> Job:
+    def make(out: Path) -> Made:
+        try:
+            path, what = fn(t.cdl, out)
+        except cdl_damage.NotApplicable as exc:
+            raise mutations.NotApplicable(str(exc)) from None
+        return Made(what, member_of(t, f"{t.name}__{dname}", cdl=path))
+    return Job(t.name, dname, make, control)
 
 
 def _storage_job(t: Target) -> Job:
     """Drains closer: the spec redrawn without its diffusion breaks, else (no break to remove, as
     in sl_dff) one drain's diffusion grown toward its partner in the GDS."""
-    def make(out):
+    name = f"{t.name}__storage_drains_squeezed"
+
+    def make(out: Path) -> Made:
         try:
             d = mutations.storage_squeezed(t, out)
         except mutations.NotApplicable:
             lib, cell = gdsops.load(t.gds, t.name)
             what = mutations.storage_drain_grown(t, cell)
-            gds = gdsops.save(lib, out / f"{t.name}.gds")
-            return _case(t, out, gds), _case(t, WORK / t.name / "_undamaged"), what
-        return _case(d, out), _case(t, WORK / t.name / "_undamaged"), \
-            "diffusion breaks between the storage drains removed (same circuit, drains closer)"
+            return Made(what, member_of(t, name, gds=gdsops.save(lib, out / f"{t.name}.gds")))
+        return Made("diffusion breaks between the storage drains removed (same circuit, drains closer)",
+                    member_of(t, name, gds=d.gds, cdl=d.cdl))
     return Job(t.name, "storage_drains_squeezed", make)
 
 
 def _div7_job() -> Job:
-    def make(out):
+    def make(out: Path) -> Made:
         from siloop.ring import divider
         bad, good = mutations.div7_tap_moved(), divider(7)
-        return (Case("div7", out, divider=bad), Case("div7", WORK / "div7" / "_undamaged", divider=good),
-                f"NOR taps Q{list(bad.nor_inputs)} instead of Q{list(good.nor_inputs)}")
+        return Made(f"NOR taps Q{list(bad.nor_inputs)} instead of Q{list(good.nor_inputs)}", divider=bad)
     return Job("div7", "div7_tap_moved", make)
 
 
-def jobs(cells: list[str] | None = None, extras: bool = True) -> list[Job]:
-    """All damages: the common set and the specials on every cell, the storage case, array, div7."""
+def targets(cells: list[str] | None = None, extras: bool = True) -> list[Target]:
+    """The undamaged targets: catalogue cells (all, or ``cells``), the storage case, the strip."""
     from siloop.cells import catalogue
     names = list(catalogue()) if cells is None else cells
+    out = [cell_target(n) for n in names]        # the generator is not thread-safe
+    if extras:
+        out += [storage_case(), strip_target()]
+    return out
+
+
+def jobs(tgts: list[Target], extras: bool = True) -> list[Job]:
+    """All damages and controls on ``tgts`` (and div7 with ``extras``)."""
     out: list[Job] = []
-    for n in names:
-        t = cell_target(n)
-        for dname, fn in {**mutations.COMMON, **mutations.specials(n)}.items():
-            out.append(_gds_job(t, dname, fn))
+    for t in tgts:
+        if t.spec is None:                       # the abutment strip: ring gaps only
+            out += [_gds_job(t, d, fn) for d, fn in mutations.GAPS.items()]
+            continue
+        if t.name in _catalogue():
+            out += [_gds_job(t, d, fn) for d, fn in {**mutations.COMMON, **mutations.specials(t.name)}.items()]
+            if t.spec.devices():
+                out += [_cdl_job(t, d, fn) for d, fn in cdl_damage.DAMAGES.items()]
+                out += [_cdl_job(t, d, fn, check) for d, (fn, check) in cdl_damage.CONTROLS.items()]
         if t.spec.storage:
             out.append(_storage_job(t))
     if extras:
-        out.append(_storage_job(storage_case()))
-        arr = array_target()
-        for dname, fn in mutations.GAPS.items():
-            out.append(_gds_job(arr, dname, fn))
         out.append(_div7_job())
     return out
 
 
-def order_for(damage: str, devices: bool = True) -> tuple[str, ...]:
-    """The checks a damage meets: the one it is aimed at (mutations.AIMED), then the rest
-    cheapest first (checks.ORDER). A cell without transistors (fill, decap ring) has no circuit
-    for the kit LVS to compare: what a damage changes there is its rails and ring, our deck's."""
-    aim = mutations.AIMED.get(damage)
-    if aim == "kit_lvs" and not devices:
-        aim = "deck"
-    return ((aim,) if aim else ()) + tuple(c for c in ORDER if c != aim)
+def _catalogue() -> set[str]:
+    from siloop.cells import catalogue
+    return set(catalogue())
 
 
-def run_job(job: Job) -> Outcome:
-    """Damage, then checks (``order_for``) until one catches; then the baseline of that check."""
-    t0 = time.perf_counter()
-    o = Outcome(job.target, job.damage)
-    out = WORK / job.target / job.damage
-    try:
-        bad, good, o.what = job.make(out)
-    except mutations.NotApplicable as exc:
-        o.applicable, o.what = False, f"n/a: {exc}"
-        return o
-    for check in order_for(job.damage, bad.devices):
-        v = run_check(check, bad)
-        if v.caught is None:
+def make_all(job_list: list[Job]) -> list[tuple[Job, Made | None, str]]:
+    """Run every job's ``make`` (in parallel); (job, made or None if not applicable, why not)."""
+    def one(job: Job):
+        try:
+            return job, job.make(WORK / job.target / job.damage), ""
+        except mutations.NotApplicable as exc:
+            return job, None, f"n/a: {exc}"
+    with ThreadPoolExecutor(os.cpu_count() or 1) as ex:
+        return list(ex.map(one, job_list))
+
+
+def judge(made: list[tuple[Job, Made | None, str]], batch, checks: tuple[str, ...] = CHECKS) -> list[Outcome]:
+    """Outcomes of every job from the batch's verdicts (``batch.of(check, member)``)."""
+    from siloop.ring import check as ring_check, divider
+    out = []
+    for job, m, why in made:
+        o = Outcome(job.target, job.damage, control=job.control)
+        if m is None:
+            o.applicable, o.what = False, why
+            out.append(o)
             continue
-        o.verdicts.append(v)
-        if v.caught:
-            o.caught_by = check
-            base = run_check(check, good)
-            o.baseline_ok = base.caught is False
-            break
-    o.seconds = time.perf_counter() - t0
-    return o
-
-
-def run(job_list: list[Job], workers: int | None = None, quiet: bool = False) -> list[Outcome]:
-    """Run the jobs in parallel (SILOOP_JOBS workers, default one per core: each check is one
-    single-threaded KLayout, Magic or Netgen process), progress on stderr."""
-    workers = workers or int(os.environ.get("SILOOP_JOBS", "0")) or os.cpu_count() or 1
-    results: list[Outcome] = []
-    with ThreadPoolExecutor(max_workers=workers) as ex:
-        for i, o in enumerate(ex.map(run_job, job_list), 1):
-            results.append(o)
-            if not quiet:
-                status = ("n/a" if not o.applicable else f"caught by {o.caught_by}" if o.caught_by
-                          else "SURVIVED")
-                if o.caught_by and not o.baseline_ok:
-                    status += " (but the undamaged input fails it too)"
-                print(f"[{i}/{len(job_list)}] {o.target} {o.damage}: {status} ({o.seconds:.1f} s)",
-                      file=sys.stderr)
-    return results
+        o.what = m.what
+        for c in checks:
+            if c == "ring":
+                if m.divider is None:
+                    o.verdicts[c] = None
+                    continue
+                from siloop.batch.verdict import MemberVerdict
+                _, bad = ring_check(m.divider)
+                _, good = ring_check(divider(7))
+                o.verdicts[c] = MemberVerdict(c, job.target, bool(bad), "; ".join(bad)[:200])
+                o.baseline_ok[c] = not good
+                continue
+            if m.member is None:
+                o.verdicts[c] = None
+                continue
+            v, base = batch.of(c, m.member.name), batch.of(c, job.target)
+            if v is None:
+                o.verdicts[c] = None
+                continue
+            if base is None:
+                raise SiloopError(f"{c}: no verdict for the undamaged {job.target}")
+            o.verdicts[c] = v              # undecided (v.error) is neither a catch nor a pass
+            o.baseline_ok[c] = not base.decided().failed
+        out.append(o)
+    return out
 
 
 def survivors(results: list[Outcome]) -> list[Outcome]:
     return [o for o in results if not o.ok]
-
-

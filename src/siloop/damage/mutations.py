@@ -2,7 +2,7 @@
 
 Common set (every cell): cont_removed, m1_open, m1_short, wrong_device, pin_shifted,
 ring_segment_removed. Specials: ring_gap_psd / ring_gap_nwell (a gap cut into one guard ring;
-cells with transistors and the abutment array), mux2_data_swapped, ebuf_a_e_swapped,
+cells with transistors and the abutment strip), mux2_data_swapped, ebuf_a_e_swapped,
 storage_drains_squeezed (spec level: diffusion breaks between a storage pair removed, the same
 circuit with the drains moved inside the spacing rule; on cells with no such break, one storage
 drain's diffusion grown toward its partner at GDS level) and div7_tap_moved (divider level).
@@ -252,15 +252,6 @@ COMMON = {
     "ring_segment_removed": ring_segment_removed,
 }
 GAPS = {"ring_gap_psd": ring_gap_psd, "ring_gap_nwell": ring_gap_nwell}
-
-# The check each damage is aimed at: it meets that one first, then the others cheapest first
-# (harness.run_job). A changed circuit is the kit LVS's to see, a broken ring our deck's: running
-# the deck first on a removed contact only ever showed 'pass', at 3.5 CPU-s a cell.
-AIMED = {"cont_removed": "kit_lvs", "m1_open": "kit_lvs", "m1_short": "kit_lvs",
-         "wrong_device": "kit_lvs", "pin_shifted": "kit_lvs", "mux2_data_swapped": "kit_lvs",
-         "ebuf_a_e_swapped": "kit_lvs", "ring_segment_removed": "deck", "ring_gap_psd": "deck",
-         "ring_gap_nwell": "deck", "storage_drains_squeezed": "deck", "div7_tap_moved": "ring"}
-
 
 def specials(name: str) -> dict:
     """Damages beyond the common set that apply to cell ``name``."""

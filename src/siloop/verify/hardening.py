@@ -65,8 +65,8 @@ def run_command(target: str, top: str | None = None) -> list[str]:
             raise SiloopError("a GDS file needs --top CELL")
         runs = [(top, lambda: run_hardening(Path(target), top, BUILD / "hardening" / top))]
     elif target == "array":
-        from siloop.damage.cases import array_target
-        runs = [("sl_abut", lambda: run_hardening(array_target().gds, "sl_abut", BUILD / "abut" / "hardening"))]
+        from siloop.signoff import ARRAY, array_member
+        runs = [(ARRAY, lambda: run_hardening(array_member().gds, ARRAY, BUILD / "abut" / "hardening"))]
     else:
         names = list(catalogue()) if target == "all" else [target]
         runs = [(n, lambda n=n: hardening_cell(n)) for n in names]

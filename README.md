@@ -1,6 +1,46 @@
 # siloop
 
-Set-up on a fresh machine (Debian, the kit in `$PDK_ROOT/ihp-sg13g2`, EDA tools on PATH):
+siloop is an upset-tolerant standard-cell library for the IHP SG13G2 130 nm open process kit
+(`$PDK_ROOT/ihp-sg13g2`), and the Python tool that draws, verifies, characterises and strike-tests
+it. Every cell carries a closed pSD tap ring round its NMOS and an NWell tap ring round its PMOS,
+tied to the rails; hardening comes from rings, spacing and redundancy, each value justified in
+`rules/hardening.toml` by a strike result. The mission is `../shared/SPEC.md`.
+
+## The cells
+
+| family | cells | beside the kit's |
+|---|---|---|
+| inverters, buffers | sl_inv_1, sl_inv_2, sl_inv_4, sl_buf_2, sl_buf_4 | sg13g2_inv_*, sg13g2_buf_* |
+| logic | sl_nor2_1, sl_nor3_1, sl_nor4_1, sl_and2_1 | sg13g2_nor*_1, sg13g2_and2_1 |
+| multiplexers | sl_mux2_1, sl_mux2_2, sl_mux2_4, sl_mux4_1 | sg13g2_mux2_*, sg13g2_mux4_1 |
+| flip-flops (D, positive edge, no reset) | sl_dff_1, sl_dff_2 | sg13g2_dfrbpq_1/2 |
+| tristates (enable high) | sl_ebuf_2, sl_ebuf_4, sl_ebuf_8, sl_einv_2, sl_einv_4 | sg13g2_ebufn_*, sg13g2_einvn_* |
+| ties, fill, decap | sl_tiehi, sl_tielo, sl_fill_1, sl_fill_2, sl_fill_4, sl_decap_4 | sg13g2_tie*, sg13g2_fill_*, sg13g2_decap_4 |
+
+One template for all: rows 5.04 um high (12 tracks of 0.42 um) on our own SITE `siloop_site`,
+0.48 um wide; VDD and VSS rails and the signal pins on Metal1, pins on the site grid
+(`docs/template.md` derives every number from the kit's rules). The rows do not abut the kit's
+3.78 um `sg13g2_stdcell`. Each cell's datasheet (`docs/datasheets/`) sets its area, delay, power
+and critical charge beside its kit cell; `docs/reports/cells.md` its area and sign-off status.
+
+## Views
+
+| view | where |
+|---|---|
+| LEF (SITE and macros; read after the kit's `sg13g2_tech.lef`) | `lib/siloop.lef` |
+| Liberty, typ / slow / fast | `lib/siloop_typ.lib`, `lib/siloop_slow.lib`, `lib/siloop_fast.lib` |
+| Verilog with `specify` delays | `lib/siloop.v` |
+| CDL (transistor netlists) | `lib/siloop.cdl` |
+| GDS | `build/siloop.gds` (written by `make`; GDS is never committed) |
+
+In a block: `make shuttle` places and routes the demo block (`blocks/divbank/`) with
+OpenROAD-flow-scripts on our own platform, written into `build/shuttle/platform` (config.mk,
+PDN, tracks, tap and fill settings for our SITE), which a block of your own can take as its
+`PLATFORM_DIR`.
+
+## Set-up
+
+On a fresh machine (Debian, the kit in `$PDK_ROOT/ihp-sg13g2`, EDA tools on PATH):
 
 ```sh
 make          # install (a .venv with the package) and build the library into build/
@@ -12,7 +52,78 @@ the reports in `docs/reports/` are compared with what they regenerate, and only 
 (`make publish`) copies them over. Figures not met yet stand in one list, `docs/unmet.md`, which
 `.ci/run` prints at the end of every run; `make release` refuses while it holds a row.
 
-Times, measured 2026-12-17 on this 8-core machine with `make speed` (`bench/speed.py`: the engine
+## How a cell is signed off: one batch, one run of each tool
+
+Every built cell, the abutment arrays, the synthetic storage latch and every damaged copy of the
+damage tests (about 360 layouts) stand in one batch (`src/siloop/signoff.py`, `src/siloop/batch/`),
+each under its own cell name, and each tool runs once over the whole batch:
+
+- placement: members stand 160 um apart, more than the longest reach of any rule the kit DRC
+  checks without density (LBE.d, "Min. LBE space to inner edge of EdgeSeal", 150 um: the largest
+  space, notch, separation or distance value among the rules of the main tables and the extra
+  deck, read from the kit deck by `batch/reach.py`);
+- kit DRC: one `run_drc.py --no_density` (extra deck on); each marker is attributed to the member
+  it lies in, and every member carries a witness (a Metal5 bar under M5.a) whose marker the report
+  must show, else that member has no verdict;
+- abutment: the pair array (`abut.py`) holds every ordered pair of the 26 cells side by side,
+  facing each of the four ways (R0, MY, MX, R180), in four rows sharing VDD and VSS: 2,705
+  instances, signed off in the same DRC run;
+- kit LVS: one `run_lvs.py --run_mode=deep`; the schematic instantiates each member, inside a
+  wrapper that names its ports, by the port order of the cell's spec; each member's verdict is
+  read from the run's cross-reference (`klayout.db`): its circuit, its port names (a per-cell
+  LVS binds pins by name and cannot see two ports swapped in a `.SUBCKT` line; this does), and for
+  a fill cell the devices extracted (none);
+- our hardening deck: one run over the batch, markers attributed the same way (witness: an n+
+  Activ outside any ring, RING.a);
+- Magic + Netgen: one Magic run extracts every member; Netgen compares each (it takes one pair
+  of cells per comparison), in parallel.
+
+The damage matrix (`docs/reports/damage.md`) holds every check's verdict on every damaged copy.
+
+## Commands
+
+| command | does |
+|---|---|
+| `siloop ring --n 2..16,10/11` | state graphs of the self-starting dividers; writes `tests/cases/ring.json` |
+| `siloop rules --kit $PDK_ROOT/ihp-sg13g2` | kit DRC deck values -> `rules/sg13g2.toml` (each with its rule name and source) |
+| `siloop template` | `docs/template.md`: the 5.04 um template and how each number derives from the rules |
+| `siloop build CELL\|all` | GDS + CDL/LEF/Verilog per cell in `build/cells/`, library views in `build/views/` (cached, parallel) |
+| `siloop strike CELL\|div7\|hardening --corner typ` | critical charge per drain node (Magic RC extraction, double-exponential pulses, bisection, worst over the tau sweep) -> `build/strike/`, `docs/reports/strike/`; `div7`: recovery of the transistor-level divide-by-7 after Q strikes; `hardening`: the evidence for `rules/hardening.toml` |
+| `siloop hardening CELL\|all\|array\|FILE.gds` | our KLayout deck `tech/klayout/siloop_hardening.drc` against `rules/hardening.toml`: closed, contacted tap rings (RING.*), tap distance (TAP.*), storage-drain spacing between the drains marked `siloop_storage:<net>` on TEXT 63/0 (STOR.*); non-zero exit on any violation |
+| `siloop damage [--cells A,B]` | damage tests: removed Cont, opened/shorted Metal1, wrong W, shifted pin label, removed ring segment, ring gaps, swapped mux/ebuf inputs, squeezed storage drains, moved div7 NOR tap, and in the CDL alone a W just past each LVS setup's tolerance (with its twin just inside, a control) and two `.SUBCKT` ports swapped; every copy in the sign-off batch beside the undamaged cells, every check on every copy (kit DRC, kit LVS, our deck, Magic + Netgen; the ring check on divider definitions); writes `docs/reports/damage.md`; non-zero exit if a damage survives or a control fails |
+| `siloop lib --corner typ,slow,fast [--update CELL ...]` | Liberty `build/lib/siloop_<corner>.lib` from ngspice on each cell's Magic RC extraction (NLDM, power, leakage, pin caps, setup/hold, tristate); a table is two ngspice runs, its first slew row at the full settling wait and the others as long as that row's output transitions ask (`charlib/settle.py`), setup/hold a search on the first engine's lattice of offsets from a guess (`charlib/seqchar.py`); cached in `build/lib`, parallel, each job in its own run folder; `--update` characterises only the named cells (their layouts changed) and replaces their groups in a copy of the committed files. Each cell group carries a provenance line (the key of its inputs, a digest of its text) that the tests check against the cells as built |
+| `siloop publish` | the only command that writes `lib/`: copies `build/lib/*.lib`, then the regenerated views `build/views/siloop.{cdl,lef,v}` (their specify delays from the typ Liberty), and the reports tests left in `build/reports/` over `docs/reports/` |
+| `siloop release` | `build/release/siloop-<version>/` (+ .tar.gz): LEF, Liberty, GDS, CDL, Verilog, datasheets, MANIFEST of sha256 sums; refused, in one line naming them, while `docs/unmet.md` holds a row or a committed view is not current |
+| `siloop shuttle` / `make shuttle` | the divider bank (`blocks/divbank/`, generated from `ring`) through ORFS with our own platform (written into `build/shuttle/platform`), the kit filler, the kit DRC with density and antenna, the kit LVS (deep), Icarus on the routed netlist and OpenSTA typ/slow -> `docs/reports/shuttle.md`; cells not yet built or characterised are cut and the report says so (`--lib-dir` names the Liberty folder); every cell must pass OpenROAD's own pin access (`verify/drt_access.py`, a test) |
+| `siloop datasheet CELL\|all [--qcrit-budget N]` | `docs/datasheets/CELL.md` + index: each cell beside its kit cell, both through the same engine (delay, transition, energy, leakage, input capacitance at typ/slow, Qcrit at typ), kit Liberty delay beside, KLayout picture |
+| `siloop report` | `docs/reports/cells.md`: area vs the kit cells, each cell's kit DRC/LVS verdict in the sign-off batch |
+
+Every sub-command has `--help`. Errors are one line on stderr with a non-zero exit; results are
+written atomically (temp file, then rename).
+
+`python -m siloop.tools [--install]` checks every outside tool siloop calls (ngspice, magic,
+netgen, klayout and `$PYTHON_EXE`'s klayout module, openroad, sta, yosys, iverilog/vvp,
+`$FLOW_HOME`, the kit in `$PDK_ROOT`) and names where a missing one comes from; `--install`
+first installs with apt-get those Debian provides (`.ci/run` does). A test that needs a missing
+tool fails with that message; nothing is skipped.
+
+`make test` runs every test, including the slow ones: the sign-off batch (the kit's own DRC of
+every cell alone and in the abutment pair array, the kit's LVS, our deck, Magic + Netgen, and the
+damage matrix, all in one run of each tool) and ngspice on the extracted netlist of every cell.
+Other targets: `make quick` (tests that do not run kit tools), `make check`
+(our hardening deck on every cell and the abutment array, then the slow tests), `make hardening`
+(the deck only), `make damage` (the damage matrix only), `make datasheet` (docs/datasheets: every
+cell beside its nearest kit cell), `make bench`, `make speed` (`bench/speed.py`: build, lib and the CI
+test set, the engine before issue 17 beside HEAD, CPU-seconds and wall seconds with ratios), `make clean`.
+The deck runs by hand too:
+`klayout -b -r tech/klayout/siloop_hardening.drc -rd input=$PWD/X.gds -rd report=$PWD/X.lyrdb`
+(absolute paths; it reads `rules/hardening.toml`, the kit's layer table and our SITE from `lib/siloop.lef`).
+Heavy output (GDS, extraction, logs) goes to the git-ignored
+`build/`. Our code sets `PDK=ihp-sg13g2` itself (machines may set another kit).
+
+## Times
+
+Measured 2026-12-17 on this 8-core machine with `make speed` (`bench/speed.py`: the engine
 before issue 17, 0841c41, beside HEAD in one run, 10:47-13:23, 6 jobs on 6 cores). CPU-seconds on
 this host drift: the same `siloop build all` of 0841c41 took 129 CPU-s on 2026-12-16 at 05:00 and
 210-237 today, so compare only figures measured together (the benchmark re-measures that build
@@ -35,47 +146,6 @@ before and after as a probe of the host's speed).
   2-core run decides; on more cores only a proven miss, CPU-seconds / 2 over 60 min, fails).
 - Issue 17's aim for `siloop lib` (at most 4,000 CPU-s) is not met and stands in docs/unmet.md.
 
-siloop is an upset-tolerant standard-cell library for the IHP SG13G2 130 nm open process kit,
-and the Python tool that draws, verifies, characterises and strike-tests it. See
-`../shared/SPEC.md` for the mission; the sub-commands are:
-
-| command | does |
-|---|---|
-| `siloop ring --n 2..16,10/11` | state graphs of the self-starting dividers; writes `tests/cases/ring.json` |
-| `siloop rules --kit $PDK_ROOT/ihp-sg13g2` | kit DRC deck values -> `rules/sg13g2.toml` (each with its rule name and source) |
-| `siloop template` | `docs/template.md`: the 5.04 um template and how each number derives from the rules |
-| `siloop build CELL\|all` | GDS + CDL/LEF/Verilog per cell in `build/cells/`, library views in `build/views/` (cached, parallel) |
-| `siloop strike CELL\|div7\|hardening --corner typ` | critical charge per drain node (Magic RC extraction, double-exponential pulses, bisection, worst over the tau sweep) -> `build/strike/`, `docs/reports/strike/`; `div7`: recovery of the transistor-level divide-by-7 after Q strikes; `hardening`: the evidence for `rules/hardening.toml` |
-| `siloop hardening CELL\|all\|array\|FILE.gds` | our KLayout deck `tech/klayout/siloop_hardening.drc` against `rules/hardening.toml`: closed, contacted tap rings (RING.*), tap distance (TAP.*), storage-drain spacing between the drains marked `siloop_storage:<net>` on TEXT 63/0 (STOR.*); non-zero exit on any violation |
-| `siloop damage [--cells A,B]` | damage tests: removed Cont, opened/shorted Metal1, wrong W, shifted pin label, removed ring segment, ring gaps, swapped mux/ebuf inputs, squeezed storage drains, moved div7 NOR tap; each damage meets the check it is aimed at first (`damage/mutations.py` AIMED), then the others cheapest first (ring, our deck, kit LVS, Netgen, kit DRC), until one fails; writes `docs/reports/damage.md`; non-zero exit if a damage survives |
-| `siloop lib --corner typ,slow,fast [--update CELL ...]` | Liberty `build/lib/siloop_<corner>.lib` from ngspice on each cell's Magic RC extraction (NLDM, power, leakage, pin caps, setup/hold, tristate); a table is two ngspice runs, its first slew row at the full settling wait and the others as long as that row's output transitions ask (`charlib/settle.py`), setup/hold a search on the first engine's lattice of offsets from a guess (`charlib/seqchar.py`); cached in `build/lib`, parallel, each job in its own run folder; `--update` characterises only the named cells (their layouts changed) and replaces their groups in a copy of the committed files. Each cell group carries a provenance line (the key of its inputs, a digest of its text) that the tests check against the cells as built |
-| `siloop publish` | the only command that writes `lib/`: copies `build/lib/*.lib`, then the regenerated views `build/views/siloop.{cdl,lef,v}` (their specify delays from the typ Liberty), and the reports tests left in `build/reports/` over `docs/reports/` |
-| `siloop release` | `build/release/siloop-<version>/` (+ .tar.gz): LEF, Liberty, GDS, CDL, Verilog, datasheets, MANIFEST of sha256 sums; refused, in one line naming them, while `docs/unmet.md` holds a row or a committed view is not current |
-| `siloop shuttle` / `make shuttle` | the divider bank (`blocks/divbank/`, generated from `ring`) through ORFS with our own platform (written into `build/shuttle/platform`), the kit filler, the kit DRC with density and antenna, the kit LVS (deep), Icarus on the routed netlist and OpenSTA typ/slow -> `docs/reports/shuttle.md`; cells not yet built or characterised are cut and the report says so (`--lib-dir` names the Liberty folder); every cell must pass OpenROAD's own pin access (`verify/drt_access.py`, a test) |
-| `siloop datasheet CELL\|all [--qcrit-budget N]` | `docs/datasheets/CELL.md` + index: each cell beside its kit cell, both through the same engine (delay, transition, energy, leakage, input capacitance at typ/slow, Qcrit at typ), kit Liberty delay beside, KLayout picture |
-| `siloop report` | `docs/reports/cells.md`: area vs the kit cells, last kit DRC/LVS status |
-
-Every sub-command has `--help`. Errors are one line on stderr with a non-zero exit; results are
-written atomically (temp file, then rename).
-
-`python -m siloop.tools [--install]` checks every outside tool siloop calls (ngspice, magic,
-netgen, klayout and `$PYTHON_EXE`'s klayout module, openroad, sta, yosys, iverilog/vvp,
-`$FLOW_HOME`, the kit in `$PDK_ROOT`) and names where a missing one comes from; `--install`
-first installs with apt-get those Debian provides (`.ci/run` does). A test that needs a missing
-tool fails with that message; nothing is skipped.
-
-`make test` runs every test, including the slow ones that run the kit's own DRC (alone and in an
-abutment array, R0 and MX rows), the kit's LVS, Magic + Netgen LVS and ngspice on the extracted
-netlist of every cell. Other targets: `make quick` (tests that do not run kit tools), `make check`
-(our hardening deck on every cell and the abutment array, then the slow tests), `make hardening`
-(the deck only), `make damage` (the damage matrix only), `make datasheet` (docs/datasheets: every
-cell beside its nearest kit cell), `make bench`, `make speed` (`bench/speed.py`: build, lib and the CI
-test set, the engine before issue 17 beside HEAD, CPU-seconds and wall seconds with ratios), `make clean`.
-The deck runs by hand too:
-`klayout -b -r tech/klayout/siloop_hardening.drc -rd input=$PWD/X.gds -rd report=$PWD/X.lyrdb`
-(absolute paths; it reads `rules/hardening.toml`, the kit's layer table and our SITE from `lib/siloop.lef`).
-Heavy output (GDS, extraction, logs) goes to the git-ignored
-`build/`. Our code sets `PDK=ihp-sg13g2` itself (machines may set another kit).
 
 ## Layout
 ```
@@ -83,7 +153,9 @@ src/siloop/   cli.py (parsing only), ring.py (divider definition + state graphs)
               repository's folders), rules.py, layers.py, template.py, cells/ (cell specs),
               layout/ (generator), views/ (CDL, LEF, Verilog; the specify delays read the typ
               Liberty, never the characteriser), verify/ (kit DRC/LVS, Magic, Netgen, our hardening deck),
-              damage/ (damage tests: mutations, check ladder, report), spice/,
+              batch/ (many layouts in one run of each tool: placement, DRC, LVS, deck, Netgen,
+              each member's verdict), signoff.py (the library's one sign-off batch), abut.py
+              (abutment arrays), damage/ (damage tests: layout and CDL damages, matrix, report), spice/,
               charlib/ (the Liberty characterisation engine, named apart from the views in lib/;
               kit cells go through it too),
               strike/ (critical charge, divider recovery), datasheet/ (per-cell datasheets)

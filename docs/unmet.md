@@ -15,11 +15,11 @@ speed figure names the benchmark that measures it (speed is measured, never asse
 | engine vs kit Liberty delay at the datasheet point, sg13g2_einvn_4 (sl_einv_4's kit cell) | within 25 % | 30.0 % | tests/test_datasheet.py::test_engine_agrees_with_kit_liberty | 2026-12-16 (issue 8) |
 | critical charge of sl_mux4_1 beside sg13g2_mux4_1 (datasheet) | measured | pending: 480 + 512 strike cases not run | tests/test_datasheet.py::test_kit_liberty_delay_and_summaries | 2026-12-16 (issue 8) |
 | catalogue cells in the routed shuttle block (contract 5) | 26 of 26 | 14 of 26 (the 11 logic cells of the divider bank and sl_fill_1/2/4) | tests/test_block.py::test_shuttle_signs_off | 2026-12-16 (issue 21) |
-| abutment array under the kit DRC (contract 2): R0, MX and MY neighbours, rows sharing VDD and VSS | all five | 2 of 3 orientations (MX, R0), rows sharing VDD | tests/test_cells_kit.py::test_kit_drc_abutment_array_is_clean | 2026-12-16 |
 | clock internal power of sl_dff_1/2 with Q held (CLK and D), typ/slow/fast | in the Liberty | 0 of 6 groups | tests/test_lib_ours.py::test_flipflop_clock_power_and_pulse_width | 2026-12-16 (issue 20) |
 | min_pulse_width on CLK of sl_dff_1/2, typ/slow/fast | in the Liberty | 0 of 6 groups | tests/test_lib_ours.py::test_flipflop_clock_power_and_pulse_width | 2026-12-16 (issue 20) |
 | one arc of every cell simulated by a bench independent of the characteriser, within 10 % of its table (contract 6) | 26 of 26 cells | 0 (no independent bench) | no check yet (issue 19) | 2026-12-16 |
 | KLayout XOR of Activ, GatPoly and Metal1 against every kit cell (contract 7) | 26 of 26 cells | 0 (no XOR check) | no check yet (issue 18) | 2026-12-16 |
-| damage kinds of the contract made and caught (contract 8) | 6 of 6 | 1 of 6: two inputs of an asymmetric cell swapped | tests/test_damage.py::test_contract_damage_kinds | 2026-12-16 (issue 18) |
+| damage kinds of the contract made and caught (contract 8) | 8 of 8 | 3 of 8: two inputs of an asymmetric cell swapped, a device's W just past an LVS setup's tolerance (LVS alone), two ports swapped in a .SUBCKT line (LVS alone) | tests/test_damage.py::test_contract_damage_kinds | 2026-12-16 (issue 18) |
+| a verdict of every check on every damaged copy (issue 27) | every check on every copy | 1 without a verdict: netgen on sl_tiehi/m1_short (Magic 8.3.629's ext2spice does not return on this copy, whose VDD and VSS are shorted; the kit LVS, the kit DRC and our deck catch it) | tests/test_damage.py::test_every_check_ran_on_every_copy | 2026-12-17 (issue 27) |
 | `siloop lib` cold, 26 cells x 3 corners (CPU-seconds, user + sys) | at most 4,000 | 6,762 in bench/speed.py (2026-12-17, 12:20, 6 jobs), 0.32 of the first engine's 21,065 measured beside it; the host then took 210 CPU-s for the first engine's build all against 129 on 2026-12-16 at 05:00 (about 4,150 at that speed) | bench/speed.py | 2026-12-17 (issue 17) |
 | CI test set, `.ci/run` on 2 cores (wall) | 45 min (its CPU aim, at most 5,000 CPU-s, is met: 4,797 in bench/speed.py beside 8,171 for the engine before issue 17) | 52.4 min, 5,684 CPU-s (`taskset -c 6,7 bash .ci/run`, clean clone, 2026-12-17 13:20, the other cores idle) | bench/speed.py | 2026-12-17 (issue 17) |
