@@ -21,6 +21,11 @@ prints it beside the kept figure: their ratio says how much faster or slower the
 than when the old figures were measured, and each new CPU figure is printed scaled by it too.
 
     python bench/speed.py [--old REV] [--new REV] [--jobs N] [--parts build,lib,ci] [--fresh]
+
+The CI test set before and after the batched sign-off of issue 27 (one kit DRC, one kit LVS, one
+run of our deck and of Magic over every cell and every damaged copy):
+
+    python bench/speed.py --old d0c2414 --new HEAD --parts ci
 """
 
 from __future__ import annotations

@@ -93,7 +93,8 @@ def test_the_failures_name_their_rule(planted):
 
 
 @pytest.mark.parametrize("term,member,expect", [
-    ("ports", lambda: _cdl_copy("sl_nor2_1", "swap", cdl_damage.ports_swapped), "port "),
+    ("ports", lambda: _cdl_copy("sl_nor2_1", "swap", cdl_damage.ports_swapped), "port Y is the layout's A"),
+    ("pins", lambda: _gds_copy("sl_inv_2", "shift", mutations.pin_shifted), "pin A is the layout's none"),
     ("devices", lambda: _gds_copy("sl_fill_4", "mos", _fill_transistor), "device(s) extracted"),
 ])
 def test_one_lvs_term_fails_the_rest_pass(term, member, expect):

@@ -10,7 +10,8 @@ member from hiding the others' ports). A member's verdict, read from the cross-r
 run's .lvsdb (``klayout.db``), has three terms:
 
 * circuit: the member's layout circuit and schematic subckt were paired and match (a wrong W,
-  an open, a short, a removed contact);
+  an open, a short, a removed contact), and each of its pins pairs a schematic pin of the same
+  name, as a per-cell LVS binds them (a pin label moved off its wire);
 * ports: its wrapper matches and every net of the wrapper pairs a layout net and a schematic net
   of the same name. Pins are bound by topology inside the compare, so two ports swapped in a
   ``.SUBCKT`` line with the body unchanged still match as circuits; the names show it (a per-cell
@@ -108,7 +109,7 @@ def read_xref(lvsdb: Path, members: list[Member], man: Manifest) -> dict[str, Me
             if st != MATCH:
                 fails.append(f"circuit {st}")
             else:
-                fails += _port_names(xref, wp)
+                fails += _pin_names(xref, cp) + _port_names(xref, wp, m.ports)
         fails += _devices_of_deviceless(lvs, m, owned.get(m.name, {m.name.lower()}))
         v.failed, v.detail = bool(fails), "; ".join(fails)[:300]
     return out
@@ -132,15 +133,35 @@ def _flattened_into_top(lvs, top: str, members: list[Member]) -> dict[str, int]:
     return out
 
 
-def _port_names(xref, wp) -> list[str]:
-    """Why the wrapper of a matching member fails: its status, nets paired under other names."""
+def _names(pair) -> tuple[str, str]:
+    a, b = pair.first(), pair.second()
+    return (a.expanded_name() if a else "none"), (b.expanded_name() if b else "none")
+
+
+def _pin_names(xref, cp) -> list[str]:
+    """The member's own pins: each layout pin (named by the cell's pin label) pairs a schematic pin
+    of the same name, as a per-cell LVS binds them (a label moved off its wire leaves its pin
+    unnamed, or names another)."""
+    out = []
+    for pp in xref.each_pin_pair(cp):
+        la, sb = _names(pp)
+        if la.lower() != sb.lower():
+            out.append(f"pin {sb} is the layout's {la}")
+    return out
+
+
+def _port_names(xref, wp, ports: tuple[str, ...]) -> list[str]:
+    """Why the wrapper of a matching member fails: its status, a port with no net of its name on
+    either side, nets paired under other names."""
     st = _status_name(wp.status())
     out = [] if st == MATCH else [f"ports {st}"]
+    seen = set()
     for np in xref.each_net_pair(wp):
-        a, b = np.first(), np.second()
-        la, sb = (a.expanded_name() if a else "none"), (b.expanded_name() if b else "none")
+        la, sb = _names(np)
+        seen |= {n.lower() for n in la.split(",")}
         if la.lower() != sb.lower():
             out.append(f"port {sb} is the layout's {la}")
+    out += [f"port {p} has no layout net of its name" for p in ports if p.lower() not in seen]
     return out
 
 

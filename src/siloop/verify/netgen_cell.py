@@ -1,8 +1,8 @@
-"""Checklist item 4: Netgen LVS of one built cell, Magic extraction against its CDL.
+"""Checklist item 4: Netgen LVS of one cell, its Magic extraction against its CDL.
 
-The built GDS is extracted by Magic in LVS style (no parasitic capacitors) and compared by
-Netgen with the cell's CDL rewritten to SPICE (``M`` devices become ``XM`` calls, the form
-Magic writes). The verdict is Netgen's "Circuits match uniquely".
+The layout is extracted by Magic in LVS style (no parasitic capacitors; for the whole library in
+one Magic run, ``batch.netgen``) and compared by Netgen with the cell's CDL rewritten to SPICE
+(``M`` devices become ``XM`` calls, the form Magic writes). The verdict is Netgen's "Circuits match uniquely".
 
 Cells with no devices (fill): Netgen does not compare a circuit with no elements -- it
 reports "has no elements and/or nodes.  Not checked." and, inside a wrapper, treats the
@@ -24,9 +24,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from siloop.build import cell_dir, gds_of
 from siloop.errors import SiloopError
-from siloop.verify.extract import magic_extract
 from siloop.verify.netgen import cdl_to_spice, netgen_lvs, verdict
 
 ANCHOR_NAME = "XSILOOP_ANCHOR"
@@ -68,18 +66,3 @@ def netgen_compare(extracted: Path, reference_cdl_text: str, cell: str, work: Pa
     report = work / f"{cell}_netgen.out"
     ok = netgen_lvs(extracted, cell, ref, cell, report)
     return ok and verdict(report), report
-
-
-def netgen_cell(name: str) -> tuple[bool, Path]:
-    """Magic-extract the built ``name`` (LVS style) and Netgen it against its CDL.
-
-    Returns (circuits match uniquely?, path of the Netgen report). Work dir:
-    build/cells/<name>/netgen. The cell must be built (``siloop build``).
-    """
-    gds = gds_of(name)
-    cdl = cell_dir(name) / f"{name}.cdl"
-    if not cdl.is_file():
-        raise SiloopError(f"{name}: CDL not built ({cdl}): run `siloop build {name}`")
-    work = cell_dir(name) / "netgen"
-    extracted = magic_extract(gds, name, work, rc=False, caps=False)
-    return netgen_compare(extracted, cdl.read_text(), name, work)

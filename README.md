@@ -123,7 +123,22 @@ Heavy output (GDS, extraction, logs) goes to the git-ignored
 
 ## Times
 
-Measured 2026-12-17 on this 8-core machine with `make speed` (`bench/speed.py`: the engine
+The batched sign-off (issue 27), measured 2026-12-17:
+
+- The CI test set, `bench/speed.py --old d0c2414 --new d7d0c4f --parts ci --jobs 6` under
+  `taskset -c 2-7` (fresh worktrees, 18:02-19:00; host probe 1.04): before (d0c2414: the kit
+  tools per cell, the damage ladder) 3,736 CPU-s and 1,132 s wall; after (d7d0c4f: one batch)
+  2,834 CPU-s and 818 s wall (0.76 and 0.72), while checking more (every check on every copy,
+  the four-way pair array, 46 more damages and 46 controls).
+- `.ci/run` on 2 cores, clean clone, empty `HOME`: d7d0c4f `taskset -c 0,1 bash .ci/run`
+  (18:01-18:25, while the benchmark above ran on cores 2-7): 711 passed, 1,428 s wall (23.8 min),
+  2,580 CPU-s.
+- The sign-off batch alone (363 members; `siloop damage`, 8 cores, 17:50): kit DRC 222 s wall
+  (the pair array about 185 s of it), kit LVS 62 s, our deck 8 s, Magic + Netgen 46 s (30 s of
+  them waiting out Magic on the one copy it hangs on); the LVS, deck and Netgen run beside the
+  DRC, and in the tests the whole batch starts beside the first tests (tests/conftest.py).
+
+Issue 17, measured 2026-12-17 on this 8-core machine with `make speed` (`bench/speed.py`: the engine
 before issue 17, 0841c41, beside HEAD in one run, 10:47-13:23, 6 jobs on 6 cores). CPU-seconds on
 this host drift: the same `siloop build all` of 0841c41 took 129 CPU-s on 2026-12-16 at 05:00 and
 210-237 today, so compare only figures measured together (the benchmark re-measures that build

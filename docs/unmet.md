@@ -22,4 +22,3 @@ speed figure names the benchmark that measures it (speed is measured, never asse
 | damage kinds of the contract made and caught (contract 8) | 8 of 8 | 3 of 8: two inputs of an asymmetric cell swapped, a device's W just past an LVS setup's tolerance (LVS alone), two ports swapped in a .SUBCKT line (LVS alone) | tests/test_damage.py::test_contract_damage_kinds | 2026-12-16 (issue 18) |
 | a verdict of every check on every damaged copy (issue 27) | every check on every copy | 1 without a verdict: netgen on sl_tiehi/m1_short (Magic 8.3.629's ext2spice does not return on this copy, whose VDD and VSS are shorted; the kit LVS, the kit DRC and our deck catch it) | tests/test_damage.py::test_every_check_ran_on_every_copy | 2026-12-17 (issue 27) |
 | `siloop lib` cold, 26 cells x 3 corners (CPU-seconds, user + sys) | at most 4,000 | 6,762 in bench/speed.py (2026-12-17, 12:20, 6 jobs), 0.32 of the first engine's 21,065 measured beside it; the host then took 210 CPU-s for the first engine's build all against 129 on 2026-12-16 at 05:00 (about 4,150 at that speed) | bench/speed.py | 2026-12-17 (issue 17) |
-| CI test set, `.ci/run` on 2 cores (wall) | 45 min (its CPU aim, at most 5,000 CPU-s, is met: 4,797 in bench/speed.py beside 8,171 for the engine before issue 17) | 52.4 min, 5,684 CPU-s (`taskset -c 6,7 bash .ci/run`, clean clone, 2026-12-17 13:20, the other cores idle) | bench/speed.py | 2026-12-17 (issue 17) |

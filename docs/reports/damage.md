@@ -18,7 +18,7 @@ Port swaps (`ports_swapped`: two ports exchanged in the `.SUBCKT` line, the body
 Netgen, like a per-cell kit LVS, binds pins by name and passes them; only the batched kit LVS,
 whose top instantiates each cell by port position with named top-level nets, sees them.
 
-Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 55, kit_lvs 174, netgen 125. Controls: 46; passed their check 46. Copies a check gave no verdict on: 1.
+Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 55, kit_lvs 186, netgen 125. Controls: 46; passed their check 46. Copies a check gave no verdict on: 1.
 
 | target | damage | what | ring | deck | kit_drc | kit_lvs | netgen |
 |---|---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_and2_1 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_and2_1 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_and2_1 | m1_short | A shorted to B | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_and2_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (port B is the layout's A,B) | **caught** |
+| sl_and2_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin B is the layout's A,B; port ) | **caught** |
 | sl_and2_1 | ports_swapped | .SUBCKT ports X and A swapped | n/a | pass | pass | **caught** (port X is the layout's A; port A is the layout's X) | pass |
 | sl_and2_1 | ring_gap_nwell | gap at x=1.44 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_and2_1 | ring_gap_psd | gap at x=1.44 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
@@ -41,7 +41,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_buf_2 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_buf_2 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_buf_2 | m1_short | A shorted to X | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_buf_2 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | pass | **caught** |
+| sl_buf_2 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** |
 | sl_buf_2 | ports_swapped | .SUBCKT ports X and A swapped | n/a | pass | pass | **caught** (port X is the layout's A; port A is the layout's X) | pass |
 | sl_buf_2 | ring_gap_nwell | gap at x=1.44 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_buf_2 | ring_gap_psd | gap at x=1.44 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
@@ -54,7 +54,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_buf_4 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_buf_4 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_buf_4 | m1_short | A shorted to X | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_buf_4 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | pass | **caught** |
+| sl_buf_4 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** |
 | sl_buf_4 | ports_swapped | .SUBCKT ports X and A swapped | n/a | pass | pass | **caught** (port X is the layout's A; port A is the layout's X) | pass |
 | sl_buf_4 | ring_gap_nwell | gap at x=2.16 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_buf_4 | ring_gap_psd | gap at x=2.16 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
@@ -68,7 +68,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_decap_4 | cont_removed | VSS ring Cont (no gate pads) | n/a | **caught** (RING.c 1) | pass | pass | pass |
 | sl_decap_4 | m1_open | VSS rail cut (no input pin) | n/a | **caught** (RING.c 1) | **caught** (M1.a 1, Pin.e 1) | pass | pass |
 | sl_decap_4 | m1_short | VDD shorted to VSS (fewer than two signal pins) | n/a | **caught** (RING.c 5, RING.d 5) | pass | **caught** (no circuit extracted from its layout: its schematic's 2 devi) | **caught** |
-| sl_decap_4 | pin_shifted | VSS label moved off its rail (no signal pin) | n/a | **caught** (RING.c 5) | pass | **caught** (port VSS is the layout's $1) | **caught** |
+| sl_decap_4 | pin_shifted | VSS label moved off its rail (no signal pin) | n/a | **caught** (RING.c 5) | pass | **caught** (pin VSS is the layout's $0; port VSS is the layout's $1; por) | **caught** |
 | sl_decap_4 | ports_swapped | .SUBCKT ports VDD and VSS swapped | n/a | pass | pass | **caught** (ports NoMatch; port VSS is the layout's VDD; port VDD is the) | pass |
 | sl_decap_4 | ring_gap_nwell | gap at x=0.96 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_decap_4 | ring_gap_psd | gap at x=0.96 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
@@ -81,7 +81,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_dff_1 | cont_removed | gate-pad Cont of s2 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_dff_1 | m1_open | input D line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_dff_1 | m1_short | D shorted to CLK | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_dff_1 | pin_shifted | label D moved +0.48 um | n/a | pass | pass | pass | **caught** |
+| sl_dff_1 | pin_shifted | label D moved +0.48 um | n/a | pass | pass | **caught** (pin D is the layout's none; pin none is the layout's D; port) | **caught** |
 | sl_dff_1 | ports_swapped | .SUBCKT ports Q and D swapped | n/a | pass | pass | **caught** (port Q is the layout's D; port D is the layout's Q) | pass |
 | sl_dff_1 | ring_gap_nwell | gap at x=4.80 in the NWell ring | n/a | **caught** (RING.b 3, RING.f 1) | pass | pass | pass |
 | sl_dff_1 | ring_gap_psd | gap at x=4.80 in the pSD ring | n/a | **caught** (RING.a 3, RING.f 1) | pass | pass | pass |
@@ -95,7 +95,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_dff_2 | cont_removed | gate-pad Cont of s2 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_dff_2 | m1_open | input D line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_dff_2 | m1_short | D shorted to CLK | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_dff_2 | pin_shifted | label D moved +0.48 um | n/a | pass | pass | pass | **caught** |
+| sl_dff_2 | pin_shifted | label D moved +0.48 um | n/a | pass | pass | **caught** (pin D is the layout's none; pin none is the layout's D; port) | **caught** |
 | sl_dff_2 | ports_swapped | .SUBCKT ports Q and D swapped | n/a | pass | pass | **caught** (port Q is the layout's D; port D is the layout's Q) | pass |
 | sl_dff_2 | ring_gap_nwell | gap at x=5.04 in the NWell ring | n/a | **caught** (RING.b 3, RING.f 1) | pass | pass | pass |
 | sl_dff_2 | ring_gap_psd | gap at x=5.04 in the pSD ring | n/a | **caught** (RING.a 3, RING.f 1) | pass | pass | pass |
@@ -107,10 +107,10 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_dff_2 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_dff_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 5) | **caught** (circuit NoMatch) | **caught** |
 | sl_ebuf_2 | cont_removed | gate-pad Cont of Ab | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_ebuf_2 | ebuf_a_e_swapped | pin labels A and E swapped | n/a | pass | pass | **caught** (port E is the layout's A; port A is the layout's E) | **caught** |
+| sl_ebuf_2 | ebuf_a_e_swapped | pin labels A and E swapped | n/a | pass | pass | **caught** (pin E is the layout's A; pin A is the layout's E; port E is ) | **caught** |
 | sl_ebuf_2 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_ebuf_2 | m1_short | A shorted to Z | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_ebuf_2 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | pass | **caught** |
+| sl_ebuf_2 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** |
 | sl_ebuf_2 | ports_swapped | .SUBCKT ports Z and A swapped | n/a | pass | pass | **caught** (port Z is the layout's A; port A is the layout's Z) | pass |
 | sl_ebuf_2 | ring_gap_nwell | gap at x=2.16 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_ebuf_2 | ring_gap_psd | gap at x=2.16 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
@@ -121,10 +121,10 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_ebuf_2 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_ebuf_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 5) | **caught** (circuit NoMatch) | **caught** |
 | sl_ebuf_4 | cont_removed | gate-pad Cont of Ab | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_ebuf_4 | ebuf_a_e_swapped | pin labels A and E swapped | n/a | pass | pass | **caught** (port E is the layout's A; port A is the layout's E) | **caught** |
+| sl_ebuf_4 | ebuf_a_e_swapped | pin labels A and E swapped | n/a | pass | pass | **caught** (pin E is the layout's A; pin A is the layout's E; port E is ) | **caught** |
 | sl_ebuf_4 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_ebuf_4 | m1_short | A shorted to E | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_ebuf_4 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | pass | **caught** |
+| sl_ebuf_4 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** |
 | sl_ebuf_4 | ports_swapped | .SUBCKT ports Z and A swapped | n/a | pass | pass | **caught** (port Z is the layout's A; port A is the layout's Z) | pass |
 | sl_ebuf_4 | ring_gap_nwell | gap at x=3.36 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_ebuf_4 | ring_gap_psd | gap at x=3.36 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
@@ -135,10 +135,10 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_ebuf_4 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_ebuf_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 7) | **caught** (circuit NoMatch) | **caught** |
 | sl_ebuf_8 | cont_removed | gate-pad Cont of Ab | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_ebuf_8 | ebuf_a_e_swapped | pin labels A and E swapped | n/a | pass | pass | **caught** (port E is the layout's A; port A is the layout's E) | **caught** |
+| sl_ebuf_8 | ebuf_a_e_swapped | pin labels A and E swapped | n/a | pass | pass | **caught** (pin E is the layout's A; pin A is the layout's E; port E is ) | **caught** |
 | sl_ebuf_8 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_ebuf_8 | m1_short | A shorted to E | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_ebuf_8 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | pass | **caught** |
+| sl_ebuf_8 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** |
 | sl_ebuf_8 | ports_swapped | .SUBCKT ports Z and A swapped | n/a | pass | pass | **caught** (port Z is the layout's A; port A is the layout's Z) | pass |
 | sl_ebuf_8 | ring_gap_nwell | gap at x=5.76 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_ebuf_8 | ring_gap_psd | gap at x=5.76 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
@@ -151,7 +151,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_einv_2 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_einv_2 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_einv_2 | m1_short | A shorted to E | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_einv_2 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | pass | **caught** |
+| sl_einv_2 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** |
 | sl_einv_2 | ports_swapped | .SUBCKT ports Z and A swapped | n/a | pass | pass | **caught** (port Z is the layout's A; port A is the layout's Z) | pass |
 | sl_einv_2 | ring_gap_nwell | gap at x=2.16 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_einv_2 | ring_gap_psd | gap at x=2.16 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
@@ -164,7 +164,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_einv_4 | cont_removed | gate-pad Cont of E | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_einv_4 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_einv_4 | m1_short | A shorted to Z | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_einv_4 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (port Z is the layout's A,Z) | **caught** |
+| sl_einv_4 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin Z is the layout's A,Z; port ) | **caught** |
 | sl_einv_4 | ports_swapped | .SUBCKT ports Z and A swapped | n/a | pass | pass | **caught** (port Z is the layout's A; port A is the layout's Z) | pass |
 | sl_einv_4 | ring_gap_nwell | gap at x=3.12 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_einv_4 | ring_gap_psd | gap at x=3.12 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
@@ -201,7 +201,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_inv_1 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_inv_1 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_inv_1 | m1_short | A shorted to Y | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_inv_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (port Y is the layout's A,Y) | **caught** |
+| sl_inv_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin Y is the layout's A,Y; port ) | **caught** |
 | sl_inv_1 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass |
 | sl_inv_1 | ring_gap_nwell | gap at x=0.96 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_inv_1 | ring_gap_psd | gap at x=0.96 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
@@ -214,7 +214,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_inv_2 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_inv_2 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_inv_2 | m1_short | A shorted to Y | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_inv_2 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | pass | **caught** |
+| sl_inv_2 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** |
 | sl_inv_2 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass |
 | sl_inv_2 | ring_gap_nwell | gap at x=1.20 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_inv_2 | ring_gap_psd | gap at x=1.20 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
@@ -227,7 +227,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_inv_4 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_inv_4 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_inv_4 | m1_short | A shorted to Y | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_inv_4 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (port Y is the layout's A,Y) | **caught** |
+| sl_inv_4 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin Y is the layout's A,Y; port ) | **caught** |
 | sl_inv_4 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass |
 | sl_inv_4 | ring_gap_nwell | gap at x=1.92 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_inv_4 | ring_gap_psd | gap at x=1.92 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
@@ -240,8 +240,8 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_mux2_1 | cont_removed | gate-pad Cont of A0 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_mux2_1 | m1_open | input A0 line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_mux2_1 | m1_short | A1 shorted to S | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_mux2_1 | mux2_data_swapped | pin labels A0 and A1 swapped | n/a | pass | pass | **caught** (port A1 is the layout's A0; port A0 is the layout's A1) | **caught** |
-| sl_mux2_1 | pin_shifted | label A0 moved +0.48 um | n/a | pass | pass | **caught** (port A1 is the layout's A0,A1) | **caught** |
+| sl_mux2_1 | mux2_data_swapped | pin labels A0 and A1 swapped | n/a | pass | pass | **caught** (pin A1 is the layout's A0; pin A0 is the layout's A1; port A) | **caught** |
+| sl_mux2_1 | pin_shifted | label A0 moved +0.48 um | n/a | pass | pass | **caught** (pin A0 is the layout's none; pin A1 is the layout's A0,A1; p) | **caught** |
 | sl_mux2_1 | ports_swapped | .SUBCKT ports X and A0 swapped | n/a | pass | pass | **caught** (port X is the layout's A0; port A0 is the layout's X) | pass |
 | sl_mux2_1 | ring_gap_nwell | gap at x=2.88 in the NWell ring | n/a | **caught** (RING.b 2, RING.f 1) | pass | pass | pass |
 | sl_mux2_1 | ring_gap_psd | gap at x=2.88 in the pSD ring | n/a | **caught** (RING.a 2, RING.f 1) | pass | pass | pass |
@@ -254,8 +254,8 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_mux2_2 | cont_removed | gate-pad Cont of Sb | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_mux2_2 | m1_open | input A0 line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_mux2_2 | m1_short | A0 shorted to S | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_mux2_2 | mux2_data_swapped | pin labels A0 and A1 swapped | n/a | pass | pass | **caught** (port A1 is the layout's A0; port A0 is the layout's A1) | **caught** |
-| sl_mux2_2 | pin_shifted | label A0 moved +0.48 um | n/a | pass | pass | **caught** (port A1 is the layout's A0,A1) | **caught** |
+| sl_mux2_2 | mux2_data_swapped | pin labels A0 and A1 swapped | n/a | pass | pass | **caught** (pin A1 is the layout's A0; pin A0 is the layout's A1; port A) | **caught** |
+| sl_mux2_2 | pin_shifted | label A0 moved +0.48 um | n/a | pass | pass | **caught** (pin A0 is the layout's none; pin A1 is the layout's A0,A1; p) | **caught** |
 | sl_mux2_2 | ports_swapped | .SUBCKT ports X and A0 swapped | n/a | pass | pass | **caught** (port X is the layout's A0; port A0 is the layout's X) | pass |
 | sl_mux2_2 | ring_gap_nwell | gap at x=2.88 in the NWell ring | n/a | **caught** (RING.b 2, RING.f 1) | pass | pass | pass |
 | sl_mux2_2 | ring_gap_psd | gap at x=2.88 in the pSD ring | n/a | **caught** (RING.a 2, RING.f 1) | pass | pass | pass |
@@ -268,8 +268,8 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_mux2_4 | cont_removed | gate-pad Cont of Sb | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_mux2_4 | m1_open | input A0 line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_mux2_4 | m1_short | A0 shorted to S | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_mux2_4 | mux2_data_swapped | pin labels A0 and A1 swapped | n/a | pass | pass | **caught** (port A1 is the layout's A0; port A0 is the layout's A1) | **caught** |
-| sl_mux2_4 | pin_shifted | label A0 moved +0.48 um | n/a | pass | pass | **caught** (port A1 is the layout's A0,A1) | **caught** |
+| sl_mux2_4 | mux2_data_swapped | pin labels A0 and A1 swapped | n/a | pass | pass | **caught** (pin A1 is the layout's A0; pin A0 is the layout's A1; port A) | **caught** |
+| sl_mux2_4 | pin_shifted | label A0 moved +0.48 um | n/a | pass | pass | **caught** (pin A0 is the layout's none; pin A1 is the layout's A0,A1; p) | **caught** |
 | sl_mux2_4 | ports_swapped | .SUBCKT ports X and A0 swapped | n/a | pass | pass | **caught** (port X is the layout's A0; port A0 is the layout's X) | pass |
 | sl_mux2_4 | ring_gap_nwell | gap at x=3.36 in the NWell ring | n/a | **caught** (RING.b 2, RING.f 1) | pass | pass | pass |
 | sl_mux2_4 | ring_gap_psd | gap at x=3.36 in the pSD ring | n/a | **caught** (RING.a 2, RING.f 1) | pass | pass | pass |
@@ -282,7 +282,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_mux4_1 | cont_removed | gate-pad Cont of S1b | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_mux4_1 | m1_open | input A0 line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_mux4_1 | m1_short | A0 shorted to A1 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_mux4_1 | pin_shifted | label A0 moved +0.48 um | n/a | pass | pass | **caught** (port A1 is the layout's A0,A1) | **caught** |
+| sl_mux4_1 | pin_shifted | label A0 moved +0.48 um | n/a | pass | pass | **caught** (pin A0 is the layout's none; pin A1 is the layout's A0,A1; p) | **caught** |
 | sl_mux4_1 | ports_swapped | .SUBCKT ports X and A0 swapped | n/a | pass | pass | **caught** (port X is the layout's A0; port A0 is the layout's X) | pass |
 | sl_mux4_1 | ring_gap_nwell | gap at x=5.52 in the NWell ring | n/a | **caught** (RING.b 5, RING.f 1) | pass | pass | pass |
 | sl_mux4_1 | ring_gap_psd | gap at x=5.52 in the pSD ring | n/a | **caught** (RING.a 5, RING.f 1) | pass | pass | pass |
@@ -295,7 +295,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_nor2_1 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_nor2_1 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_nor2_1 | m1_short | A shorted to Y | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_nor2_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (port Y is the layout's A,Y) | **caught** |
+| sl_nor2_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin Y is the layout's A,Y; port ) | **caught** |
 | sl_nor2_1 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass |
 | sl_nor2_1 | ring_gap_nwell | gap at x=1.20 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_nor2_1 | ring_gap_psd | gap at x=1.20 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
@@ -308,7 +308,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_nor3_1 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_nor3_1 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_nor3_1 | m1_short | A shorted to B | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_nor3_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (port B is the layout's A,B) | **caught** |
+| sl_nor3_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin B is the layout's A,B; port ) | **caught** |
 | sl_nor3_1 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass |
 | sl_nor3_1 | ring_gap_nwell | gap at x=1.44 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_nor3_1 | ring_gap_psd | gap at x=1.44 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
@@ -321,7 +321,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_nor4_1 | cont_removed | gate-pad Cont of B | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_nor4_1 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass |
 | sl_nor4_1 | m1_short | C shorted to D | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
-| sl_nor4_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | pass | **caught** |
+| sl_nor4_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** |
 | sl_nor4_1 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass |
 | sl_nor4_1 | ring_gap_nwell | gap at x=1.68 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_nor4_1 | ring_gap_psd | gap at x=1.68 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
@@ -334,7 +334,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_tiehi | cont_removed | gate-pad Cont of tl | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_tiehi | m1_open | VSS rail cut (no input pin) | n/a | **caught** (RING.c 1) | **caught** (Pin.e 1) | pass | pass |
 | sl_tiehi | m1_short | VDD shorted to VSS (fewer than two signal pins) | n/a | **caught** (RING.c 5, RING.d 5) | **caught** (M1.b 6) | **caught** (circuit NoMatch) | **no verdict** (Magic's extraction did not finish (30 s without progress)) |
-| sl_tiehi | pin_shifted | label L_HI moved +0.48 um | n/a | pass | pass | pass | **caught** |
+| sl_tiehi | pin_shifted | label L_HI moved +0.48 um | n/a | pass | pass | **caught** (pin L_HI is the layout's none; port L_HI has no layout net o) | **caught** |
 | sl_tiehi | ports_swapped | .SUBCKT ports L_HI and VDD swapped | n/a | pass | pass | **caught** (port VDD is the layout's L_HI; port L_HI is the layout's VDD) | pass |
 | sl_tiehi | ring_gap_nwell | gap at x=0.96 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_tiehi | ring_gap_psd | gap at x=0.96 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
@@ -347,7 +347,7 @@ Damages: 289; applicable 289; survived 0. Caught by: ring 1, deck 106, kit_drc 5
 | sl_tielo | cont_removed | gate-pad Cont of th | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** |
 | sl_tielo | m1_open | VSS rail cut (no input pin) | n/a | **caught** (RING.c 1) | **caught** (Pin.e 1) | pass | pass |
 | sl_tielo | m1_short | VDD shorted to VSS (fewer than two signal pins) | n/a | **caught** (RING.c 5, RING.d 5) | **caught** (M1.b 6) | **caught** (circuit NoMatch) | **caught** |
-| sl_tielo | pin_shifted | label L_LO moved +0.48 um | n/a | pass | pass | pass | **caught** |
+| sl_tielo | pin_shifted | label L_LO moved +0.48 um | n/a | pass | pass | **caught** (pin L_LO is the layout's none; pin none is the layout's L_LO) | **caught** |
 | sl_tielo | ports_swapped | .SUBCKT ports L_LO and VDD swapped | n/a | pass | pass | **caught** (port VDD is the layout's L_LO; port L_LO is the layout's VDD) | pass |
 | sl_tielo | ring_gap_nwell | gap at x=0.96 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass |
 | sl_tielo | ring_gap_psd | gap at x=0.96 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass |
