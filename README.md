@@ -130,9 +130,13 @@ The batched sign-off (issue 27), measured 2026-12-17:
   tools per cell, the damage ladder) 3,736 CPU-s and 1,132 s wall; after (d7d0c4f: one batch)
   2,834 CPU-s and 818 s wall (0.76 and 0.72), while checking more (every check on every copy,
   the four-way pair array, 46 more damages and 46 controls).
-- `.ci/run` on 2 cores, clean clone, empty `HOME`: d7d0c4f `taskset -c 0,1 bash .ci/run`
-  (18:01-18:25, while the benchmark above ran on cores 2-7): 711 passed, 1,428 s wall (23.8 min),
-  2,580 CPU-s.
+- `.ci/run` on 2 cores, clean clone, empty `HOME` (the target of issue 27: 30 min):
+  - d7d0c4f, `taskset -c 0,1 bash .ci/run` (18:01-18:25, while the benchmark above ran on cores
+    2-7): 711 passed, 1,428 s wall (23.8 min), 2,580 CPU-s;
+  - d94ab4c, `taskset -c 2,3 bash .ci/run` (18:50-19:19): 712 passed, 1,715 s wall (28.6 min),
+    3,104 CPU-s; beside it, in the same half hour, the commit before this issue, d0c2414,
+    `taskset -c 0,1 bash .ci/run` (18:32-19:15): 680 passed, 2,570 s wall (42.8 min),
+    4,599 CPU-s. The two runs (and, for part of the hour, tests on cores 4-7) shared the host.
 - The sign-off batch alone (363 members; `siloop damage`, 8 cores, 17:50): kit DRC 222 s wall
   (the pair array about 185 s of it), kit LVS 62 s, our deck 8 s, Magic + Netgen 46 s (30 s of
   them waiting out Magic on the one copy it hangs on); the LVS, deck and Netgen run beside the
