@@ -1,7 +1,9 @@
 """The self-starting divide-by-N and N/N+1 shift-register dividers: one definition, and their state graphs.
 
-A divider (seed paper 000_f66ea6e6bd90fdf2) is a shift register of K flip-flops Q[K-1..0]; every
-clock Q[i] <- Q[i+1] and Q[K-1] <- NOR(Q[R-1..0]).  K_N = floor(2N/3), R_N = 2 K_N - N + 1.
+A divider ("Divide-by-N and divide-by-N/N+1 prescalers based on a shift register and a
+multi-input NOR gate", section 2, "Architecture of divide-by-N and divide-by-N/N+1 prescalers")
+is a shift register of K flip-flops Q[K-1..0]; every clock Q[i] <- Q[i+1] and
+Q[K-1] <- NOR(Q[R-1..0]).  K_N = floor(2N/3), R_N = 2 K_N - N + 1.
 The dual-modulus N/N+1 divider has K = K_{N+1}, R = max(R_N, R_{N+1}) and one NOR input gated by
 an AND: with MC at Q[0] when 3 does not divide N, with not-MC at Q[R_N-1] when it does.
 
@@ -100,7 +102,7 @@ class Divider:
 
 
 def divider(n: int) -> Divider:
-    """The divide-by-n divider of the seed paper."""
+    """The divide-by-n divider of the prescaler paper (section 2; see the module docstring)."""
     if n < 2:
         raise SiloopError(f"N={n}: a divider needs N >= 2")
     return Divider(n=n, k=k_of(n), nor_inputs=tuple(range(r_of(n))))

@@ -22,3 +22,6 @@ speed figure names the benchmark that measures it (speed is measured, never asse
 | damage kinds of the contract made and caught (contract 8) | 8 of 8 | 3 of 8: two inputs of an asymmetric cell swapped, a device's W just past an LVS setup's tolerance (LVS alone), two ports swapped in a .SUBCKT line (LVS alone) | tests/test_damage.py::test_contract_damage_kinds | 2026-12-16 (issue 18) |
 | a verdict of every check on every damaged copy (issue 27) | every check on every copy | 1 without a verdict: netgen on sl_tiehi/m1_short (Magic 8.3.629's ext2spice does not return on this copy, whose VDD and VSS are shorted; the kit LVS, the kit DRC and our deck catch it) | tests/test_damage.py::test_every_check_ran_on_every_copy | 2026-12-17 (issue 27) |
 | `siloop lib` cold, 26 cells x 3 corners (CPU-seconds, user + sys) | at most 4,000 | 6,762 in bench/speed.py (2026-12-17, 12:20, 6 jobs), 0.32 of the first engine's 21,065 measured beside it; the host then took 210 CPU-s for the first engine's build all against 129 on 2026-12-16 at 05:00 (about 4,150 at that speed) | bench/speed.py | 2026-12-17 (issue 17) |
+| triple-redundant flip-flop with voter (spec, next release) | sl_tmrdff_1 and sl_maj3_1 built and signed off | not built (issue 30) | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
+| bus keeper (spec, next release) | a keeper cell built and signed off | not built | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
+| 16/17 dual-modulus divider, pulse-swallow (spec, next release) | blocks/div16_17 built ("A New Dual-Modulus Divider Circuit Technique", section 2) | not built | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
