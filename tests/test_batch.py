@@ -182,13 +182,13 @@ def test_attribution_on_planted_markers(planted, tmp_path):
     items = [(drc.WITNESS_RULE, man.top, (wx0, wy0))]
     items += [(drc.WITNESS_RULE, man.top, (p.witness["kit_drc"][0], p.witness["kit_drc"][1]))
               for p in man.members if p.name != "sl_inv_1"]
-    got = attribute(items + [("M1.b", "sl_inv_1:r0", (0.0, 0.0))], man, "kit_drc", drc.WITNESS_RULE, "kit_drc")
+    got = attribute(items + [("M1.b", "sl_inv_1:r0", (0.0, 0.0))], man, "kit_drc", drc.WITNESS_RULE)
     assert got["sl_inv_1"].counts == {"M1.b": 1} and not any(v.failed for n, v in got.items() if n != "sl_inv_1")
     x1 = max(p.region[2] for p in man.members)
     with pytest.raises(SiloopError, match="no member's region"):
-        attribute(items + [("M1.b", man.top, (x1 + 50, 0.0))], man, "kit_drc", drc.WITNESS_RULE, "kit_drc")
+        attribute(items + [("M1.b", man.top, (x1 + 50, 0.0))], man, "kit_drc", drc.WITNESS_RULE)
     with pytest.raises(SiloopError, match="no member owns"):
-        attribute(items + [("M1.b", "sl_stranger", (0.0, 0.0))], man, "kit_drc", drc.WITNESS_RULE, "kit_drc")
+        attribute(items + [("M1.b", "sl_stranger", (0.0, 0.0))], man, "kit_drc", drc.WITNESS_RULE)
 
 
 def test_garbled_report_items_fail(tmp_path):

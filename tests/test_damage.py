@@ -7,7 +7,6 @@ matrix has no simulated number).
 
 import pytest
 
-from siloop.batch.reach import longest_reach
 from siloop.build import BUILD
 from siloop.cells import catalogue
 from siloop.damage import cdl as cdl_damage
@@ -24,8 +23,7 @@ LAYOUT_CHECKS = ("deck", "kit_drc")
 
 @pytest.fixture(scope="module")
 def outcomes(signoff):
-    r = longest_reach()
-    report.write(signoff.outcomes, signoff.batch.manifest.gap, f"{r.rule} {r.value:g} um", FRESH)
+    report.write(signoff, FRESH)
     return signoff.outcomes
 
 

@@ -19,7 +19,6 @@ which orientations, shared rails and ordered pairs (with how they face) an array
 
 from __future__ import annotations
 
-import datetime
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,10 +28,10 @@ import networkx as nx
 
 from .errors import SiloopError
 from .layers import layer
+from .layout.gds import save_library
 from .template import template
 
 ROWS = 4
-STAMP = datetime.datetime(2000, 1, 1)
 
 Node = tuple[str, bool]            # (cell, mirrored about y)
 
@@ -93,11 +92,7 @@ def _write(cell_gds: dict[str, Path], rows: list[list[Node]], out: Path, top: st
             _place(topc, cells[name], x, widths[name], r * h, r % 2 == 1, mirrored, h)
             x += widths[name]
     lib.add(topc)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(".tmp.gds")
-    lib.write_gds(str(tmp), timestamp=STAMP)         # the same array gives the same bytes
-    tmp.replace(out)
-    return out
+    return save_library(lib, out)          # fixed time stamp: the same array, the same bytes
 
 
 def pair_array(cell_gds: dict[str, Path], out: Path, top: str = "sl_abut") -> Path:

@@ -23,7 +23,6 @@ ARRAY = "sl_abut"
 class Signoff:
     batch: object                 # batch.run.BatchResult
     outcomes: list                # damage.harness.Outcome, one per damage or control
-    cells: list[str]
 
     def verdict(self, check: str, member: str):
         """The decided verdict of ``member`` under ``check`` (SiloopError if there is none)."""
@@ -50,7 +49,6 @@ def run(cells: list[str] | None = None, quiet: bool = True) -> Signoff:
     div7), in a batch of their own under build/signoff/subset.
     """
     from .batch.run import run_batch
-    from .cells import catalogue
     from .damage import harness
     from .damage.cases import member_of
     build("all", quiet=True)
@@ -60,4 +58,4 @@ def run(cells: list[str] | None = None, quiet: bool = True) -> Signoff:
     members = [member_of(t) for t in targets] + ([array_member()] if full else [])
     members += [m.member for _, m, _ in made if m is not None and m.member is not None]
     batch = run_batch(members, WORK if full else WORK / "subset", TOP, quiet=quiet)
-    return Signoff(batch, harness.judge(made, batch), list(catalogue()) if full else list(cells))
+    return Signoff(batch, harness.judge(made, batch))

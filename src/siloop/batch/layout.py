@@ -16,7 +16,6 @@ wrapper cell ``<member>__ports`` that carries the member's pin labels (``batch.l
 
 from __future__ import annotations
 
-import datetime
 import json
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -26,10 +25,10 @@ import gdstk
 from siloop.errors import SiloopError
 from siloop.fsio import write_atomic
 from siloop.layers import layer, lvs_label_layer
+from siloop.layout.gds import save_library
 
 from .members import SEP, Member, unique
 
-STAMP = datetime.datetime(2000, 1, 1)
 ROW_LIMIT = 3000.0          # um: a shelf is closed when it would grow wider than this
 # Witnesses, each at WITNESS_OFF um left of its member's box (inside its region):
 # a Metal5 bar below the kit's M5.a width (no cell of ours draws Metal5), one marker for the kit
@@ -56,6 +55,7 @@ class Manifest:
     gds: str
     lvs_gds: str
     members: list[Placed]
+    reach: str = ""             # the kit rule the gap clears, e.g. "LBE.d 150 um"
 
     def owner_of_cell(self) -> dict[str, str]:
         return {c: p.name for p in self.members for c in p.cells}
@@ -140,8 +140,9 @@ def wrapper(member: str) -> str:
     return f"{member}{SEP}ports"
 
 
-def assemble(members: list[Member], out_dir: Path, top: str, gap: float) -> Manifest:
-    """Write ``out_dir/<top>.gds`` and ``<top>_lvs.gds`` and their manifest; return it."""
+def assemble(members: list[Member], out_dir: Path, top: str, gap: float, reach: str = "") -> Manifest:
+    """Write ``out_dir/<top>.gds`` and ``<top>_lvs.gds`` and their manifest; return it. ``reach``
+    names the rule whose distance ``gap`` clears."""
     members = unique(list(members))
     if not members:
         raise SiloopError("an empty batch")
@@ -169,7 +170,7 @@ def assemble(members: list[Member], out_dir: Path, top: str, gap: float) -> Mani
         if cell.references:
             top_drc.add(gdstk.Reference(cell, (ox, oy)))
         else:                            # a flat member is drawn into the top cell itself
-            top_drc.add(*[_moved(x, ox, oy) for x in [*cell.polygons, *cell.paths, *cell.labels]])
+            top_drc.add(*[_moved(s, ox, oy) for s in [*cell.polygons, *cell.paths, *cell.labels]])
         if m.cdl is not None:            # the LVS GDS holds only members with a netlist, each wrapped
             wrap = gdstk.Cell(wrapper(m.name))
             wrap.add(gdstk.Reference(cell))
@@ -190,9 +191,7 @@ def assemble(members: list[Member], out_dir: Path, top: str, gap: float) -> Mani
     for path, t in ((gds, top_drc), (lvs_gds, top_lvs)):
         out = gdstk.Library("siloop_batch", unit=1e-6, precision=1e-9)
         out.add(t, *t.dependencies(True))
-        tmp = path.with_suffix(".tmp.gds")
-        out.write_gds(str(tmp), timestamp=STAMP)
-        tmp.replace(path)
-    man = Manifest(top, gap, gds.name, lvs_gds.name, placed)
+        save_library(out, path)
+    man = Manifest(top, gap, gds.name, lvs_gds.name, placed, reach)
     man.save(out_dir / f"{top}.json")
     return man

@@ -52,11 +52,11 @@ def verdicts(report: Path, man: Manifest, check: str, witness_rule: str) -> dict
         items = read_items(report)
     except SiloopError as exc:
         raise SiloopError(f"{check}: {exc}; no verdict for {', '.join(man.names())}") from None
-    return attribute(items, man, check, witness_rule, check)
+    return attribute(items, man, check, witness_rule)
 
 
-def attribute(items, man: Manifest, check: str, witness_rule: str, witness_key: str) -> dict[str, MemberVerdict]:
-    """Per-member verdicts of ``check`` from its report items."""
+def attribute(items, man: Manifest, check: str, witness_rule: str) -> dict[str, MemberVerdict]:
+    """Per-member verdicts of ``check`` from its report items (the witness box of ``check``)."""
     owner = man.owner_of_cell()
     counts: dict[str, Counter] = defaultdict(Counter)
     witnessed: set[str] = set()
@@ -67,7 +67,7 @@ def attribute(items, man: Manifest, check: str, witness_rule: str, witness_key: 
             who = man.member_at(x, y)
             if who is None:
                 raise SiloopError(f"{check}: a {rule} marker at ({x}, {y}) lies in no member's region")
-            wx0, wy0, wx1, wy1 = placed[who].witness[witness_key]
+            wx0, wy0, wx1, wy1 = placed[who].witness[check]
             if rule == witness_rule and wx0 - 0.01 <= x <= wx1 + 0.01 and wy0 - 0.01 <= y <= wy1 + 0.01:
                 witnessed.add(who)
                 continue

@@ -36,7 +36,6 @@ class BatchResult:
     manifest: Manifest
     verdicts: dict[str, dict[str, MemberVerdict]]
     seconds: dict[str, float] = field(default_factory=dict)
-    cached: bool = False
     work: Path | None = None
 
     def of(self, check: str, member: str) -> MemberVerdict | None:
@@ -86,10 +85,10 @@ def run_batch(members: list[Member], work: Path, top: str, checks: tuple[str, ..
             _say(quiet, f"batch {top}: {len(members)} members, verdicts of this input read from {store}")
             return BatchResult(key, Manifest.load(work / f"{top}.json"),
                                {c: {m: MemberVerdict.from_dict(v) for m, v in vs.items()}
-                                for c, vs in d["verdicts"].items()}, d["seconds"], True, work)
+                                for c, vs in d["verdicts"].items()}, d["seconds"], work)
     reach = longest_reach()
     t0 = time.perf_counter()
-    man = assemble(members, work, top, reach.gap)
+    man = assemble(members, work, top, reach.gap, f"{reach.rule} {reach.value:g} um")
     _say(quiet, f"batch {top}: {len(members)} members, {reach.gap:g} um apart (the kit deck's longest "
                 f"reach: {reach.rule} {reach.value:g} um); assembled in {time.perf_counter() - t0:.1f} s")
     pairs = sorted({p for m in members for p in m.pairs})
@@ -121,4 +120,4 @@ def run_batch(members: list[Member], work: Path, top: str, checks: tuple[str, ..
     write_atomic(store, json.dumps({"key": key, "seconds": seconds,
                                     "verdicts": {c: {m: v.as_dict() for m, v in vs.items()}
                                                  for c, vs in verdicts.items()}}, indent=0))
-    return BatchResult(key, man, verdicts, seconds, False, work)
+    return BatchResult(key, man, verdicts, seconds, work)

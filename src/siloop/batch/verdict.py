@@ -27,10 +27,6 @@ class MemberVerdict:
             raise SiloopError(f"{self.check} gave no verdict for {self.member}: {self.error}")
         return self
 
-    @property
-    def passed(self) -> bool:
-        return not self.decided().failed
-
     def as_dict(self) -> dict:
         return {"check": self.check, "member": self.member, "failed": self.failed,
                 "detail": self.detail, "counts": self.counts, "error": self.error}

@@ -21,12 +21,10 @@ from pathlib import Path
 
 from siloop.fsio import write_atomic
 
+from .mutations import NotApplicable
+
 PAST, INSIDE = 1.1, 0.9
 _W = re.compile(r"(\bw=)([\d.]+)u\b", re.I)
-
-
-class NotApplicable(Exception):
-    """This damage has nothing to act on in this cell."""
 
 
 @lru_cache(maxsize=1)

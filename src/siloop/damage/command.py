@@ -12,12 +12,10 @@ from . import harness, report
 
 def run(cells: str | None = None, quiet: bool = False) -> list[str]:
     from siloop import signoff
-    from siloop.batch.reach import longest_reach
     names = [c for c in cells.split(",") if c] if cells else None
     t0 = time.perf_counter()
     s = signoff.run(names, quiet=quiet)
-    r = longest_reach()
-    path = report.write(s.outcomes, s.batch.manifest.gap, f"{r.rule} {r.value:g} um") if names is None else None
+    path = report.write(s) if names is None else None
     bad = harness.survivors(s.outcomes)
     if bad:
         raise SiloopError(f"{len(bad)} damage(s) survived every check or control(s) failed: "

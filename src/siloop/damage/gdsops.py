@@ -6,15 +6,12 @@ Written with a fixed timestamp so the same damage gives the same bytes (the harn
 
 from __future__ import annotations
 
-import datetime
 from pathlib import Path
 
 import gdstk
 
 from siloop.errors import SiloopError
 from siloop.layers import layer, lvs_label_layer
-
-STAMP = datetime.datetime(2000, 1, 1)
 
 Box = tuple[float, float, float, float]
 
@@ -72,8 +69,5 @@ def swap_labels(cell: gdstk.Cell, a: str, b: str) -> None:
 
 def save(lib: gdstk.Library, path: Path) -> Path:
     """Write ``lib`` atomically with a fixed timestamp."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp.gds")
-    lib.write_gds(str(tmp), timestamp=STAMP)
-    tmp.replace(path)
-    return path
+    from siloop.layout.gds import save_library
+    return save_library(lib, path)

@@ -95,10 +95,7 @@ def _gds_job(t: Target, dname: str, fn) -> Job:
 
 def _cdl_job(t: Target, dname: str, fn, control: str | None = None) -> Job:
     def make(out: Path) -> Made:
-        try:
-            path, what = fn(t.cdl, out)
-        except cdl_damage.NotApplicable as exc:
-            raise mutations.NotApplicable(str(exc)) from None
+        path, what = fn(t.cdl, out)
         return Made(what, member_of(t, f"{t.name}__{dname}", cdl=path))
     return Job(t.name, dname, make, control)
 
@@ -140,12 +137,14 @@ def targets(cells: list[str] | None = None, extras: bool = True) -> list[Target]
 
 def jobs(tgts: list[Target], extras: bool = True) -> list[Job]:
     """All damages and controls on ``tgts`` (and div7 with ``extras``)."""
+    from siloop.cells import catalogue
+    cells = catalogue()
     out: list[Job] = []
     for t in tgts:
         if t.spec is None:                       # the abutment strip: ring gaps only
             out += [_gds_job(t, d, fn) for d, fn in mutations.GAPS.items()]
             continue
-        if t.name in _catalogue():
+        if t.name in cells:
             out += [_gds_job(t, d, fn) for d, fn in {**mutations.COMMON, **mutations.specials(t.name)}.items()]
             if t.spec.devices():
                 out += [_cdl_job(t, d, fn) for d, fn in cdl_damage.DAMAGES.items()]
@@ -155,11 +154,6 @@ def jobs(tgts: list[Target], extras: bool = True) -> list[Job]:
     if extras:
         out.append(_div7_job())
     return out
-
-
-def _catalogue() -> set[str]:
-    from siloop.cells import catalogue
-    return set(catalogue())
 
 
 def make_all(job_list: list[Job]) -> list[tuple[Job, Made | None, str]]:

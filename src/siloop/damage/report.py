@@ -31,6 +31,8 @@ def _cell(o: Outcome, check: str) -> str:
 
 
 def markdown(results: list[Outcome], gap: float, reach: str) -> str:
+    """The matrix of ``results`` from a batch whose members stood ``gap`` um apart, clearing the
+    kit rule ``reach``."""
     results = sorted(results, key=lambda o: (o.target, o.damage))
     damages = [o for o in results if not o.control]
     controls = [o for o in results if o.control]
@@ -74,5 +76,7 @@ def markdown(results: list[Outcome], gap: float, reach: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write(results: list[Outcome], gap: float, reach: str, path: Path = REPORT) -> Path:
-    return write_atomic(path, markdown(results, gap, reach))
+def write(signoff, path: Path = REPORT) -> Path:
+    """The matrix of a sign-off (``siloop.signoff.Signoff``) into ``path``."""
+    man = signoff.batch.manifest
+    return write_atomic(path, markdown(signoff.outcomes, man.gap, man.reach))

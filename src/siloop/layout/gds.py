@@ -1,7 +1,8 @@
 """Write a generated Layout to GDS with gdstk, on the kit's layer numbers (siloop.layers).
 
 The GDS header's time stamp is fixed (STAMP), so the same layout gives the same bytes every
-build: caches keyed by the GDS bytes (extraction, checks) survive a rebuild.
+build: caches keyed by the GDS bytes (extraction, checks) survive a rebuild. ``save_library`` is
+the one writer of every GDS siloop makes (cells, damaged copies, arrays, batches).
 """
 
 from __future__ import annotations
@@ -41,8 +42,14 @@ def write_gds(lays: list[Layout], path: Path) -> Path:
     lib = gdstk.Library("siloop", unit=1e-6, precision=1e-9)
     for lay in lays:
         lib.add(to_gdstk(lay))
-    tmp = path.with_suffix(".tmp.gds")
+    return save_library(lib, path)
+
+
+def save_library(lib: gdstk.Library, path: Path) -> Path:
+    """Write ``lib`` to ``path`` atomically (temp file, then rename), with the fixed STAMP."""
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp.gds")
     lib.write_gds(str(tmp), timestamp=STAMP)
     tmp.replace(path)
     return path
