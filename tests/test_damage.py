@@ -10,7 +10,7 @@ import pytest
 from siloop.build import BUILD
 from siloop.cells import catalogue
 from siloop.damage import cdl as cdl_damage
-from siloop.damage import mutations, report
+from siloop.damage import mutations, report, spacing
 from siloop.reportcmp import differences
 from siloop.unmet import gate
 
@@ -19,6 +19,7 @@ TARGETS = list(catalogue()) + ["sl_case_latch", "sl_abut_strip", "div7"]
 FRESH = BUILD / "reports" / "damage.md"
 WITH_DEVICES = [n for n, s in catalogue().items() if s.devices()]
 LAYOUT_CHECKS = ("deck", "kit_drc")
+NETLIST_ONLY = set(cdl_damage.DAMAGES) | set(cdl_damage.CONTROLS)     # the layout is the cell's own
 
 
 @pytest.fixture(scope="module")
@@ -48,13 +49,20 @@ def test_every_damage_caught(outcomes, target):
 
 def test_every_check_ran_on_every_copy(outcomes):
     """The whole matrix: each layout copy has a verdict of the kit DRC and our deck, each copy with
-    a netlist one of the kit LVS and Netgen; no check stopped after an earlier one caught it. A
-    check that ran but could not judge a copy is listed in docs/unmet.md."""
+    a netlist one of the kit LVS and Netgen, each copy of a catalogue cell's layout one of the LEF
+    check and the XOR, each copy of the LEF one of the LEF check; no check stopped after an earlier
+    one caught it. A check that ran but could not judge a copy is listed in docs/unmet.md."""
     undecided = []
+    cells = catalogue()
     for o in outcomes:
         if not o.applicable or o.target == "div7":
             continue
-        want = set(LAYOUT_CHECKS) | (set() if o.target == "sl_abut_strip" else {"kit_lvs", "netgen"})
+        if o.damage == "lef_pin_moved":
+            want = {"lef"}
+        else:
+            want = set(LAYOUT_CHECKS) | (set() if o.target == "sl_abut_strip" else {"kit_lvs", "netgen"})
+            if o.target in cells and o.damage not in NETLIST_ONLY:
+                want |= {"lef", "xor"}
         ran = {c for c, v in o.verdicts.items() if v is not None}
         assert ran == want, (o.target, o.damage, ran)
         undecided += [f"{c} on {o.target}/{o.damage}" for c in o.undecided]
@@ -72,6 +80,12 @@ def test_common_set_on_every_cell(outcomes):
 @pytest.mark.parametrize("damage,targets", [
     ("mux2_data_swapped", [n for n in catalogue() if n.startswith("sl_mux2_")]),
     ("ebuf_a_e_swapped", [n for n in catalogue() if n.startswith("sl_ebuf_")]),
+    ("einv_a_e_swapped", [n for n in catalogue() if n.startswith("sl_einv_")]),
+    ("mux4_s0_s1_swapped", [n for n in catalogue() if n.startswith("sl_mux4_")]),
+    ("dff_d_clk_swapped", [n for n in catalogue() if n.startswith("sl_dff_")]),
+    ("lef_pin_moved", list(catalogue())),
+    ("kit_cell_renamed", ["sl_inv_1"]),
+    ("kit_cell_mirrored", ["sl_inv_1"]),
     ("div7_tap_moved", ["div7"]),
     ("ring_gap_psd", list(catalogue()) + ["sl_abut_strip"]),
     ("ring_gap_nwell", list(catalogue()) + ["sl_abut_strip"]),
@@ -146,9 +160,10 @@ def test_netgen_control_is_caught_by_the_tighter_kit_lvs(outcomes):
 # The damage kinds of SPEC.md's CI contract (item 8), by the damage names that make them. A kind
 # counts when one of its damages ran and was caught; the kinds still missing stand in docs/unmet.md.
 CONTRACT_KINDS = {
-    "spacing below its rule (kit DRC)": ("spacing_below_rule",),
+    "spacing below its rule (kit DRC)": ("spacing_metal1_below", "spacing_frontend_below"),
     "the only contact of a node removed": ("sd_cont_removed",),
-    "two inputs of an asymmetric cell swapped": ("mux2_data_swapped", "ebuf_a_e_swapped"),
+    "two inputs of an asymmetric cell swapped": ("mux2_data_swapped", "ebuf_a_e_swapped", "einv_a_e_swapped",
+                                                 "mux4_s0_s1_swapped", "dff_d_clk_swapped"),
     "an inner node cut": ("inner_node_cut",),
     "a LEF pin moved off its shape": ("lef_pin_moved",),
     "a Liberty delay halved": ("liberty_delay_halved",),
@@ -162,3 +177,43 @@ def test_contract_damage_kinds(outcomes):
             if any(o.damage in names and o.applicable and o.ok for o in outcomes)]
     gate("damage kinds of the contract made and caught (contract 8)", met=len(made) == len(CONTRACT_KINDS),
          measured=f"{len(made)} of {len(CONTRACT_KINDS)}: {', '.join(made) or 'none'}", rel=0)
+
+
+@pytest.mark.parametrize("which", spacing.WHICH)
+def test_spacing_below_its_rule_named_by_the_kit_drc(outcomes, which):
+    """On every cell: one space 5 nm under its rule, which the kit DRC names (M1.b for Metal1;
+    Gat.b or Act.b for the front end); the same edge at exactly the rule passes the kit DRC."""
+    rules = {"metal1": {"M1.b"}, "frontend": {"Gat.b", "Act.b"}}[which]
+    for name in catalogue():
+        below, at = _one(outcomes, name, f"spacing_{which}_below"), _one(outcomes, name, f"spacing_{which}_at")
+        assert below.expect in rules and below.expect == at.expect, (name, below.expect, at.expect)
+        assert below.verdicts["kit_drc"].counts.get(below.expect), (name, below.what, below.verdicts["kit_drc"])
+        assert below.ok and "kit_drc" in below.caught_by, (name, below.what)
+        assert at.ok and not at.verdicts["kit_drc"].failed, (name, at.what, at.verdicts["kit_drc"])
+
+
+@pytest.mark.parametrize("damage", ["sd_cont_removed", "inner_node_cut"])
+def test_opened_nets_caught_by_both_lvs(outcomes, damage):
+    """A node's only contact removed (every cell with transistors) and an internal net cut (every
+    cell with an internal net): the kit LVS and Netgen each catch it; where the damage did not
+    apply, the cell has nothing to open (no transistor; no net but its ports)."""
+    from siloop.damage.opens import _internal
+    for name, spec in catalogue().items():
+        o = next(o for o in outcomes if o.target == name and o.damage == damage)
+        needs = spec.devices() if damage == "sd_cont_removed" else bool(_internal(spec))
+        assert o.applicable == bool(needs), (name, damage, o.what)
+        if o.applicable:
+            assert {"kit_lvs", "netgen"} <= set(o.caught_by), (name, damage, o.what, o.verdicts)
+
+
+def test_xor_against_the_kit(signoff, outcomes):
+    """Every catalogue cell is judged against every kit cell and none lies within the spec's 10 %;
+    the report lists each cell's closest kit cell."""
+    from siloop.verify.kitxor import LIMIT
+    assert set(signoff.closest) == set(catalogue())
+    close = sorted(f"{c} ({x.kit_cell} {100 * x.ratio:.1f} %)" for c, x in signoff.closest.items() if x.ratio < LIMIT)
+    gate("KLayout XOR of Activ, GatPoly and Metal1 against every kit cell (contract 7)", met=not close,
+         measured=f"{len(catalogue()) - len(close)} of {len(catalogue())} cells: {', '.join(close) or 'none'} within 10 %",
+         rel=0)
+    text = FRESH.read_text()
+    assert all(f"| {c} | {x.kit_cell} |" in text for c, x in signoff.closest.items())

@@ -23,6 +23,7 @@ ARRAY = "sl_abut"
 class Signoff:
     batch: object                 # batch.run.BatchResult
     outcomes: list                # damage.harness.Outcome, one per damage or control
+    closest: dict                 # catalogue cell -> verify.kitxor.Closest (the XOR against the kit)
 
     def verdict(self, check: str, member: str):
         """The decided verdict of ``member`` under ``check`` (SiloopError if there is none)."""
@@ -51,6 +52,7 @@ def run(cells: list[str] | None = None, quiet: bool = True) -> Signoff:
     from .batch.run import run_batch
     from .damage import harness
     from .damage.cases import member_of
+    from .damage.local import LocalChecks
     build("all", quiet=True)
     full = cells is None
     targets = harness.targets(cells, extras=full)
@@ -58,4 +60,8 @@ def run(cells: list[str] | None = None, quiet: bool = True) -> Signoff:
     members = [member_of(t) for t in targets] + ([array_member()] if full else [])
     members += [m.member for _, m, _ in made if m is not None and m.member is not None]
     batch = run_batch(members, WORK if full else WORK / "subset", TOP, quiet=quiet)
-    return Signoff(batch, harness.judge(made, batch))
+    local = LocalChecks()
+    for t in targets:
+        if t.name in local.cells:
+            local.baseline("xor", t.name)
+    return Signoff(batch, harness.judge(made, batch, local), dict(sorted(local.closest.items())))

@@ -1,10 +1,13 @@
 """The damage matrix: every damage and every control through every check, in one batch.
 
-Each job writes its damaged copy under build/damage/<target>/<damage>/: a GDS (a geometric edit,
-``mutations``), a CDL (``cdl``: a W past an LVS tolerance, two ports swapped) or a divider
+Each job writes its damaged copy under build/damage/<target>/<damage>/: a GDS (a geometric edit:
+``mutations``, ``spacing``, ``opens``; a kit cell under our cell's name), a CDL (``cdl``: a W
+past an LVS tolerance, two ports swapped), a LEF (a pin moved off its shape) or a divider
 definition (div7). A copy of a layout becomes a batch member named ``<target>__<damage>``; the
-sign-off batch (``siloop.signoff``) holds it beside its undamaged target, and each check runs once
-over the whole batch. For every damage and every check the matrix then holds:
+sign-off batch (``siloop.signoff``) holds it beside its undamaged target, and each batched check
+runs once over the whole batch; the LEF-vs-GDS check and the XOR against the kit run here, on
+every copy of a catalogue cell's layout or LEF (``local``). For every damage and every check the
+matrix then holds:
 
 * caught: the check fails on the damaged copy and passes on its undamaged target;
 * caught, but the undamaged target fails it too (proves nothing, so it does not count);
@@ -13,13 +16,15 @@ over the whole batch. For every damage and every check the matrix then holds:
   a divider definition);
 * no verdict: the check could not judge this copy (a tool hung on it): neither a catch nor a pass.
 
-A damage survives when no check catches it. A control (a W just inside an LVS tolerance) is not a
-damage: it must pass the check it is aimed at.
+A damage survives when no check catches it, or when the check it is aimed at (a spacing damage:
+the kit DRC, naming the rule it breaks) does not. A control (a W just inside an LVS tolerance, a
+space moved to exactly its rule) is not a damage: it must pass the check it is aimed at.
 """
 
 from __future__ import annotations
 
 import os
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -28,11 +33,12 @@ from siloop.build import BUILD
 from siloop.errors import SiloopError
 
 from . import cdl as cdl_damage
-from . import gdsops, mutations
+from . import gdsops, mutations, opens, spacing
 from .cases import Target, cell_target, member_of, storage_case, strip_target
 
 WORK = BUILD / "damage"
-CHECKS = ("ring", "deck", "kit_drc", "kit_lvs", "netgen")
+CHECKS = ("ring", "deck", "kit_drc", "kit_lvs", "netgen", "lef", "xor")
+BATCHED = ("deck", "kit_drc", "kit_lvs", "netgen")
 
 
 @dataclass
@@ -42,6 +48,8 @@ class Made:
     what: str
     member: object | None = None          # siloop.batch.members.Member
     divider: object | None = None
+    lef: Path | None = None               # a damaged copy of the committed LEF
+    expect: str = ""                      # the rule the aimed check must name
 
 
 @dataclass
@@ -52,6 +60,7 @@ class Job:
     damage: str
     make: object                          # callable(out_dir) -> Made
     control: str | None = None            # the check a control must pass
+    aim: str | None = None                # the check a damage must be caught by
 
 
 @dataclass
@@ -60,6 +69,8 @@ class Outcome:
     damage: str
     what: str = ""
     control: str | None = None
+    aim: str | None = None
+    expect: str = ""
     applicable: bool = True
     verdicts: dict[str, object] = field(default_factory=dict)   # check -> MemberVerdict | None (n/a)
     baseline_ok: dict[str, bool] = field(default_factory=dict)  # check -> undamaged target passes
@@ -81,6 +92,9 @@ class Outcome:
         if self.control:
             v = self.verdicts.get(self.control)
             return v is not None and not v.error and not v.failed
+        if self.aim:
+            v = self.verdicts.get(self.aim)
+            return self.aim in self.caught_by and (not self.expect or self.expect in v.counts)
         return bool(self.caught_by)
 
 
@@ -98,6 +112,56 @@ def _cdl_job(t: Target, dname: str, fn, control: str | None = None) -> Job:
         path, what = fn(t.cdl, out)
         return Made(what, member_of(t, f"{t.name}__{dname}", cdl=path))
     return Job(t.name, dname, make, control)
+
+
+def _spacing_jobs(t: Target, which: str) -> list[Job]:
+    """``which`` ("metal1", "frontend") space moved 5 nm under its rule ("below": a damage the kit
+    DRC must name) and the same edge moved to exactly the rule ("at": a control the kit DRC must
+    pass). The move is found once for both."""
+    found: dict = {}
+    lock = threading.Lock()
+
+    def job(kind: str) -> Job:
+        dname = f"spacing_{which}_{kind}"
+
+        def make(out: Path) -> Made:
+            with lock:
+                if "move" not in found:
+                    found["move"] = spacing.find(t.layout.shapes, which)
+            move = found["move"]
+            rule = spacing.load_rules()[move.rule]
+            lib, cell = gdsops.load(t.gds, t.name)
+            what = spacing.apply(move, cell, round(rule - spacing.UNDER, 4) if kind == "below" else rule)
+            return Made(what, member_of(t, f"{t.name}__{dname}", gds=gdsops.save(lib, out / f"{t.name}.gds")),
+                        expect=move.rule)
+        if kind == "below":
+            return Job(t.name, dname, make, aim="kit_drc")
+        return Job(t.name, dname, make, control="kit_drc")
+    return [job("below"), job("at")]
+
+
+def _lef_job(t: Target) -> Job:
+    """A copy of the committed LEF with one pin RECT of ``t`` moved by one site."""
+    def make(out: Path) -> Made:
+        from siloop.fsio import write_atomic
+        from siloop.template import template
+        from siloop.verify import lefcheck
+        from .local import COMMITTED_LEF
+        text, what = lefcheck.move_pin_rect(COMMITTED_LEF.read_text(), t.name, template().site_w)
+        return Made(what, lef=write_atomic(out / COMMITTED_LEF.name, text))
+    return Job(t.name, "lef_pin_moved", make, aim="lef")
+
+
+def _kit_copy_job(t: Target, kit_cell: str, mirrored: bool) -> Job:
+    """The kit cell ``kit_cell`` (mirrored or not) under ``t``'s name: what the XOR must refuse."""
+    dname = "kit_cell_mirrored" if mirrored else "kit_cell_renamed"
+
+    def make(out: Path) -> Made:
+        from siloop.verify import kitxor
+        gds = kitxor.kit_cell_copy(kit_cell, t.name, out / f"{t.name}.gds", mirrored=mirrored)
+        return Made(f"{kit_cell}{' mirrored (MY)' if mirrored else ''} written as {t.name}",
+                    member_of(t, f"{t.name}__{dname}", gds=gds))
+    return Job(t.name, dname, make, aim="xor")
 
 
 def _storage_job(t: Target) -> Job:
@@ -125,6 +189,10 @@ def _div7_job() -> Job:
     return Job("div7", "div7_tap_moved", make)
 
 
+OPENS = {"sd_cont_removed": opens.sd_cont_removed, "inner_node_cut": opens.inner_node_cut}
+KIT_COPIES = {"sl_inv_1": ("sg13g2_inv_1",)}     # our cell -> the kit cells written under its name
+
+
 def targets(cells: list[str] | None = None, extras: bool = True) -> list[Target]:
     """The undamaged targets: catalogue cells (all, or ``cells``), the storage case, the strip."""
     from siloop.cells import catalogue
@@ -145,7 +213,11 @@ def jobs(tgts: list[Target], extras: bool = True) -> list[Job]:
             out += [_gds_job(t, d, fn) for d, fn in mutations.GAPS.items()]
             continue
         if t.name in cells:
-            out += [_gds_job(t, d, fn) for d, fn in {**mutations.COMMON, **mutations.specials(t.name)}.items()]
+            out += [_gds_job(t, d, fn) for d, fn in {**mutations.COMMON, **mutations.specials(t.name),
+                                                     **OPENS}.items()]
+            out += [j for w in spacing.WHICH for j in _spacing_jobs(t, w)]
+            out.append(_lef_job(t))
+            out += [_kit_copy_job(t, kit, m) for kit in KIT_COPIES.get(t.name, ()) for m in (False, True)]
             if t.spec.devices():
                 out += [_cdl_job(t, d, fn) for d, fn in cdl_damage.DAMAGES.items()]
                 out += [_cdl_job(t, d, fn, check) for d, (fn, check) in cdl_damage.CONTROLS.items()]
@@ -167,18 +239,26 @@ def make_all(job_list: list[Job]) -> list[tuple[Job, Made | None, str]]:
         return list(ex.map(one, job_list))
 
 
-def judge(made: list[tuple[Job, Made | None, str]], batch, checks: tuple[str, ...] = CHECKS) -> list[Outcome]:
-    """Outcomes of every job from the batch's verdicts (``batch.of(check, member)``)."""
+def judge(made: list[tuple[Job, Made | None, str]], batch, local=None,
+          checks: tuple[str, ...] = CHECKS) -> list[Outcome]:
+    """Outcomes of every job from the batch's verdicts (``batch.of(check, member)``) and, for
+    "lef" and "xor", from ``local`` (a ``local.LocalChecks``)."""
     from siloop.ring import check as ring_check, divider
     out = []
     for job, m, why in made:
-        o = Outcome(job.target, job.damage, control=job.control)
+        o = Outcome(job.target, job.damage, control=job.control, aim=job.aim)
         if m is None:
             o.applicable, o.what = False, why
             out.append(o)
             continue
-        o.what = m.what
+        o.what, o.expect = m.what, m.expect
         for c in checks:
+            if c in ("lef", "xor"):
+                v, base = local.judge(c, job.target, m)
+                o.verdicts[c] = v
+                if v is not None:
+                    o.baseline_ok[c] = not base.decided().failed
+                continue
             if c == "ring":
                 if m.divider is None:
                     o.verdicts[c] = None

@@ -2,7 +2,8 @@
 
 Common set (every cell): cont_removed, m1_open, m1_short, wrong_device, pin_shifted,
 ring_segment_removed. Specials: ring_gap_psd / ring_gap_nwell (a gap cut into one guard ring;
-cells with transistors and the abutment strip), mux2_data_swapped, ebuf_a_e_swapped,
+cells with transistors and the abutment strip), two inputs of an asymmetric cell swapped
+(mux2_data_swapped, ebuf_a_e_swapped, einv_a_e_swapped, mux4_s0_s1_swapped, dff_d_clk_swapped),
 storage_drains_squeezed (spec level: diffusion breaks between a storage pair removed, the same
 circuit with the drains moved inside the spacing rule; on cells with no such break, one storage
 drain's diffusion grown toward its partner at GDS level) and div7_tap_moved (divider level).
@@ -260,6 +261,12 @@ def specials(name: str) -> dict:
         out["mux2_data_swapped"] = swap("A0", "A1")
     if name.startswith("sl_ebuf_"):
         out["ebuf_a_e_swapped"] = swap("A", "E")
+    if name.startswith("sl_einv_"):
+        out["einv_a_e_swapped"] = swap("A", "E")
+    if name.startswith("sl_mux4_"):
+        out["mux4_s0_s1_swapped"] = swap("S0", "S1")
+    if name.startswith("sl_dff_"):
+        out["dff_d_clk_swapped"] = swap("D", "CLK")
     return out
 
 

@@ -11,7 +11,7 @@ from siloop.fsio import write_atomic
 from .harness import CHECKS, Outcome
 
 REPORT = REPO / "docs" / "reports" / "damage.md"
-DETAILED = ("deck", "kit_drc", "kit_lvs")       # checks whose finding is short enough to show
+DETAILED = ("deck", "kit_drc", "kit_lvs", "lef", "xor")   # checks whose finding is short enough to show
 
 
 def _cell(o: Outcome, check: str) -> str:
@@ -30,9 +30,9 @@ def _cell(o: Outcome, check: str) -> str:
     return f"{mark} ({v.detail[:60]})" if check in DETAILED and v.detail else mark
 
 
-def markdown(results: list[Outcome], gap: float, reach: str) -> str:
+def markdown(results: list[Outcome], gap: float, reach: str, closest: dict) -> str:
     """The matrix of ``results`` from a batch whose members stood ``gap`` um apart, clearing the
-    kit rule ``reach``."""
+    kit rule ``reach``; then each cell's closest kit cell (``closest``: cell -> kitxor.Closest)."""
     results = sorted(results, key=lambda o: (o.target, o.damage))
     damages = [o for o in results if not o.control]
     controls = [o for o in results if o.control]
@@ -49,14 +49,25 @@ def markdown(results: list[Outcome], gap: float, reach: str) -> str:
         f"{gap:g} um apart",
         f"(more than the kit deck's longest reach, {reach}); the kit DRC, the kit LVS (deep, named",
         "top-level ports), our hardening deck and Magic + Netgen each run once over the whole batch,",
-        "and each copy keeps its own verdict. The ring check runs on divider definitions.",
+        "and each copy keeps its own verdict. The ring check runs on divider definitions. Two checks",
+        "run on every copy of a catalogue cell's layout outside the batch: `lef`, the LEF-vs-GDS check",
+        "(`verify/lefcheck.py`: every pin RECT of the committed `lib/siloop.lef` on drawn shapes of its",
+        "net and layer, every OBS RECT on drawn shapes, SIZE the cell boundary), which also reads each",
+        "damaged copy of the LEF against the built cell; and `xor`, the XOR of Activ, GatPoly and",
+        "Metal1 against every kit cell (`verify/kitxor.py`), failing a layout within the spec's 10 %",
+        "of a kit cell.",
+        "",
+        "Spacing damages (`spacing_*_below`) move one edge so one space is 5 nm under its rule and are",
+        "caught only if the kit DRC names that rule; their twins (`spacing_*_at`) move the same edge to",
+        "exactly the rule and must pass the kit DRC.",
         "",
         "**caught**: the check fails on the damaged copy and passes on its undamaged target. "
         "pass: the check",
         "ran and did not see the damage. n/a: the check does not apply (LVS to the strip, the layout",
-        "checks to a divider). A control is not a damage: a W just inside an LVS setup's tolerance,",
-        "which that setup must pass. no verdict: the check could not judge the copy (neither a catch",
-        "nor a pass; listed in docs/unmet.md).",
+        "checks to a divider, the LEF and XOR checks to anything but a catalogue cell's layout or",
+        "LEF). A control is not a damage: a W just inside an LVS setup's tolerance, or a space at",
+        "exactly its rule, which the check it is aimed at must pass. no verdict: the check could not",
+        "judge the copy (neither a catch nor a pass; listed in docs/unmet.md).",
         "",
         "Port swaps (`ports_swapped`: two ports exchanged in the `.SUBCKT` line, the body unchanged):",
         "Netgen, like a per-cell kit LVS, binds pins by name and passes them; only the batched kit LVS,",
@@ -73,10 +84,20 @@ def markdown(results: list[Outcome], gap: float, reach: str) -> str:
         name = f"{o.damage} (control: {o.control})" if o.control else o.damage
         what = o.what if o.ok else f"**{'FAILED' if o.control else 'SURVIVED'}** {o.what}"
         lines.append(f"| {o.target} | {name} | {what} | " + " | ".join(_cell(o, c) for c in CHECKS) + " |")
+    lines += ["", "## XOR against the kit", "",
+              "Each cell's closest kit cell of `sg13g2_stdcell.gds`: the least XOR area of Activ, GatPoly",
+              "and Metal1 over their union area, the kit cell taken in four orientations and aligned with",
+              "ours at each corner of the cell boundary (`verify/kitxor.py`). A cell fails under the spec's",
+              "10 %.", "",
+              "| cell | closest kit cell | orientation | corner aligned | XOR / union | verdict |",
+              "|---|---|---|---|---|---|"]
+    for cell, c in sorted(closest.items()):
+        lines.append(f"| {cell} | {c.kit_cell} | {c.orientation} | {c.corner} | {100 * c.ratio:.1f} % | "
+                     f"{'**FAILS**' if c.failed else 'pass'} |")
     return "\n".join(lines) + "\n"
 
 
 def write(signoff, path: Path = REPORT) -> Path:
     """The matrix of a sign-off (``siloop.signoff.Signoff``) into ``path``."""
     man = signoff.batch.manifest
-    return write_atomic(path, markdown(signoff.outcomes, man.gap, man.reach))
+    return write_atomic(path, markdown(signoff.outcomes, man.gap, man.reach, signoff.closest))

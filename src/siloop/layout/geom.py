@@ -41,6 +41,23 @@ class Rect:
         return (dx * dx + dy * dy) ** 0.5
 
 
+def components(rects: list, linked) -> list[int]:
+    """The connected part of each of ``rects`` (one representative index per part), two joined
+    when ``linked(a, b)`` (union-find)."""
+    parent = list(range(len(rects)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    for i, a in enumerate(rects):
+        for j in range(i + 1, len(rects)):
+            if linked(a, rects[j]):
+                parent[find(i)] = find(j)
+    return [find(i) for i in range(len(rects))]
+
+
 def centred(layer: str, x: float, y: float, w: float, h: float, net: str | None = None) -> Rect:
     return Rect(layer, round(x - w / 2, 4), round(y - h / 2, 4), round(x + w / 2, 4), round(y + h / 2, 4), net)
 

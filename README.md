@@ -90,7 +90,7 @@ The damage matrix (`docs/reports/damage.md`) holds every check's verdict on ever
 | `siloop build CELL\|all` | GDS + CDL/LEF/Verilog per cell in `build/cells/`, library views in `build/views/` (cached, parallel) |
 | `siloop strike CELL\|div7\|hardening --corner typ` | critical charge per drain node (Magic RC extraction, double-exponential pulses, bisection, worst over the tau sweep) -> `build/strike/`, `docs/reports/strike/`; `div7`: recovery of the transistor-level divide-by-7 after Q strikes; `hardening`: the evidence for `rules/hardening.toml` |
 | `siloop hardening CELL\|all\|array\|FILE.gds` | our KLayout deck `tech/klayout/siloop_hardening.drc` against `rules/hardening.toml`: closed, contacted tap rings (RING.*), tap distance (TAP.*), storage-drain spacing between the drains marked `siloop_storage:<net>` on TEXT 63/0 (STOR.*); non-zero exit on any violation |
-| `siloop damage [--cells A,B]` | damage tests: removed Cont, opened/shorted Metal1, wrong W, shifted pin label, removed ring segment, ring gaps, swapped mux/ebuf inputs, squeezed storage drains, moved div7 NOR tap, and in the CDL alone a W just past each LVS setup's tolerance (with its twin just inside, a control) and two `.SUBCKT` ports swapped; every copy in the sign-off batch beside the undamaged cells, every check on every copy (kit DRC, kit LVS, our deck, Magic + Netgen; the ring check on divider definitions); writes `docs/reports/damage.md`; non-zero exit if a damage survives or a control fails |
+| `siloop damage [--cells A,B]` | damage tests (SPEC.md, CI contract 8): removed gate-pad Cont, an S/D diffusion's only contact removed, an internal net cut, opened/shorted Metal1, wrong W, shifted pin label, removed ring segment, ring gaps, two inputs of an asymmetric cell swapped (mux2 A0/A1, mux4 S0/S1, ebuf and einv A/E, dff D/CLK), squeezed storage drains, one Metal1 and one Activ or GatPoly space 5 nm under its rule (the kit DRC must name the rule; the same edge at exactly the rule, a control, must pass), a LEF pin RECT moved by one site, the kit's sg13g2_inv_1 (and its mirror) written as sl_inv_1, a moved div7 NOR tap, and in the CDL alone a W just past each LVS setup's tolerance (with its twin just inside, a control) and two `.SUBCKT` ports swapped; every copy in the sign-off batch beside the undamaged cells, every check on every copy (kit DRC, kit LVS, our deck, Magic + Netgen; the LEF-vs-GDS check `verify/lefcheck.py` and the XOR of Activ, GatPoly and Metal1 against every kit cell `verify/kitxor.py` on every copy of a cell's layout or LEF; the ring check on divider definitions); writes `docs/reports/damage.md` with each cell's closest kit cell; non-zero exit if a damage survives or a control fails |
 | `siloop lib --corner typ,slow,fast [--update CELL ...]` | Liberty `build/lib/siloop_<corner>.lib` from ngspice on each cell's Magic RC extraction (NLDM, power, leakage, pin caps, setup/hold, tristate); a table is two ngspice runs, its first slew row at the full settling wait and the others as long as that row's output transitions ask (`charlib/settle.py`), setup/hold a search on the first engine's lattice of offsets from a guess (`charlib/seqchar.py`); cached in `build/lib`, parallel, each job in its own run folder; `--update` characterises only the named cells (their layouts changed) and replaces their groups in a copy of the committed files. Each cell group carries a provenance line (the key of its inputs, a digest of its text) that the tests check against the cells as built |
 | `siloop publish` | the only command that writes `lib/`: copies `build/lib/*.lib`, then the regenerated views `build/views/siloop.{cdl,lef,v}` (their specify delays from the typ Liberty), and the reports tests left in `build/reports/` over `docs/reports/` |
 | `siloop release` | `build/release/siloop-<version>/` (+ .tar.gz): LEF, Liberty, GDS, CDL, Verilog, datasheets, MANIFEST of sha256 sums; refused, in one line naming them, while `docs/unmet.md` holds a row or a committed view is not current |
@@ -171,7 +171,8 @@ before and after as a probe of the host's speed).
 src/siloop/   cli.py (parsing only), ring.py (divider definition + state graphs), paths.py (the
               repository's folders), rules.py, layers.py, template.py, cells/ (cell specs),
               layout/ (generator), views/ (CDL, LEF, Verilog; the specify delays read the typ
-              Liberty, never the characteriser), verify/ (kit DRC/LVS, Magic, Netgen, our hardening deck),
+              Liberty, never the characteriser), verify/ (kit DRC/LVS, Magic, Netgen, our hardening
+              deck, LEF against GDS, XOR against the kit's cells),
               batch/ (many layouts in one run of each tool: placement, DRC, LVS, deck, Netgen,
               each member's verdict), signoff.py (the library's one sign-off batch), abut.py
               (abutment arrays), damage/ (damage tests: layout and CDL damages, matrix, report), spice/,
