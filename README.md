@@ -55,7 +55,7 @@ the reports in `docs/reports/` are compared with what they regenerate, and only 
 ## How a cell is signed off: one batch, one run of each tool
 
 Every built cell, the abutment arrays, the synthetic storage latch and every damaged copy of the
-damage tests (about 360 layouts) stand in one batch (`src/siloop/signoff.py`, `src/siloop/batch/`),
+damage tests (about 520 layouts) stand in one batch (`src/siloop/signoff.py`, `src/siloop/batch/`),
 each under its own cell name, and each tool runs once over the whole batch:
 
 - placement: members stand 160 um apart, more than the longest reach of any rule the kit DRC
@@ -122,6 +122,17 @@ Heavy output (GDS, extraction, logs) goes to the git-ignored
 `build/`. Our code sets `PDK=ihp-sg13g2` itself (machines may set another kit).
 
 ## Times
+
+The contract's damage set and the XOR (issue 18), measured 2026-12-17 on 5d95653:
+
+- `.ci/run` on 2 cores, clean clone, empty `HOME` (`taskset -c 0,1 bash .ci/run`, 21:10-21:40,
+  tests of the same commit on cores 2-7 for the first 16 min): 845 passed, 1,780 s wall
+  (29.7 min, inside the 30-min target of issue 27), 3,199 CPU-s.
+- The sign-off batch alone (516 members, 153 more than issue 27's; `pytest tests/test_damage.py`,
+  8 cores, 20:59): kit DRC 233 s wall, kit LVS 111 s, our deck 11 s, Magic + Netgen 53 s. The
+  in-process checks on every layout copy: the XOR 9 s (8.6 s of it the 26 cells' full search for
+  their closest kit cell; a copy needs only the verdict, a search bounded by the 10 %), the LEF
+  check 1.3 s.
 
 The batched sign-off (issue 27), measured 2026-12-17:
 
