@@ -38,7 +38,7 @@ from .cases import Target, cell_target, member_of, storage_case, strip_target
 
 WORK = BUILD / "damage"
 CHECKS = ("ring", "deck", "kit_drc", "kit_lvs", "netgen", "lef", "xor")
-BATCHED = ("deck", "kit_drc", "kit_lvs", "netgen")
+LOCAL = ("lef", "xor")                    # run in this process (``local``), not in the batch
 
 
 @dataclass
@@ -253,7 +253,7 @@ def judge(made: list[tuple[Job, Made | None, str]], batch, local=None,
             continue
         o.what, o.expect = m.what, m.expect
         for c in checks:
-            if c in ("lef", "xor"):
+            if c in LOCAL:
                 v, base = local.judge(c, job.target, m)
                 o.verdicts[c] = v
                 if v is not None:

@@ -27,23 +27,22 @@ class LocalChecks:
         from siloop.cells import catalogue
         self.cells = set(catalogue())
         self.lef = lef
-        self._macros = None
-        self._memo: dict[tuple, MemberVerdict] = {}
+        self._memo: dict[tuple, object] = {}
         self.closest: dict[str, object] = {}        # cell -> kitxor.Closest of the undamaged cell
 
     def _gds(self, cell: str) -> Path:
         return cell_dir(cell) / f"{cell}.gds"
 
-    def macros(self):
-        from siloop.verify import lefcheck
-        if self._macros is None:
-            self._macros = lefcheck.read_lef(self.lef)
-        return self._macros
-
-    def _lef(self, name: str, macro, gds: Path, top: str) -> MemberVerdict:
+    def _lef(self, name: str, lef: Path, cell: str, gds: Path, top: str) -> MemberVerdict:
+        """MACRO ``cell`` of ``lef`` against cell ``top`` of ``gds``; no verdict if either cannot
+        be read or the MACRO is missing. The committed LEF is read once."""
         from siloop.verify import lefcheck
         try:
-            problems = lefcheck.check_macro(macro, gds, top)
+            macros = (self._once(("read",), lambda: lefcheck.read_lef(lef)) if lef == self.lef
+                      else lefcheck.read_lef(lef))
+            if cell not in macros:
+                raise SiloopError(f"no MACRO {cell} in {lef}")
+            problems = lefcheck.check_macro(macros[cell], gds, top)
         except SiloopError as exc:
             return MemberVerdict("lef", name, error=str(exc))
         return MemberVerdict("lef", name, bool(problems), "; ".join(problems)[:200],
@@ -66,7 +65,7 @@ class LocalChecks:
                              f"closest {c.kit_cell} {c.orientation} {c.corner}: {100 * c.ratio:.1f} %",
                              {"XOR": 1} if c.failed else {})
 
-    def _once(self, key: tuple, fn) -> MemberVerdict:
+    def _once(self, key: tuple, fn):
         if key not in self._memo:
             self._memo[key] = fn()
         return self._memo[key]
@@ -75,34 +74,19 @@ class LocalChecks:
         """The undamaged ``cell`` under ``check``."""
         gds = self._gds(cell)
         if check == "lef":
-            macro = self.macros().get(cell)
-            if macro is None:
-                return MemberVerdict("lef", cell, error=f"no MACRO {cell} in {self.lef}")
-            return self._once(("lef", cell), lambda: self._lef(cell, macro, gds, cell))
+            return self._once(("lef", cell), lambda: self._lef(cell, self.lef, cell, gds, cell))
         return self._once(("xor", cell), lambda: self._xor(cell, gds, cell))
 
     def judge(self, check: str, target: str, made) -> tuple[MemberVerdict | None, MemberVerdict | None]:
         """(verdict of the copy ``made`` of ``target``, verdict of ``target``); (None, None): n/a."""
-        from siloop.verify import lefcheck
         if target not in self.cells:
             return None, None
+        if check == "lef" and made.lef is not None:         # a damaged LEF, the built cell
+            return self._lef(target, made.lef, target, self._gds(target), target), self.baseline(check, target)
         m = made.member
-        relaid = m is not None and Path(m.gds) != self._gds(target)
-        if check == "lef" and made.lef is not None:
-            try:
-                macro = lefcheck.read_lef(made.lef).get(target)
-            except SiloopError as exc:
-                return MemberVerdict("lef", target, error=str(exc)), self.baseline(check, target)
-            if macro is None:
-                return MemberVerdict("lef", target, error=f"no MACRO {target} in {made.lef}"), self.baseline(check, target)
-            return self._lef(target, macro, self._gds(target), target), self.baseline(check, target)
-        if not relaid:
+        if m is None or Path(m.gds) == self._gds(target):   # no layout of its own
             return None, None
-        if check == "lef":
-            base = self.baseline(check, target)
-            macro = self.macros().get(target)
-            if macro is None:
-                return MemberVerdict("lef", m.name, error=f"no MACRO {target} in {self.lef}"), base
-            return self._lef(m.name, macro, m.gds, m.top), base
+        if check == "lef":                                   # the committed LEF, a damaged layout
+            return self._lef(m.name, self.lef, target, m.gds, m.top), self.baseline(check, target)
         return self._once(("xor", m.name, str(m.gds), m.top), lambda: self._xor(m.name, m.gds, m.top)), \
             self.baseline(check, target)

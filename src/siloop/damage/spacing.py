@@ -68,9 +68,8 @@ class Move:
 
 
 def _dist(b, r: Rect) -> float:
-    dx = max(r.x0 - b[2], b[0] - r.x1, 0.0)
-    dy = max(r.y0 - b[3], b[1] - r.y1, 0.0)
-    return (dx * dx + dy * dy) ** 0.5
+    """Euclidean gap between the box ``b`` and ``r``."""
+    return Rect(r.layer, *b).gap(r)
 
 
 def _overlaps(b, r: Rect) -> bool:
@@ -166,19 +165,18 @@ def tabs(ctx: _Context, layer: str, rule: str) -> list[Move]:
                 lo, hi = max(c0, d0), min(c1, d1)
                 if gap < S + 2 * UNDER or hi - lo < ctx.r[WIDTH[layer]] - EPS:
                     continue
-                for w in sorted({min(win, tm.snap(hi - lo)), min(ctx.r[WIDTH[layer]] + 0.05, tm.snap(hi - lo))},
-                                reverse=True):
-                    for v0 in (tm.snap((lo + hi - w) / 2), tm.snap(lo), tm.snap(hi - w)):
-                        m = Move(layer, rule, "tab", "", a, b, axis, sign, v0, round(v0 + w, 4), face, far)
-                        if _clear(ctx, m, S, group, others=True) and _clear(ctx, m, S - UNDER, group, others=False):
-                            what = (f"{layer} edge of {_name(a)} moved {gap - S:.3f} um toward "
-                                    f"{_name(b)}: {rule} gap {gap:.3f} um -> {{gap}} um")
-                            out.append((_rail(a) or _rail(b), round(gap, 4), a.x0, a.y0, axis, sign, -w, v0,
-                                        dataclasses.replace(m, what=what)))
-                            break
-                    else:
-                        continue
-                    break
+                widths = sorted({min(win, tm.snap(hi - lo)), min(ctx.r[WIDTH[layer]] + 0.05, tm.snap(hi - lo))},
+                                reverse=True)
+                placed = (Move(layer, rule, "tab", "", a, b, axis, sign, v0, round(v0 + w, 4), face, far)
+                          for w in widths for v0 in (tm.snap((lo + hi - w) / 2), tm.snap(lo), tm.snap(hi - w)))
+                m = next((m for m in placed if _clear(ctx, m, S, group, others=True)
+                          and _clear(ctx, m, S - UNDER, group, others=False)), None)
+                if m is None:
+                    continue
+                what = (f"{layer} edge of {_name(a)} moved {gap - S:.3f} um toward "
+                        f"{_name(b)}: {rule} gap {gap:.3f} um -> {{gap}} um")
+                out.append((_rail(a) or _rail(b), round(gap, 4), a.x0, a.y0, axis, sign, -round(m.hi - m.lo, 4),
+                            m.lo, dataclasses.replace(m, what=what)))
     out.sort(key=lambda t: t[:8])
     return [t[-1] for t in out]
 
