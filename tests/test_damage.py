@@ -10,6 +10,7 @@ import pytest
 from siloop.build import BUILD
 from siloop.cells import catalogue
 from siloop.damage import cdl as cdl_damage
+from siloop.damage import liberty as libdamage
 from siloop.damage import mutations, report, spacing
 from siloop.reportcmp import differences
 from siloop.unmet import gate
@@ -59,6 +60,8 @@ def test_every_check_ran_on_every_copy(outcomes):
             continue
         if o.damage == "lef_pin_moved":
             want = {"lef"}
+        elif o.damage.startswith("liberty_"):
+            want = {"lib"}
         else:
             want = set(LAYOUT_CHECKS) | (set() if o.target == "sl_abut_strip" else {"kit_lvs", "netgen"})
             if o.target in cells and o.damage not in NETLIST_ONLY:
@@ -96,6 +99,37 @@ def test_special_damage_ran_and_was_caught(outcomes, damage, targets):
     for t in targets:
         o = _one(outcomes, t, damage)
         assert o.ok, f"{damage} on {t}: {o.caught_by} ({o.what})"
+
+
+@pytest.mark.parametrize("damage", sorted({d for c in ("typ", "slow") for d in libdamage.damages_for(c)})
+                         + ["liberty_delay_halved_slow"])
+def test_liberty_damages_caught_by_the_bench(outcomes, damage):
+    """Each Liberty damage ran on every cell of the kinds it applies to (every cell with a timing
+    arc; the set-up for hold on the flip-flops, the enable/disable swap on the tristate cells) and
+    the independent bench failed the copy, naming the entry the damage aims at where it names one;
+    no other check judged the copy."""
+    kinds = {"liberty_setup_for_hold": ("sl_dff_",), "liberty_enable_disable_swapped": ("sl_ebuf_", "sl_einv_")}
+    no_arc = ("sl_fill_", "sl_decap_", "sl_tie")
+    want = {n for n in catalogue() if not n.startswith(no_arc) and n.startswith(kinds.get(damage, ("sl_",)))}
+    mine = [o for o in outcomes if o.damage == damage]
+    assert {o.target for o in mine} == want, (damage, sorted({o.target for o in mine} ^ want))
+    for o in mine:
+        assert o.applicable and o.ok and o.caught_by == ["lib"], (o.target, damage, o.caught_by, o.verdicts["lib"])
+        assert not o.expect or o.expect in o.verdicts["lib"].counts, (o.target, damage, o.verdicts["lib"])
+
+
+def test_liberty_planted_limits(outcomes):
+    """Every planted entry (``liberty.PLANTED``: one per limit kind): 1.1 x its limit away from the
+    bench's value, above and below, the bench catches it naming that entry; 0.9 x, it passes."""
+    planted = [o for o in outcomes if o.damage.startswith("liberty_") and ("_past_" in o.damage or "_inside_" in o.damage)]
+    assert len(planted) == 4 * len(libdamage.PLANTED), len(planted)
+    for o in planted:
+        assert o.ok, (o.target, o.damage, o.verdicts["lib"])
+        if o.control:
+            assert o.control == "lib" and not o.verdicts["lib"].failed, (o.target, o.damage)
+        else:
+            assert o.expect in o.verdicts["lib"].counts and sum(o.verdicts["lib"].counts.values()) == 1, \
+                (o.target, o.damage, o.verdicts["lib"])
 
 
 def test_storage_squeeze_caught_by_our_deck_not_by_lvs(outcomes):
@@ -166,7 +200,7 @@ CONTRACT_KINDS = {
                                                  "mux4_s0_s1_swapped", "dff_d_clk_swapped"),
     "an inner node cut": ("inner_node_cut",),
     "a LEF pin moved off its shape": ("lef_pin_moved",),
-    "a Liberty delay halved": ("liberty_delay_halved",),
+    "a Liberty delay halved": ("liberty_delay_halved", "liberty_delay_halved_slow"),
     "a device's W just past an LVS setup's tolerance (LVS alone)": ("w_kit_lvs_past", "w_netgen_past"),
     "two ports swapped in a .SUBCKT line (LVS alone)": ("ports_swapped",),
 }

@@ -33,12 +33,13 @@ from siloop.build import BUILD
 from siloop.errors import SiloopError
 
 from . import cdl as cdl_damage
-from . import gdsops, mutations, opens, spacing
+from . import gdsops, liberty, mutations, opens, spacing
 from .cases import Target, cell_target, member_of, storage_case, strip_target
 
 WORK = BUILD / "damage"
-CHECKS = ("ring", "deck", "kit_drc", "kit_lvs", "netgen", "lef", "xor")
+CHECKS = ("ring", "deck", "kit_drc", "kit_lvs", "netgen", "lef", "xor", "lib")
 LOCAL = ("lef", "xor")                    # run in this process (``local``), not in the batch
+LIB_CORNERS = ("typ", "slow")             # the Liberty files the bench (and its damages) cover
 
 
 @dataclass
@@ -49,7 +50,8 @@ class Made:
     member: object | None = None          # siloop.batch.members.Member
     divider: object | None = None
     lef: Path | None = None               # a damaged copy of the committed LEF
-    expect: str = ""                      # the rule the aimed check must name
+    expect: str = ""                      # the rule (entry) the aimed check must name
+    liberty: tuple[str, str] | None = None  # (corner, a damaged one-cell copy of the committed Liberty)
 
 
 @dataclass
@@ -164,6 +166,61 @@ def _kit_copy_job(t: Target, kit_cell: str, mirrored: bool) -> Job:
     return Job(t.name, dname, make, aim="xor")
 
 
+def _liberty_job(t: Target, corner: str, damage: str) -> Job:
+    """A damage to the cell's group in a copy of lib/siloop_<corner>.lib (``liberty``)."""
+    def make(out: Path) -> Made:
+        from siloop.fsio import write_atomic
+        from siloop.verify.libcheck.plan import plan_cell
+        text, lib = _committed_liberty(corner)
+        what, changes = liberty.edits(damage, text, lib.one("cell", t.name), plan_cell(lib, t.name))
+        copy = liberty.apply(text, lib, t.name, changes)
+        write_atomic(out / f"siloop_{corner}.lib", copy)
+        return Made(f"{what} ({corner})", liberty=(corner, copy), expect=liberty.EXPECT[damage])
+    return Job(t.name, damage if corner == "typ" else f"{damage}_{corner}", make, aim="lib")
+
+
+def planted_liberty(measured: dict, cells: list[str] | None = None) -> list[tuple[Job, Made, str]]:
+    """The planted entries of ``liberty.PLANTED``, made once the bench has measured (``measured``:
+    {corner: Measured}): just past the limit a damage the bench must catch naming the entry, just
+    inside a control it must pass, on each side of the bench's value."""
+    out = []
+    for case in liberty.PLANTED:
+        cell, corner, entry = case[:3]
+        if (cells is not None and cell not in cells) or corner not in measured:
+            continue
+        for side, sname in ((1, "above"), (-1, "below")):
+            for k, role in ((liberty.PAST, "past"), (liberty.INSIDE, "inside")):
+                what, copy = liberty.planted_copy(measured, case, side, k)
+                name = f"liberty_{entry}_{role}_{sname}" + ("" if corner == "typ" else f"_{corner}")
+                job = Job(cell, name, None, control="lib" if role == "inside" else None,
+                          aim="lib" if role == "past" else None)
+                out.append((job, Made(what, liberty=(corner, copy), expect=entry if role == "past" else ""), ""))
+    return out
+
+
+_LIBS: dict = {}
+_LIBS_LOCK = threading.Lock()
+
+
+def _committed_liberty(corner: str):
+    """(text, parsed) of the committed lib/siloop_<corner>.lib, read once."""
+    from siloop.build import LIB_DIR
+    from siloop.verify.libcheck import liberty as lib_reader
+    with _LIBS_LOCK:
+        if corner not in _LIBS:
+            path = LIB_DIR / f"siloop_{corner}.lib"
+            if not path.is_file():
+                raise SiloopError(f"committed Liberty missing: {path}")
+            text = path.read_text()
+            _LIBS[corner] = (text, lib_reader.parse(text))
+        return _LIBS[corner]
+
+
+def _liberty_kind(cell: str) -> str:
+    from siloop.verify.libcheck.plan import kind_of
+    return kind_of(_committed_liberty("typ")[1].one("cell", cell))
+
+
 def _storage_job(t: Target) -> Job:
     """Drains closer: the spec redrawn without its diffusion breaks, else (no break to remove, as
     in sl_dff) one drain's diffusion grown toward its partner in the GDS."""
@@ -218,6 +275,8 @@ def jobs(tgts: list[Target], extras: bool = True) -> list[Job]:
             out += [j for w in spacing.WHICH for j in _spacing_jobs(t, w)]
             out.append(_lef_job(t))
             out += [_kit_copy_job(t, kit, m) for kit in KIT_COPIES.get(t.name, ()) for m in (False, True)]
+            kind = _liberty_kind(t.name)
+            out += [_liberty_job(t, c, d) for c in LIB_CORNERS for d in liberty.damages_for(c, kind)]
             if t.spec.devices():
                 out += [_cdl_job(t, d, fn) for d, fn in cdl_damage.DAMAGES.items()]
                 out += [_cdl_job(t, d, fn, check) for d, (fn, check) in cdl_damage.CONTROLS.items()]
@@ -240,9 +299,10 @@ def make_all(job_list: list[Job]) -> list[tuple[Job, Made | None, str]]:
 
 
 def judge(made: list[tuple[Job, Made | None, str]], batch, local=None,
-          checks: tuple[str, ...] = CHECKS) -> list[Outcome]:
-    """Outcomes of every job from the batch's verdicts (``batch.of(check, member)``) and, for
-    "lef" and "xor", from ``local`` (a ``local.LocalChecks``)."""
+          checks: tuple[str, ...] = CHECKS, lib=None) -> list[Outcome]:
+    """Outcomes of every job from the batch's verdicts (``batch.of(check, member)``), for
+    "lef" and "xor" from ``local`` (a ``local.LocalChecks``), for "lib" (the independent Liberty
+    bench on a damaged Liberty copy) from ``lib`` (a ``liberty.LibChecks``)."""
     from siloop.ring import check as ring_check, divider
     out = []
     for job, m, why in made:
@@ -253,6 +313,18 @@ def judge(made: list[tuple[Job, Made | None, str]], batch, local=None,
             continue
         o.what, o.expect = m.what, m.expect
         for c in checks:
+            if c == "lib":
+                if m.liberty is None:
+                    o.verdicts[c] = None
+                    continue
+                if lib is None:
+                    raise SiloopError("Liberty damages made but no bench measurements to judge them")
+                v, base = lib.judge(job.target, f"{job.target}__{job.damage}", m.liberty)
+                o.verdicts[c], o.baseline_ok[c] = v, not base.failed
+                continue
+            if m.liberty is not None:
+                o.verdicts[c] = None
+                continue
             if c in LOCAL:
                 v, base = local.judge(c, job.target, m)
                 o.verdicts[c] = v

@@ -11,7 +11,7 @@ from siloop.fsio import write_atomic
 from .harness import CHECKS, Outcome
 
 REPORT = REPO / "docs" / "reports" / "damage.md"
-DETAILED = ("deck", "kit_drc", "kit_lvs", "lef", "xor")   # checks whose finding is short enough to show
+DETAILED = ("deck", "kit_drc", "kit_lvs", "lef", "xor", "lib")   # checks whose finding is short enough to show
 
 
 def _cell(o: Outcome, check: str) -> str:
@@ -65,9 +65,20 @@ def markdown(results: list[Outcome], gap: float, reach: str, closest: dict) -> s
         "pass: the check",
         "ran and did not see the damage. n/a: the check does not apply (LVS to the strip, the layout",
         "checks to a divider, the LEF and XOR checks to anything but a catalogue cell's layout or",
-        "LEF). A control is not a damage: a W just inside an LVS setup's tolerance, or a space at",
+        "LEF, the Liberty bench to anything but a Liberty copy, the layout checks to a Liberty copy). A control is not a damage: a W just inside an LVS setup's tolerance, or a space at",
         "exactly its rule, which the check it is aimed at must pass. no verdict: the check could not",
         "judge the copy (neither a catch nor a pass; listed in docs/unmet.md).",
+        "",
+        "Liberty damages (`liberty_*`) edit one cell's group in a copy of the committed",
+        "`lib/siloop_typ.lib` (and, for the halved delay, `lib/siloop_slow.lib`) on the arc the",
+        "independent bench simulates for that cell: its `cell_fall` halved, its rise and fall tables",
+        "exchanged, its `timing_sense` flipped, a flip-flop's hold tables given its setup ones, the",
+        "related pin's capacitance doubled, the arc's internal power doubled, a tristate cell's enable",
+        "and disable timing types exchanged. `lib` is the bench (`verify/libcheck`, sharing no code",
+        "with the characteriser) judging that copy: caught when an entry fails that passes on the",
+        "committed file, and, where the damage names one, that entry (the `what` column says which).",
+        "Planted entries (`liberty_<entry>_past_*`, controls `liberty_<entry>_inside_*`): one entry of",
+        "each limit kind set 1.1 x its limit (0.9 x for the control) above or below the bench's value.",
         "",
         "Port swaps (`ports_swapped`: two ports exchanged in the `.SUBCKT` line, the body unchanged):",
         "Netgen, like a per-cell kit LVS, binds pins by name and passes them; only the batched kit LVS,",

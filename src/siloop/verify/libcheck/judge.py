@@ -1,0 +1,298 @@
+"""Each Liberty entry of a plan against its measured value: the verdict rows.
+
+Limits (the issue's): delay, transition and pin capacitance within 10 %; internal power, leakage
+within 25 %; setup and hold within 25 % or 20 ps, whichever is larger. The error is taken
+relative to the bench's own value. A leakage also passes within ``ABSTOL`` x VDD: a current
+under ngspice's default absolute tolerance (1 pA) is not told from zero (a fill cell, with no
+transistor, measures 0 and its file says 4e-14 pW). A fact (function, three_state, the ff group, timing_sense,
+timing_type) holds when the simulation shows what the file states.
+
+The Liberty is read again here, from the text given (a committed file or a damaged copy), by the
+plans' selectors: a group that cannot be found, a table point that is missing or a measured value
+that is absent is a failed row (its ``why`` says which), never a pass.
+"""
+
+from __future__ import annotations
+
+import statistics
+from dataclasses import dataclass
+
+from siloop.errors import SiloopError
+
+from . import logic
+from .liberty import Group, table
+from .plan import Check, CellPlan, Probe, power, timing
+from .setup import Conventions
+
+ABSTOL = 1e-12
+LIMITS = {"delay": (0.10, 0.0), "transition": (0.10, 0.0), "capacitance": (0.10, 0.0),
+          "power": (0.25, 0.0), "leakage": (0.25, 0.0), "constraint": (0.25, 20e-12)}   # (relative, s)
+
+
+@dataclass
+class Row:
+    cell: str
+    entry: str
+    where: str
+    point: str
+    liberty: float | str | None
+    measured: float | str | None
+    error: float | None          # relative to the measured value (numbers only)
+    ok: bool
+    why: str = ""
+
+
+def floor(kind: str, conv: Conventions) -> float:
+    """The absolute allowance of ``kind`` in Liberty units (0 where the limit is relative only)."""
+    if kind == "constraint":
+        return LIMITS[kind][1] / conv.time
+    if kind == "leakage":
+        return ABSTOL * conv.vdd / conv.leakage
+    return 0.0
+
+
+def within(kind: str, lib: float, meas: float, allowance: float = 0.0) -> tuple[bool, float]:
+    """(the Liberty value lies within ``kind``'s limit of the measured one, the relative error);
+    ``allowance``: the absolute limit in Liberty units (``floor``)."""
+    rel = LIMITS[kind][0]
+    diff = abs(lib - meas)
+    err = diff / abs(meas) if meas else (0.0 if diff == 0 else float("inf"))
+    return err <= rel or diff <= allowance, err
+
+
+def label(w: tuple) -> str:
+    if w[0] == "timing":
+        return f"{w[1]} <- {w[2]} {w[3]}" + (f" when {w[4]}" if w[4] else "")
+    if w[0] == "power":
+        return f"internal_power {w[1]} <- {w[2]}" + (f" when {w[3]}" if w[3] else "")
+    if w[0] == "leakage":
+        return f"leakage when {w[1]}" if w[1] else "leakage"
+    return " ".join(str(x) for x in w if x)
+
+
+def group_of(cell: Group, w: tuple) -> Group:
+    if w[0] == "timing":
+        return timing(cell, w[1], w[2], w[3], w[4])
+    if w[0] == "power":
+        return power(cell, w[1], w[2], w[3])
+    if w[0] == "pin":
+        return cell.one("pin", w[1])
+    if w[0] == "leakage":
+        found = [g for g in cell.sub("leakage_power") if (g.value("when") or None) == w[1]]
+        if len(found) != 1:
+            raise SiloopError(f"{len(found)} leakage_power groups when {w[1]!r}")
+        return found[0]
+    if w[0] == "ff":
+        return cell.one("ff")
+    if w[0] == "cell":
+        return cell
+    raise SiloopError(f"unknown selector {w!r}")
+
+
+def _edge_value(kind: str, res: dict, entry: str, conv: Conventions) -> float:
+    """A delay, transition or energy of one output edge from a probe's result, in Liberty units."""
+    d = "rise" if entry.startswith(("cell_rise", "rise_")) else "fall"
+    if kind == "disable":
+        key = "cell_rise" if d == "rise" else "cell_fall"
+        r = res[key]
+        return (r["delay"] if entry.startswith("cell_") else r["transition"]) / conv.time
+    if kind == "edges":
+        r = next(v for k, v in res.items() if k in ("rise", "fall") and v["out"] == (1 if d == "rise" else -1))
+    else:                                    # enable, clock: keyed by the output's edge
+        r = res[d]
+    if entry.startswith("cell_"):
+        return r["delay"] / conv.time
+    if entry.endswith("_transition"):
+        return r["transition"] / conv.time
+    return r["energy"] / conv.energy
+
+
+def _charges(kind: str, res: dict, pin: str, d: str, vdd: float) -> list[float]:
+    """The pin's capacitances (F) for edge ``d`` that one probe measured."""
+    if kind == "edges":
+        return [res[d]["charge"] / vdd]
+    if kind == "enable":
+        on = "rise" if res["en_level"] == 1 else "fall"
+        key = "charge" if d == on else "charge_off"
+        return [res[e][key] / vdd for e in ("rise", "fall")]
+    if kind == "clock":
+        return list(res["caps"][pin][d])
+    raise SiloopError(f"no pin charge in a {kind} probe")
+
+
+def _sense_dc(rows: list[dict], func: str, out: str, rel: str, when: str | None, ts: str | None) -> str:
+    """Unateness of ``out`` in ``rel`` over the simulated DC table (vectors under ``when``, enabled)."""
+    if rows is None:
+        raise SiloopError("no DC table was measured")
+    table_ = {tuple(sorted(r["in"].items())): r for r in rows}
+    dirs = set()
+    for r in rows:
+        if r["in"][rel] != 0:
+            continue
+        hi = table_[tuple(sorted({**r["in"], rel: 1}.items()))]
+        if when and not (logic.evaluate(when, r["in"]) and logic.evaluate(when, hi["in"])):
+            continue
+        if ts and (r["z"].get(out) or hi["z"].get(out)):
+            continue
+        a, b = r["out"][out], hi["out"][out]
+        if a is None or b is None:
+            raise SiloopError(f"undecided DC level of {out}")
+        if a != b:
+            dirs.add(b - a)
+    return {frozenset({1}): "positive_unate", frozenset({-1}): "negative_unate"}.get(frozenset(dirs), "non_unate")
+
+
+def _fact(cell: Group, c: Check, results: dict[Probe, dict], dc_rows: list[dict] | None) -> tuple[str, str, bool]:
+    """(what the file states, what the simulation shows, they agree) for a fact check."""
+    g = group_of(cell, c.where)
+    res = results[c.probe]
+    if c.entry == "function":
+        out = c.where[1]
+        func = g.value("function")
+        if func is None:
+            return "none", "a function", False
+        if c.probe.kind == "states":
+            bad = [r for r in res["rows"] if not r["q_ok"]
+                   or logic.evaluate(func, {"IQ": r["in"][out], "IQN": 1 - r["in"][out]}) != r["in"][out]]
+            return func, f"{len(res['rows']) - len(bad)} of {len(res['rows'])} stored states shown", not bad
+        bad = []
+        for r in res["rows"]:
+            if r["z"].get(out):
+                continue
+            if r["out"][out] is None or r["out"][out] != logic.evaluate(func, r["in"]):
+                bad.append(r)
+        n = len([r for r in res["rows"] if not r["z"].get(out)])
+        return func, f"{n - len(bad)} of {n} vectors", not bad and n > 0
+    if c.entry == "three_state":
+        out, ts = c.where[1], g.value("three_state")
+        bad = [r for r in res["rows"] if r["z"][out] is None or r["z"][out] != bool(logic.evaluate(ts, r["in"]))]
+        n = len(res["rows"])
+        return ts, f"{n - len(bad)} of {n} vectors", not bad
+    if c.entry == "ff":
+        nxt, clk = g.value("next_state"), (g.value("clocked_on") or "").strip()
+        rows = res["rows"]
+        want_clk = c.probe.args[0]
+        d = c.probe.args[1]
+        good = [r for r in rows if r["captured"] and r["q_ok"]]
+        takes = all(logic.evaluate(nxt, {d: r["in"][c.probe.args[2]]}) == r["in"][c.probe.args[2]] for r in rows)
+        shown = (f"{len(good)} of {len(rows)} states captured on the rising {want_clk} and held through "
+                 f"D and a falling edge; next state {'D' if takes else 'not D'}")
+        stated = f"next_state {nxt}, clocked_on {clk}"
+        return stated, shown, len(good) == len(rows) and takes and clk == want_clk
+    if c.entry == "timing_sense":
+        stated = g.value("timing_sense") or ""
+        if c.probe.kind == "edges":
+            rel, out = c.where[2], c.where[1]
+            func = cell.one("pin", out).value("function")
+            ts = cell.one("pin", out).value("three_state")
+            sim = _sense_dc(dc_rows, func, out, rel, c.where[4], ts)
+            edge = res["rise"]["out"]
+            if (sim == "positive_unate" and edge != 1) or (sim == "negative_unate" and edge != -1):
+                sim += f" (but the measured edge went {edge:+d})"
+            return stated, sim, stated == sim
+        if c.probe.kind in ("enable", "disable"):
+            lvl = res["en_level"]
+            enabling_rise = lvl == 1
+            en = c.where[3] == "three_state_enable"
+            rises = enabling_rise if en else not enabling_rise
+            sim = "positive_unate" if rises else "negative_unate"
+            return stated, sim, stated == sim
+        if c.probe.kind == "clock":
+            sim = "non_unate" if res["rise"]["delay"] > 0 and res["fall"]["delay"] > 0 else "one edge"
+            return stated, sim, stated == sim
+    if c.entry == "timing_type":
+        stated = g.value("timing_type", "combinational")
+        if c.probe.kind == "edges":
+            both = {res["rise"]["out"], res["fall"]["out"]} == {1, -1}
+            sim = "combinational" if both and not cell.sub("ff") else "not combinational"
+            return stated, sim, stated == sim
+        if c.probe.kind in ("enable", "disable"):
+            # the group's sense names the pin's edge; the simulation says whether that edge enables
+            sense = g.value("timing_sense")
+            if sense not in ("positive_unate", "negative_unate"):
+                return stated, f"undecided (sense {sense})", False
+            enabling_rise = res["en_level"] == 1
+            sim = "three_state_enable" if (sense == "positive_unate") == enabling_rise else "three_state_disable"
+            return stated, sim, stated == sim
+        if c.probe.kind == "clock":
+            return stated, "rising_edge", stated == "rising_edge"
+        if c.probe.kind == "states":
+            rows = res["rows"]
+            edge = "rising" if all(r["captured"] and r["q_ok"] for r in rows) else "none"
+            sim = f"{c.pick[1]}_{edge}"
+            return stated, sim, stated == sim
+    raise SiloopError(f"no fact {c.entry} from a {c.probe.kind} probe")
+
+
+def _leak(c: Check, results: dict[Probe, dict], conv: Conventions) -> float:
+    rows = results[c.probe]["rows"]
+    if c.pick[0] == "cell_leakage":
+        vals = [r["leakage"] for r in rows]
+    else:
+        when = c.pick[1]
+        # a state names inputs (and, in some files, the outputs it leaves: the kit's "A&!Y")
+        vals = [r["leakage"] for r in rows if not when or logic.evaluate(
+            when, {**r["in"], **{k: v for k, v in r.get("out", {}).items() if v is not None}})]
+    if not vals:
+        raise SiloopError(f"no simulated state satisfies {c.pick[1]!r}")
+    return statistics.mean(vals) / conv.leakage
+
+
+def _range(cell: str, c: Check, where: str, pin: Group, vals: list[float]) -> Row:
+    """A capacitance range (min, max) holds every measured value within the capacitance limit:
+    min / (1 + limit) <= each value <= max x (1 + limit), and min <= max."""
+    a = pin.attr(c.entry)
+    if a is None or len(a.values) != 2:
+        return Row(cell, c.entry, where, "", None, None, None, False, f"no {c.entry} (min, max)")
+    lo, hi = float(a.values[0]), float(a.values[1])
+    rel = LIMITS["capacitance"][0]
+    below = max(0.0, (lo - min(vals)) / min(vals)) if min(vals) > 0 else float("inf")
+    above = max(0.0, (max(vals) - hi) / max(vals)) if max(vals) > 0 else float("inf")
+    err = max(below, above)
+    ok = lo <= hi and err <= rel
+    return Row(cell, c.entry, where, "", f"({lo:.4g}, {hi:.4g})", f"({min(vals):.4g}, {max(vals):.4g})", err, ok,
+               "" if lo <= hi else "min above max")
+
+
+def judge(lib: Group, plans: list[CellPlan], results: dict[str, dict[Probe, dict]], conv: Conventions) -> list[Row]:
+    rows: list[Row] = []
+    for cp in plans:
+        try:
+            cell = lib.one("cell", cp.cell)
+        except SiloopError as exc:
+            rows.append(Row(cp.cell, "cell", "", "", None, None, None, False, str(exc)))
+            continue
+        res = results.get(cp.cell, {})
+        dc = next((r["rows"] for p, r in res.items() if p.kind == "dc"), None)
+        for c in cp.checks:
+            where = label(c.where)
+            pt = f"({c.point[0]},{c.point[1]})" if c.point else ""
+            try:
+                if c.limit == "fact":
+                    stated, shown, ok = _fact(cell, c, res, dc)
+                    rows.append(Row(cp.cell, c.entry, where, pt, stated, shown, None, ok))
+                    continue
+                g = group_of(cell, c.where)
+                if c.limit in ("capacitance", "range"):
+                    _, pin, d, probes = c.pick
+                    vals = [x / conv.cap for p in probes for x in _charges(p.kind, res[p], pin, d, conv.vdd)]
+                    if c.limit == "range":
+                        rows.append(_range(cp.cell, c, where, g, vals))
+                        continue
+                    meas = statistics.mean(vals)
+                    lib_v = g.number(c.entry)
+                elif c.limit == "leakage":
+                    meas = _leak(c, res, conv)
+                    lib_v = g.number("value" if c.where[0] == "leakage" else "cell_leakage_power")
+                elif c.limit == "constraint":
+                    meas = res[c.probe]["value"] / conv.time
+                    lib_v = table(g.one(c.entry))[2][c.point[0]][c.point[1]]
+                else:
+                    meas = _edge_value(c.probe.kind, res[c.probe], c.entry, conv)
+                    lib_v = table(g.one(c.entry))[2][c.point[0]][c.point[1]]
+                ok, err = within(c.limit, lib_v, meas, floor(c.limit, conv))
+                rows.append(Row(cp.cell, c.entry, where, pt, lib_v, meas, err, ok))
+            except (SiloopError, KeyError, IndexError, StopIteration) as exc:
+                rows.append(Row(cp.cell, c.entry, where, pt, None, None, None, False, f"{type(exc).__name__}: {exc}"))
+    return rows
+

@@ -1,0 +1,94 @@
+"""docs/reports/libcheck.md: the committed Liberty beside the independent bench, and the bench's
+own calibration on kit cells beside the kit Liberty.
+
+Per corner one row per cell: its kind, the arcs simulated, how many entries were judged, the
+worst error of each entry type (relative to the bench), the facts (function, three_state, ff,
+timing_sense, timing_type) that agree, and the verdict; then every failing entry in full.
+"""
+
+from __future__ import annotations
+
+from collections import defaultdict
+
+from .judge import LIMITS, Row
+
+TYPES = (("delay", ("cell_rise", "cell_fall")), ("transition", ("rise_transition", "fall_transition")),
+         ("pin cap", ("rise_capacitance", "fall_capacitance", "rise_capacitance_range", "fall_capacitance_range")), ("power", ("rise_power", "fall_power")),
+         ("leakage", ("leakage_power", "cell_leakage_power")), ("setup/hold", ("rise_constraint", "fall_constraint")))
+FACTS = ("function", "three_state", "ff", "timing_sense", "timing_type")
+
+
+def _pct(x: float | None) -> str:
+    if x is None:
+        return "-"
+    return "inf" if x == float("inf") else f"{100 * x:.1f} %"
+
+
+def _num(x) -> str:
+    return f"{x:.4g}" if isinstance(x, float) else str(x)
+
+
+def cell_table(measured, rows: list[Row]) -> list[str]:
+    by = defaultdict(list)
+    for r in rows:
+        by[r.cell].append(r)
+    out = ["| cell | kind | arcs simulated | entries | " + " | ".join(t for t, _ in TYPES) + " | facts | verdict |",
+           "|" + "---|" * (len(TYPES) + 6)]
+    for cp in measured.plans:
+        rs = by[cp.cell]
+        arcs = sorted({r.where for r in rs if r.where.count("<-") and not r.where.startswith("internal_power")})
+        worst = []
+        for _, entries in TYPES:
+            # a leakage judged by its absolute allowance (both under 1 pA) has no finite error
+            errs = [r.error for r in rs if r.entry in entries and r.error is not None
+                    and not (r.ok and r.error == float("inf"))]
+            worst.append(_pct(max(errs)) if errs else "-")
+        facts = [r for r in rs if r.entry in FACTS]
+        good = sum(r.ok for r in facts)
+        bad = sum(not r.ok for r in rs)
+        out.append(f"| {cp.cell} | {cp.kind} | {'; '.join(arcs) or '-'} | {len(rs)} | " + " | ".join(worst)
+                   + f" | {good} of {len(facts)} | {'pass' if not bad else f'{bad} failing'} |")
+    return out
+
+
+def failing(rows: list[Row]) -> list[str]:
+    bad = [r for r in rows if not r.ok]
+    if not bad:
+        return ["No entry fails."]
+    out = ["| cell | entry | where | point | Liberty | bench | error | why |", "|---|---|---|---|---|---|---|---|"]
+    for r in bad:
+        out.append(f"| {r.cell} | {r.entry} | {r.where} | {r.point or '-'} | {_num(r.liberty)} | {_num(r.measured)} | "
+                   f"{_pct(r.error)} | {r.why or 'outside the limit'} |")
+    return out
+
+
+def markdown(ours: dict, kit: dict | None = None) -> str:
+    """``ours``: {corner: (Measured, rows)} of our Liberty; ``kit``: the same for the kit cells."""
+    lim = ", ".join(f"{k} {100 * v[0]:.0f} %" + (f" or {v[1] * 1e12:.0f} ps" if v[1] else "")
+                    for k, v in LIMITS.items())
+    lines = ["# The Liberty beside an independent bench", "",
+             "Written by `siloop libcheck` (tests/test_libcheck.py writes it to build/reports/ and compares).",
+             "The bench (`src/siloop/verify/libcheck/`) shares no code with the characteriser: its own",
+             "Liberty reader, decks, stimulus (linear ramps of slew / 0.6), Gear integration and",
+             "measurement in Python, on each cell's Magic RC extraction. Per cell it simulates one arc at the",
+             "two ends of its table (a multiplexer's select arc, per state; a tristate cell's data, enable and",
+             "disable arcs; a flip-flop's clock arc, setup and hold), every arc from that pin for its",
+             "capacitance, and every input state (DC, or stored states held 2 us) for function, three_state",
+             "and leakage.", "",
+             f"Limits, relative to the bench: {lim} (a leakage also within 1 pA x VDD: below ngspice's",
+             "absolute current tolerance a leakage is not told from zero).", ""]
+    for corner, (m, rows) in ours.items():
+        bad = {r.cell for r in rows if not r.ok}
+        lines += [f"## {corner}", "",
+                  f"{len(m.plans) - len(bad)} of {len(m.plans)} cells pass; {len(rows)} entries judged, "
+                  f"{sum(not r.ok for r in rows)} failing.", ""]
+        lines += cell_table(m, rows) + [""]
+        lines += ["Failing entries:", ""] + failing(rows) + [""]
+    if kit:
+        lines += ["## Calibration: the same bench on kit cells, against the kit Liberty", "",
+                  "Reported beside, not asserted as ours: the kit's tables come from another characteriser",
+                  "(its own extraction, stimulus and definitions; its internal power is not ours).", ""]
+        for corner, (m, rows) in kit.items():
+            lines += [f"### {corner}", ""] + cell_table(m, rows) + [""]
+            lines += ["Entries outside our limits:", ""] + failing(rows) + [""]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,118 @@
+"""Run a plan's probes: every simulation in its own run folder, in parallel, cached by input hash.
+
+A probe's result is cached under build/libcheck/cache/<corner>/<cell>/ by a hash of the probe,
+the cell's ready netlist, the corner and the Liberty's conventions, and the bench's simulation
+sources (this package's files but the judge and the report): a changed cell or bench simulates
+again, a damaged Liberty (same plan, other numbers) does not. Progress goes to stderr.
+"""
+
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+from siloop.build import BUILD
+from siloop.errors import SiloopError
+from siloop.fsio import write_atomic
+
+from . import edges, logic, seq, states, tristate
+from .plan import CellPlan, Probe
+from .setup import Dut
+
+WORK = BUILD / "libcheck"
+SIM_SOURCES = ("edges.py", "tristate.py", "seq.py", "states.py", "spice.py", "waves.py", "netlist.py", "run.py")
+
+
+def _sources_hash() -> str:
+    h = hashlib.sha256()
+    here = Path(__file__).parent
+    for f in SIM_SOURCES:
+        h.update((here / f).read_bytes())
+    return h.hexdigest()
+
+
+def _key(dut: Dut, probe: Probe, src: str) -> str:
+    h = hashlib.sha256(src.encode())
+    h.update(json.dumps([probe.kind, list(probe.args)], default=str).encode())
+    h.update(Path(dut.netlist).read_bytes())
+    h.update(repr((dut.corner, dut.conv)).encode())
+    return h.hexdigest()[:20]
+
+
+def _en_level(ts: str, rel: str, side: dict[str, int]) -> int:
+    """The level of ``rel`` at which the output is driven (the three_state expression false)."""
+    z = logic.parse(ts)[0]
+    on = [v for v in (0, 1) if not z({**side, rel: v})]
+    if len(on) != 1:
+        raise SiloopError(f"libcheck: {rel} does not switch the output between driven and Z ({ts!r})")
+    return on[0]
+
+
+def simulate(dut: Dut, probe: Probe, work: Path) -> dict:
+    """One probe's result (JSON-able, SI units)."""
+    a = probe.args
+    if probe.kind == "dc":
+        ins, outs, tri = a
+        return {"rows": states.dc_table(dut, list(ins), list(outs), work, tuple(tri))}
+    if probe.kind == "edges":
+        rel, out, side, slew, load = a
+        return edges.point(dut, rel, out, dict(side), 0, slew * dut.conv.time, load * dut.conv.cap, work)
+    if probe.kind in ("enable", "disable"):
+        rel, out, sd, ts = a[:4]
+        sides = {v: dict(s) for v, s in sd}
+        lvl = _en_level(ts, rel, sides[0])
+        if probe.kind == "enable":
+            r = tristate.enable_point(dut, rel, out, sides, lvl, a[4] * dut.conv.time, a[5] * dut.conv.cap, work)
+        else:
+            r = tristate.disable_point(dut, rel, out, sides, lvl, a[4] * dut.conv.time, work)
+        return {**r, "en_level": lvl}
+    if probe.kind == "clock":
+        clk, d, q, slew, load = a
+        return seq.clock_point(dut, clk, d, q, slew * dut.conv.time, load * dut.conv.cap, work)
+    if probe.kind == "constraint":
+        clk, d, q, kind, rise, ds, cs = a
+        return {"value": seq.constraint(dut, clk, d, q, kind, rise, ds * dut.conv.time, cs * dut.conv.time, work)}
+    if probe.kind == "states":
+        clk, d, q = a
+        return {"rows": seq.states(dut, clk, d, q, work)}
+    raise SiloopError(f"libcheck: unknown probe kind {probe.kind!r}")
+
+
+def run(duts: dict[str, Dut], plans: list[CellPlan], jobs: int | None = None,
+        quiet: bool = False) -> dict[str, dict[Probe, dict]]:
+    """{cell: {probe: result}} for every probe of ``plans`` (cached ones read back)."""
+    src = _sources_hash()
+    out: dict[str, dict[Probe, dict]] = {p.cell: {} for p in plans}
+    todo = []
+    for cp in plans:
+        dut = duts[cp.cell]
+        for pr in cp.probes:
+            key = _key(dut, pr, src)
+            cache = WORK / "cache" / dut.corner / cp.cell / f"{key}.json"
+            if cache.is_file():
+                out[cp.cell][pr] = json.loads(cache.read_text())
+            else:
+                todo.append((cp.cell, dut, pr, key, cache))
+    n = jobs or os.cpu_count() or 1
+
+    def one(item):
+        cell, dut, pr, key, cache = item
+        work = WORK / "work" / dut.corner / cell / key
+        res = simulate(dut, pr, work)
+        write_atomic(cache, json.dumps(res))
+        return cell, pr, res
+
+    done = 0
+    with ThreadPoolExecutor(n) as ex:
+        futs = [ex.submit(one, it) for it in sorted(todo, key=lambda it: it[2].kind != "constraint")]
+        for f in as_completed(futs):
+            cell, pr, res = f.result()
+            out[cell][pr] = res
+            done += 1
+            if not quiet:
+                print(f"libcheck: {done}/{len(todo)} {cell} {pr.label}", file=sys.stderr)
+    return out

@@ -1,0 +1,190 @@
+"""The independent Liberty bench (verify/libcheck; SPEC.md CI contract 6) on the committed typ and
+slow Liberty files: one arc of every cell at the two ends of its table, every entry type of each
+cell kind, and the facts (function, three_state, ff, timing_sense, timing_type) by simulation.
+
+The bench measures in the sign-off's thread (tests/conftest.py, ``signoff.libcheck``). Here:
+- every catalogue cell is planned and judged, each kind with every entry type it has;
+- the verdict per corner goes through docs/unmet.md (a failing entry stands there as a listed
+  miss, with its numbers);
+- build/reports/libcheck.md (with the calibration on two kit cells beside the kit Liberty) is the
+  committed docs/reports/libcheck.md, within one unit of each printed digit;
+- planted faults in a copy of the committed file: one entry just past its limit, on each side and
+  for each limit kind, fails, and only that entry; its twin just inside passes;
+- a garbled file, a missing cell, a missing table point, a missing measurement, a missing tool or
+  GDS is a failure, never a pass;
+- the bench imports nothing of the characteriser.
+"""
+
+from __future__ import annotations
+
+import ast
+from pathlib import Path
+
+import pytest
+
+from siloop.build import BUILD
+from siloop.cells import catalogue
+from siloop.damage import liberty as libdamage
+from siloop.errors import SiloopError
+from siloop.reportcmp import differences
+from siloop.unmet import gate
+from siloop.verify.libcheck import command, judge as J, liberty
+from siloop.verify.libcheck.plan import Probe
+
+pytestmark = pytest.mark.slow
+CORNERS = ("typ", "slow")
+REPORT = Path(__file__).resolve().parents[1] / "docs" / "reports" / "libcheck.md"
+PACKAGE = Path(J.__file__).parent
+
+# every entry type a cell kind has, each judged on every cell of that kind
+ENTRIES = {
+    "combinational": {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+                      "rise_capacitance", "fall_capacitance", "rise_capacitance_range", "fall_capacitance_range",
+                      "leakage_power", "cell_leakage_power", "function", "timing_sense", "timing_type"},
+    "flipflop": {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+                 "rise_capacitance", "fall_capacitance", "rise_capacitance_range", "fall_capacitance_range",
+                 "leakage_power", "cell_leakage_power", "function", "ff", "timing_sense", "timing_type",
+                 "rise_constraint", "fall_constraint"},
+    "constant": {"function", "cell_leakage_power"},
+    "nopins": {"cell_leakage_power"},
+}
+ENTRIES["tristate"] = ENTRIES["combinational"] | {"three_state"}
+
+
+@pytest.fixture(scope="module")
+def measured(signoff):
+    return signoff.libcheck
+
+
+@pytest.fixture(scope="module")
+def judged(measured):
+    return {c: m.judge() for c, m in measured.items()}
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return command.kit(CORNERS, quiet=True)
+
+
+def test_every_cell_and_every_entry_type_of_its_kind(measured, judged):
+    for corner in CORNERS:
+        plans = {p.cell: p for p in measured[corner].plans}
+        assert set(plans) == set(catalogue()), corner
+        for cell, p in plans.items():
+            have = {r.entry for r in judged[corner] if r.cell == cell}
+            assert ENTRIES[p.kind] <= have, (corner, cell, p.kind, ENTRIES[p.kind] - have)
+            if p.kind == "tristate":                 # the enable and the disable arc both
+                types = {r.where.split()[-1] for r in judged[corner] if r.cell == cell and r.entry == "cell_rise"}
+                assert {"three_state_enable", "three_state_disable", "combinational"} <= types, (cell, types)
+    muxes = [r for r in judged["typ"] if r.cell.startswith("sl_mux") and r.entry == "rise_power"]
+    assert muxes and all(" when " in r.where for r in muxes), "a multiplexer's power per state"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_arc_of_every_cell_within_its_table(judged, corner):
+    rows = judged[corner]
+    bad = [r for r in rows if not r.ok]
+    cells = sorted({r.cell for r in bad})
+    detail = "; ".join(f"{r.cell} {r.entry} {r.where} {r.point}: file {r.liberty}, bench "
+                       f"{r.measured if not isinstance(r.measured, float) else f'{r.measured:.4g}'}"
+                       + (f" ({r.why})" if r.why else "") for r in bad)
+    gate(f"one arc of every cell simulated by a bench independent of the characteriser, within its "
+         f"table (contract 6), {corner}", met=not bad,
+         measured=f"{len(catalogue()) - len(cells)} of {len(catalogue())} cells: {detail or 'all'}", rel=0)
+
+
+def test_report_is_this_run(measured, kit):
+    path, _ = command.write(measured, kit)
+    diff = differences(REPORT.read_text(), path.read_text(), last_digits=1)
+    assert not diff, f"{REPORT} is not this run's ({path}; `siloop publish` copies it): " + "; ".join(diff)
+
+
+def test_calibration_on_kit_cells_decides_every_entry(kit):
+    """The same bench on sg13g2_inv_1 and sg13g2_nand2_1, against the kit Liberty (reported beside,
+    not held to our limits): every entry found and measured, every fact agreeing."""
+    for corner, m in kit.items():
+        rows = m.judge()
+        assert {p.cell for p in m.plans} == set(command.CALIBRATION)
+        undecided = [r for r in rows if r.why]
+        assert not undecided, (corner, undecided[:3])
+        facts = [r for r in rows if r.entry in ("function", "timing_sense", "timing_type")]
+        assert facts and all(r.ok for r in facts), (corner, [r for r in facts if not r.ok])
+
+
+@pytest.mark.parametrize("k", [libdamage.PAST, libdamage.INSIDE], ids=["past", "inside"])
+@pytest.mark.parametrize("side", [1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("case", libdamage.PLANTED, ids=[f"{c[0]}-{c[1]}-{c[2]}" for c in libdamage.PLANTED])
+def test_one_entry_just_past_its_limit_fails_alone(measured, judged, case, side, k):
+    """Each limit kind, on each side of the bench's value: the entry set 1.1 x its limit away fails,
+    and it alone (every other entry of the cell keeps its verdict); 0.9 x its limit away passes."""
+    cell, corner, entry, where, point = case
+    row = [r for r in judged[corner] if (r.cell, r.entry, r.where, r.point) == (cell, entry, where, point)]
+    assert len(row) == 1 and row[0].ok, f"the committed entry must be there and pass before it is planted: {row}"
+    _, copy = libdamage.planted_copy(measured, case, side, k)
+    base = {(r.entry, r.where, r.point) for r in judged[corner] if r.cell == cell and not r.ok}
+    rows = measured[corner].judge_cell(cell, copy)
+    new = [(r.entry, r.where, r.point) for r in rows if not r.ok and (r.entry, r.where, r.point) not in base]
+    assert new == ([(entry, where, point)] if k > 1 else []), new
+
+
+def test_garbled_or_missing_input_fails(measured, judged):
+    m = measured["typ"]
+    text = Path(m.path).read_text()
+    lib = liberty.parse(text)
+    # a truncated file does not parse
+    with pytest.raises(SiloopError):
+        m.judge(text[: len(text) // 2])
+    # a cell left out: its rows fail, naming it
+    one = liberty.cell_library(text, lib, "sl_inv_1")
+    rows = m.judge(one)
+    assert all(r.ok for r in rows if r.cell == "sl_inv_1")
+    missing = [r for r in rows if r.cell == "sl_nor2_1"]
+    assert len(missing) == 1 and not missing[0].ok and "sl_nor2_1" in missing[0].why
+    # a table one point short: the entries of that table fail (undecided, not passed)
+    g = liberty.parse(one).one("cell", "sl_inv_1")
+    a = J.timing(g, "Y", "A", "combinational", None).one("cell_fall").attr("values")
+    cut = one[:a.span[0]] + '"0.1"' + one[a.span[1]:]
+    bad = [r for r in m.judge_cell("sl_inv_1", cut) if not r.ok]
+    assert bad and {r.entry for r in bad} == {"cell_fall"} and all(r.why for r in bad), bad
+    # a measurement missing: the rows that read it fail
+    results = dict(m.results)
+    results["sl_inv_1"] = {p: r for p, r in m.results["sl_inv_1"].items() if p.kind != "dc"}
+    rows = J.judge(liberty.parse(one), [p for p in m.plans if p.cell == "sl_inv_1"], results, m.conv)
+    lost = [r for r in rows if not r.ok]
+    assert {r.entry for r in lost} == {"function", "leakage_power", "cell_leakage_power", "timing_sense"}, lost
+
+
+def test_missing_tool_or_layout_is_an_error(measured, monkeypatch, tmp_path):
+    from siloop.verify.libcheck import netlist, run, spice
+    m = measured["typ"]
+    dut_probe = next(p for p in m.plans if p.cell == "sl_inv_1").probes[0]
+    with pytest.raises(SiloopError, match="GDS not found"):
+        netlist.rc_netlist(tmp_path / "none.gds", "sl_inv_1", tmp_path)
+    from siloop.verify.libcheck.bench import our_gds
+    from siloop.verify.libcheck.setup import Dut
+    nl, ports = netlist.rc_netlist(our_gds("sl_inv_1"), "sl_inv_1")
+    dut = Dut("sl_inv_1", "typ", nl, tuple(ports), m.conv)
+    monkeypatch.setattr(spice.shutil, "which", lambda name: None)
+    with pytest.raises(SiloopError, match="ngspice"):
+        run.simulate(dut, dut_probe, tmp_path / "sim")
+    monkeypatch.undo()
+    with pytest.raises(SiloopError, match="no MOS models"):
+        run.simulate(Dut("sl_inv_1", "nokit", nl, tuple(ports), m.conv), dut_probe, tmp_path / "sim2")
+    with pytest.raises(SiloopError, match="unknown probe"):
+        run.simulate(dut, Probe("nothing", ()), tmp_path / "sim3")
+
+
+def test_bench_shares_no_code_with_the_characteriser():
+    """No module of the bench imports the characteriser, its ngspice runner, its netlist preparation
+    or liberty-parser (the characteriser's Liberty reader)."""
+    banned = ("siloop.charlib", "siloop.spice", "siloop.verify.simnet", "liberty")
+    for f in sorted(PACKAGE.glob("*.py")):
+        tree = ast.parse(f.read_text())
+        for node in ast.walk(tree):
+            names = []
+            if isinstance(node, ast.Import):
+                names = [a.name for a in node.names]
+            elif isinstance(node, ast.ImportFrom) and node.level == 0:
+                names = [node.module or ""]
+            for n in names:
+                assert not any(n == b or n.startswith(b + ".") for b in banned), (f.name, n)

@@ -21,542 +21,712 @@ exactly the rule and must pass the kit DRC.
 **caught**: the check fails on the damaged copy and passes on its undamaged target. pass: the check
 ran and did not see the damage. n/a: the check does not apply (LVS to the strip, the layout
 checks to a divider, the LEF and XOR checks to anything but a catalogue cell's layout or
-LEF). A control is not a damage: a W just inside an LVS setup's tolerance, or a space at
+LEF, the Liberty bench to anything but a Liberty copy, the layout checks to a Liberty copy). A control is not a damage: a W just inside an LVS setup's tolerance, or a space at
 exactly its rule, which the check it is aimed at must pass. no verdict: the check could not
 judge the copy (neither a catch nor a pass; listed in docs/unmet.md).
+
+Liberty damages (`liberty_*`) edit one cell's group in a copy of the committed
+`lib/siloop_typ.lib` (and, for the halved delay, `lib/siloop_slow.lib`) on the arc the
+independent bench simulates for that cell: its `cell_fall` halved, its rise and fall tables
+exchanged, its `timing_sense` flipped, a flip-flop's hold tables given its setup ones, the
+related pin's capacitance doubled, the arc's internal power doubled, a tristate cell's enable
+and disable timing types exchanged. `lib` is the bench (`verify/libcheck`, sharing no code
+with the characteriser) judging that copy: caught when an entry fails that passes on the
+committed file, and, where the damage names one, that entry (the `what` column says which).
+Planted entries (`liberty_<entry>_past_*`, controls `liberty_<entry>_inside_*`): one entry of
+each limit kind set 1.1 x its limit (0.9 x for the control) above or below the bench's value.
 
 Port swaps (`ports_swapped`: two ports exchanged in the `.SUBCKT` line, the body unchanged):
 Netgen, like a per-cell kit LVS, binds pins by name and passes them; only the batched kit LVS,
 whose top instantiates each cell by port position with named top-level nets, sees them.
 
-Damages: 426; applicable 416; survived 0. Caught by: ring 1, deck 112, kit_drc 111, kit_lvs 233, netgen 172, lef 107, xor 2. Controls: 98; passed their check 98. Copies a check gave no verdict on: 1.
+Damages: 569; applicable 559; survived 0. Caught by: ring 1, deck 112, kit_drc 111, kit_lvs 233, netgen 172, lef 107, xor 2, lib 143. Controls: 114; passed their check 114. Copies a check gave no verdict on: 1.
 
-| target | damage | what | ring | deck | kit_drc | kit_lvs | netgen | lef | xor |
-|---|---|---|---|---|---|---|---|---|---|
-| div7 | div7_tap_moved | NOR taps Q[1, 2] instead of Q[0, 1] | **caught** | n/a | n/a | n/a | n/a | n/a | n/a |
-| sl_abut_strip | ring_gap_nwell | gap at x=59.04 in the NWell ring | n/a | **caught** (RING.b 1) | pass | n/a | n/a | n/a | n/a |
-| sl_abut_strip | ring_gap_psd | gap at x=59.04 in the pSD ring | n/a | **caught** (RING.a 1) | pass | n/a | n/a | n/a | n/a |
-| sl_and2_1 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_and2_1 | inner_node_cut | internal net nb opened: Metal1 cut at y=2.310 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_and2_1 OBS RECT (1.605 1.42 1.815 3.2) on Metal1: not on ) | pass |
-| sl_and2_1 | lef_pin_moved | pin X RECT 2.055 1.42 2.265 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_and2_1 pin X RECT (2.535 1.42 2.745 3.2) on Metal1: not o) | n/a |
-| sl_and2_1 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_and2_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not o) | pass |
-| sl_and2_1 | m1_short | A shorted to B | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_and2_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin B is the layout's A,B; port ) | **caught** | **caught** (sl_and2_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not o) | pass |
-| sl_and2_1 | ports_swapped | .SUBCKT ports X and A swapped | n/a | pass | pass | **caught** (port X is the layout's A; port A is the layout's X) | pass | n/a | n/a |
-| sl_and2_1 | ring_gap_nwell | gap at x=1.44 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_and2_1 | ring_gap_psd | gap at x=1.44 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_and2_1 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_and2_1 | sd_cont_removed | the 2 Cont of internal net nb's NMOS S/D diffusion at x=0.55 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_and2_1 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net B moved 0.200 um toward net A: Gat.b gap 0.380 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_and2_1 | spacing_frontend_below | GatPoly edge of net B moved 0.200 um toward net A: Gat.b gap 0.380 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 3) | pass | pass | pass | pass |
-| sl_and2_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net X moved 0.060 um toward net nb: M1.b gap 0.240 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_and2_1 | spacing_metal1_below | Metal1 edge of net X moved 0.060 um toward net nb: M1.b gap 0.240 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_and2_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_and2_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_and2_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_and2_1 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_and2_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 3) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_buf_2 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_buf_2 | inner_node_cut | internal net n1 opened: Metal1 cut at y=2.310 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_buf_2 OBS RECT (2.055 1.42 2.265 3.2) on Metal1: not on d) | pass |
-| sl_buf_2 | lef_pin_moved | pin X RECT 1.575 1.42 1.785 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_buf_2 pin X RECT (2.055 1.42 2.265 3.2) on Metal1: not on) | n/a |
-| sl_buf_2 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_buf_2 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass |
-| sl_buf_2 | m1_short | A shorted to X | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_buf_2 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** | **caught** (sl_buf_2 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass |
-| sl_buf_2 | ports_swapped | .SUBCKT ports X and A swapped | n/a | pass | pass | **caught** (port X is the layout's A; port A is the layout's X) | pass | n/a | n/a |
-| sl_buf_2 | ring_gap_nwell | gap at x=1.44 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_buf_2 | ring_gap_psd | gap at x=1.44 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_buf_2 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_buf_2 | sd_cont_removed | the 2 Cont of internal net n1's NMOS S/D diffusion at x=0.63 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_buf_2 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A moved 0.200 um toward net n1: Gat.b gap 0.380 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_buf_2 | spacing_frontend_below | GatPoly edge of net A moved 0.200 um toward net n1: Gat.b gap 0.380 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 2) | pass | pass | pass | pass |
-| sl_buf_2 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net n1 moved 0.060 um toward net X: M1.b gap 0.240 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_buf_2 | spacing_metal1_below | Metal1 edge of net n1 moved 0.060 um toward net X: M1.b gap 0.240 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_buf_2 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_buf_2 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_buf_2 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_buf_2 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_buf_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 4) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_buf_4 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_buf_4 | inner_node_cut | internal net n1 opened: Metal1 cut at y=3.440 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_buf_4 OBS RECT (0.705 3.38 0.915 4.54) on Metal1: not on ) | pass |
-| sl_buf_4 | lef_pin_moved | pin X RECT 3.015 1.42 3.225 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_buf_4 pin X RECT (3.495 1.42 3.705 3.2) on Metal1: not on) | n/a |
-| sl_buf_4 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_buf_4 pin A RECT (1.095 1.42 1.305 3.2) on Metal1: not on) | pass |
-| sl_buf_4 | m1_short | A shorted to X | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_buf_4 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** | **caught** (sl_buf_4 pin A RECT (1.095 1.42 1.305 3.2) on Metal1: not on) | pass |
-| sl_buf_4 | ports_swapped | .SUBCKT ports X and A swapped | n/a | pass | pass | **caught** (port X is the layout's A; port A is the layout's X) | pass | n/a | n/a |
-| sl_buf_4 | ring_gap_nwell | gap at x=2.16 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_buf_4 | ring_gap_psd | gap at x=2.16 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_buf_4 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_buf_4 | sd_cont_removed | the 2 Cont of internal net n1's NMOS S/D diffusion at x=0.81 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_buf_4 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A moved 0.200 um toward net n1: Gat.b gap 0.380 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_buf_4 | spacing_frontend_below | GatPoly edge of net A moved 0.200 um toward net n1: Gat.b gap 0.380 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 3) | pass | pass | pass | pass |
-| sl_buf_4 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net n1 moved 0.090 um toward net X: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_buf_4 | spacing_metal1_below | Metal1 edge of net n1 moved 0.090 um toward net X: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_buf_4 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_buf_4 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_buf_4 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_buf_4 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_buf_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 6) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_case_latch | storage_drains_squeezed | diffusion breaks between the storage drains removed (same circuit, drains closer) | n/a | **caught** (STOR.a 2) | pass | pass | pass | n/a | n/a |
-| sl_decap_4 | cont_removed | VSS ring Cont (no gate pads) | n/a | **caught** (RING.c 1) | pass | pass | pass | pass | pass |
-| sl_decap_4 | inner_node_cut | n/a: no internal net |  |  |  |  |  |  |  |
-| sl_decap_4 | lef_pin_moved | pin VDD RECT 0 4.84 1.92 5.24 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_decap_4 pin VDD RECT (0.48 4.84 2.4 5.24) on Metal1: not ) | n/a |
-| sl_decap_4 | m1_open | VSS rail cut (no input pin) | n/a | **caught** (RING.c 1) | **caught** (M1.a 1, Pin.e 1) | pass | pass | **caught** (sl_decap_4 pin VSS RECT (0 -0.2 1.92 0.2) on Metal1: not on ) | pass |
-| sl_decap_4 | m1_short | VDD shorted to VSS (fewer than two signal pins) | n/a | **caught** (RING.c 5, RING.d 5) | pass | **caught** (no circuit extracted from its layout: its schematic's 2 devi) | **caught** | pass | pass |
-| sl_decap_4 | pin_shifted | VSS label moved off its rail (no signal pin) | n/a | **caught** (RING.c 5) | pass | **caught** (pin VSS is the layout's $0; port VSS is the layout's $1; por) | **caught** | **caught** (sl_decap_4 pin VSS RECT (0 -0.2 1.92 0.2) on Metal1: not on ) | pass |
-| sl_decap_4 | ports_swapped | .SUBCKT ports VDD and VSS swapped | n/a | pass | pass | **caught** (ports NoMatch; port VSS is the layout's VDD; port VDD is the) | pass | n/a | n/a |
-| sl_decap_4 | ring_gap_nwell | gap at x=0.96 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_decap_4 | ring_gap_psd | gap at x=0.96 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_decap_4 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_decap_4 | sd_cont_removed | the 3 Cont of rail VDD's PMOS S/D diffusion at x=0.51 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_decap_4 | spacing_frontend_at (control: kit_drc) | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.210 um (rule 0.21 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_decap_4 | spacing_frontend_below | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.205 um (rule 0.21 um) | n/a | pass | **caught** (Act.b 1, pSD.d 1) | pass | pass | pass | pass |
-| sl_decap_4 | spacing_metal1_at (control: kit_drc) | Metal1 edge of the VSS rail moved 1.040 um toward net VDD: M1.b gap 1.220 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_decap_4 | spacing_metal1_below | Metal1 edge of the VSS rail moved 1.040 um toward net VDD: M1.b gap 1.220 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_decap_4 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_decap_4 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_decap_4 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_decap_4 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_decap_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 2) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_dff_1 | cont_removed | gate-pad Cont of s2 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_dff_1 | dff_d_clk_swapped | pin labels D and CLK swapped | n/a | pass | pass | **caught** (pin D is the layout's CLK; pin CLK is the layout's D; port D) | **caught** | **caught** (sl_dff_1 pin D RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass |
-| sl_dff_1 | inner_node_cut | internal net m1 opened: Metal1 cut at y=3.440 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_dff_1 OBS RECT (4.635 3.38 4.845 4.54) on Metal1: not on ) | pass |
-| sl_dff_1 | lef_pin_moved | pin Q RECT 8.775 1.42 8.985 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_dff_1 pin Q RECT (9.255 1.42 9.465 3.2) on Metal1: not on) | n/a |
-| sl_dff_1 | m1_open | input D line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_dff_1 pin D RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass |
-| sl_dff_1 | m1_short | D shorted to CLK | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_dff_1 | pin_shifted | label D moved +0.48 um | n/a | pass | pass | **caught** (pin D is the layout's none; pin none is the layout's D; port) | **caught** | **caught** (sl_dff_1 pin D RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass |
-| sl_dff_1 | ports_swapped | .SUBCKT ports Q and D swapped | n/a | pass | pass | **caught** (port Q is the layout's D; port D is the layout's Q) | pass | n/a | n/a |
-| sl_dff_1 | ring_gap_nwell | gap at x=4.80 in the NWell ring | n/a | **caught** (RING.b 3, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_dff_1 | ring_gap_psd | gap at x=4.80 in the pSD ring | n/a | **caught** (RING.a 3, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_dff_1 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 3, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_dff_1 | sd_cont_removed | the 2 Cont of internal net m1's NMOS S/D diffusion at x=0.54 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_dff_1 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net D moved 0.200 um toward net CLK: Gat.b gap 0.380 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_dff_1 | spacing_frontend_below | GatPoly edge of net D moved 0.200 um toward net CLK: Gat.b gap 0.380 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 2) | pass | pass | pass | pass |
-| sl_dff_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net s2 moved 0.030 um toward net s1: M1.b gap 0.210 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_dff_1 | spacing_metal1_below | Metal1 edge of net s2 moved 0.030 um toward net s1: M1.b gap 0.210 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_dff_1 | storage_drains_squeezed | m1's drain diffusion grown 0.79 um toward m2's (gap 0.50 um < 1.00; same circuit) | n/a | **caught** (STOR.a 1) | pass | pass | pass | pass | pass |
-| sl_dff_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_dff_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_dff_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_dff_1 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_dff_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 5) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_dff_2 | cont_removed | gate-pad Cont of s2 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_dff_2 | dff_d_clk_swapped | pin labels D and CLK swapped | n/a | pass | pass | **caught** (pin D is the layout's CLK; pin CLK is the layout's D; port D) | **caught** | **caught** (sl_dff_2 pin D RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass |
-| sl_dff_2 | inner_node_cut | internal net m1 opened: Metal1 cut at y=3.440 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_dff_2 OBS RECT (4.605 3.38 4.815 4.54) on Metal1: not on ) | pass |
-| sl_dff_2 | lef_pin_moved | pin Q RECT 8.775 1.42 8.985 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_dff_2 pin Q RECT (9.255 1.42 9.465 3.2) on Metal1: not on) | n/a |
-| sl_dff_2 | m1_open | input D line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_dff_2 pin D RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass |
-| sl_dff_2 | m1_short | D shorted to CLK | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_dff_2 | pin_shifted | label D moved +0.48 um | n/a | pass | pass | **caught** (pin D is the layout's none; pin none is the layout's D; port) | **caught** | **caught** (sl_dff_2 pin D RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass |
-| sl_dff_2 | ports_swapped | .SUBCKT ports Q and D swapped | n/a | pass | pass | **caught** (port Q is the layout's D; port D is the layout's Q) | pass | n/a | n/a |
-| sl_dff_2 | ring_gap_nwell | gap at x=5.04 in the NWell ring | n/a | **caught** (RING.b 3, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_dff_2 | ring_gap_psd | gap at x=5.04 in the pSD ring | n/a | **caught** (RING.a 3, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_dff_2 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 3, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_dff_2 | sd_cont_removed | the 2 Cont of internal net m1's NMOS S/D diffusion at x=0.51 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_dff_2 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net cb moved 0.190 um toward net D: Gat.b gap 0.370 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_dff_2 | spacing_frontend_below | GatPoly edge of net cb moved 0.190 um toward net D: Gat.b gap 0.370 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass |
-| sl_dff_2 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net m2 moved 0.010 um toward net m1: M1.b gap 0.190 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_dff_2 | spacing_metal1_below | Metal1 edge of net m2 moved 0.010 um toward net m1: M1.b gap 0.190 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_dff_2 | storage_drains_squeezed | m1's drain diffusion grown 0.79 um toward m2's (gap 0.50 um < 1.00; same circuit) | n/a | **caught** (STOR.a 1) | pass | pass | pass | pass | pass |
-| sl_dff_2 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_dff_2 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_dff_2 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_dff_2 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_dff_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 5) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_ebuf_2 | cont_removed | gate-pad Cont of Ab | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_ebuf_2 | ebuf_a_e_swapped | pin labels A and E swapped | n/a | pass | pass | **caught** (pin E is the layout's A; pin A is the layout's E; port E is ) | **caught** | **caught** (sl_ebuf_2 pin A RECT (3.495 1.42 3.705 3.2) on Metal1: not o) | pass |
-| sl_ebuf_2 | inner_node_cut | internal net Eb opened: Metal2 cut at x=0.270 (its contacts in two parts) | n/a | pass | **caught** (M2.a 2, M2.b 6, M2.d 1, metal2_drw_Offgrid 4) | **caught** (circuit NoMatch) | **caught** | **caught** (sl_ebuf_2 OBS RECT (0.14 0.955 0.665 1.155) on Metal2: not o) | pass |
-| sl_ebuf_2 | lef_pin_moved | pin Z RECT 2.055 1.42 2.265 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_ebuf_2 pin Z RECT (2.535 1.42 2.745 3.2) on Metal1: not o) | n/a |
-| sl_ebuf_2 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_ebuf_2 pin A RECT (3.495 1.42 3.705 3.2) on Metal1: not o) | pass |
-| sl_ebuf_2 | m1_short | A shorted to Z | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_ebuf_2 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** | **caught** (sl_ebuf_2 pin A RECT (3.495 1.42 3.705 3.2) on Metal1: not o) | pass |
-| sl_ebuf_2 | ports_swapped | .SUBCKT ports Z and A swapped | n/a | pass | pass | **caught** (port Z is the layout's A; port A is the layout's Z) | pass | n/a | n/a |
-| sl_ebuf_2 | ring_gap_nwell | gap at x=2.16 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_ebuf_2 | ring_gap_psd | gap at x=2.16 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_ebuf_2 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_ebuf_2 | sd_cont_removed | the 2 Cont of internal net Eb's NMOS S/D diffusion at x=0.52 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_ebuf_2 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net E moved 0.115 um toward net Ab: Gat.b gap 0.295 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_ebuf_2 | spacing_frontend_below | GatPoly edge of net E moved 0.115 um toward net Ab: Gat.b gap 0.295 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass |
-| sl_ebuf_2 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net Z moved 0.060 um toward net E: M1.b gap 0.240 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_ebuf_2 | spacing_metal1_below | Metal1 edge of net Z moved 0.060 um toward net E: M1.b gap 0.240 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_ebuf_2 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_ebuf_2 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_ebuf_2 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_ebuf_2 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_ebuf_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 5) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_ebuf_4 | cont_removed | gate-pad Cont of Ab | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_ebuf_4 | ebuf_a_e_swapped | pin labels A and E swapped | n/a | pass | pass | **caught** (pin E is the layout's A; pin A is the layout's E; port E is ) | **caught** | **caught** (sl_ebuf_4 pin A RECT (5.895 1.42 6.105 3.2) on Metal1: not o) | pass |
-| sl_ebuf_4 | inner_node_cut | internal net Eb opened: Metal1 cut at y=2.310 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_ebuf_4 OBS RECT (0.675 1.23 0.885 3.39) on Metal1: not on) | pass |
-| sl_ebuf_4 | lef_pin_moved | pin Z RECT 2.055 1.42 2.265 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_ebuf_4 pin Z RECT (2.535 1.42 2.745 3.2) on Metal1: not o) | n/a |
-| sl_ebuf_4 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_ebuf_4 pin A RECT (5.895 1.42 6.105 3.2) on Metal1: not o) | pass |
-| sl_ebuf_4 | m1_short | A shorted to E | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_ebuf_4 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** | **caught** (sl_ebuf_4 pin A RECT (5.895 1.42 6.105 3.2) on Metal1: not o) | pass |
-| sl_ebuf_4 | ports_swapped | .SUBCKT ports Z and A swapped | n/a | pass | pass | **caught** (port Z is the layout's A; port A is the layout's Z) | pass | n/a | n/a |
-| sl_ebuf_4 | ring_gap_nwell | gap at x=3.36 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_ebuf_4 | ring_gap_psd | gap at x=3.36 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_ebuf_4 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_ebuf_4 | sd_cont_removed | the 2 Cont of internal net Eb's NMOS S/D diffusion at x=0.78 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_ebuf_4 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net Ab moved 0.010 um toward net E: Gat.b gap 0.190 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_ebuf_4 | spacing_frontend_below | GatPoly edge of net Ab moved 0.010 um toward net E: Gat.b gap 0.190 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass |
-| sl_ebuf_4 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net Ab moved 0.090 um toward net Z: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_ebuf_4 | spacing_metal1_below | Metal1 edge of net Ab moved 0.090 um toward net Z: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_ebuf_4 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_ebuf_4 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_ebuf_4 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_ebuf_4 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_ebuf_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 7) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_ebuf_8 | cont_removed | gate-pad Cont of Ab | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_ebuf_8 | ebuf_a_e_swapped | pin labels A and E swapped | n/a | pass | pass | **caught** (pin E is the layout's A; pin A is the layout's E; port E is ) | **caught** | **caught** (sl_ebuf_8 pin A RECT (10.695 1.42 10.905 3.2) on Metal1: not) | pass |
-| sl_ebuf_8 | inner_node_cut | internal net Eb opened: Metal1 cut at y=2.310 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_ebuf_8 OBS RECT (0.665 1.23 0.875 3.39) on Metal1: not on) | pass |
-| sl_ebuf_8 | lef_pin_moved | pin Z RECT 2.055 1.42 2.265 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_ebuf_8 pin Z RECT (2.535 1.42 2.745 3.2) on Metal1: not o) | n/a |
-| sl_ebuf_8 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_ebuf_8 pin A RECT (10.695 1.42 10.905 3.2) on Metal1: not) | pass |
-| sl_ebuf_8 | m1_short | A shorted to E | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_ebuf_8 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** | **caught** (sl_ebuf_8 pin A RECT (10.695 1.42 10.905 3.2) on Metal1: not) | pass |
-| sl_ebuf_8 | ports_swapped | .SUBCKT ports Z and A swapped | n/a | pass | pass | **caught** (port Z is the layout's A; port A is the layout's Z) | pass | n/a | n/a |
-| sl_ebuf_8 | ring_gap_nwell | gap at x=5.76 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_ebuf_8 | ring_gap_psd | gap at x=5.76 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_ebuf_8 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_ebuf_8 | sd_cont_removed | the 2 Cont of internal net Eb's NMOS S/D diffusion at x=0.77 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_ebuf_8 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net E moved 0.115 um toward net Ab: Gat.b gap 0.295 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_ebuf_8 | spacing_frontend_below | GatPoly edge of net E moved 0.115 um toward net Ab: Gat.b gap 0.295 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass |
-| sl_ebuf_8 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net E moved 0.010 um toward net Eb: M1.b gap 0.190 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_ebuf_8 | spacing_metal1_below | Metal1 edge of net E moved 0.010 um toward net Eb: M1.b gap 0.190 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_ebuf_8 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_ebuf_8 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_ebuf_8 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_ebuf_8 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_ebuf_8 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 12) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_einv_2 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_einv_2 | einv_a_e_swapped | pin labels A and E swapped | n/a | pass | pass | **caught** (pin E is the layout's A; pin A is the layout's E; port E is ) | **caught** | **caught** (sl_einv_2 pin A RECT (1.575 1.42 1.785 3.2) on Metal1: not o) | pass |
-| sl_einv_2 | inner_node_cut | internal net Eb opened: Metal1 cut at y=2.310 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_einv_2 OBS RECT (0.705 1.23 0.915 3.39) on Metal1: not on) | pass |
-| sl_einv_2 | lef_pin_moved | pin Z RECT 3.975 1.42 4.185 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_einv_2 pin Z RECT (4.455 1.42 4.665 3.2) on Metal1: not o) | n/a |
-| sl_einv_2 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_einv_2 pin A RECT (1.575 1.42 1.785 3.2) on Metal1: not o) | pass |
-| sl_einv_2 | m1_short | A shorted to E | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_einv_2 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** | **caught** (sl_einv_2 pin A RECT (1.575 1.42 1.785 3.2) on Metal1: not o) | pass |
-| sl_einv_2 | ports_swapped | .SUBCKT ports Z and A swapped | n/a | pass | pass | **caught** (port Z is the layout's A; port A is the layout's Z) | pass | n/a | n/a |
-| sl_einv_2 | ring_gap_nwell | gap at x=2.16 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_einv_2 | ring_gap_psd | gap at x=2.16 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_einv_2 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_einv_2 | sd_cont_removed | the 2 Cont of internal net Eb's NMOS S/D diffusion at x=0.81 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_einv_2 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net E moved 0.040 um toward net A: Gat.b gap 0.220 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_einv_2 | spacing_frontend_below | GatPoly edge of net E moved 0.040 um toward net A: Gat.b gap 0.220 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass |
-| sl_einv_2 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net E moved 0.090 um toward net A: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_einv_2 | spacing_metal1_below | Metal1 edge of net E moved 0.090 um toward net A: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_einv_2 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_einv_2 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_einv_2 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_einv_2 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_einv_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 4) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_einv_4 | cont_removed | gate-pad Cont of E | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_einv_4 | einv_a_e_swapped | pin labels A and E swapped | n/a | pass | pass | **caught** (pin E is the layout's A; pin A is the layout's E; port E is ) | **caught** | **caught** (sl_einv_4 pin A RECT (1.575 1.42 1.785 3.2) on Metal1: not o) | pass |
-| sl_einv_4 | inner_node_cut | internal net Eb opened: Metal1 cut at y=2.310 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_einv_4 OBS RECT (0.675 1.23 0.885 3.39) on Metal1: not on) | pass |
-| sl_einv_4 | lef_pin_moved | pin Z RECT 2.055 1.42 2.265 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_einv_4 pin Z RECT (2.535 1.42 2.745 3.2) on Metal1: not o) | n/a |
-| sl_einv_4 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_einv_4 pin A RECT (1.575 1.42 1.785 3.2) on Metal1: not o) | pass |
-| sl_einv_4 | m1_short | A shorted to Z | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_einv_4 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin Z is the layout's A,Z; port ) | **caught** | **caught** (sl_einv_4 pin A RECT (1.575 1.42 1.785 3.2) on Metal1: not o) | pass |
-| sl_einv_4 | ports_swapped | .SUBCKT ports Z and A swapped | n/a | pass | pass | **caught** (port Z is the layout's A; port A is the layout's Z) | pass | n/a | n/a |
-| sl_einv_4 | ring_gap_nwell | gap at x=3.12 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_einv_4 | ring_gap_psd | gap at x=3.12 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_einv_4 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_einv_4 | sd_cont_removed | the 2 Cont of internal net Eb's NMOS S/D diffusion at x=0.78 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_einv_4 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A moved 0.010 um toward net E: Gat.b gap 0.190 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_einv_4 | spacing_frontend_below | GatPoly edge of net A moved 0.010 um toward net E: Gat.b gap 0.190 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass |
-| sl_einv_4 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net A moved 0.090 um toward net Z: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_einv_4 | spacing_metal1_below | Metal1 edge of net A moved 0.090 um toward net Z: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_einv_4 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_einv_4 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_einv_4 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_einv_4 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_einv_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 6) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_fill_1 | cont_removed | VSS ring Cont (no gate pads) | n/a | **caught** (RING.c 2) | pass | pass | pass | pass | pass |
-| sl_fill_1 | inner_node_cut | n/a: no internal net |  |  |  |  |  |  |  |
-| sl_fill_1 | lef_pin_moved | pin VDD RECT 0 4.84 0.48 5.24 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_fill_1 pin VDD RECT (0.48 4.84 0.96 5.24) on Metal1: not ) | n/a |
-| sl_fill_1 | m1_open | VSS rail cut (no input pin) | n/a | **caught** (RING.c 1) | **caught** (Cnt.h 1, M1.a 1, M1.c 1, M1.c1 1, M1.d 1, Pin.e 1) | pass | pass | **caught** (sl_fill_1 pin VSS RECT (0 -0.2 0.48 0.2) on Metal1: not on d) | pass |
-| sl_fill_1 | m1_short | VDD shorted to VSS (fewer than two signal pins) | n/a | **caught** (RING.c 2, RING.d 2) | pass | pass | **caught** | pass | pass |
-| sl_fill_1 | pin_shifted | VSS label moved off its rail (no signal pin) | n/a | **caught** (RING.c 2) | pass | pass | **caught** | **caught** (sl_fill_1 pin VSS RECT (0 -0.2 0.48 0.2) on Metal1: not on d) | pass |
-| sl_fill_1 | ring_gap_nwell | gap at x=0.24 in the NWell ring | n/a | **caught** (RING.f 1) | pass | pass | pass | pass | pass |
-| sl_fill_1 | ring_gap_psd | gap at x=0.24 in the pSD ring | n/a | **caught** (RING.f 1) | pass | pass | pass | pass | pass |
-| sl_fill_1 | ring_segment_removed | pSD ring (solid) contacted segment removed | n/a | **caught** (RING.c 2) | **caught** (Cnt.g 1) | pass | pass | pass | pass |
-| sl_fill_1 | sd_cont_removed | n/a: no transistor: no S/D diffusion |  |  |  |  |  |  |  |
-| sl_fill_1 | spacing_frontend_at (control: kit_drc) | Activ notch 0.210 um wide, 0.30 um deep, cut into the VSS tap: Act.b (rule 0.21 um) | n/a | **caught** (RING.f 1) | pass (control) | pass | pass | pass | pass |
-| sl_fill_1 | spacing_frontend_below | Activ notch 0.205 um wide, 0.30 um deep, cut into the VSS tap: Act.b (rule 0.21 um) | n/a | **caught** (RING.f 1) | **caught** (Act.b 1) | pass | pass | pass | pass |
-| sl_fill_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of the VSS rail moved 4.460 um toward the VDD rail: M1.b gap 4.640 um -> 0.180 um (rule 0.18 um) | n/a | **caught** (RING.c 1) | pass (control) | pass | pass | pass | pass |
-| sl_fill_1 | spacing_metal1_below | Metal1 edge of the VSS rail moved 4.460 um toward the VDD rail: M1.b gap 4.640 um -> 0.175 um (rule 0.18 um) | n/a | **caught** (RING.c 1) | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_fill_1 | wrong_device | stray gate across the pSD ring (no device in the cell) | n/a | **caught** (RING.e 1) | **caught** (Gat.e 1, pSD.i 1) | pass | pass | pass | pass |
-| sl_fill_2 | cont_removed | VSS ring Cont (no gate pads) | n/a | **caught** (RING.c 1) | pass | pass | pass | pass | pass |
-| sl_fill_2 | inner_node_cut | n/a: no internal net |  |  |  |  |  |  |  |
-| sl_fill_2 | lef_pin_moved | pin VDD RECT 0 4.84 0.96 5.24 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_fill_2 pin VDD RECT (0.48 4.84 1.44 5.24) on Metal1: not ) | n/a |
-| sl_fill_2 | m1_open | VSS rail cut (no input pin) | n/a | **caught** (RING.c 2) | **caught** (Cnt.h 1, M1.a 1, M1.c 1, M1.c1 1, M1.d 1, Pin.e 1) | pass | pass | **caught** (sl_fill_2 pin VSS RECT (0 -0.2 0.96 0.2) on Metal1: not on d) | pass |
-| sl_fill_2 | m1_short | VDD shorted to VSS (fewer than two signal pins) | n/a | **caught** (RING.c 3, RING.d 3) | pass | pass | **caught** | pass | pass |
-| sl_fill_2 | pin_shifted | VSS label moved off its rail (no signal pin) | n/a | **caught** (RING.c 3) | pass | pass | **caught** | **caught** (sl_fill_2 pin VSS RECT (0 -0.2 0.96 0.2) on Metal1: not on d) | pass |
-| sl_fill_2 | ring_gap_nwell | gap at x=0.48 in the NWell ring | n/a | **caught** (RING.f 1) | pass | pass | pass | pass | pass |
-| sl_fill_2 | ring_gap_psd | gap at x=0.48 in the pSD ring | n/a | **caught** (RING.f 1) | pass | pass | pass | pass | pass |
-| sl_fill_2 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.f 1) | pass | pass | pass | pass | pass |
-| sl_fill_2 | sd_cont_removed | n/a: no transistor: no S/D diffusion |  |  |  |  |  |  |  |
-| sl_fill_2 | spacing_frontend_at (control: kit_drc) | Activ notch 0.210 um wide, 0.10 um deep, cut into the VSS tap: Act.b (rule 0.21 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_fill_2 | spacing_frontend_below | Activ notch 0.205 um wide, 0.10 um deep, cut into the VSS tap: Act.b (rule 0.21 um) | n/a | pass | **caught** (Act.b 1) | pass | pass | pass | pass |
-| sl_fill_2 | spacing_metal1_at (control: kit_drc) | Metal1 edge of the VSS rail moved 4.460 um toward the VDD rail: M1.b gap 4.640 um -> 0.180 um (rule 0.18 um) | n/a | **caught** (RING.c 1) | pass (control) | pass | pass | pass | pass |
-| sl_fill_2 | spacing_metal1_below | Metal1 edge of the VSS rail moved 4.460 um toward the VDD rail: M1.b gap 4.640 um -> 0.175 um (rule 0.18 um) | n/a | **caught** (RING.c 1) | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_fill_2 | wrong_device | stray gate across the pSD ring (no device in the cell) | n/a | **caught** (RING.e 1) | **caught** (Gat.e 1, pSD.i 2) | pass | pass | pass | pass |
-| sl_fill_4 | cont_removed | VSS ring Cont (no gate pads) | n/a | **caught** (RING.c 1) | pass | pass | pass | pass | pass |
-| sl_fill_4 | inner_node_cut | n/a: no internal net |  |  |  |  |  |  |  |
-| sl_fill_4 | lef_pin_moved | pin VDD RECT 0 4.84 1.92 5.24 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_fill_4 pin VDD RECT (0.48 4.84 2.4 5.24) on Metal1: not o) | n/a |
-| sl_fill_4 | m1_open | VSS rail cut (no input pin) | n/a | **caught** (RING.c 1) | **caught** (Pin.e 1) | pass | pass | **caught** (sl_fill_4 pin VSS RECT (0 -0.2 1.92 0.2) on Metal1: not on d) | pass |
-| sl_fill_4 | m1_short | VDD shorted to VSS (fewer than two signal pins) | n/a | **caught** (RING.c 5, RING.d 5) | pass | pass | **caught** | pass | pass |
-| sl_fill_4 | pin_shifted | VSS label moved off its rail (no signal pin) | n/a | **caught** (RING.c 5) | pass | pass | **caught** | **caught** (sl_fill_4 pin VSS RECT (0 -0.2 1.92 0.2) on Metal1: not on d) | pass |
-| sl_fill_4 | ring_gap_nwell | gap at x=0.96 in the NWell ring | n/a | **caught** (RING.f 1) | pass | pass | pass | pass | pass |
-| sl_fill_4 | ring_gap_psd | gap at x=0.96 in the pSD ring | n/a | **caught** (RING.f 1) | pass | pass | pass | pass | pass |
-| sl_fill_4 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.f 1) | pass | pass | pass | pass | pass |
-| sl_fill_4 | sd_cont_removed | n/a: no transistor: no S/D diffusion |  |  |  |  |  |  |  |
-| sl_fill_4 | spacing_frontend_at (control: kit_drc) | Activ notch 0.210 um wide, 0.10 um deep, cut into the VSS tap: Act.b (rule 0.21 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_fill_4 | spacing_frontend_below | Activ notch 0.205 um wide, 0.10 um deep, cut into the VSS tap: Act.b (rule 0.21 um) | n/a | pass | **caught** (Act.b 1) | pass | pass | pass | pass |
-| sl_fill_4 | spacing_metal1_at (control: kit_drc) | Metal1 edge of the VSS rail moved 4.460 um toward the VDD rail: M1.b gap 4.640 um -> 0.180 um (rule 0.18 um) | n/a | **caught** (RING.c 1) | pass (control) | pass | pass | pass | pass |
-| sl_fill_4 | spacing_metal1_below | Metal1 edge of the VSS rail moved 4.460 um toward the VDD rail: M1.b gap 4.640 um -> 0.175 um (rule 0.18 um) | n/a | **caught** (RING.c 1) | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_fill_4 | wrong_device | stray gate across the pSD ring (no device in the cell) | n/a | **caught** (RING.e 1) | **caught** (Gat.e 1, pSD.i 2) | pass | pass | pass | pass |
-| sl_inv_1 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_inv_1 | inner_node_cut | n/a: no internal net |  |  |  |  |  |  |  |
-| sl_inv_1 | kit_cell_mirrored | sg13g2_inv_1 mirrored (MY) written as sl_inv_1 | n/a | **caught** (RING.a 1, RING.b 1) | pass | pass | pass | **caught** (sl_inv_1 pin Y RECT (1.095 1.42 1.305 3.2) on Metal1: not on) | **caught** (closest sg13g2_inv_1 MY lower-left: 0.0 %) |
-| sl_inv_1 | kit_cell_renamed | sg13g2_inv_1 written as sl_inv_1 | n/a | **caught** (RING.a 1, RING.b 1) | pass | pass | pass | **caught** (sl_inv_1 pin Y RECT (1.095 1.42 1.305 3.2) on Metal1: not on) | **caught** (closest sg13g2_inv_1 R0 lower-left: 0.0 %) |
-| sl_inv_1 | lef_pin_moved | pin Y RECT 1.095 1.42 1.305 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_inv_1 pin Y RECT (1.575 1.42 1.785 3.2) on Metal1: not on) | n/a |
-| sl_inv_1 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_inv_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass |
-| sl_inv_1 | m1_short | A shorted to Y | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_inv_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin Y is the layout's A,Y; port ) | **caught** | **caught** (sl_inv_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass |
-| sl_inv_1 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass | n/a | n/a |
-| sl_inv_1 | ring_gap_nwell | gap at x=0.96 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_inv_1 | ring_gap_psd | gap at x=0.96 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_inv_1 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_inv_1 | sd_cont_removed | the 2 Cont of output Y's NMOS S/D diffusion at x=1.23 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_inv_1 | spacing_frontend_at (control: kit_drc) | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.210 um (rule 0.21 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_inv_1 | spacing_frontend_below | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.205 um (rule 0.21 um) | n/a | pass | **caught** (Act.b 1, pSD.d 1) | pass | pass | pass | pass |
-| sl_inv_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net A moved 0.090 um toward net Y: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_inv_1 | spacing_metal1_below | Metal1 edge of net A moved 0.090 um toward net Y: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_inv_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_inv_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_inv_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_inv_1 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_inv_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 2) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_inv_2 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_inv_2 | inner_node_cut | n/a: no internal net |  |  |  |  |  |  |  |
-| sl_inv_2 | lef_pin_moved | pin Y RECT 1.095 1.42 1.305 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_inv_2 pin Y RECT (1.575 1.42 1.785 3.2) on Metal1: not on) | n/a |
-| sl_inv_2 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_inv_2 pin A RECT (1.575 1.42 1.785 3.2) on Metal1: not on) | pass |
-| sl_inv_2 | m1_short | A shorted to Y | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_inv_2 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** | **caught** (sl_inv_2 pin A RECT (1.575 1.42 1.785 3.2) on Metal1: not on) | pass |
-| sl_inv_2 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass | n/a | n/a |
-| sl_inv_2 | ring_gap_nwell | gap at x=1.20 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_inv_2 | ring_gap_psd | gap at x=1.20 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_inv_2 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_inv_2 | sd_cont_removed | the 2 Cont of output Y's NMOS S/D diffusion at x=1.20 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_inv_2 | spacing_frontend_at (control: kit_drc) | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.210 um (rule 0.21 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_inv_2 | spacing_frontend_below | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.205 um (rule 0.21 um) | n/a | pass | **caught** (Act.b 1, pSD.d 1) | pass | pass | pass | pass |
-| sl_inv_2 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net Y moved 0.090 um toward net A: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_inv_2 | spacing_metal1_below | Metal1 edge of net Y moved 0.090 um toward net A: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_inv_2 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740001332 um (its parallel group 1.48 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_inv_2 | w_kit_lvs_past | MN0 W 0.740 -> 0.740001628 um (its parallel group 1.48 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_inv_2 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.75332 um (its parallel group 1.48 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_inv_2 | w_netgen_past | MN0 W 0.740 -> 0.75628 um (its parallel group 1.48 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_inv_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 3) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_inv_4 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_inv_4 | inner_node_cut | n/a: no internal net |  |  |  |  |  |  |  |
-| sl_inv_4 | lef_pin_moved | pin Y RECT 1.095 1.42 1.305 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_inv_4 pin Y RECT (1.575 1.42 1.785 3.2) on Metal1: not on) | n/a |
-| sl_inv_4 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_inv_4 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass |
-| sl_inv_4 | m1_short | A shorted to Y | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_inv_4 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin Y is the layout's A,Y; port ) | **caught** | **caught** (sl_inv_4 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass |
-| sl_inv_4 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass | n/a | n/a |
-| sl_inv_4 | ring_gap_nwell | gap at x=1.92 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_inv_4 | ring_gap_psd | gap at x=1.92 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_inv_4 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_inv_4 | sd_cont_removed | the 2 Cont of output Y's NMOS S/D diffusion at x=1.38 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_inv_4 | spacing_frontend_at (control: kit_drc) | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.210 um (rule 0.21 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_inv_4 | spacing_frontend_below | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.205 um (rule 0.21 um) | n/a | pass | **caught** (Act.b 1, pSD.d 1) | pass | pass | pass | pass |
-| sl_inv_4 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net A moved 0.090 um toward net Y: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_inv_4 | spacing_metal1_below | Metal1 edge of net A moved 0.090 um toward net Y: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_inv_4 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740002664 um (its parallel group 2.96 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_inv_4 | w_kit_lvs_past | MN0 W 0.740 -> 0.740003256 um (its parallel group 2.96 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_inv_4 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.76664 um (its parallel group 2.96 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_inv_4 | w_netgen_past | MN0 W 0.740 -> 0.77256 um (its parallel group 2.96 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_inv_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 5) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_mux2_1 | cont_removed | gate-pad Cont of A0 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_mux2_1 | inner_node_cut | internal net Yb opened: Metal1 cut at y=3.440 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_mux2_1 OBS RECT (0.835 3.38 1.045 4.54) on Metal1: not on) | pass |
-| sl_mux2_1 | lef_pin_moved | pin X RECT 4.455 1.42 4.665 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_mux2_1 pin X RECT (4.935 1.42 5.145 3.2) on Metal1: not o) | n/a |
-| sl_mux2_1 | m1_open | input A0 line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_mux2_1 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass |
-| sl_mux2_1 | m1_short | A1 shorted to S | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_mux2_1 | mux2_data_swapped | pin labels A0 and A1 swapped | n/a | pass | pass | **caught** (pin A1 is the layout's A0; pin A0 is the layout's A1; port A) | **caught** | **caught** (sl_mux2_1 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass |
-| sl_mux2_1 | pin_shifted | label A0 moved +0.48 um | n/a | pass | pass | **caught** (pin A0 is the layout's none; pin A1 is the layout's A0,A1; p) | **caught** | **caught** (sl_mux2_1 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass |
-| sl_mux2_1 | ports_swapped | .SUBCKT ports X and A0 swapped | n/a | pass | pass | **caught** (port X is the layout's A0; port A0 is the layout's X) | pass | n/a | n/a |
-| sl_mux2_1 | ring_gap_nwell | gap at x=2.88 in the NWell ring | n/a | **caught** (RING.b 2, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_mux2_1 | ring_gap_psd | gap at x=2.88 in the pSD ring | n/a | **caught** (RING.a 2, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_mux2_1 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 2, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_mux2_1 | sd_cont_removed | the 2 Cont of internal net Yb's NMOS S/D diffusion at x=0.94 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_mux2_1 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A0 moved 0.030 um toward net A1: Gat.b gap 0.210 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_mux2_1 | spacing_frontend_below | GatPoly edge of net A0 moved 0.030 um toward net A1: Gat.b gap 0.210 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass |
-| sl_mux2_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net Yb moved 0.070 um toward net Sb: M1.b gap 0.250 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_mux2_1 | spacing_metal1_below | Metal1 edge of net Yb moved 0.070 um toward net Sb: M1.b gap 0.250 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_mux2_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_mux2_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_mux2_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_mux2_1 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_mux2_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 3) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_mux2_2 | cont_removed | gate-pad Cont of Sb | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_mux2_2 | inner_node_cut | internal net Yb opened: Metal1 cut at y=3.440 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_mux2_2 OBS RECT (0.695 3.38 0.905 4.54) on Metal1: not on) | pass |
-| sl_mux2_2 | lef_pin_moved | pin X RECT 4.455 1.42 4.665 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_mux2_2 pin X RECT (4.935 1.42 5.145 3.2) on Metal1: not o) | n/a |
-| sl_mux2_2 | m1_open | input A0 line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_mux2_2 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass |
-| sl_mux2_2 | m1_short | A0 shorted to S | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_mux2_2 | mux2_data_swapped | pin labels A0 and A1 swapped | n/a | pass | pass | **caught** (pin A1 is the layout's A0; pin A0 is the layout's A1; port A) | **caught** | **caught** (sl_mux2_2 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass |
-| sl_mux2_2 | pin_shifted | label A0 moved +0.48 um | n/a | pass | pass | **caught** (pin A0 is the layout's none; pin A1 is the layout's A0,A1; p) | **caught** | **caught** (sl_mux2_2 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass |
-| sl_mux2_2 | ports_swapped | .SUBCKT ports X and A0 swapped | n/a | pass | pass | **caught** (port X is the layout's A0; port A0 is the layout's X) | pass | n/a | n/a |
-| sl_mux2_2 | ring_gap_nwell | gap at x=2.88 in the NWell ring | n/a | **caught** (RING.b 2, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_mux2_2 | ring_gap_psd | gap at x=2.88 in the pSD ring | n/a | **caught** (RING.a 2, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_mux2_2 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 2, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_mux2_2 | sd_cont_removed | the 2 Cont of internal net Yb's NMOS S/D diffusion at x=0.80 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_mux2_2 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A1 moved 0.030 um toward net A0: Gat.b gap 0.210 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_mux2_2 | spacing_frontend_below | GatPoly edge of net A1 moved 0.030 um toward net A0: Gat.b gap 0.210 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass |
-| sl_mux2_2 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net Sb moved 0.040 um toward net Yb: M1.b gap 0.220 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_mux2_2 | spacing_metal1_below | Metal1 edge of net Sb moved 0.040 um toward net Yb: M1.b gap 0.220 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_mux2_2 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_mux2_2 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_mux2_2 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_mux2_2 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_mux2_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 3) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_mux2_4 | cont_removed | gate-pad Cont of Sb | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_mux2_4 | inner_node_cut | internal net Yb opened: Metal1 cut at y=3.440 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_mux2_4 OBS RECT (0.695 3.38 0.905 4.54) on Metal1: not on) | pass |
-| sl_mux2_4 | lef_pin_moved | pin X RECT 5.415 1.42 5.625 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_mux2_4 pin X RECT (5.895 1.42 6.105 3.2) on Metal1: not o) | n/a |
-| sl_mux2_4 | m1_open | input A0 line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_mux2_4 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass |
-| sl_mux2_4 | m1_short | A0 shorted to S | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_mux2_4 | mux2_data_swapped | pin labels A0 and A1 swapped | n/a | pass | pass | **caught** (pin A1 is the layout's A0; pin A0 is the layout's A1; port A) | **caught** | **caught** (sl_mux2_4 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass |
-| sl_mux2_4 | pin_shifted | label A0 moved +0.48 um | n/a | pass | pass | **caught** (pin A0 is the layout's none; pin A1 is the layout's A0,A1; p) | **caught** | **caught** (sl_mux2_4 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass |
-| sl_mux2_4 | ports_swapped | .SUBCKT ports X and A0 swapped | n/a | pass | pass | **caught** (port X is the layout's A0; port A0 is the layout's X) | pass | n/a | n/a |
-| sl_mux2_4 | ring_gap_nwell | gap at x=3.36 in the NWell ring | n/a | **caught** (RING.b 2, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_mux2_4 | ring_gap_psd | gap at x=3.36 in the pSD ring | n/a | **caught** (RING.a 2, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_mux2_4 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 2, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_mux2_4 | sd_cont_removed | the 2 Cont of internal net Yb's NMOS S/D diffusion at x=0.80 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_mux2_4 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A1 moved 0.030 um toward net A0: Gat.b gap 0.210 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_mux2_4 | spacing_frontend_below | GatPoly edge of net A1 moved 0.030 um toward net A0: Gat.b gap 0.210 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass |
-| sl_mux2_4 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net Sb moved 0.040 um toward net Yb: M1.b gap 0.220 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_mux2_4 | spacing_metal1_below | Metal1 edge of net Sb moved 0.040 um toward net Yb: M1.b gap 0.220 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_mux2_4 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_mux2_4 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_mux2_4 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_mux2_4 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_mux2_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 3) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_mux4_1 | cont_removed | gate-pad Cont of S1b | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_mux4_1 | inner_node_cut | internal net S1b opened: Metal1 cut at y=3.440 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_mux4_1 OBS RECT (0.515 3.38 0.725 4.54) on Metal1: not on) | pass |
-| sl_mux4_1 | lef_pin_moved | pin X RECT 2.535 1.42 2.745 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_mux4_1 pin X RECT (3.015 1.42 3.225 3.2) on Metal1: not o) | n/a |
-| sl_mux4_1 | m1_open | input A0 line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_mux4_1 pin A0 RECT (4.935 1.42 5.145 3.2) on Metal1: not ) | pass |
-| sl_mux4_1 | m1_short | A0 shorted to A1 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_mux4_1 | mux4_s0_s1_swapped | pin labels S0 and S1 swapped | n/a | pass | pass | **caught** (pin S1 is the layout's S0; pin S0 is the layout's S1; port S) | **caught** | **caught** (sl_mux4_1 pin S0 RECT (6.855 1.42 7.065 3.2) on Metal1: not ) | pass |
-| sl_mux4_1 | pin_shifted | label A0 moved +0.48 um | n/a | pass | pass | **caught** (pin A0 is the layout's none; pin A1 is the layout's A0,A1; p) | **caught** | **caught** (sl_mux4_1 pin A0 RECT (4.935 1.42 5.145 3.2) on Metal1: not ) | pass |
-| sl_mux4_1 | ports_swapped | .SUBCKT ports X and A0 swapped | n/a | pass | pass | **caught** (port X is the layout's A0; port A0 is the layout's X) | pass | n/a | n/a |
-| sl_mux4_1 | ring_gap_nwell | gap at x=5.52 in the NWell ring | n/a | **caught** (RING.b 5, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_mux4_1 | ring_gap_psd | gap at x=5.52 in the pSD ring | n/a | **caught** (RING.a 5, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_mux4_1 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 5, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_mux4_1 | sd_cont_removed | the 2 Cont of internal net S1b's NMOS S/D diffusion at x=0.62 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_mux4_1 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A0 moved 0.020 um toward net A1: Gat.b gap 0.200 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_mux4_1 | spacing_frontend_below | GatPoly edge of net A0 moved 0.020 um toward net A1: Gat.b gap 0.200 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass |
-| sl_mux4_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net S1b moved 0.010 um toward net S1: M1.b gap 0.190 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_mux4_1 | spacing_metal1_below | Metal1 edge of net S1b moved 0.010 um toward net S1: M1.b gap 0.190 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_mux4_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_mux4_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_mux4_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_mux4_1 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_mux4_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 4) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_nor2_1 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_nor2_1 | inner_node_cut | internal net p1 (a diffusion between two series gates, no wire) opened: its Activ cut across at x=1.200 | n/a | pass | **caught** (Act.c 2) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_nor2_1 | lef_pin_moved | pin Y RECT 1.095 1.42 1.305 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_nor2_1 pin Y RECT (1.575 1.42 1.785 3.2) on Metal1: not o) | n/a |
-| sl_nor2_1 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_nor2_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not o) | pass |
-| sl_nor2_1 | m1_short | A shorted to Y | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_nor2_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin Y is the layout's A,Y; port ) | **caught** | **caught** (sl_nor2_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not o) | pass |
-| sl_nor2_1 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass | n/a | n/a |
-| sl_nor2_1 | ring_gap_nwell | gap at x=1.20 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_nor2_1 | ring_gap_psd | gap at x=1.20 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_nor2_1 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_nor2_1 | sd_cont_removed | the 2 Cont of output Y's NMOS S/D diffusion at x=1.20 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_nor2_1 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A moved 0.200 um toward net B: Gat.b gap 0.380 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_nor2_1 | spacing_frontend_below | GatPoly edge of net A moved 0.200 um toward net B: Gat.b gap 0.380 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 2) | pass | pass | pass | pass |
-| sl_nor2_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net A moved 0.090 um toward net Y: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_nor2_1 | spacing_metal1_below | Metal1 edge of net A moved 0.090 um toward net Y: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_nor2_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_nor2_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_nor2_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_nor2_1 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_nor2_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 3) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_nor3_1 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_nor3_1 | inner_node_cut | internal net p1 (a diffusion between two series gates, no wire) opened: its Activ cut across at x=1.030 | n/a | pass | **caught** (Act.c 2) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_nor3_1 | lef_pin_moved | pin Y RECT 2.055 1.42 2.265 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_nor3_1 pin Y RECT (2.535 1.42 2.745 3.2) on Metal1: not o) | n/a |
-| sl_nor3_1 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_nor3_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not o) | pass |
-| sl_nor3_1 | m1_short | A shorted to B | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_nor3_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin B is the layout's A,B; port ) | **caught** | **caught** (sl_nor3_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not o) | pass |
-| sl_nor3_1 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass | n/a | n/a |
-| sl_nor3_1 | ring_gap_nwell | gap at x=1.44 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_nor3_1 | ring_gap_psd | gap at x=1.44 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_nor3_1 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_nor3_1 | sd_cont_removed | the 2 Cont of output Y's NMOS S/D diffusion at x=1.03 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_nor3_1 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A moved 0.030 um toward net B: Gat.b gap 0.210 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_nor3_1 | spacing_frontend_below | GatPoly edge of net A moved 0.030 um toward net B: Gat.b gap 0.210 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass |
-| sl_nor3_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net C moved 0.010 um toward net Y: M1.b gap 0.190 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_nor3_1 | spacing_metal1_below | Metal1 edge of net C moved 0.010 um toward net Y: M1.b gap 0.190 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_nor3_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_nor3_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_nor3_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_nor3_1 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_nor3_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 4) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_nor4_1 | cont_removed | gate-pad Cont of B | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_nor4_1 | inner_node_cut | internal net p1 (a diffusion between two series gates, no wire) opened: its Activ cut across at x=1.310 | n/a | pass | **caught** (Act.c 2) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_nor4_1 | lef_pin_moved | pin Y RECT 3.015 1.42 3.225 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_nor4_1 pin Y RECT (3.495 1.42 3.705 3.2) on Metal1: not o) | n/a |
-| sl_nor4_1 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_nor4_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not o) | pass |
-| sl_nor4_1 | m1_short | C shorted to D | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_nor4_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** | **caught** (sl_nor4_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not o) | pass |
-| sl_nor4_1 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass | n/a | n/a |
-| sl_nor4_1 | ring_gap_nwell | gap at x=1.68 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_nor4_1 | ring_gap_psd | gap at x=1.68 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_nor4_1 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_nor4_1 | sd_cont_removed | the 2 Cont of output Y's NMOS S/D diffusion at x=1.31 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_nor4_1 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net D moved 0.030 um toward net C: Gat.b gap 0.210 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_nor4_1 | spacing_frontend_below | GatPoly edge of net D moved 0.030 um toward net C: Gat.b gap 0.210 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass |
-| sl_nor4_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net B moved 0.090 um toward net C: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_nor4_1 | spacing_metal1_below | Metal1 edge of net B moved 0.090 um toward net C: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_nor4_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_nor4_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_nor4_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_nor4_1 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_nor4_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 5) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_tiehi | cont_removed | gate-pad Cont of tl | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_tiehi | inner_node_cut | internal net tl opened: Metal1 cut at y=2.310 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_tiehi OBS RECT (0.615 1.42 0.825 3.2) on Metal1: not on d) | pass |
-| sl_tiehi | lef_pin_moved | pin L_HI RECT 1.095 1.42 1.305 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_tiehi pin L_HI RECT (1.575 1.42 1.785 3.2) on Metal1: not) | n/a |
-| sl_tiehi | m1_open | VSS rail cut (no input pin) | n/a | **caught** (RING.c 1) | **caught** (Pin.e 1) | pass | pass | **caught** (sl_tiehi pin VSS RECT (0 -0.2 1.92 0.2) on Metal1: not on dr) | pass |
-| sl_tiehi | m1_short | VDD shorted to VSS (fewer than two signal pins) | n/a | **caught** (RING.c 5, RING.d 5) | **caught** (M1.b 6) | **caught** (circuit NoMatch) | **no verdict** (Magic's extraction did not finish (30 s without progress)) | pass | pass |
-| sl_tiehi | pin_shifted | label L_HI moved +0.48 um | n/a | pass | pass | **caught** (pin L_HI is the layout's none; port L_HI has no layout net o) | **caught** | **caught** (sl_tiehi pin L_HI RECT (1.095 1.42 1.305 3.2) on Metal1: not) | pass |
-| sl_tiehi | ports_swapped | .SUBCKT ports L_HI and VDD swapped | n/a | pass | pass | **caught** (port VDD is the layout's L_HI; port L_HI is the layout's VDD) | pass | n/a | n/a |
-| sl_tiehi | ring_gap_nwell | gap at x=0.96 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_tiehi | ring_gap_psd | gap at x=0.96 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_tiehi | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_tiehi | sd_cont_removed | the 1 Cont of internal net tl's NMOS S/D diffusion at x=1.22 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_tiehi | spacing_frontend_at (control: kit_drc) | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.210 um (rule 0.21 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_tiehi | spacing_frontend_below | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.205 um (rule 0.21 um) | n/a | pass | **caught** (Act.b 1, pSD.d 1) | pass | pass | pass | pass |
-| sl_tiehi | spacing_metal1_at (control: kit_drc) | Metal1 edge of net tl moved 0.090 um toward net L_HI: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_tiehi | spacing_metal1_below | Metal1 edge of net tl moved 0.090 um toward net L_HI: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_tiehi | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.300 -> 0.30000027 um (its parallel group 0.3 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_tiehi | w_kit_lvs_past | MN0 W 0.300 -> 0.30000033 um (its parallel group 0.3 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_tiehi | w_netgen_inside (control: netgen) | MN0 W 0.300 -> 0.3027 um (its parallel group 0.3 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_tiehi | w_netgen_past | MN0 W 0.300 -> 0.3033 um (its parallel group 0.3 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_tiehi | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Act.a 1, Act.d 1, Cnt.g 2) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_tielo | cont_removed | gate-pad Cont of th | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_tielo | inner_node_cut | internal net th opened: Metal1 cut at y=3.960 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_tielo OBS RECT (0.605 3.38 0.815 4.54) on Metal1: not on ) | pass |
-| sl_tielo | lef_pin_moved | pin L_LO RECT 0.615 1.42 0.825 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_tielo pin L_LO RECT (1.095 1.42 1.305 3.2) on Metal1: not) | n/a |
-| sl_tielo | m1_open | VSS rail cut (no input pin) | n/a | **caught** (RING.c 1) | **caught** (Pin.e 1) | pass | pass | **caught** (sl_tielo pin VSS RECT (0 -0.2 1.92 0.2) on Metal1: not on dr) | pass |
-| sl_tielo | m1_short | VDD shorted to VSS (fewer than two signal pins) | n/a | **caught** (RING.c 5, RING.d 5) | **caught** (M1.b 6) | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_tielo | pin_shifted | label L_LO moved +0.48 um | n/a | pass | pass | **caught** (pin L_LO is the layout's none; pin none is the layout's L_LO) | **caught** | **caught** (sl_tielo pin L_LO RECT (0.615 1.42 0.825 3.2) on Metal1: not) | pass |
-| sl_tielo | ports_swapped | .SUBCKT ports L_LO and VDD swapped | n/a | pass | pass | **caught** (port VDD is the layout's L_LO; port L_LO is the layout's VDD) | pass | n/a | n/a |
-| sl_tielo | ring_gap_nwell | gap at x=0.96 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_tielo | ring_gap_psd | gap at x=0.96 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_tielo | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass |
-| sl_tielo | sd_cont_removed | the 1 Cont of internal net th's PMOS S/D diffusion at x=0.71 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass |
-| sl_tielo | spacing_frontend_at (control: kit_drc) | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.210 um (rule 0.21 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_tielo | spacing_frontend_below | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.205 um (rule 0.21 um) | n/a | pass | **caught** (Act.b 1, pSD.d 1) | pass | pass | pass | pass |
-| sl_tielo | spacing_metal1_at (control: kit_drc) | Metal1 edge of net L_LO moved 0.090 um toward net th: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass |
-| sl_tielo | spacing_metal1_below | Metal1 edge of net L_LO moved 0.090 um toward net th: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass |
-| sl_tielo | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a |
-| sl_tielo | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a |
-| sl_tielo | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a |
-| sl_tielo | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a |
-| sl_tielo | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 2) | **caught** (circuit NoMatch) | **caught** | pass | pass |
+| target | damage | what | ring | deck | kit_drc | kit_lvs | netgen | lef | xor | lib |
+|---|---|---|---|---|---|---|---|---|---|---|
+| div7 | div7_tap_moved | NOR taps Q[1, 2] instead of Q[0, 1] | **caught** | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| sl_abut_strip | ring_gap_nwell | gap at x=59.04 in the NWell ring | n/a | **caught** (RING.b 1) | pass | n/a | n/a | n/a | n/a | n/a |
+| sl_abut_strip | ring_gap_psd | gap at x=59.04 in the pSD ring | n/a | **caught** (RING.a 1) | pass | n/a | n/a | n/a | n/a | n/a |
+| sl_and2_1 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_and2_1 | inner_node_cut | internal net nb opened: Metal1 cut at y=2.310 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_and2_1 OBS RECT (1.605 1.42 1.815 3.2) on Metal1: not on ) | pass | n/a |
+| sl_and2_1 | lef_pin_moved | pin X RECT 2.055 1.42 2.265 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_and2_1 pin X RECT (2.535 1.42 2.745 3.2) on Metal1: not o) | n/a | n/a |
+| sl_and2_1 | liberty_delay_halved | cell_fall of X <- A halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_and2_1 | liberty_delay_halved_slow | cell_fall of X <- A halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_and2_1 | liberty_pin_cap_doubled | capacitance of pin A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A; fall_capacitance pin A) |
+| sl_and2_1 | liberty_power_doubled | internal_power of X <- A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_and2_1 | liberty_rise_fall_swapped | rise and fall tables of X <- A exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_and2_1 | liberty_sense_flipped | timing_sense of X <- A: positive_unate -> negative_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense X <- A combinational) |
+| sl_and2_1 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_and2_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not o) | pass | n/a |
+| sl_and2_1 | m1_short | A shorted to B | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_and2_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin B is the layout's A,B; port ) | **caught** | **caught** (sl_and2_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not o) | pass | n/a |
+| sl_and2_1 | ports_swapped | .SUBCKT ports X and A swapped | n/a | pass | pass | **caught** (port X is the layout's A; port A is the layout's X) | pass | n/a | n/a | n/a |
+| sl_and2_1 | ring_gap_nwell | gap at x=1.44 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_and2_1 | ring_gap_psd | gap at x=1.44 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_and2_1 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_and2_1 | sd_cont_removed | the 2 Cont of internal net nb's NMOS S/D diffusion at x=0.55 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_and2_1 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net B moved 0.200 um toward net A: Gat.b gap 0.380 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_and2_1 | spacing_frontend_below | GatPoly edge of net B moved 0.200 um toward net A: Gat.b gap 0.380 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 3) | pass | pass | pass | pass | n/a |
+| sl_and2_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net X moved 0.060 um toward net nb: M1.b gap 0.240 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_and2_1 | spacing_metal1_below | Metal1 edge of net X moved 0.060 um toward net nb: M1.b gap 0.240 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_and2_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_and2_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_and2_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_and2_1 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_and2_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 3) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_buf_2 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_buf_2 | inner_node_cut | internal net n1 opened: Metal1 cut at y=2.310 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_buf_2 OBS RECT (2.055 1.42 2.265 3.2) on Metal1: not on d) | pass | n/a |
+| sl_buf_2 | lef_pin_moved | pin X RECT 1.575 1.42 1.785 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_buf_2 pin X RECT (2.055 1.42 2.265 3.2) on Metal1: not on) | n/a | n/a |
+| sl_buf_2 | liberty_delay_halved | cell_fall of X <- A halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_buf_2 | liberty_delay_halved_slow | cell_fall of X <- A halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_buf_2 | liberty_pin_cap_doubled | capacitance of pin A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A; fall_capacitance pin A) |
+| sl_buf_2 | liberty_power_doubled | internal_power of X <- A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_buf_2 | liberty_rise_fall_swapped | rise and fall tables of X <- A exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); cell_rise (6,6)) |
+| sl_buf_2 | liberty_sense_flipped | timing_sense of X <- A: positive_unate -> negative_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense X <- A combinational) |
+| sl_buf_2 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_buf_2 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass | n/a |
+| sl_buf_2 | m1_short | A shorted to X | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_buf_2 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** | **caught** (sl_buf_2 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass | n/a |
+| sl_buf_2 | ports_swapped | .SUBCKT ports X and A swapped | n/a | pass | pass | **caught** (port X is the layout's A; port A is the layout's X) | pass | n/a | n/a | n/a |
+| sl_buf_2 | ring_gap_nwell | gap at x=1.44 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_buf_2 | ring_gap_psd | gap at x=1.44 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_buf_2 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_buf_2 | sd_cont_removed | the 2 Cont of internal net n1's NMOS S/D diffusion at x=0.63 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_buf_2 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A moved 0.200 um toward net n1: Gat.b gap 0.380 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_buf_2 | spacing_frontend_below | GatPoly edge of net A moved 0.200 um toward net n1: Gat.b gap 0.380 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 2) | pass | pass | pass | pass | n/a |
+| sl_buf_2 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net n1 moved 0.060 um toward net X: M1.b gap 0.240 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_buf_2 | spacing_metal1_below | Metal1 edge of net n1 moved 0.060 um toward net X: M1.b gap 0.240 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_buf_2 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_buf_2 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_buf_2 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_buf_2 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_buf_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 4) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_buf_4 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_buf_4 | inner_node_cut | internal net n1 opened: Metal1 cut at y=3.440 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_buf_4 OBS RECT (0.705 3.38 0.915 4.54) on Metal1: not on ) | pass | n/a |
+| sl_buf_4 | lef_pin_moved | pin X RECT 3.015 1.42 3.225 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_buf_4 pin X RECT (3.495 1.42 3.705 3.2) on Metal1: not on) | n/a | n/a |
+| sl_buf_4 | liberty_delay_halved | cell_fall of X <- A halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_buf_4 | liberty_delay_halved_slow | cell_fall of X <- A halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_buf_4 | liberty_pin_cap_doubled | capacitance of pin A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A; fall_capacitance pin A) |
+| sl_buf_4 | liberty_power_doubled | internal_power of X <- A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_buf_4 | liberty_rise_fall_swapped | rise and fall tables of X <- A exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_buf_4 | liberty_sense_flipped | timing_sense of X <- A: positive_unate -> negative_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense X <- A combinational) |
+| sl_buf_4 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_buf_4 pin A RECT (1.095 1.42 1.305 3.2) on Metal1: not on) | pass | n/a |
+| sl_buf_4 | m1_short | A shorted to X | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_buf_4 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** | **caught** (sl_buf_4 pin A RECT (1.095 1.42 1.305 3.2) on Metal1: not on) | pass | n/a |
+| sl_buf_4 | ports_swapped | .SUBCKT ports X and A swapped | n/a | pass | pass | **caught** (port X is the layout's A; port A is the layout's X) | pass | n/a | n/a | n/a |
+| sl_buf_4 | ring_gap_nwell | gap at x=2.16 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_buf_4 | ring_gap_psd | gap at x=2.16 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_buf_4 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_buf_4 | sd_cont_removed | the 2 Cont of internal net n1's NMOS S/D diffusion at x=0.81 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_buf_4 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A moved 0.200 um toward net n1: Gat.b gap 0.380 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_buf_4 | spacing_frontend_below | GatPoly edge of net A moved 0.200 um toward net n1: Gat.b gap 0.380 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 3) | pass | pass | pass | pass | n/a |
+| sl_buf_4 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net n1 moved 0.090 um toward net X: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_buf_4 | spacing_metal1_below | Metal1 edge of net n1 moved 0.090 um toward net X: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_buf_4 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_buf_4 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_buf_4 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_buf_4 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_buf_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 6) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_case_latch | storage_drains_squeezed | diffusion breaks between the storage drains removed (same circuit, drains closer) | n/a | **caught** (STOR.a 2) | pass | pass | pass | n/a | n/a | n/a |
+| sl_decap_4 | cont_removed | VSS ring Cont (no gate pads) | n/a | **caught** (RING.c 1) | pass | pass | pass | pass | pass | n/a |
+| sl_decap_4 | inner_node_cut | n/a: no internal net |  |  |  |  |  |  |  |  |
+| sl_decap_4 | lef_pin_moved | pin VDD RECT 0 4.84 1.92 5.24 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_decap_4 pin VDD RECT (0.48 4.84 2.4 5.24) on Metal1: not ) | n/a | n/a |
+| sl_decap_4 | m1_open | VSS rail cut (no input pin) | n/a | **caught** (RING.c 1) | **caught** (M1.a 1, Pin.e 1) | pass | pass | **caught** (sl_decap_4 pin VSS RECT (0 -0.2 1.92 0.2) on Metal1: not on ) | pass | n/a |
+| sl_decap_4 | m1_short | VDD shorted to VSS (fewer than two signal pins) | n/a | **caught** (RING.c 5, RING.d 5) | pass | **caught** (no circuit extracted from its layout: its schematic's 2 devi) | **caught** | pass | pass | n/a |
+| sl_decap_4 | pin_shifted | VSS label moved off its rail (no signal pin) | n/a | **caught** (RING.c 5) | pass | **caught** (pin VSS is the layout's $0; port VSS is the layout's $1; por) | **caught** | **caught** (sl_decap_4 pin VSS RECT (0 -0.2 1.92 0.2) on Metal1: not on ) | pass | n/a |
+| sl_decap_4 | ports_swapped | .SUBCKT ports VDD and VSS swapped | n/a | pass | pass | **caught** (ports NoMatch; port VSS is the layout's VDD; port VDD is the) | pass | n/a | n/a | n/a |
+| sl_decap_4 | ring_gap_nwell | gap at x=0.96 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_decap_4 | ring_gap_psd | gap at x=0.96 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_decap_4 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_decap_4 | sd_cont_removed | the 3 Cont of rail VDD's PMOS S/D diffusion at x=0.51 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_decap_4 | spacing_frontend_at (control: kit_drc) | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.210 um (rule 0.21 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_decap_4 | spacing_frontend_below | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.205 um (rule 0.21 um) | n/a | pass | **caught** (Act.b 1, pSD.d 1) | pass | pass | pass | pass | n/a |
+| sl_decap_4 | spacing_metal1_at (control: kit_drc) | Metal1 edge of the VSS rail moved 1.040 um toward net VDD: M1.b gap 1.220 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_decap_4 | spacing_metal1_below | Metal1 edge of the VSS rail moved 1.040 um toward net VDD: M1.b gap 1.220 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_decap_4 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_decap_4 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_decap_4 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_decap_4 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_decap_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 2) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_dff_1 | cont_removed | gate-pad Cont of s2 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_dff_1 | dff_d_clk_swapped | pin labels D and CLK swapped | n/a | pass | pass | **caught** (pin D is the layout's CLK; pin CLK is the layout's D; port D) | **caught** | **caught** (sl_dff_1 pin D RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass | n/a |
+| sl_dff_1 | inner_node_cut | internal net m1 opened: Metal1 cut at y=3.440 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_dff_1 OBS RECT (4.635 3.38 4.845 4.54) on Metal1: not on ) | pass | n/a |
+| sl_dff_1 | lef_pin_moved | pin Q RECT 8.775 1.42 8.985 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_dff_1 pin Q RECT (9.255 1.42 9.465 3.2) on Metal1: not on) | n/a | n/a |
+| sl_dff_1 | liberty_delay_halved | cell_fall of Q <- CLK halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_dff_1 | liberty_delay_halved_slow | cell_fall of Q <- CLK halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_dff_1 | liberty_fall_constraint_inside_above_slow (control: lib) | fall_constraint of D <- CLK setup_rising (3,3) set 0.9 x its constraint limit above the bench (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_dff_1 | liberty_fall_constraint_inside_below_slow (control: lib) | fall_constraint of D <- CLK setup_rising (3,3) set 0.9 x its constraint limit below the bench (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_dff_1 | liberty_fall_constraint_past_above_slow | fall_constraint of D <- CLK setup_rising (3,3) set 1.1 x its constraint limit above the bench (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (fall_constraint (3,3)) |
+| sl_dff_1 | liberty_fall_constraint_past_below_slow | fall_constraint of D <- CLK setup_rising (3,3) set 1.1 x its constraint limit below the bench (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (fall_constraint (3,3)) |
+| sl_dff_1 | liberty_pin_cap_doubled | capacitance of pin CLK doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin CLK; fall_capacitance pin CLK) |
+| sl_dff_1 | liberty_power_doubled | internal_power of Q <- CLK doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_dff_1 | liberty_rise_constraint_inside_above (control: lib) | rise_constraint of D <- CLK hold_rising (0,0) set 0.9 x its constraint limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_dff_1 | liberty_rise_constraint_inside_below (control: lib) | rise_constraint of D <- CLK hold_rising (0,0) set 0.9 x its constraint limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_dff_1 | liberty_rise_constraint_past_above | rise_constraint of D <- CLK hold_rising (0,0) set 1.1 x its constraint limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_constraint (0,0)) |
+| sl_dff_1 | liberty_rise_constraint_past_below | rise_constraint of D <- CLK hold_rising (0,0) set 1.1 x its constraint limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_constraint (0,0)) |
+| sl_dff_1 | liberty_rise_fall_swapped | rise and fall tables of Q <- CLK exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_dff_1 | liberty_sense_flipped | timing_sense of Q <- CLK: non_unate -> positive_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense Q <- CLK rising_edge) |
+| sl_dff_1 | liberty_setup_for_hold | hold_rising of D given the setup_rising tables (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_constraint (0,0); rise_constraint (3,3); fall_constrain) |
+| sl_dff_1 | m1_open | input D line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_dff_1 pin D RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass | n/a |
+| sl_dff_1 | m1_short | D shorted to CLK | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_dff_1 | pin_shifted | label D moved +0.48 um | n/a | pass | pass | **caught** (pin D is the layout's none; pin none is the layout's D; port) | **caught** | **caught** (sl_dff_1 pin D RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass | n/a |
+| sl_dff_1 | ports_swapped | .SUBCKT ports Q and D swapped | n/a | pass | pass | **caught** (port Q is the layout's D; port D is the layout's Q) | pass | n/a | n/a | n/a |
+| sl_dff_1 | ring_gap_nwell | gap at x=4.80 in the NWell ring | n/a | **caught** (RING.b 3, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_dff_1 | ring_gap_psd | gap at x=4.80 in the pSD ring | n/a | **caught** (RING.a 3, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_dff_1 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 3, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_dff_1 | sd_cont_removed | the 2 Cont of internal net m1's NMOS S/D diffusion at x=0.54 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_dff_1 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net D moved 0.200 um toward net CLK: Gat.b gap 0.380 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_dff_1 | spacing_frontend_below | GatPoly edge of net D moved 0.200 um toward net CLK: Gat.b gap 0.380 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 2) | pass | pass | pass | pass | n/a |
+| sl_dff_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net s2 moved 0.030 um toward net s1: M1.b gap 0.210 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_dff_1 | spacing_metal1_below | Metal1 edge of net s2 moved 0.030 um toward net s1: M1.b gap 0.210 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_dff_1 | storage_drains_squeezed | m1's drain diffusion grown 0.79 um toward m2's (gap 0.50 um < 1.00; same circuit) | n/a | **caught** (STOR.a 1) | pass | pass | pass | pass | pass | n/a |
+| sl_dff_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_dff_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_dff_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_dff_1 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_dff_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 5) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_dff_2 | cont_removed | gate-pad Cont of s2 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_dff_2 | dff_d_clk_swapped | pin labels D and CLK swapped | n/a | pass | pass | **caught** (pin D is the layout's CLK; pin CLK is the layout's D; port D) | **caught** | **caught** (sl_dff_2 pin D RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass | n/a |
+| sl_dff_2 | inner_node_cut | internal net m1 opened: Metal1 cut at y=3.440 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_dff_2 OBS RECT (4.605 3.38 4.815 4.54) on Metal1: not on ) | pass | n/a |
+| sl_dff_2 | lef_pin_moved | pin Q RECT 8.775 1.42 8.985 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_dff_2 pin Q RECT (9.255 1.42 9.465 3.2) on Metal1: not on) | n/a | n/a |
+| sl_dff_2 | liberty_delay_halved | cell_fall of Q <- CLK halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_dff_2 | liberty_delay_halved_slow | cell_fall of Q <- CLK halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_dff_2 | liberty_pin_cap_doubled | capacitance of pin CLK doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin CLK; fall_capacitance pin CLK) |
+| sl_dff_2 | liberty_power_doubled | internal_power of Q <- CLK doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_dff_2 | liberty_rise_fall_swapped | rise and fall tables of Q <- CLK exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_dff_2 | liberty_sense_flipped | timing_sense of Q <- CLK: non_unate -> positive_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense Q <- CLK rising_edge) |
+| sl_dff_2 | liberty_setup_for_hold | hold_rising of D given the setup_rising tables (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_constraint (0,0); rise_constraint (3,3); fall_constrain) |
+| sl_dff_2 | m1_open | input D line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_dff_2 pin D RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass | n/a |
+| sl_dff_2 | m1_short | D shorted to CLK | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_dff_2 | pin_shifted | label D moved +0.48 um | n/a | pass | pass | **caught** (pin D is the layout's none; pin none is the layout's D; port) | **caught** | **caught** (sl_dff_2 pin D RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass | n/a |
+| sl_dff_2 | ports_swapped | .SUBCKT ports Q and D swapped | n/a | pass | pass | **caught** (port Q is the layout's D; port D is the layout's Q) | pass | n/a | n/a | n/a |
+| sl_dff_2 | ring_gap_nwell | gap at x=5.04 in the NWell ring | n/a | **caught** (RING.b 3, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_dff_2 | ring_gap_psd | gap at x=5.04 in the pSD ring | n/a | **caught** (RING.a 3, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_dff_2 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 3, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_dff_2 | sd_cont_removed | the 2 Cont of internal net m1's NMOS S/D diffusion at x=0.51 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_dff_2 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net cb moved 0.190 um toward net D: Gat.b gap 0.370 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_dff_2 | spacing_frontend_below | GatPoly edge of net cb moved 0.190 um toward net D: Gat.b gap 0.370 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass | n/a |
+| sl_dff_2 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net m2 moved 0.010 um toward net m1: M1.b gap 0.190 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_dff_2 | spacing_metal1_below | Metal1 edge of net m2 moved 0.010 um toward net m1: M1.b gap 0.190 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_dff_2 | storage_drains_squeezed | m1's drain diffusion grown 0.79 um toward m2's (gap 0.50 um < 1.00; same circuit) | n/a | **caught** (STOR.a 1) | pass | pass | pass | pass | pass | n/a |
+| sl_dff_2 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_dff_2 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_dff_2 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_dff_2 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_dff_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 5) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_ebuf_2 | cont_removed | gate-pad Cont of Ab | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_ebuf_2 | ebuf_a_e_swapped | pin labels A and E swapped | n/a | pass | pass | **caught** (pin E is the layout's A; pin A is the layout's E; port E is ) | **caught** | **caught** (sl_ebuf_2 pin A RECT (3.495 1.42 3.705 3.2) on Metal1: not o) | pass | n/a |
+| sl_ebuf_2 | inner_node_cut | internal net Eb opened: Metal2 cut at x=0.270 (its contacts in two parts) | n/a | pass | **caught** (M2.a 2, M2.b 6, M2.d 1, metal2_drw_Offgrid 4) | **caught** (circuit NoMatch) | **caught** | **caught** (sl_ebuf_2 OBS RECT (0.14 0.955 0.665 1.155) on Metal2: not o) | pass | n/a |
+| sl_ebuf_2 | lef_pin_moved | pin Z RECT 2.055 1.42 2.265 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_ebuf_2 pin Z RECT (2.535 1.42 2.745 3.2) on Metal1: not o) | n/a | n/a |
+| sl_ebuf_2 | liberty_cell_rise_inside_above_slow (control: lib) | cell_rise of Z <- E three_state_enable (6,6) set 0.9 x its delay limit above the bench (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_ebuf_2 | liberty_cell_rise_inside_below_slow (control: lib) | cell_rise of Z <- E three_state_enable (6,6) set 0.9 x its delay limit below the bench (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_ebuf_2 | liberty_cell_rise_past_above_slow | cell_rise of Z <- E three_state_enable (6,6) set 1.1 x its delay limit above the bench (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (6,6)) |
+| sl_ebuf_2 | liberty_cell_rise_past_below_slow | cell_rise of Z <- E three_state_enable (6,6) set 1.1 x its delay limit below the bench (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (6,6)) |
+| sl_ebuf_2 | liberty_delay_halved | cell_fall of Z <- A halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_ebuf_2 | liberty_delay_halved_slow | cell_fall of Z <- A halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_ebuf_2 | liberty_enable_disable_swapped | three_state_enable and three_state_disable exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_ebuf_2 | liberty_pin_cap_doubled | capacitance of pin A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A; fall_capacitance pin A) |
+| sl_ebuf_2 | liberty_power_doubled | internal_power of Z <- A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_ebuf_2 | liberty_rise_fall_swapped | rise and fall tables of Z <- A exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_transition (0,0); fall_transition (0,0); cell_rise (6,6) |
+| sl_ebuf_2 | liberty_sense_flipped | timing_sense of Z <- A: positive_unate -> negative_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense Z <- A combinational) |
+| sl_ebuf_2 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_ebuf_2 pin A RECT (3.495 1.42 3.705 3.2) on Metal1: not o) | pass | n/a |
+| sl_ebuf_2 | m1_short | A shorted to Z | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_ebuf_2 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** | **caught** (sl_ebuf_2 pin A RECT (3.495 1.42 3.705 3.2) on Metal1: not o) | pass | n/a |
+| sl_ebuf_2 | ports_swapped | .SUBCKT ports Z and A swapped | n/a | pass | pass | **caught** (port Z is the layout's A; port A is the layout's Z) | pass | n/a | n/a | n/a |
+| sl_ebuf_2 | ring_gap_nwell | gap at x=2.16 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_ebuf_2 | ring_gap_psd | gap at x=2.16 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_ebuf_2 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_ebuf_2 | sd_cont_removed | the 2 Cont of internal net Eb's NMOS S/D diffusion at x=0.52 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_ebuf_2 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net E moved 0.115 um toward net Ab: Gat.b gap 0.295 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_ebuf_2 | spacing_frontend_below | GatPoly edge of net E moved 0.115 um toward net Ab: Gat.b gap 0.295 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass | n/a |
+| sl_ebuf_2 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net Z moved 0.060 um toward net E: M1.b gap 0.240 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_ebuf_2 | spacing_metal1_below | Metal1 edge of net Z moved 0.060 um toward net E: M1.b gap 0.240 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_ebuf_2 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_ebuf_2 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_ebuf_2 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_ebuf_2 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_ebuf_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 5) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_ebuf_4 | cont_removed | gate-pad Cont of Ab | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_ebuf_4 | ebuf_a_e_swapped | pin labels A and E swapped | n/a | pass | pass | **caught** (pin E is the layout's A; pin A is the layout's E; port E is ) | **caught** | **caught** (sl_ebuf_4 pin A RECT (5.895 1.42 6.105 3.2) on Metal1: not o) | pass | n/a |
+| sl_ebuf_4 | inner_node_cut | internal net Eb opened: Metal1 cut at y=2.310 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_ebuf_4 OBS RECT (0.675 1.23 0.885 3.39) on Metal1: not on) | pass | n/a |
+| sl_ebuf_4 | lef_pin_moved | pin Z RECT 2.055 1.42 2.265 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_ebuf_4 pin Z RECT (2.535 1.42 2.745 3.2) on Metal1: not o) | n/a | n/a |
+| sl_ebuf_4 | liberty_delay_halved | cell_fall of Z <- A halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_ebuf_4 | liberty_delay_halved_slow | cell_fall of Z <- A halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_ebuf_4 | liberty_enable_disable_swapped | three_state_enable and three_state_disable exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_ebuf_4 | liberty_pin_cap_doubled | capacitance of pin A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A; fall_capacitance pin A) |
+| sl_ebuf_4 | liberty_power_doubled | internal_power of Z <- A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_ebuf_4 | liberty_rise_fall_swapped | rise and fall tables of Z <- A exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_transition (0,0); fall_transition (0,0); cell_rise (6,6) |
+| sl_ebuf_4 | liberty_sense_flipped | timing_sense of Z <- A: positive_unate -> negative_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense Z <- A combinational) |
+| sl_ebuf_4 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_ebuf_4 pin A RECT (5.895 1.42 6.105 3.2) on Metal1: not o) | pass | n/a |
+| sl_ebuf_4 | m1_short | A shorted to E | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_ebuf_4 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** | **caught** (sl_ebuf_4 pin A RECT (5.895 1.42 6.105 3.2) on Metal1: not o) | pass | n/a |
+| sl_ebuf_4 | ports_swapped | .SUBCKT ports Z and A swapped | n/a | pass | pass | **caught** (port Z is the layout's A; port A is the layout's Z) | pass | n/a | n/a | n/a |
+| sl_ebuf_4 | ring_gap_nwell | gap at x=3.36 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_ebuf_4 | ring_gap_psd | gap at x=3.36 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_ebuf_4 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_ebuf_4 | sd_cont_removed | the 2 Cont of internal net Eb's NMOS S/D diffusion at x=0.78 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_ebuf_4 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net Ab moved 0.010 um toward net E: Gat.b gap 0.190 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_ebuf_4 | spacing_frontend_below | GatPoly edge of net Ab moved 0.010 um toward net E: Gat.b gap 0.190 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass | n/a |
+| sl_ebuf_4 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net Ab moved 0.090 um toward net Z: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_ebuf_4 | spacing_metal1_below | Metal1 edge of net Ab moved 0.090 um toward net Z: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_ebuf_4 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_ebuf_4 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_ebuf_4 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_ebuf_4 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_ebuf_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 7) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_ebuf_8 | cont_removed | gate-pad Cont of Ab | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_ebuf_8 | ebuf_a_e_swapped | pin labels A and E swapped | n/a | pass | pass | **caught** (pin E is the layout's A; pin A is the layout's E; port E is ) | **caught** | **caught** (sl_ebuf_8 pin A RECT (10.695 1.42 10.905 3.2) on Metal1: not) | pass | n/a |
+| sl_ebuf_8 | inner_node_cut | internal net Eb opened: Metal1 cut at y=2.310 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_ebuf_8 OBS RECT (0.665 1.23 0.875 3.39) on Metal1: not on) | pass | n/a |
+| sl_ebuf_8 | lef_pin_moved | pin Z RECT 2.055 1.42 2.265 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_ebuf_8 pin Z RECT (2.535 1.42 2.745 3.2) on Metal1: not o) | n/a | n/a |
+| sl_ebuf_8 | liberty_delay_halved | cell_fall of Z <- A halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_ebuf_8 | liberty_delay_halved_slow | cell_fall of Z <- A halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_ebuf_8 | liberty_enable_disable_swapped | three_state_enable and three_state_disable exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_ebuf_8 | liberty_pin_cap_doubled | capacitance of pin A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A; fall_capacitance pin A) |
+| sl_ebuf_8 | liberty_power_doubled | internal_power of Z <- A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_ebuf_8 | liberty_rise_fall_swapped | rise and fall tables of Z <- A exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_transition (0,0); fall_transition (0,0); cell_rise (6,6) |
+| sl_ebuf_8 | liberty_sense_flipped | timing_sense of Z <- A: positive_unate -> negative_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense Z <- A combinational) |
+| sl_ebuf_8 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_ebuf_8 pin A RECT (10.695 1.42 10.905 3.2) on Metal1: not) | pass | n/a |
+| sl_ebuf_8 | m1_short | A shorted to E | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_ebuf_8 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** | **caught** (sl_ebuf_8 pin A RECT (10.695 1.42 10.905 3.2) on Metal1: not) | pass | n/a |
+| sl_ebuf_8 | ports_swapped | .SUBCKT ports Z and A swapped | n/a | pass | pass | **caught** (port Z is the layout's A; port A is the layout's Z) | pass | n/a | n/a | n/a |
+| sl_ebuf_8 | ring_gap_nwell | gap at x=5.76 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_ebuf_8 | ring_gap_psd | gap at x=5.76 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_ebuf_8 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_ebuf_8 | sd_cont_removed | the 2 Cont of internal net Eb's NMOS S/D diffusion at x=0.77 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_ebuf_8 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net E moved 0.115 um toward net Ab: Gat.b gap 0.295 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_ebuf_8 | spacing_frontend_below | GatPoly edge of net E moved 0.115 um toward net Ab: Gat.b gap 0.295 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass | n/a |
+| sl_ebuf_8 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net E moved 0.010 um toward net Eb: M1.b gap 0.190 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_ebuf_8 | spacing_metal1_below | Metal1 edge of net E moved 0.010 um toward net Eb: M1.b gap 0.190 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_ebuf_8 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_ebuf_8 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_ebuf_8 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_ebuf_8 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_ebuf_8 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 12) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_einv_2 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_einv_2 | einv_a_e_swapped | pin labels A and E swapped | n/a | pass | pass | **caught** (pin E is the layout's A; pin A is the layout's E; port E is ) | **caught** | **caught** (sl_einv_2 pin A RECT (1.575 1.42 1.785 3.2) on Metal1: not o) | pass | n/a |
+| sl_einv_2 | inner_node_cut | internal net Eb opened: Metal1 cut at y=2.310 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_einv_2 OBS RECT (0.705 1.23 0.915 3.39) on Metal1: not on) | pass | n/a |
+| sl_einv_2 | lef_pin_moved | pin Z RECT 3.975 1.42 4.185 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_einv_2 pin Z RECT (4.455 1.42 4.665 3.2) on Metal1: not o) | n/a | n/a |
+| sl_einv_2 | liberty_delay_halved | cell_fall of Z <- A halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_einv_2 | liberty_delay_halved_slow | cell_fall of Z <- A halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_einv_2 | liberty_enable_disable_swapped | three_state_enable and three_state_disable exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_einv_2 | liberty_pin_cap_doubled | capacitance of pin A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A; fall_capacitance pin A) |
+| sl_einv_2 | liberty_power_doubled | internal_power of Z <- A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_einv_2 | liberty_rise_fall_swapped | rise and fall tables of Z <- A exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_einv_2 | liberty_sense_flipped | timing_sense of Z <- A: negative_unate -> positive_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense Z <- A combinational) |
+| sl_einv_2 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_einv_2 pin A RECT (1.575 1.42 1.785 3.2) on Metal1: not o) | pass | n/a |
+| sl_einv_2 | m1_short | A shorted to E | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_einv_2 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** | **caught** (sl_einv_2 pin A RECT (1.575 1.42 1.785 3.2) on Metal1: not o) | pass | n/a |
+| sl_einv_2 | ports_swapped | .SUBCKT ports Z and A swapped | n/a | pass | pass | **caught** (port Z is the layout's A; port A is the layout's Z) | pass | n/a | n/a | n/a |
+| sl_einv_2 | ring_gap_nwell | gap at x=2.16 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_einv_2 | ring_gap_psd | gap at x=2.16 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_einv_2 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_einv_2 | sd_cont_removed | the 2 Cont of internal net Eb's NMOS S/D diffusion at x=0.81 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_einv_2 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net E moved 0.040 um toward net A: Gat.b gap 0.220 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_einv_2 | spacing_frontend_below | GatPoly edge of net E moved 0.040 um toward net A: Gat.b gap 0.220 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass | n/a |
+| sl_einv_2 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net E moved 0.090 um toward net A: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_einv_2 | spacing_metal1_below | Metal1 edge of net E moved 0.090 um toward net A: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_einv_2 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_einv_2 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_einv_2 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_einv_2 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_einv_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 4) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_einv_4 | cont_removed | gate-pad Cont of E | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_einv_4 | einv_a_e_swapped | pin labels A and E swapped | n/a | pass | pass | **caught** (pin E is the layout's A; pin A is the layout's E; port E is ) | **caught** | **caught** (sl_einv_4 pin A RECT (1.575 1.42 1.785 3.2) on Metal1: not o) | pass | n/a |
+| sl_einv_4 | inner_node_cut | internal net Eb opened: Metal1 cut at y=2.310 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_einv_4 OBS RECT (0.675 1.23 0.885 3.39) on Metal1: not on) | pass | n/a |
+| sl_einv_4 | lef_pin_moved | pin Z RECT 2.055 1.42 2.265 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_einv_4 pin Z RECT (2.535 1.42 2.745 3.2) on Metal1: not o) | n/a | n/a |
+| sl_einv_4 | liberty_delay_halved | cell_fall of Z <- A halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_einv_4 | liberty_delay_halved_slow | cell_fall of Z <- A halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_einv_4 | liberty_enable_disable_swapped | three_state_enable and three_state_disable exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_einv_4 | liberty_pin_cap_doubled | capacitance of pin A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A; fall_capacitance pin A) |
+| sl_einv_4 | liberty_power_doubled | internal_power of Z <- A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_einv_4 | liberty_rise_fall_swapped | rise and fall tables of Z <- A exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_einv_4 | liberty_sense_flipped | timing_sense of Z <- A: negative_unate -> positive_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense Z <- A combinational) |
+| sl_einv_4 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_einv_4 pin A RECT (1.575 1.42 1.785 3.2) on Metal1: not o) | pass | n/a |
+| sl_einv_4 | m1_short | A shorted to Z | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_einv_4 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin Z is the layout's A,Z; port ) | **caught** | **caught** (sl_einv_4 pin A RECT (1.575 1.42 1.785 3.2) on Metal1: not o) | pass | n/a |
+| sl_einv_4 | ports_swapped | .SUBCKT ports Z and A swapped | n/a | pass | pass | **caught** (port Z is the layout's A; port A is the layout's Z) | pass | n/a | n/a | n/a |
+| sl_einv_4 | ring_gap_nwell | gap at x=3.12 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_einv_4 | ring_gap_psd | gap at x=3.12 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_einv_4 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_einv_4 | sd_cont_removed | the 2 Cont of internal net Eb's NMOS S/D diffusion at x=0.78 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_einv_4 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A moved 0.010 um toward net E: Gat.b gap 0.190 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_einv_4 | spacing_frontend_below | GatPoly edge of net A moved 0.010 um toward net E: Gat.b gap 0.190 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass | n/a |
+| sl_einv_4 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net A moved 0.090 um toward net Z: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_einv_4 | spacing_metal1_below | Metal1 edge of net A moved 0.090 um toward net Z: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_einv_4 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_einv_4 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_einv_4 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_einv_4 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_einv_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 6) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_fill_1 | cont_removed | VSS ring Cont (no gate pads) | n/a | **caught** (RING.c 2) | pass | pass | pass | pass | pass | n/a |
+| sl_fill_1 | inner_node_cut | n/a: no internal net |  |  |  |  |  |  |  |  |
+| sl_fill_1 | lef_pin_moved | pin VDD RECT 0 4.84 0.48 5.24 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_fill_1 pin VDD RECT (0.48 4.84 0.96 5.24) on Metal1: not ) | n/a | n/a |
+| sl_fill_1 | m1_open | VSS rail cut (no input pin) | n/a | **caught** (RING.c 1) | **caught** (Cnt.h 1, M1.a 1, M1.c 1, M1.c1 1, M1.d 1, Pin.e 1) | pass | pass | **caught** (sl_fill_1 pin VSS RECT (0 -0.2 0.48 0.2) on Metal1: not on d) | pass | n/a |
+| sl_fill_1 | m1_short | VDD shorted to VSS (fewer than two signal pins) | n/a | **caught** (RING.c 2, RING.d 2) | pass | pass | **caught** | pass | pass | n/a |
+| sl_fill_1 | pin_shifted | VSS label moved off its rail (no signal pin) | n/a | **caught** (RING.c 2) | pass | pass | **caught** | **caught** (sl_fill_1 pin VSS RECT (0 -0.2 0.48 0.2) on Metal1: not on d) | pass | n/a |
+| sl_fill_1 | ring_gap_nwell | gap at x=0.24 in the NWell ring | n/a | **caught** (RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_fill_1 | ring_gap_psd | gap at x=0.24 in the pSD ring | n/a | **caught** (RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_fill_1 | ring_segment_removed | pSD ring (solid) contacted segment removed | n/a | **caught** (RING.c 2) | **caught** (Cnt.g 1) | pass | pass | pass | pass | n/a |
+| sl_fill_1 | sd_cont_removed | n/a: no transistor: no S/D diffusion |  |  |  |  |  |  |  |  |
+| sl_fill_1 | spacing_frontend_at (control: kit_drc) | Activ notch 0.210 um wide, 0.30 um deep, cut into the VSS tap: Act.b (rule 0.21 um) | n/a | **caught** (RING.f 1) | pass (control) | pass | pass | pass | pass | n/a |
+| sl_fill_1 | spacing_frontend_below | Activ notch 0.205 um wide, 0.30 um deep, cut into the VSS tap: Act.b (rule 0.21 um) | n/a | **caught** (RING.f 1) | **caught** (Act.b 1) | pass | pass | pass | pass | n/a |
+| sl_fill_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of the VSS rail moved 4.460 um toward the VDD rail: M1.b gap 4.640 um -> 0.180 um (rule 0.18 um) | n/a | **caught** (RING.c 1) | pass (control) | pass | pass | pass | pass | n/a |
+| sl_fill_1 | spacing_metal1_below | Metal1 edge of the VSS rail moved 4.460 um toward the VDD rail: M1.b gap 4.640 um -> 0.175 um (rule 0.18 um) | n/a | **caught** (RING.c 1) | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_fill_1 | wrong_device | stray gate across the pSD ring (no device in the cell) | n/a | **caught** (RING.e 1) | **caught** (Gat.e 1, pSD.i 1) | pass | pass | pass | pass | n/a |
+| sl_fill_2 | cont_removed | VSS ring Cont (no gate pads) | n/a | **caught** (RING.c 1) | pass | pass | pass | pass | pass | n/a |
+| sl_fill_2 | inner_node_cut | n/a: no internal net |  |  |  |  |  |  |  |  |
+| sl_fill_2 | lef_pin_moved | pin VDD RECT 0 4.84 0.96 5.24 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_fill_2 pin VDD RECT (0.48 4.84 1.44 5.24) on Metal1: not ) | n/a | n/a |
+| sl_fill_2 | m1_open | VSS rail cut (no input pin) | n/a | **caught** (RING.c 2) | **caught** (Cnt.h 1, M1.a 1, M1.c 1, M1.c1 1, M1.d 1, Pin.e 1) | pass | pass | **caught** (sl_fill_2 pin VSS RECT (0 -0.2 0.96 0.2) on Metal1: not on d) | pass | n/a |
+| sl_fill_2 | m1_short | VDD shorted to VSS (fewer than two signal pins) | n/a | **caught** (RING.c 3, RING.d 3) | pass | pass | **caught** | pass | pass | n/a |
+| sl_fill_2 | pin_shifted | VSS label moved off its rail (no signal pin) | n/a | **caught** (RING.c 3) | pass | pass | **caught** | **caught** (sl_fill_2 pin VSS RECT (0 -0.2 0.96 0.2) on Metal1: not on d) | pass | n/a |
+| sl_fill_2 | ring_gap_nwell | gap at x=0.48 in the NWell ring | n/a | **caught** (RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_fill_2 | ring_gap_psd | gap at x=0.48 in the pSD ring | n/a | **caught** (RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_fill_2 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_fill_2 | sd_cont_removed | n/a: no transistor: no S/D diffusion |  |  |  |  |  |  |  |  |
+| sl_fill_2 | spacing_frontend_at (control: kit_drc) | Activ notch 0.210 um wide, 0.10 um deep, cut into the VSS tap: Act.b (rule 0.21 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_fill_2 | spacing_frontend_below | Activ notch 0.205 um wide, 0.10 um deep, cut into the VSS tap: Act.b (rule 0.21 um) | n/a | pass | **caught** (Act.b 1) | pass | pass | pass | pass | n/a |
+| sl_fill_2 | spacing_metal1_at (control: kit_drc) | Metal1 edge of the VSS rail moved 4.460 um toward the VDD rail: M1.b gap 4.640 um -> 0.180 um (rule 0.18 um) | n/a | **caught** (RING.c 1) | pass (control) | pass | pass | pass | pass | n/a |
+| sl_fill_2 | spacing_metal1_below | Metal1 edge of the VSS rail moved 4.460 um toward the VDD rail: M1.b gap 4.640 um -> 0.175 um (rule 0.18 um) | n/a | **caught** (RING.c 1) | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_fill_2 | wrong_device | stray gate across the pSD ring (no device in the cell) | n/a | **caught** (RING.e 1) | **caught** (Gat.e 1, pSD.i 2) | pass | pass | pass | pass | n/a |
+| sl_fill_4 | cont_removed | VSS ring Cont (no gate pads) | n/a | **caught** (RING.c 1) | pass | pass | pass | pass | pass | n/a |
+| sl_fill_4 | inner_node_cut | n/a: no internal net |  |  |  |  |  |  |  |  |
+| sl_fill_4 | lef_pin_moved | pin VDD RECT 0 4.84 1.92 5.24 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_fill_4 pin VDD RECT (0.48 4.84 2.4 5.24) on Metal1: not o) | n/a | n/a |
+| sl_fill_4 | m1_open | VSS rail cut (no input pin) | n/a | **caught** (RING.c 1) | **caught** (Pin.e 1) | pass | pass | **caught** (sl_fill_4 pin VSS RECT (0 -0.2 1.92 0.2) on Metal1: not on d) | pass | n/a |
+| sl_fill_4 | m1_short | VDD shorted to VSS (fewer than two signal pins) | n/a | **caught** (RING.c 5, RING.d 5) | pass | pass | **caught** | pass | pass | n/a |
+| sl_fill_4 | pin_shifted | VSS label moved off its rail (no signal pin) | n/a | **caught** (RING.c 5) | pass | pass | **caught** | **caught** (sl_fill_4 pin VSS RECT (0 -0.2 1.92 0.2) on Metal1: not on d) | pass | n/a |
+| sl_fill_4 | ring_gap_nwell | gap at x=0.96 in the NWell ring | n/a | **caught** (RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_fill_4 | ring_gap_psd | gap at x=0.96 in the pSD ring | n/a | **caught** (RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_fill_4 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_fill_4 | sd_cont_removed | n/a: no transistor: no S/D diffusion |  |  |  |  |  |  |  |  |
+| sl_fill_4 | spacing_frontend_at (control: kit_drc) | Activ notch 0.210 um wide, 0.10 um deep, cut into the VSS tap: Act.b (rule 0.21 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_fill_4 | spacing_frontend_below | Activ notch 0.205 um wide, 0.10 um deep, cut into the VSS tap: Act.b (rule 0.21 um) | n/a | pass | **caught** (Act.b 1) | pass | pass | pass | pass | n/a |
+| sl_fill_4 | spacing_metal1_at (control: kit_drc) | Metal1 edge of the VSS rail moved 4.460 um toward the VDD rail: M1.b gap 4.640 um -> 0.180 um (rule 0.18 um) | n/a | **caught** (RING.c 1) | pass (control) | pass | pass | pass | pass | n/a |
+| sl_fill_4 | spacing_metal1_below | Metal1 edge of the VSS rail moved 4.460 um toward the VDD rail: M1.b gap 4.640 um -> 0.175 um (rule 0.18 um) | n/a | **caught** (RING.c 1) | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_fill_4 | wrong_device | stray gate across the pSD ring (no device in the cell) | n/a | **caught** (RING.e 1) | **caught** (Gat.e 1, pSD.i 2) | pass | pass | pass | pass | n/a |
+| sl_inv_1 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_inv_1 | inner_node_cut | n/a: no internal net |  |  |  |  |  |  |  |  |
+| sl_inv_1 | kit_cell_mirrored | sg13g2_inv_1 mirrored (MY) written as sl_inv_1 | n/a | **caught** (RING.a 1, RING.b 1) | pass | pass | pass | **caught** (sl_inv_1 pin Y RECT (1.095 1.42 1.305 3.2) on Metal1: not on) | **caught** (closest sg13g2_inv_1 MY lower-left: 0.0 %) | n/a |
+| sl_inv_1 | kit_cell_renamed | sg13g2_inv_1 written as sl_inv_1 | n/a | **caught** (RING.a 1, RING.b 1) | pass | pass | pass | **caught** (sl_inv_1 pin Y RECT (1.095 1.42 1.305 3.2) on Metal1: not on) | **caught** (closest sg13g2_inv_1 R0 lower-left: 0.0 %) | n/a |
+| sl_inv_1 | lef_pin_moved | pin Y RECT 1.095 1.42 1.305 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_inv_1 pin Y RECT (1.575 1.42 1.785 3.2) on Metal1: not on) | n/a | n/a |
+| sl_inv_1 | liberty_cell_fall_inside_above (control: lib) | cell_fall of Y <- A combinational (0,0) set 0.9 x its delay limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_inv_1 | liberty_cell_fall_inside_below (control: lib) | cell_fall of Y <- A combinational (0,0) set 0.9 x its delay limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_inv_1 | liberty_cell_fall_past_above | cell_fall of Y <- A combinational (0,0) set 1.1 x its delay limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0)) |
+| sl_inv_1 | liberty_cell_fall_past_below | cell_fall of Y <- A combinational (0,0) set 1.1 x its delay limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0)) |
+| sl_inv_1 | liberty_delay_halved | cell_fall of Y <- A halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_inv_1 | liberty_delay_halved_slow | cell_fall of Y <- A halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_inv_1 | liberty_leakage_power_inside_above (control: lib) | leakage_power of leakage when A set 0.9 x its leakage limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_inv_1 | liberty_leakage_power_inside_below (control: lib) | leakage_power of leakage when A set 0.9 x its leakage limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_inv_1 | liberty_leakage_power_past_above | leakage_power of leakage when A set 1.1 x its leakage limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (leakage_power leakage when A) |
+| sl_inv_1 | liberty_leakage_power_past_below | leakage_power of leakage when A set 1.1 x its leakage limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (leakage_power leakage when A) |
+| sl_inv_1 | liberty_pin_cap_doubled | capacitance of pin A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A; fall_capacitance pin A) |
+| sl_inv_1 | liberty_power_doubled | internal_power of Y <- A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_inv_1 | liberty_rise_capacitance_inside_above (control: lib) | rise_capacitance of pin A set 0.9 x its capacitance limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_inv_1 | liberty_rise_capacitance_inside_below (control: lib) | rise_capacitance of pin A set 0.9 x its capacitance limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_inv_1 | liberty_rise_capacitance_past_above | rise_capacitance of pin A set 1.1 x its capacitance limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A) |
+| sl_inv_1 | liberty_rise_capacitance_past_below | rise_capacitance of pin A set 1.1 x its capacitance limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A) |
+| sl_inv_1 | liberty_rise_fall_swapped | rise and fall tables of Y <- A exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); rise_transition (0,0); fall_transition (0,0) |
+| sl_inv_1 | liberty_rise_power_inside_above (control: lib) | rise_power of internal_power Y <- A (0,0) set 0.9 x its power limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_inv_1 | liberty_rise_power_inside_below (control: lib) | rise_power of internal_power Y <- A (0,0) set 0.9 x its power limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_inv_1 | liberty_rise_power_past_above | rise_power of internal_power Y <- A (0,0) set 1.1 x its power limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0)) |
+| sl_inv_1 | liberty_rise_power_past_below | rise_power of internal_power Y <- A (0,0) set 1.1 x its power limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0)) |
+| sl_inv_1 | liberty_rise_transition_inside_above (control: lib) | rise_transition of Y <- A combinational (6,6) set 0.9 x its transition limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_inv_1 | liberty_rise_transition_inside_below (control: lib) | rise_transition of Y <- A combinational (6,6) set 0.9 x its transition limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_inv_1 | liberty_rise_transition_past_above | rise_transition of Y <- A combinational (6,6) set 1.1 x its transition limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_transition (6,6)) |
+| sl_inv_1 | liberty_rise_transition_past_below | rise_transition of Y <- A combinational (6,6) set 1.1 x its transition limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_transition (6,6)) |
+| sl_inv_1 | liberty_sense_flipped | timing_sense of Y <- A: negative_unate -> positive_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense Y <- A combinational) |
+| sl_inv_1 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_inv_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass | n/a |
+| sl_inv_1 | m1_short | A shorted to Y | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_inv_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin Y is the layout's A,Y; port ) | **caught** | **caught** (sl_inv_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass | n/a |
+| sl_inv_1 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass | n/a | n/a | n/a |
+| sl_inv_1 | ring_gap_nwell | gap at x=0.96 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_inv_1 | ring_gap_psd | gap at x=0.96 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_inv_1 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_inv_1 | sd_cont_removed | the 2 Cont of output Y's NMOS S/D diffusion at x=1.23 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_inv_1 | spacing_frontend_at (control: kit_drc) | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.210 um (rule 0.21 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_inv_1 | spacing_frontend_below | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.205 um (rule 0.21 um) | n/a | pass | **caught** (Act.b 1, pSD.d 1) | pass | pass | pass | pass | n/a |
+| sl_inv_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net A moved 0.090 um toward net Y: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_inv_1 | spacing_metal1_below | Metal1 edge of net A moved 0.090 um toward net Y: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_inv_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_inv_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_inv_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_inv_1 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_inv_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 2) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_inv_2 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_inv_2 | inner_node_cut | n/a: no internal net |  |  |  |  |  |  |  |  |
+| sl_inv_2 | lef_pin_moved | pin Y RECT 1.095 1.42 1.305 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_inv_2 pin Y RECT (1.575 1.42 1.785 3.2) on Metal1: not on) | n/a | n/a |
+| sl_inv_2 | liberty_delay_halved | cell_fall of Y <- A halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_inv_2 | liberty_delay_halved_slow | cell_fall of Y <- A halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_inv_2 | liberty_pin_cap_doubled | capacitance of pin A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A; fall_capacitance pin A) |
+| sl_inv_2 | liberty_power_doubled | internal_power of Y <- A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_inv_2 | liberty_rise_fall_swapped | rise and fall tables of Y <- A exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_transition (0,0); fall_transition (0,0); rise_transitio) |
+| sl_inv_2 | liberty_sense_flipped | timing_sense of Y <- A: negative_unate -> positive_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense Y <- A combinational) |
+| sl_inv_2 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_inv_2 pin A RECT (1.575 1.42 1.785 3.2) on Metal1: not on) | pass | n/a |
+| sl_inv_2 | m1_short | A shorted to Y | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_inv_2 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** | **caught** (sl_inv_2 pin A RECT (1.575 1.42 1.785 3.2) on Metal1: not on) | pass | n/a |
+| sl_inv_2 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass | n/a | n/a | n/a |
+| sl_inv_2 | ring_gap_nwell | gap at x=1.20 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_inv_2 | ring_gap_psd | gap at x=1.20 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_inv_2 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_inv_2 | sd_cont_removed | the 2 Cont of output Y's NMOS S/D diffusion at x=1.20 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_inv_2 | spacing_frontend_at (control: kit_drc) | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.210 um (rule 0.21 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_inv_2 | spacing_frontend_below | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.205 um (rule 0.21 um) | n/a | pass | **caught** (Act.b 1, pSD.d 1) | pass | pass | pass | pass | n/a |
+| sl_inv_2 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net Y moved 0.090 um toward net A: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_inv_2 | spacing_metal1_below | Metal1 edge of net Y moved 0.090 um toward net A: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_inv_2 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740001332 um (its parallel group 1.48 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_inv_2 | w_kit_lvs_past | MN0 W 0.740 -> 0.740001628 um (its parallel group 1.48 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_inv_2 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.75332 um (its parallel group 1.48 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_inv_2 | w_netgen_past | MN0 W 0.740 -> 0.75628 um (its parallel group 1.48 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_inv_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 3) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_inv_4 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_inv_4 | inner_node_cut | n/a: no internal net |  |  |  |  |  |  |  |  |
+| sl_inv_4 | lef_pin_moved | pin Y RECT 1.095 1.42 1.305 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_inv_4 pin Y RECT (1.575 1.42 1.785 3.2) on Metal1: not on) | n/a | n/a |
+| sl_inv_4 | liberty_delay_halved | cell_fall of Y <- A halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_inv_4 | liberty_delay_halved_slow | cell_fall of Y <- A halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_inv_4 | liberty_pin_cap_doubled | capacitance of pin A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A; fall_capacitance pin A) |
+| sl_inv_4 | liberty_power_doubled | internal_power of Y <- A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_inv_4 | liberty_rise_fall_swapped | rise and fall tables of Y <- A exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_transition (0,0); fall_transition (0,0); rise_transitio) |
+| sl_inv_4 | liberty_sense_flipped | timing_sense of Y <- A: negative_unate -> positive_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense Y <- A combinational) |
+| sl_inv_4 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_inv_4 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass | n/a |
+| sl_inv_4 | m1_short | A shorted to Y | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_inv_4 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin Y is the layout's A,Y; port ) | **caught** | **caught** (sl_inv_4 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass | n/a |
+| sl_inv_4 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass | n/a | n/a | n/a |
+| sl_inv_4 | ring_gap_nwell | gap at x=1.92 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_inv_4 | ring_gap_psd | gap at x=1.92 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_inv_4 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_inv_4 | sd_cont_removed | the 2 Cont of output Y's NMOS S/D diffusion at x=1.38 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_inv_4 | spacing_frontend_at (control: kit_drc) | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.210 um (rule 0.21 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_inv_4 | spacing_frontend_below | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.205 um (rule 0.21 um) | n/a | pass | **caught** (Act.b 1, pSD.d 1) | pass | pass | pass | pass | n/a |
+| sl_inv_4 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net A moved 0.090 um toward net Y: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_inv_4 | spacing_metal1_below | Metal1 edge of net A moved 0.090 um toward net Y: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_inv_4 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740002664 um (its parallel group 2.96 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_inv_4 | w_kit_lvs_past | MN0 W 0.740 -> 0.740003256 um (its parallel group 2.96 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_inv_4 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.76664 um (its parallel group 2.96 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_inv_4 | w_netgen_past | MN0 W 0.740 -> 0.77256 um (its parallel group 2.96 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_inv_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 5) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_mux2_1 | cont_removed | gate-pad Cont of A0 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_mux2_1 | inner_node_cut | internal net Yb opened: Metal1 cut at y=3.440 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_mux2_1 OBS RECT (0.835 3.38 1.045 4.54) on Metal1: not on) | pass | n/a |
+| sl_mux2_1 | lef_pin_moved | pin X RECT 4.455 1.42 4.665 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_mux2_1 pin X RECT (4.935 1.42 5.145 3.2) on Metal1: not o) | n/a | n/a |
+| sl_mux2_1 | liberty_delay_halved | cell_fall of X <- S when A0 & !A1 halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_mux2_1 | liberty_delay_halved_slow | cell_fall of X <- S when A0 & !A1 halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_mux2_1 | liberty_pin_cap_doubled | capacitance of pin S doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin S; fall_capacitance pin S) |
+| sl_mux2_1 | liberty_power_doubled | internal_power of X <- S when A0 & !A1 doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_mux2_1 | liberty_rise_fall_swapped | rise and fall tables of X <- S when A0 & !A1 exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (6,6)) |
+| sl_mux2_1 | liberty_sense_flipped | timing_sense of X <- S when A0 & !A1: negative_unate -> positive_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense X <- S combinational when A0 & !A1) |
+| sl_mux2_1 | m1_open | input A0 line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_mux2_1 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass | n/a |
+| sl_mux2_1 | m1_short | A1 shorted to S | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_mux2_1 | mux2_data_swapped | pin labels A0 and A1 swapped | n/a | pass | pass | **caught** (pin A1 is the layout's A0; pin A0 is the layout's A1; port A) | **caught** | **caught** (sl_mux2_1 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass | n/a |
+| sl_mux2_1 | pin_shifted | label A0 moved +0.48 um | n/a | pass | pass | **caught** (pin A0 is the layout's none; pin A1 is the layout's A0,A1; p) | **caught** | **caught** (sl_mux2_1 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass | n/a |
+| sl_mux2_1 | ports_swapped | .SUBCKT ports X and A0 swapped | n/a | pass | pass | **caught** (port X is the layout's A0; port A0 is the layout's X) | pass | n/a | n/a | n/a |
+| sl_mux2_1 | ring_gap_nwell | gap at x=2.88 in the NWell ring | n/a | **caught** (RING.b 2, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_mux2_1 | ring_gap_psd | gap at x=2.88 in the pSD ring | n/a | **caught** (RING.a 2, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_mux2_1 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 2, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_mux2_1 | sd_cont_removed | the 2 Cont of internal net Yb's NMOS S/D diffusion at x=0.94 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_mux2_1 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A0 moved 0.030 um toward net A1: Gat.b gap 0.210 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_mux2_1 | spacing_frontend_below | GatPoly edge of net A0 moved 0.030 um toward net A1: Gat.b gap 0.210 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass | n/a |
+| sl_mux2_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net Yb moved 0.070 um toward net Sb: M1.b gap 0.250 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_mux2_1 | spacing_metal1_below | Metal1 edge of net Yb moved 0.070 um toward net Sb: M1.b gap 0.250 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_mux2_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_mux2_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_mux2_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_mux2_1 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_mux2_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 3) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_mux2_2 | cont_removed | gate-pad Cont of Sb | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_mux2_2 | inner_node_cut | internal net Yb opened: Metal1 cut at y=3.440 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_mux2_2 OBS RECT (0.695 3.38 0.905 4.54) on Metal1: not on) | pass | n/a |
+| sl_mux2_2 | lef_pin_moved | pin X RECT 4.455 1.42 4.665 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_mux2_2 pin X RECT (4.935 1.42 5.145 3.2) on Metal1: not o) | n/a | n/a |
+| sl_mux2_2 | liberty_delay_halved | cell_fall of X <- S when A0 & !A1 halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_mux2_2 | liberty_delay_halved_slow | cell_fall of X <- S when A0 & !A1 halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_mux2_2 | liberty_pin_cap_doubled | capacitance of pin S doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin S; fall_capacitance pin S) |
+| sl_mux2_2 | liberty_power_doubled | internal_power of X <- S when A0 & !A1 doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_mux2_2 | liberty_rise_fall_swapped | rise and fall tables of X <- S when A0 & !A1 exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_mux2_2 | liberty_sense_flipped | timing_sense of X <- S when A0 & !A1: negative_unate -> positive_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense X <- S combinational when A0 & !A1) |
+| sl_mux2_2 | m1_open | input A0 line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_mux2_2 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass | n/a |
+| sl_mux2_2 | m1_short | A0 shorted to S | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_mux2_2 | mux2_data_swapped | pin labels A0 and A1 swapped | n/a | pass | pass | **caught** (pin A1 is the layout's A0; pin A0 is the layout's A1; port A) | **caught** | **caught** (sl_mux2_2 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass | n/a |
+| sl_mux2_2 | pin_shifted | label A0 moved +0.48 um | n/a | pass | pass | **caught** (pin A0 is the layout's none; pin A1 is the layout's A0,A1; p) | **caught** | **caught** (sl_mux2_2 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass | n/a |
+| sl_mux2_2 | ports_swapped | .SUBCKT ports X and A0 swapped | n/a | pass | pass | **caught** (port X is the layout's A0; port A0 is the layout's X) | pass | n/a | n/a | n/a |
+| sl_mux2_2 | ring_gap_nwell | gap at x=2.88 in the NWell ring | n/a | **caught** (RING.b 2, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_mux2_2 | ring_gap_psd | gap at x=2.88 in the pSD ring | n/a | **caught** (RING.a 2, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_mux2_2 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 2, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_mux2_2 | sd_cont_removed | the 2 Cont of internal net Yb's NMOS S/D diffusion at x=0.80 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_mux2_2 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A1 moved 0.030 um toward net A0: Gat.b gap 0.210 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_mux2_2 | spacing_frontend_below | GatPoly edge of net A1 moved 0.030 um toward net A0: Gat.b gap 0.210 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass | n/a |
+| sl_mux2_2 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net Sb moved 0.040 um toward net Yb: M1.b gap 0.220 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_mux2_2 | spacing_metal1_below | Metal1 edge of net Sb moved 0.040 um toward net Yb: M1.b gap 0.220 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_mux2_2 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_mux2_2 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_mux2_2 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_mux2_2 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_mux2_2 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 3) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_mux2_4 | cont_removed | gate-pad Cont of Sb | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_mux2_4 | inner_node_cut | internal net Yb opened: Metal1 cut at y=3.440 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_mux2_4 OBS RECT (0.695 3.38 0.905 4.54) on Metal1: not on) | pass | n/a |
+| sl_mux2_4 | lef_pin_moved | pin X RECT 5.415 1.42 5.625 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_mux2_4 pin X RECT (5.895 1.42 6.105 3.2) on Metal1: not o) | n/a | n/a |
+| sl_mux2_4 | liberty_delay_halved | cell_fall of X <- S when A0 & !A1 halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_mux2_4 | liberty_delay_halved_slow | cell_fall of X <- S when A0 & !A1 halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_mux2_4 | liberty_pin_cap_doubled | capacitance of pin S doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin S; fall_capacitance pin S) |
+| sl_mux2_4 | liberty_power_doubled | internal_power of X <- S when A0 & !A1 doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_mux2_4 | liberty_rise_fall_swapped | rise and fall tables of X <- S when A0 & !A1 exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_mux2_4 | liberty_sense_flipped | timing_sense of X <- S when A0 & !A1: negative_unate -> positive_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense X <- S combinational when A0 & !A1) |
+| sl_mux2_4 | m1_open | input A0 line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_mux2_4 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass | n/a |
+| sl_mux2_4 | m1_short | A0 shorted to S | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_mux2_4 | mux2_data_swapped | pin labels A0 and A1 swapped | n/a | pass | pass | **caught** (pin A1 is the layout's A0; pin A0 is the layout's A1; port A) | **caught** | **caught** (sl_mux2_4 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass | n/a |
+| sl_mux2_4 | pin_shifted | label A0 moved +0.48 um | n/a | pass | pass | **caught** (pin A0 is the layout's none; pin A1 is the layout's A0,A1; p) | **caught** | **caught** (sl_mux2_4 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass | n/a |
+| sl_mux2_4 | ports_swapped | .SUBCKT ports X and A0 swapped | n/a | pass | pass | **caught** (port X is the layout's A0; port A0 is the layout's X) | pass | n/a | n/a | n/a |
+| sl_mux2_4 | ring_gap_nwell | gap at x=3.36 in the NWell ring | n/a | **caught** (RING.b 2, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_mux2_4 | ring_gap_psd | gap at x=3.36 in the pSD ring | n/a | **caught** (RING.a 2, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_mux2_4 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 2, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_mux2_4 | sd_cont_removed | the 2 Cont of internal net Yb's NMOS S/D diffusion at x=0.80 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_mux2_4 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A1 moved 0.030 um toward net A0: Gat.b gap 0.210 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_mux2_4 | spacing_frontend_below | GatPoly edge of net A1 moved 0.030 um toward net A0: Gat.b gap 0.210 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass | n/a |
+| sl_mux2_4 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net Sb moved 0.040 um toward net Yb: M1.b gap 0.220 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_mux2_4 | spacing_metal1_below | Metal1 edge of net Sb moved 0.040 um toward net Yb: M1.b gap 0.220 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_mux2_4 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_mux2_4 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_mux2_4 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_mux2_4 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_mux2_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 3) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_mux4_1 | cont_removed | gate-pad Cont of S1b | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_mux4_1 | inner_node_cut | internal net S1b opened: Metal1 cut at y=3.440 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_mux4_1 OBS RECT (0.515 3.38 0.725 4.54) on Metal1: not on) | pass | n/a |
+| sl_mux4_1 | lef_pin_moved | pin X RECT 2.535 1.42 2.745 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_mux4_1 pin X RECT (3.015 1.42 3.225 3.2) on Metal1: not o) | n/a | n/a |
+| sl_mux4_1 | liberty_delay_halved | cell_fall of X <- S0 when !A0 & !A1 & A2 & !A3 & S1 halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_mux4_1 | liberty_delay_halved_slow | cell_fall of X <- S0 when !A0 & !A1 & A2 & !A3 & S1 halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_mux4_1 | liberty_pin_cap_doubled | capacitance of pin S0 doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin S0; fall_capacitance pin S0) |
+| sl_mux4_1 | liberty_power_doubled | internal_power of X <- S0 when !A0 & !A1 & A2 & !A3 & S1 doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_mux4_1 | liberty_rise_fall_swapped | rise and fall tables of X <- S0 when !A0 & !A1 & A2 & !A3 & S1 exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_transition (0,0); fall_transition (0,0); cell_rise (6,6) |
+| sl_mux4_1 | liberty_sense_flipped | timing_sense of X <- S0 when !A0 & !A1 & A2 & !A3 & S1: negative_unate -> positive_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense X <- S0 combinational when !A0 & !A1 & A2 & !A3) |
+| sl_mux4_1 | m1_open | input A0 line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_mux4_1 pin A0 RECT (4.935 1.42 5.145 3.2) on Metal1: not ) | pass | n/a |
+| sl_mux4_1 | m1_short | A0 shorted to A1 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_mux4_1 | mux4_s0_s1_swapped | pin labels S0 and S1 swapped | n/a | pass | pass | **caught** (pin S1 is the layout's S0; pin S0 is the layout's S1; port S) | **caught** | **caught** (sl_mux4_1 pin S0 RECT (6.855 1.42 7.065 3.2) on Metal1: not ) | pass | n/a |
+| sl_mux4_1 | pin_shifted | label A0 moved +0.48 um | n/a | pass | pass | **caught** (pin A0 is the layout's none; pin A1 is the layout's A0,A1; p) | **caught** | **caught** (sl_mux4_1 pin A0 RECT (4.935 1.42 5.145 3.2) on Metal1: not ) | pass | n/a |
+| sl_mux4_1 | ports_swapped | .SUBCKT ports X and A0 swapped | n/a | pass | pass | **caught** (port X is the layout's A0; port A0 is the layout's X) | pass | n/a | n/a | n/a |
+| sl_mux4_1 | ring_gap_nwell | gap at x=5.52 in the NWell ring | n/a | **caught** (RING.b 5, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_mux4_1 | ring_gap_psd | gap at x=5.52 in the pSD ring | n/a | **caught** (RING.a 5, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_mux4_1 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 5, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_mux4_1 | sd_cont_removed | the 2 Cont of internal net S1b's NMOS S/D diffusion at x=0.62 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_mux4_1 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A0 moved 0.020 um toward net A1: Gat.b gap 0.200 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_mux4_1 | spacing_frontend_below | GatPoly edge of net A0 moved 0.020 um toward net A1: Gat.b gap 0.200 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass | n/a |
+| sl_mux4_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net S1b moved 0.010 um toward net S1: M1.b gap 0.190 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_mux4_1 | spacing_metal1_below | Metal1 edge of net S1b moved 0.010 um toward net S1: M1.b gap 0.190 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_mux4_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_mux4_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_mux4_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_mux4_1 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_mux4_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 4) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_nor2_1 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_nor2_1 | inner_node_cut | internal net p1 (a diffusion between two series gates, no wire) opened: its Activ cut across at x=1.200 | n/a | pass | **caught** (Act.c 2) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_nor2_1 | lef_pin_moved | pin Y RECT 1.095 1.42 1.305 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_nor2_1 pin Y RECT (1.575 1.42 1.785 3.2) on Metal1: not o) | n/a | n/a |
+| sl_nor2_1 | liberty_delay_halved | cell_fall of Y <- A halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_nor2_1 | liberty_delay_halved_slow | cell_fall of Y <- A halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_nor2_1 | liberty_pin_cap_doubled | capacitance of pin A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A; fall_capacitance pin A) |
+| sl_nor2_1 | liberty_power_doubled | internal_power of Y <- A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_nor2_1 | liberty_rise_fall_swapped | rise and fall tables of Y <- A exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_nor2_1 | liberty_sense_flipped | timing_sense of Y <- A: negative_unate -> positive_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense Y <- A combinational) |
+| sl_nor2_1 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_nor2_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not o) | pass | n/a |
+| sl_nor2_1 | m1_short | A shorted to Y | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_nor2_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin Y is the layout's A,Y; port ) | **caught** | **caught** (sl_nor2_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not o) | pass | n/a |
+| sl_nor2_1 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass | n/a | n/a | n/a |
+| sl_nor2_1 | ring_gap_nwell | gap at x=1.20 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_nor2_1 | ring_gap_psd | gap at x=1.20 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_nor2_1 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_nor2_1 | sd_cont_removed | the 2 Cont of output Y's NMOS S/D diffusion at x=1.20 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_nor2_1 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A moved 0.200 um toward net B: Gat.b gap 0.380 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_nor2_1 | spacing_frontend_below | GatPoly edge of net A moved 0.200 um toward net B: Gat.b gap 0.380 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 2) | pass | pass | pass | pass | n/a |
+| sl_nor2_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net A moved 0.090 um toward net Y: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_nor2_1 | spacing_metal1_below | Metal1 edge of net A moved 0.090 um toward net Y: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_nor2_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_nor2_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_nor2_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_nor2_1 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_nor2_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 3) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_nor3_1 | cont_removed | gate-pad Cont of A | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_nor3_1 | inner_node_cut | internal net p1 (a diffusion between two series gates, no wire) opened: its Activ cut across at x=1.030 | n/a | pass | **caught** (Act.c 2) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_nor3_1 | lef_pin_moved | pin Y RECT 2.055 1.42 2.265 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_nor3_1 pin Y RECT (2.535 1.42 2.745 3.2) on Metal1: not o) | n/a | n/a |
+| sl_nor3_1 | liberty_delay_halved | cell_fall of Y <- A halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_nor3_1 | liberty_delay_halved_slow | cell_fall of Y <- A halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_nor3_1 | liberty_pin_cap_doubled | capacitance of pin A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A; fall_capacitance pin A) |
+| sl_nor3_1 | liberty_power_doubled | internal_power of Y <- A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_nor3_1 | liberty_rise_fall_swapped | rise and fall tables of Y <- A exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_nor3_1 | liberty_sense_flipped | timing_sense of Y <- A: negative_unate -> positive_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense Y <- A combinational) |
+| sl_nor3_1 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_nor3_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not o) | pass | n/a |
+| sl_nor3_1 | m1_short | A shorted to B | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_nor3_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; pin B is the layout's A,B; port ) | **caught** | **caught** (sl_nor3_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not o) | pass | n/a |
+| sl_nor3_1 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass | n/a | n/a | n/a |
+| sl_nor3_1 | ring_gap_nwell | gap at x=1.44 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_nor3_1 | ring_gap_psd | gap at x=1.44 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_nor3_1 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_nor3_1 | sd_cont_removed | the 2 Cont of output Y's NMOS S/D diffusion at x=1.03 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_nor3_1 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net A moved 0.030 um toward net B: Gat.b gap 0.210 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_nor3_1 | spacing_frontend_below | GatPoly edge of net A moved 0.030 um toward net B: Gat.b gap 0.210 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass | n/a |
+| sl_nor3_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net C moved 0.010 um toward net Y: M1.b gap 0.190 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_nor3_1 | spacing_metal1_below | Metal1 edge of net C moved 0.010 um toward net Y: M1.b gap 0.190 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_nor3_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_nor3_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_nor3_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_nor3_1 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_nor3_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 4) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_nor4_1 | cont_removed | gate-pad Cont of B | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_nor4_1 | inner_node_cut | internal net p1 (a diffusion between two series gates, no wire) opened: its Activ cut across at x=1.310 | n/a | pass | **caught** (Act.c 2) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_nor4_1 | lef_pin_moved | pin Y RECT 3.015 1.42 3.225 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_nor4_1 pin Y RECT (3.495 1.42 3.705 3.2) on Metal1: not o) | n/a | n/a |
+| sl_nor4_1 | liberty_delay_halved | cell_fall of Y <- A halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_nor4_1 | liberty_delay_halved_slow | cell_fall of Y <- A halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_nor4_1 | liberty_pin_cap_doubled | capacitance of pin A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A; fall_capacitance pin A) |
+| sl_nor4_1 | liberty_power_doubled | internal_power of Y <- A doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_nor4_1 | liberty_rise_fall_swapped | rise and fall tables of Y <- A exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_nor4_1 | liberty_sense_flipped | timing_sense of Y <- A: negative_unate -> positive_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense Y <- A combinational) |
+| sl_nor4_1 | m1_open | input A line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_nor4_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not o) | pass | n/a |
+| sl_nor4_1 | m1_short | C shorted to D | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_nor4_1 | pin_shifted | label A moved +0.48 um | n/a | pass | pass | **caught** (pin A is the layout's none; port A has no layout net of its ) | **caught** | **caught** (sl_nor4_1 pin A RECT (0.615 1.42 0.825 3.2) on Metal1: not o) | pass | n/a |
+| sl_nor4_1 | ports_swapped | .SUBCKT ports Y and A swapped | n/a | pass | pass | **caught** (port Y is the layout's A; port A is the layout's Y) | pass | n/a | n/a | n/a |
+| sl_nor4_1 | ring_gap_nwell | gap at x=1.68 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_nor4_1 | ring_gap_psd | gap at x=1.68 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_nor4_1 | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_nor4_1 | sd_cont_removed | the 2 Cont of output Y's NMOS S/D diffusion at x=1.31 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_nor4_1 | spacing_frontend_at (control: kit_drc) | GatPoly edge of net D moved 0.030 um toward net C: Gat.b gap 0.210 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_nor4_1 | spacing_frontend_below | GatPoly edge of net D moved 0.030 um toward net C: Gat.b gap 0.210 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (Gat.b 1) | pass | pass | pass | pass | n/a |
+| sl_nor4_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net B moved 0.090 um toward net C: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_nor4_1 | spacing_metal1_below | Metal1 edge of net B moved 0.090 um toward net C: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_nor4_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_nor4_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_nor4_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_nor4_1 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_nor4_1 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 5) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_tiehi | cont_removed | gate-pad Cont of tl | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_tiehi | inner_node_cut | internal net tl opened: Metal1 cut at y=2.310 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_tiehi OBS RECT (0.615 1.42 0.825 3.2) on Metal1: not on d) | pass | n/a |
+| sl_tiehi | lef_pin_moved | pin L_HI RECT 1.095 1.42 1.305 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_tiehi pin L_HI RECT (1.575 1.42 1.785 3.2) on Metal1: not) | n/a | n/a |
+| sl_tiehi | m1_open | VSS rail cut (no input pin) | n/a | **caught** (RING.c 1) | **caught** (Pin.e 1) | pass | pass | **caught** (sl_tiehi pin VSS RECT (0 -0.2 1.92 0.2) on Metal1: not on dr) | pass | n/a |
+| sl_tiehi | m1_short | VDD shorted to VSS (fewer than two signal pins) | n/a | **caught** (RING.c 5, RING.d 5) | **caught** (M1.b 6) | **caught** (circuit NoMatch) | **no verdict** (Magic's extraction did not finish (30 s without progress)) | pass | pass | n/a |
+| sl_tiehi | pin_shifted | label L_HI moved +0.48 um | n/a | pass | pass | **caught** (pin L_HI is the layout's none; port L_HI has no layout net o) | **caught** | **caught** (sl_tiehi pin L_HI RECT (1.095 1.42 1.305 3.2) on Metal1: not) | pass | n/a |
+| sl_tiehi | ports_swapped | .SUBCKT ports L_HI and VDD swapped | n/a | pass | pass | **caught** (port VDD is the layout's L_HI; port L_HI is the layout's VDD) | pass | n/a | n/a | n/a |
+| sl_tiehi | ring_gap_nwell | gap at x=0.96 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_tiehi | ring_gap_psd | gap at x=0.96 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_tiehi | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_tiehi | sd_cont_removed | the 1 Cont of internal net tl's NMOS S/D diffusion at x=1.22 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_tiehi | spacing_frontend_at (control: kit_drc) | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.210 um (rule 0.21 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_tiehi | spacing_frontend_below | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.205 um (rule 0.21 um) | n/a | pass | **caught** (Act.b 1, pSD.d 1) | pass | pass | pass | pass | n/a |
+| sl_tiehi | spacing_metal1_at (control: kit_drc) | Metal1 edge of net tl moved 0.090 um toward net L_HI: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_tiehi | spacing_metal1_below | Metal1 edge of net tl moved 0.090 um toward net L_HI: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_tiehi | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.300 -> 0.30000027 um (its parallel group 0.3 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_tiehi | w_kit_lvs_past | MN0 W 0.300 -> 0.30000033 um (its parallel group 0.3 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_tiehi | w_netgen_inside (control: netgen) | MN0 W 0.300 -> 0.3027 um (its parallel group 0.3 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_tiehi | w_netgen_past | MN0 W 0.300 -> 0.3033 um (its parallel group 0.3 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_tiehi | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Act.a 1, Act.d 1, Cnt.g 2) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_tielo | cont_removed | gate-pad Cont of th | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_tielo | inner_node_cut | internal net th opened: Metal1 cut at y=3.960 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_tielo OBS RECT (0.605 3.38 0.815 4.54) on Metal1: not on ) | pass | n/a |
+| sl_tielo | lef_pin_moved | pin L_LO RECT 0.615 1.42 0.825 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_tielo pin L_LO RECT (1.095 1.42 1.305 3.2) on Metal1: not) | n/a | n/a |
+| sl_tielo | m1_open | VSS rail cut (no input pin) | n/a | **caught** (RING.c 1) | **caught** (Pin.e 1) | pass | pass | **caught** (sl_tielo pin VSS RECT (0 -0.2 1.92 0.2) on Metal1: not on dr) | pass | n/a |
+| sl_tielo | m1_short | VDD shorted to VSS (fewer than two signal pins) | n/a | **caught** (RING.c 5, RING.d 5) | **caught** (M1.b 6) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_tielo | pin_shifted | label L_LO moved +0.48 um | n/a | pass | pass | **caught** (pin L_LO is the layout's none; pin none is the layout's L_LO) | **caught** | **caught** (sl_tielo pin L_LO RECT (0.615 1.42 0.825 3.2) on Metal1: not) | pass | n/a |
+| sl_tielo | ports_swapped | .SUBCKT ports L_LO and VDD swapped | n/a | pass | pass | **caught** (port VDD is the layout's L_LO; port L_LO is the layout's VDD) | pass | n/a | n/a | n/a |
+| sl_tielo | ring_gap_nwell | gap at x=0.96 in the NWell ring | n/a | **caught** (RING.b 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_tielo | ring_gap_psd | gap at x=0.96 in the pSD ring | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_tielo | ring_segment_removed | pSD ring top segment removed | n/a | **caught** (RING.a 1, RING.f 1) | pass | pass | pass | pass | pass | n/a |
+| sl_tielo | sd_cont_removed | the 1 Cont of internal net th's PMOS S/D diffusion at x=0.71 removed (one column: that diffusion's only contact) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
+| sl_tielo | spacing_frontend_at (control: kit_drc) | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.210 um (rule 0.21 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_tielo | spacing_frontend_below | Activ edge of a transistor's diffusion moved 0.120 um toward the VSS tap: Act.b gap 0.330 um -> 0.205 um (rule 0.21 um) | n/a | pass | **caught** (Act.b 1, pSD.d 1) | pass | pass | pass | pass | n/a |
+| sl_tielo | spacing_metal1_at (control: kit_drc) | Metal1 edge of net L_LO moved 0.090 um toward net th: M1.b gap 0.270 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
+| sl_tielo | spacing_metal1_below | Metal1 edge of net L_LO moved 0.090 um toward net th: M1.b gap 0.270 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
+| sl_tielo | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
+| sl_tielo | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
+| sl_tielo | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
+| sl_tielo | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
+| sl_tielo | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 2) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
 
 ## XOR against the kit
 
