@@ -127,6 +127,14 @@ Heavy output (GDS, extraction, logs) goes to the git-ignored
 
 ## Times
 
+The independent Liberty bench (issue 19), measured 2026-12-18 on fbdbb88:
+
+- `.ci/run` on 2 cores, clean clone, empty `HOME` (`taskset -c 0,1 bash .ci/run`, 23:36-00:00,
+  the host otherwise idle): 998 passed, 1,433 s wall (23.9 min), 2,624 CPU-s.
+- `siloop libcheck` cold (typ and slow, 26 cells, and the two kit cells; Magic extractions
+  included) on 2 cores (`taskset -c 0,1`): 188 s wall, 363 CPU-s. In the tests it runs beside
+  the sign-off batch.
+
 The contract's damage set and the XOR (issue 18), measured 2026-12-17 on 5d95653:
 
 - `.ci/run` on 2 cores, clean clone, empty `HOME` (`taskset -c 0,1 bash .ci/run`, 21:10-21:40,

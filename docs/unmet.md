@@ -17,7 +17,7 @@ speed figure names the benchmark that measures it (speed is measured, never asse
 | catalogue cells in the routed shuttle block (contract 5) | 26 of 26 | 14 of 26 (the 11 logic cells of the divider bank and sl_fill_1/2/4) | tests/test_block.py::test_shuttle_signs_off | 2026-12-16 (issue 21) |
 | clock internal power of sl_dff_1/2 with Q held (CLK and D), typ/slow/fast | in the Liberty | 0 of 6 groups | tests/test_lib_ours.py::test_flipflop_clock_power_and_pulse_width | 2026-12-16 (issue 20) |
 | min_pulse_width on CLK of sl_dff_1/2, typ/slow/fast | in the Liberty | 0 of 6 groups | tests/test_lib_ours.py::test_flipflop_clock_power_and_pulse_width | 2026-12-16 (issue 20) |
-| one arc of every cell simulated by a bench independent of the characteriser, within its table (contract 6), slow | 26 of 26 cells | 24 of 26 cells: sl_nor3_1 and sl_nor4_1, rise_power of Y <- A at the slowest slew and heaviest load, file 0.00289 and -0.00172 pJ, bench 0.0042 and 0.0050 pJ (the characteriser's energy window ends before these weak outputs settle at slow: its full-length wait, 2 ns + 40 ns/pF, is never checked for settling; the file's heaviest-load column of sl_nor4_1's rise_power is negative on every row) | tests/test_libcheck.py::test_one_arc_of_every_cell_within_its_table | 2026-12-17 (issue 19) |
+| one arc of every cell simulated by a bench independent of the characteriser, within its table (contract 6), slow | 26 of 26 cells | 24 of 26 cells: sl_nor3_1 and sl_nor4_1, rise_power of Y <- A at the slowest slew and heaviest load, file 0.00289 and -0.00172 pJ, bench 0.0042 and 0.0050 pJ. The characteriser's energy window ends before these weak outputs settle at slow (its full-length wait, 2 ns + 40 ns/pF, is never checked for settling). The bench at rows 0, 3 and 6 of the three heaviest loads: sl_nor3_1 off by up to 57 % from 0.18 pF, sl_nor4_1 by up to 214 % from 0.108 pF (negative at 0.3 pF); sl_nor2_1, sl_mux4_1 and sl_inv_1 within 4 % | tests/test_libcheck.py::test_one_arc_of_every_cell_within_its_table | 2026-12-17 (issue 19) |
 | a verdict of every check on every damaged copy (issue 27) | every check on every copy | 1 without a verdict: netgen on sl_tiehi/m1_short (Magic 8.3.629's ext2spice does not return on this copy, whose VDD and VSS are shorted; the kit LVS, the kit DRC and our deck catch it) | tests/test_damage.py::test_every_check_ran_on_every_copy | 2026-12-17 (issue 27) |
 | `siloop lib` cold, 26 cells x 3 corners (CPU-seconds, user + sys) | at most 4,000 | 6,762 in bench/speed.py (2026-12-17, 12:20, 6 jobs), 0.32 of the first engine's 21,065 measured beside it; the host then took 210 CPU-s for the first engine's build all against 129 on 2026-12-16 at 05:00 (about 4,150 at that speed) | bench/speed.py | 2026-12-17 (issue 17) |
 | triple-redundant flip-flop with voter (spec, next release) | sl_tmrdff_1 and sl_maj3_1 built and signed off | not built (issue 30) | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
