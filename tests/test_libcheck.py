@@ -22,7 +22,6 @@ from pathlib import Path
 
 import pytest
 
-from siloop.build import BUILD
 from siloop.cells import catalogue
 from siloop.damage import liberty as libdamage
 from siloop.errors import SiloopError

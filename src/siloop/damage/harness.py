@@ -198,22 +198,10 @@ def planted_liberty(measured: dict, cells: list[str] | None = None) -> list[tupl
     return out
 
 
-_LIBS: dict = {}
-_LIBS_LOCK = threading.Lock()
-
-
 def _committed_liberty(corner: str):
-    """(text, parsed) of the committed lib/siloop_<corner>.lib, read once."""
+    """(text, parsed) of the committed lib/siloop_<corner>.lib (``liberty.committed``: read once)."""
     from siloop.build import LIB_DIR
-    from siloop.verify.libcheck import liberty as lib_reader
-    with _LIBS_LOCK:
-        if corner not in _LIBS:
-            path = LIB_DIR / f"siloop_{corner}.lib"
-            if not path.is_file():
-                raise SiloopError(f"committed Liberty missing: {path}")
-            text = path.read_text()
-            _LIBS[corner] = (text, lib_reader.parse(text))
-        return _LIBS[corner]
+    return liberty.committed(LIB_DIR / f"siloop_{corner}.lib")
 
 
 def _liberty_kind(cell: str) -> str:

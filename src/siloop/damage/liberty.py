@@ -25,6 +25,9 @@ catch); ``EXPECT`` names the entry an aimed damage must fail.
 
 from __future__ import annotations
 
+from functools import lru_cache
+from pathlib import Path
+
 from siloop.errors import SiloopError
 from siloop.verify.libcheck import liberty
 from siloop.verify.libcheck.liberty import Attr, Group
@@ -37,6 +40,16 @@ EXPECT = {"liberty_delay_halved": "cell_fall", "liberty_rise_fall_swapped": "",
           "liberty_pin_cap_doubled": "rise_capacitance", "liberty_power_doubled": "rise_power",
           "liberty_enable_disable_swapped": "timing_type"}
 CORNERS = {"liberty_delay_halved": ("typ", "slow")}      # the others at typ
+
+
+@lru_cache(maxsize=None)
+def committed(path: Path) -> tuple[str, Group]:
+    """(text, parsed) of a committed Liberty file, read once per process."""
+    path = Path(path)
+    if not path.is_file():
+        raise SiloopError(f"committed Liberty missing: {path}")
+    text = path.read_text()
+    return text, liberty.parse(text)
 
 
 def _arc(cell: Group, cp: CellPlan) -> tuple:
@@ -53,9 +66,13 @@ def _values(g: Group, table: str) -> Attr:
     return v
 
 
+def _rows_text(rows: list[list[str]]) -> str:
+    """A ``values`` attribute's text from its rows of number texts."""
+    return ", \\\n            ".join('"' + ", ".join(r) + '"' for r in rows)
+
+
 def _scaled(a: Attr, k: float) -> str:
-    rows = ['"' + ", ".join(f"{k * x:.6g}" for x in liberty.floats(r)) + '"' for r in a.values]
-    return ", \\\n            ".join(rows)
+    return _rows_text([[f"{k * x:.6g}" for x in liberty.floats(r)] for r in a.values])
 
 
 def _scalar(a: Attr, k: float) -> str:
@@ -144,31 +161,15 @@ class LibChecks:
 
     def __init__(self, measured: dict):
         self.measured = measured
-        self._text: dict[str, str] = {}
-        self._lib: dict[str, Group] = {}
         self._base: dict[tuple[str, str], set] = {}
 
-    def source(self, corner: str) -> tuple[str, Group]:
-        if corner not in self._lib:
-            from pathlib import Path
-            path = Path(self.measured[corner].path)
-            self._text[corner] = path.read_text()
-            self._lib[corner] = liberty.parse(self._text[corner])
-        return self._text[corner], self._lib[corner]
-
-    def plan(self, corner: str, cell: str) -> CellPlan:
-        found = [p for p in self.measured[corner].plans if p.cell == cell]
-        if not found:
-            raise NotApplicable(f"{cell} not measured at {corner}")
-        return found[0]
-
-    def _failing(self, corner: str, cell: str, text: str) -> set:
+    def _failing(self, corner: str, cell: str, text: str) -> tuple[set, list]:
         rows = self.measured[corner].judge_cell(cell, text)
         return {(r.entry, r.where, r.point) for r in rows if not r.ok}, rows
 
     def baseline(self, corner: str, cell: str) -> set:
         if (corner, cell) not in self._base:
-            text, lib = self.source(corner)
+            text, lib = committed(Path(self.measured[corner].path))
             self._base[(corner, cell)] = self._failing(corner, cell, liberty.cell_library(text, lib, cell))[0]
         return self._base[(corner, cell)]
 
@@ -201,7 +202,7 @@ def value_edit(text: str, cell: Group, where: tuple, entry: str, point: tuple, v
     a = _values(g, entry)
     rows = [[x.strip() for x in r.split(",")] for r in a.values]     # every other number as written
     rows[point[0]][point[1]] = f"{value:.6g}"
-    return [(*a.span, ", \\\n            ".join('"' + ", ".join(r) + '"' for r in rows))]
+    return [(*a.span, _rows_text(rows))]
 
 
 # One entry per limit kind, planted just past its limit (a damage) and just inside it (a control),
@@ -225,8 +226,7 @@ def planted_copy(measured, case: tuple, side: int, k: float) -> tuple[str, str]:
     from siloop.verify.libcheck.judge import LIMITS, floor, label
     cell, corner, entry, where, point = case
     m = measured[corner]
-    text = m.path.read_text()
-    lib = liberty.parse(text)
+    text, lib = committed(Path(m.path))
     rows = [r for r in m.judge_cell(cell, liberty.cell_library(text, lib, cell))
             if r.entry == entry and r.where == where and r.point == point]
     cp = next(p for p in m.plans if p.cell == cell)

@@ -69,7 +69,7 @@ def _settled(w: dict, out: str, at: float, rail: float, vdd: float, a: float) ->
 
 
 def point(dut: Dut, pin: str, out: str, side: dict[str, int], start: int, slew: float, load: float,
-          work: Path, extra_loads: dict[str, float] | None = None) -> dict[str, float]:
+          work: Path) -> dict[str, float]:
     """Both edges of ``pin`` at (``slew``, ``load``) s / F: {edge 'rise'/'fall' of the *input*:
     {'delay', 'transition', 'energy', 'out' (+1 output rose / -1 fell), 'charge'}}."""
     c, vdd = dut.conv, dut.vdd
@@ -82,7 +82,7 @@ def point(dut: Dut, pin: str, out: str, side: dict[str, int], start: int, slew: 
         deck = Deck(dut.cell, dut.netlist, list(dut.ports), dut.corner, vdd, c.temp)
         deck.drives = {p: f"DC {v * vdd:g}" for p, v in side.items()}
         deck.drives[pin] = pwl([(0, lo), (T0, lo), (T0 + ramp, hi), (t1, hi), (t1 + ramp, lo), (stop, lo)])
-        deck.loads = {out: load, **(extra_loads or {})}
+        deck.loads = {out: load}
         vecs = [f"v({node(pin)})", f"v({node(out)})", "i(vvdd)", "i(vvss)", f"i(v{pin.lower()})"]
         w = run_transient(deck.transient(stop, step_for(ramp), vecs), work)
         t, vin, vout = w["time"], w[f"v({node(pin)})"], w[f"v({node(out)})"]

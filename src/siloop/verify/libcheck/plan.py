@@ -25,8 +25,6 @@ from siloop.errors import SiloopError
 from . import logic
 from .liberty import Group, floats
 
-KINDS = ("flipflop", "tristate", "combinational", "constant", "nopins")
-
 
 @dataclass(frozen=True)
 class Probe:

@@ -38,7 +38,7 @@ def enable_point(dut: Dut, en_pin: str, out: str, sides: dict[int, dict[str, int
     on, off = en_level * vdd, (1 - en_level) * vdd
     data = sorted({p for s in sides.values() for p in s})
     # phases per output edge: from the driven level ``v0`` release, set the data for 1 - v0, enable
-    t, en_w, data_w, marks = 0.0, [(0.0, on)], {p: [(0.0, sides[0][p] * vdd)] for p in data}, []
+    en_w, data_w, marks = [(0.0, on)], {p: [(0.0, sides[0][p] * vdd)] for p in data}, []
     t = T0
     for v0 in (0, 1):
         v1 = 1 - v0
