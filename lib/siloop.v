@@ -10,8 +10,8 @@ module sl_and2_1 (X, A, B);
   assign X = A & B;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => X) = (0.156, 0.132);
-    (B => X) = (0.159, 0.137);
+    (A => X) = (0.162, 0.137);
+    (B => X) = (0.166, 0.143);
   endspecify
 endmodule
 `endcelldefine
@@ -25,7 +25,7 @@ module sl_buf_2 (X, A);
   assign X = A;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => X) = (0.145, 0.140);
+    (A => X) = (0.150, 0.146);
   endspecify
 endmodule
 `endcelldefine
@@ -39,7 +39,7 @@ module sl_buf_4 (X, A);
   assign X = A;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => X) = (0.166, 0.168);
+    (A => X) = (0.172, 0.175);
   endspecify
 endmodule
 `endcelldefine
@@ -66,7 +66,7 @@ module sl_dff_1 (Q, D, CLK);
   always @(CLK) if (CLK === 1'bx && state !== D) state <= 1'bx;
   always @(notifier) state <= 1'bx;
   specify
-    (posedge CLK => (Q +: D)) = (0.207, 0.279);
+    (posedge CLK => (Q +: D)) = (0.222, 0.295);
     $setuphold(posedge CLK, D, 0, 0, notifier);
   endspecify
 endmodule
@@ -84,7 +84,7 @@ module sl_dff_2 (Q, D, CLK);
   always @(CLK) if (CLK === 1'bx && state !== D) state <= 1'bx;
   always @(notifier) state <= 1'bx;
   specify
-    (posedge CLK => (Q +: D)) = (0.221, 0.299);
+    (posedge CLK => (Q +: D)) = (0.237, 0.316);
     $setuphold(posedge CLK, D, 0, 0, notifier);
   endspecify
 endmodule
@@ -99,8 +99,8 @@ module sl_ebuf_2 (Z, A, E);
   assign Z = E ? (A) : 1'bz;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Z) = (0.239, 0.199);
-    (E => Z) = (0.207, 0.148);
+    (A => Z) = (0.242, 0.203);
+    (E => Z) = (0.210, 0.148);
   endspecify
 endmodule
 `endcelldefine
@@ -114,8 +114,8 @@ module sl_ebuf_4 (Z, A, E);
   assign Z = E ? (A) : 1'bz;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Z) = (0.264, 0.229);
-    (E => Z) = (0.224, 0.150);
+    (A => Z) = (0.268, 0.234);
+    (E => Z) = (0.228, 0.149);
   endspecify
 endmodule
 `endcelldefine
@@ -129,8 +129,8 @@ module sl_ebuf_8 (Z, A, E);
   assign Z = E ? (A) : 1'bz;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Z) = (0.265, 0.225);
-    (E => Z) = (0.245, 0.150);
+    (A => Z) = (0.267, 0.228);
+    (E => Z) = (0.249, 0.150);
   endspecify
 endmodule
 `endcelldefine
@@ -144,8 +144,8 @@ module sl_einv_2 (Z, A, E);
   assign Z = E ? (~A) : 1'bz;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Z) = (0.205, 0.161);
-    (E => Z) = (0.216, 0.153);
+    (A => Z) = (0.202, 0.158);
+    (E => Z) = (0.217, 0.151);
   endspecify
 endmodule
 `endcelldefine
@@ -159,8 +159,8 @@ module sl_einv_4 (Z, A, E);
   assign Z = E ? (~A) : 1'bz;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Z) = (0.203, 0.158);
-    (E => Z) = (0.226, 0.151);
+    (A => Z) = (0.201, 0.156);
+    (E => Z) = (0.228, 0.149);
   endspecify
 endmodule
 `endcelldefine
@@ -204,7 +204,7 @@ module sl_inv_1 (Y, A);
   assign Y = ~A;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Y) = (0.119, 0.106);
+    (A => Y) = (0.117, 0.105);
   endspecify
 endmodule
 `endcelldefine
@@ -218,7 +218,7 @@ module sl_inv_2 (Y, A);
   assign Y = ~A;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Y) = (0.116, 0.104);
+    (A => Y) = (0.115, 0.103);
   endspecify
 endmodule
 `endcelldefine
@@ -232,7 +232,7 @@ module sl_inv_4 (Y, A);
   assign Y = ~A;
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Y) = (0.116, 0.104);
+    (A => Y) = (0.115, 0.103);
   endspecify
 endmodule
 `endcelldefine
@@ -246,9 +246,9 @@ module sl_mux2_1 (X, A0, A1, S);
   assign X = (A0 & ~S) | (A1 & S);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A0 => X) = (0.187, 0.198);
-    (A1 => X) = (0.185, 0.199);
-    (S => X) = (0.212, 0.222);
+    (A0 => X) = (0.195, 0.206);
+    (A1 => X) = (0.190, 0.208);
+    (S => X) = (0.231, 0.244);
   endspecify
 endmodule
 `endcelldefine
@@ -262,9 +262,9 @@ module sl_mux2_2 (X, A0, A1, S);
   assign X = (A0 & ~S) | (A1 & S);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A0 => X) = (0.202, 0.221);
-    (A1 => X) = (0.200, 0.222);
-    (S => X) = (0.225, 0.244);
+    (A0 => X) = (0.209, 0.229);
+    (A1 => X) = (0.206, 0.231);
+    (S => X) = (0.241, 0.262);
   endspecify
 endmodule
 `endcelldefine
@@ -278,9 +278,9 @@ module sl_mux2_4 (X, A0, A1, S);
   assign X = (A0 & ~S) | (A1 & S);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A0 => X) = (0.235, 0.268);
-    (A1 => X) = (0.233, 0.269);
-    (S => X) = (0.257, 0.290);
+    (A0 => X) = (0.244, 0.277);
+    (A1 => X) = (0.241, 0.280);
+    (S => X) = (0.274, 0.309);
   endspecify
 endmodule
 `endcelldefine
@@ -294,12 +294,12 @@ module sl_mux4_1 (X, A0, A1, A2, A3, S0, S1);
   assign X = (A0 & ~S0 & ~S1) | (A1 & S0 & ~S1) | (A2 & ~S0 & S1) | (A3 & S0 & S1);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A0 => X) = (0.288, 0.243);
-    (A1 => X) = (0.286, 0.244);
-    (A2 => X) = (0.304, 0.250);
-    (A3 => X) = (0.302, 0.251);
-    (S0 => X) = (0.343, 0.289);
-    (S1 => X) = (0.252, 0.203);
+    (A0 => X) = (0.295, 0.251);
+    (A1 => X) = (0.292, 0.252);
+    (A2 => X) = (0.309, 0.257);
+    (A3 => X) = (0.307, 0.259);
+    (S0 => X) = (0.356, 0.303);
+    (S1 => X) = (0.252, 0.207);
   endspecify
 endmodule
 `endcelldefine
@@ -313,8 +313,8 @@ module sl_nor2_1 (Y, A, B);
   assign Y = ~(A | B);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Y) = (0.203, 0.111);
-    (B => Y) = (0.202, 0.109);
+    (A => Y) = (0.199, 0.110);
+    (B => Y) = (0.197, 0.107);
   endspecify
 endmodule
 `endcelldefine
@@ -328,9 +328,9 @@ module sl_nor3_1 (Y, A, B, C);
   assign Y = ~(A | B | C);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Y) = (0.293, 0.113);
-    (B => Y) = (0.292, 0.112);
-    (C => Y) = (0.287, 0.110);
+    (A => Y) = (0.288, 0.112);
+    (B => Y) = (0.287, 0.110);
+    (C => Y) = (0.282, 0.109);
   endspecify
 endmodule
 `endcelldefine
@@ -344,10 +344,10 @@ module sl_nor4_1 (Y, A, B, C, D);
   assign Y = ~(A | B | C | D);
   // delays (ns) from lib/siloop_typ.lib
   specify
-    (A => Y) = (0.394, 0.116);
-    (B => Y) = (0.392, 0.115);
-    (C => Y) = (0.385, 0.113);
-    (D => Y) = (0.374, 0.111);
+    (A => Y) = (0.387, 0.115);
+    (B => Y) = (0.386, 0.114);
+    (C => Y) = (0.379, 0.112);
+    (D => Y) = (0.368, 0.110);
   endspecify
 endmodule
 `endcelldefine

@@ -108,7 +108,8 @@ def test_liberty_damages_caught_by_the_bench(outcomes, damage):
     arc; the set-up for hold on the flip-flops, the enable/disable swap on the tristate cells) and
     the independent bench failed the copy, naming the entry the damage aims at where it names one;
     no other check judged the copy."""
-    kinds = {"liberty_setup_for_hold": ("sl_dff_",), "liberty_enable_disable_swapped": ("sl_ebuf_", "sl_einv_")}
+    kinds = {"liberty_setup_for_hold": ("sl_dff_",), "liberty_enable_disable_swapped": ("sl_ebuf_", "sl_einv_"),
+             **libdamage.CELLS}
     no_arc = ("sl_fill_", "sl_decap_", "sl_tie")
     want = {n for n in catalogue() if not n.startswith(no_arc) and n.startswith(kinds.get(damage, ("sl_",)))}
     mine = [o for o in outcomes if o.damage == damage]

@@ -32,7 +32,10 @@ from siloop.errors import SiloopError
 from siloop.charlib import agree, provenance
 from siloop.charlib.agree import numbers
 from siloop.charlib import run as librun
+from siloop.charlib import seqchar
 from siloop.charlib.corners import parse_corners
+from siloop.charlib.ours import CONSTRAINT_SLEWS
+from siloop.charlib.thresholds import from_kit
 from siloop.views.specify import POINT
 from siloop.tools import require
 from siloop.unmet import gate
@@ -138,6 +141,7 @@ BEFORE = Path(__file__).parent / "cases" / "engine_0841c41"
 BEFORE_TABLES = [("typ", ("sl_nor2_1", "sl_mux2_1", "sl_ebuf_2", "sl_dff_1", "sl_inv_4", "sl_buf_4")),
                  ("slow", ("sl_nor2_1", "sl_mux2_1", "sl_ebuf_2"))]
 ENERGY = ("rise_power", "fall_power")
+CSLEWS = [s * 1e9 for s in CONSTRAINT_SLEWS]     # the constraint tables' index (ns)
 
 
 def _fresh_group(fresh, corner: str, cell: str):
@@ -145,26 +149,73 @@ def _fresh_group(fresh, corner: str, cell: str):
     return lib.get_group("cell", cell)
 
 
+NEW_SINCE = ("mpw_constraint_template", "passive_energy_template", "(scalar)")   # issue 20's entries
+CONSTRAINT = re.compile(r"/(rise|fall)_constraint\(constraint_template\)#0/values$")
+
+
+def _lattice_step(slews: list[float], i: int, j: int) -> float:
+    """The finest step (ns) of the earlier engine's offset lattice at constraint point (i, j):
+    its bracket is (-span, span + 0.5 ns), span = the two ramps + 0.5 ns, over 7^3 steps."""
+    thr = from_kit()
+    span = thr.ramp(slews[i] * 1e-9) + thr.ramp(slews[j] * 1e-9) + 0.5e-9
+    return (2 * span + 0.5e-9) / seqchar._Lattice(0.0, 1.0, seqchar.ROUNDS).n * 1e9
+
+
+def _before_problems(old_group, new_group, cell: str, energies: bool) -> list[str]:
+    """``new_group`` against the earlier engine's ``old_group`` (agree.py's tolerances), with what
+    issue 20 changed on purpose: the flip-flop's clock pin energies and min_pulse_width are new
+    (present now, absent before); setup and hold were the first passing point of the earlier
+    lattice and are now the criterion's limit to seqchar.RESOLUTION, so each must lie in (that
+    point less one lattice step, that point + RESOLUTION]; a flip-flop's leakage was read after
+    2 us of the trapezoidal rule and is now settled (tests/test_seqchar.py holds it to the DC
+    operating point), so it is not compared."""
+    a, b = numbers(old_group), numbers(new_group)
+    problems = [f"{cell}: {k} missing now" for k in sorted(set(a) - set(b))]
+    if old_group.get_groups("ff") and not any(t in k for k in set(b) - set(a) for t in NEW_SINCE[:2]):
+        problems.append(f"{cell}: no clock pin energy or min_pulse_width table now")
+    problems += [f"{cell}: {k} new" for k in sorted(set(b) - set(a)) if not any(t in k for t in NEW_SINCE)]
+    ff = old_group.get_groups("ff")
+    res = seqchar.RESOLUTION * 1e9
+    for k in sorted(set(a) & set(b)):
+        kind = agree.table_kind(k)
+        if not energies and kind in ENERGY or ff and "leakage" in k:
+            continue
+        if a[k].shape != b[k].shape:
+            problems.append(f"{cell} {k}: shape {a[k].shape} vs {b[k].shape}")
+            continue
+        if CONSTRAINT.search(k):
+            for (i, j), o in np.ndenumerate(a[k]):
+                n, step = b[k][i, j], _lattice_step(CSLEWS, i, j)
+                if not (o - step - 1e-6 < n <= o + res + 1e-6):
+                    problems.append(f"{cell} {k} ({i},{j}): {n:.6g} ns, not in ({o - step:.6g}, {o + res:.6g}]")
+            continue
+        w = agree.worst(a[k], b[k], kind)
+        if w > 1:
+            problems.append(f"{cell} {k}: {w:.2f} x its tolerance (old {a[k].ravel()[:4]}, new {b[k].ravel()[:4]})")
+    return problems
+
+
 @pytest.mark.parametrize("corner, cells", BEFORE_TABLES)
 def test_engine_gives_the_tables_of_the_engine_before(fresh, corner, cells):
     """Every table, energies too, of the engine before issue 17 with the same measure of the
-    quiescent current: within 1 % or 2 ps."""
+    quiescent current: within 1 % or 2 ps (setup/hold and a flip-flop's leakage as
+    ``_before_problems`` says)."""
     old = parse_liberty((BEFORE / "quiet" / f"siloop_{corner}.lib").read_text())
     problems = []
     for cell in cells:
-        problems += agree.compare(old.get_group("cell", cell), _fresh_group(fresh, corner, cell), cell)[0]
+        problems += _before_problems(old.get_group("cell", cell), _fresh_group(fresh, corner, cell), cell, True)
     assert not problems, "; ".join(problems[:8])
 
 
 @pytest.mark.parametrize("corner, cells", BEFORE_TABLES)
 def test_engine_gives_the_committed_tables_of_the_engine_before(fresh, corner, cells):
-    """Delays, transitions, setup/hold, pin capacitances and leakage as 0841c41 committed them,
-    within 1 % or 2 ps (its energies differ by its one-sample quiescent current: see README.md)."""
+    """Delays, transitions, setup/hold, pin capacitances and leakage as 0841c41 gave them,
+    within 1 % or 2 ps (its energies differ by its one-sample quiescent current: see README.md;
+    setup/hold and a flip-flop's leakage as ``_before_problems`` says)."""
     old = parse_liberty((BEFORE / "first" / f"siloop_{corner}.lib").read_text())
     problems = []
     for cell in cells:
-        found, _ = agree.compare(old.get_group("cell", cell), _fresh_group(fresh, corner, cell), cell)
-        problems += [p for p in found if not any(f"/{e}(" in p for e in ENERGY)]
+        problems += _before_problems(old.get_group("cell", cell), _fresh_group(fresh, corner, cell), cell, False)
     assert not problems, "; ".join(problems[:8])
 
 
@@ -236,6 +287,40 @@ def test_flipflop_clock_power_and_pulse_width(parsed):
          measured=f"{power} of {n} groups", rel=0)
     gate("min_pulse_width on CLK of sl_dff_1/2, typ/slow/fast", met=pulse == n, measured=f"{pulse} of {n} groups",
          rel=0)
+
+
+FF_NETLIST = """module top (input clk, input d, output q);
+  {cell} f (.CLK(clk), .D(d), .Q(q));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("cell", [n for n, s in catalogue().items() if s.kind == "seq"])
+@pytest.mark.parametrize("d", [0, 1])
+def test_power_analysis_charges_every_clock_edge(libs, parsed, cell, d, tmp_path):
+    """OpenSTA's report_power on one flip-flop clocked at 250 MHz with D held at ``d`` (so Q
+    too): its internal power is the clock pin's entry for that state, both edges at the ideal
+    clock's slew (the table's first index) times the frequency, within 5 %. Without the clock
+    pin's groups a block's power analysis saw almost none of it (issue 20: 8.2e-5 W on our cells
+    against 7.4e-4 W on the kit's in a routed block)."""
+    require("sta")
+    g = parsed["typ"].get_group("cell", cell)
+    pin = g.get_group("pin", "CLK")
+    when = "D&Q" if d else "!D&!Q"
+    grp = next(p for p in pin.get_groups("internal_power") if str(p["when"]).strip('"') == when)
+    e = sum(float(grp.get_groups(k)[0].get_array("values")[0][0]) for k in ("rise_power", "fall_power"))
+    want = e * 1e-12 * 250e6
+    (tmp_path / "top.v").write_text(FF_NETLIST.format(cell=cell))
+    (tmp_path / "p.tcl").write_text(
+        f"read_liberty {libs['typ']}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+        "create_clock -name clk -period 4 [get_ports clk]\nset_input_delay 0.8 -clock clk [get_ports d]\n"
+        f"set_power_activity -input_ports d -activity 0 -duty {d}\n"
+        "report_power -instances [get_cells f] -digits 6\n")
+    r = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / "p.tcl")], capture_output=True, text=True,
+                       timeout=120)
+    m = re.search(r"^\s*([-\d.e+]+)\s+[-\d.e+]+\s+[-\d.e+]+\s+[-\d.e+]+\s+f$", r.stdout, re.M)
+    assert m, r.stdout + r.stderr
+    assert float(m.group(1)) == pytest.approx(want, rel=0.05), (cell, d, float(m.group(1)), want)
 
 
 def test_operating_conditions(parsed):

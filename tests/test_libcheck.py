@@ -1,6 +1,8 @@
 """The independent Liberty bench (verify/libcheck; SPEC.md CI contract 6) on the committed typ and
 slow Liberty files: one arc of every cell at the two ends of its table, every entry type of each
-cell kind, and the facts (function, three_state, ff, timing_sense, timing_type) by simulation.
+cell kind (a flip-flop's clock-pin energy per (D, Q) state, data-pin energy per clock level and
+minimum pulse widths among them), and the facts (function, three_state, ff, timing_sense,
+timing_type, a clock pin's 0 where Q's arc carries the energy) by simulation.
 
 The bench measures in the sign-off's thread (tests/conftest.py, ``signoff.libcheck``). Here:
 - every catalogue cell is planned and judged, each kind with every entry type it has;
@@ -27,7 +29,7 @@ from siloop.damage import liberty as libdamage
 from siloop.errors import SiloopError
 from siloop.reportcmp import differences
 from siloop.unmet import gate
-from siloop.verify.libcheck import command, judge as J, liberty
+from siloop.verify.libcheck import command, judge as J, liberty, logic
 from siloop.verify.libcheck.plan import Probe
 
 pytestmark = pytest.mark.slow
@@ -35,7 +37,10 @@ CORNERS = ("typ", "slow")
 REPORT = Path(__file__).resolve().parents[1] / "docs" / "reports" / "libcheck.md"
 PACKAGE = Path(J.__file__).parent
 
-# every entry type a cell kind has, each judged on every cell of that kind
+# every entry type a cell kind has, each judged on every cell of that kind (``types``: the entry's
+# name, and for a flip-flop's pin energies and pulse widths also where it stands)
+FF_PINS = {"rise_power @ internal_power CLK", "fall_power @ internal_power CLK", "rise_power @ internal_power D",
+           "fall_power @ internal_power D", "rise_constraint @ min_pulse_width", "fall_constraint @ min_pulse_width"}
 ENTRIES = {
     "combinational": {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
                       "rise_capacitance", "fall_capacitance", "rise_capacitance_range", "fall_capacitance_range",
@@ -43,11 +48,22 @@ ENTRIES = {
     "flipflop": {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
                  "rise_capacitance", "fall_capacitance", "rise_capacitance_range", "fall_capacitance_range",
                  "leakage_power", "cell_leakage_power", "function", "ff", "timing_sense", "timing_type",
-                 "rise_constraint", "fall_constraint"},
+                 "rise_constraint", "fall_constraint"} | FF_PINS,
     "constant": {"function", "cell_leakage_power"},
     "nopins": {"cell_leakage_power"},
 }
 ENTRIES["tristate"] = ENTRIES["combinational"] | {"three_state"}
+
+
+def types(r: J.Row) -> set[str]:
+    """A row's entry types: its entry, and ``<entry> @ internal_power <pin>`` for a pin's own energy
+    (no related pin), ``<entry> @ min_pulse_width`` for a pulse width."""
+    out = {r.entry}
+    if r.where.startswith("internal_power") and " when " in r.where and "<-" not in r.where:
+        out.add(f"{r.entry} @ {r.where.split(' when')[0]}")
+    if "min_pulse_width" in r.where:
+        out.add(f"{r.entry} @ min_pulse_width")
+    return out
 
 
 @pytest.fixture(scope="module")
@@ -70,11 +86,15 @@ def test_every_cell_and_every_entry_type_of_its_kind(measured, judged):
         plans = {p.cell: p for p in measured[corner].plans}
         assert set(plans) == set(catalogue()), corner
         for cell, p in plans.items():
-            have = {r.entry for r in judged[corner] if r.cell == cell}
+            have = set().union(*(types(r) for r in judged[corner] if r.cell == cell))
             assert ENTRIES[p.kind] <= have, (corner, cell, p.kind, ENTRIES[p.kind] - have)
+            if p.kind == "flipflop":                 # every (D, Q) state of the clock pin; 0 where Q moves
+                rows = [r for r in judged[corner] if r.cell == cell and r.where.startswith("internal_power CLK when")]
+                assert {r.where.split("when ")[1] for r in rows} == {"!D&!Q", "!D&Q", "D&!Q", "D&Q"}, (cell, rows)
+                assert {r.where.split("when ")[1] for r in rows if r.fact} == {"!D&Q", "D&!Q"}, (cell, rows)
             if p.kind == "tristate":                 # the enable and the disable arc both
-                types = {r.where.split()[-1] for r in judged[corner] if r.cell == cell and r.entry == "cell_rise"}
-                assert {"three_state_enable", "three_state_disable", "combinational"} <= types, (cell, types)
+                ttypes = {r.where.split()[-1] for r in judged[corner] if r.cell == cell and r.entry == "cell_rise"}
+                assert {"three_state_enable", "three_state_disable", "combinational"} <= ttypes, (cell, ttypes)
     muxes = [r for r in judged["typ"] if r.cell.startswith("sl_mux") and r.entry == "rise_power"]
     assert muxes and all(" when " in r.where for r in muxes), "a multiplexer's power per state"
 
@@ -145,6 +165,16 @@ def test_garbled_or_missing_input_fails(measured, judged):
     cut = one[:a.span[0]] + '"0.1"' + one[a.span[1]:]
     bad = [r for r in m.judge_cell("sl_inv_1", cut) if not r.ok]
     assert bad and {r.entry for r in bad} == {"cell_fall"} and all(r.why for r in bad), bad
+    # a flip-flop's clock-pin group left out: its rows fail, naming the state; the others stand
+    dff = liberty.cell_library(text, lib, "sl_dff_1")
+    g = [g for g in liberty.parse(dff).one("cell").one("pin", "CLK").sub("internal_power")
+         if g.value("when") and logic.holds_only_in(g.value("when"), {"D": 0, "Q": 0})]
+    assert len(g) == 1, "sl_dff_1's CLK internal_power when !D&!Q"
+    base = {(r.entry, r.where, r.point) for r in m.judge_cell("sl_dff_1", dff) if not r.ok}
+    rows = m.judge_cell("sl_dff_1", dff[:g[0].span[0]] + dff[g[0].span[1]:])
+    lost = [r for r in rows if not r.ok and (r.entry, r.where, r.point) not in base]
+    assert {r.where for r in lost} == {"internal_power CLK when !D&!Q"} and len(lost) == 4, lost
+    assert all("0 internal_power groups of pin CLK when !D&!Q" in r.why for r in lost), lost
     # a measurement missing: the rows that read it fail
     results = dict(m.results)
     results["sl_inv_1"] = {p: r for p, r in m.results["sl_inv_1"].items() if p.kind != "dc"}
@@ -158,10 +188,10 @@ def test_missing_tool_or_layout_is_an_error(measured, monkeypatch, tmp_path):
     m = measured["typ"]
     dut_probe = next(p for p in m.plans if p.cell == "sl_inv_1").probes[0]
     with pytest.raises(SiloopError, match="GDS not found"):
-        netlist.rc_netlist(tmp_path / "none.gds", "sl_inv_1", tmp_path)
+        netlist.c_netlist(tmp_path / "none.gds", "sl_inv_1", tmp_path)
     from siloop.verify.libcheck.bench import our_gds
     from siloop.verify.libcheck.setup import Dut
-    nl, ports = netlist.rc_netlist(our_gds("sl_inv_1"), "sl_inv_1")
+    nl, ports = netlist.c_netlist(our_gds("sl_inv_1"), "sl_inv_1")
     dut = Dut("sl_inv_1", "typ", nl, tuple(ports), m.conv)
     monkeypatch.setattr(spice.shutil, "which", lambda name: None)
     with pytest.raises(SiloopError, match="ngspice"):
@@ -175,15 +205,16 @@ def test_missing_tool_or_layout_is_an_error(measured, monkeypatch, tmp_path):
 
 def test_bench_shares_no_code_with_the_characteriser():
     """No module of the bench imports the characteriser, its ngspice runner, its netlist preparation
-    or liberty-parser (the characteriser's Liberty reader)."""
-    banned = ("siloop.charlib", "siloop.spice", "siloop.verify.simnet", "liberty")
+    (simnet, and rcmerge: its R+C netlist with every capacitor once) or liberty-parser (the
+    characteriser's Liberty reader)."""
+    banned = ("siloop.charlib", "siloop.spice", "siloop.verify.simnet", "siloop.verify.rcmerge", "liberty")
     for f in sorted(PACKAGE.glob("*.py")):
         tree = ast.parse(f.read_text())
         for node in ast.walk(tree):
             names = []
             if isinstance(node, ast.Import):
                 names = [a.name for a in node.names]
-            elif isinstance(node, ast.ImportFrom) and node.level == 0:
-                names = [node.module or ""]
+            elif isinstance(node, ast.ImportFrom) and node.level == 0:       # the module and each name from it
+                names = [node.module or ""] + [f"{node.module}.{a.name}" for a in node.names]
             for n in names:
                 assert not any(n == b or n.startswith(b + ".") for b in banned), (f.name, n)

@@ -2,8 +2,13 @@
 
 The Liberty reader (values, spans, tables, garbled texts, the committed lib/siloop_typ.lib and a
 one-cell library cut from it), the Boolean expressions, the waveform measures, the judge's limits
-(every kind just past / just inside on both sides, the 20 ps and 1 pA x VDD floors), the side
-inputs of an arc, the DC unateness and the report's worst error per entry type.
+(every kind just past / just inside on both sides, the 20 ps, 1 pA x VDD and 0.25 fJ floors), the
+side inputs of an arc, the DC unateness and the report's worst error per entry type; a
+flip-flop's pin entries (issue 20) on a hand-written Liberty (tests/cases/libcheck/ff_pins.lib):
+planned from the flip-flop, not from the file, judged at the slew measured, a missing or
+duplicated group, a garbled table, a moved index and a non-zero where Q's arc carries the energy
+each a failed row; the clock pulse's shape, the least good pulse width of both data values with
+the push-out criterion, the Liberty damages to those entries.
 """
 
 import re
@@ -156,7 +161,8 @@ def test_one_cell_library(typ):
     one = liberty.parse(one_text)
     assert [c.name for c in one.sub("cell")] == ["sl_inv_1"]
     assert one.value("time_unit") == "1ns" and one.attr("capacitive_load_unit").values == ["1", "pf"]
-    assert [g.name for g in one.sub("lu_table_template")] == ["delay_template", "constraint_template"]
+    assert [g.name for g in one.sub("lu_table_template")] == [g.name for g in lib.sub("lu_table_template")]
+    assert {"delay_template", "constraint_template"} <= {g.name for g in one.sub("lu_table_template")}
     g, g1 = lib.one("cell", "sl_inv_1"), one.one("cell")
     assert one_text[slice(*g1.span)] == text[slice(*g.span)]
     swapped = liberty.parse(liberty.cell_library(text, lib, "sl_inv_1", "cell (other) { area : 3; }"))
@@ -277,10 +283,22 @@ CONV = Conventions(time=1e-9, cap=1e-12, leakage=1e-12, delay_in=0.5, delay_out=
 
 
 def test_floors():
-    """20 ps in ns; 1 pA x 1.2 V in pW; no floor for the other kinds."""
+    """20 ps in ns; 1 pA x 1.2 V in pW; 0.25 fJ in pJ; no floor for the other kinds."""
     assert judge.floor("constraint", CONV) == pytest.approx(0.02, rel=1e-12)
     assert judge.floor("leakage", CONV) == pytest.approx(1.2, rel=1e-12)
-    assert [judge.floor(k, CONV) for k in ("delay", "transition", "capacitance", "power")] == [0.0] * 4
+    assert judge.floor("power", CONV) == pytest.approx(2.5e-4, rel=1e-12)
+    assert [judge.floor(k, CONV) for k in ("delay", "transition", "capacitance")] == [0.0] * 3
+
+
+@pytest.mark.parametrize("diff_fj,ok", [(0.249, True), (0.251, False)])
+def test_energy_floor_025fj(diff_fj, ok):
+    """A bench energy of 0.01 fJ (a flip-flop's D edge with the clock high): 0.249 fJ off passes
+    (far past 25 %, but under 0.25 fJ), 0.251 fJ off fails, above and below."""
+    allow = judge.floor("power", CONV)
+    meas = 0.01e-3                                         # pJ
+    for lib in (meas + diff_fj * 1e-3, meas - diff_fj * 1e-3):
+        got, err = judge.within("power", lib, meas, allow)
+        assert got is ok and err > LIMITS["power"][0]
 
 
 @pytest.mark.parametrize("kind", list(LIMITS))
@@ -381,7 +399,7 @@ def test_sense_dc_skips_z_rows():
 # --- report ----------------------------------------------------------------------------------
 
 MEASURED = SimpleNamespace(plans=[SimpleNamespace(cell="sl_x", kind="combinational")])
-COLS = ["cell", "kind", "arcs", "entries"] + [t for t, _ in report.TYPES] + ["facts", "verdict"]
+COLS = ["cell", "kind", "arcs", "entries"] + [t for t, *_ in report.TYPES] + ["facts", "verdict"]
 
 
 def _row(entry, err, ok=True, where="Y <- A combinational"):
@@ -461,3 +479,385 @@ def test_constraint_search_returns_the_least_passing_offset(monkeypatch, kind, e
     monkeypatch.setattr(seq, "_trial", trial)
     x = seq.constraint(None, "CLK", "D", "Q", kind, True, 0.1e-9, 0.1e-9, Path("/nonexistent"))
     assert edge <= x <= edge + seq.RESOLUTION, (x, edge)
+
+
+# --- a flip-flop's pin entries (issue 20) -----------------------------------------------------
+
+FF = Path(__file__).parent / "cases" / "libcheck" / "ff_pins.lib"
+SLEWS = (0.02, 2.5)                                    # the ends of the case's clock axes (ns)
+# the case file's numbers (pJ), typed here again: {slew: {pin: {edge: {state: value}}}}
+FILE_E = {
+    0.02: {"CLK": {"rise": {"!D&!Q": 0.0066, "D&Q": 0.0095},
+                   "fall": {"!D&!Q": 0.009, "!D&Q": 0.0243, "D&!Q": 0.0245, "D&Q": 0.0062}},
+           "D": {"rise": {"!CLK": 0.015, "CLK": 0.0001}, "fall": {"!CLK": 0.018, "CLK": 0.0005}}},
+    2.5: {"CLK": {"rise": {"!D&!Q": 0.0139, "D&Q": 0.0168},
+                  "fall": {"!D&!Q": 0.0166, "!D&Q": 0.0367, "D&!Q": 0.0321, "D&Q": 0.0139}},
+          "D": {"rise": {"!CLK": 0.021, "CLK": 0.0}, "fall": {"!CLK": 0.025, "CLK": 0.0005}}},
+}
+FILE_W = {(True, 0.02): 0.135, (True, 2.5): 0.71, (False, 0.02): 0.186, (False, 2.5): 0.505}    # ns
+
+
+def _new(r: Row) -> bool:
+    return r.where.startswith(("internal_power CLK when", "internal_power D when")) or "min_pulse_width" in r.where
+
+
+def _ff_plan():
+    return plan.plan_cell(liberty.parse(FF.read_text()), "ff1")
+
+
+def _ff_results(k: float = 1.05, q_changed=None, energy=None, width=None) -> dict:
+    """Results of the case's probes: every energy and width ``k`` x the file's (SI units); Q
+    changes on the rising clock edges with D != Q (or as ``q_changed(pin, edge, state)`` says);
+    ``energy`` / ``width`` override one value: {(slew, pin, edge, state): pJ}, {(high, slew): ns}."""
+    out = {}
+    for p in _ff_plan().probes:
+        if p.kind == "ffpower":
+            slew = p.args[-1]
+            res = {}
+            for pin, edges_ in FILE_E[slew].items():
+                res[pin] = {}
+                for edge, states in edges_.items():
+                    res[pin][edge] = {}
+                    for st, e in states.items():
+                        e = (energy or {}).get((slew, pin, edge, st), k * e)
+                        res[pin][edge][st] = {"energy": e * 1e-12, "q_changed": False, "q_swing": 0.0, "window": 2e-9}
+            for st in ("!D&Q", "D&!Q"):                # Q's arc: the rising clock edge changes Q
+                res["CLK"]["rise"][st] = {"energy": 0.027e-12, "q_changed": True, "q_swing": 1.2, "window": 2e-9}
+            if q_changed:
+                for pin in res:
+                    for edge in res[pin]:
+                        for st in res[pin][edge]:
+                            res[pin][edge][st]["q_changed"] = q_changed(pin, edge, st)
+            out[p] = res
+        elif p.kind == "pulse":
+            high, slew = p.args[3], p.args[4]
+            out[p] = {"value": (width or {}).get((high, slew), k * FILE_W[(high, slew)]) * 1e-9}
+    return {"ff1": out}
+
+
+def _ff_rows(text: str | None = None, results: dict | None = None) -> list[Row]:
+    lib = liberty.parse(FF.read_text() if text is None else text)
+    rows = judge.judge(lib, [_ff_plan()], results or _ff_results(), Conventions.read(lib))
+    return [r for r in rows if _new(r)]
+
+
+def _group(text: str, pin: str, when: str):
+    g = [g for g in liberty.parse(text).one("cell").one("pin", pin).sub("internal_power") if g.value("when") == when]
+    assert len(g) == 1
+    return g[0]
+
+
+def _bad(rows: list[Row]) -> set:
+    return {(r.entry, r.where, r.point) for r in rows if not r.ok}
+
+
+def test_ff_pin_entries_planned_from_the_flip_flop_not_the_file():
+    """The plan holds the clock pin's energy in each (D, Q) state (a fact where D != Q rises), the
+    data pin's at each clock level and the two pulse widths, each at the first and last slew of the
+    clock's axes; a copy without any of those groups is planned the same (its rows then fail)."""
+    text = FF.read_text()
+    cp = _ff_plan()
+    mine = sorted((c.entry, judge.label(c.where), c.point, c.limit) for c in cp.checks
+                  if c.where[0] == "pinpower" or "min_pulse_width" in c.where)
+    want = []
+    for st in ("!D&!Q", "!D&Q", "D&!Q", "D&Q"):
+        for i in (0, 2):
+            want.append(("fall_power", f"internal_power CLK when {st}", (i, 0), "power"))
+            if st in ("!D&!Q", "D&Q"):
+                want.append(("rise_power", f"internal_power CLK when {st}", (i, 0), "power"))
+        if st in ("!D&Q", "D&!Q"):
+            want.append(("rise_power", f"internal_power CLK when {st}", (), "fact"))
+    for lvl in ("!CLK", "CLK"):
+        for e in ("rise_power", "fall_power"):
+            want += [(e, f"internal_power D when {lvl}", (i, 0), "power") for i in (0, 2)]
+    for e in ("rise_constraint", "fall_constraint"):
+        want += [(e, "CLK <- CLK min_pulse_width", (i, 0), "constraint") for i in (0, 1)]
+    assert mine == sorted(want)
+    probes = sorted(p.args for p in cp.probes if p.kind in ("ffpower", "pulse"))
+    assert probes == sorted([("CLK", "D", "Q", 0.001, 0.02), ("CLK", "D", "Q", 0.001, 2.5),
+                             ("CLK", "D", "Q", True, 0.02), ("CLK", "D", "Q", True, 2.5),
+                             ("CLK", "D", "Q", False, 0.02), ("CLK", "D", "Q", False, 2.5)])
+    lib = liberty.parse(text)
+    cell = lib.one("cell")
+    cut = text
+    spans = [g.span for pin in ("CLK", "D") for g in cell.one("pin", pin).sub("internal_power")]
+    spans.append(plan.timing(cell, "CLK", "CLK", "min_pulse_width", None).span)
+    for a, b in sorted(spans, reverse=True):
+        cut = cut[:a] + cut[b:]
+    bare = plan.plan_cell(liberty.parse(cut), "ff1")
+    assert [(c.entry, c.where, c.point) for c in bare.checks] == [(c.entry, c.where, c.point) for c in cp.checks]
+    rows = _ff_rows(cut)
+    assert len(rows) == len(want) and not any(r.ok for r in rows) and all(r.why for r in rows)
+
+
+def test_ff_pin_entries_pass_when_measured_alike():
+    """Every new entry of the case measured 5 % above the file's: all 26 rows pass; the facts say
+    the file writes 0 and Q changes; a ``when`` written "(D * Q)" is found for the state D&Q."""
+    rows = _ff_rows()
+    assert len(rows) == 26 and all(r.ok for r in rows), [r for r in rows if not r.ok]
+    facts = [r for r in rows if r.fact]
+    assert {r.where for r in facts} == {"internal_power CLK when !D&Q", "internal_power CLK when D&!Q"}
+    assert all(r.liberty == "0" and r.measured.startswith("Q changes") for r in facts)
+    dq = [r for r in rows if r.where == "internal_power CLK when D&Q" and r.entry == "rise_power"]
+    assert [(r.point, r.liberty) for r in dq] == [("(0,0)", 0.0095), ("(2,0)", 0.0168)]
+    assert all(r.measured == pytest.approx(1.05 * r.liberty, rel=1e-9) for r in dq)
+
+
+def test_missing_clock_power_group_fails():
+    """The CLK group of !D&!Q left out: exactly its four rows fail, each saying none was found;
+    every clock group left out: all 14 clock-pin rows fail."""
+    text = FF.read_text()
+    g = _group(text, "CLK", "!D&!Q")
+    rows = _ff_rows(text[:g.span[0]] + text[g.span[1]:])
+    bad = [r for r in rows if not r.ok]
+    assert _bad(rows) == {(e, "internal_power CLK when !D&!Q", p) for e in ("rise_power", "fall_power")
+                          for p in ("(0,0)", "(2,0)")}
+    assert all("0 internal_power groups of pin CLK when !D&!Q" in r.why for r in bad)
+    cut = text
+    for w in ("(D * Q)", "D&!Q", "!D&Q", "!D&!Q"):
+        g = _group(cut, "CLK", w)
+        cut = cut[:g.span[0]] + cut[g.span[1]:]
+    rows = _ff_rows(cut)
+    assert {r.where for r in rows if not r.ok} == {f"internal_power CLK when {s}" for s in ("!D&!Q", "!D&Q", "D&!Q", "D&Q")}
+    assert sum(not r.ok for r in rows) == 14
+
+
+@pytest.mark.parametrize("when,why", [("!D&Q", "2 internal_power groups"),       # a second group of one state
+                                      ("D", "0 internal_power groups"),          # true in two states
+                                      ("!D&!Q&!CLK", "reads CLK")])              # names a pin not in the state
+def test_clock_group_found_by_a_when_true_in_its_state_alone(when, why):
+    """The !D&!Q group's ``when`` rewritten: a state named twice, a when true in more than one state
+    or one reading another pin is a failed row (the state that lost its group fails too)."""
+    text = FF.read_text()
+    a = _group(text, "CLK", "!D&!Q").attr("when")
+    rows = _ff_rows(text[:a.span[0]] + f'"{when}"' + text[a.span[1]:])
+    bad = [r for r in rows if not r.ok]
+    assert {r.where for r in bad} >= {"internal_power CLK when !D&!Q"}
+    assert any(why in r.why for r in bad), [r.why for r in bad]
+    assert all(r.where.startswith("internal_power CLK") for r in bad)
+
+
+@pytest.mark.parametrize("value,ok", [('"0"', True), ('"0.0"', True), ('"-0"', True), ('"1e-9"', False),
+                                      ('"0.001"', False), ('"-0.001"', False)])
+def test_zero_rise_where_q_changes(value, ok):
+    """The clock pin's rise_power of !D&Q is a fact: 0 (however written) passes, anything else
+    fails."""
+    text = FF.read_text()
+    a = _group(text, "CLK", "!D&Q").one("rise_power").attr("values")
+    rows = _ff_rows(text[:a.span[0]] + value + text[a.span[1]:])
+    assert _bad(rows) == (set() if ok else {("rise_power", "internal_power CLK when !D&Q", "")})
+
+
+def test_zero_rise_fails_when_the_bench_sees_q_hold():
+    """The file's 0 stands only where the bench shows Q changing: a run in which the rising edge of
+    D&!Q left Q as it was fails the fact; a D == Q edge that changed Q fails its energy rows."""
+    def moved(pin, edge, st):
+        return pin == "CLK" and edge == "rise" and st in ("!D&Q", "D&Q")    # D&!Q held, D&Q moved
+    rows = _ff_rows(results=_ff_results(q_changed=moved))
+    assert _bad(rows) == {("rise_power", "internal_power CLK when D&!Q", ""),
+                          ("rise_power", "internal_power CLK when D&Q", "(0,0)"),
+                          ("rise_power", "internal_power CLK when D&Q", "(2,0)")}
+    assert all("Q changed" in r.why for r in rows if not r.ok and r.point)
+
+
+@pytest.mark.parametrize("table,why", [
+    ('index_1 ("0.02, 0.5, 2.5"); values ("0.0066, 0.01");', "values are not 3 x 1"),    # one point short
+    ('values ("0.0066, 0.01, 0.0139");', "no index_1 of its own"),            # the index left to the template
+    ('index_1 ("0.02, 0.5, 2.5"); values ("0.0066, x, 0.0139");', "not a row of numbers"),    # garbled
+    ('index_1 ("0.03, 0.5, 2.5"); values ("0.0066, 0.01, 0.0139");', "index_1 point 0 is 0.03"),
+    ('values ("0.0066");', "no index_1"),                                     # a scalar for a table
+    ('index_1 ("0.02, 0.5, 2.5"); index_2 ("0.001"); values ("0.0066", "0.01", "0.0139");', "not a table of one variable"),
+])
+def test_garbled_clock_power_table_fails(table, why):
+    """The rise_power table of !D&!Q garbled: its rows fail saying why (a moved first index fails
+    the first point only), and no other row changes."""
+    text = FF.read_text()
+    t = _group(text, "CLK", "!D&!Q").one("rise_power")
+    body = text[t.span[0]:t.span[1]]
+    new = body[:body.index("{") + 1] + " " + table + " }"
+    rows = _ff_rows(text[:t.span[0]] + new + text[t.span[1]:])
+    bad = [r for r in rows if not r.ok]
+    pts = {"(0,0)"} if "index_1 point" in why else {"(0,0)", "(2,0)"}
+    assert _bad(rows) == {("rise_power", "internal_power CLK when !D&!Q", p) for p in pts}
+    assert all(why in r.why for r in bad), [r.why for r in bad]
+
+
+@pytest.mark.parametrize("k", [1.1, 0.9], ids=["past", "inside"])
+@pytest.mark.parametrize("side", [1, -1], ids=["above", "below"])
+def test_ff_entries_at_their_limits(k, side):
+    """The file's value ``k`` x its limit away from the bench's, above and below: a clock energy
+    (25 %), a data energy where the 0.25 fJ floor decides (file 0 at the slowest slew), a pulse
+    width (25 %, over 20 ps there) and one where 20 ps decides (file 0.05 ns) fail past the
+    limit and pass inside it; the other rows keep passing."""
+    e_clk = 0.0139 / (1 + side * k * 0.25)                # lib = meas (1 + side k 25 %)
+    e_d = 0.0 - side * k * 2.5e-4                        # lib 0 = meas + side k x 0.25 fJ
+    w_rel = 0.71 / (1 + side * k * 0.25)
+    text = FF.read_text()
+    g = plan.timing(liberty.parse(text).one("cell"), "CLK", "CLK", "min_pulse_width", None)
+    v = g.one("fall_constraint").attr("values")
+    text = text[:v.span[0]] + '"0.05, 0.505"' + text[v.span[1]:]
+    w_abs = 0.05 - side * k * 0.02
+    res = _ff_results(energy={(2.5, "CLK", "rise", "!D&!Q"): e_clk, (2.5, "D", "rise", "CLK"): e_d},
+                      width={(True, 2.5): w_rel, (False, 0.02): w_abs})
+    rows = _ff_rows(text, res)
+    targets = {("rise_power", "internal_power CLK when !D&!Q", "(2,0)"), ("rise_power", "internal_power D when CLK", "(2,0)"),
+               ("rise_constraint", "CLK <- CLK min_pulse_width", "(1,0)"),
+               ("fall_constraint", "CLK <- CLK min_pulse_width", "(0,0)")}
+    assert _bad(rows) == (targets if k > 1 else set())
+
+
+@pytest.mark.parametrize("first,ok", [("0.02000001", True), ("0.0200001", False)], ids=["inside", "past"])
+def test_index_matches_the_slew_measured(first, ok):
+    """The table's first index 5e-7 off the slew measured (0.02 ns) is that slew; 5e-6 off is
+    another point, and the first row fails naming it."""
+    text = FF.read_text()
+    i = _group(text, "CLK", "!D&!Q").one("rise_power").attr("index_1")
+    rows = _ff_rows(text[:i.span[0]] + f'"{first}, 0.5, 2.5"' + text[i.span[1]:])
+    assert _bad(rows) == (set() if ok else {("rise_power", "internal_power CLK when !D&!Q", "(0,0)")})
+
+
+def _stub_trials(monkeypatch, need: dict, ref=100e-12, slow=None):
+    """``pulsewidth._trial`` of a flip-flop that captures value v from width ``need[v]`` on (its
+    delay ``ref``, or ``slow(v, width)`` x ``ref`` if given)."""
+    from siloop.verify.libcheck import pulsewidth
+
+    def trial(dut, clk, d, q, high, slew, width, work):
+        return {v: ((width >= w), (slow(v, width) if slow else 1.0) * ref if width >= w else None)
+                for v, w in need.items()}
+    monkeypatch.setattr(pulsewidth, "_trial", trial)
+    dut = SimpleNamespace(conv=CONV, cell="stub")
+    return pulsewidth, dut
+
+
+@pytest.mark.parametrize("need", [{1: 0.2e-9, 0: 0.5e-9}, {1: 0.5e-9, 0: 0.2e-9}], ids=["1-first", "0-first"])
+@pytest.mark.parametrize("high", [True, False], ids=["high", "low"])
+def test_min_width_is_the_least_good_for_both_values(monkeypatch, need, high):
+    """A width is good only if both data values are captured: the result is the least width good
+    for both (the greater of the two least widths), in either order of the values; never the
+    lesser."""
+    pw, dut = _stub_trials(monkeypatch, need)
+    got = pw.min_width(dut, "CLK", "D", "Q", high, 0.1e-9, Path("/nonexistent"))
+    assert 0.5e-9 <= got["value"] <= 0.5e-9 + pw.RESOLUTION, got
+    assert got["ref"] == {"1": 100e-12, "0": 100e-12} and got["trials"] > 5
+
+
+@pytest.mark.parametrize("slowdown,lands", [(1.10, 0.3e-9), (1.1001, 0.4e-9)], ids=["inside", "past"])
+def test_min_width_push_out_criterion(monkeypatch, slowdown, lands):
+    """Captured from 0.3 ns on, but with a delay ``slowdown`` x the ample pulse's up to 0.4 ns: at
+    exactly 1.10 x the width 0.3 ns is good; just past it the least good width is 0.4 ns."""
+    pw, _ = _stub_trials(monkeypatch, {1: 0.3e-9, 0: 0.1e-9},
+                         slow=lambda v, w: slowdown if (v == 1 and w < 0.4e-9) else 1.0)
+    dut = SimpleNamespace(conv=CONV, cell="stub")
+    got = pw.min_width(dut, "CLK", "D", "Q", True, 0.1e-9, Path("/nonexistent"))
+    assert lands <= got["value"] <= lands + pw.RESOLUTION, got
+
+
+def test_min_width_without_a_bracket_raises(monkeypatch):
+    """A flip-flop that captures even a 4 ps pulse, or not with the ample one, is an error."""
+    pw, dut = _stub_trials(monkeypatch, {1: 0.0, 0: 0.0})
+    with pytest.raises(SiloopError, match="still captures: no bracket"):
+        pw.min_width(dut, "CLK", "D", "Q", True, 0.1e-9, Path("/nonexistent"))
+    pw, dut = _stub_trials(monkeypatch, {1: 1.0, 0: 0.0})
+    with pytest.raises(SiloopError, match="no capture of 1"):
+        pw.min_width(dut, "CLK", "D", "Q", False, 0.1e-9, Path("/nonexistent"))
+
+
+@pytest.mark.parametrize("high", [True, False], ids=["high", "low"])
+@pytest.mark.parametrize("width", [0.05e-9, 0.999e-9, 1.0e-9, 1.5e-9])
+def test_pulse_points(high, width):
+    """The pulse's two 50 % crossings are ``width`` apart; both edges run at VDD per 0-100 % ramp
+    (1 ns); under the ramp the pulse is a triangle short of the other rail, from it a flat top."""
+    from siloop.verify.libcheck import pulsewidth
+    pts = pulsewidth.pulse_points(0.2e-9, 1e-9, width, 0.5, 1.2, high)
+    t = np.linspace(0, 4e-9, 400001)
+    v = np.interp(t, [p[0] for p in pts], [p[1] for p in pts])
+    a = waves.cross(t, v, 0.6, high)
+    b = waves.cross(t, v, 0.6, not high, a)
+    assert b - a == pytest.approx(width, abs=1e-14)
+    slopes = {round(abs(p1[1] - p0[1]) / (p1[0] - p0[0]) * 1e-9, 9) for p0, p1 in zip(pts, pts[1:]) if p1[1] != p0[1]}
+    assert slopes == {1.2}
+    far = max(abs(p[1] - pts[0][1]) for p in pts)
+    assert (far == pytest.approx(1.2)) is (width >= 1e-9) and far < 1.2 + 1e-12
+    with pytest.raises(SiloopError, match="positive"):
+        pulsewidth.pulse_points(0.0, 1e-9, 0.0, 0.5, 1.2, high)
+
+
+@pytest.mark.parametrize("damage,fails", [
+    ("liberty_clock_power_doubled", "clock"), ("liberty_clock_power_halved", "clock"),
+    ("liberty_pulse_width_doubled", "pulse"), ("liberty_pulse_width_halved", "pulse")])
+def test_ff_liberty_damages(damage, fails):
+    """Each damage to the new entries fails exactly the rows it edits: every clock-pin energy
+    (not the facts: 0 doubled is 0) or every pulse width; the data pin's rows pass."""
+    from siloop.damage import liberty as libdamage
+    text = FF.read_text()
+    lib = liberty.parse(text)
+    what, changes = libdamage.edits(damage, text, lib.one("cell", "ff1"), _ff_plan())
+    rows = _ff_rows(libdamage.apply(text, lib, "ff1", changes))
+    bad = [r for r in rows if not r.ok]
+    if fails == "clock":
+        assert {r.where.split(" when")[0] for r in bad} == {"internal_power CLK"} and len(bad) == 12
+        assert not any(r.fact for r in bad)
+    else:
+        assert {r.where for r in bad} == {"CLK <- CLK min_pulse_width"} and len(bad) == 4
+    assert libdamage.EXPECT[damage] in {r.entry for r in bad}
+    assert libdamage.damages_for("typ", "flipflop", "sl_dff_1").count(damage) == 1
+    assert damage not in libdamage.damages_for("typ", "flipflop", "sl_dff_2")
+    assert damage not in libdamage.damages_for("typ", "combinational", "sl_inv_1")
+
+
+@pytest.mark.parametrize("entry,where,point,at", [
+    ("rise_power", ("pinpower", "CLK", (("D", 1), ("Q", 1))), (1, 0), 1),    # one row of three
+    ("fall_constraint", ("timing", "CLK", "CLK", "min_pulse_width", None), (1, 0), 1),
+    ("rise_constraint", ("timing", "D", "CLK", "setup_rising", None), (1, 0), None)])    # two rows of two
+def test_value_edit_sets_one_point(entry, where, point, at):
+    """``value_edit`` sets exactly the point named, in a table of one variable (one row) or of two."""
+    from siloop.damage import liberty as libdamage
+    text = FF.read_text()
+    lib = liberty.parse(text)
+    cell = lib.one("cell")
+    before = liberty.table(judge.group_of(cell, where).one(entry))[2]
+    (a, b, new), = libdamage.value_edit(text, cell, where, entry, point, 9.5)
+    after = liberty.table(judge.group_of(liberty.parse(text[:a] + new + text[b:]).one("cell"), where).one(entry))[2]
+    want = [row[:] for row in before]
+    want[point[0]][point[1]] = 9.5
+    assert after == want
+
+
+def test_state_terms():
+    """A state's product term in its pins' order; a when holds in one state alone or not."""
+    assert logic.term({"D": 0, "Q": 1}) == "!D&Q" and logic.term({"CLK": 1}) == "CLK"
+    assert logic.holds_only_in("(D * !Q)", {"D": 1, "Q": 0})
+    assert not logic.holds_only_in("D", {"D": 1, "Q": 0})
+    assert not logic.holds_only_in("D&!Q", {"D": 0, "Q": 0})
+    with pytest.raises(SiloopError, match="reads CLK"):
+        logic.holds_only_in("D&CLK", {"D": 1, "Q": 0})
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["small-first", "large-first"])
+def test_pulse_width_column_apart_from_setup_hold(order):
+    """A setup error (5 %) and two pulse-width errors (12 %, 3 %) in either order: setup/hold shows
+    5 %, pulse width 12 %; a zero-power fact row counts among the facts."""
+    rows = [_row("rise_constraint", 0.05, where="D <- CLK setup_rising")]
+    rows += [_row("rise_constraint", 0.12, where="CLK <- CLK min_pulse_width"),
+             _row("fall_constraint", 0.03, where="CLK <- CLK min_pulse_width")][::order]
+    rows.append(Row("sl_x", "rise_power", "internal_power CLK when !D&Q", "", "0", "Q changes", None, True, fact=True))
+    c = _cells(report.cell_table(MEASURED, rows)[2])
+    assert (c["setup/hold"], c["pulse width"], c["facts"], c["power"]) == ("5.0 %", "12.0 %", "1 of 1", "-")
+
+
+FAST_FIGURE = ('the fast corner benched by the independent Liberty bench (SPEC.md: "Every corner the '
+               'library ships is benched")')
+
+
+def test_every_shipped_corner_is_benched():
+    """The corners whose Liberty the library ships (charlib.corners) against the corners the bench
+    (siloop libcheck) and its Liberty damages cover; a shipped corner left out stands in
+    docs/unmet.md."""
+    from siloop.charlib.corners import CORNERS as SHIPPED
+    from siloop.damage.harness import LIB_CORNERS
+    from siloop.unmet import gate
+    from siloop.verify.libcheck.command import CORNERS as BENCHED
+    left = [c for c in SHIPPED if c not in BENCHED or c not in LIB_CORNERS]
+    assert set(BENCHED) <= set(SHIPPED) and set(LIB_CORNERS) <= set(SHIPPED)
+    gate(FAST_FIGURE, met=not left, measured=f"{' and '.join(BENCHED)} only (siloop libcheck, the damage matrix); "
+                                             f"not {', '.join(left)}", rel=None)

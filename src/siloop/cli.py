@@ -197,9 +197,10 @@ def build_parser() -> argparse.ArgumentParser:
 
     li = sub.add_parser(
         "lib", help="characterise the cells into Liberty (build/lib/siloop_<corner>.lib)",
-        description="Characterise each cell from its Magic RC extraction in ngspice (NLDM delay and "
-                    "transition, internal and leakage power, pin capacitance, setup/hold, tristate "
-                    "timing) at each corner, in parallel and cached under build/lib, and write "
+        description="Characterise each cell from its Magic R+C extraction (every capacitor once) in "
+                    "ngspice (NLDM delay and transition, internal and leakage power, pin capacitance, "
+                    "setup/hold, tristate timing; a flip-flop's clock and data pin power with Q held "
+                    "and min_pulse_width) at each corner, in parallel and cached under build/lib, and write "
                     "build/lib/siloop_<corner>.lib once every cell succeeded (`siloop publish` "
                     "copies them to lib/).")
     li.add_argument("--corner", default="typ", help="comma-separated corners: typ, slow, fast (default: %(default)s)")
@@ -212,10 +213,10 @@ def build_parser() -> argparse.ArgumentParser:
     lc = sub.add_parser(
         "libcheck", help="the committed Liberty beside an independent bench (build/reports/libcheck.md)",
         description="Simulate each cell afresh with a bench that shares no code with the characteriser "
-                    "(its own Liberty reader, decks, stimulus and measurement, on the Magic RC "
+                    "(its own Liberty reader, decks, stimulus and measurement, on Magic's C-only "
                     "extraction): one arc of every cell at the two ends of its table, its pin "
                     "capacitance, every input state's function, three_state and leakage, a flip-flop's "
-                    "clock arc, setup and hold; and the same bench on two kit cells against the kit "
+                    "clock arc, setup and hold, clock and data pin power with Q held and min_pulse_width; and the same bench on two kit cells against the kit "
                     "Liberty. Writes build/reports/libcheck.md (`siloop publish` copies it to docs/reports). "
                     "Non-zero exit if an entry of ours lies outside its limit.")
     lc.add_argument("--corner", default="typ,slow", help="comma-separated corners (default: %(default)s)")

@@ -13,6 +13,8 @@ the measures read are kept (``save``): the same solution, less to store per time
 RC netlists it gives the measures to 1e-4 and less (a mux4 arc's and a flip-flop's setup
 trials' to all 7 printed digits) at 9-16 % less CPU, so the tables and the setup/hold trials
 use it (the tests hold both to the first engine's numbers); leakage keeps the default solver.
+``gear`` integrates with Gear instead of the trapezoidal rule (a quiet cell's supply current
+rings under the latter: charlib/leakage.py).
 """
 
 from __future__ import annotations
@@ -83,13 +85,14 @@ def _pwl_vec(w: Wave) -> str:
 
 
 def deck(model: CellModel, corner: Corner, points: list[Point], title: str,
-         holds: dict[str, float] | None = None, klu: bool = False) -> str:
+         holds: dict[str, float] | None = None, klu: bool = False, gear: bool = False) -> str:
     holds = holds or {}
     vdd = corner.vdd
     lines = [f"* siloop lib: {model.name} {title} ({corner.name})",
              model_lib_line(corner.mos),
              f".include {model.netlist}",
              f".temp {corner.temp:g}",
+             *([".options method=gear"] if gear else []),
              f"{src('VDD')} {node('VDD')} 0 {vdd}",
              f"{src('VSS')} {node('VSS')} 0 0"]
     first = points[0]
@@ -122,9 +125,10 @@ def deck(model: CellModel, corner: Corner, points: list[Point], title: str,
 
 
 def simulate(model: CellModel, corner: Corner, points: list[Point], work: Path, name: str,
-             holds: dict[str, float] | None = None, klu: bool = False) -> dict[str, float | None]:
+             holds: dict[str, float] | None = None, klu: bool = False,
+             gear: bool = False) -> dict[str, float | None]:
     """Run all points in one ngspice process; returns the measures (lower-case names)."""
-    text = deck(model, corner, points, name, holds, klu)
+    text = deck(model, corner, points, name, holds, klu, gear)
     RUNS[0] += 1
     try:
         return run_ngspice(text, work, name=name)

@@ -2,8 +2,10 @@
 process pool with progress lines, assemble one result per cell x corner, cache it.
 
 A job is one table (a combinational arc, a tristate enable or disable, a flip-flop's clock->Q
-and async arcs: charlib/settle.py's two runs each), a cell's leakage, or one setup or hold
-table of one data direction (its points in order, each starting from the ones before it).
+and async arcs: charlib/settle.py's two runs each), a cell's leakage, one setup or hold
+table of one data direction (its points in order, each starting from the ones before it), a
+flip-flop's clock and data pin energies with Q held (charlib/clockpower.py), or its shortest
+clock pulse at one level (charlib/pulsewidth.py).
 The longest kinds go to the pool first, so no long job starts last. Each job reports the
 CPU-seconds of its ngspice runs.
 
@@ -37,11 +39,11 @@ from siloop.charlib.thresholds import Thresholds
 
 CACHE = BUILD / "lib" / "cache"
 # the engine modules a record depends on (the writer, reports and CLI glue are not among them)
-SIM_MODULES = ("arcs", "bench", "boolexpr", "characterise", "corners", "leakage", "measure", "model",
-               "netlist", "nldm", "seqchar", "settle", "thresholds", "tristate")
+SIM_MODULES = ("arcs", "bench", "boolexpr", "characterise", "clockpower", "corners", "leakage", "measure",
+               "model", "netlist", "nldm", "pulsewidth", "seqchar", "settle", "thresholds", "tristate")
 WORK = BUILD / "lib" / "work"
 DATA_DIRS = ("rise", "fall")
-LONGEST_FIRST = ("constraint", "clock", "enable", "arc", "disable", "leak")     # job kinds, by length
+LONGEST_FIRST = ("constraint", "pulse", "clock", "passive", "enable", "arc", "disable", "leak")  # by length
 
 
 @dataclass(frozen=True)
@@ -85,6 +87,8 @@ def _jobs(task: Task) -> list[tuple]:
         for kind in ("setup", "hold"):
             for d in DATA_DIRS:
                 jobs.append(("constraint", kind, d))
+        jobs.append(("passive",))
+        jobs += [("pulse", "active"), ("pulse", "inactive")]
     return jobs
 
 
@@ -128,6 +132,12 @@ def run_job(task: Task, job: tuple):
         from siloop.charlib import seqchar
         _, ck, d = job
         res = seqchar.constraint_table(m, c, thr, ck, d, task.cgrid, w)
+    elif kind == "passive":
+        from siloop.charlib.clockpower import passive_tables
+        res = passive_tables(m, c, thr, g, w)
+    elif kind == "pulse":
+        from siloop.charlib.pulsewidth import pulse_table
+        res = pulse_table(m, c, thr, job[1] == "active", task.cgrid, w)
     else:
         raise SiloopError(f"unknown job {kind}")
     return job, res, _child_cpu() - t0, bench.RUNS[0] - r0
@@ -145,7 +155,8 @@ def assemble(task: Task, results: list[tuple]) -> dict:
            "outputs": list(m.outputs), "functions": m.functions, "three_state": m.three_state,
            "ff": asdict(m.ff) if m.ff else None, "clock_pins": list(m.clock_pins),
            "grid": {"slews": list(task.grid.slews), "loads": list(task.grid.loads)},
-           "cgrid": list(task.cgrid), "arcs": [], "leakage": [], "constraints": {}, "pin_caps": {}}
+           "cgrid": list(task.cgrid), "arcs": [], "leakage": [], "constraints": {}, "pin_caps": {},
+           "passive_power": {}, "min_pulse_width": {}}
     charges: dict[str, dict[str, list[list[float]]]] = {p: {"rise": [], "fall": []} for p in m.inputs}
     for job, res, _, _ in results:
         kind = job[0]
@@ -172,6 +183,10 @@ def assemble(task: Task, results: list[tuple]) -> dict:
         elif kind == "constraint":
             _, ck, d = job
             rec["constraints"].setdefault(ck, {})[d] = res
+        elif kind == "passive":
+            rec["passive_power"] = res
+        elif kind == "pulse":
+            rec["min_pulse_width"][job[1]] = res
     for p in m.inputs:
         caps = {}
         for d in ("rise", "fall"):

@@ -5,7 +5,11 @@ the grid comes from the kit Liberty so that every table entry is compared at the
 index point. The kit tabulates a tristate output's loads as external load + the output pin's
 own (rise/fall) capacitance; we simulate the external part (index - that pin capacitance).
 Errors are (ours - kit) / kit per table entry; setup/hold, whose values cross zero, are
-compared in absolute picoseconds. Writes docs/reports/lib_vs_kit.md.
+compared in absolute picoseconds. A flip-flop's input-pin energies with Q held (clock_power:
+the clock's and the data pin's internal_power per state) are compared with the kit's group
+whose ``when`` holds in the same state (D, Q and the asynchronous pins inactive; the clock's
+level for the data pin); min_pulse_width high and low in absolute picoseconds. Writes
+docs/reports/lib_vs_kit.md.
 """
 
 from __future__ import annotations
@@ -107,7 +111,7 @@ def compare(rec: dict, model) -> dict[str, list[float]]:
     """{quantity: [relative errors]} (setup/hold: absolute errors in s)."""
     cell = kit_cell_group(rec["cell"])
     errs: dict[str, list[float]] = {"delay": [], "transition": [], "pin_cap": [], "internal_power": [],
-                                    "setup_hold": []}
+                                    "clock_power": [], "setup_hold": [], "min_pulse_width": []}
     from siloop.charlib.arcs import all_arcs
     sides = {(a.pin, a.out, a.ttype, a.when): a.side_dict for a in all_arcs(model)}
     for arc in rec["arcs"]:
@@ -145,7 +149,55 @@ def compare(rec: dict, model) -> dict[str, list[float]]:
                     kit = _arr(t.get_groups(f"{d}_constraint")[0], "values") * NS
                     ours = np.asarray(rec["constraints"][kind][d])
                     errs["setup_hold"] += list((ours - kit).ravel())
+    if ff:
+        errs["clock_power"] += _passive_errors(cell, rec)
+        errs["min_pulse_width"] += _mpw_errors(cell, rec)
     return errs
+
+
+def _state(when: str) -> dict[str, int]:
+    """The pin values a conjunction of our own ``when`` (``D&!Q&RESET_B``) names."""
+    return {t.lstrip("!"): 0 if t.startswith("!") else 1 for t in when.split("&")}
+
+
+def _passive_errors(cell, rec: dict) -> list[float]:
+    """Relative errors of our input-pin energies with Q held against the kit group whose ``when``
+    holds in the same state (skipped where the kit writes a scalar or has no such group)."""
+    out: list[float] = []
+    for pin, groups in rec.get("passive_power", {}).items():
+        kit_pin = cell.get_group("pin", pin)
+        kit_groups = [g for g in kit_pin.get_groups("internal_power") if not _s(g["related_pin"])]
+        for when, ent in groups.items():
+            st = _state(when)
+            match = [g for g in kit_groups if _s(g["when"]) and support(_s(g["when"])) <= set(st)
+                     and evaluate(_s(g["when"]), st) == 1]
+            if len(match) != 1:
+                continue
+            for k in ("rise_power", "fall_power"):
+                kt = match[0].get_groups(k)
+                if ent[k] is None or not kt or kt[0].get_array("index_1") is None:
+                    continue
+                kit = _arr(kt[0], "values").ravel() * PJ
+                out += _rel(ent[k], kit)
+    return out
+
+
+def _mpw_errors(cell, rec: dict) -> list[float]:
+    """Our min_pulse_width (high: the active pulse of a rising-edge flip-flop) less the kit's (s)."""
+    ff = rec["ff"]
+    clk = ff["clocked_on"].lstrip("!")
+    high, low = ("active", "inactive") if not ff["clocked_on"].startswith("!") else ("inactive", "active")
+    mpw = rec.get("min_pulse_width") or {}
+    out: list[float] = []
+    for t in cell.get_group("pin", clk).get_groups("timing"):
+        if _s(t["timing_type"]) != "min_pulse_width" or not mpw:
+            continue
+        for k, level in (("rise_constraint", high), ("fall_constraint", low)):
+            kit = _arr(t.get_groups(k)[0], "values").ravel() * NS
+            ours = np.asarray(mpw[level])
+            if kit.shape == ours.shape:
+                out += list(ours - kit)
+    return out
 
 
 def run_kit(cells=KIT_CELLS, jobs: int | None = None, quiet: bool = True) -> dict[str, dict]:
@@ -169,12 +221,14 @@ def summary(errs: list[float]) -> tuple[float, float] | None:
 
 
 def report(results: dict[str, dict]) -> str:
-    qs = ("delay", "transition", "pin_cap", "internal_power", "setup_hold")
+    qs = ("delay", "transition", "pin_cap", "internal_power", "clock_power", "setup_hold", "min_pulse_width")
+    ps = ("setup_hold", "min_pulse_width")                   # absolute, in ps
     L = ["# siloop lib vs the kit's own Liberty (typ, 1.20 V, 25 C)", "",
-         "Kit cells extracted from `sg13g2_stdcell.gds` by Magic (R and C) and characterised by "
+         "Kit cells extracted from `sg13g2_stdcell.gds` by Magic (R and C, every capacitor once) and characterised by "
          "`siloop lib`'s engine (the code path our cells take), compared entry by entry with "
          "`sg13g2_stdcell_typ_1p20V_25C.lib` at the kit's own index points. Generated by "
-         "`tests/test_lib_kit.py`; relative error |ours - kit| / |kit|, setup/hold in ps.", "",
+         "`tests/test_lib_kit.py`; relative error |ours - kit| / |kit|, setup/hold and min_pulse_width "
+         "|ours - kit| in ps.", "",
          "| cell | " + " | ".join(f"{q} median / worst" for q in qs) + " | ngspice runs |",
          "|---|" + "---|" * (len(qs) + 1)]
     allerr: dict[str, list[float]] = {q: [] for q in qs}
@@ -184,14 +238,14 @@ def report(results: dict[str, dict]) -> str:
             e = r["errors"][q]
             allerr[q] += e
             s = summary(e)
-            row.append("-" if s is None else (f"{s[0] * 1e12:.1f} / {s[1] * 1e12:.1f} ps" if q == "setup_hold"
+            row.append("-" if s is None else (f"{s[0] * 1e12:.1f} / {s[1] * 1e12:.1f} ps" if q in ps
                                               else f"{s[0] * 100:.1f} % / {s[1] * 100:.1f} %"))
         row += [str(r["record"].get("simulations", ""))]
         L.append("| " + " | ".join(row) + " |")
     row = ["**all**"]
     for q in qs:
         s = summary(allerr[q])
-        row.append("-" if s is None else (f"{s[0] * 1e12:.1f} / {s[1] * 1e12:.1f} ps" if q == "setup_hold"
+        row.append("-" if s is None else (f"{s[0] * 1e12:.1f} / {s[1] * 1e12:.1f} ps" if q in ps
                                           else f"{s[0] * 100:.1f} % / {s[1] * 100:.1f} %"))
     L.append("| " + " | ".join(row) + " | |")
     L += ["", "Aims (issue 7): delay and transition median within 5 %, pin capacitance within 5 %.",
@@ -204,21 +258,52 @@ def report(results: dict[str, dict]) -> str:
     return "\n".join(L) + "\n"
 
 
-NOTES = """## Where we differ from the kit, and why we did not tune it away
+NOTES = """## The extraction: every capacitor once (issue 20)
 
-- **Pin capacitance** is within 5 % on inv_1, nor2_1 and the flip-flop's D, but not on mux2_1
-  (A1 +33 %), ebufn_2 (A +9 %, TE_B -18..+11 %) and dfrbpq_1 (RESET_B +42 %, CLK fall +19 %).
-  `bench/lib_pincap_netlists.py` measures the same pins from three netlists with the same bench:
-  the Magic RC extraction, the kit's schematic netlist with the PSP model's estimated layout
-  parasitics (pre_layout=1) and without them (pre_layout=0). The kit Liberty matches none of
-  them consistently (e.g. mux2_1 A1: extraction 3.90 fF, schematic 3.25 / 2.35 fF, kit 2.93 fF;
-  dfrbpq_1 RESET_B: 7.25, 4.26 / 3.05, kit 5.10 fF): the extraction sees the long A1 and RESET_B
-  wires that the kit's numbers do not. The aim is not met for these cells: docs/unmet.md lists them.
-- **Clock->Q** of dfrbpq_1 is ~20 ps below the kit's at every point (an offset, not a slope):
-  the kit's delay median for that cell is 7.4 %.
-- **Setup** is larger than the kit's, by up to ~170 ps at the slowest data slew: our criterion
-  (clock->Q no more than 10 % above its ample-margin value, data 50 % to clock 50 %) is stricter
-  than whatever the kit used; hold agrees within ~50 ps except at slow slews.
+Magic 8.3.629's R+C output (`extresist`, `ext2spice extresist on`) counts a port net's coupling
+capacitors twice: it moves each to ground on both nets and still writes it as a coupling where
+the net keeps its name; an internal net's couplings become ground. On sl_inv_1, net A is 1.092 fF
+in all in that netlist against 0.669 fF in Magic's C-only netlist of the same `.ext`; on sl_dff_1
+the ports gain 9-27 % and the internal nets lose up to 21 % (`tests/test_rcmerge.py`). The
+characteriser now takes Magic's resistors and its C-only capacitors, each once
+(`src/siloop/verify/rcmerge.py`): every net's total is the C-only extraction's. Pin capacitance
+from the engine on the kit cells (`bench/lib_pincap_netlists.py`, 2026-12-18), ratio to the kit
+Liberty:
+
+| netlist | sg13g2_inv_1 A | sg13g2_nand2_1 A, B |
+|---|---|---|
+| R+C, every capacitor once (used) | 0.91-0.94 | 0.91-0.98 |
+| R+C as Magic writes it (before) | 0.98-1.00 | 1.00-1.10 |
+| Magic C-only | 0.92-0.94 | 0.91-0.98 |
+| kit schematic, pre_layout=1 (the model's estimated parasitics) | 1.11-1.12 | 1.04-1.11 |
+| kit schematic, pre_layout=0 | 0.78-0.80 | 0.73-0.79 |
+
+The double count brought inv_1 and nor2_1 within 5 % of the kit by an error; counted once they
+read 7-12 % under it. The kit Liberty lies between the extraction and the schematic with the
+model's own estimated parasitics; the extraction with those on as well (pre_layout=1) reads
+17-26 % over it. We keep the netlist that counts each capacitor once and do not tune it toward
+the kit; the misses stand in docs/unmet.md.
+
+## Where we differ from the kit, and why we did not tune it away
+
+- **Pin capacitance** misses the 5 % aim on every cell here (the table above for inv_1; mux2_1,
+  dfrbpq_1 and ebufn_2 most, up to 32 %, 23 % and 21 %): on mux2_1 and dfrbpq_1 the extraction
+  sees the long A1 and RESET_B wires that the kit's numbers do not. docs/unmet.md lists them.
+- **Clock->Q** of dfrbpq_1 lies below the kit's at every point (an offset, not a slope).
+- **Setup** is larger than the kit's, most at the slowest data slew: our criterion (clock->Q no
+  more than 10 % above its ample-margin value, data 50 % to clock 50 %, to 2 ps) is stricter than
+  whatever the kit used.
+- **Clock power** (dfrbpq_1's clock and data pin energies with Q held, per state): the rising
+  clock edges and the falling edge with D = Q = 0 lie within 4 % of the kit's (10.8-11.2 fJ at the
+  fastest slew). The kit's falling edge with D = Q = 1 (21.1 fJ) equals its D = 1, Q = 0 one (20.7
+  fJ), an edge on which the master flips, which with D = Q it cannot; ours is 11.6 fJ, the D = Q = 0
+  edge's twin, and the independent bench (docs/reports/libcheck.md) measures the same on our own
+  flip-flops. The data pin's energies are 25-30 % above the kit's with the clock low, and 2.5 to 3 times
+  its 1.1-1.5 fJ with the clock high (2.7-4.4 fJ: D's input stage alone).
+- **min_pulse_width**: at the fastest clock slew 81 / 165 ps (high / low) against the kit's 93 /
+  131 ps; at the slower slews the kit gives 0.99 x the clock's ramp time (a pulse that reaches the
+  rail), ours the criterion's width (a pulse of the same edge rate that turns back before the rail
+  still captures): 284-574 ps against 852-4138 ps.
 - **Internal power** follows one convention for every arc (rails averaged, load's C V^2/2 removed,
   leakage removed); the kit's tristate and slow-slew entries differ most (small numbers).
 """

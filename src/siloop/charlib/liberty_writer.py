@@ -2,6 +2,13 @@
 
 Units as the kit's files: 1 ns, 1 pF, 1 V, 1 uA, 1 kohm, leakage 1 pW; internal energy in
 pJ (capacitive unit x voltage unit squared). Every table carries its own indices.
+
+A flip-flop's clock pin carries, as the kit's sg13g2_dfrbpq_1 does, a ``min_pulse_width``
+timing group (rise_constraint: the shortest high pulse, fall_constraint: the shortest low one,
+over the clock's transition: ``mpw_constraint_template``) and one ``internal_power`` group per
+(D, Q) state with the energy of each clock edge that leaves Q where it is (over the clock's
+transition: ``passive_energy_template``; a scalar 0 where the edge changes Q, whose energy the
+clock -> Q arc carries); its data pin one ``internal_power`` group per clock level.
 """
 
 from __future__ import annotations
@@ -31,6 +38,38 @@ def _table(kind: str, tmpl: str, i1, i2, vals, u1, u2, uv, ind: str) -> list[str
     return out
 
 
+def _row(kind: str, tmpl: str, i1, vals, u1, uv, ind: str) -> list[str]:
+    """A one-variable table (or a scalar 0 where ``vals`` is None)."""
+    if vals is None:
+        return [f"{ind}{kind} (scalar) {{", f'{ind}  values ( \\', f'{ind}    "0" \\', f"{ind}  );", f"{ind}}}"]
+    row = ", ".join(_n(v / uv) for v in vals)
+    return [f"{ind}{kind} ({tmpl}) {{", f"{ind}  index_1 ({_idx(i1, u1)});", f"{ind}  values ( \\",
+            f'{ind}    "{row}" \\', f"{ind}  );", f"{ind}}}"]
+
+
+def _passive(rec: dict, pin: str) -> list[str]:
+    """The pin's internal_power groups with the flip-flop's output held (one per state)."""
+    L = []
+    for when, ent in rec.get("passive_power", {}).get(pin, {}).items():
+        L += ["      internal_power () {", f'        when : "{when}";']
+        for k in ("rise_power", "fall_power"):
+            L += _row(k, "passive_energy_template", rec["grid"]["slews"], ent[k], NS, PJ, "        ")
+        L.append("      }")
+    return L
+
+
+def _min_pulse_width(rec: dict, clk: str, rising: bool) -> list[str]:
+    """The clock pin's min_pulse_width group (rise_constraint: high pulse; fall: low pulse)."""
+    mpw = rec.get("min_pulse_width") or {}
+    if not mpw:
+        return []
+    high, low = ("active", "inactive") if rising else ("inactive", "active")
+    L = ["      timing () {", f'        related_pin : "{clk}";', "        timing_type : min_pulse_width;"]
+    for k, level in (("rise_constraint", high), ("fall_constraint", low)):
+        L += _row(k, "mpw_constraint_template", rec["cgrid"], mpw[level], NS, NS, "        ")
+    return L + ["      }"]
+
+
 def library_name(corner: Corner) -> str:
     return f"siloop_{corner.lib_tag}"
 
@@ -39,7 +78,7 @@ def header(corner: Corner, thr: Thresholds, grid_slews, grid_loads, cslews) -> l
     name = library_name(corner)
     L = [f"library ({name}) {{",
          '  comment : "siloop upset-tolerant cells for IHP SG13G2; characterised by siloop lib '
-         '(ngspice, Magic RC extraction)";',
+         '(ngspice, Magic R+C extraction, every capacitor once)";',
          "  delay_model : table_lookup;",
          "  technology (cmos);",
          '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1uA";',
@@ -61,7 +100,11 @@ def header(corner: Corner, thr: Thresholds, grid_slews, grid_loads, cslews) -> l
           f"    index_1 ({_idx(grid_slews, NS)});", f"    index_2 ({_idx(grid_loads, PF)});", "  }",
           "  lu_table_template (constraint_template) {", "    variable_1 : constrained_pin_transition;",
           "    variable_2 : related_pin_transition;",
-          f"    index_1 ({_idx(cslews, NS)});", f"    index_2 ({_idx(cslews, NS)});", "  }"]
+          f"    index_1 ({_idx(cslews, NS)});", f"    index_2 ({_idx(cslews, NS)});", "  }",
+          "  power_lut_template (passive_energy_template) {", "    variable_1 : input_transition_time;",
+          f"    index_1 ({_idx(grid_slews, NS)});", "  }",
+          "  lu_table_template (mpw_constraint_template) {", "    variable_1 : constrained_pin_transition;",
+          f"    index_1 ({_idx(cslews, NS)});", "  }"]
     return L
 
 
@@ -120,6 +163,7 @@ def cell(rec: dict) -> list[str]:
         L += [f"    pin ({pin}) {{", '      direction : "input";']
         if pin in rec["clock_pins"]:
             L.append("      clock : true;")
+        clocks = ff and pin == ff["clocked_on"].lstrip("!")
         if ff and pin == ff["next_state"].lstrip("!"):
             L.append('      nextstate_type : "data";')
         L += [f"      max_transition : {_n(max(slews) / NS)};",
@@ -128,6 +172,8 @@ def cell(rec: dict) -> list[str]:
               f"      rise_capacitance_range ({_n(rlo / PF)}, {_n(rhi / PF)});",
               f"      fall_capacitance : {_n(cf / PF)};",
               f"      fall_capacitance_range ({_n(flo / PF)}, {_n(fhi / PF)});"]
+        if clocks:
+            L += _min_pulse_width(rec, pin, not ff["clocked_on"].startswith("!"))
         if ff and pin == ff["next_state"].lstrip("!") and rec["constraints"]:
             clk = ff["clocked_on"].lstrip("!")
             edge = "falling" if ff["clocked_on"].startswith("!") else "rising"
@@ -140,6 +186,8 @@ def cell(rec: dict) -> list[str]:
                 for d in ("rise", "fall"):
                     L += _table(f"{d}_constraint", "constraint_template", cs, cs, t[d], NS, NS, NS, "        ")
                 L.append("      }")
+        if ff:
+            L += _passive(rec, pin)
         L.append("    }")
     L.append("  }")
     return stamp(L, rec.get("key", ""))

@@ -1,6 +1,6 @@
 """Our catalogue cells as engine input (`from_spec`) and the grids chosen for them.
 
-The netlist is the Magic RC extraction of the built GDS; the area is the drawn width times
+The netlist is the Magic R+C extraction of the built GDS (every capacitor once); the area is the drawn width times
 the template height. A cell of kind "seq" becomes an ff group (clocked on spec.clock, next
 state its output's function, the output naming the state IQ); a "tristate" cell's outputs are
 disabled when spec.enable is 0.

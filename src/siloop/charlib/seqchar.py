@@ -8,15 +8,29 @@ edge's energy takes its quiescent current before its data moved (the master latc
 settles 0.5 ns after, when the clock edge comes).
 
 Setup/hold (per data slew x clock slew point, data rising and falling): the smallest
-data-to-clock time (setup) or clock-to-data time (hold) at which the flip-flop still takes
-the right value with a clock->Q delay at most 10 % above the delay with ample margin. The
-offsets tried lie on the lattice of the first engine's search (three rounds of eight offsets,
-each round within the bracket the last one found), so the value is the one it gave; the points
-of a table run in order and each starts from a guess extrapolated from those before it.
+data-to-clock time (setup) or clock-to-data time (hold), 50 % to 50 %, at which the flip-flop
+still takes the right value with a clock->Q delay at most 10 % above the delay with ample
+margin, to within ``RESOLUTION``: the value passes and an offset ``RESOLUTION`` smaller fails,
+both simulated. The search first brackets that offset between two neighbours of the lattice of
+the first engine's search (three rounds of eight offsets, each round within the bracket the
+last one found: ``_Lattice``, ``_first_pass``), then closes the bracket (``_close``). The
+lattice alone is too coarse at slow slews: its bracket is 2 x span + 0.5 ns over 7^3 steps,
+span the two ramps plus 0.5 ns, so a step is 4.7 ps at the fastest slews, 28.9 ps at (18.6 ps,
+2.51 ns) and 53 ps at 2.51 ns both, and the first engine's value lay up to a step above the
+criterion's (sl_dff_1 setup, D rising, typ, at 18.6 ps / 2.51 ns: 33.1 ps, the limit 28 to 29 ps).
+The push-out (clock->Q over its ample-margin value, less 1) is near exponential in the offset
+close to its limit, so a closing step interpolates its logarithm between the two ends of the
+bracket and tries two offsets 0.9 x ``RESOLUTION`` apart around the offset where it reaches 10 %,
+in one run (on sl_dff_1's setup with D rising every point closed in that run); it halves the
+bracket instead where the failing end has no delay (Q ended wrong: setup with D falling and hold
+often fail so right below the limit) or the step before did not close it. A trial that passes
+below one that fails is an error, not a value. The points of a table run in order and each
+starts from a guess extrapolated from those before it.
 """
 
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from siloop.errors import SiloopError
@@ -33,6 +47,7 @@ DATA_LEAD = 0.5e-9       # data settles this long before the clock edge in clock
 PUSHOUT = 1.10           # setup/hold: clock->Q at most 10 % above its ample-margin value
 OFFSETS = 8              # offsets per search round
 ROUNDS = 3
+RESOLUTION = 2e-12       # setup/hold: the value passes, the value less this fails (s)
 CONSTRAINT_LOAD = 5e-15  # output load during setup/hold searches (F)
 QUIET_AFTER = 1.5e-9     # a trial ends this long after its last input move
 
@@ -294,16 +309,20 @@ def constraint_table(model: CellModel, corner: Corner, thr: Thresholds, kind: st
                      slews: tuple[float, ...], work: Path) -> list[list[float]]:
     """Setup or hold times (s) for one data direction over (data slew, clock slew) points.
 
-    Each point's value is the first offset, on the lattice of the first engine's three rounds of
-    OFFSETS trials (``_Lattice``), at which the flip-flop takes the right value within the 10 %
-    push-out: the same value that search returns, from far fewer trials. The points run in order,
-    each guessing from the points before it (``_guess``) and probing around the guess."""
+    Each point's value is the least offset at which the flip-flop takes the right value within
+    the 10 % push-out, to ``RESOLUTION``: bracketed on the lattice of the first engine's three
+    rounds of OFFSETS trials (``_Lattice``), then closed (``_close``). The points run in order,
+    each guessing from the points before it (``_guess``) and probing around the guess. The
+    ample-margin clock->Q delay is a clock slew's, with the data settled 2 to 10 ns before the
+    edge: it is measured once per clock slew (at the first row's data slew) and shared by the
+    column (on sl_dff_1 at typ it moves by at most 0.27 ps, 0.2 %, over the data slews)."""
     n = len(slews)
     out = [[0.0] * n for _ in range(n)]
+    refs: dict[float, float] = {}
     for i in range(n):
         for j in range(n):
             out[i][j] = _constraint_point(model, corner, thr, kind, d_dir, slews[i], slews[j], work,
-                                          _guess(out, i, j))
+                                          _guess(out, i, j), refs)
     return out
 
 
@@ -318,19 +337,59 @@ def _guess(v: list[list[float]], i: int, j: int) -> float | None:
     return None
 
 
+Verdict = tuple[bool, float | None]       # (passes, clock->Q / ample-margin clock->Q or None)
+
+
+def _close(fail: float, ok: float, seen: dict[float, Verdict], run) -> float:
+    """The least passing offset, within ``RESOLUTION`` of one that fails, inside the bracket
+    ``fail`` < ``ok`` (``fail`` fails, ``ok`` passes). ``seen`` holds the verdicts so far
+    ({offset: (passes, delay ratio)}); ``run(offsets)`` tries offsets in one simulation and adds
+    them to it. Pass/fail must rise with the offset: a trial that contradicts it raises."""
+    half, margin = 0.45 * RESOLUTION, 0.05 * RESOLUTION
+    last_guessed = False
+    while ok - fail > RESOLUTION:
+        rf, ro = seen[fail][1], seen[ok][1]
+        if not last_guessed and rf is not None and ro is not None and rf > PUSHOUT >= ro > 1:
+            # where the push-out reaches PUSHOUT - 1, its logarithm taken as linear in the offset
+            lf, lo, lp = math.log(rf - 1), math.log(ro - 1), math.log(PUSHOUT - 1)
+            at = fail + (lf - lp) / (lf - lo) * (ok - fail)
+            at = min(max(at, fail + half + margin), ok - half - margin)
+            tries = [at - half, at + half]
+            last_guessed = True
+        else:
+            tries = [(fail + ok) / 2]
+            last_guessed = False
+        run(tries)
+        for o in tries:
+            if seen[o][0]:
+                ok = min(ok, o)
+            else:
+                fail = max(fail, o)
+        if fail > ok:
+            raise SiloopError(f"offset {fail * 1e12:.4g} ps fails above {ok * 1e12:.4g} ps, which passes: "
+                              f"pass/fail is not monotonic in the offset")
+    return ok
+
+
 def _constraint_point(model: CellModel, corner: Corner, thr: Thresholds, kind: str, d_dir: str,
-                      s_d: float, s_c: float, work: Path, guess: float | None) -> float:
-    """Setup or hold time (s) for one data direction and one (data slew, clock slew) point."""
+                      s_d: float, s_c: float, work: Path, guess: float | None,
+                      refs: dict[float, float]) -> float:
+    """Setup or hold time (s) for one data direction and one (data slew, clock slew) point;
+    ``refs`` holds the ample-margin clock->Q delay per clock slew (measured here if missing)."""
     clk, edge, data, asyncs, out = _ff_pins(model)
     vdd = corner.vdd
     span = thr.ramp(s_d) + thr.ramp(s_c) + 0.5e-9
     lo, hi = -span, span + 0.5e-9
     ref_off = span + 1.5e-9
     name = f"{kind}_{d_dir}_{s_d * 1e12:.0f}_{s_c * 1e12:.0f}"
-    state = {"ref": None, "runs": 0}
+    where = (f"{model.name} ({corner.name}) {kind} {data} {d_dir} point data slew={s_d * 1e9:.4g} ns "
+             f"clock slew={s_c * 1e9:.4g} ns")
+    state = {"ref": refs.get(s_c), "runs": 0}
+    seen: dict[float, Verdict] = {}
 
-    def passes(lattice: _Lattice, ms: list[int]) -> dict[int, bool]:
-        trials = [(f"m{m}", lattice.offset(m)) for m in ms]
+    def run(offsets: list[float]) -> None:
+        """Try ``offsets`` (one ngspice run, the reference first if not yet run) into ``seen``."""
+        trials = [(f"o{k}", o) for k, o in enumerate(offsets)]
         if state["ref"] is None:
             trials = [("ref", ref_off)] + trials
         points, finals = [], {}
@@ -338,24 +397,37 @@ def _constraint_point(model: CellModel, corner: Corner, thr: Thresholds, kind: s
             pt, fin = _trial(model, corner, thr, clk, edge, data, asyncs, out, kind, d_dir, s_d, s_c, o, tag)
             points.append(pt)
             finals[tag] = fin
-        run = f"{name}_{state['runs']}"
+        label = f"{name}_{state['runs']}"
         state["runs"] += 1
-        res = simulate(model, corner, points, work, run, klu=True)
+        res = simulate(model, corner, points, work, label, klu=True)
         if state["ref"] is None:
             if not _passes(res, "ref", finals["ref"], vdd, None):
-                raise SiloopError(f"{model.name} ({corner.name}) {kind} {data} {d_dir} point data slew="
-                                  f"{s_d * 1e9:.4g} ns clock slew={s_c * 1e9:.4g} ns: the flip-flop fails even "
-                                  f"with {ref_off * 1e9:.3g} ns margin (log: {work / (run + '.out')})")
-            state["ref"] = res["ref_d"]
-        return {m: _passes(res, f"m{m}", finals[f"m{m}"], vdd, state["ref"]) for m in ms}
+                raise SiloopError(f"{where}: the flip-flop fails even with {ref_off * 1e9:.3g} ns margin "
+                                  f"(log: {work / (label + '.out')})")
+            state["ref"] = refs[s_c] = res["ref_d"]
+        for k, o in enumerate(offsets):
+            tag = f"o{k}"
+            d = res.get(f"{tag}_d")
+            seen[o] = (_passes(res, tag, finals[tag], vdd, state["ref"]),
+                       None if d is None else d / state["ref"])
 
-    main = _Lattice(lo, hi, ROUNDS)
-    g = None if guess is None else main.index(guess)
-    m = _first_pass(main.n, lambda ms: passes(main, ms), g)
-    if m > main.n:
-        raise SiloopError(f"{model.name} ({corner.name}) {kind} {data} {d_dir}: no passing offset up to "
-                          f"{hi * 1e9:.3g} ns (log: {work / (name + '_0.out')})")
-    if m >= 1:
-        return main.offset(m)
-    wide = _Lattice(lo - 2 * span, lo, ROUNDS - 1)       # the first point passed: look below it
-    return wide.offset(_first_pass(wide.n, lambda ms: passes(wide, ms), None))
+    def on(lattice: _Lattice):
+        def passes(ms: list[int]) -> dict[int, bool]:
+            run([lattice.offset(m) for m in ms])
+            return {m: seen[lattice.offset(m)][0] for m in ms}
+        return passes
+
+    lat = _Lattice(lo, hi, ROUNDS)
+    m = _first_pass(lat.n, on(lat), None if guess is None else lat.index(guess))
+    if m > lat.n:
+        raise SiloopError(f"{where}: no passing offset up to {hi * 1e9:.3g} ns (log: {work / (name + '_0.out')})")
+    if m == 0:                                            # the first point passed: look below it
+        lat = _Lattice(lo - 2 * span, lo, ROUNDS - 1)
+        m = _first_pass(lat.n, on(lat), None)
+        if m == 0 or m > lat.n:
+            raise SiloopError(f"{where}: " + (f"passes even at {lat.lo * 1e9:.3g} ns: no failing offset" if m == 0
+                                              else f"fails below {lo * 1e9:.3g} ns, which passed"))
+    try:
+        return _close(lat.offset(m - 1), lat.offset(m), seen, run)
+    except SiloopError as exc:
+        raise SiloopError(f"{where}: {exc} (log: {work})") from None

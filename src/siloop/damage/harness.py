@@ -192,6 +192,8 @@ def planted_liberty(measured: dict, cells: list[str] | None = None) -> list[tupl
             for k, role in ((liberty.PAST, "past"), (liberty.INSIDE, "inside")):
                 what, copy = liberty.planted_copy(measured, case, side, k)
                 name = f"liberty_{entry}_{role}_{sname}" + ("" if corner == "typ" else f"_{corner}")
+                if any((j.target, j.damage) == (cell, name) for j, _, _ in out):
+                    raise SiloopError(f"planted Liberty entries: two named {name} on {cell}")
                 job = Job(cell, name, None, control="lib" if role == "inside" else None,
                           aim="lib" if role == "past" else None)
                 out.append((job, Made(what, liberty=(corner, copy), expect=entry if role == "past" else ""), ""))
@@ -264,7 +266,7 @@ def jobs(tgts: list[Target], extras: bool = True) -> list[Job]:
             out.append(_lef_job(t))
             out += [_kit_copy_job(t, kit, m) for kit in KIT_COPIES.get(t.name, ()) for m in (False, True)]
             kind = _liberty_kind(t.name)
-            out += [_liberty_job(t, c, d) for c in LIB_CORNERS for d in liberty.damages_for(c, kind)]
+            out += [_liberty_job(t, c, d) for c in LIB_CORNERS for d in liberty.damages_for(c, kind, t.name)]
             if t.spec.devices():
                 out += [_cdl_job(t, d, fn) for d, fn in cdl_damage.DAMAGES.items()]
                 out += [_cdl_job(t, d, fn, check) for d, (fn, check) in cdl_damage.CONTROLS.items()]

@@ -15,7 +15,11 @@ tristate cell's data arc, a flip-flop's clock arc):
   ``fall_capacitance`` doubled;
 - ``liberty_power_doubled``: the arc's ``internal_power`` (rise and fall) doubled;
 - ``liberty_enable_disable_swapped``: a tristate output's ``three_state_enable`` and
-  ``three_state_disable`` timing types exchanged.
+  ``three_state_disable`` timing types exchanged;
+- ``liberty_clock_power_doubled`` / ``_halved`` (sl_dff_1): every ``internal_power`` table of the
+  clock pin (no related_pin: its energy per (D, Q) state) doubled / halved;
+- ``liberty_pulse_width_doubled`` / ``_halved`` (sl_dff_1): the clock pin's ``min_pulse_width``
+  tables (high and low pulse) doubled / halved.
 
 A damaged copy is judged as a library of its one cell (header + the edited group): the bench's
 rows of that copy against the rows of the undamaged file. A damage is caught when a row fails
@@ -38,8 +42,14 @@ from .mutations import NotApplicable
 EXPECT = {"liberty_delay_halved": "cell_fall", "liberty_rise_fall_swapped": "",
           "liberty_sense_flipped": "timing_sense", "liberty_setup_for_hold": "rise_constraint",
           "liberty_pin_cap_doubled": "rise_capacitance", "liberty_power_doubled": "rise_power",
-          "liberty_enable_disable_swapped": "timing_type"}
+          "liberty_enable_disable_swapped": "timing_type",
+          "liberty_clock_power_doubled": "rise_power", "liberty_clock_power_halved": "fall_power",
+          "liberty_pulse_width_doubled": "rise_constraint", "liberty_pulse_width_halved": "fall_constraint"}
 CORNERS = {"liberty_delay_halved": ("typ", "slow")}      # the others at typ
+CELLS = {d: ("sl_dff_1",) for d in ("liberty_clock_power_doubled", "liberty_clock_power_halved",
+                                    "liberty_pulse_width_doubled", "liberty_pulse_width_halved")}
+SCALE = {"liberty_clock_power_doubled": 2.0, "liberty_clock_power_halved": 0.5,
+         "liberty_pulse_width_doubled": 2.0, "liberty_pulse_width_halved": 0.5}
 
 
 @lru_cache(maxsize=None)
@@ -77,6 +87,16 @@ def _scaled(a: Attr, k: float) -> str:
 
 def _scalar(a: Attr, k: float) -> str:
     return f"{k * float(a.values[0]):.6g}"
+
+
+def _clock(cell: Group) -> str:
+    """A flip-flop's clock pin (its ff group's clocked_on)."""
+    if not cell.sub("ff"):
+        raise NotApplicable("no flip-flop")
+    clk = (cell.one("ff").value("clocked_on") or "").strip()
+    if not clk.isidentifier():
+        raise SiloopError(f"{cell.name}: clocked_on {clk!r} is not a pin")
+    return clk
 
 
 def edits(damage: str, text: str, cell: Group, cp: CellPlan) -> tuple[str, list[tuple[int, int, str]]]:
@@ -119,6 +139,18 @@ def edits(damage: str, text: str, cell: Group, cp: CellPlan) -> tuple[str, list[
         p = power(cell, w[1], w[2], w[4])
         return f"internal_power of {label} doubled", [(*_values(p, k).span, _scaled(_values(p, k), 2.0))
                                                     for k in ("rise_power", "fall_power")]
+    if damage in ("liberty_clock_power_doubled", "liberty_clock_power_halved"):
+        k, clk = SCALE[damage], _clock(cell)
+        groups = [p for p in cell.one("pin", clk).sub("internal_power") if not p.value("related_pin")]
+        if not groups:
+            raise SiloopError(f"{cell.name}: no internal_power group of its clock pin {clk} to damage")
+        out = [(*_values(p, t).span, _scaled(_values(p, t), k)) for p in groups for t in ("rise_power", "fall_power")]
+        return f"internal_power of pin {clk} (every state) x {k:g}", out
+    if damage in ("liberty_pulse_width_doubled", "liberty_pulse_width_halved"):
+        k, clk = SCALE[damage], _clock(cell)
+        g = timing(cell, clk, clk, "min_pulse_width", None)
+        return f"min_pulse_width of pin {clk} x {k:g}", [(*_values(g, t).span, _scaled(_values(g, t), k))
+                                                       for t in ("rise_constraint", "fall_constraint")]
     if damage == "liberty_enable_disable_swapped":
         tri = [t for p in cell.sub("pin") for t in p.sub("timing")
                if (t.value("timing_type") or "").startswith("three_state_")]
@@ -142,14 +174,17 @@ def apply(text: str, lib: Group, cell_name: str, changes: list[tuple[int, int, s
     return liberty.cell_library(text, lib, cell_name, body)
 
 
-KINDS = {"liberty_setup_for_hold": ("flipflop",), "liberty_enable_disable_swapped": ("tristate",)}
+KINDS = {"liberty_setup_for_hold": ("flipflop",), "liberty_enable_disable_swapped": ("tristate",),
+         **{d: ("flipflop",) for d in CELLS}}
 WITH_ARCS = ("combinational", "tristate", "flipflop")
 
 
-def damages_for(corner: str, kind: str | None = None) -> list[str]:
-    """The damages made at ``corner`` (on a cell of ``kind``, as ``plan.kind_of`` reads it)."""
+def damages_for(corner: str, kind: str | None = None, cell: str | None = None) -> list[str]:
+    """The damages made at ``corner`` (on a cell of ``kind``, as ``plan.kind_of`` reads it; on
+    ``cell``, where a damage names its cells in ``CELLS``)."""
     return [d for d in EXPECT if corner in CORNERS.get(d, ("typ",))
-            and (kind is None or kind in KINDS.get(d, WITH_ARCS))]
+            and (kind is None or kind in KINDS.get(d, WITH_ARCS))
+            and (cell is None or d not in CELLS or cell in CELLS[d])]
 
 
 class LibChecks:
@@ -201,7 +236,12 @@ def value_edit(text: str, cell: Group, where: tuple, entry: str, point: tuple, v
         return [(*a.span, f"{value:.6g}")]
     a = _values(g, entry)
     rows = [[x.strip() for x in r.split(",")] for r in a.values]     # every other number as written
-    rows[point[0]][point[1]] = f"{value:.6g}"
+    i1, i2, _ = liberty.table(g.one(entry))
+    i, j = point
+    if len(rows) == 1 and len(i1) > 1:            # one row of every value (a table of one variable)
+        rows[0][i * len(i2) + j] = f"{value:.6g}"
+    else:
+        rows[i][j] = f"{value:.6g}"
     return [(*a.span, _rows_text(rows))]
 
 
@@ -216,6 +256,8 @@ PLANTED = (
     ("sl_dff_1", "typ", "rise_constraint", "D <- CLK hold_rising", "(0,0)"),     # the 20 ps decides
     ("sl_dff_1", "slow", "fall_constraint", "D <- CLK setup_rising", "(3,3)"),   # the 25 % decides
     ("sl_ebuf_2", "slow", "cell_rise", "Z <- E three_state_enable", "(6,6)"),
+    ("sl_dff_1", "typ", "rise_power", "internal_power CLK when D&Q", "(6,0)"),        # a clock pin's energy
+    ("sl_dff_1", "typ", "fall_constraint", "CLK <- CLK min_pulse_width", "(3,0)"),    # the low pulse
 )
 PAST, INSIDE = 1.1, 0.9            # times the limit
 

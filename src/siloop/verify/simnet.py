@@ -16,27 +16,17 @@ from __future__ import annotations
 import re
 
 from siloop.errors import SiloopError
-
-_CAP = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
-_SI = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def _farads(value: str) -> float:
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)", value.lower())
-    if not m:
-        raise SiloopError(f"extracted netlist: capacitor value {value!r} not understood")
-    return float(m[1]) * _SI.get(m[2], 1.0)
-
+from siloop.verify.rcmerge import CAP, farads, joined
 
 def _canonical_caps(lines: list[str]) -> list[str]:
     """Capacitor lines of one subcircuit in canonical form; the other lines as they were, the
     capacitors taking the place of the first one."""
     caps, others, at = [], [], None
     for line in lines:
-        m = _CAP.match(line)
+        m = CAP.match(line)
         if m:
             a, b = sorted((m[1], m[2]))
-            caps.append((a, b, _farads(m[3])))
+            caps.append((a, b, farads(m[3])))
             at = len(others) if at is None else at
         else:
             others.append(line)
@@ -49,14 +39,8 @@ def _canonical_caps(lines: list[str]) -> list[str]:
 
 def prepare_netlist(text: str) -> str:
     """Joined lines, ``pre_layout=0`` on every sg13_lv device, capacitors canonical (above)."""
-    lines: list[str] = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
     out, sub = [], []
-    for line in lines:
+    for line in joined(text):
         if re.match(r"^\s*X", line, re.I) and re.search(r"\ssg13_lv_(n|p)mos\s", line + " ") \
                 and "pre_layout" not in line:
             line += " pre_layout=0"

@@ -1,7 +1,7 @@
 """The bench in one call: plan from a Liberty file, simulate, judge (again on any copy of the text).
 
 ``measure`` reads the Liberty under test, plans its cells (``plan``), extracts each cell's
-netlist from its GDS (``netlist``) and runs the probes (``run``). ``Measured.judge`` holds the
+C-only netlist from its GDS (``netlist``) and runs the probes (``run``). ``Measured.judge`` holds the
 entries of a Liberty text (the one measured, or a damaged copy of it) to those measurements.
 """
 
@@ -15,7 +15,7 @@ from siloop.errors import SiloopError
 
 from . import liberty
 from .judge import Row, judge
-from .netlist import rc_netlist
+from .netlist import c_netlist
 from .plan import CellPlan, plan
 from .run import run
 from .setup import Conventions, Dut
@@ -67,6 +67,6 @@ def measure(path: Path, corner: str, cells: list[str] | None = None, every: bool
     plans = plan(lib, names, every)
     duts = {}
     for n in names:
-        nl, ports = rc_netlist(gds_of(n), n)
+        nl, ports = c_netlist(gds_of(n), n)
         duts[n] = Dut(n, corner, nl, tuple(ports), conv)
     return Measured(path, corner, conv, plans, run(duts, plans, jobs, quiet))

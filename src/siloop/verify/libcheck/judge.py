@@ -1,11 +1,21 @@
 """Each Liberty entry of a plan against its measured value: the verdict rows.
 
 Limits (the issue's): delay, transition and pin capacitance within 10 %; internal power, leakage
-within 25 %; setup and hold within 25 % or 20 ps, whichever is larger. The error is taken
-relative to the bench's own value. A leakage also passes within ``ABSTOL`` x VDD: a current
-under ngspice's default absolute tolerance (1 pA) is not told from zero (a fill cell, with no
-transistor, measures 0 and its file says 4e-14 pW). A fact (function, three_state, the ff group, timing_sense,
-timing_type) holds when the simulation shows what the file states.
+within 25 %; setup, hold and minimum pulse width within 25 % or 20 ps, whichever is larger. The
+error is taken relative to the bench's own value. A leakage also passes within ``ABSTOL`` x VDD: a
+current under ngspice's default absolute tolerance (1 pA) is not told from zero (a fill cell, with
+no transistor, measures 0 and its file says 4e-14 pW). An energy also passes within
+``ENERGY_FLOOR`` (0.25 fJ): a flip-flop's D edge with the clock high moves only D's input stage
+(sl_dff_1: -0.11 to 0.66 fJ over the three corners, the sign a matter of which gate charge is the
+larger), and the bench's own value moves by 0.02 fJ with its wait doubled or its time step
+quartered. The floor decides only energies under 1 fJ (at typ every other energy of the library
+is above 2.1 fJ, where 25 % is 0.53 fJ; at slow a NOR's rise under its heaviest loads, where the
+load's C VDD^2 / 2 nearly cancels the supply's charge, falls under it). A fact (function,
+three_state, the ff group, timing_sense, timing_type, a flip-flop clock pin's 0 where Q's arc
+carries the energy) holds when the simulation shows what the file states.
+
+An entry measured at one slew (a flip-flop's pin energy or pulse width) is read at its table's
+point only if the table is of one variable and its index there is the slew the bench simulated.
 
 The Liberty is read again here, from the text given (a committed file or a damaged copy), by the
 plans' selectors: a group that cannot be found, a table point that is missing or a measured value
@@ -14,6 +24,7 @@ that is absent is a failed row (its ``why`` says which), never a pass.
 
 from __future__ import annotations
 
+import math
 import statistics
 from dataclasses import dataclass
 
@@ -21,12 +32,15 @@ from siloop.errors import SiloopError
 
 from . import logic
 from .liberty import Group, table
-from .plan import Check, CellPlan, Probe, power, timing
+from .plan import Check, CellPlan, Probe, pin_power, power, timing
 from .setup import Conventions
 
 ABSTOL = 1e-12
+ENERGY_FLOOR = 0.25e-15
+# (relative, absolute in SI: s for a constraint, J for an energy; a leakage's is ABSTOL x VDD)
 LIMITS = {"delay": (0.10, 0.0), "transition": (0.10, 0.0), "capacitance": (0.10, 0.0),
-          "power": (0.25, 0.0), "leakage": (0.25, 0.0), "constraint": (0.25, 20e-12)}   # (relative, s)
+          "power": (0.25, ENERGY_FLOOR), "leakage": (0.25, 0.0), "constraint": (0.25, 20e-12)}
+SLEW_PROBES = ("ffpower", "pulse")       # measured at one slew: the Probe's last argument
 
 
 @dataclass
@@ -40,6 +54,7 @@ class Row:
     error: float | None          # relative to the measured value (numbers only)
     ok: bool
     why: str = ""
+    fact: bool = False           # a simulated fact, not a number held to a limit
 
 
 def floor(kind: str, conv: Conventions) -> float:
@@ -48,6 +63,8 @@ def floor(kind: str, conv: Conventions) -> float:
         return LIMITS[kind][1] / conv.time
     if kind == "leakage":
         return ABSTOL * conv.vdd / conv.leakage
+    if kind == "power":
+        return LIMITS[kind][1] / conv.energy
     return 0.0
 
 
@@ -67,6 +84,8 @@ def label(w: tuple) -> str:
         return f"internal_power {w[1]} <- {w[2]}" + (f" when {w[3]}" if w[3] else "")
     if w[0] == "leakage":
         return f"leakage when {w[1]}" if w[1] else "leakage"
+    if w[0] == "pinpower":
+        return f"internal_power {w[1]} when {logic.term(dict(w[2]))}"
     return " ".join(str(x) for x in w if x)
 
 
@@ -75,6 +94,8 @@ def group_of(cell: Group, w: tuple) -> Group:
         return timing(cell, w[1], w[2], w[3], w[4])
     if w[0] == "power":
         return power(cell, w[1], w[2], w[3])
+    if w[0] == "pinpower":
+        return pin_power(cell, w[1], w[2])
     if w[0] == "pin":
         return cell.one("pin", w[1])
     if w[0] == "leakage":
@@ -105,6 +126,45 @@ def _edge_value(kind: str, res: dict, entry: str, conv: Conventions) -> float:
     if entry.endswith("_transition"):
         return r["transition"] / conv.time
     return r["energy"] / conv.energy
+
+
+def at_slew(tab: Group, point: tuple, slew: float) -> float:
+    """The value of a table of one variable at ``point`` (i, 0), whose index there must be
+    ``slew`` (Liberty units; the slew the bench measured at)."""
+    if tab.attr("index_1") is None:
+        raise SiloopError(f"Liberty line {tab.line}: {tab.kind} has no index_1 of its own (a scalar where "
+                          f"a table over the slew belongs, or an index left to its template)")
+    i1, i2, rows = table(tab)
+    if len(i2) != 1 or tab.attr("index_2") is not None:
+        raise SiloopError(f"Liberty line {tab.line}: {tab.kind} is not a table of one variable")
+    i = point[0]
+    if not math.isclose(i1[i], slew, rel_tol=1e-6, abs_tol=0.0):
+        raise SiloopError(f"Liberty line {tab.line}: {tab.kind} index_1 point {i} is {i1[i]:g}, the bench "
+                          f"measured at {slew:g}")
+    return rows[i][0]
+
+
+def _slew_value(c: Check, res: dict, conv: Conventions) -> float:
+    """What a one-slew probe measured for ``c``, in Liberty units."""
+    if c.probe.kind == "pulse":
+        return res["value"] / conv.time
+    pin, edge, state = c.pick
+    r = res[pin][edge][state]
+    if r["q_changed"]:
+        raise SiloopError(f"Q changed on the {edge} of {pin} when {state}: not an energy of the pin")
+    return r["energy"] / conv.energy
+
+
+def _zero_fact(g: Group, c: Check, res: dict) -> tuple[str, str, bool]:
+    """A clock pin's entry where its edge changes Q: the file writes 0 (Q's arc carries the
+    energy) and the run shows Q changing on that edge."""
+    _, _, rows = table(g.one(c.entry))
+    vals = [v for r in rows for v in r]
+    stated = "0" if vals and all(v == 0 for v in vals) else ", ".join(f"{v:g}" for v in vals) or "none"
+    pin, edge, state = c.pick
+    changed = res[pin][edge][state]["q_changed"]
+    shown = f"Q {'changes' if changed else 'does not change'} on the {edge} of {pin} (the energy is Q's arc)"
+    return stated, shown, stated == "0" and changed
 
 
 def _charges(kind: str, res: dict, pin: str, d: str, vdd: float) -> list[float]:
@@ -146,6 +206,8 @@ def _fact(cell: Group, c: Check, results: dict[Probe, dict], dc_rows: list[dict]
     """(what the file states, what the simulation shows, they agree) for a fact check."""
     g = group_of(cell, c.where)
     res = results[c.probe]
+    if c.where[0] == "pinpower":
+        return _zero_fact(g, c, res)
     if c.entry == "function":
         out = c.where[1]
         func = g.value("function")
@@ -270,7 +332,7 @@ def judge(lib: Group, plans: list[CellPlan], results: dict[str, dict[Probe, dict
             try:
                 if c.limit == "fact":
                     stated, shown, ok = _fact(cell, c, res, dc)
-                    rows.append(Row(cp.cell, c.entry, where, pt, stated, shown, None, ok))
+                    rows.append(Row(cp.cell, c.entry, where, pt, stated, shown, None, ok, fact=True))
                     continue
                 g = group_of(cell, c.where)
                 if c.limit in ("capacitance", "range"):
@@ -281,6 +343,9 @@ def judge(lib: Group, plans: list[CellPlan], results: dict[str, dict[Probe, dict
                         continue
                     meas = statistics.mean(vals)
                     lib_v = g.number(c.entry)
+                elif c.probe is not None and c.probe.kind in SLEW_PROBES:
+                    meas = _slew_value(c, res[c.probe], conv)
+                    lib_v = at_slew(g.one(c.entry), c.point, c.probe.args[-1])
                 elif c.limit == "leakage":
                     meas = _leak(c, res, conv)
                     lib_v = g.number("value" if c.where[0] == "leakage" else "cell_leakage_power")
@@ -293,6 +358,7 @@ def judge(lib: Group, plans: list[CellPlan], results: dict[str, dict[Probe, dict
                 ok, err = within(c.limit, lib_v, meas, floor(c.limit, conv))
                 rows.append(Row(cp.cell, c.entry, where, pt, lib_v, meas, err, ok))
             except (SiloopError, KeyError, IndexError, StopIteration) as exc:
-                rows.append(Row(cp.cell, c.entry, where, pt, None, None, None, False, f"{type(exc).__name__}: {exc}"))
+                rows.append(Row(cp.cell, c.entry, where, pt, None, None, None, False, f"{type(exc).__name__}: {exc}",
+                                fact=c.limit == "fact"))
     return rows
 

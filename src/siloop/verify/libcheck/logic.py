@@ -1,4 +1,5 @@
-"""Liberty Boolean expressions, read and evaluated by the bench's own parser.
+"""Liberty Boolean expressions, read and evaluated by the bench's own parser; the product term of
+one state (a `when` that names it).
 
 Operators as the Liberty reference gives them: ``!`` (prefix) and ``'`` (postfix) not; ``&``,
 ``*`` or a space: and; ``^``: exclusive or; ``|`` or ``+``: or; parentheses; the constants 0
@@ -116,3 +117,15 @@ def vectors(pins: list[str]):
     """Every assignment of ``pins`` (first pin the most significant), as dicts."""
     for bits in product((0, 1), repeat=len(pins)):
         yield dict(zip(pins, bits))
+
+
+def term(state: dict[str, int]) -> str:
+    """The product term true in exactly ``state`` (``{"D": 0, "Q": 1}`` -> ``"!D&Q"``), in its order."""
+    return "&".join(("" if v else "!") + p for p, v in state.items())
+
+
+def holds_only_in(expr: str, state: dict[str, int]) -> bool:
+    """``expr``, over every assignment of the pins of ``state``, is true in ``state`` and in no
+    other (``"(D * !Q)"`` holds only in {D: 1, Q: 0}); an expression reading another pin raises."""
+    f, _ = parse(expr)
+    return all(bool(f(v)) == (v == state) for v in vectors(list(state)))

@@ -9,11 +9,22 @@ Liberty entry to judge, a ``Check``: where the entry stands (a selector that fin
 in a copy of the file, damaged or not), which point, and which measured value it is held to.
 
 By default (the CI set) the plan takes ONE arc of every cell at the two ends of its table (the first and
-the last index of both variables): a combinational cell's arc with a ``when`` if it has one (a
+the last index of both variables; a pin's capacitance at nine points: ``_spread``): a combinational cell's arc with a ``when`` if it has one (a
 multiplexer's select: its internal power per state), else its first; a tristate cell's data arc
 plus its enable and disable arcs; a flip-flop's clock arc, setup and hold (data rising and
 falling). Every cell also gets its DC (or stored-state) run: function, three_state, leakage per
 state. With ``every`` it takes every arc of the cell instead.
+
+A flip-flop's pin entries are planned from what a D flip-flop has, not from the groups the file
+happens to hold (a group left out is a failed row, never a check skipped): its clock pin's
+``internal_power`` in each of the four (D, Q) states and its data pin's at each clock level (no
+related_pin; found by a ``when`` true in that state alone), and its clock pin's
+``min_pulse_width`` (rise_constraint: the high pulse, fall_constraint: the low one), each at the
+first and the last slew of the clock's axes (the energies: the clock arc's input transition, Q
+loaded with that arc's first load; the pulse widths: the setup constraint's related pin
+transition); the judge holds the entry's own index to the slew measured. Where D != Q a rising
+clock edge changes Q: the clock pin's ``rise_power`` there is a fact (the file writes 0, its
+energy is Q's arc; the run shows Q changing).
 """
 
 from __future__ import annotations
@@ -28,7 +39,8 @@ from .liberty import Group, floats
 
 @dataclass(frozen=True)
 class Probe:
-    """One simulation job: ``kind`` in dc | states | edges | enable | disable | clock | constraint."""
+    """One simulation job: ``kind`` in dc | states | edges | enable | disable | clock | constraint |
+    ffpower | pulse (the last two: a slew, in Liberty units, last)."""
 
     kind: str
     args: tuple                  # hashable, JSON-able: see run.py for each kind
@@ -44,7 +56,8 @@ class Check:
 
     entry: str                   # cell_rise, rise_power, rise_capacitance, leakage_power, setup ...
     limit: str                   # delay | transition | capacitance | power | leakage | constraint | fact
-    where: tuple                 # the selector: ("timing", out, related, type, when) ...
+    where: tuple                 # the selector: ("timing", out, related, type, when), ("pinpower",
+                                 # pin, ((name, 0/1), ...)) ...
     point: tuple                 # (i, j) in the table, or () for a scalar
     probe: Probe | None          # the simulation that gives the measured value
     pick: tuple                  # the path inside the probe's result to the measured value
@@ -91,6 +104,18 @@ def power(cell: Group, out: str, related: str, when: str | None) -> Group:
     return found[0]
 
 
+def pin_power(cell: Group, pin: str, state: tuple) -> Group:
+    """The ``internal_power`` group of ``pin`` without a related_pin whose ``when`` holds in the
+    state ``((name, 0/1), ...)`` and in no other state of those names."""
+    st = dict(state)
+    found = [g for g in cell.one("pin", pin).sub("internal_power") if not g.value("related_pin")
+             and g.value("when") and logic.holds_only_in(g.value("when"), st)]
+    if len(found) != 1:
+        raise SiloopError(f"libcheck: {cell.name}: {len(found)} internal_power groups of pin {pin} "
+                          f"when {logic.term(st)}, not 1")
+    return found[0]
+
+
 def axes(lib: Group, table: Group) -> dict[str, list[float]]:
     """The table's index values named by its template's variables (in Liberty units)."""
     tmpl = next((g for g in lib.groups if g.kind in ("lu_table_template", "power_lut_template")
@@ -128,6 +153,17 @@ def side_vector(function: str, inputs: list[str], pin: str, when: str | None,
 
 def _ends(n: int, m: int) -> list[tuple[int, int]]:
     return [(0, 0), (n - 1, m - 1)]
+
+
+def _spread(n: int, m: int) -> list[tuple[int, int]]:
+    """The first, middle and last index of both variables (3 x 3 points): where a pin's
+    capacitance is measured. The file's value is its mean over every point of the table, and the
+    charge a pin takes during its ramp varies over the table with how far the output moves
+    meanwhile (the coupling to the output counts twice when it swings within the ramp): on
+    sl_buf_4's A at typ, from 2.78 fF (18.6 ps, 1 fF) to 4.03 fF; the mean of the two ends lies
+    9 % under the table's mean, of these nine points 4 %."""
+    rows, cols = sorted({0, (n - 1) // 2, n - 1}), sorted({0, (m - 1) // 2, m - 1})
+    return [(i, j) for i in rows for j in cols]
 
 
 def _arc_checks(cp: CellPlan, g: Group, out: str, probe_of, pts, kind: str):
@@ -180,12 +216,12 @@ def plan_cell(lib: Group, name: str, every: bool = False) -> CellPlan:
 
             def probe_of(i, j):
                 return Probe("edges", (rel, o, tuple(sorted(side.items())), slews[i], loads[j]))
-            return probe_of, _ends(len(slews), len(loads))
+            return probe_of, _ends(len(slews), len(loads)), _spread(len(slews), len(loads))
 
         with_when = [g for g in data if g.value("when")]
         checked = data if every else ([with_when[0] if with_when else data[0]] if data else [])
         for g in checked:
-            probe_of, pts = data_probes(g)
+            probe_of, pts, _ = data_probes(g)
             cp.probes += [probe_of(i, j) for i, j in pts]
             _arc_checks(cp, g, o, probe_of, pts, "data")
         # a pin's capacitance is every arc's from it (a select's differs by state): all of them
@@ -193,8 +229,8 @@ def plan_cell(lib: Group, name: str, every: bool = False) -> CellPlan:
             probes = []
             for g in data:
                 if g.value("related_pin") == rel:
-                    probe_of, pts = data_probes(g)
-                    probes += [probe_of(i, j) for i, j in pts]
+                    probe_of, _, spread = data_probes(g)
+                    probes += [probe_of(i, j) for i, j in spread]
             cp.probes += probes
             _cap_checks(cp, rel, probes)
         for g in tri:
@@ -214,7 +250,9 @@ def plan_cell(lib: Group, name: str, every: bool = False) -> CellPlan:
                 cp.probes.append(probe_of(i, j))
             _arc_checks(cp, g, o, probe_of, pts, kind_)
             if kind_ == "enable":
-                _cap_checks(cp, rel, [probe_of(i, j) for i, j in pts])
+                spread = [probe_of(i, j) for i, j in _spread(len(slews), len(loads))]
+                cp.probes += spread
+                _cap_checks(cp, rel, spread)
     cp.probes = list(dict.fromkeys(cp.probes))
     return cp
 
@@ -278,8 +316,11 @@ def _plan_ff(lib: Group, cell: Group, cp: CellPlan, every) -> CellPlan:
         for i, j in pts:
             cp.probes.append(probe_of(i, j))
         _arc_checks(cp, g, q, probe_of, pts, "clock")
+        spread = [probe_of(i, j) for i, j in _spread(len(slews), len(loads))]
+        cp.probes += spread
         for p in (clk, d):
-            _cap_checks(cp, p, [probe_of(i, j) for i, j in pts])
+            _cap_checks(cp, p, spread)
+    _plan_ff_pins(lib, cell, cp, clk, d, q)
     for g in cell.one("pin", d).sub("timing"):
         ttype = g.value("timing_type", "")
         kind = ttype.split("_")[0]
@@ -295,6 +336,50 @@ def _plan_ff(lib: Group, cell: Group, cp: CellPlan, every) -> CellPlan:
         cp.checks.append(Check("timing_type", "fact", ("timing", d, clk, ttype, None), (), st, ("edge_type", kind)))
     cp.probes = list(dict.fromkeys(cp.probes))
     return cp
+
+
+def _clock_axes(lib: Group, cell: Group, clk: str, d: str, q: str) -> tuple[list[float], float, list[float]]:
+    """(the clock arc's input transitions, its first load, the setup constraint's related pin
+    transitions): the slews and the load the flip-flop's pin entries are measured at."""
+    arcs = [g for g in cell.one("pin", q).sub("timing") if g.value("related_pin") == clk]
+    setups = [g for g in cell.one("pin", d).sub("timing") if g.value("related_pin") == clk
+              and g.value("timing_type", "").startswith("setup")]
+    if len(arcs) != 1 or len(setups) != 1:
+        raise SiloopError(f"libcheck: {cell.name}: {len(arcs)} timing groups {q} <- {clk} and {len(setups)} "
+                          f"setup groups {d} <- {clk}, not 1 and 1: no clock slews to measure at")
+    idx = axes(lib, arcs[0].one("cell_rise"))
+    cons = axes(lib, setups[0].one("rise_constraint"))
+    return idx["input_net_transition"], idx["total_output_net_capacitance"][0], cons["related_pin_transition"]
+
+
+def _plan_ff_pins(lib: Group, cell: Group, cp: CellPlan, clk: str, d: str, q: str) -> None:
+    """The clock and data pins' internal power and the clock's minimum pulse widths (module doc)."""
+    slews, load, cslews = _clock_axes(lib, cell, clk, d, q)
+    ends = [0, len(slews) - 1]
+    probes = {i: Probe("ffpower", (clk, d, q, load, slews[i])) for i in ends}
+    cp.probes += list(probes.values())
+    for st in logic.vectors([d, q]):
+        state = tuple(st.items())
+        where = ("pinpower", clk, state)
+        for edge in ("rise", "fall"):
+            entry = f"{edge}_power"
+            if edge == "rise" and st[d] != st[q]:
+                cp.checks.append(Check(entry, "fact", where, (), probes[0], (clk, edge, logic.term(st))))
+                continue
+            for i in ends:
+                cp.checks.append(Check(entry, "power", where, (i, 0), probes[i], (clk, edge, logic.term(st))))
+    for level in (0, 1):
+        st = {clk: level}
+        for edge in ("rise", "fall"):
+            for i in ends:
+                cp.checks.append(Check(f"{edge}_power", "power", ("pinpower", d, tuple(st.items())), (i, 0),
+                                       probes[i], (d, edge, logic.term(st))))
+    where = ("timing", clk, clk, "min_pulse_width", None)
+    for entry, high in (("rise_constraint", True), ("fall_constraint", False)):
+        for i in (0, len(cslews) - 1):
+            pr = Probe("pulse", (clk, d, q, high, cslews[i]))
+            cp.probes.append(pr)
+            cp.checks.append(Check(entry, "constraint", where, (i, 0), pr, ("value",)))
 
 
 def plan(lib: Group, cells: list[str] | None = None, every: bool = False) -> list[CellPlan]:

@@ -3,7 +3,8 @@
 A probe's result is cached under build/libcheck/cache/<corner>/<cell>/ by a hash of the probe,
 the cell's ready netlist, the corner and the Liberty's conventions, and the bench's simulation
 sources (this package's files but the judge and the report): a changed cell or bench simulates
-again, a damaged Liberty (same plan, other numbers) does not. Progress goes to stderr.
+again, a damaged Liberty (same plan, other numbers) does not. Progress goes to stderr. The pool
+holds one run per core this process may use (``os.sched_getaffinity``), at most ``SILOOP_JOBS``.
 """
 
 from __future__ import annotations
@@ -19,12 +20,20 @@ from siloop.build import BUILD
 from siloop.errors import SiloopError
 from siloop.fsio import write_atomic
 
-from . import edges, logic, seq, states, tristate
+from . import edges, ffpower, logic, pulsewidth, seq, states, tristate
 from .plan import CellPlan, Probe
 from .setup import Dut
 
 WORK = BUILD / "libcheck"
-SIM_SOURCES = ("edges.py", "tristate.py", "seq.py", "states.py", "spice.py", "waves.py", "netlist.py", "run.py")
+SIM_SOURCES = ("edges.py", "tristate.py", "seq.py", "ffpower.py", "pulsewidth.py", "states.py", "spice.py", "waves.py",
+               "logic.py", "netlist.py", "run.py")
+
+
+def pool_size() -> int:
+    """Parallel ngspice runs: the cores this process may use, capped by ``SILOOP_JOBS`` if set."""
+    n = len(os.sched_getaffinity(0))
+    cap = int(os.environ.get("SILOOP_JOBS", "0") or 0)
+    return max(1, min(n, cap) if cap > 0 else n)
 
 
 def _sources_hash() -> str:
@@ -76,6 +85,12 @@ def simulate(dut: Dut, probe: Probe, work: Path) -> dict:
     if probe.kind == "constraint":
         clk, d, q, kind, rise, ds, cs = a
         return {"value": seq.constraint(dut, clk, d, q, kind, rise, ds * dut.conv.time, cs * dut.conv.time, work)}
+    if probe.kind == "ffpower":
+        clk, d, q, load, slew = a
+        return ffpower.point(dut, clk, d, q, slew * dut.conv.time, load * dut.conv.cap, work)
+    if probe.kind == "pulse":
+        clk, d, q, high, slew = a
+        return pulsewidth.min_width(dut, clk, d, q, high, slew * dut.conv.time, work)
     if probe.kind == "states":
         clk, d, q = a
         return {"rows": seq.states(dut, clk, d, q, work)}
@@ -97,7 +112,7 @@ def run(duts: dict[str, Dut], plans: list[CellPlan], jobs: int | None = None,
                 out[cp.cell][pr] = json.loads(cache.read_text())
             else:
                 todo.append((cp.cell, dut, pr, key, cache))
-    n = jobs or os.cpu_count() or 1
+    n = jobs or pool_size()
 
     def one(item):
         cell, dut, pr, key, cache = item
@@ -108,7 +123,7 @@ def run(duts: dict[str, Dut], plans: list[CellPlan], jobs: int | None = None,
 
     done = 0
     with ThreadPoolExecutor(n) as ex:
-        futs = [ex.submit(one, it) for it in sorted(todo, key=lambda it: it[2].kind != "constraint")]
+        futs = [ex.submit(one, it) for it in sorted(todo, key=lambda it: it[2].kind not in ("constraint", "pulse"))]
         for f in as_completed(futs):
             cell, pr, res = f.result()
             out[cell][pr] = res

@@ -30,10 +30,10 @@ from pathlib import Path
 from siloop.errors import SiloopError
 
 from . import waves
-from .edges import QUIET, T0, WAIT0, WAIT_PER_F, energy, step_for
+from .edges import T0, WAIT0, WAIT_PER_F, energy, step_for
 from .logic import vectors
 from .setup import Dut
-from .spice import Deck, node, pwl, run_transient
+from .spice import Deck, Wave, node, run_transient
 
 FAST = 20e-12
 LEAD = 0.5e-9
@@ -42,22 +42,13 @@ CONSTRAINT_LOAD = 5e-15
 MARGIN = 3e-9
 RESOLUTION = 4e-12
 SPAN = (-2.5e-9, 2.5e-9)      # the bisection's starting bracket of offsets (s)
-HOLD = 2e-6          # internal nodes settle through off transistors for hundreds of ns
+HOLD = 2e-6          # a node between two off transistors creeps for tens of us: after 2 us a
+                     # state of sl_dff_1 (typ) is up to 6.3 % above its DC operating point (1 %
+                     # after 50 us), inside the 25 % limit; one run holds all eight states, and a
+                     # step large enough for 50 us each (0.1-0.5 us) mis-integrates the fast
+                     # edges between them (a state with the clock high lost its capture)
 AVERAGE = 0.2e-6
 STATE_STEP = 2e-9
-
-
-class _Wave:
-    def __init__(self, v0: float):
-        self.pts, self.v = [(0.0, v0)], v0
-
-    def move(self, t: float, ramp: float, v: float) -> None:
-        if v != self.v:
-            self.pts += [(t, self.v), (t + ramp, v)]
-            self.v = v
-
-    def text(self, stop: float) -> str:
-        return pwl(self.pts + [(stop, self.v)])
 
 
 def clock_point(dut: Dut, clk: str, d: str, q: str, slew: float, load: float, work: Path) -> dict:
@@ -65,7 +56,7 @@ def clock_point(dut: Dut, clk: str, d: str, q: str, slew: float, load: float, wo
     c, vdd = dut.conv, dut.vdd
     ramp = c.ramp(slew)
     wait = WAIT0 + WAIT_PER_F * load
-    wc, wd = _Wave(0.0), _Wave(0.0)
+    wc, wd = Wave(0.0), Wave(0.0)
     t, marks = T0, []
     for value in (0, 1, 0):
         t_d = t
@@ -115,7 +106,7 @@ def _trial(dut: Dut, clk: str, d: str, q: str, kind: str, d_rise: bool, s_d: flo
     old = 1 - new
     prior, expect = (old, new) if kind == "setup" else (new, old)
     rd, rc = c.ramp(s_d), c.ramp(s_c)
-    wc, wd = _Wave(0.0), _Wave(prior * vdd)
+    wc, wd = Wave(0.0), Wave(prior * vdd)
     t = T0
     wc.move(t, FAST, vdd)                     # write the prior value
     t += FAST + 0.6e-9
@@ -164,13 +155,7 @@ def constraint(dut: Dut, clk: str, d: str, q: str, kind: str, d_rise: bool, s_d:
         raise SiloopError(f"libcheck: {dut.cell}: {kind} passes even at {lo * 1e9:g} ns: no bracket")
     if not passes(hi):
         raise SiloopError(f"libcheck: {dut.cell}: {kind} fails even at {hi * 1e9:g} ns: no bracket")
-    while hi - lo > RESOLUTION:
-        mid = (lo + hi) / 2
-        if passes(mid):
-            hi = mid
-        else:
-            lo = mid
-    return hi
+    return waves.least_passing(passes, lo, hi, RESOLUTION)
 
 
 def states(dut: Dut, clk: str, d: str, q: str, work: Path) -> list[dict]:
@@ -178,7 +163,7 @@ def states(dut: Dut, clk: str, d: str, q: str, work: Path) -> list[dict]:
     through the whole state, 'captured': Q took the value at the rising edge}; and the run's
     clock edges and Q moves under the key 'moves' of the first row."""
     vdd = dut.vdd
-    wc, wd = _Wave(0.0), _Wave(0.0)
+    wc, wd = Wave(0.0), Wave(0.0)
     t, marks = T0, []
     for st in vectors([d, clk, q]):
         if wc.v:

@@ -6,12 +6,11 @@ netlist, supplies ``Vvdd``/``Vvss``, one source per driven pin, a capacitor per 
 run as ``ngspice -b`` in its own folder beside a copy of the kit's ``.spiceinit`` (it loads the
 PSP103 OSDI models), one thread per run, and its vectors come back from ``wrdata`` on one time
 scale, for ``waves.py`` to measure in Python. A ``.op`` loop (``op_loop``) gives DC values per
-input vector.
+input vector. ``Wave`` builds a piecewise-linear drive edge by edge.
 """
 
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
@@ -38,6 +37,29 @@ def pwl(points: list[tuple[float, float]]) -> str:
         out.append(f"{t:.6e} {v:.6g}")
         last = t
     return "PWL(" + " ".join(out) + ")"
+
+
+class Wave:
+    """A piecewise-linear drive built edge by edge: ``move`` ramps linearly to a new level."""
+
+    def __init__(self, v0: float):
+        self.pts, self.v = [(0.0, v0)], v0
+
+    def move(self, t: float, ramp: float, v: float) -> None:
+        if v != self.v:
+            self.pts += [(t, self.v), (t + ramp, v)]
+            self.v = v
+
+    def follow(self, pts: list[tuple[float, float]]) -> None:
+        """Points of a shape of its own (a pulse) appended as they are; the first must be the
+        present level."""
+        if pts[0][1] != self.v:
+            raise SiloopError(f"libcheck: a drive at {self.v:g} V cannot follow a shape from {pts[0][1]:g} V")
+        self.pts += list(pts)
+        self.v = pts[-1][1]
+
+    def text(self, stop: float) -> str:
+        return pwl(self.pts + [(stop, self.v)])
 
 
 @dataclass

@@ -52,3 +52,16 @@ def mean(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
 
 def level_at(t: np.ndarray, v: np.ndarray, x: float) -> float:
     return _at(t, v, x)
+
+
+def least_passing(passes, lo: float, hi: float, resolution: float) -> float:
+    """The least value in (``lo``, ``hi``] at which ``passes`` holds, by bisection to
+    ``resolution``; ``passes(lo)`` must fail and ``passes(hi)`` hold (the caller has tried them),
+    and a larger value is taken to pass where a smaller one does."""
+    while hi - lo > resolution:
+        mid = (lo + hi) / 2
+        if passes(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi

@@ -30,7 +30,8 @@ Liberty damages (`liberty_*`) edit one cell's group in a copy of the committed
 independent bench simulates for that cell: its `cell_fall` halved, its rise and fall tables
 exchanged, its `timing_sense` flipped, a flip-flop's hold tables given its setup ones, the
 related pin's capacitance doubled, the arc's internal power doubled, a tristate cell's enable
-and disable timing types exchanged. `lib` is the bench (`verify/libcheck`, sharing no code
+and disable timing types exchanged; on sl_dff_1, its clock pin's internal power (Q held) and
+its min_pulse_width tables each doubled and halved. `lib` is the bench (`verify/libcheck`, sharing no code
 with the characteriser) judging that copy: caught when an entry fails that passes on the
 committed file, and, where the damage names one, that entry (the `what` column says which).
 Planted entries (`liberty_<entry>_past_*`, controls `liberty_<entry>_inside_*`): one entry of
@@ -40,7 +41,7 @@ Port swaps (`ports_swapped`: two ports exchanged in the `.SUBCKT` line, the body
 Netgen, like a per-cell kit LVS, binds pins by name and passes them; only the batched kit LVS,
 whose top instantiates each cell by port position with named top-level nets, sees them.
 
-Damages: 569; applicable 559; survived 0. Caught by: ring 1, deck 112, kit_drc 111, kit_lvs 233, netgen 172, lef 107, xor 2, lib 143. Controls: 114; passed their check 114. Copies a check gave no verdict on: 1.
+Damages: 577; applicable 567; survived 0. Caught by: ring 1, deck 112, kit_drc 111, kit_lvs 233, netgen 172, lef 107, xor 2, lib 151. Controls: 118; passed their check 118. Copies a check gave no verdict on: 1.
 
 | target | damage | what | ring | deck | kit_drc | kit_lvs | netgen | lef | xor | lib |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -150,19 +151,31 @@ Damages: 569; applicable 559; survived 0. Caught by: ring 1, deck 112, kit_drc 1
 | sl_dff_1 | dff_d_clk_swapped | pin labels D and CLK swapped | n/a | pass | pass | **caught** (pin D is the layout's CLK; pin CLK is the layout's D; port D) | **caught** | **caught** (sl_dff_1 pin D RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass | n/a |
 | sl_dff_1 | inner_node_cut | internal net m1 opened: Metal1 cut at y=3.440 (its contacts in two parts) | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | **caught** (sl_dff_1 OBS RECT (4.635 3.38 4.845 4.54) on Metal1: not on ) | pass | n/a |
 | sl_dff_1 | lef_pin_moved | pin Q RECT 8.775 1.42 8.985 3.2 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_dff_1 pin Q RECT (9.255 1.42 9.465 3.2) on Metal1: not on) | n/a | n/a |
+| sl_dff_1 | liberty_clock_power_doubled | internal_power of pin CLK (every state) x 2 (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); rise_power (6,0); fall_power (0,0)) |
+| sl_dff_1 | liberty_clock_power_halved | internal_power of pin CLK (every state) x 0.5 (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); rise_power (6,0); fall_power (0,0)) |
 | sl_dff_1 | liberty_delay_halved | cell_fall of Q <- CLK halved (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
 | sl_dff_1 | liberty_delay_halved_slow | cell_fall of Q <- CLK halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
+| sl_dff_1 | liberty_fall_constraint_inside_above (control: lib) | fall_constraint of CLK <- CLK min_pulse_width (3,0) set 0.9 x its constraint limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
 | sl_dff_1 | liberty_fall_constraint_inside_above_slow (control: lib) | fall_constraint of D <- CLK setup_rising (3,3) set 0.9 x its constraint limit above the bench (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_dff_1 | liberty_fall_constraint_inside_below (control: lib) | fall_constraint of CLK <- CLK min_pulse_width (3,0) set 0.9 x its constraint limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
 | sl_dff_1 | liberty_fall_constraint_inside_below_slow (control: lib) | fall_constraint of D <- CLK setup_rising (3,3) set 0.9 x its constraint limit below the bench (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_dff_1 | liberty_fall_constraint_past_above | fall_constraint of CLK <- CLK min_pulse_width (3,0) set 1.1 x its constraint limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (fall_constraint (3,0)) |
 | sl_dff_1 | liberty_fall_constraint_past_above_slow | fall_constraint of D <- CLK setup_rising (3,3) set 1.1 x its constraint limit above the bench (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (fall_constraint (3,3)) |
+| sl_dff_1 | liberty_fall_constraint_past_below | fall_constraint of CLK <- CLK min_pulse_width (3,0) set 1.1 x its constraint limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (fall_constraint (3,0)) |
 | sl_dff_1 | liberty_fall_constraint_past_below_slow | fall_constraint of D <- CLK setup_rising (3,3) set 1.1 x its constraint limit below the bench (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (fall_constraint (3,3)) |
 | sl_dff_1 | liberty_pin_cap_doubled | capacitance of pin CLK doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin CLK; fall_capacitance pin CLK) |
 | sl_dff_1 | liberty_power_doubled | internal_power of Q <- CLK doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
+| sl_dff_1 | liberty_pulse_width_doubled | min_pulse_width of pin CLK x 2 (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_constraint (0,0); rise_constraint (3,0); fall_constrain) |
+| sl_dff_1 | liberty_pulse_width_halved | min_pulse_width of pin CLK x 0.5 (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_constraint (0,0); rise_constraint (3,0); fall_constrain) |
 | sl_dff_1 | liberty_rise_constraint_inside_above (control: lib) | rise_constraint of D <- CLK hold_rising (0,0) set 0.9 x its constraint limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
 | sl_dff_1 | liberty_rise_constraint_inside_below (control: lib) | rise_constraint of D <- CLK hold_rising (0,0) set 0.9 x its constraint limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
 | sl_dff_1 | liberty_rise_constraint_past_above | rise_constraint of D <- CLK hold_rising (0,0) set 1.1 x its constraint limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_constraint (0,0)) |
 | sl_dff_1 | liberty_rise_constraint_past_below | rise_constraint of D <- CLK hold_rising (0,0) set 1.1 x its constraint limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_constraint (0,0)) |
 | sl_dff_1 | liberty_rise_fall_swapped | rise and fall tables of Q <- CLK exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (0,0)) |
+| sl_dff_1 | liberty_rise_power_inside_above (control: lib) | rise_power of internal_power CLK when D&Q (6,0) set 0.9 x its power limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_dff_1 | liberty_rise_power_inside_below (control: lib) | rise_power of internal_power CLK when D&Q (6,0) set 0.9 x its power limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
+| sl_dff_1 | liberty_rise_power_past_above | rise_power of internal_power CLK when D&Q (6,0) set 1.1 x its power limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (6,0)) |
+| sl_dff_1 | liberty_rise_power_past_below | rise_power of internal_power CLK when D&Q (6,0) set 1.1 x its power limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (6,0)) |
 | sl_dff_1 | liberty_sense_flipped | timing_sense of Q <- CLK: non_unate -> positive_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense Q <- CLK rising_edge) |
 | sl_dff_1 | liberty_setup_for_hold | hold_rising of D given the setup_rising tables (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_constraint (0,0); rise_constraint (3,3); fall_constrain) |
 | sl_dff_1 | m1_open | input D line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_dff_1 pin D RECT (0.615 1.42 0.825 3.2) on Metal1: not on) | pass | n/a |
@@ -422,7 +435,7 @@ Damages: 569; applicable 559; survived 0. Caught by: ring 1, deck 112, kit_drc 1
 | sl_inv_1 | liberty_rise_capacitance_inside_below (control: lib) | rise_capacitance of pin A set 0.9 x its capacitance limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
 | sl_inv_1 | liberty_rise_capacitance_past_above | rise_capacitance of pin A set 1.1 x its capacitance limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A) |
 | sl_inv_1 | liberty_rise_capacitance_past_below | rise_capacitance of pin A set 1.1 x its capacitance limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin A) |
-| sl_inv_1 | liberty_rise_fall_swapped | rise and fall tables of Y <- A exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); rise_transition (0,0); fall_transition (0,0) |
+| sl_inv_1 | liberty_rise_fall_swapped | rise and fall tables of Y <- A exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_transition (0,0); fall_transition (0,0); rise_transitio) |
 | sl_inv_1 | liberty_rise_power_inside_above (control: lib) | rise_power of internal_power Y <- A (0,0) set 0.9 x its power limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
 | sl_inv_1 | liberty_rise_power_inside_below (control: lib) | rise_power of internal_power Y <- A (0,0) set 0.9 x its power limit below the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | pass (control) |
 | sl_inv_1 | liberty_rise_power_past_above | rise_power of internal_power Y <- A (0,0) set 1.1 x its power limit above the bench (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0)) |
@@ -508,7 +521,7 @@ Damages: 569; applicable 559; survived 0. Caught by: ring 1, deck 112, kit_drc 1
 | sl_mux2_1 | liberty_delay_halved_slow | cell_fall of X <- S when A0 & !A1 halved (slow) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_fall (0,0); cell_fall (6,6)) |
 | sl_mux2_1 | liberty_pin_cap_doubled | capacitance of pin S doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_capacitance pin S; fall_capacitance pin S) |
 | sl_mux2_1 | liberty_power_doubled | internal_power of X <- S when A0 & !A1 doubled (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (rise_power (0,0); fall_power (0,0); rise_power (6,6)) |
-| sl_mux2_1 | liberty_rise_fall_swapped | rise and fall tables of X <- S when A0 & !A1 exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); rise_transition (6,6)) |
+| sl_mux2_1 | liberty_rise_fall_swapped | rise and fall tables of X <- S when A0 & !A1 exchanged (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (cell_rise (0,0); cell_fall (0,0); cell_fall (6,6)) |
 | sl_mux2_1 | liberty_sense_flipped | timing_sense of X <- S when A0 & !A1: negative_unate -> positive_unate (typ) | n/a | n/a | n/a | n/a | n/a | n/a | n/a | **caught** (timing_sense X <- S combinational when A0 & !A1) |
 | sl_mux2_1 | m1_open | input A0 line cut | n/a | pass | **caught** (Pin.e 1) | **caught** (circuit NoMatch) | pass | **caught** (sl_mux2_1 pin A0 RECT (1.575 1.42 1.785 3.2) on Metal1: not ) | pass | n/a |
 | sl_mux2_1 | m1_short | A1 shorted to S | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |

@@ -1,18 +1,26 @@
 # Tables of the engine before issue 17 (commit 0841c41)
 
 Our own earlier output, kept so the faster engine can be held to it (tests/test_lib_ours.py,
-`test_engine_gives_*`). Same netlists (Magic RC extraction of the same GDS), same index points,
-same criteria (kit thresholds, 10 % clock->Q push-out).
+`test_engine_gives_*`). Same netlists, same index points, same criteria (kit thresholds, 10 %
+clock->Q push-out).
+
+The netlists are those of issue 20 (Magic's R+C extraction with every capacitor once:
+src/siloop/verify/rcmerge.py). The first version of these files was made on the R+C netlist as
+Magic writes it (a port net's couplings counted twice); on 2026-12-18 both sets were made again
+by the 0841c41 engine itself on the new netlists: the tree of 0841c41 (`git archive 0841c41`),
+with `src/siloop/verify/extract.py`, `src/siloop/verify/rcmerge.py`, `src/siloop/verify/simnet.py`
+and `tech/magic/extract.tcl` of issue 20 copied over its own, run with `PYTHONPATH` on its `src/`
+(its `siloop build all` gave the same GDS bytes as today's generator for sl_nor2_1 and sl_dff_1).
 
 - `first/siloop_<corner>.lib`: the cell groups of sl_nor2_1, sl_mux2_1, sl_ebuf_2 (typ, slow)
-  and sl_dff_1, sl_inv_4, sl_buf_4 (typ) exactly as 0841c41 committed them in lib/:
+  and sl_dff_1, sl_inv_4, sl_buf_4 (typ) as the 0841c41 engine gives them (`siloop lib --corner
+  typ,slow sl_nor2_1 sl_mux2_1 sl_ebuf_2` and `--corner typ sl_dff_1 sl_inv_4 sl_buf_4`), cut out
+  with
 
-      git show 0841c41:lib/siloop_typ.lib > /tmp/old_typ.lib
-      python extract.py first/siloop_typ.lib /tmp/old_typ.lib:sl_nor2_1,sl_mux2_1,sl_ebuf_2,sl_dff_1,sl_inv_4,sl_buf_4
+      python extract.py first/siloop_typ.lib A_typ.lib:sl_nor2_1,sl_mux2_1,sl_ebuf_2 B_typ.lib:sl_dff_1,sl_inv_4,sl_buf_4
 
-- `quiet/siloop_<corner>.lib`: the same cells characterised by the 0841c41 engine (a git worktree
-  of it, `siloop lib --corner typ,slow sl_nor2_1 sl_mux2_1 sl_ebuf_2` and `--corner typ sl_dff_1
-  sl_inv_4 sl_buf_4`) with one change, `quiet.patch`: the quiescent supply current that an energy
+- `quiet/siloop_<corner>.lib`: the same cells characterised by the 0841c41 engine in the same
+  way with one change, `quiet.patch`: the quiescent supply current that an energy
   window subtracts is averaged over 100 ps (a tristate enable's before its disable, a clock edge's
   before its data moved) instead of sampled once just before the window, as the engine now
   measures it. Its delays, transitions, setup/hold and pin
