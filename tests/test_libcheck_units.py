@@ -181,6 +181,33 @@ def test_axes_and_kinds_of_the_committed_lib(typ):
                      "sl_tiehi": "constant", "sl_fill_1": "nopins"}
 
 
+@pytest.mark.parametrize("n, m, want", [
+    (7, 7, [(0, 0), (0, 3), (0, 6), (3, 0), (3, 3), (3, 6), (6, 0), (6, 3), (6, 6)]),
+    (4, 7, [(0, 0), (0, 3), (0, 6), (1, 0), (1, 3), (1, 6), (3, 0), (3, 3), (3, 6)]),
+    (2, 1, [(0, 0), (1, 0)]), (1, 1, [(0, 0)])])
+def test_capacitance_points_span_the_table(n, m, want):
+    assert plan._spread(n, m) == want
+
+
+def test_a_pins_capacitance_is_planned_over_its_tables_spread(typ):
+    """A combinational pin's capacitance from charge probes at the nine points of every arc
+    from it (sl_mux2_1's S: both of its when-arcs), a tristate's enable pin with the output
+    driven to each level, and nothing but charge probes behind those checks."""
+    lib = typ[1]
+    cp = plan.plan_cell(lib, "sl_mux2_1")
+    caps = [c for c in cp.checks if c.entry == "rise_capacitance"]
+    assert [c.where for c in caps] == [("pin", "S")]
+    probes = caps[0].pick[3]
+    assert {p.kind for p in probes} == {"charge"} and len(probes) == 9 * 2
+    assert {(p.args[3], p.args[4]) for p in probes} == {(s, l) for s in (0.0186, 0.3294, 2.5074)
+                                                        for l in (0.001, 0.0648, 0.3)}
+    assert set(probes) <= set(cp.probes)
+    tri = plan.plan_cell(lib, "sl_ebuf_2")
+    e = next(c for c in tri.checks if c.entry == "rise_capacitance" and c.where == ("pin", "E"))
+    sides = {p.args[2] for p in e.pick[3]}
+    assert {p.kind for p in e.pick[3]} == {"charge"} and sides == {(("A", 0),), (("A", 1),)}
+
+
 # --- logic -----------------------------------------------------------------------------------
 
 def _truth(expr: str, names: str) -> list[int]:

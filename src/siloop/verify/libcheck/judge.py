@@ -169,7 +169,7 @@ def _zero_fact(g: Group, c: Check, res: dict) -> tuple[str, str, bool]:
 
 def _charges(kind: str, res: dict, pin: str, d: str, vdd: float) -> list[float]:
     """The pin's capacitances (F) for edge ``d`` that one probe measured."""
-    if kind == "edges":
+    if kind in ("edges", "charge"):
         return [res[d]["charge"] / vdd]
     if kind == "enable":
         on = "rise" if res["en_level"] == 1 else "fall"

@@ -39,8 +39,8 @@ from .liberty import Group, floats
 
 @dataclass(frozen=True)
 class Probe:
-    """One simulation job: ``kind`` in dc | states | edges | enable | disable | clock | constraint |
-    ffpower | pulse (the last two: a slew, in Liberty units, last)."""
+    """One simulation job: ``kind`` in dc | states | edges | charge | enable | disable | clock |
+    constraint | ffpower | pulse (the last two: a slew, in Liberty units, last)."""
 
     kind: str
     args: tuple                  # hashable, JSON-able: see run.py for each kind
@@ -157,7 +157,8 @@ def _ends(n: int, m: int) -> list[tuple[int, int]]:
 
 def _spread(n: int, m: int) -> list[tuple[int, int]]:
     """The first, middle and last index of both variables (3 x 3 points): where a pin's
-    capacitance is measured. The file's value is its mean over every point of the table, and the
+    capacitance is measured (a ``charge`` probe each; a flip-flop's clock and data pins in its
+    clock probes). The file's value is its mean over every point of the table, and the
     charge a pin takes during its ramp varies over the table with how far the output moves
     meanwhile (the coupling to the output counts twice when it swings within the ramp): on
     sl_buf_4's A at typ, from 2.78 fF (18.6 ps, 1 fF) to 4.03 fF; the mean of the two ends lies
@@ -216,7 +217,10 @@ def plan_cell(lib: Group, name: str, every: bool = False) -> CellPlan:
 
             def probe_of(i, j):
                 return Probe("edges", (rel, o, tuple(sorted(side.items())), slews[i], loads[j]))
-            return probe_of, _ends(len(slews), len(loads)), _spread(len(slews), len(loads))
+
+            def charge_of(i, j):
+                return Probe("charge", (rel, o, tuple(sorted(side.items())), slews[i], loads[j]))
+            return probe_of, _ends(len(slews), len(loads)), [charge_of(i, j) for i, j in _spread(len(slews), len(loads))]
 
         with_when = [g for g in data if g.value("when")]
         checked = data if every else ([with_when[0] if with_when else data[0]] if data else [])
@@ -229,8 +233,7 @@ def plan_cell(lib: Group, name: str, every: bool = False) -> CellPlan:
             probes = []
             for g in data:
                 if g.value("related_pin") == rel:
-                    probe_of, _, spread = data_probes(g)
-                    probes += [probe_of(i, j) for i, j in spread]
+                    probes += data_probes(g)[2]
             cp.probes += probes
             _cap_checks(cp, rel, probes)
         for g in tri:
@@ -249,8 +252,9 @@ def plan_cell(lib: Group, name: str, every: bool = False) -> CellPlan:
             for i, j in pts:
                 cp.probes.append(probe_of(i, j))
             _arc_checks(cp, g, o, probe_of, pts, kind_)
-            if kind_ == "enable":
-                spread = [probe_of(i, j) for i, j in _spread(len(slews), len(loads))]
+            if kind_ == "enable":               # the pin's charge with the output driven to each level
+                spread = [Probe("charge", (rel, o, tuple(sorted(sides[v].items())), slews[i], loads[j]))
+                          for v in sorted(sides) for i, j in _spread(len(slews), len(loads))]
                 cp.probes += spread
                 _cap_checks(cp, rel, spread)
     cp.probes = list(dict.fromkeys(cp.probes))

@@ -20,13 +20,13 @@ from siloop.build import BUILD
 from siloop.errors import SiloopError
 from siloop.fsio import write_atomic
 
-from . import edges, ffpower, logic, pulsewidth, seq, states, tristate
+from . import charge, edges, ffpower, logic, pulsewidth, seq, states, tristate
 from .plan import CellPlan, Probe
 from .setup import Dut
 
 WORK = BUILD / "libcheck"
-SIM_SOURCES = ("edges.py", "tristate.py", "seq.py", "ffpower.py", "pulsewidth.py", "states.py", "spice.py", "waves.py",
-               "logic.py", "netlist.py", "run.py")
+SIM_SOURCES = ("charge.py", "edges.py", "tristate.py", "seq.py", "ffpower.py", "pulsewidth.py", "states.py",
+               "spice.py", "waves.py", "logic.py", "netlist.py", "run.py")
 
 
 def pool_size() -> int:
@@ -67,6 +67,9 @@ def simulate(dut: Dut, probe: Probe, work: Path) -> dict:
     if probe.kind == "dc":
         ins, outs, tri = a
         return {"rows": states.dc_table(dut, list(ins), list(outs), work, tuple(tri))}
+    if probe.kind == "charge":
+        rel, out, side, slew, load = a
+        return charge.point(dut, rel, out, dict(side), slew * dut.conv.time, load * dut.conv.cap, work)
     if probe.kind == "edges":
         rel, out, side, slew, load = a
         return edges.point(dut, rel, out, dict(side), 0, slew * dut.conv.time, load * dut.conv.cap, work)

@@ -31,20 +31,20 @@ flip-flop's data edge with the clock high is a fraction of a fJ, of either sign)
 | sl_ebuf_4 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 53 | 4.6 % | 1.7 % | 3.0 % | 1.0 % | 0.0 % | - | - | 8 of 8 | pass |
 | sl_ebuf_8 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 53 | 5.6 % | 3.7 % | 3.1 % | 1.7 % | 0.0 % | - | - | 8 of 8 | pass |
 | sl_einv_2 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 53 | 4.3 % | 5.6 % | 3.4 % | 1.1 % | 0.0 % | - | - | 8 of 8 | pass |
-| sl_einv_4 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 53 | 4.8 % | 3.5 % | 2.7 % | 2.4 % | 0.0 % | - | - | 8 of 8 | pass |
+| sl_einv_4 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 53 | 4.8 % | 3.5 % | 2.1 % | 2.4 % | 0.0 % | - | - | 8 of 8 | pass |
 | sl_fill_1 | nopins | - | 1 | - | - | - | - | 0.0 % | - | - | 0 of 0 | pass |
 | sl_fill_2 | nopins | - | 1 | - | - | - | - | - | - | - | 0 of 0 | pass |
 | sl_fill_4 | nopins | - | 1 | - | - | - | - | - | - | - | 0 of 0 | pass |
 | sl_inv_1 | combinational | Y <- A combinational | 22 | 1.4 % | 1.2 % | 0.5 % | 1.6 % | 0.0 % | - | - | 3 of 3 | pass |
 | sl_inv_2 | combinational | Y <- A combinational | 22 | 1.5 % | 2.7 % | 0.4 % | 3.3 % | 0.0 % | - | - | 3 of 3 | pass |
 | sl_inv_4 | combinational | Y <- A combinational | 22 | 2.4 % | 3.4 % | 0.6 % | 3.9 % | 0.0 % | - | - | 3 of 3 | pass |
-| sl_mux2_1 | combinational | X <- S combinational when A0 & !A1 | 28 | 0.7 % | 0.9 % | 5.4 % | 0.4 % | 0.0 % | - | - | 3 of 3 | pass |
-| sl_mux2_2 | combinational | X <- S combinational when A0 & !A1 | 28 | 0.8 % | 1.1 % | 5.7 % | 0.4 % | 0.0 % | - | - | 3 of 3 | pass |
-| sl_mux2_4 | combinational | X <- S combinational when A0 & !A1 | 28 | 0.9 % | 1.8 % | 5.3 % | 0.4 % | 0.0 % | - | - | 3 of 3 | pass |
-| sl_mux4_1 | combinational | X <- S0 combinational when !A0 & !A1 & A2 & !A3 & S1 | 84 | 1.0 % | 1.7 % | 4.7 % | 0.3 % | 0.0 % | - | - | 3 of 3 | pass |
-| sl_nor2_1 | combinational | Y <- A combinational | 24 | 1.5 % | 0.6 % | 0.7 % | 1.0 % | 0.0 % | - | - | 3 of 3 | pass |
-| sl_nor3_1 | combinational | Y <- A combinational | 28 | 1.6 % | 0.6 % | 0.5 % | 1.1 % | 0.1 % | - | - | 3 of 3 | pass |
-| sl_nor4_1 | combinational | Y <- A combinational | 36 | 1.6 % | 0.7 % | 0.4 % | 9.6 % | 0.0 % | - | - | 3 of 3 | pass |
+| sl_mux2_1 | combinational | X <- S combinational when A0 & !A1 | 28 | 0.7 % | 0.9 % | 6.2 % | 0.4 % | 0.0 % | - | - | 3 of 3 | pass |
+| sl_mux2_2 | combinational | X <- S combinational when A0 & !A1 | 28 | 0.8 % | 1.1 % | 6.5 % | 0.4 % | 0.0 % | - | - | 3 of 3 | pass |
+| sl_mux2_4 | combinational | X <- S combinational when A0 & !A1 | 28 | 0.9 % | 1.8 % | 6.2 % | 0.4 % | 0.0 % | - | - | 3 of 3 | pass |
+| sl_mux4_1 | combinational | X <- S0 combinational when !A0 & !A1 & A2 & !A3 & S1 | 84 | 1.0 % | 1.7 % | 5.1 % | 0.3 % | 0.0 % | - | - | 3 of 3 | pass |
+| sl_nor2_1 | combinational | Y <- A combinational | 24 | 1.5 % | 0.6 % | 1.5 % | 1.0 % | 0.0 % | - | - | 3 of 3 | pass |
+| sl_nor3_1 | combinational | Y <- A combinational | 28 | 1.6 % | 0.6 % | 1.8 % | 1.1 % | 0.1 % | - | - | 3 of 3 | pass |
+| sl_nor4_1 | combinational | Y <- A combinational | 36 | 1.6 % | 0.7 % | 2.0 % | 9.6 % | 0.0 % | - | - | 3 of 3 | pass |
 | sl_tiehi | constant | - | 2 | - | - | - | - | 0.0 % | - | - | 1 of 1 | pass |
 | sl_tielo | constant | - | 2 | - | - | - | - | 0.0 % | - | - | 1 of 1 | pass |
 
@@ -65,23 +65,23 @@ No entry fails.
 | sl_dff_1 | flipflop | CLK <- CLK min_pulse_width; D <- CLK hold_rising; D <- CLK setup_rising; Q <- CLK rising_edge | 69 | 0.5 % | 1.1 % | 1.7 % | 80.2 % | 3.6 % | 0.7 % | 0.4 % | 8 of 8 | pass |
 | sl_dff_2 | flipflop | CLK <- CLK min_pulse_width; D <- CLK hold_rising; D <- CLK setup_rising; Q <- CLK rising_edge | 69 | 0.4 % | 0.9 % | 1.6 % | 57.0 % | 2.9 % | 2.3 % | 0.8 % | 8 of 8 | pass |
 | sl_ebuf_2 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 53 | 2.2 % | 1.0 % | 3.2 % | 2.1 % | 0.0 % | - | - | 8 of 8 | pass |
-| sl_ebuf_4 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 53 | 2.3 % | 1.8 % | 2.9 % | 3.7 % | 0.0 % | - | - | 8 of 8 | pass |
-| sl_ebuf_8 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 53 | 2.1 % | 1.0 % | 2.1 % | 8.8 % | 0.0 % | - | - | 8 of 8 | pass |
-| sl_einv_2 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 53 | 4.1 % | 3.4 % | 3.6 % | 2.5 % | 0.0 % | - | - | 8 of 8 | pass |
-| sl_einv_4 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 53 | 2.8 % | 2.8 % | 2.5 % | 6.0 % | 0.0 % | - | - | 8 of 8 | pass |
+| sl_ebuf_4 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 53 | 2.3 % | 1.8 % | 1.9 % | 3.7 % | 0.0 % | - | - | 8 of 8 | pass |
+| sl_ebuf_8 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 53 | 2.1 % | 1.0 % | 1.9 % | 8.8 % | 0.0 % | - | - | 8 of 8 | pass |
+| sl_einv_2 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 53 | 4.1 % | 3.4 % | 2.9 % | 2.5 % | 0.0 % | - | - | 8 of 8 | pass |
+| sl_einv_4 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 53 | 2.8 % | 2.8 % | 1.2 % | 6.0 % | 0.0 % | - | - | 8 of 8 | pass |
 | sl_fill_1 | nopins | - | 1 | - | - | - | - | - | - | - | 0 of 0 | pass |
 | sl_fill_2 | nopins | - | 1 | - | - | - | - | - | - | - | 0 of 0 | pass |
 | sl_fill_4 | nopins | - | 1 | - | - | - | - | - | - | - | 0 of 0 | pass |
 | sl_inv_1 | combinational | Y <- A combinational | 22 | 1.2 % | 0.4 % | 0.6 % | 0.7 % | 0.0 % | - | - | 3 of 3 | pass |
 | sl_inv_2 | combinational | Y <- A combinational | 22 | 1.2 % | 1.2 % | 0.9 % | 1.3 % | 0.0 % | - | - | 3 of 3 | pass |
 | sl_inv_4 | combinational | Y <- A combinational | 22 | 1.8 % | 1.5 % | 0.9 % | 2.2 % | 0.0 % | - | - | 3 of 3 | pass |
-| sl_mux2_1 | combinational | X <- S combinational when A0 & !A1 | 28 | 0.5 % | 0.5 % | 4.9 % | 0.2 % | 0.0 % | - | - | 3 of 3 | pass |
-| sl_mux2_2 | combinational | X <- S combinational when A0 & !A1 | 28 | 0.5 % | 0.7 % | 4.9 % | 0.2 % | 0.0 % | - | - | 3 of 3 | pass |
-| sl_mux2_4 | combinational | X <- S combinational when A0 & !A1 | 28 | 0.6 % | 1.1 % | 4.4 % | 0.4 % | 0.0 % | - | - | 3 of 3 | pass |
-| sl_mux4_1 | combinational | X <- S0 combinational when !A0 & !A1 & A2 & !A3 & S1 | 84 | 0.7 % | 1.1 % | 3.0 % | 0.4 % | 0.0 % | - | - | 3 of 3 | pass |
-| sl_nor2_1 | combinational | Y <- A combinational | 24 | 1.1 % | 0.5 % | 0.7 % | 1.6 % | 0.0 % | - | - | 3 of 3 | pass |
-| sl_nor3_1 | combinational | Y <- A combinational | 28 | 1.2 % | 0.5 % | 0.2 % | 34.8 % | 0.0 % | - | - | 3 of 3 | 1 failing |
-| sl_nor4_1 | combinational | Y <- A combinational | 36 | 1.2 % | 0.6 % | 0.4 % | 147.8 % | 0.0 % | - | - | 3 of 3 | 1 failing |
+| sl_mux2_1 | combinational | X <- S combinational when A0 & !A1 | 28 | 0.5 % | 0.5 % | 5.6 % | 0.2 % | 0.0 % | - | - | 3 of 3 | pass |
+| sl_mux2_2 | combinational | X <- S combinational when A0 & !A1 | 28 | 0.5 % | 0.7 % | 5.3 % | 0.2 % | 0.0 % | - | - | 3 of 3 | pass |
+| sl_mux2_4 | combinational | X <- S combinational when A0 & !A1 | 28 | 0.6 % | 1.1 % | 4.7 % | 0.4 % | 0.0 % | - | - | 3 of 3 | pass |
+| sl_mux4_1 | combinational | X <- S0 combinational when !A0 & !A1 & A2 & !A3 & S1 | 84 | 0.7 % | 1.1 % | 3.4 % | 0.4 % | 0.0 % | - | - | 3 of 3 | pass |
+| sl_nor2_1 | combinational | Y <- A combinational | 24 | 1.1 % | 0.5 % | 1.5 % | 1.6 % | 0.0 % | - | - | 3 of 3 | pass |
+| sl_nor3_1 | combinational | Y <- A combinational | 28 | 1.2 % | 0.5 % | 1.5 % | 34.8 % | 0.0 % | - | - | 3 of 3 | 1 failing |
+| sl_nor4_1 | combinational | Y <- A combinational | 36 | 1.2 % | 0.6 % | 1.6 % | 147.8 % | 0.0 % | - | - | 3 of 3 | 1 failing |
 | sl_tiehi | constant | - | 2 | - | - | - | - | 0.0 % | - | - | 1 of 1 | pass |
 | sl_tielo | constant | - | 2 | - | - | - | - | 0.0 % | - | - | 1 of 1 | pass |
 
