@@ -137,6 +137,14 @@ the extraction with every capacitor once (issue 20), measured 2026-12-18 on this
   40-60 CPU-s per flip-flop and corner.
 - The test set (`pytest -q`, 8 cores, warm build/ caches but the bench's and the batch's):
   1,117 passed in 796 s (dfd21bb's tree before its commit, 06:42-06:55).
+- `.ci/run` on 2 cores, clean clone of 56f8690, empty `HOME` (`taskset -c 0,1 bash .ci/run`,
+  08:36-09:29, the host otherwise idle): 1,122 passed, 3,190 s wall (53.2 min), 5,945 CPU-s (issue
+  19: 25.0 min, 2,746 CPU-s). The slowest: the characterisation sample afresh (764 s; its flip-flop's
+  setup/hold now closed to 2 ps), the kit cells through the engine (553 s), the shuttle (477 s),
+  the div7 strikes (364 s). A run of dfd21bb while other work loaded the host's other cores took
+  64.4 min and 7,198 CPU-s; its bench then measured each pin's capacitance with full edge runs
+  (2,355 CPU-s for the bench alone, 1,180 with 56f8690's charge probes). Within the spec's 60
+  minutes by 7: the next issue that adds simulations to CI has that much room.
 
 The independent Liberty bench (issue 19), measured 2026-12-18 on fbdbb88:
 
