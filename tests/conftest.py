@@ -6,6 +6,7 @@ over it. When the collected tests use it, it starts in a thread as soon as colle
 its long kit DRC runs beside the tests that come first (on two cores one of them would otherwise
 wait on the DRC alone); the ``signoff`` fixture waits for it and raises what it raised. Its
 verdicts are cached by input hash under build/signoff/, so a second session reads them back.
+``shared_case`` finds a case of ../shared/cases (the issues' known answers) for the tests that run it.
 """
 
 import threading
@@ -48,3 +49,38 @@ def signoff():
     if "error" in _RUN:
         raise _RUN["error"]
     return _RUN["result"]
+
+
+def _shared_cases():
+    """The folder of the shared cases (``c-*``): $SILOOP_SHARED_CASES, else ``shared/cases`` beside
+    this checkout or one of its parents, else beside the repository it was cloned from (a clean
+    clone in a temporary folder)."""
+    import os
+    import subprocess
+    from pathlib import Path
+    if os.environ.get("SILOOP_SHARED_CASES"):
+        return Path(os.environ["SILOOP_SHARED_CASES"])
+    repo = Path(__file__).resolve().parents[1]
+    roots = [repo]
+    origin = subprocess.run(["git", "-C", str(repo), "remote", "get-url", "origin"], capture_output=True,
+                            text=True).stdout.strip().removeprefix("file://")
+    if origin and Path(origin).is_dir():
+        roots.append(Path(origin).resolve())
+    for root in roots:
+        for folder in (root, *root.parents):
+            if (folder / "shared" / "cases").is_dir():
+                return folder / "shared" / "cases"
+    return None
+
+
+@pytest.fixture(scope="session")
+def shared_case():
+    """``shared_case(name)``: the folder of a shared case; a case not found fails the test that
+    asks (a check that cannot run is never a pass)."""
+    def find(name: str):
+        root = _shared_cases()
+        if root is None or not (root / name).is_dir():
+            pytest.fail(f"shared case {name} not found (looked beside the checkout and its origin; "
+                        f"set SILOOP_SHARED_CASES to the folder holding it)")
+        return root / name
+    return find

@@ -1,11 +1,17 @@
 """The independent Liberty bench (verify/libcheck; SPEC.md CI contract 6) on the committed typ and
-slow Liberty files: one arc of every cell at the two ends of its table, every entry type of each
-cell kind (a flip-flop's clock-pin energy per (D, Q) state, data-pin energy per clock level and
-minimum pulse widths among them), and the facts (function, three_state, ff, timing_sense,
-timing_type, a clock pin's 0 where Q's arc carries the energy) by simulation.
+slow Liberty files, planned from the cell specs: every arc of every cell at the two ends of its
+table, every entry type of each cell kind (a flip-flop's clock-pin energy per (D, Q) state,
+data-pin energy per clock level and minimum pulse widths among them), the facts (function,
+three_state, ff, timing_sense, timing_type, a clock pin's 0 where Q's arc carries the energy) by
+simulation, and the file's kind, pins and arcs beside the spec's.
 
 The bench measures in the sign-off's thread (tests/conftest.py, ``signoff.libcheck``). Here:
-- every catalogue cell is planned and judged, each kind with every entry type it has;
+- every catalogue cell is planned and judged, each kind with every entry type it has, every arc
+  of its spec at both ends of its table;
+- the shared case c-libcheck-plan (issue 49): a file whose inverter lost its only arc, and one
+  whose NOR3's C arc has its cell_fall halved, each measured afresh (planned from the file under
+  test) must fail;
+- a delay table of any arc of any cell halved or doubled in a copy fails, that arc alone;
 - the verdict per corner goes through docs/unmet.md (a failing entry stands there as a listed
   miss, with its numbers);
 - build/reports/libcheck.md (with the calibration on two kit cells beside the kit Liberty) is the
@@ -20,6 +26,7 @@ The bench measures in the sign-off's thread (tests/conftest.py, ``signoff.libche
 from __future__ import annotations
 
 import ast
+import re
 from pathlib import Path
 
 import pytest
@@ -28,8 +35,9 @@ from siloop.cells import catalogue
 from siloop.damage import liberty as libdamage
 from siloop.errors import SiloopError
 from siloop.reportcmp import differences
-from siloop.unmet import gate
-from siloop.verify.libcheck import command, judge as J, liberty, logic
+from siloop.unmet import gate, rows as unmet_rows
+from siloop.verify.libcheck import command, judge as J, liberty, logic, spec
+from siloop.verify.libcheck.bench import measure
 from siloop.verify.libcheck.plan import Probe
 
 pytestmark = pytest.mark.slow
@@ -52,6 +60,8 @@ ENTRIES = {
     "constant": {"function", "cell_leakage_power"},
     "nopins": {"cell_leakage_power"},
 }
+for _k in ENTRIES:
+    ENTRIES[_k] |= {"kind", "pins", "arcs"}        # the file's kind, pins and arcs beside the spec's
 ENTRIES["tristate"] = ENTRIES["combinational"] | {"three_state"}
 
 
@@ -82,12 +92,19 @@ def kit():
 
 
 def test_every_cell_and_every_entry_type_of_its_kind(measured, judged):
+    duties = spec.ours()
     for corner in CORNERS:
         plans = {p.cell: p for p in measured[corner].plans}
         assert set(plans) == set(catalogue()), corner
         for cell, p in plans.items():
             have = set().union(*(types(r) for r in judged[corner] if r.cell == cell))
             assert ENTRIES[p.kind] <= have, (corner, cell, p.kind, ENTRIES[p.kind] - have)
+            for out, rel, ttype in duties[cell].arcs():     # every arc of the spec, at both ends
+                if ttype in ("setup_rising", "hold_rising", "min_pulse_width"):
+                    continue
+                pts = {r.point for r in judged[corner] if r.cell == cell and r.entry == "cell_rise"
+                       and r.where.startswith(f"{out} <- {rel} {ttype}")}
+                assert pts == {"(0,0)", "(6,6)"}, (corner, cell, out, rel, ttype, pts)
             if p.kind == "flipflop":                 # every (D, Q) state of the clock pin; 0 where Q moves
                 rows = [r for r in judged[corner] if r.cell == cell and r.where.startswith("internal_power CLK when")]
                 assert {r.where.split("when ")[1] for r in rows} == {"!D&!Q", "!D&Q", "D&!Q", "D&Q"}, (cell, rows)
@@ -95,21 +112,113 @@ def test_every_cell_and_every_entry_type_of_its_kind(measured, judged):
             if p.kind == "tristate":                 # the enable and the disable arc both
                 ttypes = {r.where.split()[-1] for r in judged[corner] if r.cell == cell and r.entry == "cell_rise"}
                 assert {"three_state_enable", "three_state_disable", "combinational"} <= ttypes, (cell, ttypes)
-    muxes = [r for r in judged["typ"] if r.cell.startswith("sl_mux") and r.entry == "rise_power"]
-    assert muxes and all(" when " in r.where for r in muxes), "a multiplexer's power per state"
+    selects = [r for r in judged["typ"] if r.cell.startswith("sl_mux") and r.entry == "rise_power"
+               and re.search(r"<- S[01]?\b", r.where)]
+    assert selects and all(" when " in r.where for r in selects), "a multiplexer select's power per state"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_one_arc_of_every_cell_within_its_table(judged, corner):
+def test_every_arc_of_every_cell_within_its_table(judged, corner):
+    """Every entry of every cell within its limit; a miss stands in docs/unmet.md with its count of
+    failing entries first (a new miss in a cell that already fails changes it) and names each
+    failing entry (cell, entry, where, point) as the bench labels it."""
     rows = judged[corner]
     bad = [r for r in rows if not r.ok]
     cells = sorted({r.cell for r in bad})
-    detail = "; ".join(f"{r.cell} {r.entry} {r.where} {r.point}: file {r.liberty}, bench "
+    detail = "; ".join(f"{_key(r)}: file {r.liberty}, bench "
                        f"{r.measured if not isinstance(r.measured, float) else f'{r.measured:.4g}'}"
                        + (f" ({r.why})" if r.why else "") for r in bad)
-    gate(f"one arc of every cell simulated by a bench independent of the characteriser, within its "
-         f"table (contract 6), {corner}", met=not bad,
-         measured=f"{len(catalogue()) - len(cells)} of {len(catalogue())} cells: {detail or 'all'}", rel=0)
+    figure = (f"every arc of every cell simulated by a bench independent of the characteriser, within its "
+              f"table (contract 6), {corner}")
+    gate(figure, met=not bad, measured=f"{len(bad)} entries failing, in {len(cells)} of {len(catalogue())} cells: "
+                                       f"{detail or 'none'}", rel=0)
+    if bad:
+        listed = unmet_rows()[figure].measured
+        unlisted = [_key(r) for r in bad if _key(r) not in listed]
+        assert not unlisted, f"failing entries not named in the docs/unmet.md row: {unlisted}"
+
+
+def _key(r: J.Row) -> str:
+    return f"{r.cell} {r.entry} {r.where} {r.point}".rstrip()
+
+
+def _halve_c_arc(text: str, lib, cell: str) -> str:
+    """c-arc-halved: the cell_fall table of the timing group related to C, every value x 0.5."""
+    t = [g for g in lib.one("cell", cell).one("pin", "Y").sub("timing") if g.value("related_pin") == "C"]
+    assert len(t) == 1, t
+    a = t[0].one("cell_fall").attr("values")
+    return text[:a.span[0]] + libdamage.scaled(a, 0.5) + text[a.span[1]:]
+
+
+def _drop_timing(text: str, lib, cell: str) -> str:
+    """no-timing: the timing group under pin Y with related_pin A left out."""
+    t = [g for g in lib.one("cell", cell).one("pin", "Y").sub("timing") if g.value("related_pin") == "A"]
+    assert len(t) == 1, t
+    return text[:t[0].span[0]] + text[t[0].span[1]:]
+
+
+CASE_EDITS = {"no-timing": _drop_timing, "c-arc-halved": _halve_c_arc}
+
+
+def test_shared_case_libcheck_plan(measured, shared_case, tmp_path):
+    """../shared/cases/c-libcheck-plan (issue 49): each edit of the committed typ Liberty the case
+    names, made here, measured afresh by the bench as ``siloop libcheck --cells`` measures a file
+    (planned from that file and the cell's spec), on the cell and corner the case names: the
+    inverter without its arc fails its spec's arcs row (and its pin's capacitance, with nothing
+    left to measure it on); the NOR3 with its C arc's cell_fall halved fails that entry."""
+    readme = (shared_case("c-libcheck-plan") / "README.md").read_text()
+    names = re.findall(r"^\d+\. `([\w-]+)`", readme, re.M)
+    assert names == list(CASE_EDITS), f"the case names its edits {names}, the test makes {list(CASE_EDITS)}"
+    m = re.search(r"Judge with the bench on (\w+) \(case 1\) and (\w+) \(case 2\) at (\w+)", readme)
+    assert m, "the case's README no longer says which cells and corner to judge"
+    corner = m.group(3)
+    committed = Path(measured[corner].path)
+    text = committed.read_text()
+    lib = liberty.parse(text)
+    for (name, edit), cell in zip(CASE_EDITS.items(), m.group(1, 2)):
+        path = tmp_path / name / committed.name
+        path.parent.mkdir()
+        path.write_text(edit(text, lib, cell))
+        rows = measure(path, corner, [cell], quiet=True).judge()
+        bad = [(r.entry, r.where, r.point, r.why) for r in rows if not r.ok]
+        if name == "no-timing":
+            assert ("arcs", "cell", "", "missing: Y <- A combinational") in bad, bad
+        else:
+            assert bad and {(e, w) for e, w, *_ in bad} == {("cell_fall", "Y <- C combinational")}, bad
+
+
+def _arcs_with_delays(cell) -> list:
+    return [(pin.name, g) for pin in cell.sub("pin") for g in pin.sub("timing")
+            if any(g.sub(t) for t in ("cell_rise", "cell_fall"))]
+
+
+@pytest.mark.parametrize("k", [0.5, 2.0], ids=["halved", "doubled"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_delay_off_by_two_on_any_arc_fails(measured, judged, corner, k):
+    """Every delay table (cell_rise, cell_fall) of every timing group of every cell, one at a time,
+    halved or doubled in a copy of the committed file: the copy fails that table's entries of that
+    arc and nothing else (against the committed file's own rows)."""
+    m = measured[corner]
+    text, lib = libdamage.committed(Path(m.path))
+    tried, missed, spilled = 0, [], []
+    for cp in m.plans:
+        cell = lib.one("cell", cp.cell)
+        base = {(r.entry, r.where, r.point) for r in judged[corner] if r.cell == cp.cell and not r.ok}
+        for pin, g in _arcs_with_delays(cell):
+            where = J.label(("timing", pin, g.value("related_pin"), g.value("timing_type", "combinational"),
+                             g.value("when") or None))
+            for t in ("cell_rise", "cell_fall"):
+                a = g.one(t).attr("values")
+                copy = libdamage.apply(text, lib, cp.cell, [(*a.span, libdamage.scaled(a, k))])
+                new = [r for r in m.judge_cell(cp.cell, copy) if not r.ok and (r.entry, r.where, r.point) not in base]
+                tried += 1
+                if not new:
+                    missed.append(f"{cp.cell} {t} {where}")
+                elif {(r.entry, r.where) for r in new} != {(t, where)}:
+                    spilled.append(f"{cp.cell} {t} {where}: {[(r.entry, r.where) for r in new]}")
+    arcs = sum(len(_arcs_with_delays(lib.one("cell", c.cell))) for c in m.plans)
+    assert tried == 2 * arcs and arcs >= 53, (tried, arcs)
+    assert not missed and not spilled, (missed, spilled)
 
 
 def test_report_is_this_run(measured, kit):

@@ -23,6 +23,7 @@ from siloop.paths import LIB_DIR
 from siloop.verify.libcheck import judge, liberty, logic, plan, report, waves
 from siloop.verify.libcheck.judge import LIMITS, Row
 from siloop.verify.libcheck.setup import Conventions
+from siloop.verify.libcheck.spec import Duty, ours
 
 TYP = LIB_DIR / "siloop_typ.lib"
 
@@ -181,6 +182,194 @@ def test_axes_and_kinds_of_the_committed_lib(typ):
                      "sl_tiehi": "constant", "sl_fill_1": "nopins"}
 
 
+# --- the plan from the cell specs (issue 49) ---------------------------------------------------
+
+WANT_ARCS = {
+    "sl_inv_1": [("Y", "A", "combinational")],
+    "sl_nor3_1": [("Y", p, "combinational") for p in "ABC"],
+    "sl_and2_1": [("X", "A", "combinational"), ("X", "B", "combinational")],
+    "sl_mux2_1": [("X", p, "combinational") for p in ("A0", "A1", "S")],
+    "sl_mux4_1": [("X", p, "combinational") for p in ("A0", "A1", "A2", "A3", "S0", "S1")],
+    "sl_ebuf_2": [("Z", "A", "combinational"), ("Z", "E", "three_state_enable"), ("Z", "E", "three_state_disable")],
+    "sl_einv_4": [("Z", "A", "combinational"), ("Z", "E", "three_state_enable"), ("Z", "E", "three_state_disable")],
+    "sl_dff_1": [("Q", "CLK", "rising_edge"), ("D", "CLK", "setup_rising"), ("D", "CLK", "hold_rising"),
+                 ("CLK", "CLK", "min_pulse_width")],
+    "sl_tiehi": [], "sl_fill_1": [], "sl_decap_4": []}
+
+
+def test_duties_of_the_catalogue():
+    """Each cell's kind, pins, functions and arcs from its CellSpec (the Verilog expressions read
+    as Liberty ones), written out here for one cell of each family."""
+    d = ours()
+    assert set(d) == set(__import__("siloop.cells", fromlist=["catalogue"]).catalogue())
+    assert {n: d[n].kind for n in ("sl_inv_1", "sl_ebuf_2", "sl_dff_1", "sl_tiehi", "sl_fill_1", "sl_decap_4")} == {
+        "sl_inv_1": "combinational", "sl_ebuf_2": "tristate", "sl_dff_1": "flipflop", "sl_tiehi": "constant",
+        "sl_fill_1": "nopins", "sl_decap_4": "nopins"}
+    for cell, arcs in WANT_ARCS.items():
+        assert d[cell].arcs() == arcs, cell
+    assert d["sl_einv_2"].function_of("Z") == "!A" and d["sl_einv_2"].three_state_of("Z") == "!E"
+    assert d["sl_tiehi"].function_of("L_HI") == "1" and d["sl_tielo"].function_of("L_LO") == "0"
+    assert d["sl_mux2_1"].pins() == {"A0": "input", "A1": "input", "S": "input", "X": "output"}
+    with pytest.raises(SiloopError, match="not a catalogue cell"):
+        ours(["sl_nokit_1"])
+
+
+def test_every_arc_of_the_spec_is_planned_at_both_ends(typ):
+    """Every arc of every cell's spec with a delay table is simulated at the first and the last
+    point of each of its groups (every ``when``); every input pin's capacitance is planned; the
+    first arc planned is the one the Liberty damages edit (a select with a ``when``, a tristate's
+    data arc, a flip-flop's clock arc)."""
+    lib = typ[1]
+    first = {"sl_mux2_1": ("X", "S"), "sl_mux4_1": ("X", "S0"), "sl_ebuf_2": ("Z", "A"), "sl_dff_1": ("Q", "CLK"),
+             "sl_nor3_1": ("Y", "A"), "sl_and2_1": ("X", "A")}
+    for name, duty in ours().items():
+        cp = plan.plan_cell(lib, duty)
+        delays = [c for c in cp.checks if c.entry == "cell_rise"]
+        for out, rel, ttype in duty.arcs():
+            if ttype in ("setup_rising", "hold_rising", "min_pulse_width"):
+                got = {c.point for c in cp.checks if c.entry == "rise_constraint" and c.where[:4] == ("timing", out, rel, ttype)}
+                assert {(0, 0), (3, 0) if ttype == "min_pulse_width" else (3, 3)} <= got, (name, out, rel, ttype, got)
+                continue
+            groups = {c.where[4] for c in delays if c.where[:4] == ("timing", out, rel, ttype)}
+            assert groups, (name, out, rel, ttype)
+            for w in groups:
+                pts = {c.point for c in delays if c.where == ("timing", out, rel, ttype, w)}
+                assert pts == {(0, 0), (6, 6)}, (name, out, rel, ttype, w, pts)
+        caps = {c.where[1] for c in cp.checks if c.entry == "rise_capacitance"}
+        assert caps == set(duty.inputs), (name, caps)
+        if name in first:
+            assert delays[0].where[1:3] == first[name], (name, delays[0].where)
+    mux = plan.plan_cell(lib, ours(["sl_mux2_1"])["sl_mux2_1"])
+    assert {c.where[4] for c in mux.checks if c.entry == "cell_rise" and c.where[2] == "S"} == {"A0 & !A1", "!A0 & A1"}
+
+
+def _cut(text: str, lib, cell: str, find) -> str:
+    """The one-cell library of ``cell`` with the groups ``find(cell group)`` returns left out."""
+    g = lib.one("cell", cell)
+    body = text[g.span[0]:g.span[1]]
+    for sub in sorted(find(g), key=lambda x: x.span[0], reverse=True):
+        a, b = sub.span[0] - g.span[0], sub.span[1] - g.span[0]
+        body = body[:a] + body[b:]
+    return liberty.cell_library(text, lib, cell, body)
+
+
+def _timing_groups(pin, related, ttype=None):
+    return lambda g: [t for t in g.one("pin", pin).sub("timing") if t.value("related_pin") == related
+                      and (ttype is None or t.value("timing_type", "combinational") == ttype)]
+
+
+def _spec_rows(text: str, cell: str):
+    """The rows of ``cell`` planned from its spec over ``text`` (the file under test, as the
+    bench plans it) and judged on it without measurements: {entry: row} of the spec rows, and all."""
+    lib = liberty.parse(text)
+    cp = plan.plan_cell(lib, ours([cell])[cell])
+    rows = judge.judge(lib, [cp], {}, Conventions.read(lib))
+    return {r.entry: r for r in rows if r.entry in ("kind", "pins", "arcs")}, rows, cp
+
+
+@pytest.mark.parametrize("cell,find,missing", [
+    ("sl_inv_1", _timing_groups("Y", "A"), "Y <- A combinational"),
+    ("sl_nor3_1", _timing_groups("Y", "C"), "Y <- C combinational"),
+    ("sl_mux2_1", _timing_groups("X", "S"), "X <- S combinational"),
+    ("sl_ebuf_2", _timing_groups("Z", "E", "three_state_enable"), "Z <- E three_state_enable"),
+    ("sl_einv_2", _timing_groups("Z", "E", "three_state_disable"), "Z <- E three_state_disable"),
+    ("sl_dff_1", _timing_groups("Q", "CLK"), "Q <- CLK rising_edge"),
+    ("sl_dff_1", _timing_groups("D", "CLK", "setup_rising"), "D <- CLK setup_rising"),
+    ("sl_dff_2", _timing_groups("D", "CLK", "hold_rising"), "D <- CLK hold_rising"),
+    ("sl_dff_1", _timing_groups("CLK", "CLK"), "CLK <- CLK min_pulse_width")],
+    ids=["inv-A", "nor3-C", "mux2-S", "ebuf-enable", "einv-disable", "dff-clock", "dff-setup", "dff-hold", "dff-pulse"])
+def test_a_missing_arc_is_a_failed_row(typ, cell, find, missing):
+    """One arc of the spec left out of the file the bench plans from: the ``arcs`` row fails naming
+    it (on the intact file it passes), any row planned on it fails (a flip-flop's pulse widths are
+    planned on the clock's axes), and the kind and pins rows stand."""
+    text, lib = typ
+    whole, _, _ = _spec_rows(liberty.cell_library(text, lib, cell), cell)
+    assert all(r.ok for r in whole.values()), whole
+    spec, rows, cp = _spec_rows(_cut(text, lib, cell, find), cell)
+    assert not spec["arcs"].ok and spec["arcs"].why == f"missing: {missing}", spec["arcs"]
+    assert spec["pins"].ok
+    assert spec["kind"].ok == (cell != "sl_inv_1"), spec["kind"]    # an inverter without its arc reads as a tie
+    of_arc = [r for r in rows if r.where.startswith(missing)]
+    assert all(not r.ok and "0 timing groups" in r.why for r in of_arc), of_arc    # a pulse width's rows
+
+
+def test_every_removed_pulse_or_setup_axis_fails_the_ff_pin_rows(typ):
+    """A flip-flop without its setup group has no clock axes for its pin energies and pulse widths:
+    they are planned all the same (as many rows), and each fails as not measured."""
+    text, lib = typ
+    _, whole, _ = _spec_rows(liberty.cell_library(text, lib, "sl_dff_1"), "sl_dff_1")
+    _, rows, _ = _spec_rows(_cut(text, lib, "sl_dff_1", _timing_groups("D", "CLK", "setup_rising")), "sl_dff_1")
+    pin = lambda rs: [r for r in rs if r.where.startswith(("internal_power CLK when", "internal_power D when"))
+                      or "min_pulse_width" in r.where]
+    assert len(pin(rows)) == len(pin(whole)) == 26
+    assert all(not r.ok and "not measured" in r.why for r in pin(rows)), [r for r in pin(rows) if "not measured" not in r.why]
+
+
+def test_an_arc_outside_the_spec_fails(typ):
+    """A timing group the spec has no arc for (an inverter's Y <- A copied as Y <- B): the arcs row
+    fails naming it."""
+    text, lib = typ
+    g = lib.one("cell", "sl_inv_1")
+    t = g.one("pin", "Y").one("timing")
+    extra = text[t.span[0]:t.span[1]].replace('related_pin : "A"', 'related_pin : "B"')
+    assert extra != text[t.span[0]:t.span[1]]
+    body = text[g.span[0]:t.span[1]] + "\n" + extra + text[t.span[1]:g.span[1]]
+    spec, _, _ = _spec_rows(liberty.cell_library(text, lib, "sl_inv_1", body), "sl_inv_1")
+    assert not spec["arcs"].ok and spec["arcs"].why == "not in the spec: Y <- B combinational"
+
+
+@pytest.mark.parametrize("cell,edit,entry", [
+    ("sl_ebuf_2", ("three_state : \"!E\";", ""), "kind"),           # a tristate without its three_state
+    ("sl_dff_1", None, "kind"),                                     # a flip-flop without its ff group
+    ("sl_nor2_1", ('pin (B) {', 'pin (BB) {'), "pins"),             # a pin renamed
+    ("sl_inv_1", ('direction : "input";', 'direction : "output";'), "pins")])   # a direction changed
+def test_kind_and_pins_rows_hold_the_file_to_the_spec(typ, cell, edit, entry):
+    text, lib = typ
+    one = liberty.cell_library(text, lib, cell)
+    if edit is None:
+        ff = liberty.parse(one).one("cell").one("ff")
+        one = one[:ff.span[0]] + one[ff.span[1]:]
+    else:
+        assert one.count(edit[0]) >= 1, edit
+        one = one.replace(edit[0], edit[1], 1)
+    spec, _, _ = _spec_rows(one, cell)
+    assert not spec[entry].ok and all(r.ok for e, r in spec.items() if e != entry and e != "arcs"), spec
+
+
+def test_a_missing_leakage_state_is_a_failed_row(typ):
+    """sl_mux2_1 without its leakage group of A0&!A1&S: that state is still planned (every input
+    state of the spec) and its row fails naming it; the seven others are found."""
+    text, lib = typ
+    find = lambda g: [x for x in g.sub("leakage_power") if x.value("when") == "A0&!A1&S"]
+    _, rows, cp = _spec_rows(_cut(text, lib, "sl_mux2_1", find), "sl_mux2_1")
+    leak = [r for r in rows if r.entry == "leakage_power"]
+    assert len(leak) == 8 and len([c for c in cp.checks if c.entry == "leakage_power"]) == 8
+    lost = [r for r in leak if "0 leakage_power groups" in r.why]
+    assert [r.where for r in lost] == ["leakage when A0&!A1&S"], [(r.where, r.why) for r in leak]
+
+
+@pytest.mark.parametrize("when,found", [("A&!Y", True), ("A", True), ("!Y", True), ("A&Y", False), ("Y", False)])
+def test_leakage_group_may_name_the_output(when, found):
+    """A kit-style ``when`` naming the output (``A&!Y``) is valued by the spec's function: it is the
+    group of state A=1 exactly when it holds there and nowhere else."""
+    text = ('library (k) { cell (c) { leakage_power () { when : "%s"; value : 1; } } }' % when)
+    cell = liberty.parse(text).one("cell")
+    if found:
+        assert plan.leakage(cell, (("A", 1),), (("Y", "!A"),)).value("when") == when
+    else:
+        with pytest.raises(SiloopError, match="0 leakage_power groups when A"):
+            plan.leakage(cell, (("A", 1),), (("Y", "!A"),))
+
+
+def test_a_cell_the_file_lacks_is_planned_and_fails():
+    """A library without sl_nor2_1: it is planned from its spec and judged as one failed row."""
+    lib = liberty.parse(TINY)
+    cp = plan.plan_cell(lib, ours(["sl_nor2_1"])["sl_nor2_1"])
+    assert not [p for p in cp.probes if p.kind != "dc"]
+    rows = judge.judge(lib, [cp], {}, None)
+    assert len(rows) == 1 and not rows[0].ok and "sl_nor2_1" in rows[0].why
+
+
 @pytest.mark.parametrize("n, m, want", [
     (7, 7, [(0, 0), (0, 3), (0, 6), (3, 0), (3, 3), (3, 6), (6, 0), (6, 3), (6, 6)]),
     (4, 7, [(0, 0), (0, 3), (0, 6), (1, 0), (1, 3), (1, 6), (3, 0), (3, 3), (3, 6)]),
@@ -194,15 +383,15 @@ def test_a_pins_capacitance_is_planned_over_its_tables_spread(typ):
     from it (sl_mux2_1's S: both of its when-arcs), a tristate's enable pin with the output
     driven to each level, and nothing but charge probes behind those checks."""
     lib = typ[1]
-    cp = plan.plan_cell(lib, "sl_mux2_1")
+    cp = plan.plan_cell(lib, ours(["sl_mux2_1"])["sl_mux2_1"])
     caps = [c for c in cp.checks if c.entry == "rise_capacitance"]
-    assert [c.where for c in caps] == [("pin", "S")]
+    assert [c.where for c in caps] == [("pin", "S"), ("pin", "A0"), ("pin", "A1")]
     probes = caps[0].pick[3]
     assert {p.kind for p in probes} == {"charge"} and len(probes) == 9 * 2
     assert {(p.args[3], p.args[4]) for p in probes} == {(s, l) for s in (0.0186, 0.3294, 2.5074)
                                                         for l in (0.001, 0.0648, 0.3)}
     assert set(probes) <= set(cp.probes)
-    tri = plan.plan_cell(lib, "sl_ebuf_2")
+    tri = plan.plan_cell(lib, ours(["sl_ebuf_2"])["sl_ebuf_2"])
     e = next(c for c in tri.checks if c.entry == "rise_capacitance" and c.where == ("pin", "E"))
     sides = {p.args[2] for p in e.pick[3]}
     assert {p.kind for p in e.pick[3]} == {"charge"} and sides == {(("A", 0),), (("A", 1),)}
@@ -410,17 +599,19 @@ def _dc(func, ins="AB", ts=None, out_of_z=None):
     ("A ^ B", "A", "!B", "positive_unate")])
 def test_sense_dc(func, rel, when, sense):
     """Positive, negative, non-unate; a when keeps only the rows (both ends) it holds in."""
-    assert judge._sense_dc(_dc(func), func, "Y", rel, when, None) == sense
+    assert judge._sense_dc(_dc(func), "Y", rel, when) == sense
 
 
 def test_sense_dc_skips_z_rows():
-    """A buffer Y = A released by E: the released rows' (inverted) levels are not read."""
+    """A buffer Y = A released by E: the rows the simulation found released (their inverted
+    levels) are not read, whatever the file states; read as driven, they make it non-unate."""
     rows = _dc("A", "AE", ts="!E", out_of_z=lambda v: 1 - v["A"])
-    assert judge._sense_dc(rows, "A", "Y", "A", None, "!E") == "positive_unate"
-    assert judge._sense_dc(rows, "A", "Y", "A", None, None) == "non_unate"
+    assert judge._sense_dc(rows, "Y", "A", None) == "positive_unate"
+    driven = [{**r, "z": {"Y": False}} for r in rows]
+    assert judge._sense_dc(driven, "Y", "A", None) == "non_unate"
     rows[1]["out"]["Y"] = None                  # A=0, E=1: enabled, level undecided
     with pytest.raises(SiloopError, match="undecided DC level"):
-        judge._sense_dc(rows, "A", "Y", "A", None, "!E")
+        judge._sense_dc(rows, "Y", "A", None)
 
 
 # --- report ----------------------------------------------------------------------------------
@@ -528,8 +719,11 @@ def _new(r: Row) -> bool:
     return r.where.startswith(("internal_power CLK when", "internal_power D when")) or "min_pulse_width" in r.where
 
 
+FF_DUTY = Duty("ff1", "flipflop", ("D", "CLK"), ("Q",), (("Q", "D"),), clock="CLK")
+
+
 def _ff_plan():
-    return plan.plan_cell(liberty.parse(FF.read_text()), "ff1")
+    return plan.plan_cell(liberty.parse(FF.read_text()), FF_DUTY)
 
 
 def _ff_results(k: float = 1.05, q_changed=None, energy=None, width=None) -> dict:
@@ -611,7 +805,7 @@ def test_ff_pin_entries_planned_from_the_flip_flop_not_the_file():
     spans.append(plan.timing(cell, "CLK", "CLK", "min_pulse_width", None).span)
     for a, b in sorted(spans, reverse=True):
         cut = cut[:a] + cut[b:]
-    bare = plan.plan_cell(liberty.parse(cut), "ff1")
+    bare = plan.plan_cell(liberty.parse(cut), FF_DUTY)
     assert [(c.entry, c.where, c.point) for c in bare.checks] == [(c.entry, c.where, c.point) for c in cp.checks]
     rows = _ff_rows(cut)
     assert len(rows) == len(want) and not any(r.ok for r in rows) and all(r.why for r in rows)
@@ -888,3 +1082,22 @@ def test_every_shipped_corner_is_benched():
     assert set(BENCHED) <= set(SHIPPED) and set(LIB_CORNERS) <= set(SHIPPED)
     gate(FAST_FIGURE, met=not left, measured=f"{' and '.join(BENCHED)} only (siloop libcheck, the damage matrix); "
                                              f"not {', '.join(left)}", rel=None)
+
+
+def test_op_loop_reads_a_value_past_a_note_on_stderr(tmp_path, monkeypatch):
+    """ngspice writes notes on stderr ("Starting dynamic gmin stepping") while it prints values on
+    stdout: a note written in the middle of a printed line leaves the value read (a fake ngspice
+    writes the line in two parts with the note between); a value really missing still raises."""
+    import os
+    from siloop.verify.libcheck import spice
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nprintf 'libcheck_state 0\\nv(n_x) '\n"
+                    "printf 'Note: Starting dynamic gmin stepping\\n' >&2\nprintf '= 1.5e-07\\n'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    assert spice.run_op_loop("* deck\n", tmp_path / "run", 1) == [{"v(n_x)": 1.5e-07}]
+    assert "Note: Starting dynamic gmin stepping" in (tmp_path / "run" / "ngspice.log").read_text()
+    fake.write_text("#!/bin/sh\nprintf 'libcheck_state 0\\n'\n")
+    with pytest.raises(SiloopError, match="gave 0 of 2 states|out of order|gave 1 of 2"):
+        spice.run_op_loop("* deck\n", tmp_path / "run", 2)

@@ -31,7 +31,7 @@ def _libcheck(args: argparse.Namespace) -> None:
     from .verify.libcheck import command
     corners = [c.strip() for c in args.corner.split(",") if c.strip()]
     cells = [c.strip() for c in args.cells.split(",")] if args.cells else None
-    our = command.ours(corners, cells, args.every, jobs=args.jobs, quiet=args.quiet)
+    our = command.ours(corners, cells, jobs=args.jobs, quiet=args.quiet)
     kits = None if args.no_kit else command.kit(corners, jobs=args.jobs, quiet=args.quiet)
     path, bad = command.write(our, kits)
     print(f"wrote {path}")
@@ -214,14 +214,14 @@ def build_parser() -> argparse.ArgumentParser:
         "libcheck", help="the committed Liberty beside an independent bench (build/reports/libcheck.md)",
         description="Simulate each cell afresh with a bench that shares no code with the characteriser "
                     "(its own Liberty reader, decks, stimulus and measurement, on Magic's C-only "
-                    "extraction): one arc of every cell at the two ends of its table, its pin "
+                    "extraction), planned from the cell specs: every arc of every cell at the two ends "
+                    "of its table (an arc the file lacks is a failed row), every pin's "
                     "capacitance, every input state's function, three_state and leakage, a flip-flop's "
                     "clock arc, setup and hold, clock and data pin power with Q held and min_pulse_width; and the same bench on two kit cells against the kit "
                     "Liberty. Writes build/reports/libcheck.md (`siloop publish` copies it to docs/reports). "
                     "Non-zero exit if an entry of ours lies outside its limit.")
     lc.add_argument("--corner", default="typ,slow", help="comma-separated corners (default: %(default)s)")
     lc.add_argument("--cells", default=None, help="comma list of our cells (default: every cell)")
-    lc.add_argument("--every", action="store_true", help="every arc of each cell, not one")
     lc.add_argument("--no-kit", action="store_true", help="skip the calibration on kit cells")
     _parallel(lc)
     lc.set_defaults(func=_libcheck)

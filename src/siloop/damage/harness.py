@@ -31,6 +31,7 @@ from pathlib import Path
 
 from siloop.build import BUILD
 from siloop.errors import SiloopError
+from siloop.verify.libcheck.spec import from_cell_spec
 
 from . import cdl as cdl_damage
 from . import gdsops, liberty, mutations, opens, spacing
@@ -171,8 +172,9 @@ def _liberty_job(t: Target, corner: str, damage: str) -> Job:
     def make(out: Path) -> Made:
         from siloop.fsio import write_atomic
         from siloop.verify.libcheck.plan import plan_cell
+        from siloop.verify.libcheck.spec import from_cell_spec
         text, lib = _committed_liberty(corner)
-        what, changes = liberty.edits(damage, text, lib.one("cell", t.name), plan_cell(lib, t.name))
+        what, changes = liberty.edits(damage, text, lib.one("cell", t.name), plan_cell(lib, from_cell_spec(t.spec)))
         copy = liberty.apply(text, lib, t.name, changes)
         write_atomic(out / f"siloop_{corner}.lib", copy)
         return Made(f"{what} ({corner})", liberty=(corner, copy), expect=liberty.EXPECT[damage])
@@ -204,11 +206,6 @@ def _committed_liberty(corner: str):
     """(text, parsed) of the committed lib/siloop_<corner>.lib (``liberty.committed``: read once)."""
     from siloop.build import LIB_DIR
     return liberty.committed(LIB_DIR / f"siloop_{corner}.lib")
-
-
-def _liberty_kind(cell: str) -> str:
-    from siloop.verify.libcheck.plan import kind_of
-    return kind_of(_committed_liberty("typ")[1].one("cell", cell))
 
 
 def _storage_job(t: Target) -> Job:
@@ -265,7 +262,7 @@ def jobs(tgts: list[Target], extras: bool = True) -> list[Job]:
             out += [j for w in spacing.WHICH for j in _spacing_jobs(t, w)]
             out.append(_lef_job(t))
             out += [_kit_copy_job(t, kit, m) for kit in KIT_COPIES.get(t.name, ()) for m in (False, True)]
-            kind = _liberty_kind(t.name)
+            kind = from_cell_spec(t.spec).kind          # as the bench plans the cell
             out += [_liberty_job(t, c, d) for c in LIB_CORNERS for d in liberty.damages_for(c, kind, t.name)]
             if t.spec.devices():
                 out += [_cdl_job(t, d, fn) for d, fn in cdl_damage.DAMAGES.items()]

@@ -81,7 +81,8 @@ def _rows_text(rows: list[list[str]]) -> str:
     return ", \\\n            ".join('"' + ", ".join(r) + '"' for r in rows)
 
 
-def _scaled(a: Attr, k: float) -> str:
+def scaled(a: Attr, k: float) -> str:
+    """A ``values`` attribute's text with every number times ``k``."""
     return _rows_text([[f"{k * x:.6g}" for x in liberty.floats(r)] for r in a.values])
 
 
@@ -106,7 +107,7 @@ def edits(damage: str, text: str, cell: Group, cp: CellPlan) -> tuple[str, list[
     label = f"{w[1]} <- {w[2]}" + (f" when {w[4]}" if w[4] else "")
     if damage == "liberty_delay_halved":
         a = _values(g, "cell_fall")
-        return f"cell_fall of {label} halved", [(*a.span, _scaled(a, 0.5))]
+        return f"cell_fall of {label} halved", [(*a.span, scaled(a, 0.5))]
     if damage == "liberty_rise_fall_swapped":
         out = []
         for x, y in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
@@ -137,19 +138,19 @@ def edits(damage: str, text: str, cell: Group, cp: CellPlan) -> tuple[str, list[
         if w[3].startswith("three_state_disable"):
             raise NotApplicable("a disable arc has no power group")
         p = power(cell, w[1], w[2], w[4])
-        return f"internal_power of {label} doubled", [(*_values(p, k).span, _scaled(_values(p, k), 2.0))
+        return f"internal_power of {label} doubled", [(*_values(p, k).span, scaled(_values(p, k), 2.0))
                                                     for k in ("rise_power", "fall_power")]
     if damage in ("liberty_clock_power_doubled", "liberty_clock_power_halved"):
         k, clk = SCALE[damage], _clock(cell)
         groups = [p for p in cell.one("pin", clk).sub("internal_power") if not p.value("related_pin")]
         if not groups:
             raise SiloopError(f"{cell.name}: no internal_power group of its clock pin {clk} to damage")
-        out = [(*_values(p, t).span, _scaled(_values(p, t), k)) for p in groups for t in ("rise_power", "fall_power")]
+        out = [(*_values(p, t).span, scaled(_values(p, t), k)) for p in groups for t in ("rise_power", "fall_power")]
         return f"internal_power of pin {clk} (every state) x {k:g}", out
     if damage in ("liberty_pulse_width_doubled", "liberty_pulse_width_halved"):
         k, clk = SCALE[damage], _clock(cell)
         g = timing(cell, clk, clk, "min_pulse_width", None)
-        return f"min_pulse_width of pin {clk} x {k:g}", [(*_values(g, t).span, _scaled(_values(g, t), k))
+        return f"min_pulse_width of pin {clk} x {k:g}", [(*_values(g, t).span, scaled(_values(g, t), k))
                                                        for t in ("rise_constraint", "fall_constraint")]
     if damage == "liberty_enable_disable_swapped":
         tri = [t for p in cell.sub("pin") for t in p.sub("timing")
@@ -180,7 +181,7 @@ WITH_ARCS = ("combinational", "tristate", "flipflop")
 
 
 def damages_for(corner: str, kind: str | None = None, cell: str | None = None) -> list[str]:
-    """The damages made at ``corner`` (on a cell of ``kind``, as ``plan.kind_of`` reads it; on
+    """The damages made at ``corner`` (on a cell of ``kind``, as the bench plans it from the spec; on
     ``cell``, where a damage names its cells in ``CELLS``)."""
     return [d for d in EXPECT if corner in CORNERS.get(d, ("typ",))
             and (kind is None or kind in KINDS.get(d, WITH_ARCS))

@@ -1,6 +1,7 @@
 """The bench in one call: plan from a Liberty file, simulate, judge (again on any copy of the text).
 
-``measure`` reads the Liberty under test, plans its cells (``plan``), extracts each cell's
+``measure`` reads the Liberty under test, plans its cells from their specs (``spec``: the
+catalogue's, or those given; ``plan``), extracts each cell's
 C-only netlist from its GDS (``netlist``) and runs the probes (``run``). ``Measured.judge`` holds the
 entries of a Liberty text (the one measured, or a damaged copy of it) to those measurements.
 """
@@ -19,6 +20,7 @@ from .netlist import c_netlist
 from .plan import CellPlan, plan
 from .run import run
 from .setup import Conventions, Dut
+from .spec import Duty, ours
 
 
 def our_gds(cell: str) -> Path:
@@ -53,18 +55,21 @@ class Measured:
         return judge(lib, plans, self.results, Conventions.read(lib))
 
 
-def measure(path: Path, corner: str, cells: list[str] | None = None, every: bool = False,
+def measure(path: Path, corner: str, cells: list[str] | None = None, duties: dict[str, Duty] | None = None,
             gds_of: Callable[[str], Path] = our_gds, jobs: int | None = None, quiet: bool = False) -> Measured:
+    """``cells`` (default: every cell of ``duties``) of the Liberty file ``path``, planned from
+    ``duties`` (default: the catalogue's specs); a cell the file lacks is planned all the same."""
     path = Path(path)
     if not path.is_file():
         raise SiloopError(f"libcheck: Liberty file not found: {path}")
     lib = liberty.parse(path.read_text())
     conv = Conventions.read(lib)
-    names = [c.name for c in lib.sub("cell")] if cells is None else list(cells)
-    missing = [n for n in names if not lib.sub("cell", n)]
-    if missing:
-        raise SiloopError(f"libcheck: {path.name} has no cell {missing[0]}")
-    plans = plan(lib, names, every)
+    duties = ours(cells) if duties is None else duties
+    names = list(duties) if cells is None else list(cells)
+    unknown = [n for n in names if n not in duties]
+    if unknown:
+        raise SiloopError(f"libcheck: no spec of cell {unknown[0]} to plan from")
+    plans = plan(lib, [duties[n] for n in names])
     duts = {}
     for n in names:
         nl, ports = c_netlist(gds_of(n), n)

@@ -1,7 +1,7 @@
 """`siloop libcheck`: the committed Liberty files beside the independent bench, and the bench's
 calibration on two kit cells beside the kit Liberty; writes build/reports/libcheck.md.
 
-``ours(corners)`` measures lib/siloop_<corner>.lib (the CI sample, or every arc); ``kit(corners)``
+``ours(corners)`` measures lib/siloop_<corner>.lib (every arc of every cell); ``kit(corners)``
 the kit cells of ``CALIBRATION`` against the kit's Liberty of the same corner and supply.
 """
 
@@ -17,8 +17,12 @@ from siloop.fsio import write_atomic
 from . import liberty, report
 from .bench import Measured, kit_gds, measure
 from .setup import Conventions
+from .spec import Duty
 
 CALIBRATION = ("sg13g2_inv_1", "sg13g2_nand2_1")
+# the calibration cells' specs, as the kit's cell names and its Verilog models state them
+KIT_DUTIES = {"sg13g2_inv_1": Duty("sg13g2_inv_1", "combinational", ("A",), ("Y",), (("Y", "!A"),)),
+              "sg13g2_nand2_1": Duty("sg13g2_nand2_1", "combinational", ("A", "B"), ("Y",), (("Y", "!(A & B)"),))}
 CORNERS = ("typ", "slow")
 FRESH = BUILD / "reports" / "libcheck.md"
 
@@ -34,7 +38,7 @@ def kit_liberty(corner: str, vdd: float) -> Path:
     return found[0]
 
 
-def ours(corners=CORNERS, cells: list[str] | None = None, every: bool = False, jobs: int | None = None,
+def ours(corners=CORNERS, cells: list[str] | None = None, jobs: int | None = None,
          quiet: bool = False, lib_dir: Path = LIB_DIR) -> dict[str, Measured]:
     from siloop.build import build
     from .spice import MOS
@@ -44,7 +48,7 @@ def ours(corners=CORNERS, cells: list[str] | None = None, every: bool = False, j
         if not (Path(lib_dir) / f"siloop_{c}.lib").is_file():
             raise SiloopError(f"libcheck: Liberty file not found: {Path(lib_dir) / f'siloop_{c}.lib'}")
     build("all", quiet=True)
-    return {c: measure(Path(lib_dir) / f"siloop_{c}.lib", c, cells, every, jobs=jobs, quiet=quiet) for c in corners}
+    return {c: measure(Path(lib_dir) / f"siloop_{c}.lib", c, cells, jobs=jobs, quiet=quiet) for c in corners}
 
 
 def kit(corners=CORNERS, cells=CALIBRATION, ours_dir: Path = LIB_DIR, jobs: int | None = None,
@@ -52,7 +56,7 @@ def kit(corners=CORNERS, cells=CALIBRATION, ours_dir: Path = LIB_DIR, jobs: int 
     out = {}
     for c in corners:
         vdd = Conventions.read(liberty.parse((Path(ours_dir) / f"siloop_{c}.lib").read_text())).vdd
-        out[c] = measure(kit_liberty(c, vdd), c, list(cells), gds_of=kit_gds, jobs=jobs, quiet=quiet)
+        out[c] = measure(kit_liberty(c, vdd), c, list(cells), duties=KIT_DUTIES, gds_of=kit_gds, jobs=jobs, quiet=quiet)
     return out
 
 

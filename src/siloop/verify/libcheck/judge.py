@@ -32,7 +32,7 @@ from siloop.errors import SiloopError
 
 from . import logic
 from .liberty import Group, table
-from .plan import Check, CellPlan, Probe, pin_power, power, timing
+from .plan import Check, CellPlan, Probe, kind_of, leakage, pin_power, power, timing
 from .setup import Conventions
 
 ABSTOL = 1e-12
@@ -83,7 +83,7 @@ def label(w: tuple) -> str:
     if w[0] == "power":
         return f"internal_power {w[1]} <- {w[2]}" + (f" when {w[3]}" if w[3] else "")
     if w[0] == "leakage":
-        return f"leakage when {w[1]}" if w[1] else "leakage"
+        return f"leakage when {logic.term(dict(w[1]))}"
     if w[0] == "pinpower":
         return f"internal_power {w[1]} when {logic.term(dict(w[2]))}"
     return " ".join(str(x) for x in w if x)
@@ -99,10 +99,7 @@ def group_of(cell: Group, w: tuple) -> Group:
     if w[0] == "pin":
         return cell.one("pin", w[1])
     if w[0] == "leakage":
-        found = [g for g in cell.sub("leakage_power") if (g.value("when") or None) == w[1]]
-        if len(found) != 1:
-            raise SiloopError(f"{len(found)} leakage_power groups when {w[1]!r}")
-        return found[0]
+        return leakage(cell, w[1], w[2])
     if w[0] == "ff":
         return cell.one("ff")
     if w[0] == "cell":
@@ -180,8 +177,9 @@ def _charges(kind: str, res: dict, pin: str, d: str, vdd: float) -> list[float]:
     raise SiloopError(f"no pin charge in a {kind} probe")
 
 
-def _sense_dc(rows: list[dict], func: str, out: str, rel: str, when: str | None, ts: str | None) -> str:
-    """Unateness of ``out`` in ``rel`` over the simulated DC table (vectors under ``when``, enabled)."""
+def _sense_dc(rows: list[dict], out: str, rel: str, when: str | None) -> str:
+    """Unateness of ``out`` in ``rel`` over the simulated DC table (vectors under ``when``; a
+    vector where the simulation found the output released, high-impedance, left out)."""
     if rows is None:
         raise SiloopError("no DC table was measured")
     table_ = {tuple(sorted(r["in"].items())): r for r in rows}
@@ -192,7 +190,7 @@ def _sense_dc(rows: list[dict], func: str, out: str, rel: str, when: str | None,
         hi = table_[tuple(sorted({**r["in"], rel: 1}.items()))]
         if when and not (logic.evaluate(when, r["in"]) and logic.evaluate(when, hi["in"])):
             continue
-        if ts and (r["z"].get(out) or hi["z"].get(out)):
+        if r["z"].get(out) or hi["z"].get(out):
             continue
         a, b = r["out"][out], hi["out"][out]
         if a is None or b is None:
@@ -245,9 +243,7 @@ def _fact(cell: Group, c: Check, results: dict[Probe, dict], dc_rows: list[dict]
         stated = g.value("timing_sense") or ""
         if c.probe.kind == "edges":
             rel, out = c.where[2], c.where[1]
-            func = cell.one("pin", out).value("function")
-            ts = cell.one("pin", out).value("three_state")
-            sim = _sense_dc(dc_rows, func, out, rel, c.where[4], ts)
+            sim = _sense_dc(dc_rows, out, rel, c.where[4])
             edge = res["rise"]["out"]
             if (sim == "positive_unate" and edge != 1) or (sim == "negative_unate" and edge != -1):
                 sim += f" (but the measured edge went {edge:+d})"
@@ -266,7 +262,7 @@ def _fact(cell: Group, c: Check, results: dict[Probe, dict], dc_rows: list[dict]
         stated = g.value("timing_type", "combinational")
         if c.probe.kind == "edges":
             both = {res["rise"]["out"], res["fall"]["out"]} == {1, -1}
-            sim = "combinational" if both and not cell.sub("ff") else "not combinational"
+            sim = "combinational" if both else "not combinational"
             return stated, sim, stated == sim
         if c.probe.kind in ("enable", "disable"):
             # the group's sense names the pin's edge; the simulation says whether that edge enables
@@ -291,13 +287,37 @@ def _leak(c: Check, results: dict[Probe, dict], conv: Conventions) -> float:
     if c.pick[0] == "cell_leakage":
         vals = [r["leakage"] for r in rows]
     else:
-        when = c.pick[1]
-        # a state names inputs (and, in some files, the outputs it leaves: the kit's "A&!Y")
-        vals = [r["leakage"] for r in rows if not when or logic.evaluate(
-            when, {**r["in"], **{k: v for k, v in r.get("out", {}).items() if v is not None}})]
+        state = dict(c.pick[1])
+        vals = [r["leakage"] for r in rows if all(r["in"].get(k) == v for k, v in state.items())]
     if not vals:
-        raise SiloopError(f"no simulated state satisfies {c.pick[1]!r}")
+        raise SiloopError(f"no simulated state {logic.term(dict(c.pick[1]))}")
     return statistics.mean(vals) / conv.leakage
+
+
+def _arc_text(arcs) -> str:
+    return "; ".join(f"{p} <- {r} {t}" for p, r, t in arcs) or "none"
+
+
+def _spec(cell: Group, c: Check) -> tuple[str, str, bool, str]:
+    """(what the file holds, what the spec states, they agree, why not) for a ``spec`` row."""
+    if c.entry == "kind":
+        stated = kind_of(cell)
+        ok = stated == c.pick[0]
+        return stated, c.pick[0], ok, "" if ok else f"the file's groups make a {stated} cell; the spec's is {c.pick[0]}"
+    if c.entry == "pins":
+        have = {p.name: p.value("direction") or "none" for p in cell.sub("pin")}
+        want = dict(c.pick)
+        text = lambda d: ", ".join(f"{k} {v}" for k, v in sorted(d.items())) or "none"
+        return text(have), text(want), have == want, "" if have == want else "the file's signal pins are not the spec's"
+    if c.entry == "arcs":
+        have = {(p.name, g.value("related_pin"), g.value("timing_type", "combinational"))
+                for p in cell.sub("pin") for g in p.sub("timing")}
+        want = set(c.pick)
+        missing, extra = [a for a in c.pick if a not in have], sorted(have - want, key=str)
+        why = "; ".join(x for x in (f"missing: {_arc_text(missing)}" if missing else "",
+                                     f"not in the spec: {_arc_text(extra)}" if extra else "") if x)
+        return _arc_text(sorted(have, key=str)), _arc_text(c.pick), not missing and not extra, why
+    raise SiloopError(f"no spec row {c.entry}")
 
 
 def _range(cell: str, c: Check, where: str, pin: Group, vals: list[float]) -> Row:
@@ -330,6 +350,14 @@ def judge(lib: Group, plans: list[CellPlan], results: dict[str, dict[Probe, dict
             where = label(c.where)
             pt = f"({c.point[0]},{c.point[1]})" if c.point else ""
             try:
+                if c.limit == "spec":
+                    stated, shown, ok, why = _spec(cell, c)
+                    rows.append(Row(cp.cell, c.entry, where, pt, stated, shown, None, ok, why, fact=True))
+                    continue
+                if c.probe is None and c.limit not in ("capacitance", "range"):
+                    group_of(cell, c.where)
+                    raise SiloopError("not measured: the file the bench planned from had no table to "
+                                      "measure this entry at")
                 if c.limit == "fact":
                     stated, shown, ok = _fact(cell, c, res, dc)
                     rows.append(Row(cp.cell, c.entry, where, pt, stated, shown, None, ok, fact=True))
@@ -338,6 +366,9 @@ def judge(lib: Group, plans: list[CellPlan], results: dict[str, dict[Probe, dict
                 if c.limit in ("capacitance", "range"):
                     _, pin, d, probes = c.pick
                     vals = [x / conv.cap for p in probes for x in _charges(p.kind, res[p], pin, d, conv.vdd)]
+                    if not vals:
+                        raise SiloopError(f"not measured: the file the bench planned from had no arc from "
+                                          f"pin {pin} to measure its charge on")
                     if c.limit == "range":
                         rows.append(_range(cp.cell, c, where, g, vals))
                         continue

@@ -1,22 +1,29 @@
-"""What the bench simulates for one cell: read from the Liberty under test, before any damage.
+"""What the bench checks of one cell: planned from the cell's spec (``spec.Duty``: its kind, pins,
+functions and arcs), never from the groups the Liberty file under test happens to hold.
 
-A cell is read as one of five kinds, from its groups: a flip-flop (an ``ff`` group), a tristate
-cell (an output with ``three_state``), a combinational cell (an output with timing), a cell whose
-outputs are constants (a tie: outputs, no timing), or a cell without pins (fill, decap).
+The file gives only where each table's points lie (its index values), so that the bench
+simulates at the points the file states values for. A cell, pin, arc or group the spec has and
+the file lacks is a failed row, never a check left out: the spec's ``kind``, ``pins`` and ``arcs``
+rows hold the file's kind (as ``kind_of`` reads it from its groups), signal pins and timing
+groups to the spec's; every input state's leakage_power is looked for by a ``when`` true in that
+state alone; an arc whose table the file lacks has no point to simulate at, and fails as the
+``arcs`` row (a flip-flop's pin entries, planned without their axes, fail each).
 
 The plan holds ``Probe``s (each one simulation job, its result cached by input hash) and, for each
 Liberty entry to judge, a ``Check``: where the entry stands (a selector that finds the group again
 in a copy of the file, damaged or not), which point, and which measured value it is held to.
 
-By default (the CI set) the plan takes ONE arc of every cell at the two ends of its table (the first and
-the last index of both variables; a pin's capacitance at nine points: ``_spread``): a combinational cell's arc with a ``when`` if it has one (a
-multiplexer's select: its internal power per state), else its first; a tristate cell's data arc
-plus its enable and disable arcs; a flip-flop's clock arc, setup and hold (data rising and
-falling). Every cell also gets its DC (or stored-state) run: function, three_state, leakage per
-state. With ``every`` it takes every arc of the cell instead.
+Every arc of the spec is simulated at the two ends of its table (the first and the last index of
+both variables), each ``when`` group of it (a multiplexer's select: its internal power per state);
+a pin's capacitance at nine points of every arc from it (``_spread``): every input of a
+combinational cell, a tristate cell's data and enable pins, a flip-flop's clock and data pins
+(on its clock arc). A tristate cell's enable and disable arcs; a flip-flop's clock arc, setup and
+hold (data rising and falling). Every cell also gets its DC (or stored-state) run: function,
+three_state, leakage per state. The first arc planned (a combinational cell's arc with a
+``when`` if it has one, else its first; a tristate cell's data arc; a flip-flop's clock arc) is
+the one the Liberty damages edit.
 
-A flip-flop's pin entries are planned from what a D flip-flop has, not from the groups the file
-happens to hold (a group left out is a failed row, never a check skipped): its clock pin's
+A flip-flop's pin entries are planned from what a D flip-flop has: its clock pin's
 ``internal_power`` in each of the four (D, Q) states and its data pin's at each clock level (no
 related_pin; found by a ``when`` true in that state alone), and its clock pin's
 ``min_pulse_width`` (rise_constraint: the high pulse, fall_constraint: the low one), each at the
@@ -35,6 +42,7 @@ from siloop.errors import SiloopError
 
 from . import logic
 from .liberty import Group, floats
+from .spec import Duty
 
 
 @dataclass(frozen=True)
@@ -56,6 +64,7 @@ class Check:
 
     entry: str                   # cell_rise, rise_power, rise_capacitance, leakage_power, setup ...
     limit: str                   # delay | transition | capacitance | power | leakage | constraint | fact
+                                 # | spec (the spec's kind, pins or arcs beside the file's; no probe)
     where: tuple                 # the selector: ("timing", out, related, type, when), ("pinpower",
                                  # pin, ((name, 0/1), ...)) ...
     point: tuple                 # (i, j) in the table, or () for a scalar
@@ -71,11 +80,8 @@ class CellPlan:
     checks: list[Check] = field(default_factory=list)
 
 
-def pins(cell: Group, direction: str) -> list[str]:
-    return [p.name for p in cell.sub("pin") if p.value("direction") == direction]
-
-
 def kind_of(cell: Group) -> str:
+    """The kind the file's groups make of a cell (held to the spec's by the ``kind`` row)."""
     if cell.sub("ff"):
         return "flipflop"
     outs = [p for p in cell.sub("pin") if p.value("direction") == "output"]
@@ -113,6 +119,25 @@ def pin_power(cell: Group, pin: str, state: tuple) -> Group:
     if len(found) != 1:
         raise SiloopError(f"libcheck: {cell.name}: {len(found)} internal_power groups of pin {pin} "
                           f"when {logic.term(st)}, not 1")
+    return found[0]
+
+
+def leakage(cell: Group, state: tuple, funcs: tuple) -> Group:
+    """The ``leakage_power`` group whose ``when`` holds in ``state`` ((name, 0/1), ...) and in no
+    other state of those names; a ``when`` may name an output too (the kit's ``A&!Y``), valued by
+    ``funcs`` ((output, expression of the state's names), ...)."""
+    st = dict(state)
+    fs = [(o, logic.parse(e)[0]) for o, e in funcs]
+    found = []
+    for g in cell.sub("leakage_power"):
+        w = g.value("when")
+        if not w:
+            continue
+        f = logic.parse(w)[0]
+        if all(bool(f({**v, **{o: fo(v) for o, fo in fs}})) == (v == st) for v in logic.vectors(list(st))):
+            found.append(g)
+    if len(found) != 1:
+        raise SiloopError(f"libcheck: {cell.name}: {len(found)} leakage_power groups when {logic.term(st)}, not 1")
     return found[0]
 
 
@@ -183,31 +208,55 @@ def _arc_checks(cp: CellPlan, g: Group, out: str, probe_of, pts, kind: str):
     cp.checks.append(Check("timing_type", "fact", where, (), probe_of(*pts[0]), ("type",)))
 
 
-def plan_cell(lib: Group, name: str, every: bool = False) -> CellPlan:
-    cell = lib.one("cell", name)
-    kind = kind_of(cell)
-    cp = CellPlan(name, kind)
-    ins, outs = pins(cell, "input"), pins(cell, "output")
-    if kind == "flipflop":
-        return _plan_ff(lib, cell, cp, every)
-    dc = Probe("dc", (tuple(ins), tuple(outs), tuple(p.name for p in cell.sub("pin")
-                                                     if p.value("direction") == "output" and p.value("three_state"))))
+def _spec_checks(cp: CellPlan, duty: Duty) -> None:
+    """The cell's kind, its signal pins with their directions and its arcs as the spec states them:
+    each held to the file's (no simulation; ``judge`` reads the file's)."""
+    cp.checks.append(Check("kind", "spec", ("cell",), (), None, (duty.kind,)))
+    cp.checks.append(Check("pins", "spec", ("cell",), (), None, tuple(sorted(duty.pins().items()))))
+    cp.checks.append(Check("arcs", "spec", ("cell",), (), None, tuple(duty.arcs())))
+
+
+def _groups(cell: Group | None, pin: str, related: str, ttype: str) -> list[Group]:
+    """The file's timing groups of one arc of the spec (any ``when``; those with one first)."""
+    if cell is None or not cell.sub("pin", pin):
+        return []
+    found = [g for g in cell.one("pin", pin).sub("timing") if g.value("related_pin") == related
+             and g.value("timing_type", "combinational") == ttype]
+    return [g for g in found if g.value("when")] + [g for g in found if not g.value("when")]
+
+
+def _leakage_checks(cp: CellPlan, pins: list[str], funcs: tuple, probe: Probe) -> None:
+    """A leakage_power entry per state of ``pins`` (found by a ``when`` true in that state alone,
+    outputs valued by ``funcs``) and the cell's leakage."""
+    for st in (logic.vectors(pins) if pins else []):
+        state = tuple(st.items())
+        cp.checks.append(Check("leakage_power", "leakage", ("leakage", state, funcs), (), probe, ("leakage", state)))
+    cp.checks.append(Check("cell_leakage_power", "leakage", ("cell",), (), probe, ("cell_leakage",)))
+
+
+def plan_cell(lib: Group, duty: Duty) -> CellPlan:
+    """Every check of one cell, planned from its spec (``duty``); the file gives only where each
+    table's points lie. A cell, pin or arc the file lacks has its checks planned all the same
+    (their rows fail), or, where nothing can be measured without its table, fails as the spec's
+    ``arcs`` row."""
+    found = lib.sub("cell", duty.name)
+    cell = found[0] if len(found) == 1 else None
+    cp = CellPlan(duty.name, duty.kind)
+    _spec_checks(cp, duty)
+    if duty.kind == "flipflop":
+        return _plan_ff(lib, cell, cp, duty)
+    ins, outs = list(duty.inputs), list(duty.outputs)
+    tri = tuple(o for o in outs if duty.three_state_of(o))
+    dc = Probe("dc", (tuple(ins), tuple(outs), tri))
     cp.probes.append(dc)
     for o in outs:
         cp.checks.append(Check("function", "fact", ("pin", o), (), dc, ("function", o)))
-        if cell.one("pin", o).value("three_state"):
+        if o in tri:
             cp.checks.append(Check("three_state", "fact", ("pin", o), (), dc, ("three_state", o)))
-    for g in cell.sub("leakage_power"):
-        cp.checks.append(Check("leakage_power", "leakage", ("leakage", g.value("when") or None), (), dc,
-                               ("leakage", g.value("when") or "")))
-    if cell.attr("cell_leakage_power") is not None:
-        cp.checks.append(Check("cell_leakage_power", "leakage", ("cell",), (), dc, ("cell_leakage",)))
+    _leakage_checks(cp, ins, duty.function, dc)
+    arcs = duty.arcs()
     for o in outs:
-        pin = cell.one("pin", o)
-        groups = pin.sub("timing")
-        data = [g for g in groups if g.value("timing_type", "combinational") == "combinational"]
-        tri = [g for g in groups if g.value("timing_type", "").startswith("three_state")]
-        function, ts = pin.value("function"), pin.value("three_state")
+        function, ts = duty.function_of(o), duty.three_state_of(o)
 
         def data_probes(g, o=o, function=function, ts=ts):
             rel, when = g.value("related_pin"), g.value("when") or None
@@ -222,39 +271,41 @@ def plan_cell(lib: Group, name: str, every: bool = False) -> CellPlan:
                 return Probe("charge", (rel, o, tuple(sorted(side.items())), slews[i], loads[j]))
             return probe_of, _ends(len(slews), len(loads)), [charge_of(i, j) for i, j in _spread(len(slews), len(loads))]
 
-        with_when = [g for g in data if g.value("when")]
-        checked = data if every else ([with_when[0] if with_when else data[0]] if data else [])
-        for g in checked:
-            probe_of, pts, _ = data_probes(g)
-            cp.probes += [probe_of(i, j) for i, j in pts]
-            _arc_checks(cp, g, o, probe_of, pts, "data")
-        # a pin's capacitance is every arc's from it (a select's differs by state): all of them
-        for rel in dict.fromkeys(g.value("related_pin") for g in checked):
-            probes = []
-            for g in data:
-                if g.value("related_pin") == rel:
-                    probes += data_probes(g)[2]
+        data = {rel: _groups(cell, o, rel, t) for (p, rel, t) in arcs if p == o and t == "combinational"}
+        # the arc with a when first (a multiplexer's select: its power per state), as the damages take it
+        for rel in sorted(data, key=lambda r: not any(g.value("when") for g in data[r])):
+            for g in data[rel]:
+                probe_of, pts, _ = data_probes(g)
+                cp.probes += [probe_of(i, j) for i, j in pts]
+                _arc_checks(cp, g, o, probe_of, pts, "data")
+        # a pin's capacitance is every arc's from it (a select's differs by state)
+        for rel in sorted(data, key=lambda r: not any(g.value("when") for g in data[r])):
+            probes = [p for g in data[rel] for p in data_probes(g)[2]]
             cp.probes += probes
             _cap_checks(cp, rel, probes)
-        for g in tri:
-            ttype, rel = g.value("timing_type"), g.value("related_pin")
-            sides = _tristate_sides(function, ts, ins, rel)
-            idx = axes(lib, g.one("cell_rise"))
-            slews, loads = idx["input_net_transition"], idx["total_output_net_capacitance"]
-            pts = _ends(len(slews), len(loads))
+        for (p, rel, ttype) in arcs:
+            if p != o or not ttype.startswith("three_state"):
+                continue
             kind_ = "enable" if ttype == "three_state_enable" else "disable"
+            sides = _tristate_sides(function, ts, ins, rel)
+            spread = []
+            for g in _groups(cell, o, rel, ttype):
+                idx = axes(lib, g.one("cell_rise"))
+                slews, loads = idx["input_net_transition"], idx["total_output_net_capacitance"]
+                pts = _ends(len(slews), len(loads))
 
-            def probe_of(i, j, rel=rel, o=o, sides=sides, slews=slews, loads=loads, kind_=kind_):
-                sd = tuple((v, tuple(sorted(s.items()))) for v, s in sorted(sides.items()))
-                if kind_ == "disable":
-                    return Probe("disable", (rel, o, sd, ts, slews[i]))
-                return Probe("enable", (rel, o, sd, ts, slews[i], loads[j]))
-            for i, j in pts:
-                cp.probes.append(probe_of(i, j))
-            _arc_checks(cp, g, o, probe_of, pts, kind_)
-            if kind_ == "enable":               # the pin's charge with the output driven to each level
-                spread = [Probe("charge", (rel, o, tuple(sorted(sides[v].items())), slews[i], loads[j]))
-                          for v in sorted(sides) for i, j in _spread(len(slews), len(loads))]
+                def probe_of(i, j, rel=rel, o=o, sides=sides, slews=slews, loads=loads, kind_=kind_, ts=ts):
+                    sd = tuple((v, tuple(sorted(s.items()))) for v, s in sorted(sides.items()))
+                    if kind_ == "disable":
+                        return Probe("disable", (rel, o, sd, ts, slews[i]))
+                    return Probe("enable", (rel, o, sd, ts, slews[i], loads[j]))
+                for i, j in pts:
+                    cp.probes.append(probe_of(i, j))
+                _arc_checks(cp, g, o, probe_of, pts, kind_)
+                if kind_ == "enable":           # the pin's charge with the output driven to each level
+                    spread += [Probe("charge", (rel, o, tuple(sorted(sides[v].items())), slews[i], loads[j]))
+                               for v in sorted(sides) for i, j in _spread(len(slews), len(loads))]
+            if kind_ == "enable":
                 cp.probes += spread
                 _cap_checks(cp, rel, spread)
     cp.probes = list(dict.fromkeys(cp.probes))
@@ -286,31 +337,16 @@ def _tristate_sides(function: str, three_state: str, inputs: list[str], en: str)
     return out
 
 
-def _plan_ff(lib: Group, cell: Group, cp: CellPlan, every) -> CellPlan:
-    ff = cell.one("ff")
-    clk_expr, nxt = ff.value("clocked_on"), ff.value("next_state")
-    if not clk_expr or not nxt:
-        raise SiloopError(f"libcheck: {cell.name}: ff group without clocked_on or next_state")
-    clk = clk_expr.strip()
-    if not clk.isidentifier():
-        raise SiloopError(f"libcheck: {cell.name}: clocked_on {clk_expr!r}: only a plain pin is supported")
-    data = [p for p in pins(cell, "input") if p != clk]
-    outs = pins(cell, "output")
-    if len(data) != 1 or len(outs) != 1:
-        raise SiloopError(f"libcheck: {cell.name}: only a D flip-flop with one data input and one output is supported")
-    d, q = data[0], outs[0]
+def _plan_ff(lib: Group, cell: Group | None, cp: CellPlan, duty: Duty) -> CellPlan:
+    clk = duty.clock
+    d, q = duty.ff_pins()
     st = Probe("states", (clk, d, q))
     cp.probes.append(st)
     cp.checks.append(Check("function", "fact", ("pin", q), (), st, ("function", q)))
     cp.checks.append(Check("ff", "fact", ("ff",), (), st, ("ff",)))
-    for g in cell.sub("leakage_power"):
-        cp.checks.append(Check("leakage_power", "leakage", ("leakage", g.value("when") or None), (), st,
-                               ("leakage", g.value("when") or "")))
-    cp.checks.append(Check("cell_leakage_power", "leakage", ("cell",), (), st, ("cell_leakage",)))
-    pin = cell.one("pin", q)
-    for g in pin.sub("timing"):
-        if g.value("related_pin") != clk:
-            continue
+    _leakage_checks(cp, [d, clk, q], (), st)
+    spread = []
+    for g in _groups(cell, q, clk, "rising_edge"):
         idx = axes(lib, g.one("cell_rise"))
         slews, loads = idx["input_net_transition"], idx["total_output_net_capacitance"]
         pts = _ends(len(slews), len(loads))
@@ -320,48 +356,47 @@ def _plan_ff(lib: Group, cell: Group, cp: CellPlan, every) -> CellPlan:
         for i, j in pts:
             cp.probes.append(probe_of(i, j))
         _arc_checks(cp, g, q, probe_of, pts, "clock")
-        spread = [probe_of(i, j) for i, j in _spread(len(slews), len(loads))]
-        cp.probes += spread
-        for p in (clk, d):
-            _cap_checks(cp, p, spread)
+        spread += [probe_of(i, j) for i, j in _spread(len(slews), len(loads))]
+    cp.probes += spread
+    for p in (clk, d):
+        _cap_checks(cp, p, spread)
     _plan_ff_pins(lib, cell, cp, clk, d, q)
-    for g in cell.one("pin", d).sub("timing"):
-        ttype = g.value("timing_type", "")
+    for ttype in ("setup_rising", "hold_rising"):
         kind = ttype.split("_")[0]
-        if kind not in ("setup", "hold"):
-            continue
-        for key, rise in (("rise_constraint", True), ("fall_constraint", False)):
-            idx = axes(lib, g.one(key))
-            ds, cs = idx["constrained_pin_transition"], idx["related_pin_transition"]
-            for i, j in _ends(len(ds), len(cs)):
-                pr = Probe("constraint", (clk, d, q, kind, rise, ds[i], cs[j]))
-                cp.probes.append(pr)
-                cp.checks.append(Check(key, "constraint", ("timing", d, clk, ttype, None), (i, j), pr, ("value",)))
-        cp.checks.append(Check("timing_type", "fact", ("timing", d, clk, ttype, None), (), st, ("edge_type", kind)))
+        for g in _groups(cell, d, clk, ttype):
+            for key, rise in (("rise_constraint", True), ("fall_constraint", False)):
+                idx = axes(lib, g.one(key))
+                ds, cs = idx["constrained_pin_transition"], idx["related_pin_transition"]
+                for i, j in _ends(len(ds), len(cs)):
+                    pr = Probe("constraint", (clk, d, q, kind, rise, ds[i], cs[j]))
+                    cp.probes.append(pr)
+                    cp.checks.append(Check(key, "constraint", ("timing", d, clk, ttype, None), (i, j), pr, ("value",)))
+            cp.checks.append(Check("timing_type", "fact", ("timing", d, clk, ttype, None), (), st, ("edge_type", kind)))
     cp.probes = list(dict.fromkeys(cp.probes))
     return cp
 
 
-def _clock_axes(lib: Group, cell: Group, clk: str, d: str, q: str) -> tuple[list[float], float, list[float]]:
+def _clock_axes(lib: Group, cell: Group | None, clk: str, d: str, q: str):
     """(the clock arc's input transitions, its first load, the setup constraint's related pin
-    transitions): the slews and the load the flip-flop's pin entries are measured at."""
-    arcs = [g for g in cell.one("pin", q).sub("timing") if g.value("related_pin") == clk]
-    setups = [g for g in cell.one("pin", d).sub("timing") if g.value("related_pin") == clk
-              and g.value("timing_type", "").startswith("setup")]
+    transitions): the slews and the load the flip-flop's pin entries are measured at; None when
+    the file lacks either group (the spec's ``arcs`` row fails, and these entries with it)."""
+    arcs, setups = _groups(cell, q, clk, "rising_edge"), _groups(cell, d, clk, "setup_rising")
     if len(arcs) != 1 or len(setups) != 1:
-        raise SiloopError(f"libcheck: {cell.name}: {len(arcs)} timing groups {q} <- {clk} and {len(setups)} "
-                          f"setup groups {d} <- {clk}, not 1 and 1: no clock slews to measure at")
+        return None
     idx = axes(lib, arcs[0].one("cell_rise"))
     cons = axes(lib, setups[0].one("rise_constraint"))
     return idx["input_net_transition"], idx["total_output_net_capacitance"][0], cons["related_pin_transition"]
 
 
-def _plan_ff_pins(lib: Group, cell: Group, cp: CellPlan, clk: str, d: str, q: str) -> None:
-    """The clock and data pins' internal power and the clock's minimum pulse widths (module doc)."""
-    slews, load, cslews = _clock_axes(lib, cell, clk, d, q)
+def _plan_ff_pins(lib: Group, cell: Group | None, cp: CellPlan, clk: str, d: str, q: str) -> None:
+    """The clock and data pins' internal power and the clock's minimum pulse widths (module doc);
+    without the clock's axes in the file, planned all the same with nothing to measure at (the
+    rows fail, never a check left out)."""
+    got = _clock_axes(lib, cell, clk, d, q)
+    slews, load, cslews = got if got else ([None, None], None, [None, None])
     ends = [0, len(slews) - 1]
-    probes = {i: Probe("ffpower", (clk, d, q, load, slews[i])) for i in ends}
-    cp.probes += list(probes.values())
+    probes = {i: Probe("ffpower", (clk, d, q, load, slews[i])) if got else None for i in ends}
+    cp.probes += [p for p in probes.values() if p is not None]
     for st in logic.vectors([d, q]):
         state = tuple(st.items())
         where = ("pinpower", clk, state)
@@ -381,11 +416,11 @@ def _plan_ff_pins(lib: Group, cell: Group, cp: CellPlan, clk: str, d: str, q: st
     where = ("timing", clk, clk, "min_pulse_width", None)
     for entry, high in (("rise_constraint", True), ("fall_constraint", False)):
         for i in (0, len(cslews) - 1):
-            pr = Probe("pulse", (clk, d, q, high, cslews[i]))
-            cp.probes.append(pr)
+            pr = Probe("pulse", (clk, d, q, high, cslews[i])) if got else None
+            if pr is not None:
+                cp.probes.append(pr)
             cp.checks.append(Check(entry, "constraint", where, (i, 0), pr, ("value",)))
 
 
-def plan(lib: Group, cells: list[str] | None = None, every: bool = False) -> list[CellPlan]:
-    names = [c.name for c in lib.sub("cell")] if cells is None else cells
-    return [plan_cell(lib, n, every) for n in names]
+def plan(lib: Group, duties: list[Duty]) -> list[CellPlan]:
+    return [plan_cell(lib, d) for d in duties]

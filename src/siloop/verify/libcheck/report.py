@@ -4,8 +4,8 @@ own calibration on kit cells beside the kit Liberty.
 Per corner one row per cell: its kind, the arcs simulated, how many entries were judged, the
 worst error of each entry type (relative to the bench; a flip-flop's minimum pulse widths apart
 from its setup and hold), the facts (function, three_state, ff, timing_sense, timing_type, a
-flip-flop clock pin's 0 where Q's arc carries the energy) that agree, and the verdict; then every
-failing entry in full.
+flip-flop clock pin's 0 where Q's arc carries the energy; the file's kind, pins and arcs beside
+the spec's) that agree, and the verdict; then every failing entry in full.
 """
 
 from __future__ import annotations
@@ -86,12 +86,14 @@ def markdown(ours: dict, kit: dict | None = None) -> str:
              "The bench (`src/siloop/verify/libcheck/`) shares no code with the characteriser: its own",
              "Liberty reader, decks, stimulus (linear ramps of slew / 0.6), Gear integration and",
              "measurement in Python, on each cell's Magic C-only extraction (every capacitor once; the",
-             "characteriser's R+C netlist is not shared). Per cell it simulates one arc at the two ends of",
-             "its table (a multiplexer's select arc, per state; a tristate cell's data, enable and disable",
-             "arcs; a flip-flop's clock arc, setup and hold, its clock pin's energy per (D, Q) state and its",
-             "data pin's per clock level, its minimum high and low clock pulse), every arc from that pin for",
-             "its capacitance, and every input state (DC, or stored states held 2 us) for function,",
-             "three_state and leakage.", "",
+             "characteriser's R+C netlist is not shared). It plans from the cell specs, not from the file:",
+             "per cell it simulates every arc of the spec at the two ends of its table (each `when` of a",
+             "multiplexer's select, per state; a tristate cell's data, enable and disable arcs; a",
+             "flip-flop's clock arc, setup and hold, its clock pin's energy per (D, Q) state and its data",
+             "pin's per clock level, its minimum high and low clock pulse), every input pin's capacitance",
+             "over every arc from it, and every input state (DC, or stored states held 2 us) for function,",
+             "three_state and leakage; and it holds the file's kind, signal pins and arcs to the spec's (an",
+             "arc the file lacks is a failed row). The fast corner is not benched (see README).", "",
              f"Limits, relative to the bench: {lim} (a leakage also within 1 pA x VDD: below ngspice's",
              "absolute current tolerance a leakage is not told from zero; an energy within 0.25 fJ: a",
              "flip-flop's data edge with the clock high is a fraction of a fJ, of either sign).", ""]

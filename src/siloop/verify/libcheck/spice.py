@@ -121,10 +121,12 @@ def _run(text: str, work: Path) -> subprocess.CompletedProcess:
     (work / "deck.cir").write_text(text)
     if shutil.which("ngspice") is None:
         raise SiloopError("program not found: ngspice")
+    # stdout and stderr apart: ngspice's notes on stderr ("Starting dynamic gmin stepping") land
+    # inside a printed line when the two share a pipe (a value then unread)
     proc = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=work, env=tool_env(), text=True,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    (work / "ngspice.log").write_text(proc.stdout)
-    bad = [l for l in proc.stdout.splitlines() if re.match(r"\s*(Error|Fatal)\b", l, re.I)
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    (work / "ngspice.log").write_text(proc.stdout + "\n* stderr:\n" + proc.stderr)
+    bad = [l for l in (proc.stdout + "\n" + proc.stderr).splitlines() if re.match(r"\s*(Error|Fatal)\b", l, re.I)
            or "simulation(s) aborted" in l or "Timestep too small" in l]
     if proc.returncode != 0 or bad:
         why = bad[0].strip() if bad else f"exit {proc.returncode}"

@@ -17,11 +17,11 @@ speed figure names the benchmark that measures it (speed is measured, never asse
 | engine vs kit Liberty delay at the datasheet point, sg13g2_einvn_4 (sl_einv_4's kit cell) | within 25 % | 30.0 % | tests/test_datasheet.py::test_engine_agrees_with_kit_liberty | 2026-12-16 (issue 8) |
 | critical charge of sl_mux4_1 beside sg13g2_mux4_1 (datasheet) | measured | pending: 480 + 512 strike cases not run | tests/test_datasheet.py::test_kit_liberty_delay_and_summaries | 2026-12-16 (issue 8) |
 | catalogue cells in the routed shuttle block (contract 5) | 26 of 26 | 14 of 26 (the 11 logic cells of the divider bank and sl_fill_1/2/4) | tests/test_block.py::test_shuttle_signs_off | 2026-12-16 (issue 21) |
-| one arc of every cell simulated by a bench independent of the characteriser, within its table (contract 6), slow | 26 of 26 cells | 24 of 26 cells: sl_nor3_1 and sl_nor4_1, rise_power of Y <- A at the slowest slew and heaviest load, file 0.00244 and -0.00215 pJ, bench 0.0037 and 0.0045 pJ (2026-12-18, issue 20's netlists; before: file 0.00289 and -0.00172, bench 0.0042 and 0.0050). The characteriser's energy window ends before these weak outputs settle at slow (its full-length wait, 2 ns + 40 ns/pF, is never checked for settling). The bench at rows 0, 3 and 6 of the three heaviest loads (2026-12-17, before issue 20): sl_nor3_1 off by up to 57 % from 0.18 pF, sl_nor4_1 by up to 214 % from 0.108 pF (negative at 0.3 pF); sl_nor2_1, sl_mux4_1 and sl_inv_1 within 4 % | tests/test_libcheck.py::test_one_arc_of_every_cell_within_its_table | 2026-12-17 (issue 19) |
+| every arc of every cell simulated by a bench independent of the characteriser, within its table (contract 6), slow | no entry failing, 26 of 26 cells | 7 entries failing, in 2 of 26 cells (`siloop libcheck --corner typ,slow`, 2026-12-18, issue 49: every arc benched; before it only the A arcs were, and only they were listed): sl_nor3_1 rise_power internal_power Y <- A (6,6): file 0.002441, bench 0.003743; sl_nor3_1 rise_power internal_power Y <- B (6,6): file 0.00208, bench 0.003439; sl_nor3_1 rise_power internal_power Y <- C (6,6): file 0.001834, bench 0.003204; sl_nor4_1 rise_power internal_power Y <- A (6,6): file -0.002154, bench 0.004506; sl_nor4_1 rise_power internal_power Y <- B (6,6): file -0.002643, bench 0.0042; sl_nor4_1 rise_power internal_power Y <- C (6,6): file -0.003169, bench 0.003869; sl_nor4_1 rise_power internal_power Y <- D (6,6): file -0.003458, bench 0.003592 (pJ, at the slowest slew and the heaviest load). The characteriser's energy window ends before these weak outputs settle at slow (its full-length wait, 2 ns + 40 ns/pF, is never checked for settling). The bench at rows 0, 3 and 6 of the three heaviest loads (2026-12-17, before issue 20, A arcs): sl_nor3_1 off by up to 57 % from 0.18 pF, sl_nor4_1 by up to 214 % from 0.108 pF (negative at 0.3 pF); sl_nor2_1, sl_mux4_1 and sl_inv_1 within 4 % | tests/test_libcheck.py::test_every_arc_of_every_cell_within_its_table | 2026-12-17 (issue 19) |
 | a verdict of every check on every damaged copy (issue 27) | every check on every copy | 1 without a verdict: netgen on sl_tiehi/m1_short (Magic 8.3.629's ext2spice does not return on this copy, whose VDD and VSS are shorted; the kit LVS, the kit DRC and our deck catch it) | tests/test_damage.py::test_every_check_ran_on_every_copy | 2026-12-17 (issue 27) |
 | `siloop lib` cold, 26 cells x 3 corners (CPU-seconds, user + sys) | at most 4,000 | 9,777 (ngspice CPU-s; 9,800 user + sys) in `siloop lib --corner typ,slow,fast --jobs 7`, cold, 2026-12-18 05:48-06:12 on the tree of issue 20 (the flip-flops' clock power and pulse width, setup and hold closed to 2 ps: the two flip-flops' 6 cell-corners take 4,350 of it); before issue 20, 6,762 in bench/speed.py (2026-12-17, 12:20, 6 jobs), 0.32 of the first engine's 21,065 measured beside it; the host then took 210 CPU-s for the first engine's build all against 129 on 2026-12-16 at 05:00 (about 4,150 at that speed) | bench/speed.py | 2026-12-17 (issue 17) |
 | triple-redundant flip-flop with voter (spec, next release) | sl_tmrdff_1 and sl_maj3_1 built and signed off | not built (issue 30) | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
 | bus keeper (spec, next release) | a keeper cell built and signed off | not built | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
 | 16/17 dual-modulus divider, pulse-swallow (spec, next release) | blocks/div16_17 built ("A New Dual-Modulus Divider Circuit Technique", section 2) | not built | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
-| the fast corner benched by the independent Liberty bench (SPEC.md: "Every corner the library ships is benched") | typ, slow and fast | typ and slow only (siloop libcheck, the damage matrix); not fast | tests/test_libcheck_units.py::test_every_shipped_corner_is_benched | 2026-12-18 (issue 20) |
+| the fast corner benched by the independent Liberty bench (SPEC.md: "Every corner the library ships is benched") | typ, slow and fast | typ and slow only (siloop libcheck, the damage matrix); not fast. Run once by hand, not in CI (the 2-core CI had about 7 minutes left under the spec's 60, and the fast bench takes about 4): `taskset -c 0,1 siloop libcheck --corner fast --no-kit --jobs 2` (2026-12-18, the tree of issue 49 before its commit: 231 s wall, 459 CPU-s) failed 3 entries, cell_rise of Z <- E three_state_disable at (6,6): sl_ebuf_4 file 0.02992 ns / bench 0.02717 (10.1 %), sl_ebuf_8 0.03894 / 0.03373 (15.4 %), sl_einv_4 0.02947 / 0.02673 (10.2 %) | tests/test_libcheck_units.py::test_every_shipped_corner_is_benched | 2026-12-18 (issue 20) |
 | critical charge and datasheet figures on the R+C netlist with every capacitor once (docs/reports/strike, docs/datasheets) | re-measured on the netlist of issue 20 | not re-measured: measured before issue 20 on Magic's R+C output, which counts a port net's couplings twice (sl_inv_1 net A 1.092 fF against 0.669 fF) and grounds an internal net's | no check yet (issue 46) | 2026-12-18 (issue 20) |
