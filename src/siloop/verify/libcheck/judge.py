@@ -12,14 +12,17 @@ quartered. The floor decides only energies under 1 fJ (at typ every other energy
 is above 2.1 fJ, where 25 % is 0.53 fJ; at slow a NOR's rise under its heaviest loads, where the
 load's C VDD^2 / 2 nearly cancels the supply's charge, falls under it). A fact (function,
 three_state, the ff group, timing_sense, timing_type, a flip-flop clock pin's 0 where Q's arc
-carries the energy) holds when the simulation shows what the file states.
+carries the energy) holds when the simulation shows what the file states. A spec row (the cell's
+kind as the file's groups make it, its signal pins with their directions, its timing arcs) holds
+when the file's equals the cell's spec (no simulation: the plan carries the spec's).
 
 An entry measured at one slew (a flip-flop's pin energy or pulse width) is read at its table's
 point only if the table is of one variable and its index there is the slew the bench simulated.
 
 The Liberty is read again here, from the text given (a committed file or a damaged copy), by the
-plans' selectors: a group that cannot be found, a table point that is missing or a measured value
-that is absent is a failed row (its ``why`` says which), never a pass.
+plans' selectors: a group that cannot be found, a table point that is missing, a measured value
+that is absent or an entry the plan had no table to measure at is a failed row (its ``why`` says
+which), never a pass.
 """
 
 from __future__ import annotations
