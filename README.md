@@ -96,7 +96,7 @@ The damage matrix (`docs/reports/damage.md`) holds every check's verdict on ever
 | `siloop hardening CELL\|all\|array\|FILE.gds` | our KLayout deck `tech/klayout/siloop_hardening.drc` against `rules/hardening.toml`: closed, contacted tap rings (RING.*), tap distance (TAP.*), storage-drain spacing between the drains marked `siloop_storage:<net>` on TEXT 63/0 (STOR.*); non-zero exit on any violation |
 | `siloop damage [--cells A,B]` | damage tests (SPEC.md, CI contract 8): removed gate-pad Cont, an S/D diffusion's only contact removed, an internal net cut, opened/shorted Metal1, wrong W, shifted pin label, removed ring segment, ring gaps, two inputs of an asymmetric cell swapped (mux2 A0/A1, mux4 S0/S1, ebuf and einv A/E, dff D/CLK), squeezed storage drains, one Metal1 and one Activ or GatPoly space 5 nm under its rule (the kit DRC must name the rule; the same edge at exactly the rule, a control, must pass), a LEF pin RECT moved by one site, the kit's sg13g2_inv_1 (and its mirror) written as sl_inv_1, a moved div7 NOR tap, in a copy of the committed Liberty a delay halved (typ and slow), rise and fall swapped, a timing_sense flipped, hold given setup's tables, a pin capacitance doubled, internal power doubled, enable and disable swapped, and one entry of each limit kind just past (damage) and just inside (control) its limit (judged by the independent bench, `siloop libcheck`), and in the CDL alone a W just past each LVS setup's tolerance (with its twin just inside, a control) and two `.SUBCKT` ports swapped; every copy in the sign-off batch beside the undamaged cells, every check on every copy (kit DRC, kit LVS, our deck, Magic + Netgen; the LEF-vs-GDS check `verify/lefcheck.py` and the XOR of Activ, GatPoly and Metal1 against every kit cell `verify/kitxor.py` on every copy of a cell's layout or LEF; the Liberty bench on every Liberty copy; the ring check on divider definitions); writes `docs/reports/damage.md` with each cell's closest kit cell; non-zero exit if a damage survives or a control fails |
 | `siloop lib --corner typ,slow,fast [--update CELL ...]` | Liberty `build/lib/siloop_<corner>.lib` from ngspice on each cell's Magic R+C extraction, every capacitor once (Magic's resistors, and its capacitors from the same `.ext` written without extresist, which with extresist counts a port's couplings twice: `verify/rcmerge.py`) (NLDM, power, leakage, pin caps, setup/hold, tristate; a flip-flop's clock and data pin power with Q held per state, and min_pulse_width high and low); a table is two ngspice runs, its first slew row at the full settling wait and the others as long as that row's output transitions ask (`charlib/settle.py`), setup/hold a search on the first engine's lattice of offsets from a guess, closed to 2 ps (`charlib/seqchar.py`); leakage with each state held 1 ms under Gear integration (a flip-flop's floating node settles in 10-50 us; `charlib/leakage.py`); cached in `build/lib`, parallel, each job in its own run folder; `--update` characterises only the named cells (their layouts changed) and replaces their groups in a copy of the committed files. Each cell group carries a provenance line (the key of its inputs, a digest of its text) that the tests check against the cells as built |
-| `siloop libcheck [--corner typ,slow] [--cells A,B]` | the committed Liberty beside an independent bench (`verify/libcheck/`: its own Liberty reader, decks, linear-ramp stimulus, Gear integration and measurement in Python, on each cell's Magic C-only extraction; it imports nothing of `charlib`), planned from the cell specs (`verify/libcheck/spec.py`: each cell's kind, pins, functions and the arcs they imply, read from its `CellSpec`), never from the groups the file holds: every arc of every cell at the two ends of its table (each `when` group of it), every input pin's capacitance over every arc from it (its charge during its ramp at nine points of each arc's table), every input state's function, three_state and leakage (a flip-flop's stored states held 2 us), a flip-flop's clock arc, setup and hold by bisection, its clock and data pin energies with Q held and its min_pulse_width, timing_sense and timing_type from the simulation, and the file's kind, signal pins and arcs beside the spec's (an arc, pin, group or leakage state the file lacks is a failed row); limits: delay, transition and pin capacitance 10 %, power 25 % or 0.25 fJ, leakage 25 %, setup, hold and pulse width 25 % or 20 ps; and the same bench on sg13g2_inv_1 and sg13g2_nand2_1 beside the kit Liberty (their specs stated in `verify/libcheck/command.py`; reported, not held to our limits); writes build/reports/libcheck.md, non-zero exit if an entry of ours fails. **What it does not bench:** the fast corner (`lib/siloop_fast.lib`): none of its arcs is simulated by the bench in CI, so a wrong fast table (a delay off by 2 included) is left to the characteriser's own tests, which share its code (tests/test_lib_ours.py: at fast a fresh sample of six cells beside the committed tables and the tables of an earlier engine, and cell_rise ordered slow > typ > fast); the 2-core CI had about 7 of the spec's 60 minutes left and the fast bench takes about 4 (231 s wall, 459 CPU-s on 2 cores, run once by hand on 2026-12-18, which found 3 fast entries past the 10 %: docs/unmet.md). At typ and slow the table points between the two ends are not simulated. |
+| `siloop libcheck [--corner typ,slow] [--cells A,B]` | the committed Liberty beside an independent bench (`verify/libcheck/`: its own Liberty reader, decks, linear-ramp stimulus, Gear integration and measurement in Python, on each cell's Magic C-only extraction; it imports nothing of `charlib`), planned from the cell specs (`verify/libcheck/spec.py`: each cell's kind, pins, functions and the arcs they imply, read from its `CellSpec`), never from the groups the file holds: every arc of every cell at the two ends of its table (each `when` group of it), every input pin's capacitance over every arc from it (its charge during its ramp at nine points of each arc's table), every input state's function, three_state and leakage (a flip-flop's stored states held 2 us), a flip-flop's clock arc, setup and hold by bisection, its clock and data pin energies with Q held and its min_pulse_width, timing_sense and timing_type from the simulation, and the file's kind, signal pins and arcs beside the spec's (an arc, pin, group or leakage state the file lacks is a failed row); limits: delay, transition and pin capacitance 10 %, power 25 % or 0.25 fJ, leakage 25 %, setup, hold and pulse width 25 % or 20 ps; and the same bench on sg13g2_inv_1 and sg13g2_nand2_1 beside the kit Liberty (their specs stated in `verify/libcheck/command.py`; reported, not held to our limits); writes build/reports/libcheck.md, non-zero exit if an entry of ours fails. **What it does not bench:** the fast corner (`lib/siloop_fast.lib`): none of its arcs is simulated by the bench in CI, so a wrong fast table (a delay off by 2 included) is left to the characteriser's own tests, which share its code (tests/test_lib_ours.py: at fast a fresh sample of six cells beside the committed tables and the tables of an earlier engine, and cell_rise ordered slow > typ > fast); the fast bench costs about 4 minutes on 2 cores (231 s wall, 459 CPU-s, run once by hand on 2026-12-18, which found 3 fast entries past the 10 %: docs/unmet.md), and the 2-core CI of the same test set has measured from 32.0 min (issue 49) to 53.2 min (issue 20) as this host's speed drifts, against the spec's 60: at the slow end it would not fit with room to spare. At typ and slow the table points between the two ends are not simulated. |
 | `siloop publish` | the only command that writes `lib/`: copies `build/lib/*.lib`, then the regenerated views `build/views/siloop.{cdl,lef,v}` (their specify delays from the typ Liberty), and the reports tests left in `build/reports/` over `docs/reports/` |
 | `siloop release` | `build/release/siloop-<version>/` (+ .tar.gz): LEF, Liberty, GDS, CDL, Verilog, datasheets, MANIFEST of sha256 sums; refused, in one line naming them, while `docs/unmet.md` holds a row or a committed view is not current |
 | `siloop shuttle` / `make shuttle` | the divider bank (`blocks/divbank/`, generated from `ring`) through ORFS with our own platform (written into `build/shuttle/platform`), the kit filler, the kit DRC with density and antenna, the kit LVS (deep), Icarus on the routed netlist and OpenSTA typ/slow -> `docs/reports/shuttle.md`; cells not yet built or characterised are cut and the report says so (`--lib-dir` names the Liberty folder); every cell must pass OpenROAD's own pin access (`verify/drt_access.py`, a test) |
@@ -127,6 +127,17 @@ Heavy output (GDS, extraction, logs) goes to the git-ignored
 `build/`. Our code sets `PDK=ihp-sg13g2` itself (machines may set another kit).
 
 ## Times
+
+Every arc of every cell benched (issue 49), measured 2026-12-18:
+
+- `.ci/run` on 2 cores, clean clone of 0cbec8b, empty `HOME` (`taskset -c 0,1 bash .ci/run`,
+  13:21-13:53, the host otherwise idle): 1,152 passed, 1,923 s wall (32.0 min), 3,582 CPU-s, the
+  tree clean after it. The same test set took 53.2 min and 5,945 CPU-s on 56f8690 (below): the
+  host's speed drifts by the hour, so compare CPU-seconds measured together.
+- The bench's plan at typ and slow: 1,273 entries judged per corner (801 with one arc a cell),
+  every arc at both ends of its table. The extra arcs cost 187 CPU-s cold (8 cores, `siloop
+  libcheck --corner typ,slow --every` on 7b6b262 with the stderr fix, after its default run); the in-process test
+  that halves and doubles every delay table of every arc (424 judged copies) 33 s.
 
 The flip-flops' clock power and pulse width, setup and hold closed to 2 ps, settled leakage and
 the extraction with every capacitor once (issue 20), measured 2026-12-18 on this 8-core host:

@@ -23,5 +23,5 @@ speed figure names the benchmark that measures it (speed is measured, never asse
 | triple-redundant flip-flop with voter (spec, next release) | sl_tmrdff_1 and sl_maj3_1 built and signed off | not built (issue 30) | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
 | bus keeper (spec, next release) | a keeper cell built and signed off | not built | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
 | 16/17 dual-modulus divider, pulse-swallow (spec, next release) | blocks/div16_17 built ("A New Dual-Modulus Divider Circuit Technique", section 2) | not built | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
-| the fast corner benched by the independent Liberty bench (SPEC.md: "Every corner the library ships is benched") | typ, slow and fast | typ and slow only (siloop libcheck, the damage matrix); not fast. Run once by hand, not in CI (the 2-core CI had about 7 minutes left under the spec's 60, and the fast bench takes about 4): `taskset -c 0,1 siloop libcheck --corner fast --no-kit --jobs 2` (2026-12-18, the tree of issue 49 before its commit: 231 s wall, 459 CPU-s) failed 3 entries, cell_rise of Z <- E three_state_disable at (6,6): sl_ebuf_4 file 0.02992 ns / bench 0.02717 (10.1 %), sl_ebuf_8 0.03894 / 0.03373 (15.4 %), sl_einv_4 0.02947 / 0.02673 (10.2 %) | tests/test_libcheck_units.py::test_every_shipped_corner_is_benched | 2026-12-18 (issue 20) |
+| the fast corner benched by the independent Liberty bench (SPEC.md: "Every corner the library ships is benched") | typ, slow and fast | typ and slow only (siloop libcheck, the damage matrix); not fast. Run once by hand, not in CI (the fast bench costs about 4 minutes on 2 cores; the 2-core CI of the same test set has measured from 32.0 min, issue 49, to 53.2 min, issue 20, as the host's speed drifts, against the spec's 60): `taskset -c 0,1 siloop libcheck --corner fast --no-kit --jobs 2` (2026-12-18, the tree of issue 49 before its commit: 231 s wall, 459 CPU-s) failed 3 entries, cell_rise of Z <- E three_state_disable at (6,6): sl_ebuf_4 file 0.02992 ns / bench 0.02717 (10.1 %), sl_ebuf_8 0.03894 / 0.03373 (15.4 %), sl_einv_4 0.02947 / 0.02673 (10.2 %) | tests/test_libcheck_units.py::test_every_shipped_corner_is_benched | 2026-12-18 (issue 20) |
 | critical charge and datasheet figures on the R+C netlist with every capacitor once (docs/reports/strike, docs/datasheets) | re-measured on the netlist of issue 20 | not re-measured: measured before issue 20 on Magic's R+C output, which counts a port net's couplings twice (sl_inv_1 net A 1.092 fF against 0.669 fF) and grounds an internal net's | no check yet (issue 46) | 2026-12-18 (issue 20) |
