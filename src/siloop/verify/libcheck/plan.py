@@ -273,14 +273,15 @@ def plan_cell(lib: Group, duty: Duty) -> CellPlan:
 
         data = {rel: _groups(cell, o, rel, t) for (p, rel, t) in arcs if p == o and t == "combinational"}
         # the arc with a when first (a multiplexer's select: its power per state), as the damages take it
-        for rel in sorted(data, key=lambda r: not any(g.value("when") for g in data[r])):
-            for g in data[rel]:
-                probe_of, pts, _ = data_probes(g)
+        order = sorted(data, key=lambda r: not any(g.value("when") for g in data[r]))
+        made = {rel: [data_probes(g) for g in data[rel]] for rel in order}
+        for rel in order:
+            for g, (probe_of, pts, _) in zip(data[rel], made[rel]):
                 cp.probes += [probe_of(i, j) for i, j in pts]
                 _arc_checks(cp, g, o, probe_of, pts, "data")
         # a pin's capacitance is every arc's from it (a select's differs by state)
-        for rel in sorted(data, key=lambda r: not any(g.value("when") for g in data[r])):
-            probes = [p for g in data[rel] for p in data_probes(g)[2]]
+        for rel in order:
+            probes = [p for _, _, charges in made[rel] for p in charges]
             cp.probes += probes
             _cap_checks(cp, rel, probes)
         for (p, rel, ttype) in arcs:
