@@ -10,7 +10,6 @@ stray transistor in a fill cell and a wrong expected function are each caught.
 
 from __future__ import annotations
 
-import os
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -19,6 +18,7 @@ import pytest
 
 from siloop.build import build, cell_dir
 from siloop.cells import catalogue
+from siloop.cores import pool_size
 from siloop.verify.function import (HIGH_MIN, IDD, IZ, LOW_MAX, Row, check_function, default_vdd,
                                     evaluate, judge, vectors)
 from siloop.verify.netgen_cell import netgen_compare
@@ -45,7 +45,7 @@ def _one(name: str) -> dict:
 @pytest.fixture(scope="module")
 def results() -> dict[str, dict]:
     build("all", quiet=True)
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as ex:
+    with ThreadPoolExecutor(max_workers=pool_size()) as ex:
         return dict(zip(CELLS, ex.map(_one, CELLS)))
 
 

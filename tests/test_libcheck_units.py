@@ -1101,3 +1101,4 @@ def test_op_loop_reads_a_value_past_a_note_on_stderr(tmp_path, monkeypatch):
     fake.write_text("#!/bin/sh\nprintf 'libcheck_state 0\\n'\n")
     with pytest.raises(SiloopError, match="gave 0 of 2 states|out of order|gave 1 of 2"):
         spice.run_op_loop("* deck\n", tmp_path / "run", 2)
+

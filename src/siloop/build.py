@@ -10,7 +10,6 @@ from __future__ import annotations
 
 import hashlib
 import json
-import os
 import pickle
 import sys
 import time
@@ -18,6 +17,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import cells as cellmod
+from .cores import pool_size
 from .errors import SiloopError
 from .fsio import write_atomic
 from .paths import BUILD, LIB_DIR, REPO
@@ -112,7 +112,7 @@ def names_for(target: str) -> list[str]:
 
 def build(target: str, jobs: int | None = None, quiet: bool = False) -> list[str]:
     names = names_for(target)
-    jobs = jobs or os.cpu_count() or 1
+    jobs = pool_size(jobs)
     done = 0
     with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:
         for name, rebuilt, dt in ex.map(build_one, names):

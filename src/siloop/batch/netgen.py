@@ -15,6 +15,7 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from siloop.cores import pool_size
 from siloop.errors import SiloopError
 from siloop.kit import kit_file
 from siloop.verify.netgen_cell import netgen_compare
@@ -124,5 +125,5 @@ def _one(m: Member, work: Path, failed: dict[str, str] | None = None) -> MemberV
 def run(man: Manifest, members: list[Member], batch_dir: Path, jobs: int | None = None) -> dict[str, MemberVerdict]:
     todo = [m for m in members if m.cdl is not None]
     work, failed = extract_all(man, [m.name for m in todo], batch_dir)
-    with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as ex:
+    with ThreadPoolExecutor(pool_size(jobs)) as ex:
         return {v.member: v for v in ex.map(lambda m: _one(m, work, failed), todo)}

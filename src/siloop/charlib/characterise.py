@@ -19,7 +19,6 @@ from __future__ import annotations
 
 import hashlib
 import json
-import os
 import resource
 import statistics
 import sys
@@ -29,6 +28,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from siloop.build import BUILD
+from siloop.cores import pool_size
 from siloop.errors import SiloopError
 from siloop.fsio import write_atomic
 from siloop.charlib import arcs as arcmod, bench
@@ -217,7 +217,7 @@ def characterise(tasks: list[Task], jobs: int | None = None, quiet: bool = False
     work.sort(key=lambda w: LONGEST_FIRST.index(w[1][0]))
     per_task: dict[int, list] = {i: [] for i in range(len(todo))}
     stats: dict[int, list[float]] = {i: [0.0, 0] for i in range(len(todo))}
-    n = jobs or os.cpu_count() or 1
+    n = pool_size(jobs)
     done = 0
     t_start = time.perf_counter()
     with ProcessPoolExecutor(max_workers=max(1, min(n, len(work)))) as ex:

@@ -8,11 +8,11 @@ copies the built files over them (tests compare the two).
 
 from __future__ import annotations
 
-import os
 from pathlib import Path
 
 from siloop import cells as cellmod
 from siloop.build import BUILD, LIB_DIR, build
+from siloop.cores import pool_size
 from siloop.fsio import write_atomic
 from siloop.errors import SiloopError
 from siloop.charlib import liberty_writer
@@ -34,7 +34,7 @@ def tasks_for(names: list[str], corners: list[Corner], jobs: int | None = None) 
     """One task per cell and corner; the cells are extracted (Magic, cached) in parallel."""
     from concurrent.futures import ThreadPoolExecutor
     thr = from_kit()
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as ex:
+    with ThreadPoolExecutor(max_workers=pool_size(jobs)) as ex:
         models = list(ex.map(lambda n: from_spec(cellmod.get(n)), names))
     return [Task(m, c, thr, grid_for(m.name), CONSTRAINT_SLEWS) for c in corners for m in models]
 

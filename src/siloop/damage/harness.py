@@ -23,13 +23,13 @@ space moved to exactly its rule) is not a damage: it must pass the check it is a
 
 from __future__ import annotations
 
-import os
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from siloop.build import BUILD
+from siloop.cores import pool_size
 from siloop.errors import SiloopError
 from siloop.verify.libcheck.spec import from_cell_spec
 
@@ -281,7 +281,7 @@ def make_all(job_list: list[Job]) -> list[tuple[Job, Made | None, str]]:
             return job, job.make(WORK / job.target / job.damage), ""
         except mutations.NotApplicable as exc:
             return job, None, f"n/a: {exc}"
-    with ThreadPoolExecutor(os.cpu_count() or 1) as ex:
+    with ThreadPoolExecutor(pool_size()) as ex:
         return list(ex.map(one, job_list))
 
 

@@ -11,13 +11,13 @@ from __future__ import annotations
 
 import hashlib
 import json
-import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..cores import pool_size
 from ..fsio import write_atomic
 from . import deck
 from .cellsrc import cell_info
@@ -105,7 +105,7 @@ def run(cell: str, corner: str, nets: list[str] | None = None, jobs: int | None 
     record (not yet written)."""
     t0 = time.perf_counter()
     todo, volts = plan(cell, corner, nets, c_add, use_cache, keep)
-    workers = max(1, min(jobs or os.cpu_count() or 1, len(todo) or 1))
+    workers = max(1, min(pool_size(jobs), len(todo) or 1))
     results = []
     with ProcessPoolExecutor(max_workers=workers) as ex:
         futs = [ex.submit(run_job, j) for j in todo]

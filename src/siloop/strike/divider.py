@@ -23,13 +23,13 @@ Both must be within the longest transient `siloop ring` computes for N=7.
 from __future__ import annotations
 
 import json
-import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..cores import pool_size
 from ..errors import SiloopError
 from ..fsio import write_atomic
 from ..ring import Divider, analyse_mode, divider, fb_clk
@@ -251,7 +251,7 @@ def run(corner: str = "typ", ff: str = DEFAULT_FF, jobs: int | None = None, quie
                 strikes.append(Strike(ff=i, polarity=pol, phase=ph, node=node, site=site, edge=e, charge=charge))
     args = [(n, ff, corner, s, clean, n_edges) for s in strikes]
     out = []
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs or os.cpu_count() or 1, len(args)))) as ex:
+    with ProcessPoolExecutor(max_workers=max(1, min(pool_size(jobs), len(args)))) as ex:
         for j, rec in enumerate(ex.map(_one, args), 1):
             out.append(rec)
             if not quiet:

@@ -11,12 +11,12 @@ from __future__ import annotations
 
 import hashlib
 import json
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from siloop.build import BUILD
+from siloop.cores import pool_size
 from siloop.errors import SiloopError
 from siloop.fsio import write_atomic
 
@@ -27,13 +27,6 @@ from .setup import Dut
 WORK = BUILD / "libcheck"
 SIM_SOURCES = ("charge.py", "edges.py", "tristate.py", "seq.py", "ffpower.py", "pulsewidth.py", "states.py",
                "spice.py", "waves.py", "logic.py", "netlist.py", "run.py")
-
-
-def pool_size() -> int:
-    """Parallel ngspice runs: the cores this process may use, capped by ``SILOOP_JOBS`` if set."""
-    n = len(os.sched_getaffinity(0))
-    cap = int(os.environ.get("SILOOP_JOBS", "0") or 0)
-    return max(1, min(n, cap) if cap > 0 else n)
 
 
 def _sources_hash() -> str:
@@ -115,7 +108,7 @@ def run(duts: dict[str, Dut], plans: list[CellPlan], jobs: int | None = None,
                 out[cp.cell][pr] = json.loads(cache.read_text())
             else:
                 todo.append((cp.cell, dut, pr, key, cache))
-    n = jobs or pool_size()
+    n = pool_size(jobs)
 
     def one(item):
         cell, dut, pr, key, cache = item
