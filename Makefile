@@ -89,11 +89,12 @@ bench: install
 	$(VENV)/bin/python bench/strike_cell.py
 	$(VENV)/bin/python bench/lib_char.py $(JOBS_ARG)
 
-# Critical charge of the flip-flop at every corner, divider recovery, hardening evidence (reports in docs/reports/strike).
+# The committed strike reports (docs/reports/strike), each by the command src/siloop/strike/committed.py names for it.
 strike: install
 	$(SILOOP) strike sl_dff_1 --corner typ,slow,fast
 	$(SILOOP) strike sl_dff_2 --corner typ,slow,fast
 	$(SILOOP) strike sl_inv_1 --corner typ,slow,fast
+	$(SILOOP) strike sl_nor2_1 --corner typ
 	$(SILOOP) strike sg13g2_dfrbpq_1 --corner typ
 	$(SILOOP) strike div7 --corner typ
 	$(SILOOP) strike hardening --corner typ

@@ -6,8 +6,12 @@ from pathlib import Path
 
 import pytest
 
+from siloop import reportstamp
 from siloop.block import netlist, prepare, sim, verilog
+from siloop.build import BUILD
+from siloop.fsio import write_atomic
 from siloop.layout.geom import Rect, Shapes
+from siloop.reportcmp import differences
 from siloop.ring import parse_n
 from siloop.unmet import gate
 from siloop.verify.pinaccess import access_points
@@ -113,7 +117,9 @@ def test_pin_access_sees_a_foreign_metal2_over_a_pin():
 
 @pytest.mark.slow
 def test_shuttle_signs_off(tmp_path):
-    """The whole `siloop shuttle` (a few minutes): DRC clean with density, LVS match, periods."""
+    """The whole `siloop shuttle` (a few minutes): DRC clean with density, LVS match, periods; and
+    the committed docs/reports/shuttle.md is this run's report line for line, byte for byte (the
+    flow is deterministic: OR_SEED fixed; the same text on 2 and 4 cores), but its stamp line."""
     from siloop.block import flow
     lib_dir = REPO / "lib"
     if not (lib_dir / "siloop_typ.lib").is_file():
@@ -128,6 +134,14 @@ def test_shuttle_signs_off(tmp_path):
     assert res.hardening.clean, res.hardening.counts
     assert res.idle_low and all(c.ok for c in res.checks), res.checks
     assert {t.corner for t in res.timing} >= {"typ", "slow"}
+    from siloop.block import report
+    fresh = report.render(res)
+    write_atomic(BUILD / "reports" / "shuttle.md", fresh)     # `siloop publish` copies it
+    committed = reportstamp.read((REPO / "docs" / "reports" / "shuttle.md").read_text(), "docs/reports/shuttle.md")
+    assert committed.recorded == committed.now, "docs/reports/shuttle.md was edited after `siloop shuttle` wrote it"
+    diff = differences(committed.body, reportstamp.read(fresh).body)
+    assert not diff, ("docs/reports/shuttle.md is not what this run gives (`siloop shuttle`, or `siloop "
+                      "publish` after the tests):\n" + "\n".join(diff))
 
 
 def test_pin_access_needs_room_for_a_minimum_area_stub():

@@ -3,19 +3,24 @@
 Sanity facts that must hold (issue 6): Qcrit rises with a capacitor added on the node; the
 minimum inverter's output Qcrit is of the order of its node charge C*VDD; a strike far below
 Qcrit never upsets, far above always does (every tau of the sweep); a stored state of a
-flip-flop flips and stays flipped; every strike of the divide-by-7 recovers within the bound.
+flip-flop flips and stays flipped; every strike of the divide-by-7 recovers within the bound. The
+committed strike reports are what the current sources give (regenerated, or by their input keys).
 """
 
 from __future__ import annotations
 
 import json
 import os
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from siloop import reportstamp
 from siloop.errors import SiloopError
-from siloop.strike import campaign, deck, divider, report
+from siloop.reportcmp import differences
+from siloop.strike import campaign, committed, deck, divider, hardening, report
 from siloop.strike.cellsrc import cell_info
 from siloop.strike.corners import corner, parse_corners
 from siloop.strike.netlist import extracted
@@ -24,11 +29,11 @@ from siloop.strike.nodes import drain_nodes, select
 from siloop.strike.pulse import TAUS, peak_param, source
 from siloop.strike.qcrit import find_qcrit
 from siloop.strike.states import states
+from siloop.template import load_hardening
 
 FF = divider.DEFAULT_FF        # sl_dff_1
 TYP = corner("typ")
 JOBS = int(os.environ.get("SILOOP_JOBS", "0")) or None    # default: one per core
-PHASES = (0.1, 0.6)            # div7 test: two of divider.PHASES, clock high and low (the CLI runs all four)
 
 
 # ---------------------------------------------------------------- quick
@@ -188,19 +193,82 @@ def test_ngspice_failure_is_one_error_and_writes_nothing(monkeypatch, inv):
 
 @pytest.mark.slow
 def test_div7_recovers_from_every_q_strike(tmp_path):
-    """Each flip-flop's state struck (both drains, clock high and low: master and slave latch) with
-    150 fC, several times its nodes' Qcrit at typ: every strike corrupts the state, and FB_CLK is
-    back in the 7-loop within the ring bound."""
+    """The full `siloop strike div7` run: each flip-flop's state struck (both drains, at every phase
+    of divider.PHASES, clock high and low: master and slave latch) with twice the largest Qcrit of
+    sl_dff_1's typ campaign: every strike corrupts the state, and FB_CLK is back in the 7-loop
+    within the ring bound; the committed docs/reports/strike/div7_typ.md is this run's report,
+    byte for byte but its stamp line."""
     ring = json.loads(open("tests/cases/ring.json").read())["7"]
-    rec = divider.run("typ", ff=FF, charge_fc=150.0, quiet=True, jobs=JOBS, phases=PHASES, report_dir=tmp_path)
-    md = (tmp_path / "div7_typ.md").read_text()         # the committed full-run report is left alone
-    assert f"at phases {', '.join(f'{p:g}' for p in PHASES)} of the period" in md
+    rec = divider.run("typ", ff=FF, quiet=True, jobs=JOBS, report_dir=tmp_path)
+    fresh = (tmp_path / "div7_typ.md").read_text()
+    assert f"at phases {', '.join(f'{p:g}' for p in divider.PHASES)} of the period" in fresh
     assert rec["bound"] == ring["longest_transient"]
     assert rec["loop"] == ring["loop"]
     s = rec["strikes"]
-    assert len(s) == 4 * 2 * len(PHASES)
+    assert len(s) == 4 * 2 * len(divider.PHASES)
     for x in s:
         assert x["corrupted"], x    # the struck node held the state: the strike really changed it
         assert x["recovered"], x
         assert x["follows_definition"], x
     assert {x["node"] for x in s if x["phase"] < 0.5}.isdisjoint({x["node"] for x in s if x["phase"] > 0.5})
+    _same_report("div7_typ.md", reportstamp.read(fresh).body)
+
+
+def _same_report(name: str, fresh_body: str, sections=None) -> None:
+    """The committed strike report `name` has `fresh_body` (only the header and `sections`, e.g.
+    ('typ',), when given): byte for byte, its stamp line aside."""
+    committed_body = reportstamp.read(committed.path(name).read_text(), name).body
+    if sections is not None:
+        committed_body, fresh_body = _sections(committed_body, sections), _sections(fresh_body, sections)
+    diff = differences(committed_body, fresh_body)
+    assert not diff, (f"docs/reports/strike/{name} is not what the current sources give "
+                      f"(`{committed.commands()[name]}`):\n" + "\n".join(diff))
+
+
+def _sections(body: str, names) -> str:
+    """The text before the first `## ` heading and the sections whose heading starts with a name."""
+    parts = re.split(r"(?m)^(?=## )", body)
+    return "\n".join(p.rstrip("\n") for p in parts[:1] + [p for p in parts[1:] if p[3:].split(" ")[0] in names])
+
+
+@pytest.mark.slow
+def test_committed_strike_reports_regenerated():
+    """Afresh (each job's cache is keyed by its inputs): sl_inv_1 at every corner it reports,
+    sl_nor2_1, sl_dff_1 at typ (the campaign the div7 test also runs) and the hardening evidence
+    from that campaign; each committed report is this run's, byte for byte but its stamp line (the
+    slow and fast sections of sl_dff_1 and the other flip-flop reports are held by their keys:
+    test_committed_strike_reports_are_from_the_current_inputs). rules/hardening.toml's strike
+    results are the evidence's."""
+    for cell in ("sl_inv_1", "sl_nor2_1"):
+        recs = {c: campaign.run(cell, c, jobs=JOBS, quiet=True) for c in committed.CELLS[cell]}
+        _same_report(f"{cell}.md", reportstamp.read(report.markdown(cell, recs)).body)
+    typ = campaign.run(FF, "typ", jobs=JOBS, quiet=True)
+    fresh = reportstamp.read(report.markdown(FF, {"typ": typ})).body
+    _same_report(f"{FF}.md", fresh, sections=("typ",))
+    planted = re.sub(r"\| (\d+\.\d) \|", lambda m: f"| {float(m[1]) + 0.1:.1f} |", fresh, count=1)
+    with pytest.raises(AssertionError, match="not what the current sources give"):
+        _same_report(f"{FF}.md", planted, sections=("typ",))    # one Qcrit 0.1 fC off fails
+    ev = hardening.evidence(FF, "typ", typ)
+    _same_report("hardening.md", reportstamp.read(hardening.markdown(ev)).body)
+    table = load_hardening()
+    for entry, rows, axis, at in (("storage_drain_spacing", ev["storage_drain_spacing"], "spacing_um", "value"),
+                                  ("tap_distance", ev["tap_distance"], "tap_um", "tap"),
+                                  ("guard_ring_width", ev["guard_ring_width"], "ring_um", "ring")):
+        res = table[entry]["strike_result"]
+        assert res[axis] == pytest.approx([r[at] for r in rows]), entry
+        assert res["meets"] == [r["ok"] for r in rows], entry
+
+
+@pytest.mark.slow
+def test_committed_strike_reports_are_from_the_current_inputs():
+    """Every report under docs/reports/strike is one `make strike` writes, unedited since (its stamp's
+    digest), and made from the inputs the current sources give (its key: the cells' extractions,
+    the strike sources each report's numbers come from, the corners, rules/hardening.toml)."""
+    on_disk = sorted(p.name for p in committed.DOCS.glob("*") if p.is_file())
+    assert on_disk == sorted(committed.commands()), "a strike report no command of `make strike` writes"
+    recipe = Path("Makefile").read_text().split("\nstrike:", 1)[1].split("\n\n", 1)[0]
+    made = [ln.split("strike", 1)[1].strip() for ln in recipe.splitlines() if "$(SILOOP) strike" in ln]
+    assert sorted(made) == sorted(c.removeprefix("siloop strike ") for c in committed.commands().values())
+    problems = [p for name in committed.commands()
+                for p in reportstamp.problems(committed.path(name).read_text(), committed.expected_key(name), name)]
+    assert not problems, "\n".join(problems)

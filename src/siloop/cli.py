@@ -108,6 +108,7 @@ def _shuttle(args: argparse.Namespace) -> None:
     from .block import flow, report
     res = flow.run(Path(args.run_dir), Path(args.lib_dir), cores=args.cores,
                    say=(lambda *_: None) if args.quiet else print)
+    print(report.times(res))
     print(f"wrote {report.write(res)}")
     if not res.ok:
         raise SiloopError("the shuttle is not clean: see docs/reports/shuttle.md")

@@ -28,6 +28,7 @@ class Result:
     idle_low: bool = False
     timing: list = field(default_factory=list)
     seconds: dict[str, float] = field(default_factory=dict)
+    lib_dir: Path | None = None      # the Liberty folder the run was given
 
     @property
     def ok(self) -> bool:
@@ -48,7 +49,7 @@ def run(run_dir: Path, lib_dir: Path, cores: int = 3, say=print) -> Result:
         return out
 
     inputs = step("prepare", lambda: prepare.prepare(run_dir, lib_dir))
-    res = Result(inputs=inputs, seconds=clock)
+    res = Result(inputs=inputs, seconds=clock, lib_dir=lib_dir.resolve())
     if inputs.cut:
         say(f"[shuttle] stand-in: {', '.join(inputs.cut)} not usable yet, cut from the block")
     res.synth_area = step("yosys check", lambda: synth.check(run_dir / "divbank.v", inputs.libs["typ"], run_dir))

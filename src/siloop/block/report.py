@@ -2,11 +2,12 @@
 
 from __future__ import annotations
 
-import datetime
+import os
 import re
 from pathlib import Path
 
 from ..fsio import write_atomic
+from ..reportstamp import stamp
 from .flow import Result
 from .prepare import REPO
 
@@ -36,8 +37,8 @@ def render(res: Result) -> str:
     logic = {m: n for m, n in r.cells.items() if not m.startswith("sl_fill")}
     fill = sum(n for m, n in r.cells.items() if m.startswith("sl_fill"))
     L = ["# Shuttle: the divider bank, placed, routed, filled and signed off", "",
-         f"Written by `siloop shuttle` on {datetime.date.today().isoformat()}; every number below is read "
-         "from that run (ORFS logs, the kit's DRC/LVS reports, Icarus, OpenSTA).", ""]
+         "Every number below is read from the run named in the last line (ORFS logs, the kit's DRC/LVS "
+         "reports, Icarus, OpenSTA); the tests run the flow again and compare this report with theirs.", ""]
     if i.cut:
         L += ["**Stand-in run.** Not usable (see the notes below), so cut from the block: " + ", ".join(f"`{c}`" for c in i.cut)
               + ". Their nets became block ports, and the layout, DRC, LVS and STA below are of the rest; "
@@ -80,10 +81,22 @@ def render(res: Result) -> str:
           "|---|---|---|---|---|"]
     L += [f"| {t.corner} | {t.period:.2f} ns | {_f(t.reg2reg_slack, '{:.3f} ns')} | {_f(t.fmax_mhz, '{:.0f} MHz')} | "
           f"{_f(t.comb_delay)} ns |" for t in res.timing]
-    L += ["", "## Run time (this machine, wall clock)", "", "| step | s |", "|---|---|"]
-    L += [f"| {k} | {v:.2f} |" for k, v in res.seconds.items()]
-    L += [f"| total | {sum(res.seconds.values()):.1f} |", ""]
-    return "\n".join(L)
+    return stamp("\n".join(L) + "\n", command(res))
+
+
+def command(res: Result) -> str:
+    """The `siloop shuttle` line that makes this report (its Liberty folder named when not lib/)."""
+    lib_dir = res.lib_dir
+    if lib_dir == (REPO / "lib").resolve():
+        return "siloop shuttle"
+    return f"siloop shuttle --lib-dir {os.path.relpath(lib_dir, REPO)}"
+
+
+def times(res: Result) -> str:
+    """Each step's wall-clock seconds (printed by the command, not part of the report: a run's
+    time is this machine's, not a figure of the block)."""
+    return "\n".join([f"{k:12s} {v:8.2f} s" for k, v in res.seconds.items()]
+                     + [f"{'total':12s} {sum(res.seconds.values()):8.1f} s"])
 
 
 def write(res: Result, out: Path = OUT) -> Path:

@@ -19,7 +19,7 @@ from pathlib import Path
 
 from ..cores import pool_size
 from ..fsio import write_atomic
-from . import deck
+from . import deck, keys
 from .cellsrc import cell_info
 from .corners import corner as get_corner
 from .netlist import STRIKE_DIR, extracted
@@ -120,7 +120,8 @@ def run(cell: str, corner: str, nets: list[str] | None = None, jobs: int | None 
                       f"{how})", file=sys.stderr)
     results = [f.result() for f in futs]          # job order, not completion order
     cor = get_corner(corner)
-    return {"cell": cell, "corner": corner, "model": cor.mos, "vdd": cor.vdd, "temp": cor.temp,
+    return {"cell": cell, "corner": corner, "key": keys.campaign(cell, corner, nets, c_add),
+            "model": cor.mos, "vdd": cor.vdd, "temp": cor.temp,
             "nodes_selected": nets or "all", "out_load_fF": deck.OUT_LOAD * 1e15,
             "node_voltages": volts, "results": results,
             "simulations": sum(r["sims"] for r in results if not r["cached"]),

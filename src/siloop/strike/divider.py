@@ -32,8 +32,10 @@ from pathlib import Path
 from ..cores import pool_size
 from ..errors import SiloopError
 from ..fsio import write_atomic
+from ..reportstamp import stamp
 from ..ring import Divider, analyse_mode, divider, fb_clk
 from ..spice.ngspice import model_lib_line
+from . import keys
 from .cellsrc import CellInfo, cell_info
 from .corners import Corner, corner as get_corner
 from .deck import _run
@@ -263,11 +265,21 @@ def run(corner: str = "typ", ff: str = DEFAULT_FF, jobs: int | None = None, quie
            "clock_hz": 1 / T_CLK, "tau_ps": [t * 1e12 for t in TAU], "charge_fC": charge * 1e15,
            "phases": list(phases),
            "bound": mode.longest_transient, "loop": [d.fmt(s) for s in mode.loop],
-           "clean": [d.fmt(s) for s in clean], "strikes": out, "seconds": time.perf_counter() - t0}
+           "clean": [d.fmt(s) for s in clean], "strikes": out, "seconds": time.perf_counter() - t0,
+           "key": keys.divider(n, corner, ff, f"sl_nor{d.r}_1", charge_fc, phases),
+           "command": _command(n, corner, ff, charge_fc, phases)}
     write_atomic(STRIKE_DIR / f"div{n}" / f"{corner}.json", json.dumps(rec, indent=1) + "\n")
     md = (report_dir or STRIKE_DIR / f"div{n}") / f"div{n}_{corner}.md"
     write_atomic(md, markdown(rec))
     return rec
+
+
+def _command(n: int, corner: str, ff: str, charge_fc, phases) -> str:
+    """The command line that makes this run, or the call when the command line cannot say it."""
+    if n == N and ff == DEFAULT_FF and tuple(phases) == PHASES:
+        return f"siloop strike div{n} --corner {corner}" + (f" --charge {charge_fc:g}" if charge_fc else "")
+    return (f"siloop.strike.divider.run({corner!r}, ff={ff!r}, charge_fc={charge_fc!r}, "
+            f"phases={tuple(phases)!r}, n={n})")
 
 
 def markdown(rec: dict) -> str:
@@ -286,7 +298,7 @@ def markdown(rec: dict) -> str:
     for x in rec["strikes"]:
         L.append(f"| {x['q']} | {x['node']} | {x['drain']} | {x['phase']:g} | {x['corrupted_state'] or 'not corrupted'} | "
                  f"{x['cycles_state']} | {x['cycles_fb_clk']} | {x['bound']} | {'yes' if x['recovered'] else 'NO'} |")
-    return "\n".join(L) + "\n"
+    return stamp("\n".join(L) + "\n", rec["command"], rec["key"])
 
 
 def summary(rec: dict) -> str:

@@ -11,32 +11,42 @@ the cell's measured Qcrit. Writes docs/reports/strike/hardening.md.
 from __future__ import annotations
 
 from ..fsio import write_atomic
+from ..reportstamp import stamp
 from ..template import load_hardening
 from . import collection as col
+from . import keys
 from .let import DEPTH_UM, let_of
 from .report import DOCS
 
 MARGIN = 2.0
 
 
-def _min_qcrit(ff: str, corner: str) -> float:
+def _campaign(ff: str, corner: str) -> dict:
     from ..errors import SiloopError
     from . import report
     rec = report.load(ff, corner)
     if rec is None:
         raise SiloopError(f"no strike results for {ff} at {corner}: run `siloop strike {ff} --corner {corner}`")
+    return rec
+
+
+def _min_qcrit(rec: dict) -> float:
+    from ..errors import SiloopError
     finite = [r["qcrit_fC"] for r in rec["results"] if r["qcrit_fC"] is not None]
     if not finite:
-        raise SiloopError(f"{ff} ({corner}): no finite Qcrit")
+        raise SiloopError(f"{rec['cell']} ({rec['corner']}): no finite Qcrit")
     return min(finite)
 
 
-def evidence(ff: str, corner: str) -> dict:
+def evidence(ff: str, corner: str, rec: dict | None = None) -> dict:
+    """The evidence from the flip-flop's campaign record `rec` (default: its json in build/strike)."""
+    rec = rec if rec is not None else _campaign(ff, corner)
     hard = load_hardening()
-    qs = _min_qcrit(ff, corner)
+    qs = _min_qcrit(rec)
     let1 = let_of(qs)
     sp, ring, tap = (hard[k]["value"] for k in ("storage_drain_spacing", "guard_ring_width", "tap_distance"))
-    out = {"ff": ff, "corner": corner, "qs_fC": qs, "let1": let1, "margin": MARGIN, "depth_um": DEPTH_UM}
+    out = {"ff": ff, "corner": corner, "key": keys.hardening(rec.get("key")), "qs_fC": qs, "let1": let1,
+           "margin": MARGIN, "depth_um": DEPTH_UM}
 
     def spacing(d):
         l2 = col.let_double(qs, d)
@@ -73,7 +83,7 @@ def markdown(ev: dict) -> str:
         for r in ev[key]:
             L.append(f"| {r['tap']:.2f} | {r['ring']:.2f} | {r['r_tap']:.0f} | {r['q_bip_fC']:.1f} | "
                      f"{r['ratio']:.2f} | {'yes' if r['ok'] else 'no'} |")
-    return "\n".join(L) + "\n"
+    return stamp("\n".join(L) + "\n", f"siloop strike hardening --corner {ev['corner']}", ev["key"])
 
 
 def write(ff: str, corner: str) -> tuple[dict, str]:

@@ -12,7 +12,9 @@ from pathlib import Path
 
 from ..build import REPO
 from ..fsio import write_atomic
+from ..reportstamp import stamp
 from .corners import CORNERS
+from .keys import cell_report
 from .let import DEPTH_UM, FC_PER_UM_PER_LET, let_of
 from .netlist import STRIKE_DIR
 from .pulse import TAU_FALL, TAU_RISE
@@ -42,7 +44,11 @@ def _fmt(q: float | None) -> str:
     return f"> {Q_MAX * 1e15:g}" if q is None else f"{q:.1f}"
 
 
-def markdown(cell: str) -> str:
+def markdown(cell: str, recs: dict[str, dict] | None = None) -> str:
+    """The report of `cell` from its corner records (default: every corner json in build/strike),
+    stamped with the command that makes it and the key over the records' keys."""
+    if recs is None:
+        recs = {c: r for c in CORNERS if (r := load(cell, c)) is not None}
     ps = lambda v: ", ".join(f"{x * 1e12:g}" for x in v)  # noqa: E731
     lines = [f"# Critical charge of {cell}", "",
              "Magic RC extraction, ngspice, kit PSP models. A double-exponential current pulse on "
@@ -54,7 +60,7 @@ def markdown(cell: str) -> str:
              f"at a {DEPTH_UM:g} um collection depth ({FC_PER_UM_PER_LET} fC/um per MeV cm2/mg). "
              f"`> {Q_MAX * 1e15:g}` means no upset at {Q_MAX * 1e15:g} fC.", ""]
     for cor in CORNERS.values():
-        rec = load(cell, cor.name)
+        rec = recs.get(cor.name)
         if rec is None:
             continue
         rs = [r for r in rec["results"] if not r.get("c_add_fF")]
@@ -69,7 +75,9 @@ def markdown(cell: str) -> str:
         lines += ["", f"Minimum {min(finite):.1f} fC over {len(rs)} (node, state, drain) cases; "
                   f"{len(rs) - len(finite)} not sensitive." if finite else
                   f"No upset up to {Q_MAX * 1e15:g} fC in {len(rs)} cases.", ""]
-    return "\n".join(lines)
+    done = [c for c in CORNERS if c in recs]
+    key = cell_report({c: recs[c].get("key") for c in done})
+    return stamp("\n".join(lines), f"siloop strike {cell} --corner {','.join(done)}", key)
 
 
 def write_markdown(cell: str) -> Path:

@@ -24,4 +24,4 @@ speed figure names the benchmark that measures it (speed is measured, never asse
 | bus keeper (spec, next release) | a keeper cell built and signed off | not built | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
 | 16/17 dual-modulus divider, pulse-swallow (spec, next release) | blocks/div16_17 built ("A New Dual-Modulus Divider Circuit Technique", section 2) | not built | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
 | the fast corner benched by the independent Liberty bench (SPEC.md: "Every corner the library ships is benched") | typ, slow and fast | typ and slow only (siloop libcheck, the damage matrix); not fast. Run once by hand, not in CI (the fast bench costs about 4 minutes on 2 cores; the 2-core CI of the same test set has measured from 32.0 min, issue 49, to 53.2 min, issue 20, as the host's speed drifts, against the spec's 60): `taskset -c 0,1 siloop libcheck --corner fast --no-kit --jobs 2` (2026-12-18, the tree of issue 49 before its commit: 231 s wall, 459 CPU-s) failed 3 entries, cell_rise of Z <- E three_state_disable at (6,6): sl_ebuf_4 file 0.02992 ns / bench 0.02717 (10.1 %), sl_ebuf_8 0.03894 / 0.03373 (15.4 %), sl_einv_4 0.02947 / 0.02673 (10.2 %) | tests/test_libcheck_units.py::test_every_shipped_corner_is_benched | 2026-12-18 (issue 20) |
-| critical charge and datasheet figures on the R+C netlist with every capacitor once (docs/reports/strike, docs/datasheets) | re-measured on the netlist of issue 20 | not re-measured: measured before issue 20 on Magic's R+C output, which counts a port net's couplings twice (sl_inv_1 net A 1.092 fF against 0.669 fF) and grounds an internal net's | no check yet (issue 46) | 2026-12-18 (issue 20) |
+| datasheet figures held to the current sources (docs/datasheets/data: our delays, energies, leakage, pin capacitances, Qcrit) | each regenerated in CI, or keyed to its inputs and the key checked | 26 of 26 records neither regenerated in CI nor keyed to their inputs: last made for a9f8d7b (2026-12-16), before issue 20's extraction (which counts every capacitor once; Magic's R+C output before it counted a port net's couplings twice, sl_inv_1 net A 1.092 fF against 0.669 fF). The strike reports were re-measured on the current netlist by `make strike` on 2026-12-18 (issue 50) and are checked | tests/test_reports.py::test_datasheet_records_carry_no_input_key | 2026-12-18 (issue 20) |

@@ -1,6 +1,6 @@
 # Shuttle: the divider bank, placed, routed, filled and signed off
 
-Written by `siloop shuttle` on 2026-12-16; every number below is read from that run (ORFS logs, the kit's DRC/LVS reports, Icarus, OpenSTA).
+Every number below is read from the run named in the last line (ORFS logs, the kit's DRC/LVS reports, Icarus, OpenSTA); the tests run the flow again and compare this report with theirs.
 
 ## Block
 
@@ -30,10 +30,10 @@ Global densities the kit deck measured over the die (prBoundary); the rows alone
 |---|---|---|
 | Activ | 43.30% | Min = 35.00%,  Max = 55.00% |
 | GatPoly | 23.73% | Min = 15.00% |
-| Metal1 | 43.41% | Min = 35.00%,  Max = 60.00% |
-| Metal2 | 42.83% | Min = 35.00%,  Max = 60.00% |
-| Metal3 | 37.08% | Min = 35.00%,  Max = 60.00% |
-| Metal4 | 39.28% | Min = 35.00%,  Max = 60.00% |
+| Metal1 | 43.42% | Min = 35.00%,  Max = 60.00% |
+| Metal2 | 42.82% | Min = 35.00%,  Max = 60.00% |
+| Metal3 | 37.00% | Min = 35.00%,  Max = 60.00% |
+| Metal4 | 39.27% | Min = 35.00%,  Max = 60.00% |
 | Metal5 | 43.34% | Min = 35.00%,  Max = 60.00% |
 | TopMetal1 | 44.09% | Min = 25.00%,  Max = 70.00% |
 | TopMetal2 | 44.09% | Min = 25.00%,  Max = 70.00% |
@@ -58,22 +58,7 @@ Idle code (SEL = 7) holds the bus low: yes.
 
 | corner | clock | worst reg-to-reg slack | fmax | worst input-to-output delay |
 |---|---|---|---|---|
-| typ | 4.00 ns | 3.381 ns | 1614 MHz | 0.439 ns |
-| slow | 4.00 ns | 3.046 ns | 1049 MHz | 0.690 ns |
+| typ | 4.00 ns | 3.363 ns | 1569 MHz | 0.455 ns |
+| slow | 4.00 ns | 3.020 ns | 1020 MHz | 0.716 ns |
 
-## Run time (this machine, wall clock)
-
-| step | s |
-|---|---|
-| prepare | 136.79 |
-| yosys check | 0.11 |
-| orfs | 63.33 |
-| fill | 4.43 |
-| drc | 145.68 |
-| cdl | 0.34 |
-| lvs | 21.07 |
-| hardening | 5.44 |
-| sim | 0.13 |
-| sta typ | 0.22 |
-| sta slow | 0.19 |
-| total | 377.7 |
+Made by `siloop shuttle --lib-dir build/shuttle/lib` on 2026-12-18 (tree of 8aadca2 with changes); inputs -, sha256 88ccd76782449a3c.

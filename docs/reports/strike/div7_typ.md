@@ -1,6 +1,6 @@
 # div7 strike recovery (typ)
 
-Divide-by-7 of `siloop.ring.divider(7)`: K=4 x sl_dff_1 (RC-extracted) + sl_nor2_1, clock 500 MHz. Each flip-flop's state struck with 99 fC (tau 5/100 ps) on an NMOS drain (Q=1) or PMOS drain (Q=0), at phases 0.1, 0.35, 0.6, 0.8 of the period after a rising edge; the node struck is the one holding the state then (clock high: master, low: slave), the drain with the smallest Qcrit for that stored value and clock level in `siloop strike sl_dff_1` (Q itself, behind the output inverter, only glitches). Recovery in clock edges from the first sample after the strike (by state / from FB_CLK alone); bound = longest transient of `siloop ring` for N=7: 5.
+Divide-by-7 of `siloop.ring.divider(7)`: K=4 x sl_dff_1 (RC-extracted) + sl_nor2_1, clock 500 MHz. Each flip-flop's state struck with 104 fC (tau 5/100 ps) on an NMOS drain (Q=1) or PMOS drain (Q=0), at phases 0.1, 0.35, 0.6, 0.8 of the period after a rising edge; the node struck is the one holding the state then (clock high: master, low: slave), the drain with the smallest Qcrit for that stored value and clock level in `siloop strike sl_dff_1` (Q itself, behind the output inverter, only glitches). Recovery in clock edges from the first sample after the strike (by state / from FB_CLK alone); bound = longest transient of `siloop ring` for N=7: 5.
 
 | Q | node struck | drain | phase | corrupted state | cycles (state) | cycles (FB_CLK) | bound | recovered |
 |---|---|---|---|---|---|---|---|---|
@@ -36,3 +36,5 @@ Divide-by-7 of `siloop.ring.divider(7)`: K=4 x sl_dff_1 (RC-extracted) + sl_nor2
 | Q3 | a_572_60 | pmos | 0.35 | 1000 | 0 | 0 | 5 | yes |
 | Q3 | a_418_280 | pmos | 0.6 | 1000 | 0 | 0 | 5 | yes |
 | Q3 | a_418_280 | pmos | 0.8 | 1000 | 0 | 0 | 5 | yes |
+
+Made by `siloop strike div7 --corner typ` on 2026-12-18 (tree of 8aadca2 with changes); inputs 2d76b0efaca70dd8, sha256 29c53cc1529053d3.

@@ -6,24 +6,24 @@ Magic RC extraction, ngspice, kit PSP models. A double-exponential current pulse
 
 | node | state | drain | Qcrit (fC) | tau (ps) | LET (MeV cm2/mg) |
 |---|---|---|---|---|---|
-| a_298_337 | Q=0 CLK=1 | nmos | 11.5 | 5/100 | 0.55 |
-| a_612_127 | Q=0 CLK=1 | nmos | 11.7 | 5/100 | 0.56 |
-| a_1583_191 | Q=1 CLK=0 | nmos | 12.7 | 5/100 | 0.61 |
-| a_1489_191 | Q=1 CLK=0 | nmos | 12.9 | 5/100 | 0.62 |
-| a_298_337 | Q=1 CLK=1 | pmos | 13.9 | 5/100 | 0.67 |
-| a_681_505 | Q=1 CLK=1 | pmos | 13.9 | 5/100 | 0.67 |
-| a_1840_334 | Q=1 CLK=0 | pmos | 15.6 | 5/100 | 0.75 |
-| a_1840_334 | Q=0 CLK=0 | nmos | 15.6 | 5/100 | 0.75 |
-| a_1785_429 | Q=0 CLK=0 | pmos | 17.9 | 5/100 | 0.86 |
-| a_1583_191 | Q=0 CLK=0 | pmos | 17.9 | 5/100 | 0.86 |
-| a_324_432 | Q=1 CLK=1 | nmos | 47.2 | 5/100 | 2.27 |
-| a_1583_191 | Q=1 CLK=1 | nmos | 48.7 | 5/100 | 2.34 |
-| a_38_114 | Q=0 CLK=1 | nmos | 50.0 | 5/100 | 2.40 |
-| a_324_432 | Q=0 CLK=1 | pmos | 60.0 | 5/100 | 2.88 |
-| a_1583_191 | Q=0 CLK=1 | pmos | 65.2 | 5/100 | 3.13 |
-| a_324_432 | Q=1 CLK=0 | nmos | 82.3 | 5/100 | 3.96 |
-| a_38_114 | Q=1 CLK=1 | pmos | 90.9 | 50/100 | 4.37 |
-| a_324_432 | Q=0 CLK=0 | pmos | 110.7 | 5/100 | 5.32 |
+| a_298_337 | Q=0 CLK=1 | nmos | 12.2 | 5/100 | 0.59 |
+| a_612_127 | Q=0 CLK=1 | nmos | 12.2 | 5/100 | 0.59 |
+| a_1583_191 | Q=1 CLK=0 | nmos | 13.0 | 5/100 | 0.63 |
+| a_1489_191 | Q=1 CLK=0 | nmos | 13.1 | 5/100 | 0.63 |
+| a_298_337 | Q=1 CLK=1 | pmos | 14.5 | 5/100 | 0.70 |
+| a_681_505 | Q=1 CLK=1 | pmos | 14.5 | 5/100 | 0.70 |
+| a_1840_334 | Q=1 CLK=0 | pmos | 16.2 | 5/100 | 0.78 |
+| a_1840_334 | Q=0 CLK=0 | nmos | 16.7 | 5/100 | 0.80 |
+| a_1785_429 | Q=0 CLK=0 | pmos | 18.4 | 5/100 | 0.89 |
+| a_1583_191 | Q=0 CLK=0 | pmos | 18.4 | 5/100 | 0.89 |
+| a_38_114 | Q=0 CLK=1 | nmos | 47.5 | 5/100 | 2.28 |
+| a_324_432 | Q=1 CLK=1 | nmos | 53.0 | 5/100 | 2.55 |
+| a_1583_191 | Q=1 CLK=1 | nmos | 54.1 | 5/100 | 2.60 |
+| a_324_432 | Q=0 CLK=1 | pmos | 67.9 | 5/100 | 3.27 |
+| a_1583_191 | Q=0 CLK=1 | pmos | 73.4 | 5/100 | 3.53 |
+| a_324_432 | Q=1 CLK=0 | nmos | 87.2 | 5/100 | 4.19 |
+| a_38_114 | Q=1 CLK=1 | pmos | 89.0 | 50/100 | 4.28 |
+| a_324_432 | Q=0 CLK=0 | pmos | 120.9 | 5/100 | 5.81 |
 | a_298_337 | Q=0 CLK=0 | nmos | > 1000 | - | - |
 | a_38_114 | Q=0 CLK=0 | nmos | > 1000 | - | - |
 | a_741_93 | Q=0 CLK=0 | nmos | > 1000 | - | - |
@@ -49,4 +49,6 @@ Magic RC extraction, ngspice, kit PSP models. A double-exponential current pulse
 | a_2250_412 | Q=1 CLK=1 | pmos | > 1000 | - | - |
 | Q | Q=1 CLK=1 | nmos | > 1000 | - | - |
 
-Minimum 11.5 fC over 42 (node, state, drain) cases; 24 not sensitive.
+Minimum 12.2 fC over 42 (node, state, drain) cases; 24 not sensitive.
+
+Made by `siloop strike sg13g2_dfrbpq_1 --corner typ` on 2026-12-18 (tree of 8aadca2 with changes); inputs 7826601c74b24014, sha256 52e6b1b2f948acf4.

@@ -6,14 +6,14 @@ Magic RC extraction, ngspice, kit PSP models. A double-exponential current pulse
 
 | node | state | drain | Qcrit (fC) | tau (ps) | LET (MeV cm2/mg) |
 |---|---|---|---|---|---|
-| a_78_96 | Q=0 CLK=1 | nmos | 24.2 | 5/100 | 1.17 |
-| a_484_96 | Q=0 CLK=0 | nmos | 25.3 | 5/100 | 1.21 |
-| a_78_96 | Q=1 CLK=1 | pmos | 30.9 | 5/100 | 1.49 |
-| a_484_96 | Q=1 CLK=0 | pmos | 32.2 | 5/100 | 1.55 |
-| a_418_280 | Q=1 CLK=0 | nmos | 38.0 | 5/100 | 1.83 |
-| a_572_60 | Q=1 CLK=1 | nmos | 40.2 | 5/100 | 1.93 |
-| a_418_280 | Q=0 CLK=0 | pmos | 46.7 | 5/100 | 2.25 |
-| a_572_60 | Q=0 CLK=1 | pmos | 49.5 | 5/100 | 2.38 |
+| a_78_96 | Q=0 CLK=1 | nmos | 25.5 | 5/100 | 1.23 |
+| a_484_96 | Q=0 CLK=0 | nmos | 26.6 | 5/100 | 1.28 |
+| a_78_96 | Q=1 CLK=1 | pmos | 32.5 | 5/100 | 1.56 |
+| a_484_96 | Q=1 CLK=0 | pmos | 33.8 | 5/100 | 1.62 |
+| a_418_280 | Q=1 CLK=0 | nmos | 40.8 | 5/100 | 1.96 |
+| a_572_60 | Q=1 CLK=1 | nmos | 42.4 | 5/100 | 2.04 |
+| a_418_280 | Q=0 CLK=0 | pmos | 50.0 | 5/100 | 2.40 |
+| a_572_60 | Q=0 CLK=1 | pmos | 52.1 | 5/100 | 2.51 |
 | Q | Q=0 CLK=0 | pmos | > 1000 | - | - |
 | a_78_96 | Q=0 CLK=0 | nmos | > 1000 | - | - |
 | a_572_60 | Q=0 CLK=0 | pmos | > 1000 | - | - |
@@ -31,20 +31,20 @@ Magic RC extraction, ngspice, kit PSP models. A double-exponential current pulse
 | a_214_280 | Q=1 CLK=1 | pmos | > 1000 | - | - |
 | a_418_280 | Q=1 CLK=1 | nmos | > 1000 | - | - |
 
-Minimum 24.2 fC over 24 (node, state, drain) cases; 16 not sensitive.
+Minimum 25.5 fC over 24 (node, state, drain) cases; 16 not sensitive.
 
 ## slow (mos_ss, 1.08 V, 125 C)
 
 | node | state | drain | Qcrit (fC) | tau (ps) | LET (MeV cm2/mg) |
 |---|---|---|---|---|---|
-| a_78_96 | Q=0 CLK=1 | nmos | 18.2 | 5/100 | 0.88 |
-| a_484_96 | Q=0 CLK=0 | nmos | 19.0 | 5/100 | 0.92 |
-| a_78_96 | Q=1 CLK=1 | pmos | 21.6 | 5/100 | 1.04 |
-| a_484_96 | Q=1 CLK=0 | pmos | 22.6 | 5/100 | 1.09 |
-| a_418_280 | Q=1 CLK=0 | nmos | 27.4 | 5/100 | 1.32 |
-| a_572_60 | Q=1 CLK=1 | nmos | 29.4 | 5/100 | 1.41 |
-| a_418_280 | Q=0 CLK=0 | pmos | 30.9 | 5/100 | 1.48 |
-| a_572_60 | Q=0 CLK=1 | pmos | 33.2 | 5/100 | 1.60 |
+| a_78_96 | Q=0 CLK=1 | nmos | 19.4 | 5/100 | 0.93 |
+| a_484_96 | Q=0 CLK=0 | nmos | 20.3 | 5/100 | 0.97 |
+| a_78_96 | Q=1 CLK=1 | pmos | 23.0 | 5/100 | 1.11 |
+| a_484_96 | Q=1 CLK=0 | pmos | 24.1 | 5/100 | 1.16 |
+| a_418_280 | Q=1 CLK=0 | nmos | 30.0 | 5/100 | 1.44 |
+| a_572_60 | Q=1 CLK=1 | nmos | 31.4 | 5/100 | 1.51 |
+| a_418_280 | Q=0 CLK=0 | pmos | 33.4 | 5/100 | 1.61 |
+| a_572_60 | Q=0 CLK=1 | pmos | 35.4 | 5/100 | 1.70 |
 | Q | Q=0 CLK=0 | pmos | > 1000 | - | - |
 | a_78_96 | Q=0 CLK=0 | nmos | > 1000 | - | - |
 | a_572_60 | Q=0 CLK=0 | pmos | > 1000 | - | - |
@@ -62,20 +62,20 @@ Minimum 24.2 fC over 24 (node, state, drain) cases; 16 not sensitive.
 | a_214_280 | Q=1 CLK=1 | pmos | > 1000 | - | - |
 | a_418_280 | Q=1 CLK=1 | nmos | > 1000 | - | - |
 
-Minimum 18.2 fC over 24 (node, state, drain) cases; 16 not sensitive.
+Minimum 19.4 fC over 24 (node, state, drain) cases; 16 not sensitive.
 
 ## fast (mos_ff, 1.32 V, -40 C)
 
 | node | state | drain | Qcrit (fC) | tau (ps) | LET (MeV cm2/mg) |
 |---|---|---|---|---|---|
-| a_78_96 | Q=0 CLK=1 | nmos | 33.5 | 5/100 | 1.61 |
-| a_484_96 | Q=0 CLK=0 | nmos | 35.0 | 5/100 | 1.68 |
-| a_78_96 | Q=1 CLK=1 | pmos | 41.3 | 5/100 | 1.98 |
-| a_484_96 | Q=1 CLK=0 | pmos | 42.8 | 5/100 | 2.06 |
-| a_418_280 | Q=1 CLK=0 | nmos | 54.3 | 5/100 | 2.61 |
-| a_572_60 | Q=1 CLK=1 | nmos | 56.6 | 5/100 | 2.72 |
-| a_418_280 | Q=0 CLK=0 | pmos | 65.5 | 5/100 | 3.15 |
-| a_572_60 | Q=0 CLK=1 | pmos | 68.3 | 5/100 | 3.28 |
+| a_78_96 | Q=0 CLK=1 | nmos | 35.0 | 5/100 | 1.68 |
+| a_484_96 | Q=0 CLK=0 | nmos | 36.4 | 5/100 | 1.75 |
+| a_78_96 | Q=1 CLK=1 | pmos | 43.0 | 5/100 | 2.07 |
+| a_484_96 | Q=1 CLK=0 | pmos | 44.6 | 5/100 | 2.14 |
+| a_418_280 | Q=1 CLK=0 | nmos | 57.2 | 5/100 | 2.75 |
+| a_572_60 | Q=1 CLK=1 | nmos | 58.7 | 5/100 | 2.82 |
+| a_418_280 | Q=0 CLK=0 | pmos | 69.0 | 5/100 | 3.32 |
+| a_572_60 | Q=0 CLK=1 | pmos | 71.2 | 5/100 | 3.42 |
 | Q | Q=0 CLK=0 | pmos | > 1000 | - | - |
 | a_78_96 | Q=0 CLK=0 | nmos | > 1000 | - | - |
 | a_572_60 | Q=0 CLK=0 | pmos | > 1000 | - | - |
@@ -93,4 +93,6 @@ Minimum 18.2 fC over 24 (node, state, drain) cases; 16 not sensitive.
 | a_214_280 | Q=1 CLK=1 | pmos | > 1000 | - | - |
 | a_418_280 | Q=1 CLK=1 | nmos | > 1000 | - | - |
 
-Minimum 33.5 fC over 24 (node, state, drain) cases; 16 not sensitive.
+Minimum 35.0 fC over 24 (node, state, drain) cases; 16 not sensitive.
+
+Made by `siloop strike sl_dff_1 --corner typ,slow,fast` on 2026-12-18 (tree of 8aadca2 with changes); inputs e57135d0ace7a735, sha256 0e2ae6111d39a0f5.

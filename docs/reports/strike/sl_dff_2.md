@@ -6,14 +6,14 @@ Magic RC extraction, ngspice, kit PSP models. A double-exponential current pulse
 
 | node | state | drain | Qcrit (fC) | tau (ps) | LET (MeV cm2/mg) |
 |---|---|---|---|---|---|
-| a_72_96 | Q=0 CLK=1 | nmos | 24.2 | 5/100 | 1.17 |
-| a_478_96 | Q=0 CLK=0 | nmos | 27.7 | 5/100 | 1.33 |
-| a_72_96 | Q=1 CLK=1 | pmos | 30.9 | 5/100 | 1.49 |
-| a_478_96 | Q=1 CLK=0 | pmos | 34.7 | 5/100 | 1.67 |
-| a_412_280 | Q=1 CLK=0 | nmos | 38.7 | 5/100 | 1.86 |
-| a_566_60 | Q=1 CLK=1 | nmos | 40.0 | 5/100 | 1.92 |
-| a_412_280 | Q=0 CLK=0 | pmos | 47.0 | 5/100 | 2.26 |
-| a_566_60 | Q=0 CLK=1 | pmos | 49.5 | 5/100 | 2.38 |
+| a_72_96 | Q=0 CLK=1 | nmos | 25.5 | 5/100 | 1.23 |
+| a_478_96 | Q=0 CLK=0 | nmos | 29.1 | 5/100 | 1.40 |
+| a_72_96 | Q=1 CLK=1 | pmos | 32.5 | 5/100 | 1.56 |
+| a_478_96 | Q=1 CLK=0 | pmos | 36.4 | 5/100 | 1.75 |
+| a_412_280 | Q=1 CLK=0 | nmos | 41.3 | 5/100 | 1.98 |
+| a_566_60 | Q=1 CLK=1 | nmos | 42.1 | 5/100 | 2.03 |
+| a_412_280 | Q=0 CLK=0 | pmos | 50.0 | 5/100 | 2.40 |
+| a_566_60 | Q=0 CLK=1 | pmos | 52.1 | 5/100 | 2.51 |
 | Q | Q=0 CLK=0 | pmos | > 1000 | - | - |
 | a_72_96 | Q=0 CLK=0 | nmos | > 1000 | - | - |
 | a_566_60 | Q=0 CLK=0 | pmos | > 1000 | - | - |
@@ -31,20 +31,20 @@ Magic RC extraction, ngspice, kit PSP models. A double-exponential current pulse
 | a_478_96 | Q=1 CLK=1 | pmos | > 1000 | - | - |
 | a_210_280 | Q=1 CLK=1 | pmos | > 1000 | - | - |
 
-Minimum 24.2 fC over 24 (node, state, drain) cases; 16 not sensitive.
+Minimum 25.5 fC over 24 (node, state, drain) cases; 16 not sensitive.
 
 ## slow (mos_ss, 1.08 V, 125 C)
 
 | node | state | drain | Qcrit (fC) | tau (ps) | LET (MeV cm2/mg) |
 |---|---|---|---|---|---|
-| a_72_96 | Q=0 CLK=1 | nmos | 18.2 | 5/100 | 0.88 |
-| a_478_96 | Q=0 CLK=0 | nmos | 21.1 | 5/100 | 1.01 |
-| a_72_96 | Q=1 CLK=1 | pmos | 21.6 | 5/100 | 1.04 |
-| a_478_96 | Q=1 CLK=0 | pmos | 24.7 | 5/100 | 1.19 |
-| a_412_280 | Q=1 CLK=0 | nmos | 27.7 | 5/100 | 1.33 |
-| a_566_60 | Q=1 CLK=1 | nmos | 29.3 | 5/100 | 1.41 |
-| a_412_280 | Q=0 CLK=0 | pmos | 30.9 | 5/100 | 1.49 |
-| a_566_60 | Q=0 CLK=1 | pmos | 33.1 | 5/100 | 1.59 |
+| a_72_96 | Q=0 CLK=1 | nmos | 19.4 | 5/100 | 0.93 |
+| a_478_96 | Q=0 CLK=0 | nmos | 22.5 | 5/100 | 1.08 |
+| a_72_96 | Q=1 CLK=1 | pmos | 23.0 | 5/100 | 1.11 |
+| a_478_96 | Q=1 CLK=0 | pmos | 26.3 | 5/100 | 1.27 |
+| a_412_280 | Q=1 CLK=0 | nmos | 30.1 | 5/100 | 1.45 |
+| a_566_60 | Q=1 CLK=1 | nmos | 31.4 | 5/100 | 1.51 |
+| a_412_280 | Q=0 CLK=0 | pmos | 33.4 | 5/100 | 1.60 |
+| a_566_60 | Q=0 CLK=1 | pmos | 35.3 | 5/100 | 1.70 |
 | Q | Q=0 CLK=0 | pmos | > 1000 | - | - |
 | a_72_96 | Q=0 CLK=0 | nmos | > 1000 | - | - |
 | a_566_60 | Q=0 CLK=0 | pmos | > 1000 | - | - |
@@ -62,20 +62,20 @@ Minimum 24.2 fC over 24 (node, state, drain) cases; 16 not sensitive.
 | a_478_96 | Q=1 CLK=1 | pmos | > 1000 | - | - |
 | a_210_280 | Q=1 CLK=1 | pmos | > 1000 | - | - |
 
-Minimum 18.2 fC over 24 (node, state, drain) cases; 16 not sensitive.
+Minimum 19.4 fC over 24 (node, state, drain) cases; 16 not sensitive.
 
 ## fast (mos_ff, 1.32 V, -40 C)
 
 | node | state | drain | Qcrit (fC) | tau (ps) | LET (MeV cm2/mg) |
 |---|---|---|---|---|---|
-| a_72_96 | Q=0 CLK=1 | nmos | 33.5 | 5/100 | 1.61 |
-| a_478_96 | Q=0 CLK=0 | nmos | 37.8 | 5/100 | 1.82 |
-| a_72_96 | Q=1 CLK=1 | pmos | 41.3 | 5/100 | 1.98 |
-| a_478_96 | Q=1 CLK=0 | pmos | 45.8 | 5/100 | 2.20 |
-| a_412_280 | Q=1 CLK=0 | nmos | 55.2 | 5/100 | 2.65 |
-| a_566_60 | Q=1 CLK=1 | nmos | 56.6 | 5/100 | 2.72 |
-| a_412_280 | Q=0 CLK=0 | pmos | 66.2 | 5/100 | 3.18 |
-| a_566_60 | Q=0 CLK=1 | pmos | 68.3 | 5/100 | 3.28 |
+| a_72_96 | Q=0 CLK=1 | nmos | 35.0 | 5/100 | 1.68 |
+| a_478_96 | Q=0 CLK=0 | nmos | 39.4 | 5/100 | 1.89 |
+| a_72_96 | Q=1 CLK=1 | pmos | 43.0 | 5/100 | 2.07 |
+| a_478_96 | Q=1 CLK=0 | pmos | 47.7 | 5/100 | 2.29 |
+| a_412_280 | Q=1 CLK=0 | nmos | 58.1 | 5/100 | 2.80 |
+| a_566_60 | Q=1 CLK=1 | nmos | 58.7 | 5/100 | 2.82 |
+| a_412_280 | Q=0 CLK=0 | pmos | 69.4 | 5/100 | 3.33 |
+| a_566_60 | Q=0 CLK=1 | pmos | 71.2 | 5/100 | 3.42 |
 | Q | Q=0 CLK=0 | pmos | > 1000 | - | - |
 | a_72_96 | Q=0 CLK=0 | nmos | > 1000 | - | - |
 | a_566_60 | Q=0 CLK=0 | pmos | > 1000 | - | - |
@@ -93,4 +93,6 @@ Minimum 18.2 fC over 24 (node, state, drain) cases; 16 not sensitive.
 | a_478_96 | Q=1 CLK=1 | pmos | > 1000 | - | - |
 | a_210_280 | Q=1 CLK=1 | pmos | > 1000 | - | - |
 
-Minimum 33.5 fC over 24 (node, state, drain) cases; 16 not sensitive.
+Minimum 35.0 fC over 24 (node, state, drain) cases; 16 not sensitive.
+
+Made by `siloop strike sl_dff_2 --corner typ,slow,fast` on 2026-12-18 (tree of 8aadca2 with changes); inputs 1d883756eb75681c, sha256 956d5542b46dfa62.

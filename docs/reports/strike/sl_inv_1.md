@@ -6,25 +6,27 @@ Magic RC extraction, ngspice, kit PSP models. A double-exponential current pulse
 
 | node | state | drain | Qcrit (fC) | tau (ps) | LET (MeV cm2/mg) |
 |---|---|---|---|---|---|
-| Y | A=0 | nmos | 28.5 | 5/100 | 1.37 |
-| Y | A=1 | pmos | 36.2 | 5/100 | 1.74 |
+| Y | A=0 | nmos | 28.0 | 5/100 | 1.34 |
+| Y | A=1 | pmos | 35.6 | 5/100 | 1.71 |
 
-Minimum 28.5 fC over 2 (node, state, drain) cases; 0 not sensitive.
+Minimum 28.0 fC over 2 (node, state, drain) cases; 0 not sensitive.
 
 ## slow (mos_ss, 1.08 V, 125 C)
 
 | node | state | drain | Qcrit (fC) | tau (ps) | LET (MeV cm2/mg) |
 |---|---|---|---|---|---|
-| Y | A=0 | nmos | 18.5 | 5/100 | 0.89 |
-| Y | A=1 | pmos | 22.0 | 5/100 | 1.06 |
+| Y | A=0 | nmos | 18.0 | 5/100 | 0.86 |
+| Y | A=1 | pmos | 21.5 | 5/100 | 1.03 |
 
-Minimum 18.5 fC over 2 (node, state, drain) cases; 0 not sensitive.
+Minimum 18.0 fC over 2 (node, state, drain) cases; 0 not sensitive.
 
 ## fast (mos_ff, 1.32 V, -40 C)
 
 | node | state | drain | Qcrit (fC) | tau (ps) | LET (MeV cm2/mg) |
 |---|---|---|---|---|---|
-| Y | A=0 | nmos | 45.1 | 5/100 | 2.17 |
-| Y | A=1 | pmos | 54.6 | 5/100 | 2.63 |
+| Y | A=0 | nmos | 44.4 | 5/100 | 2.13 |
+| Y | A=1 | pmos | 53.8 | 5/100 | 2.59 |
 
-Minimum 45.1 fC over 2 (node, state, drain) cases; 0 not sensitive.
+Minimum 44.4 fC over 2 (node, state, drain) cases; 0 not sensitive.
+
+Made by `siloop strike sl_inv_1 --corner typ,slow,fast` on 2026-12-18 (tree of 8aadca2 with changes); inputs 9f25a19bcc9b77e4, sha256 fa68ab84930c2c66.

@@ -6,10 +6,12 @@ Magic RC extraction, ngspice, kit PSP models. A double-exponential current pulse
 
 | node | state | drain | Qcrit (fC) | tau (ps) | LET (MeV cm2/mg) |
 |---|---|---|---|---|---|
-| Y | A=0 B=0 | nmos | 18.2 | 5/100 | 0.87 |
-| Y | A=0 B=1 | pmos | 37.2 | 5/100 | 1.79 |
-| Y | A=1 B=0 | pmos | 37.6 | 5/100 | 1.81 |
-| a_202_688 | A=1 B=0 | pmos | 38.3 | 5/100 | 1.84 |
-| Y | A=1 B=1 | pmos | 66.9 | 5/100 | 3.22 |
+| Y | A=0 B=0 | nmos | 17.8 | 5/100 | 0.85 |
+| Y | A=0 B=1 | pmos | 36.6 | 5/100 | 1.76 |
+| Y | A=1 B=0 | pmos | 37.1 | 5/100 | 1.78 |
+| a_202_688 | A=1 B=0 | pmos | 37.7 | 5/100 | 1.81 |
+| Y | A=1 B=1 | pmos | 66.2 | 5/100 | 3.18 |
 
-Minimum 18.2 fC over 5 (node, state, drain) cases; 0 not sensitive.
+Minimum 17.8 fC over 5 (node, state, drain) cases; 0 not sensitive.
+
+Made by `siloop strike sl_nor2_1 --corner typ` on 2026-12-18 (tree of 8aadca2 with changes); inputs 131c2d1f8d9d644f, sha256 0b9ac782f9abc977.
