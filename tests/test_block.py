@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import pytest
@@ -140,6 +141,9 @@ def test_shuttle_signs_off(tmp_path):
     committed = reportstamp.read((REPO / "docs" / "reports" / "shuttle.md").read_text(), "docs/reports/shuttle.md")
     assert committed.recorded == committed.now, "docs/reports/shuttle.md was edited after `siloop shuttle` wrote it"
     diff = differences(committed.body, reportstamp.read(fresh).body)
+    stale = re.sub(r"(?m)^(\| typ \| [\d.]+ ns \| )(\d+\.\d+)", lambda m: f"{m[1]}{float(m[2]) + 0.001:.3f}",
+                   committed.body)      # a planted case: the typ slack one unit of its last digit off
+    assert stale != committed.body and differences(stale, reportstamp.read(fresh).body)
     assert not diff, ("docs/reports/shuttle.md is not what this run gives (`siloop shuttle`, or `siloop "
                       "publish` after the tests):\n" + "\n".join(diff))
 

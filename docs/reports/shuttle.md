@@ -61,4 +61,4 @@ Idle code (SEL = 7) holds the bus low: yes.
 | typ | 4.00 ns | 3.363 ns | 1569 MHz | 0.455 ns |
 | slow | 4.00 ns | 3.020 ns | 1020 MHz | 0.716 ns |
 
-Made by `siloop shuttle --lib-dir build/shuttle/lib` on 2026-12-18 (tree of 8aadca2 with changes); inputs -, sha256 88ccd76782449a3c.
+Made by `siloop shuttle` on 2026-12-18 (tree of d37a8d2); inputs -, sha256 88ccd76782449a3c.
