@@ -145,6 +145,20 @@ Heavy output (GDS, extraction, logs) goes to the git-ignored
 
 ## Times
 
+Every committed report held to the current sources (issue 50), measured 2026-12-18:
+
+- `.ci/run` on 2 cores, clean clone of 1d7da3f, empty `HOME` (`taskset -c 0,1 bash .ci/run`,
+  17:56-18:32, with `make test` of the same tree on cores 2-7 for its first 12 min): 1,174 passed,
+  2,163 s wall (36.1 min), 3,988 CPU-s, the tree clean after it. The shuttle test (which now also
+  compares docs/reports/shuttle.md) 352 s; the div7 test, now the full run of 32 strikes on
+  sl_dff_1's whole typ campaign, 307 s; the regenerated strike reports 22 s.
+- `make strike` on 6 cores (16:29-16:42, 7b6b262's strike code; cold but for 14 of sl_dff_1's 24 typ jobs): 3,400 CPU-s
+  of ngspice in all (sl_dff_1 915, sl_dff_2 1,224, sg13g2_dfrbpq_1 1,110, the div7 run 116,
+  sl_inv_1 12, sl_nor2_1 15); with every job cached, as after a change the keys hold but the
+  campaigns' do not, about 1 min.
+- `siloop shuttle --cores 2` 151 s wall (prepare 24, ORFS 38, kit DRC 73, LVS 9); the same report
+  text on 2 and 4 cores and on three runs.
+
 Every arc of every cell benched (issue 49), measured 2026-12-18:
 
 - `.ci/run` on 2 cores, clean clone of 0cbec8b, empty `HOME` (`taskset -c 0,1 bash .ci/run`,
