@@ -3,8 +3,9 @@
 A job is (state, node, polarity): a node at 1 (above VDD/2 at the strike time) can be hit on its
 NMOS drain, a node at 0 on its PMOS drain; a node without that kind of drain is not a job.
 Jobs run in a process pool; each result is cached under build/strike/CELL/cache/ by a hash of
-the prepared netlist, the corner, the job and the strike sources, so a rerun only simulates
-what changed. Progress goes to stderr.
+the prepared netlist, the corner, the job and the sources the campaign imports (`keys.sources`,
+the same digest the campaign's key holds), so a rerun only simulates what changed. Progress goes
+to stderr.
 """
 
 from __future__ import annotations
@@ -27,10 +28,6 @@ from .nodes import drain_nodes, select
 from .qcrit import find_qcrit
 from .states import states
 
-_SOURCES = ("cellsrc.py", "corners.py", "deck.py", "netlist.py", "nodes.py", "pulse.py",
-            "qcrit.py", "states.py")
-
-
 @dataclass(frozen=True)
 class Job:
     cell: str
@@ -42,17 +39,9 @@ class Job:
     use_cache: bool = True      # False: simulate even when a cached result exists (bench)
 
 
-def _code_hash() -> str:
-    h = hashlib.sha256()
-    here = Path(__file__).parent
-    for name in _SOURCES:
-        h.update((here / name).read_bytes())
-    return h.hexdigest()
-
-
 def job_key(job: Job, digest: str) -> str:
     text = json.dumps([job.cell, job.corner, job.state, job.net, job.polarity, job.c_add, digest,
-                       _code_hash()])
+                       keys.sources("siloop.strike.campaign")])
     return hashlib.sha256(text.encode()).hexdigest()[:20]
 
 

@@ -17,6 +17,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+from functools import lru_cache
 
 from .. import srcdeps
 from ..template import HARDENING
@@ -30,7 +31,9 @@ def _hash(*parts) -> str:
     return hashlib.sha256(json.dumps(parts, sort_keys=True, default=repr).encode()).hexdigest()[:16]
 
 
+@lru_cache(maxsize=None)
 def sources(module: str) -> str:
+    """The digest of `module`'s sources and those it imports (read once per process)."""
     return srcdeps.digest((module,), STOP)
 
 
