@@ -269,6 +269,14 @@ def test_committed_strike_reports_are_from_the_current_inputs():
     recipe = Path("Makefile").read_text().split("\nstrike:", 1)[1].split("\n\n", 1)[0]
     made = [ln.split("strike", 1)[1].strip() for ln in recipe.splitlines() if "$(SILOOP) strike" in ln]
     assert sorted(made) == sorted(c.removeprefix("siloop strike ") for c in committed.commands().values())
-    problems = [p for name in committed.commands()
-                for p in reportstamp.problems(committed.path(name).read_text(), committed.expected_key(name), name)]
+    texts = {name: committed.path(name).read_text() for name in committed.commands()}
+    want = {name: committed.expected_key(name) for name in texts}
+    problems = [p for name in texts for p in reportstamp.problems(texts[name], want[name], name)]
     assert not problems, "\n".join(problems)
+    # planted: one report made from other inputs, one edited; each fails alone, the rest pass
+    for name, edit in (("sl_dff_2.md", lambda t: t.replace(f"inputs {want['sl_dff_2.md']},", "inputs 0000,")),
+                       ("hardening.md", lambda t: t.replace("| yes |", "| no |", 1))):
+        planted = dict(texts, **{name: edit(texts[name])})
+        assert planted[name] != texts[name]
+        failed = {n for n in planted if reportstamp.problems(planted[n], want[n], n)}
+        assert failed == {name}
