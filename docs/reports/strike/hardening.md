@@ -24,4 +24,4 @@ Reference: Qs = 25.5 fC, the smallest Qcrit of sl_dff_1 (its weakest storage nod
 | 1.50 | 0.30 | 864 | 81.3 | 3.18 | yes |
 | 1.50 | 0.15 | 955 | 73.6 | 2.88 | yes |
 
-Made by `siloop strike hardening --corner typ` on 2026-12-18 (tree of d37a8d2); inputs ec423b6ad09a4a67, sha256 64c0ab5d2be4159a.
+Made by `siloop strike hardening --corner typ` on 2026-12-18 (tree of b79ab76); inputs d69cbaa59754abcd, sha256 64c0ab5d2be4159a.

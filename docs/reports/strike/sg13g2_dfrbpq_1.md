@@ -51,4 +51,4 @@ Magic RC extraction, ngspice, kit PSP models. A double-exponential current pulse
 
 Minimum 12.2 fC over 42 (node, state, drain) cases; 24 not sensitive.
 
-Made by `siloop strike sg13g2_dfrbpq_1 --corner typ` on 2026-12-18 (tree of d37a8d2); inputs 98498d81cca25625, sha256 52e6b1b2f948acf4.
+Made by `siloop strike sg13g2_dfrbpq_1 --corner typ` on 2026-12-18 (tree of b79ab76); inputs d01d077b17eba66e, sha256 52e6b1b2f948acf4.

@@ -95,4 +95,4 @@ Minimum 19.4 fC over 24 (node, state, drain) cases; 16 not sensitive.
 
 Minimum 35.0 fC over 24 (node, state, drain) cases; 16 not sensitive.
 
-Made by `siloop strike sl_dff_1 --corner typ,slow,fast` on 2026-12-18 (tree of d37a8d2); inputs 55113173d6bc1cef, sha256 0e2ae6111d39a0f5.
+Made by `siloop strike sl_dff_1 --corner typ,slow,fast` on 2026-12-18 (tree of b79ab76); inputs 39ebab668e977041, sha256 0e2ae6111d39a0f5.

@@ -95,4 +95,4 @@ Minimum 19.4 fC over 24 (node, state, drain) cases; 16 not sensitive.
 
 Minimum 35.0 fC over 24 (node, state, drain) cases; 16 not sensitive.
 
-Made by `siloop strike sl_dff_2 --corner typ,slow,fast` on 2026-12-18 (tree of d37a8d2); inputs ab2820e315a0b4c5, sha256 956d5542b46dfa62.
+Made by `siloop strike sl_dff_2 --corner typ,slow,fast` on 2026-12-18 (tree of b79ab76); inputs b31acfc564de810f, sha256 956d5542b46dfa62.

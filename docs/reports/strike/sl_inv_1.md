@@ -29,4 +29,4 @@ Minimum 18.0 fC over 2 (node, state, drain) cases; 0 not sensitive.
 
 Minimum 44.4 fC over 2 (node, state, drain) cases; 0 not sensitive.
 
-Made by `siloop strike sl_inv_1 --corner typ,slow,fast` on 2026-12-18 (tree of d37a8d2); inputs 5979bbf1fb9832e3, sha256 fa68ab84930c2c66.
+Made by `siloop strike sl_inv_1 --corner typ,slow,fast` on 2026-12-18 (tree of b79ab76); inputs cd008b2100d008b9, sha256 fa68ab84930c2c66.

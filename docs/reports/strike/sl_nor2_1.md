@@ -14,4 +14,4 @@ Magic RC extraction, ngspice, kit PSP models. A double-exponential current pulse
 
 Minimum 17.8 fC over 5 (node, state, drain) cases; 0 not sensitive.
 
-Made by `siloop strike sl_nor2_1 --corner typ` on 2026-12-18 (tree of d37a8d2); inputs 9ccd0cb11734c73a, sha256 0b9ac782f9abc977.
+Made by `siloop strike sl_nor2_1 --corner typ` on 2026-12-18 (tree of b79ab76); inputs dcc856a0abe83367, sha256 0b9ac782f9abc977.
