@@ -133,6 +133,9 @@ def test_shuttle_signs_off(tmp_path):
     assert res.drc.clean, res.drc.counts
     assert res.lvs.matched, res.lvs.reason
     assert res.hardening.clean, res.hardening.counts
+    from siloop.verify.hardening import catalogue_storage
+    ffs = sum(res.routed.cells.get(n, 0) for n in catalogue_storage())      # from the routed netlist
+    assert ffs > 0 and res.hardening.sites == ffs, (res.hardening.sites, ffs)  # each one's pairs measured
     assert res.idle_low and all(c.ok for c in res.checks), res.checks
     assert {t.corner for t in res.timing} >= {"typ", "slow"}
     from siloop.block import report

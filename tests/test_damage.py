@@ -93,6 +93,8 @@ def test_common_set_on_every_cell(outcomes):
     ("ring_gap_psd", list(catalogue()) + ["sl_abut_strip"]),
     ("ring_gap_nwell", list(catalogue()) + ["sl_abut_strip"]),
     ("storage_drains_squeezed", ["sl_case_latch"] + [n for n, s in catalogue().items() if s.storage]),
+    ("storage_marks_removed", ["sl_case_latch"] + [n for n, s in catalogue().items() if s.storage]),
+    ("storage_net_unmarked", ["sl_case_latch"] + [n for n, s in catalogue().items() if s.storage]),
 ])
 def test_special_damage_ran_and_was_caught(outcomes, damage, targets):
     assert targets, f"{damage}: no target in the catalogue"
@@ -139,6 +141,23 @@ def test_storage_squeeze_caught_by_our_deck_not_by_lvs(outcomes):
         if o.damage == "storage_drains_squeezed":
             assert "deck" in o.caught_by and "STOR.a" in o.verdicts["deck"].counts, (o.target, o.verdicts)
             assert not o.verdicts["kit_lvs"].failed and not o.verdicts["netgen"].failed, (o.target, o.verdicts)
+
+
+def test_unmarked_storage_caught_by_our_deck_alone(outcomes):
+    """Storage marks deleted (every net's, or one net's): the same layout and circuit, so the kit
+    DRC and both LVS pass it; our deck fails it with one STOR.c item per pair it cannot measure
+    (every pair, or the one pair of that net) and nothing else."""
+    from siloop.damage.cases import storage_case
+    pairs = {n: len(s.storage) for n, s in catalogue().items() if s.storage}
+    pairs[storage_case().name] = len(storage_case().spec.storage)
+    seen = set()
+    for o in outcomes:
+        if o.damage in ("storage_marks_removed", "storage_net_unmarked"):
+            seen.add((o.target, o.damage))
+            want = pairs[o.target] if o.damage == "storage_marks_removed" else 1
+            assert o.caught_by == ["deck"] and o.verdicts["deck"].counts == {"STOR.c": want}, \
+                (o.target, o.damage, o.caught_by, o.verdicts["deck"])
+    assert seen == {(t, d) for t in pairs for d in ("storage_marks_removed", "storage_net_unmarked")}, seen
 
 
 def test_ring_gaps_caught_by_ring_rules(outcomes):

@@ -14,9 +14,10 @@ import pytest
 from siloop.build import build
 from siloop.cells import catalogue
 from siloop.damage.cases import storage_case
+from siloop.errors import SiloopError
 from siloop.signoff import ARRAY
 from siloop.template import HARDENING
-from siloop.verify.hardening import DECK, run_hardening
+from siloop.verify.hardening import DECK, run_hardening, storage_arg
 
 pytestmark = pytest.mark.slow
 CELLS = list(catalogue())
@@ -48,13 +49,15 @@ def _table(tmp_path, **values):
     return p
 
 
-def _deck(gds, top, report, table=None, pairs=None):
+def _deck(gds, top, report, table=None, pairs=None, storage=None, extra=()):
     cmd = ["klayout", "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}",
-           "-rd", f"topcell={top}"]
+           "-rd", f"topcell={top}", *extra]
     if table:
         cmd += ["-rd", f"hardening={table}"]
     if pairs:
         cmd += ["-rd", "pairs=" + ";".join(f"{a}:{b}" for a, b in pairs)]
+    if storage:
+        cmd += storage_arg(storage)
     return subprocess.run(cmd, capture_output=True, text=True)
 
 
@@ -89,12 +92,14 @@ def test_deck_reads_tap_distance_from_table(tmp_path):
 
 
 def test_deck_pairs_limit_the_storage_rule(tmp_path):
-    """With a pair list that does not name (Q, QN) the spacing rule does not compare them."""
+    """With a pair list that does not name (Q, QN) the spacing rule does not compare them; the
+    pair it names has no marked drain in the case, so it is reported unmeasured (STOR.c)."""
     c = storage_case()
     rep = tmp_path / "r.lyrdb"
     p = _deck(c.gds, c.name, rep, table=_table(tmp_path, storage_drain_spacing=2.0), pairs=[("m1", "m2")])
     assert p.returncode == 0, p.stderr
     assert "STOR.a" not in _rules(rep)
+    assert _rules(rep).get("STOR.c") == 1 and f"pair m1:m2 of {c.name} not measured" in p.stdout, p.stdout
 
 
 def test_deck_bad_input_one_line_error(tmp_path):
@@ -144,13 +149,148 @@ def test_storage_rule_pairs_drains_of_one_cell_only(tmp_path):
     lib.write_gds(str(gds))
     pairs = [("m1", "m2"), ("s1", "s2")]
     rep = tmp_path / "ok.lyrdb"
-    p = _deck(gds, "two_ff", rep, pairs=pairs)
+    p = _deck(gds, "two_ff", rep, storage={"sl_dff_1": pairs})
     assert p.returncode == 0, p.stderr
-    assert "STOR.a" not in _rules(rep), _rules(rep)
+    assert "STOR.a" not in _rules(rep) and "STOR.c" not in _rules(rep), _rules(rep)
     alone = tmp_path / "alone.lyrdb"
     big = _table(tmp_path, storage_drain_spacing=4.0)
     assert _deck(cell_dir("sl_dff_1") / "sl_dff_1.gds", "sl_dff_1", alone, table=big, pairs=pairs).returncode == 0
     both = tmp_path / "both.lyrdb"
-    assert _deck(gds, "two_ff", both, table=big, pairs=pairs).returncode == 0
+    assert _deck(gds, "two_ff", both, table=big, storage={"sl_dff_1": pairs}).returncode == 0
     n = _rules(alone).get("STOR.a", 0)
     assert n >= 1 and _rules(both).get("STOR.a", 0) == 2 * n, (_rules(alone), _rules(both))
+
+
+# STOR.c: a storage pair the deck is given but cannot measure (a net with no marked drain in the
+# cell's placement) fails that cell, naming the pair; the deck never takes the pairs from the layout.
+
+DFF = "sl_dff_1"
+
+
+def _dff_copy(tmp_path, unmark=(), name=DFF, out="copy.gds"):
+    """A copy of the built flip-flop, its top cell named ``name``, with the storage marks of the
+    nets ``unmark`` deleted (nothing else changed)."""
+    import gdstk
+    from siloop.build import cell_dir
+    from siloop.layout.cell import STORAGE_MARK
+    build(DFF, quiet=True)
+    lib = gdstk.read_gds(str(cell_dir(DFF) / f"{DFF}.gds"))
+    cell = next(c for c in lib.cells if c.name == DFF)
+    gone = [lb for lb in cell.labels if lb.text.startswith(STORAGE_MARK) and lb.text[len(STORAGE_MARK):] in unmark]
+    assert len(gone) >= len(unmark), "a net to unmark has no storage mark in the built cell"
+    cell.remove(*gone)
+    cell.name = name
+    gds = tmp_path / out
+    lib.write_gds(str(gds))
+    return gds, len(gone)
+
+
+def _pairs():
+    from siloop.cells import get
+    pairs = [tuple(p) for p in get(DFF).storage]
+    assert len(pairs) == 2, pairs          # the cases below plant one failing pair beside a good one
+    return pairs
+
+
+def test_unmarked_flip_flop_fails_by_file_and_by_hand(tmp_path):
+    """The flip-flop with every storage mark deleted: `siloop hardening FILE.gds --top` and the
+    deck run by hand with the pairs fail it, naming both pairs; the marked original passes both."""
+    pairs = _pairs()
+    bare, n = _dff_copy(tmp_path, unmark={x for p in pairs for x in p})
+    good, _ = _dff_copy(tmp_path, out="good.gds")
+    env = {**os.environ, "PATH": f"{os.path.dirname(os.sys.executable)}:{os.environ['PATH']}"}
+    cli = subprocess.run(["siloop", "hardening", str(bare), "--top", DFF], capture_output=True, text=True, env=env)
+    assert cli.returncode == 1 and cli.stderr.strip().count("\n") == 0, (cli.returncode, cli.stderr)
+    assert "'STOR.c': 2" in cli.stderr, cli.stderr
+    for a, b in pairs:
+        assert f"storage pair {a}:{b} of {DFF} not measured" in cli.stderr, cli.stderr
+    ok = subprocess.run(["siloop", "hardening", str(good), "--top", DFF], capture_output=True, text=True, env=env)
+    assert ok.returncode == 0 and ok.stdout.strip() == f"{DFF}: clean", (ok.returncode, ok.stdout, ok.stderr)
+    for how in ({"pairs": pairs}, {"storage": {DFF: pairs}}):
+        rep = tmp_path / f"{next(iter(how))}.lyrdb"
+        p = _deck(bare, DFF, rep, **how)
+        assert p.returncode == 0, p.stderr
+        assert _rules(rep) == {"STOR.c": 2}, (how, _rules(rep))
+        rep_ok = tmp_path / f"{next(iter(how))}_ok.lyrdb"
+        assert _deck(good, DFF, rep_ok, **how).returncode == 0
+        assert _rules(rep_ok) == {}, (how, _rules(rep_ok))
+
+
+@pytest.mark.parametrize("net", ["m1", "m2", "s1", "s2"])
+def test_one_unmarked_net_fails_its_pair_alone(tmp_path, net):
+    """Each net of each pair unmarked in turn: exactly that pair is unmeasured and named with the
+    net, the other pair is measured; the catalogue's pairs reach the deck by default."""
+    pairs = _pairs()
+    assert any(net in p for p in pairs), pairs
+    gds, _ = _dff_copy(tmp_path, unmark={net})
+    r = run_hardening(gds, DFF, tmp_path / "run")
+    pair = next(p for p in pairs if net in p)
+    assert r.counts == {"STOR.c": 1} and r.sites == 1, (r.counts, r.sites)
+    assert len(r.notes) == 1 and r.notes[0].startswith(
+        f"storage pair {pair[0]}:{pair[1]} of {DFF} not measured: no drain marked siloop_storage:<net> for {net} ("), r.notes
+
+
+@pytest.mark.parametrize("bare_first", [True, False])
+def test_one_placement_unmarked_among_marked(tmp_path, bare_first):
+    """A block of three placements: the marked cell twice (once mirrored) and an unmarked copy of
+    it under another name, in either order. Only the unmarked one fails, once per pair, its items
+    inside its own placement: a marked drain of the same net in the next cell does not count."""
+    import gdstk
+    pairs = _pairs()
+    good, _ = _dff_copy(tmp_path, name="ff_marked", out="good.gds")
+    bare, _ = _dff_copy(tmp_path, unmark={x for p in pairs for x in p}, name="ff_bare", out="bare.gds")
+    cells = {n: next(c for c in gdstk.read_gds(str(g)).cells if c.name == n)
+             for n, g in (("ff_marked", good), ("ff_bare", bare))}
+    order = ["ff_bare", "ff_marked"] if bare_first else ["ff_marked", "ff_bare"]
+    from siloop.layers import layer
+    prb = layer("prBoundary")
+    (bx0, _), (w, _) = next(p for p in cells["ff_marked"].polygons if (p.layer, p.datatype) == prb).bounding_box()
+    assert bx0 == 0
+    top = gdstk.Cell("blk")
+    for i, n in enumerate(order):
+        top.add(gdstk.Reference(cells[n], (i * w, 0)))
+    top.add(gdstk.Reference(cells["ff_marked"], (3 * w, 0), rotation=3.141592653589793, x_reflection=True))
+    lib = gdstk.Library()
+    lib.add(top, *cells.values())
+    gds = tmp_path / "blk.gds"
+    lib.write_gds(str(gds))
+    r = run_hardening(gds, "blk", tmp_path / "run", storage={"ff_marked": pairs, "ff_bare": pairs})
+    assert r.counts == {"STOR.c": 2} and r.sites == 3, (r.counts, r.sites)
+    x0 = order.index("ff_bare") * w
+    for (a, b), note in zip(pairs, r.notes):
+        assert note.startswith(f"storage pair {a}:{b} of ff_bare not measured"), r.notes
+        assert note.endswith(f"(at ({x0:g},0;{x0 + w:g},5.04))"), (note, x0, w)
+    twin = run_hardening(gds, "blk", tmp_path / "twin", storage={"ff_marked": pairs})
+    assert twin.clean and twin.sites == 2, (twin.counts, twin.sites)
+
+
+@pytest.mark.parametrize("arg", ["pairs=m1", "pairs=m1:m1", "pairs=m1:m2:s1", "storage=sl_dff_1",
+                                 "storage==m1:m2", "storage=sl_dff_1=m1", "storage=sl_dff_1=m1:m2;sl_dff_1=s1:s2"])
+def test_garbled_storage_pairs_fail_one_line(tmp_path, arg):
+    gds, _ = _dff_copy(tmp_path)
+    rep = tmp_path / "r.lyrdb"
+    p = _deck(gds, DFF, rep, extra=("-rd", arg))
+    assert p.returncode == 2, (p.returncode, p.stdout, p.stderr)
+    assert p.stderr.startswith("siloop_hardening.drc: error: ") and p.stderr.strip().count("\n") == 0, p.stderr
+    assert not rep.exists()
+
+
+@pytest.mark.parametrize("line,error", [("$stdout.puts(\"STOR.c : ", "0 unmeasured-pair line"),
+                                        ("$stdout.puts(\"STOR : #{summary}", "no storage summary line")])
+def test_runner_refuses_a_deck_that_does_not_say_what_it_measured(tmp_path, monkeypatch, line, error):
+    """A deliberate test bug, patched into a copy of the deck: it drops the line that names each
+    unmeasured pair, or the line that counts the placements given pairs. The runner refuses the
+    result rather than give a verdict that names no pair or counts no placement."""
+    from siloop.verify import hardening
+    root = tmp_path / "repo"
+    (root / "tech" / "klayout").mkdir(parents=True)
+    for d in ("rules", "lib"):
+        (root / d).symlink_to(DECK.parents[2] / d)
+    lines = DECK.read_text().splitlines(keepends=True)
+    hit = [ln for ln in lines if line in ln]
+    assert len(hit) == 1, hit
+    (root / "tech" / "klayout" / DECK.name).write_text("".join(ln for ln in lines if ln not in hit))
+    monkeypatch.setattr(hardening, "DECK", root / "tech" / "klayout" / DECK.name)
+    gds, _ = _dff_copy(tmp_path, unmark={"m1"})
+    with pytest.raises(SiloopError, match=error):
+        run_hardening(gds, DFF, tmp_path / "run")

@@ -44,9 +44,8 @@ def array_member():
     from .abut import pair_array
     from .batch.members import Member
     from .cells import catalogue
-    from .verify.hardening import catalogue_pairs
     gds = pair_array({n: cell_dir(n) / f"{n}.gds" for n in catalogue()}, BUILD / "abut" / f"{ARRAY}.gds", ARRAY)
-    return Member(ARRAY, gds, ARRAY, pairs=tuple(catalogue_pairs()))
+    return Member(ARRAY, gds, ARRAY)
 
 
 def run(cells: list[str] | None = None, quiet: bool = True) -> Signoff:

@@ -6,13 +6,20 @@
 # Checks a layout against rules/hardening.toml:
 #   RING  guard-ring continuity and rail contacts (pSD tap ring round NMOS, NWell tap ring round PMOS)
 #   TAP   tap distance: every transistor Activ within the table's tap_distance of its ring
-#   STOR  storage-node drain spacing (drains marked with text "siloop_storage:<net>" on TEXT 63/0)
+#   STOR  storage-node drain spacing (drains marked with text "siloop_storage:<net>" on TEXT 63/0),
+#         and every storage pair the deck is given measured in every cell that holds it
 #
 # Run:
 #   klayout -b -r tech/klayout/siloop_hardening.drc -rd input=CELL.gds -rd report=OUT.lyrdb
 # Optional: -rd topcell=NAME  -rd hardening=rules/hardening.toml  -rd site=0.48
-#           -rd pairs="m1:m2;s1:s2"   (storage pairs; default: every two marked nets form a pair)
+#           -rd pairs="m1:m2;s1:s2"   (the top cell's storage pairs)
+#           -rd storage="sl_dff_1=m1:m2,s1:s2;sl_dff_2=m1:m2,s1:s2"   (the storage pairs of every
+#                                      placement of each named cell, the top cell too)
 #           -rd kit=$PDK_ROOT/ihp-sg13g2
+# Storage pairs are never taken from the layout: a cell holds the pairs it is given, and each of
+# them must be measured (STOR.c) in each placement of it. Given no pairs at all, the deck compares
+# every two marked nets and requires none: it cannot tell a latch whose drains are unmarked from a
+# cell with no storage (`siloop hardening` always gives the catalogue's pairs).
 # Layer numbers are read from the kit's own layers_def.drc (kit layer names, no retyped numbers);
 # the hardening values from rules/hardening.toml; the site width (ring contact pitch) from the
 # published SITE in lib/siloop.lef. Exit code 0; the verdict is the number of items in the report.
@@ -77,6 +84,25 @@ File.read(layers_def).scan(/^\s*(\w+)\s*=\s*(?:get_polygons|labels)\((\d+),\s*(\
 end
 %w[activ_drw gatpoly_drw cont_drw metal1_drw metal1_text psd_drw nwell_drw text_drw prboundary_drw].each do |k|
   siloop_fail("#{layers_def}: no #{k}") unless kit_layers[k]
+end
+
+# Storage pairs given: "a:b;c:d" (the top cell) and "CELL=a:b,c:d;CELL2=e:f" (named cells).
+parse_pairs = lambda do |text, sep, what|
+  text.split(sep).map(&:strip).reject(&:empty?).map do |p|
+    ab = p.split(':').map(&:strip)
+    unless ab.size == 2 && ab.all? { |n| n.match?(/\A[A-Za-z_][\w\[\]<>.]*\z/) } && ab[0] != ab[1]
+      siloop_fail("#{what}: bad storage pair #{p.inspect} (want two different net names a:b)")
+    end
+    ab
+  end
+end
+top_pairs = parse_pairs.call($pairs.to_s, ';', 'pairs')
+cell_pairs = {}
+$storage.to_s.split(';').map(&:strip).reject(&:empty?).each do |entry|
+  name, list = entry.split('=', 2).map(&:strip)
+  siloop_fail("storage: bad entry #{entry.inspect} (want CELL=a:b,c:d)") if name.to_s.empty? || list.to_s.empty?
+  siloop_fail("storage: cell #{name} given twice") if cell_pairs.key?(name)
+  cell_pairs[name] = parse_pairs.call(list, ',', "storage #{name}")
 end
 
 source($input, $topcell.to_s.empty? ? nil : $topcell)
@@ -178,13 +204,10 @@ end
 nets = []
 text_drw.data.each { |t| nets << t.string[marker.length..] if t.string.start_with?(marker) }
 nets = nets.uniq.sort
-pairs = if $pairs.to_s.empty?
-          nets.combination(2).to_a
-        else
-          $pairs.to_s.split(';').map { |p| p.split(':') }
-        end
+given = (top_pairs + cell_pairs.values.flatten(1)).uniq
+pairs = given.empty? ? nets.combination(2).to_a : given
 pairs.each do |a, b|
-  next unless nets.include?(a) && nets.include?(b)
+  next unless nets.include?(a) && nets.include?(b)     # an unmeasured given pair fails STOR.c
   da = sd.interacting(text_drw.texts(marker + a))
   db = sd.interacting(text_drw.texts(marker + b))
   one_cell.call(da.separation(db, storage_spacing.um, euclidian))
@@ -194,3 +217,57 @@ end
 # STOR.b: every storage marker sits on a drain (a marker off the diffusion checks nothing).
 text_drw.texts(marker + '*').not_interacting(sd)
     .output('STOR.b', 'STOR.b : storage marker not on an S/D diffusion')
+
+# STOR.c: every storage pair a cell is given is measured in every placement of that cell: both of
+# its nets have a marked drain inside the placement's prBoundary (its own boxes, as drawn; the
+# cell's extent if it has none). A pair with an unmarked net has nothing to measure, so the cell
+# fails: one item on its placement, and a line naming the cell, the pair and the unmarked net(s).
+# A last line counts the placements given pairs (the runner reads it; a missing line is an error).
+sites = []                         # [cell name, box in the top cell (dbu), pairs]
+layout = source.layout
+top = source.cell_obj
+prb_index = layout.find_layer(*kit_layers['prboundary_drw'])
+own_box = lambda do |cell|
+  box = RBA::Box.new
+  cell.shapes(prb_index).each { |sh| box += sh.bbox } if prb_index
+  box.empty? ? cell.bbox : box
+end
+sites << [top.name, own_box.call(top), (top_pairs + (cell_pairs[top.name] || [])).uniq] \
+  unless top_pairs.empty? && !cell_pairs.key?(top.name)
+unless cell_pairs.empty?
+  iter = RBA::RecursiveInstanceIterator.new(layout, top)
+  until iter.at_end?
+    cell = iter.inst_cell
+    if cell_pairs.key?(cell.name)
+      trans = iter.trans * iter.inst_trans
+      sites << [cell.name, own_box.call(cell).transformed(trans), cell_pairs[cell.name]]
+    end
+    iter.next
+  end
+end
+drains = {}
+sites.flat_map { |_, _, ps| ps.flatten }.uniq.each do |net|
+  drains[net] = sd.interacting(text_drw.texts(marker + net)).data.each.map(&:bbox)
+end
+# One item per placement and pair; a report category has one description, so it lists every
+# unmeasured pair, and each is printed on a line of its own.
+unmeasured, what, missed = RBA::Region.new, [], 0
+sites.each do |name, box, ps|
+  ps.each do |a, b|
+    missing = [a, b].reject { |n| drains[n].any? { |d| box.contains?(d.p1) && box.contains?(d.p2) } }
+    next if missing.empty?
+    msg = "storage pair #{a}:#{b} of #{name} not measured: no drain marked #{marker}<net> for " +
+          missing.join(', ')
+    $stdout.puts("STOR.c : #{msg} (at #{box.to_dtype(dbu_um)})")
+    unmeasured.insert(box)
+    what << msg
+    missed += 1
+  end
+end
+summary = "#{sites.size} placement(s) given storage pairs, #{sites.sum { |s| s[2].size }} pair(s), #{missed} not measured"
+$stdout.puts("STOR : #{summary}")
+unless what.empty?
+  what = what.uniq
+  DRC::DRCLayer.new(self, unmeasured)
+    .output('STOR.c', "STOR.c : #{what.size} storage pair(s) not measured: #{what.join('; ')}")
+end

@@ -8,8 +8,9 @@ shape per member (a shape whose markers the report must show inside that member'
 proving the member was checked); in it a flat member (a cell, a damaged copy) is drawn into the
 top cell itself (the kit's extra deck spends about 0.7 s on every cell of a hierarchy: 362 flat
 members took 255 s as cells and 31 s drawn flat, 2026-12-17), a member with a hierarchy (an
-abutment array) stays a cell. A marker is attributed to a member by the cell it is reported in,
-or, in the batch's top cell, by the member's region (its box grown by half the gap). And
+abutment array) or with storage pairs (our deck is given those by cell name) stays a cell. A
+marker is attributed to a member by the cell it is reported in, or, in the batch's top cell, by
+the member's region (its box grown by half the gap). And
 ``<top>_lvs.gds`` for LVS, with no witness, holding only the members with a netlist, each inside a
 wrapper cell ``<member>__ports`` that carries the member's pin labels (``batch.lvs`` says why).
 """
@@ -167,7 +168,7 @@ def assemble(members: list[Member], out_dir: Path, top: str, gap: float, reach: 
         ox, oy = x - bx0 + gap / 2, y - by0 + gap / 2      # box starts gap/2 into its slot
         box = (bx0 + ox, by0 + oy, bx1 + ox, by1 + oy)
         region = (box[0] - gap / 2, box[1] - gap / 2, box[2] + gap / 2, box[3] + gap / 2)
-        if cell.references:
+        if cell.references or m.pairs:   # our deck finds a member's storage pairs by its cell name
             top_drc.add(gdstk.Reference(cell, (ox, oy)))
         else:                            # a flat member is drawn into the top cell itself
             top_drc.add(*[_moved(s, ox, oy) for s in [*cell.polygons, *cell.paths, *cell.labels]])

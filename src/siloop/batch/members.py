@@ -25,7 +25,8 @@ class Member:
     ``ports``: the port order the batch's top instance uses, taken from the reference design (the
     spec), never from ``cdl``: a ``.SUBCKT`` line whose ports were swapped then connects the
     wrong top-level nets. ``devices``: the reference circuit has transistors.
-    ``pairs``: storage pairs our deck checks (STOR.*).
+    ``pairs``: the storage pairs of the member's top cell, each of which our deck must measure
+    (STOR.a, STOR.c); the cells inside a member hold their catalogue cell's (``batch.deck``).
     """
 
     name: str

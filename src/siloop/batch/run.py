@@ -91,11 +91,10 @@ def run_batch(members: list[Member], work: Path, top: str, checks: tuple[str, ..
     man = assemble(members, work, top, reach.gap, f"{reach.rule} {reach.value:g} um")
     _say(quiet, f"batch {top}: {len(members)} members, {reach.gap:g} um apart (the kit deck's longest "
                 f"reach: {reach.rule} {reach.value:g} um); assembled in {time.perf_counter() - t0:.1f} s")
-    pairs = sorted({p for m in members for p in m.pairs})
     jobs = {
         "kit_drc": lambda: drc.run(man, work),
         "kit_lvs": lambda: lvs.run(man, members, work),
-        "deck": lambda: deck.run(man, work, pairs),
+        "deck": lambda: deck.run(man, work, members),
         "netgen": lambda: netgen.run(man, members, work),
     }
     seconds: dict[str, float] = {}

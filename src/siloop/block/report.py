@@ -63,7 +63,9 @@ def render(res: Result) -> str:
           f"**{'match' if res.lvs.matched else 'MISMATCH'}** ({res.lvs.reason})",
           f"- Our hardening deck (`tech/klayout/siloop_hardening.drc`: guard rings, tap distance, storage "
           f"drains) on the filled block: **{res.hardening.total} violations**"
-          + ("" if res.hardening.clean else f" {res.hardening.counts}"), "",
+          + ("" if res.hardening.clean else f" {res.hardening.counts}")
+          + f"; given the storage pairs of {res.hardening.sites} flip-flop placement(s) (the catalogue's, by "
+          "cell name), a pair it cannot measure is a violation (STOR.c)", "",
           "Global densities the kit deck measured over the die (prBoundary); the rows alone are "
           "below the minima for some layers, the fill margin round the core brings the die above:", "",
           "| layer | density | kit limits |", "|---|---|---|"]

@@ -85,10 +85,9 @@ def strip_target() -> Target:
 def member_of(t: Target, name: str | None = None, gds: Path | None = None, cdl: Path | None = None):
     """``t`` (or a damaged copy of it: another GDS or CDL) as a batch member named ``name``."""
     from siloop.batch.members import Member
-    from siloop.verify.hardening import catalogue_pairs
     spec = t.spec
     cdl = cdl or t.cdl
     return Member(name or t.name, gds or t.gds, t.name, cdl,
                   tuple(spec.ports) if spec and cdl else (),
                   bool(spec.devices()) if spec else True,
-                  tuple(tuple(p) for p in spec.storage) if spec else tuple(catalogue_pairs()))
+                  tuple(tuple(p) for p in spec.storage) if spec else ())

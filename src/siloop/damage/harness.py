@@ -101,13 +101,13 @@ class Outcome:
         return bool(self.caught_by)
 
 
-def _gds_job(t: Target, dname: str, fn) -> Job:
+def _gds_job(t: Target, dname: str, fn, aim: str | None = None, expect: str = "") -> Job:
     def make(out: Path) -> Made:
         lib, cell = gdsops.load(t.gds, t.name)
         what = fn(t, cell)
         gds = gdsops.save(lib, out / f"{t.name}.gds")
-        return Made(what, member_of(t, f"{t.name}__{dname}", gds=gds))
-    return Job(t.name, dname, make)
+        return Made(what, member_of(t, f"{t.name}__{dname}", gds=gds), expect=expect)
+    return Job(t.name, dname, make, aim=aim)
 
 
 def _cdl_job(t: Target, dname: str, fn, control: str | None = None) -> Job:
@@ -219,10 +219,11 @@ def _storage_job(t: Target) -> Job:
         except mutations.NotApplicable:
             lib, cell = gdsops.load(t.gds, t.name)
             what = mutations.storage_drain_grown(t, cell)
-            return Made(what, member_of(t, name, gds=gdsops.save(lib, out / f"{t.name}.gds")))
+            return Made(what, member_of(t, name, gds=gdsops.save(lib, out / f"{t.name}.gds")),
+                        expect="STOR.a")
         return Made("diffusion breaks between the storage drains removed (same circuit, drains closer)",
-                    member_of(t, name, gds=d.gds, cdl=d.cdl))
-    return Job(t.name, "storage_drains_squeezed", make)
+                    member_of(t, name, gds=d.gds, cdl=d.cdl), expect="STOR.a")
+    return Job(t.name, "storage_drains_squeezed", make, aim="deck")
 
 
 def _div7_job() -> Job:
@@ -269,6 +270,7 @@ def jobs(tgts: list[Target], extras: bool = True) -> list[Job]:
                 out += [_cdl_job(t, d, fn, check) for d, (fn, check) in cdl_damage.CONTROLS.items()]
         if t.spec.storage:
             out.append(_storage_job(t))
+            out += [_gds_job(t, d, fn, aim="deck", expect="STOR.c") for d, fn in mutations.STORAGE_MARKS.items()]
     if extras:
         out.append(_div7_job())
     return out

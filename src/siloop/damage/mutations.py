@@ -6,7 +6,9 @@ cells with transistors and the abutment strip), two inputs of an asymmetric cell
 (mux2_data_swapped, ebuf_a_e_swapped, einv_a_e_swapped, mux4_s0_s1_swapped, dff_d_clk_swapped),
 storage_drains_squeezed (spec level: diffusion breaks between a storage pair removed, the same
 circuit with the drains moved inside the spacing rule; on cells with no such break, one storage
-drain's diffusion grown toward its partner at GDS level) and div7_tap_moved (divider level).
+drain's diffusion grown toward its partner at GDS level), storage_marks_removed and
+storage_net_unmarked (the storage marks of every net, or of one, deleted: a pair the deck cannot
+measure) and div7_tap_moved (divider level).
 Where a cell has nothing a damage needs (no transistor, no signal pin), the damage hits the
 nearest thing of the same kind (a ring contact, a rail, a stray gate on the ring) and says so.
 """
@@ -243,6 +245,35 @@ def storage_squeezed(t: Target, out_dir: Path) -> Target:
         raise NotApplicable("no storage pair")
     return draw_spec(squeeze_storage(t.spec), out_dir)
 
+
+def _storage_labels(t: Target, cell, nets) -> list:
+    from siloop.layout.cell import STORAGE_MARK
+    if t.spec is None or not t.spec.storage:
+        raise NotApplicable("no storage pair")
+    found = [lb for lb in cell.labels if lb.text.startswith(STORAGE_MARK)
+             and lb.text[len(STORAGE_MARK):] in nets]
+    if not found:
+        raise NotApplicable(f"{t.name}: no storage mark of {', '.join(sorted(nets))}")
+    return found
+
+
+def storage_marks_removed(t: Target, cell) -> str:
+    """Delete every storage mark (siloop_storage:<net> on TEXT): no pair can be measured."""
+    found = _storage_labels(t, cell, {n for pair in t.spec.storage for n in pair})
+    cell.remove(*found)
+    return f"all {len(found)} storage marks (siloop_storage:<net> on TEXT) deleted"
+
+
+def storage_net_unmarked(t: Target, cell) -> str:
+    """Delete the storage marks of one net (the last pair's second): that pair alone is unmeasured."""
+    net = t.spec.storage[-1][1] if t.spec is not None and t.spec.storage else ""
+    found = _storage_labels(t, cell, {net})
+    cell.remove(*found)
+    return f"the {len(found)} storage mark(s) of {net} deleted (its partner's kept)"
+
+
+STORAGE_MARKS = {"storage_marks_removed": storage_marks_removed,
+                 "storage_net_unmarked": storage_net_unmarked}
 
 COMMON = {
     "cont_removed": cont_removed,

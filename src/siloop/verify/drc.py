@@ -23,6 +23,8 @@ class DrcResult:
     counts: dict[str, int] = field(default_factory=dict)
     lyrdb: Path | None = None
     log: Path | None = None
+    notes: tuple[str, ...] = ()         # a deck's own lines on its items (our hardening deck: STOR.c)
+    sites: int = 0                      # our hardening deck: the placements given storage pairs
 
     @property
     def clean(self) -> bool:

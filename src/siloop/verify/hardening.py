@@ -1,12 +1,16 @@
 """Our hardening deck (tech/klayout/siloop_hardening.drc) on a GDS: guard rings, tap distance, storage drains.
 
 The deck reads rules/hardening.toml, the kit's layer numbers and our published SITE itself; this
-runner adds the storage pairs of the catalogue (``-rd pairs=a:b;c:d``), runs ``klayout -b -r`` and
-counts the report's items per rule (RING.*, TAP.*, STOR.*). Zero items: clean.
+runner gives it the storage pairs, which the deck never takes from the layout: the top cell's
+(``-rd pairs=a:b;c:d``) and, by default, those of every catalogue cell with storage, by cell name
+(``-rd storage=CELL=a:b,c:d;...``), so every placement of such a cell must have each of its pairs
+measured (STOR.c). It runs ``klayout -b -r`` and counts the report's items per rule (RING.*, TAP.*,
+STOR.*). Zero items: clean.
 """
 
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from siloop.errors import SiloopError
@@ -14,17 +18,30 @@ from siloop.kit import run_tool
 from siloop.verify.drc import DrcResult, parse_lyrdb
 
 DECK = Path(__file__).resolve().parents[3] / "tech" / "klayout" / "siloop_hardening.drc"
+UNMEASURED = "STOR.c : "          # the deck's line for each storage pair it could not measure
+NOTES = 4                         # of those lines, how many a verdict line quotes
+SUMMARY = re.compile(r"(?m)^STOR : (\d+) placement\(s\) given storage pairs, (\d+) pair\(s\), (\d+) not measured$")
 
-
-def catalogue_pairs() -> list[tuple[str, str]]:
-    """Every storage pair (a, b) any catalogue cell declares."""
+def catalogue_storage() -> dict[str, tuple[tuple[str, str], ...]]:
+    """Each catalogue cell with storage: its storage pairs (a, b), as its spec declares them."""
     from siloop.cells import catalogue
-    return sorted({tuple(p) for s in catalogue().values() for p in s.storage})
+    return {n: tuple(tuple(p) for p in s.storage) for n, s in catalogue().items() if s.storage}
 
 
-def run_hardening(gds: Path, topcell: str, run_dir: Path, pairs: list[tuple[str, str]] | None = None,
+def storage_arg(storage: dict) -> list[str]:
+    """The deck's ``-rd storage=...`` for ``storage`` ({cell: pairs}); none for an empty map."""
+    text = ";".join(f"{c}=" + ",".join(f"{a}:{b}" for a, b in ps) for c, ps in sorted(storage.items()) if ps)
+    return ["-rd", f"storage={text}"] if text else []
+
+
+def run_hardening(gds: Path, topcell: str, run_dir: Path, pairs=(), storage: dict | None = None,
                   timeout: float = 600) -> DrcResult:
-    """Run our deck on ``topcell`` of ``gds``; the report and log go into ``run_dir``."""
+    """Run our deck on ``topcell`` of ``gds``; the report and log go into ``run_dir``.
+
+    ``pairs``: the storage pairs of ``topcell`` itself; ``storage``: {cell name: pairs} for every
+    placement of a named cell (default: ``catalogue_storage()``). The result's ``notes`` are the
+    deck's lines naming each pair it could not measure; its ``sites`` the placements that were given
+    storage pairs."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.is_file():
         raise SiloopError(f"hardening deck: GDS not found: {gds}")
@@ -33,18 +50,28 @@ def run_hardening(gds: Path, topcell: str, run_dir: Path, pairs: list[tuple[str,
     run_dir.mkdir(parents=True, exist_ok=True)
     report = run_dir / f"{topcell}_hardening.lyrdb"
     report.unlink(missing_ok=True)
-    pairs = catalogue_pairs() if pairs is None else pairs
+    storage = catalogue_storage() if storage is None else storage
     cmd = ["klayout", "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}",
            "-rd", f"topcell={topcell}"]
     if pairs:
         cmd += ["-rd", "pairs=" + ";".join(f"{a}:{b}" for a, b in pairs)]
+    cmd += storage_arg(storage)
     log = run_dir / "siloop_hardening.log"
     proc = run_tool(cmd, cwd=run_dir, log=log, timeout=timeout)
     if proc.returncode != 0 or not report.is_file():
         last = (proc.stdout.strip().splitlines() or ["no output"])[-1]
         raise SiloopError(f"hardening deck on {topcell} failed (exit {proc.returncode}): {last}")
     counts = parse_lyrdb(report)
-    return DrcResult(total=sum(counts.values()), counts=counts, lyrdb=report, log=log)
+    notes = tuple(ln[len(UNMEASURED):] for ln in proc.stdout.splitlines() if ln.startswith(UNMEASURED))
+    summary = SUMMARY.findall(proc.stdout)
+    if len(summary) != 1:
+        raise SiloopError(f"hardening deck on {topcell}: no storage summary line (log: {log})")
+    sites, _, missed = (int(x) for x in summary[0])
+    if not len(notes) == missed == counts.get("STOR.c", 0):
+        raise SiloopError(f"hardening deck on {topcell}: {len(notes)} unmeasured-pair line(s) printed, "
+                          f"{missed} counted, {counts.get('STOR.c', 0)} STOR.c item(s) reported (log: {log})")
+    return DrcResult(total=sum(counts.values()), counts=counts, lyrdb=report, log=log, notes=notes,
+                     sites=sites)
 
 
 def hardening_cell(name: str) -> DrcResult:
@@ -72,7 +99,8 @@ def run_command(target: str, top: str | None = None) -> list[str]:
         runs = [(n, lambda n=n: hardening_cell(n)) for n in names]
     for name, fn in runs:
         r = fn()
-        lines.append(f"{name}: {'clean' if r.clean else r.counts}")
+        notes = [*r.notes[:NOTES], *([f"and {len(r.notes) - NOTES} more"] if len(r.notes) > NOTES else [])]
+        lines.append(f"{name}: {'clean' if r.clean else r.counts}" + "".join(f"; {n}" for n in notes))
         if not r.clean:
             dirty.append(name)
     if dirty:

@@ -91,7 +91,8 @@ each under its own cell name, and each tool runs once over the whole batch:
   LVS binds pins by name and cannot see two ports swapped in a `.SUBCKT` line; this does), and for
   a fill cell the devices extracted (none);
 - our hardening deck: one run over the batch, markers attributed the same way (witness: an n+
-  Activ outside any ring, RING.a);
+  Activ outside any ring, RING.a); a member with storage pairs stays a cell of the batch, so the
+  deck is given its pairs by name (STOR.c), and the cells of the array hold their catalogue cell's;
 - Magic + Netgen: one Magic run extracts every member; Netgen compares each (it takes one pair
   of cells per comparison), in parallel;
 - beside the batch, in a thread of its own, the independent Liberty bench (`siloop libcheck`)
@@ -110,7 +111,7 @@ The damage matrix (`docs/reports/damage.md`) holds every check's verdict on ever
 | `siloop template` | `docs/template.md`: the 5.04 um template and how each number derives from the rules |
 | `siloop build CELL\|all` | GDS + CDL/LEF/Verilog per cell in `build/cells/`, library views in `build/views/` (cached, parallel) |
 | `siloop strike CELL\|div7\|hardening --corner typ` | critical charge per drain node (Magic R+C extraction, double-exponential pulses, bisection, worst over the tau sweep) -> `build/strike/`, `docs/reports/strike/`; `div7`: recovery of the transistor-level divide-by-7 after Q strikes; `hardening`: the collection model's evaluation of `rules/hardening.toml` on the flip-flop's smallest Qcrit; each report ends in a stamp line (command, date, tree, input key, digest: `src/siloop/reportstamp.py`, `strike/keys.py`); `make strike` writes every committed one (`strike/committed.py`) |
-| `siloop hardening CELL\|all\|array\|FILE.gds` | our KLayout deck `tech/klayout/siloop_hardening.drc` against `rules/hardening.toml`: closed, contacted tap rings (RING.*), tap distance (TAP.*), storage-drain spacing between the drains marked `siloop_storage:<net>` on TEXT 63/0 (STOR.*); non-zero exit on any violation |
+| `siloop hardening CELL\|all\|array\|FILE.gds` | our KLayout deck `tech/klayout/siloop_hardening.drc` against `rules/hardening.toml`: closed, contacted tap rings (RING.*), tap distance (TAP.*), storage-drain spacing between the drains marked `siloop_storage:<net>` on TEXT 63/0 (STOR.a, STOR.b), and every storage pair of every placement of a cell that has pairs measured (STOR.c: a pair with a net that has no marked drain inside the placement's prBoundary fails, the verdict naming the cell and the pair); the pairs are the catalogue's, given to the deck by cell name (a FILE.gds, a block or the array: every placement of sl_dff_1 or sl_dff_2), never read from the layout; non-zero exit on any violation |
 | `siloop damage [--cells A,B]` | damage tests (SPEC.md, CI contract 8): removed gate-pad Cont, an S/D diffusion's only contact removed, an internal net cut, opened/shorted Metal1, wrong W, shifted pin label, removed ring segment, ring gaps, two inputs of an asymmetric cell swapped (mux2 A0/A1, mux4 S0/S1, ebuf and einv A/E, dff D/CLK), squeezed storage drains, one Metal1 and one Activ or GatPoly space 5 nm under its rule (the kit DRC must name the rule; the same edge at exactly the rule, a control, must pass), a LEF pin RECT moved by one site, the kit's sg13g2_inv_1 (and its mirror) written as sl_inv_1, a moved div7 NOR tap, in a copy of the committed Liberty a delay halved (typ and slow), rise and fall swapped, a timing_sense flipped, hold given setup's tables, a pin capacitance doubled, internal power doubled, enable and disable swapped, and one entry of each limit kind just past (damage) and just inside (control) its limit (judged by the independent bench, `siloop libcheck`), and in the CDL alone a W just past each LVS setup's tolerance (with its twin just inside, a control) and two `.SUBCKT` ports swapped; every copy in the sign-off batch beside the undamaged cells, every check on every copy (kit DRC, kit LVS, our deck, Magic + Netgen; the LEF-vs-GDS check `verify/lefcheck.py` and the XOR of Activ, GatPoly and Metal1 against every kit cell `verify/kitxor.py` on every copy of a cell's layout or LEF; the Liberty bench on every Liberty copy; the ring check on divider definitions); writes `docs/reports/damage.md` with each cell's closest kit cell; non-zero exit if a damage survives or a control fails |
 | `siloop lib --corner typ,slow,fast [--update CELL ...]` | Liberty `build/lib/siloop_<corner>.lib` from ngspice on each cell's Magic R+C extraction, every capacitor once (Magic's resistors, and its capacitors from the same `.ext` written without extresist, which with extresist counts a port's couplings twice: `verify/rcmerge.py`) (NLDM, power, leakage, pin caps, setup/hold, tristate; a flip-flop's clock and data pin power with Q held per state, and min_pulse_width high and low); a table is two ngspice runs, its first slew row at the full settling wait and the others as long as that row's output transitions ask (`charlib/settle.py`), setup/hold a search on the first engine's lattice of offsets from a guess, closed to 2 ps (`charlib/seqchar.py`); leakage with each state held 1 ms under Gear integration (a flip-flop's floating node settles in 10-50 us; `charlib/leakage.py`); cached in `build/lib`, parallel, each job in its own run folder; `--update` characterises only the named cells (their layouts changed) and replaces their groups in a copy of the committed files. Each cell group carries a provenance line (the key of its inputs, a digest of its text) that the tests check against the cells as built |
 | `siloop libcheck [--corner typ,slow] [--cells A,B]` | the committed Liberty beside an independent bench (`verify/libcheck/`: its own Liberty reader, decks, linear-ramp stimulus, Gear integration and measurement in Python, on each cell's Magic C-only extraction; it imports nothing of `charlib`), planned from the cell specs (`verify/libcheck/spec.py`: each cell's kind, pins, functions and the arcs they imply, read from its `CellSpec`), never from the groups the file holds: every arc of every cell at the two ends of its table (each `when` group of it), every input pin's capacitance over every arc from it (its charge during its ramp at nine points of each arc's table), every input state's function, three_state and leakage (a flip-flop's stored states held 2 us), a flip-flop's clock arc, setup and hold by bisection, its clock and data pin energies with Q held and its min_pulse_width, timing_sense and timing_type from the simulation, and the file's kind, signal pins and arcs beside the spec's (an arc, pin, group or leakage state the file lacks is a failed row); limits: delay, transition and pin capacitance 10 %, power 25 % or 0.25 fJ, leakage 25 %, setup, hold and pulse width 25 % or 20 ps; and the same bench on sg13g2_inv_1 and sg13g2_nand2_1 beside the kit Liberty (their specs stated in `verify/libcheck/command.py`; reported, not held to our limits); writes build/reports/libcheck.md, non-zero exit if an entry of ours fails. **What it does not bench:** the fast corner (`lib/siloop_fast.lib`): none of its arcs is simulated by the bench in CI, so a wrong fast table (a delay off by 2 included) is left to the characteriser's own tests, which share its code (tests/test_lib_ours.py: at fast a fresh sample of six cells beside the committed tables and the tables of an earlier engine, and cell_rise ordered slow > typ > fast); the fast bench costs about 4 minutes on 2 cores (231 s wall, 459 CPU-s, run once by hand on 2026-12-18, which found 3 fast entries past the 10 %: docs/unmet.md), and the 2-core CI of the same test set has measured from 32.0 min (issue 49) to 53.2 min (issue 20) as this host's speed drifts, against the spec's 60: at the slow end it would not fit with room to spare. At typ and slow the table points between the two ends are not simulated. |
@@ -140,6 +141,10 @@ test set, the engine before issue 17 beside HEAD, CPU-seconds and wall seconds w
 The deck runs by hand too:
 `klayout -b -r tech/klayout/siloop_hardening.drc -rd input=$PWD/X.gds -rd report=$PWD/X.lyrdb`
 (absolute paths; it reads `rules/hardening.toml`, the kit's layer table and our SITE from `lib/siloop.lef`).
+By hand it knows a cell's storage pairs only when given them: `-rd pairs="m1:m2;s1:s2"` (the top
+cell's) or `-rd storage="sl_dff_1=m1:m2,s1:s2;..."` (every placement of each named cell); given
+neither, it compares every two marked nets and requires none, so it cannot tell a flip-flop whose
+drains are unmarked from a cell with no storage (`siloop hardening` always gives the catalogue's).
 Heavy output (GDS, extraction, logs) goes to the git-ignored
 `build/`. Our code sets `PDK=ihp-sg13g2` itself (machines may set another kit).
 

@@ -41,7 +41,7 @@ Port swaps (`ports_swapped`: two ports exchanged in the `.SUBCKT` line, the body
 Netgen, like a per-cell kit LVS, binds pins by name and passes them; only the batched kit LVS,
 whose top instantiates each cell by port position with named top-level nets, sees them.
 
-Damages: 577; applicable 567; survived 0. Caught by: ring 1, deck 112, kit_drc 111, kit_lvs 233, netgen 172, lef 107, xor 2, lib 151. Controls: 118; passed their check 118. Copies a check gave no verdict on: 1.
+Damages: 583; applicable 573; survived 0. Caught by: ring 1, deck 118, kit_drc 111, kit_lvs 233, netgen 172, lef 107, xor 2, lib 151. Controls: 118; passed their check 118. Copies a check gave no verdict on: 1.
 
 | target | damage | what | ring | deck | kit_drc | kit_lvs | netgen | lef | xor | lib |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -127,6 +127,8 @@ Damages: 577; applicable 567; survived 0. Caught by: ring 1, deck 112, kit_drc 1
 | sl_buf_4 | w_netgen_past | MN0 W 0.740 -> 0.74814 um (its parallel group 0.74 um grows by 0.011): past the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | **caught** | n/a | n/a | n/a |
 | sl_buf_4 | wrong_device | NMOS Activ narrowed by 0.16 um (W) | n/a | pass | **caught** (Cnt.g 6) | **caught** (circuit NoMatch) | **caught** | pass | pass | n/a |
 | sl_case_latch | storage_drains_squeezed | diffusion breaks between the storage drains removed (same circuit, drains closer) | n/a | **caught** (STOR.a 2) | pass | pass | pass | n/a | n/a | n/a |
+| sl_case_latch | storage_marks_removed | all 4 storage marks (siloop_storage:<net> on TEXT) deleted | n/a | **caught** (STOR.c 1) | pass | pass | pass | n/a | n/a | n/a |
+| sl_case_latch | storage_net_unmarked | the 2 storage mark(s) of QN deleted (its partner's kept) | n/a | **caught** (STOR.c 1) | pass | pass | pass | n/a | n/a | n/a |
 | sl_decap_4 | cont_removed | VSS ring Cont (no gate pads) | n/a | **caught** (RING.c 1) | pass | pass | pass | pass | pass | n/a |
 | sl_decap_4 | inner_node_cut | n/a: no internal net |  |  |  |  |  |  |  |  |
 | sl_decap_4 | lef_pin_moved | pin VDD RECT 0 4.84 1.92 5.24 moved +0.48 um | n/a | n/a | n/a | n/a | n/a | **caught** (sl_decap_4 pin VDD RECT (0.48 4.84 2.4 5.24) on Metal1: not ) | n/a | n/a |
@@ -191,6 +193,8 @@ Damages: 577; applicable 567; survived 0. Caught by: ring 1, deck 112, kit_drc 1
 | sl_dff_1 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net s2 moved 0.030 um toward net s1: M1.b gap 0.210 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
 | sl_dff_1 | spacing_metal1_below | Metal1 edge of net s2 moved 0.030 um toward net s1: M1.b gap 0.210 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
 | sl_dff_1 | storage_drains_squeezed | m1's drain diffusion grown 0.79 um toward m2's (gap 0.50 um < 1.00; same circuit) | n/a | **caught** (STOR.a 1) | pass | pass | pass | pass | pass | n/a |
+| sl_dff_1 | storage_marks_removed | all 10 storage marks (siloop_storage:<net> on TEXT) deleted | n/a | **caught** (STOR.c 2) | pass | pass | pass | pass | pass | n/a |
+| sl_dff_1 | storage_net_unmarked | the 2 storage mark(s) of s2 deleted (its partner's kept) | n/a | **caught** (STOR.c 1) | pass | pass | pass | pass | pass | n/a |
 | sl_dff_1 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
 | sl_dff_1 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
 | sl_dff_1 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |
@@ -220,6 +224,8 @@ Damages: 577; applicable 567; survived 0. Caught by: ring 1, deck 112, kit_drc 1
 | sl_dff_2 | spacing_metal1_at (control: kit_drc) | Metal1 edge of net m2 moved 0.010 um toward net m1: M1.b gap 0.190 um -> 0.180 um (rule 0.18 um) | n/a | pass | pass (control) | pass | pass | pass | pass | n/a |
 | sl_dff_2 | spacing_metal1_below | Metal1 edge of net m2 moved 0.010 um toward net m1: M1.b gap 0.190 um -> 0.175 um (rule 0.18 um) | n/a | pass | **caught** (M1.b 1) | pass | pass | pass | pass | n/a |
 | sl_dff_2 | storage_drains_squeezed | m1's drain diffusion grown 0.79 um toward m2's (gap 0.50 um < 1.00; same circuit) | n/a | **caught** (STOR.a 1) | pass | pass | pass | pass | pass | n/a |
+| sl_dff_2 | storage_marks_removed | all 10 storage marks (siloop_storage:<net> on TEXT) deleted | n/a | **caught** (STOR.c 2) | pass | pass | pass | pass | pass | n/a |
+| sl_dff_2 | storage_net_unmarked | the 2 storage mark(s) of s2 deleted (its partner's kept) | n/a | **caught** (STOR.c 1) | pass | pass | pass | pass | pass | n/a |
 | sl_dff_2 | w_kit_lvs_inside (control: kit_lvs) | MN0 W 0.740 -> 0.740000666 um (its parallel group 0.74 um grows by 9.001e-07): inside the kit_lvs tolerance 1e-06 | n/a | pass | pass | pass (control) | pass | n/a | n/a | n/a |
 | sl_dff_2 | w_kit_lvs_past | MN0 W 0.740 -> 0.740000814 um (its parallel group 0.74 um grows by 1.1e-06): past the kit_lvs tolerance 1e-06 | n/a | pass | pass | **caught** (circuit NoMatch) | pass | n/a | n/a | n/a |
 | sl_dff_2 | w_netgen_inside (control: netgen) | MN0 W 0.740 -> 0.74666 um (its parallel group 0.74 um grows by 0.009): inside the netgen tolerance 0.01 | n/a | pass | pass | **caught** (circuit NoMatch) | pass (control) | n/a | n/a | n/a |

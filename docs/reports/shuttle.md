@@ -22,7 +22,7 @@ Liberty used: typ: `siloop_typ_1p20V_25C`, slow: `siloop_slow_1p08V_125C`, fast:
 
 - Kit DRC with density and antenna (`run_drc.py --antenna`, no rule disabled) on the filled GDS: **0 violations**
 - Kit LVS (`run_lvs.py --run_mode=deep`), final GDS vs the routed netlist's CDL: **match** (Comparison mode: PASS (netlists match).)
-- Our hardening deck (`tech/klayout/siloop_hardening.drc`: guard rings, tap distance, storage drains) on the filled block: **0 violations**
+- Our hardening deck (`tech/klayout/siloop_hardening.drc`: guard rings, tap distance, storage drains) on the filled block: **0 violations**; given the storage pairs of 23 flip-flop placement(s) (the catalogue's, by cell name), a pair it cannot measure is a violation (STOR.c)
 
 Global densities the kit deck measured over the die (prBoundary); the rows alone are below the minima for some layers, the fill margin round the core brings the die above:
 
@@ -61,4 +61,4 @@ Idle code (SEL = 7) holds the bus low: yes.
 | typ | 4.00 ns | 3.363 ns | 1569 MHz | 0.455 ns |
 | slow | 4.00 ns | 3.020 ns | 1020 MHz | 0.716 ns |
 
-Made by `siloop shuttle` on 2026-12-18 (tree of d37a8d2); inputs -, sha256 88ccd76782449a3c.
+Made by `siloop shuttle` on 2026-12-18 (tree of bd1d917 with changes); inputs -, sha256 c76e7d4cffba7819.
