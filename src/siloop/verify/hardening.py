@@ -22,6 +22,7 @@ UNMEASURED = "STOR.c : "          # the deck's line for each storage pair it cou
 NOTES = 4                         # of those lines, how many a verdict line quotes
 SUMMARY = re.compile(r"(?m)^STOR : (\d+) placement\(s\) given storage pairs, (\d+) pair\(s\), (\d+) not measured$")
 
+
 def catalogue_storage() -> dict[str, tuple[tuple[str, str], ...]]:
     """Each catalogue cell with storage: its storage pairs (a, b), as its spec declares them."""
     from siloop.cells import catalogue
