@@ -17,7 +17,7 @@ from siloop.damage.cases import storage_case
 from siloop.errors import SiloopError
 from siloop.signoff import ARRAY
 from siloop.template import HARDENING
-from siloop.verify.hardening import DECK, run_hardening, storage_arg
+from siloop.verify.hardening import DECK, pairs_arg, run_hardening, storage_arg
 
 pytestmark = pytest.mark.slow
 CELLS = list(catalogue())
@@ -54,10 +54,7 @@ def _deck(gds, top, report, table=None, pairs=None, storage=None, extra=()):
            "-rd", f"topcell={top}", *extra]
     if table:
         cmd += ["-rd", f"hardening={table}"]
-    if pairs:
-        cmd += ["-rd", "pairs=" + ";".join(f"{a}:{b}" for a, b in pairs)]
-    if storage:
-        cmd += storage_arg(storage)
+    cmd += pairs_arg(pairs or ()) + storage_arg(storage or {})
     return subprocess.run(cmd, capture_output=True, text=True)
 
 
@@ -170,19 +167,14 @@ DFF = "sl_dff_1"
 def _dff_copy(tmp_path, unmark=(), name=DFF, out="copy.gds"):
     """A copy of the built flip-flop, its top cell named ``name``, with the storage marks of the
     nets ``unmark`` deleted (nothing else changed)."""
-    import gdstk
     from siloop.build import cell_dir
-    from siloop.layout.cell import STORAGE_MARK
+    from siloop.damage import gdsops
     build(DFF, quiet=True)
-    lib = gdstk.read_gds(str(cell_dir(DFF) / f"{DFF}.gds"))
-    cell = next(c for c in lib.cells if c.name == DFF)
-    gone = [lb for lb in cell.labels if lb.text.startswith(STORAGE_MARK) and lb.text[len(STORAGE_MARK):] in unmark]
-    assert len(gone) >= len(unmark), "a net to unmark has no storage mark in the built cell"
-    cell.remove(*gone)
+    lib, cell = gdsops.load(cell_dir(DFF) / f"{DFF}.gds", DFF)
+    gone = gdsops.remove_storage_marks(cell, set(unmark))
+    assert gone >= len(unmark), "a net to unmark has no storage mark in the built cell"
     cell.name = name
-    gds = tmp_path / out
-    lib.write_gds(str(gds))
-    return gds, len(gone)
+    return gdsops.save(lib, tmp_path / out), gone
 
 
 def _pairs():

@@ -1,4 +1,5 @@
-"""Geometric edits on a GDS cell with gdstk: cut a box out of a layer, add a box, move or swap labels.
+"""Geometric edits on a GDS cell with gdstk: cut a box out of a layer, add a box, move or swap labels,
+delete storage marks.
 
 Each damage is a few of these edits on a copy of a built cell; the original GDS is never touched.
 Written with a fixed timestamp so the same damage gives the same bytes (the harness caches by hash).
@@ -65,6 +66,16 @@ def swap_labels(cell: gdstk.Cell, a: str, b: str) -> None:
         x.origin = pb
     for x in lb:
         x.origin = pa
+
+
+def remove_storage_marks(cell: gdstk.Cell, nets: set[str]) -> int:
+    """Delete the storage marks (``siloop_storage:<net>`` on TEXT) of ``nets``; how many there were."""
+    from siloop.layout.cell import STORAGE_MARK
+    tl = layer("TEXT")
+    found = [lb for lb in cell.labels if (lb.layer, lb.texttype) == tl and lb.text.startswith(STORAGE_MARK)
+             and lb.text[len(STORAGE_MARK):] in nets]
+    cell.remove(*found)
+    return len(found)
 
 
 def save(lib: gdstk.Library, path: Path) -> Path:

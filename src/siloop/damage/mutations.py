@@ -246,30 +246,26 @@ def storage_squeezed(t: Target, out_dir: Path) -> Target:
     return draw_spec(squeeze_storage(t.spec), out_dir)
 
 
-def _storage_labels(t: Target, cell, nets) -> list:
-    from siloop.layout.cell import STORAGE_MARK
+def _unmark(t: Target, cell, nets: set[str]) -> int:
     if t.spec is None or not t.spec.storage:
         raise NotApplicable("no storage pair")
-    found = [lb for lb in cell.labels if lb.text.startswith(STORAGE_MARK)
-             and lb.text[len(STORAGE_MARK):] in nets]
-    if not found:
+    n = gdsops.remove_storage_marks(cell, nets)
+    if not n:
         raise NotApplicable(f"{t.name}: no storage mark of {', '.join(sorted(nets))}")
-    return found
+    return n
 
 
 def storage_marks_removed(t: Target, cell) -> str:
     """Delete every storage mark (siloop_storage:<net> on TEXT): no pair can be measured."""
-    found = _storage_labels(t, cell, {n for pair in t.spec.storage for n in pair})
-    cell.remove(*found)
-    return f"all {len(found)} storage marks (siloop_storage:<net> on TEXT) deleted"
+    n = _unmark(t, cell, {x for pair in (t.spec.storage if t.spec else ()) for x in pair})
+    return f"all {n} storage marks (siloop_storage:<net> on TEXT) deleted"
 
 
 def storage_net_unmarked(t: Target, cell) -> str:
     """Delete the storage marks of one net (the last pair's second): that pair alone is unmeasured."""
     net = t.spec.storage[-1][1] if t.spec is not None and t.spec.storage else ""
-    found = _storage_labels(t, cell, {net})
-    cell.remove(*found)
-    return f"the {len(found)} storage mark(s) of {net} deleted (its partner's kept)"
+    n = _unmark(t, cell, {net})
+    return f"the {n} storage mark(s) of {net} deleted (its partner's kept)"
 
 
 STORAGE_MARKS = {"storage_marks_removed": storage_marks_removed,

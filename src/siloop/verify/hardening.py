@@ -29,6 +29,11 @@ def catalogue_storage() -> dict[str, tuple[tuple[str, str], ...]]:
     return {n: tuple(tuple(p) for p in s.storage) for n, s in catalogue().items() if s.storage}
 
 
+def pairs_arg(pairs) -> list[str]:
+    """The deck's ``-rd pairs=a:b;c:d`` (the top cell's pairs); none for no pairs."""
+    return ["-rd", "pairs=" + ";".join(f"{a}:{b}" for a, b in pairs)] if pairs else []
+
+
 def storage_arg(storage: dict) -> list[str]:
     """The deck's ``-rd storage=...`` for ``storage`` ({cell: pairs}); none for an empty map."""
     text = ";".join(f"{c}=" + ",".join(f"{a}:{b}" for a, b in ps) for c, ps in sorted(storage.items()) if ps)
@@ -54,9 +59,7 @@ def run_hardening(gds: Path, topcell: str, run_dir: Path, pairs=(), storage: dic
     storage = catalogue_storage() if storage is None else storage
     cmd = ["klayout", "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}",
            "-rd", f"topcell={topcell}"]
-    if pairs:
-        cmd += ["-rd", "pairs=" + ";".join(f"{a}:{b}" for a, b in pairs)]
-    cmd += storage_arg(storage)
+    cmd += pairs_arg(pairs) + storage_arg(storage)
     log = run_dir / "siloop_hardening.log"
     proc = run_tool(cmd, cwd=run_dir, log=log, timeout=timeout)
     if proc.returncode != 0 or not report.is_file():
