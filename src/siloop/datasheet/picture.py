@@ -7,13 +7,13 @@ copied to docs/datasheets/img/ for the committed datasheet, a larger one stays i
 from __future__ import annotations
 
 import json
-import os
 import shutil
 import subprocess
 from pathlib import Path
 
 from ..build import REPO, cell_dir, gds_of
 from ..errors import SiloopError
+from ..fsio import replacing
 from ..kit import kit_file
 from .point import ROOT
 
@@ -26,15 +26,13 @@ DOCS_IMG = REPO / "docs" / "datasheets" / "img"
 def render(name: str) -> Path:
     width_um = json.loads((cell_dir(name) / "layout.json").read_text())["width"]
     out = ROOT / "img" / f"{name}.png"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(".tmp.png")
     lyp = kit_file("libs.tech", "klayout", "tech", "sg13g2.lyp")
-    cmd = ["klayout", "-b", "-r", str(SCRIPT), "-rd", f"gds={gds_of(name)}", "-rd", f"top={name}",
-           "-rd", f"lyp={lyp}", "-rd", f"out={tmp}", "-rd", f"width={max(200, int(width_um * PIXELS_PER_UM))}"]
-    p = subprocess.run(cmd, capture_output=True, text=True)
-    if p.returncode != 0 or not tmp.is_file():
-        raise SiloopError(f"{name}: KLayout could not render the layout: {(p.stderr or p.stdout).strip()[-200:]}")
-    os.replace(tmp, out)
+    with replacing(out, ".png") as tmp:
+        cmd = ["klayout", "-b", "-r", str(SCRIPT), "-rd", f"gds={gds_of(name)}", "-rd", f"top={name}",
+               "-rd", f"lyp={lyp}", "-rd", f"out={tmp}", "-rd", f"width={max(200, int(width_um * PIXELS_PER_UM))}"]
+        p = subprocess.run(cmd, capture_output=True, text=True)
+        if p.returncode != 0 or not tmp.stat().st_size:
+            raise SiloopError(f"{name}: KLayout could not render the layout: {(p.stderr or p.stdout).strip()[-200:]}")
     return out
 
 
@@ -42,8 +40,6 @@ def publish(png: Path) -> str | None:
     """Copy a small picture next to the datasheets; its path relative to docs/datasheets."""
     if png.stat().st_size >= MAX_BYTES:
         return None
-    DOCS_IMG.mkdir(parents=True, exist_ok=True)
-    tmp = DOCS_IMG / f".{png.name}.tmp"
-    shutil.copyfile(png, tmp)
-    os.replace(tmp, DOCS_IMG / png.name)
+    with replacing(DOCS_IMG / png.name) as tmp:
+        shutil.copyfile(png, tmp)
     return f"img/{png.name}"

@@ -47,9 +47,8 @@ def write_gds(lays: list[Layout], path: Path) -> Path:
 
 def save_library(lib: gdstk.Library, path: Path) -> Path:
     """Write ``lib`` to ``path`` atomically (temp file, then rename), with the fixed STAMP."""
+    from siloop.fsio import replacing
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp.gds")
-    lib.write_gds(str(tmp), timestamp=STAMP)
-    tmp.replace(path)
+    with replacing(path, ".gds") as tmp:
+        lib.write_gds(str(tmp), timestamp=STAMP)
     return path
