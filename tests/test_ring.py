@@ -24,12 +24,16 @@ def test_div7_every_start_state_reaches_the_pinned_loop():
     assert problems == []
     assert rec["loop"] == loop
     loop_states = {int(s, 2) for s in loop}
+    clocks = []
     for start in range(16):
         s, steps = start, 0
         while s not in loop_states:
             s = d.step(s)
             steps += 1
-        assert steps <= rec["longest_transient"]
+        clocks.append(steps)
+    # The greatest, not a bound: a figure one clock too long or too short fails here.
+    assert max(clocks) == rec["longest_transient"] == 5
+    assert clocks.index(max(clocks)) == int(rec["worst_start"], 2)
     # And from inside the loop the sequence is exactly the pinned one.
     s = 0
     for want in loop[1:] + loop[:1]:

@@ -31,6 +31,8 @@ from siloop.strike.qcrit import find_qcrit
 from siloop.strike.states import states
 from siloop.template import load_hardening
 
+import ringref
+
 FF = divider.DEFAULT_FF        # sl_dff_1
 TYP = corner("typ")
 JOBS = int(os.environ.get("SILOOP_JOBS", "0")) or None    # default: one per core
@@ -202,7 +204,7 @@ def test_div7_recovers_from_every_q_strike(tmp_path):
     rec = divider.run("typ", ff=FF, quiet=True, jobs=JOBS, report_dir=tmp_path)
     fresh = (tmp_path / "div7_typ.md").read_text()
     assert f"at phases {', '.join(f'{p:g}' for p in divider.PHASES)} of the period" in fresh
-    assert rec["bound"] == ring["longest_transient"]
+    assert rec["bound"] == ring["longest_transient"] == ringref.mode(ringref.single(7)).longest
     assert rec["loop"] == ring["loop"]
     s = rec["strikes"]
     assert len(s) == 4 * 2 * len(divider.PHASES)

@@ -106,7 +106,7 @@ The damage matrix (`docs/reports/damage.md`) holds every check's verdict on ever
 
 | command | does |
 |---|---|
-| `siloop ring --n 2..16,10/11` | state graphs of the self-starting dividers; writes `tests/cases/ring.json` |
+| `siloop ring --n 2..16,10/11` | state graphs of the self-starting dividers; writes `tests/cases/ring.json` (K, R, the loop, FB_CLK, each mode's longest transient and the start state that needs it, the MC switch's worst steps); tests/test_ring_transient.py holds every field of it, and of N = 2..24 and 2/3..20/21, to a count written from the paper alone (`tests/ringref.py`: every start state stepped until a state comes round again; it imports nothing of siloop), so a longest transient one clock too long or too short, or the least given for the greatest, fails; the shared case c-ring-transient is run through the command; four deliberate test bugs (`tests/cases/ring_faults/*.patch`, applied to a copy of src/siloop) must each be caught |
 | `siloop rules --kit $PDK_ROOT/ihp-sg13g2` | kit DRC deck values -> `rules/sg13g2.toml` (each with its rule name and source) |
 | `siloop template` | `docs/template.md`: the 5.04 um template and how each number derives from the rules |
 | `siloop build CELL\|all` | GDS + CDL/LEF/Verilog per cell in `build/cells/`, library views in `build/views/` (cached, parallel) |
