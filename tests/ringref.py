@@ -29,7 +29,8 @@ def r_n(n: int) -> int:
 
 @dataclass(frozen=True)
 class Paper:
-    """One divider as the paper draws it; `gate` is (tap, on) with on(mc) the AND's second input."""
+    """One divider as the paper draws it; NOR input `gate_tap`, if any, is ANDed with MC (or with
+    not-MC when `gate_not_mc`)."""
 
     k: int
     r: int
@@ -137,8 +138,9 @@ def _mode_fields(where: str, rec: dict, m: Mode, k: int) -> list[str]:
                    f"(transient {m.longest}; the least of {len(m.worst_starts)} start(s) that need it)")
     if not _rotation(list(rec.get("loop", [])), m.cycle):
         bad.append(f"{where}: loop {rec.get('loop')} is not the counted cycle {m.cycle}")
-    fb = "".join(s[0] for s in m.cycle)
-    if not _rotation(list(rec.get("fb_clk", "")), list(fb)) or not (str(rec.get("fb_clk", "")).startswith("1") and str(rec.get("fb_clk", "")).endswith("0")):
+    fb, got = "".join(s[0] for s in m.cycle), str(rec.get("fb_clk", ""))
+    # one period of Q[K-1], from the first 1 after the run of 0s
+    if not (_rotation(list(got), list(fb)) and got.startswith("1") and got.endswith("0")):
         bad.append(f"{where}: fb_clk {rec.get('fb_clk')} is not Q[{k - 1}] round the counted cycle ({fb})")
     return bad
 

@@ -98,6 +98,24 @@ def test_divider_matches_the_count(d):
     assert ringref.compare(d.key, rec) == []
 
 
+@pytest.mark.parametrize("key,garble", [
+    ("7", lambda r: r.pop("longest_transient")),
+    ("7", lambda r: r.update(longest_transient="5")),
+    ("7", lambda r: r.pop("worst_start")),
+    ("7", lambda r: r.update(loop=r["loop"][:-1])),
+    ("7", lambda r: r.update(fb_clk=r["fb_clk"][1:] + r["fb_clk"][0])),
+    ("10/11", lambda r: r["mc"].pop("1")),
+    ("10/11", lambda r: r.pop("switch")),
+    ("10/11", lambda r: r.update(K=None)),
+], ids=["no-longest", "longest-as-text", "no-worst-start", "short-loop", "fb-rotated", "no-mc1",
+        "no-switch", "no-K"])
+def test_garbled_record_is_named(key, garble):
+    """A record with a field removed or garbled is never judged equal to the count."""
+    rec = json.loads((CASES / "ring.json").read_text())[key]
+    garble(rec)
+    assert ringref.compare(key, rec)
+
+
 def test_worst_start_needs_exactly_the_longest_transient():
     """Stepped by the product's own definition, the written worst start reaches the loop in exactly
     the written number of clocks, and no start needs more: the figure is held from both sides."""
