@@ -57,6 +57,11 @@ def dual(n: int) -> Paper:
     return Paper(k=k_n(n + 1), r=max(r_n(n), r_n(n + 1)), gate_tap=r_n(n) - 1, gate_not_mc=True)
 
 
+def paper(key: str) -> Paper:
+    """The divider of a ring.json key: '7' or '10/11'."""
+    return dual(int(key.split("/")[0])) if "/" in key else single(int(key))
+
+
 def text(q: tuple[int, ...]) -> str:
     """Q[K-1]..Q[0], as ring.json writes a state."""
     return "".join(str(b) for b in reversed(q))
@@ -147,12 +152,7 @@ def _mode_fields(where: str, rec: dict, m: Mode, k: int) -> list[str]:
 
 def compare(key: str, rec: dict) -> list[str]:
     """Every field of ring.json's record `key` ('7', '10/11') that differs from this count."""
-    if "/" in key:
-        n = int(key.split("/")[0])
-        p = dual(n)
-    else:
-        n = int(key)
-        p = single(n)
+    p, n = paper(key), int(key.split("/")[0])
     bad = []
     if (rec.get("K"), rec.get("R")) != (p.k, p.r):
         bad.append(f"N={key}: K, R = {rec.get('K')}, {rec.get('R')}; the paper gives {p.k}, {p.r}")

@@ -54,15 +54,14 @@ def test_reference_count_gives_the_shared_case(shared_case):
     """The independent count itself gives the case's known answers (so it can judge the product)."""
     want = json.loads((shared_case("c-ring-transient") / "expected.json").read_text())
     for key, lt in want["longest_transient"].items():
+        p = ringref.paper(key)
         if "/" in key:
-            p = ringref.dual(int(key.split("/")[0]))
             got = {f"MC={mc}": ringref.mode(p, mc).longest for mc in (0, 1)}
         else:
-            p = ringref.single(int(key))
             got = ringref.mode(p).longest
         assert got == lt, key
     for key, (k, r) in want["K_R"].items():
-        p = ringref.dual(int(key.split("/")[0])) if "/" in key else ringref.single(int(key))
+        p = ringref.paper(key)
         assert (p.k, p.r) == (k, r), key
 
 
@@ -119,7 +118,7 @@ def test_garbled_record_is_named(key, garble):
 def test_worst_start_needs_exactly_the_longest_transient():
     """Stepped by the product's own definition, the written worst start reaches the loop in exactly
     the written number of clocks, and no start needs more: the figure is held from both sides."""
-    for d in parse_n("2..16,3/4,4/5,5/6,6/7,10/11"):
+    for d in parse_n(COMMITTED_SPEC):
         rec, _ = check(d)
         modes = rec["mc"] if d.dual else {"0": rec}
         for mc, m in modes.items():
