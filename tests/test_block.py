@@ -117,15 +117,12 @@ def test_pin_access_sees_a_foreign_metal2_over_a_pin():
 
 
 @pytest.mark.slow
-def test_shuttle_signs_off(tmp_path):
-    """The whole `siloop shuttle` (a few minutes): DRC clean with density, LVS match, periods; and
-    the committed docs/reports/shuttle.md is this run's report line for line, byte for byte (the
-    flow is deterministic: OR_SEED fixed; the same text on 2 and 4 cores), but its stamp line."""
-    from siloop.block import flow
-    lib_dir = REPO / "lib"
-    if not (lib_dir / "siloop_typ.lib").is_file():
-        pytest.fail("lib/siloop_typ.lib missing: the shuttle needs our Liberty (`siloop lib`)")
-    res = flow.run(tmp_path / "shuttle", lib_dir, cores=2, say=lambda *_: None)
+def test_shuttle_signs_off(shuttle_run):
+    """The whole `siloop shuttle` (a few minutes): DRC clean with density, LVS match, periods, the
+    block's timing verdict; and the committed docs/reports/shuttle.md is this run's report line for
+    line, byte for byte (the flow is deterministic: OR_SEED fixed; the same text on 2 and 4 cores),
+    but its stamp line."""
+    res = shuttle_run
     from siloop.cells import catalogue
     placed = sorted(set(res.routed.cells) & set(catalogue()))
     gate("catalogue cells in the routed shuttle block (contract 5)", met=len(placed) == len(catalogue()),
@@ -137,15 +134,17 @@ def test_shuttle_signs_off(tmp_path):
     ffs = sum(res.routed.cells.get(n, 0) for n in catalogue_storage())      # from the routed netlist
     assert ffs > 0 and res.hardening.sites == ffs, (res.hardening.sites, ffs)  # each one's pairs measured
     assert res.idle_low and all(c.ok for c in res.checks), res.checks
-    assert {t.corner for t in res.timing} >= {"typ", "slow"}
+    assert [t.corner.key for t in res.timing] == ["typ", "slow", "fast"] and res.timing_ok, res.timing
+    assert res.ok
     from siloop.block import report
     fresh = report.render(res)
     write_atomic(BUILD / "reports" / "shuttle.md", fresh)     # `siloop publish` copies it
     committed = reportstamp.read((REPO / "docs" / "reports" / "shuttle.md").read_text(), "docs/reports/shuttle.md")
     assert committed.recorded == committed.now, "docs/reports/shuttle.md was edited after `siloop shuttle` wrote it"
     diff = differences(committed.body, reportstamp.read(fresh).body)
-    stale = re.sub(r"(?m)^(\| typ \| [\d.]+ ns \| )(\d+\.\d+)", lambda m: f"{m[1]}{float(m[2]) + 0.001:.3f}",
-                   committed.body)      # a planted case: the typ slack one unit of its last digit off
+    stale = re.sub(r"(?m)^(\| fast \|(?: [^|]+ \|){3} [\d.]+ ns \| )(\d+\.\d+)",
+                   lambda m: f"{m[1]}{float(m[2]) + 0.001:.3f}",
+                   committed.body)      # a planted case: the fast hold slack one unit of its last digit off
     assert stale != committed.body and differences(stale, reportstamp.read(fresh).body)
     assert not diff, ("docs/reports/shuttle.md is not what this run gives (`siloop shuttle`, or `siloop "
                       "publish` after the tests):\n" + "\n".join(diff))

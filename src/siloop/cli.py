@@ -248,8 +248,10 @@ def build_parser() -> argparse.ArgumentParser:
         description="Generate the divider bank from siloop.ring and our cells, run ORFS with our "
                     "own platform (floorplan, PDN, place, CTS, route), the kit filler, the kit DRC "
                     "with density and antenna, the kit LVS (deep), an Icarus simulation of the "
-                    "routed netlist and OpenSTA at typ/slow; write docs/reports/shuttle.md. Exits "
-                    "non-zero unless DRC is clean, LVS matches and every divider shows its period.")
+                    "routed netlist and, at typ, slow and fast, OpenRCX with that corner's kit rules and "
+                    "OpenSTA with its Liberty; write docs/reports/shuttle.md. Exits non-zero unless DRC "
+                    "is clean, LVS matches, every divider shows its period, setup is met at slow, hold "
+                    "at fast, and no corner has a max_transition or max_capacitance violation.")
     sh.add_argument("--lib-dir", default="lib", help="folder with siloop_{typ,slow,fast}.lib (default: %(default)s)")
     sh.add_argument("--run-dir", default="build/shuttle", help="work folder (default: %(default)s)")
     sh.add_argument("--cores", type=int, default=3, help="threads for the flow and DRC (default: %(default)s)")

@@ -3,7 +3,8 @@
 Steps (each one's numbers go into docs/reports/shuttle.md as measured, nothing typed):
 prepare (netlist, platform) -> Yosys check with our Liberty -> ORFS (floorplan, PDN, place, CTS,
 route) -> kit filler -> kit DRC (density, antenna) -> kit LVS (deep) -> our hardening deck on the
-filled block -> Icarus gate-level sim of the routed netlist -> OpenSTA at typ and slow.
+filled block -> Icarus gate-level sim of the routed netlist -> OpenRCX and OpenSTA at each corner
+of corners.CORNERS (its own Liberty and RC rules; setup judged at slow, hold at fast).
 """
 
 from __future__ import annotations
@@ -12,7 +13,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cdl, orfs, prepare, signoff, sim, sta, synth
+from . import cdl, corners, orfs, prepare, rcx, signoff, sim, sta, synth
 from ..build import VIEWS_DIR
 
 
@@ -34,7 +35,14 @@ class Result:
     def ok(self) -> bool:
         return (self.drc is not None and self.drc.clean and self.lvs is not None and self.lvs.matched
                 and self.hardening is not None and self.hardening.clean
-                and bool(self.checks) and all(c.ok for c in self.checks) and self.idle_low)
+                and bool(self.checks) and all(c.ok for c in self.checks) and self.idle_low
+                and self.timing_ok)
+
+    @property
+    def timing_ok(self) -> bool:
+        """Every corner timed, none with a design-rule violation, each judged check met."""
+        timed = [t.corner.key for t in self.timing]
+        return timed == [c.key for c in corners.CORNERS] and all(t.ok for t in self.timing)
 
 
 def run(run_dir: Path, lib_dir: Path, cores: int = 3, say=print) -> Result:
@@ -64,9 +72,8 @@ def run(run_dir: Path, lib_dir: Path, cores: int = 3, say=print) -> Result:
     tb = sim.testbench(inputs.full, inputs.block)
     out = step("sim", lambda: sim.run(r.file("6_final.v"), VIEWS_DIR / "siloop.v", tb, run_dir / "sim"))
     res.checks, res.idle_low = sim.judge(out)
-    for corner in ("typ", "slow"):
-        if corner in inputs.libs:
-            res.timing.append(step(f"sta {corner}", lambda c=corner: sta.run(
-                inputs.libs[c], c, r.file("6_final.v"), r.file("6_final.spef"), r.file("6_final.sdc"),
-                run_dir / "sta")))
+    for c in corners.CORNERS:
+        spef = step(f"rcx {c.key}", lambda c=c: rcx.extract(r.file("6_final.odb"), c, run_dir / "rcx"))
+        res.timing.append(step(f"sta {c.key}", lambda c=c, spef=spef: sta.run(
+            inputs.libs[c.key], c, r.file("6_final.v"), spef, r.file("6_final.sdc"), run_dir / "sta")))
     return res

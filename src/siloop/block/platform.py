@@ -14,6 +14,7 @@ import re
 from pathlib import Path
 
 from ..errors import SiloopError
+from .corners import NOMINAL
 
 FILL = ("sl_fill_1", "sl_fill_2", "sl_fill_4")
 DONT_USE = ("sl_decap_4",)      # fill only (decap under routing broke M1.b on the kit)
@@ -60,8 +61,8 @@ export TECH_LEF = {tech_lef()}
 export SC_LEF = {lef}
 export LIB_FILES = {libs['typ']}
 export TYP_LIB_FILES = {libs['typ']}
-export SLOW_LIB_FILES = {libs.get('slow', libs['typ'])}
-export FAST_LIB_FILES = {libs.get('fast', libs['typ'])}
+export SLOW_LIB_FILES = {libs['slow']}
+export FAST_LIB_FILES = {libs['fast']}
 export GDS_FILES = {gds}
 export DONT_USE_CELLS = {' '.join(dont_use)}
 export FILL_CELLS = {' '.join(FILL)}
@@ -86,7 +87,7 @@ export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/siloop.lyt
 export PWR_NETS_VOLTAGES = VDD 1.2
 export GND_NETS_VOLTAGES = VSS 0.0
 export IR_DROP_LAYER = Metal1
-export RCX_RULES = {os.environ.get('FLOW_HOME', '')}/platforms/ihp-sg13g2/rcx_patterns.rules
+export RCX_RULES = {NOMINAL.rules_path()}
 export KIT_ROOT = {k}
 """
 

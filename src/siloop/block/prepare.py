@@ -14,10 +14,9 @@ from pathlib import Path
 from ..cells import catalogue
 from ..errors import SiloopError
 from ..fsio import write_atomic
-from . import netlist, platform, verilog
+from . import corners, netlist, platform, verilog
 
 REPO = Path(__file__).resolve().parents[3]
-CORNERS = ("typ", "slow", "fast")
 
 
 @dataclass
@@ -34,9 +33,15 @@ def liberty_cells(lib: Path) -> set[str]:
 
 
 def find_libs(lib_dir: Path) -> dict[str, Path]:
-    libs = {c: lib_dir / f"siloop_{c}.lib" for c in CORNERS if (lib_dir / f"siloop_{c}.lib").is_file()}
-    if "typ" not in libs:
-        raise SiloopError(f"no siloop_typ.lib in {lib_dir}: run `siloop lib` first (or give --lib-dir)")
+    """siloop_<corner>.lib of every timing corner, each checked to be that corner's Liberty."""
+    libs = {}
+    for c in corners.CORNERS:
+        lib = lib_dir / f"siloop_{c.key}.lib"
+        if not lib.is_file():
+            raise SiloopError(f"no siloop_{c.key}.lib in {lib_dir}: the block is timed at every corner "
+                              "(run `siloop lib` first, or give --lib-dir)")
+        corners.check_liberty(c, lib)
+        libs[c.key] = lib
     return libs
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from ..fsio import write_atomic
 from ..reportstamp import stamp
+from .corners import library_name
 from .flow import Result
 from .prepare import REPO
 
@@ -18,11 +19,6 @@ def _f(v, fmt="{:.3f}"):
     return "—" if v is None else fmt.format(v)
 
 
-def lib_name(lib: Path) -> str:
-    m = re.search(r"library\s*\(\s*\"?([\w.]+)", lib.read_text()[:2000])
-    return m[1] if m else lib.name
-
-
 def density_table(drc_dir: Path) -> list[tuple[str, str, str]]:
     """(layer, density, limits) from the kit density deck's log of this run."""
     rows = []
@@ -30,6 +26,19 @@ def density_table(drc_dir: Path) -> list[tuple[str, str, str]]:
         for m in re.finditer(r"(\w+)\s+Density % =\s*([\d.]+%)\s*\[([^\]]*)\]", log.read_text()):
             rows.append((m[1], m[2], m[3]))
     return rows
+
+
+def derates(res: Result) -> str:
+    """The set_timing_derate lines of the SDC the flow wrote, as written."""
+    sdc = res.routed.file("6_final.sdc")
+    lines = [ln.strip() for ln in sdc.read_text().splitlines() if ln.strip().startswith("set_timing_derate")]
+    return ", ".join(f"`{ln}`" for ln in lines) if lines else "**no set_timing_derate**"
+
+
+def verdict(t) -> str:
+    if not t.corner.judged:
+        return ""
+    return " (met)" if t.ok else " (**FAILED**)"
 
 
 def render(res: Result) -> str:
@@ -46,7 +55,7 @@ def render(res: Result) -> str:
               "`always @(posedge clk) q <= d` from a random start, a bus driver as `assign Z = E ? A : 1'bz`), "
               "everything else is the routed netlist of our cells. Without the flip-flop there is no "
               "register path, so fmax is left open.", ""]
-    libs = ", ".join(f"{c}: `{lib_name(p)}`" for c, p in i.libs.items())
+    libs = ", ".join(f"{c}: `{library_name(p)}`" for c, p in i.libs.items())
     L += ["## Block", "", f"Liberty used: {libs}."]
     L += [f"- {n}" for n in i.block.notes]
     L += ["", "| quantity | value |", "|---|---|",
@@ -78,11 +87,20 @@ def render(res: Result) -> str:
           for c in res.checks]
     L += ["", f"Idle code (SEL = {len(res.checks) and res.checks[-1].sel + 1}) holds the bus low: "
           f"{'yes' if res.idle_low else 'NO'}.", "",
-          "## Timing (OpenSTA, routed parasitics from 6_final.spef)", "",
-          "| corner | clock | worst reg-to-reg slack | fmax | worst input-to-output delay |",
-          "|---|---|---|---|---|"]
-    L += [f"| {t.corner} | {t.period:.2f} ns | {_f(t.reg2reg_slack, '{:.3f} ns')} | {_f(t.fmax_mhz, '{:.0f} MHz')} | "
-          f"{_f(t.comb_delay)} ns |" for t in res.timing]
+          "## Timing (OpenSTA on the routed netlist, one OpenRCX extraction per corner)", "",
+          f"Constraints: the flow's 6_final.sdc (from `blocks/divbank/constraint.sdc`), clock period "
+          f"{', '.join(sorted({f'{t.period:.2f} ns' for t in res.timing}))} as OpenSTA read it; derates {derates(res)}. "
+          "Each corner reads its own Liberty and a SPEF extracted from 6_final.odb with its own kit "
+          "OpenRCX rules (`libs.tech/librelane/openrcx/`). Slacks are the worst over all paths; "
+          "design-rule violations are OpenSTA's counts against each cell's Liberty max_transition and "
+          "max_capacitance. The judged check decides the run.", "",
+          "| corner | Liberty | OpenRCX rules | judged | worst setup slack | worst hold slack | "
+          "reg-to-reg setup slack | fmax | worst input-to-output delay | slew / cap violations |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    L += [f"| {t.corner.key} | `{library_name(i.libs[t.corner.key])}` | `{t.corner.rcx_rules}` | "
+          f"{t.corner.judged or '—'}{verdict(t)} | {_f(t.setup_slack, '{:.3f} ns')} | {_f(t.hold_slack, '{:.3f} ns')} | "
+          f"{_f(t.reg2reg_slack, '{:.3f} ns')} | {_f(t.fmax_mhz, '{:.0f} MHz')} | {_f(t.comb_delay, '{:.3f} ns')} | "
+          f"{t.slew_violations} / {t.cap_violations} |" for t in res.timing]
     return stamp("\n".join(L) + "\n", command(res))
 
 

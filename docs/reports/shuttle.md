@@ -54,11 +54,14 @@ Global densities the kit deck measured over the die (prBoundary); the rows alone
 
 Idle code (SEL = 7) holds the bus low: yes.
 
-## Timing (OpenSTA, routed parasitics from 6_final.spef)
+## Timing (OpenSTA on the routed netlist, one OpenRCX extraction per corner)
 
-| corner | clock | worst reg-to-reg slack | fmax | worst input-to-output delay |
-|---|---|---|---|---|
-| typ | 4.00 ns | 3.363 ns | 1569 MHz | 0.455 ns |
-| slow | 4.00 ns | 3.020 ns | 1020 MHz | 0.716 ns |
+Constraints: the flow's 6_final.sdc (from `blocks/divbank/constraint.sdc`), clock period 4.00 ns as OpenSTA read it; derates `set_timing_derate -early 0.9500`, `set_timing_derate -late 1.0500`. Each corner reads its own Liberty and a SPEF extracted from 6_final.odb with its own kit OpenRCX rules (`libs.tech/librelane/openrcx/`). Slacks are the worst over all paths; design-rule violations are OpenSTA's counts against each cell's Liberty max_transition and max_capacitance. The judged check decides the run.
 
-Made by `siloop shuttle` on 2026-12-18 (tree of bd1d917 with changes); inputs -, sha256 c76e7d4cffba7819.
+| corner | Liberty | OpenRCX rules | judged | worst setup slack | worst hold slack | reg-to-reg setup slack | fmax | worst input-to-output delay | slew / cap violations |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | `siloop_typ_1p20V_25C` | `IHP_rcx_patterns.rules` | — | 1.873 ns | 0.079 ns | 3.333 ns | 1499 MHz | 0.478 ns | 0 / 0 |
+| slow | `siloop_slow_1p08V_125C` | `ihp-sg13g2.max.magic.rules` | setup (met) | 1.526 ns | 0.176 ns | 2.893 ns | 904 MHz | 0.824 ns | 0 / 0 |
+| fast | `siloop_fast_1p32V_m40C` | `ihp-sg13g2.min.magic.rules` | hold (met) | 2.021 ns | 0.041 ns | 3.535 ns | 2151 MHz | 0.329 ns | 0 / 0 |
+
+Made by `siloop shuttle` on 2026-12-19 (tree of 127ca90 with changes); inputs -, sha256 cdce8e6ee12d116e.
