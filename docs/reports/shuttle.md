@@ -64,4 +64,4 @@ Constraints: the flow's 6_final.sdc (from `blocks/divbank/constraint.sdc`), cloc
 | slow | `siloop_slow_1p08V_125C` | `ihp-sg13g2.max.magic.rules` | setup (met) | 1.526 ns | 0.176 ns | 2.893 ns | 904 MHz | 0.824 ns | 0 / 0 |
 | fast | `siloop_fast_1p32V_m40C` | `ihp-sg13g2.min.magic.rules` | hold (met) | 2.021 ns | 0.041 ns | 3.535 ns | 2151 MHz | 0.329 ns | 0 / 0 |
 
-Made by `siloop shuttle` on 2026-12-19 (tree of 127ca90 with changes); inputs -, sha256 cdce8e6ee12d116e.
+Made by `siloop shuttle` on 2026-12-19 (tree of 4042144); inputs -, sha256 cdce8e6ee12d116e.
