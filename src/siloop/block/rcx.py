@@ -13,7 +13,7 @@ from pathlib import Path
 from ..errors import SiloopError
 from ..fsio import write_atomic
 from ..kit import run_tool
-from .corners import CORNERS, Corner
+from .corners import Corner
 
 SCRIPT = """read_db {odb}
 define_process_corner -ext_model_index 0 X
@@ -37,6 +37,3 @@ def extract(odb: Path, corner: Corner, work: Path) -> Path:
     tmp.replace(spef)
     return spef
 
-
-def extract_all(odb: Path, work: Path) -> dict[str, Path]:
-    return {c.key: extract(odb, c, work) for c in CORNERS}
