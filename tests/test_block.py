@@ -10,6 +10,7 @@ import pytest
 from siloop import reportstamp
 from siloop.block import netlist, prepare, sim, verilog
 from siloop.build import BUILD
+from siloop.cells import catalogue
 from siloop.fsio import write_atomic
 from siloop.layout.geom import Rect, Shapes
 from siloop.reportcmp import differences
@@ -20,27 +21,43 @@ from siloop.verify.pinaccess import access_points
 REPO = Path(__file__).resolve().parents[1]
 ALL = {"sl_dff_1", "sl_inv_1", "sl_nor2_1", "sl_nor3_1", "sl_nor4_1", "sl_and2_1", "sl_ebuf_2",
        "sl_tiehi", "sl_tielo", "sl_mux4_1"}
+EVERY = set(catalogue())
+
+# each cell's function, by its name without the drive suffix (written here, not read from the
+# catalogue, so that the netlist is judged by what the cell names promise)
+FN = {"sl_inv": lambda p: 1 - p["A"], "sl_buf": lambda p: p["A"],
+      "sl_nor2": lambda p: 1 - (p["A"] | p["B"]),
+      "sl_nor3": lambda p: 1 - (p["A"] | p["B"] | p["C"]),
+      "sl_nor4": lambda p: 1 - (p["A"] | p["B"] | p["C"] | p["D"]),
+      "sl_and2": lambda p: p["A"] & p["B"],
+      "sl_tiehi": lambda p: 1, "sl_tielo": lambda p: 0,
+      "sl_mux2": lambda p: p["A1"] if p["S"] else p["A0"],
+      "sl_mux4": lambda p: p[f"A{p['S0'] + 2 * p['S1']}"]}
+TRISTATE = {"sl_ebuf": lambda a: a, "sl_einv": lambda a: 1 - a}
+
+
+def _base(cell):
+    return re.sub(r"_\d+$", "", cell)
 
 
 def _simulate_comb(block, values):
     """Evaluate the combinational cells of `block` for the given net values (dict, updated)."""
-    fn = {"sl_inv_1": lambda p: 1 - p["A"],
-          "sl_nor2_1": lambda p: 1 - (p["A"] | p["B"]),
-          "sl_nor3_1": lambda p: 1 - (p["A"] | p["B"] | p["C"]),
-          "sl_nor4_1": lambda p: 1 - (p["A"] | p["B"] | p["C"] | p["D"]),
-          "sl_and2_1": lambda p: p["A"] & p["B"],
-          "sl_tiehi": lambda p: 1, "sl_tielo": lambda p: 0,
-          "sl_mux4_1": lambda p: p[f"A{p['S0'] + 2 * p['S1']}"]}
     for _ in range(len(block.insts)):
         for i in block.insts:
-            if i.cell in fn:
+            if _base(i.cell) in FN:
                 ins = {k: values.get(n) for k, n in i.pins.items() if k not in i.outputs}
                 if None not in ins.values():
-                    values[i.pins[i.outputs[0]]] = fn[i.cell](ins)
+                    values[i.pins[i.outputs[0]]] = FN[_base(i.cell)](ins)
     return values
 
 
-@pytest.mark.parametrize("usable", [ALL, ALL - {"sl_mux4_1", "sl_and2_1", "sl_nor4_1"}])
+def _bus_value(block, values):
+    """The bus as the enabled drivers set it; None if none or more than one is enabled."""
+    on = [i for i in block.insts if i.pins.get("Z") == "bus" and values[i.pins["E"]] == 1]
+    return TRISTATE[_base(on[0].cell)](values[on[0].pins["A"]]) if len(on) == 1 else None
+
+
+@pytest.mark.parametrize("usable", [EVERY, ALL, ALL - {"sl_mux4_1", "sl_and2_1", "sl_nor4_1"}])
 def test_each_divider_steps_as_ring_defines_it(usable):
     b = netlist.divbank(usable)
     for d in parse_n(netlist.BANK):
@@ -51,21 +68,110 @@ def test_each_divider_steps_as_ring_defines_it(usable):
                 v["mc"] = mc
                 v = _simulate_comb(b, v)
                 assert v[f"{p}_fb"] == d.feedback(state, mc), (d.key, state, mc)
-        ffs = [i for i in b.insts if i.cell == "sl_dff_1" and i.name.startswith(p + "_ff")]
-        assert len(ffs) == d.k
+        ffs = [i for i in b.insts if i.cell.startswith("sl_dff_") and i.name.startswith(p + "_ff")]
+        assert len(ffs) == d.k and len({i.cell for i in ffs}) == 1
 
 
-@pytest.mark.parametrize("usable", [ALL, ALL - {"sl_mux4_1", "sl_and2_1"}])
+@pytest.mark.parametrize("usable", [EVERY, ALL, ALL - {"sl_mux4_1", "sl_and2_1"}])
 def test_exactly_one_bus_driver_enabled_per_code(usable):
+    """Each SEL code enables its own driver only, and the bus carries that divider's FB_CLK
+    (Q[K-1]) in its own sense, through a buffer or an inverter pair; the last code drives 0."""
     b = netlist.divbank(usable)
-    drivers = [i for i in b.insts if i.cell.startswith("sl_ebuf")]
-    assert len(drivers) == len(parse_n(netlist.BANK)) + 1
+    divs = parse_n(netlist.BANK)
+    drivers = [i for i in b.insts if i.pins.get("Z") == "bus"]
+    assert len(drivers) == len(divs) + 1
     for code in range(8):
-        v = _simulate_comb(b, {f"sel[{j}]": (code >> j) & 1 for j in range(3)})
-        on = [i for i in drivers if v[i.pins["E"]] == 1]
-        assert len(on) == 1 and on[0].name == f"bus_drv{code}"
-    idle = _simulate_comb(b, {f"sel[{j}]": 1 for j in range(3)})
-    assert idle[drivers[-1].pins["A"]] == 0
+        for q in (0, 1):
+            v = {f"sel[{j}]": (code >> j) & 1 for j in range(3)}
+            v.update({f"{netlist.net_name(d)}_q{d.k - 1}": q for d in divs})
+            v = _simulate_comb(b, v)
+            on = [i for i in drivers if v[i.pins["E"]] == 1]
+            assert len(on) == 1 and on[0].name == f"bus_drv{code}"
+            assert _bus_value(b, v) == (q if code < len(divs) else 0), (code, q)
+
+
+def test_bank_instantiates_every_catalogue_cell():
+    """From the whole catalogue the bank places every cell but the fill cells, which are the
+    flow's filler (all of them); a cell of a function the bank has no role for is not placed."""
+    from siloop.block import platform
+    fill = {n for n, s in catalogue().items() if s.kind == "fill"}
+    assert fill and netlist.divbank(EVERY).cells_used() == EVERY - fill
+    assert set(platform.fill_cells(EVERY)) == fill
+    assert netlist.divbank(ALL).cells_used() == ALL          # a usable subset: only its cells
+
+
+def test_bank_takes_a_new_drive_variant(monkeypatch):
+    """A catalogue with one more variant of a function the bank uses (an inverter of drive 8, a
+    flip-flop of drive 4) places it; one of a new function (a NAND2) is not placed, and the
+    coverage check of a routed netlist without it names it."""
+    import dataclasses
+    import siloop.cells
+    from siloop.block import coverage
+    cat = dict(catalogue())
+    cat["sl_inv_8"] = dataclasses.replace(cat["sl_inv_4"], name="sl_inv_8")
+    cat["sl_dff_4"] = dataclasses.replace(cat["sl_dff_2"], name="sl_dff_4")
+    cat["sl_nand2_1"] = dataclasses.replace(cat["sl_nor2_1"], name="sl_nand2_1", function={"Y": "~(A & B)"})
+    monkeypatch.setattr(siloop.cells, "catalogue", lambda: cat)
+    b = netlist.divbank(set(cat))
+    used = b.cells_used()
+    assert {"sl_inv_8", "sl_dff_4"} <= used and "sl_nand2_1" not in used
+    v = verilog.write(b)
+    cov = coverage.check(v, _def_of(b, ["sl_fill_1", "sl_fill_2", "sl_fill_4"]), cat)
+    assert list(cov.missing) == ["sl_nand2_1"] and not cov.complete
+
+
+def _def_of(block, fills):
+    """A DEF COMPONENTS section of the block's instances and one of each filler."""
+    comps = [f"- {i.name} {i.cell} + PLACED ( 0 0 ) N ;" for i in block.insts]
+    comps += [f"- FILLER_{k} {c} + PLACED ( 0 0 ) N ;" for k, c in enumerate(fills)]
+    return f"DESIGN divbank ;\nCOMPONENTS {len(comps)} ;\n" + "\n".join(comps) + "\nEND COMPONENTS\nEND DESIGN\n"
+
+
+def test_coverage_names_each_missing_cell():
+    """One catalogue cell at a time taken out of a routed netlist and DEF that hold them all:
+    the check names that cell and only it, in the file it is missing from; a netlist that
+    cannot be read fails."""
+    from siloop.block import coverage
+    from siloop.errors import SiloopError
+    b = netlist.divbank(EVERY)
+    fills = sorted(n for n, s in catalogue().items() if s.kind == "fill")
+    v, d = verilog.write(b), _def_of(b, fills)
+    assert coverage.check(v, d, catalogue()).complete
+    for cell, spec in catalogue().items():
+        signal = bool(spec.inputs or spec.outputs)
+        d_cut = "".join(ln for ln in d.splitlines(True) if f" {cell} +" not in ln)
+        d_cut = re.sub(r"COMPONENTS \d+", f"COMPONENTS {d_cut.count(' + PLACED')}", d_cut)
+        cov = coverage.check(v, d_cut, catalogue())
+        assert cov.missing == {cell: "not in 6_final.def"}, (cell, cov.missing)
+        if signal:
+            v_cut = "".join(ln for ln in v.splitlines(True) if not ln.strip().startswith(cell + " "))
+            cov = coverage.check(v_cut, d, catalogue())
+            assert cov.missing == {cell: "not in 6_final.v"}, (cell, cov.missing)
+    for bad_v, bad_d in [(v.replace("endmodule", ""), d), ("", d), (v.replace(");\n  sl_", ")\n  sl_", 1), d),
+                         (v.replace("  wire ", "  garbage ", 1), d),
+                         (v, d.replace("END COMPONENTS", "")), (v, re.sub(r"COMPONENTS \d+", "COMPONENTS 1", d)),
+                         (v, "")]:
+        with pytest.raises(SiloopError):
+            coverage.check(bad_v, bad_d, catalogue())
+
+
+def test_shuttle_verdict_needs_every_cell():
+    """The run's verdict (what `siloop shuttle` exits on) fails when one cell is missing from the
+    routed files, or when they were not read, all its other terms passing."""
+    from types import SimpleNamespace as NS
+    from siloop.block import corners, coverage
+    from siloop.block.flow import Result
+    b = netlist.divbank(EVERY)
+    fills = sorted(n for n, s in catalogue().items() if s.kind == "fill")
+    v, d = verilog.write(b), _def_of(b, fills)
+    res = Result(inputs=None, drc=NS(clean=True), lvs=NS(matched=True), hardening=NS(clean=True),
+                 checks=[NS(ok=True)], idle_low=True, timing=[NS(corner=c, ok=True) for c in corners.CORNERS])
+    res.coverage = coverage.check(v, d, catalogue())
+    assert res.ok
+    res.coverage = coverage.check(v, d.replace(" sl_fill_2 +", " sl_fill_1 +"), catalogue())
+    assert list(res.coverage.missing) == ["sl_fill_2"] and not res.ok
+    res.coverage = None
+    assert not res.ok
 
 
 def test_cut_missing_turns_cut_nets_into_ports():
@@ -116,6 +222,25 @@ def test_pin_access_sees_a_foreign_metal2_over_a_pin():
     assert access_points(Lay, "A")
 
 
+def _every_cell_routed(res):
+    """Every catalogue cell in the routed block, read here from 6_final.v (the instances) and
+    6_final.def (the components, fill and decap cells included), beside the catalogue; the
+    run's own coverage says the same, and names each cell taken out of a copy of the files."""
+    from siloop.block import coverage
+    v = res.routed.file("6_final.v").read_text()
+    d = res.routed.file("6_final.def").read_text()
+    in_v = set(re.findall(r"^\s*(sl_\w+)\s+\S+\s*\(", v, re.M))
+    in_d = set(re.findall(r"^\s*-\s+\S+\s+(sl_\w+)", d.split("COMPONENTS", 1)[1].split("END COMPONENTS")[0], re.M))
+    physical = {n for n, s in catalogue().items() if not (s.inputs or s.outputs)}
+    missing = sorted(n for n in catalogue() if n not in in_d or (n not in physical and n not in in_v))
+    gate("catalogue cells in the routed shuttle block (contract 5)", met=not missing,
+         measured=f"{len(catalogue()) - len(missing)} of {len(catalogue())}; missing: {', '.join(missing) or 'none'}", rel=0)
+    assert sorted(res.coverage.missing) == missing and res.coverage.complete == (not missing)
+    for cell in sorted(set(catalogue()) - physical):
+        cut = re.sub(rf"^\s*{cell}\s+\S+\s*\(.*?\);\n", "", v, flags=re.M | re.S)   # each instance statement
+        assert cut != v and list(coverage.check(cut, d, catalogue()).missing) == [cell]
+
+
 @pytest.mark.slow
 def test_shuttle_signs_off(shuttle_run):
     """The whole `siloop shuttle` (a few minutes): DRC clean with density, LVS match, periods, the
@@ -123,10 +248,7 @@ def test_shuttle_signs_off(shuttle_run):
     line, byte for byte (the flow is deterministic: OR_SEED fixed; the same text on 2 and 4 cores),
     but its stamp line."""
     res = shuttle_run
-    from siloop.cells import catalogue
-    placed = sorted(set(res.routed.cells) & set(catalogue()))
-    gate("catalogue cells in the routed shuttle block (contract 5)", met=len(placed) == len(catalogue()),
-         measured=f"{len(placed)} of {len(catalogue())}", rel=0)
+    _every_cell_routed(res)
     assert res.drc.clean, res.drc.counts
     assert res.lvs.matched, res.lvs.reason
     assert res.hardening.clean, res.hardening.counts

@@ -218,13 +218,16 @@ def test_derates_scale_cell_and_net_delays(spec, run, timed, sense, tmp_path):
     bare.write_text("".join(ln for ln in sdc.read_text().splitlines(True) if not ln.startswith("set_timing_derate")))
     assert bare.read_text() != sdc.read_text()
     pins, _ = liberty_pins(reads["read_liberty"].read_text())
-    cmd = (f"report_checks -path_delay {sense} -from [all_registers -clock_pins] -to [all_registers -data_pins] "
-           f"-format full_clock_expanded -fields {{input_pin}} -digits {DIGITS}")
-    with_d = _path_lines(_sta(_header(reads["read_liberty"], results / "6_final.v", reads["read_spef"], sdc) + cmd,
-                              tmp_path, "with"))
+    fmt = f"-format full_clock_expanded -fields {{input_pin}} -digits {DIGITS}"
+    cmd = f"report_checks -path_delay {sense} -from [all_registers -clock_pins] -to [all_registers -data_pins] {fmt}"
+    report = _sta(_header(reads["read_liberty"], results / "6_final.v", reads["read_spef"], sdc) + cmd, tmp_path, "with")
+    with_d = _path_lines(report)
+    # the same path without the derates (two paths near a tie may change places under them)
+    start, end = (re.search(rf"^{k}: (\S+)", report, re.M)[1] for k in ("Startpoint", "Endpoint"))
+    cmd = (f"report_checks -path_delay {sense} -from [get_pins {start}/CLK] -to [get_pins {end}/D] {fmt}")
     without = _path_lines(_sta(_header(reads["read_liberty"], results / "6_final.v", reads["read_spef"], bare) + cmd,
                                tmp_path, "without"))
-    assert [x[:2] for x in with_d] == [x[:2] for x in without], "the derate changed the worst path"
+    assert [x[:2] for x in with_d] == [x[:2] for x in without], "the derate changed the path between the same registers"
     late, early = spec.derate[("late", "cell")], spec.derate[("early", "cell")]
     assert (late, early) == (spec.derate[("late", "net")], spec.derate[("early", "net")])
     seen = set()

@@ -16,8 +16,9 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 60.0
 export PLACE_DENSITY = 0.55
 export SKIP_LAST_GASP = 1
-export PRE_FLOORPLAN_TCL = $(dir $(DESIGN_CONFIG))keep_bus.tcl
-export POST_FLOORPLAN_TCL = $(dir $(DESIGN_CONFIG))release_bus.tcl
+export PRE_FLOORPLAN_TCL = $(dir $(DESIGN_CONFIG))keep_cells.tcl
+export POST_FLOORPLAN_TCL = $(dir $(DESIGN_CONFIG))release_cells.tcl
+export POST_PDN_TCL = $(dir $(DESIGN_CONFIG))keep_cells.tcl
 # the block's ports are its netlist's ports; no extra port buffers
 export DONT_BUFFER_PORTS = 1
 # two free sites beside every cell: some of our pins are reachable only from certain neighbours

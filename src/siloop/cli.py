@@ -249,8 +249,8 @@ def build_parser() -> argparse.ArgumentParser:
                     "own platform (floorplan, PDN, place, CTS, route), the kit filler, the kit DRC "
                     "with density and antenna, the kit LVS (deep), an Icarus simulation of the "
                     "routed netlist and, at typ, slow and fast, OpenRCX with that corner's kit rules and "
-                    "OpenSTA with its Liberty; write docs/reports/shuttle.md. Exits non-zero unless DRC "
-                    "is clean, LVS matches, every divider shows its period, setup is met at slow, hold "
+                    "OpenSTA with its Liberty; write docs/reports/shuttle.md. Exits non-zero unless "
+                    "every catalogue cell is in the routed block, DRC is clean, LVS matches, every divider shows its period, setup is met at slow, hold "
                     "at fast, and no corner has a max_transition or max_capacitance violation.")
     sh.add_argument("--lib-dir", default="lib", help="folder with siloop_{typ,slow,fast}.lib (default: %(default)s)")
     sh.add_argument("--run-dir", default="build/shuttle", help="work folder (default: %(default)s)")

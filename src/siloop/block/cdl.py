@@ -1,4 +1,7 @@
-"""The block CDL for LVS: OpenROAD's write_cdl of the routed database, with our cells' subcircuits."""
+"""The block CDL for LVS: OpenROAD's write_cdl of the routed database, with our cells' subcircuits.
+
+Every placed instance is written, fillers and decaps too (`-include_fillers`): a decap is LEF
+CLASS CORE SPACER like a fill cell, and its devices are in the layout, so LVS must see it."""
 
 from __future__ import annotations
 
@@ -16,7 +19,7 @@ def write_block_cdl(odb: Path, cells_cdl: Path, out: Path) -> Path:
     top = out.with_suffix(".top.cdl")
     script = out.with_suffix(".tcl")
     script.write_text(f"read_db {odb.resolve()}\n"
-                      f"write_cdl -masters {cells_cdl.resolve()} {top}\nexit\n")
+                      f"write_cdl -include_fillers -masters {cells_cdl.resolve()} {top}\nexit\n")
     proc = run_tool(["openroad", "-no_init", "-exit", str(script)], cwd=out.parent,
                     log=out.with_suffix(".log"))
     if proc.returncode != 0 or not top.is_file():

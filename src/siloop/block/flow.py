@@ -2,8 +2,8 @@
 
 Steps (each one's numbers go into docs/reports/shuttle.md as measured, nothing typed):
 prepare (netlist, platform) -> Yosys check with our Liberty -> ORFS (floorplan, PDN, place, CTS,
-route) -> kit filler -> kit DRC (density, antenna) -> kit LVS (deep) -> our hardening deck on the
-filled block -> Icarus gate-level sim of the routed netlist -> OpenRCX and OpenSTA at each corner
+route) -> every catalogue cell in the routed files (coverage) -> kit filler -> kit DRC (density,
+antenna) -> kit LVS (deep) -> our hardening deck on the filled block -> Icarus gate-level sim of the routed netlist -> OpenRCX and OpenSTA at each corner
 of corners.CORNERS (its own Liberty and RC rules; setup judged at slow, hold at fast).
 """
 
@@ -13,7 +13,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cdl, corners, orfs, prepare, rcx, signoff, sim, sta, synth
+from . import cdl, corners, coverage, orfs, prepare, rcx, signoff, sim, sta, synth
+from ..cells import catalogue
 from ..build import VIEWS_DIR
 
 
@@ -22,6 +23,7 @@ class Result:
     inputs: prepare.Inputs
     synth_area: float = 0.0
     routed: orfs.Routed | None = None
+    coverage: coverage.Coverage | None = None
     drc: object = None
     lvs: object = None
     hardening: object = None
@@ -33,7 +35,8 @@ class Result:
 
     @property
     def ok(self) -> bool:
-        return (self.drc is not None and self.drc.clean and self.lvs is not None and self.lvs.matched
+        return (self.coverage is not None and self.coverage.complete
+                and self.drc is not None and self.drc.clean and self.lvs is not None and self.lvs.matched
                 and self.hardening is not None and self.hardening.clean
                 and bool(self.checks) and all(c.ok for c in self.checks) and self.idle_low
                 and self.timing_ok)
@@ -62,6 +65,7 @@ def run(run_dir: Path, lib_dir: Path, cores: int = 3, say=print) -> Result:
         say(f"[shuttle] stand-in: {', '.join(inputs.cut)} not usable yet, cut from the block")
     res.synth_area = step("yosys check", lambda: synth.check(run_dir / "divbank.v", inputs.libs["typ"], run_dir))
     res.routed = r = step("orfs", lambda: orfs.run(run_dir, cores))
+    res.coverage = coverage.routed(r.results, catalogue())
     filled = step("fill", lambda: signoff.fill(r.file("6_final.gds"), "divbank", run_dir / "fill"))
     res.drc = step("drc", lambda: signoff.drc(filled, "divbank", run_dir / "drc", cores))
     block_cdl = step("cdl", lambda: cdl.write_block_cdl(r.file("6_final.odb"), VIEWS_DIR / "siloop.cdl",

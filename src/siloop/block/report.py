@@ -6,6 +6,7 @@ import os
 import re
 from pathlib import Path
 
+from ..cells import catalogue
 from ..fsio import write_atomic
 from ..reportstamp import stamp
 from .corners import library_name
@@ -35,6 +36,10 @@ def derates(res: Result) -> str:
     return ", ".join(f"`{ln}`" for ln in lines) if lines else "**no set_timing_derate**"
 
 
+def counts(cells: dict[str, int]) -> str:
+    return ", ".join(f"{m} x{n}" for m, n in cells.items()) or "none"
+
+
 def verdict(t) -> str:
     if not t.corner.judged:
         return ""
@@ -43,8 +48,10 @@ def verdict(t) -> str:
 
 def render(res: Result) -> str:
     r, i = res.routed, res.inputs
-    logic = {m: n for m, n in r.cells.items() if not m.startswith("sl_fill")}
-    fill = sum(n for m, n in r.cells.items() if m.startswith("sl_fill"))
+    kind = {n: s.kind for n, s in catalogue().items()}
+    logic = {m: n for m, n in r.cells.items() if kind.get(m) not in ("fill", "decap")}
+    decap = {m: n for m, n in r.cells.items() if kind.get(m) == "decap"}
+    fill = {m: n for m, n in r.cells.items() if kind.get(m) == "fill"}
     L = ["# Shuttle: the divider bank, placed, routed, filled and signed off", "",
          "Every number below is read from the run named in the last line (ORFS logs, the kit's DRC/LVS "
          "reports, Icarus, OpenSTA); the tests run the flow again and compare this report with theirs.", ""]
@@ -63,8 +70,11 @@ def render(res: Result) -> str:
           f"| cell area (ORFS) | {r.design_area_um2:.0f} um^2 |",
           f"| utilisation of the core | {r.utilisation_pct:.0f} % |",
           f"| cell area by our Liberty (Yosys stat) | {res.synth_area:.1f} um^2 |",
-          f"| logic cells | {sum(logic.values())} ({', '.join(f'{m} x{n}' for m, n in logic.items())}) |",
-          f"| fill cells (ours) | {fill} |", "",
+          f"| logic cells | {sum(logic.values())} ({counts(logic)}) |",
+          f"| decaps (netlist instances) | {sum(decap.values())} ({counts(decap)}) |",
+          f"| fill cells (ours, the flow's filler) | {sum(fill.values())} ({counts(fill)}) |",
+          f"| catalogue cells in the routed block (6_final.v, 6_final.def) | "
+          f"{res.coverage.line() if res.coverage else 'not read'} |", "",
           "## Sign-off", "",
           f"- Kit DRC with density and antenna (`run_drc.py --antenna`, no rule disabled) on the filled GDS: "
           f"**{res.drc.total} violations**" + ("" if res.drc.clean else f" {res.drc.counts}"),

@@ -20,7 +20,8 @@ from pathlib import Path
 
 from ..errors import SiloopError
 from ..ring import analyse_mode, fb_clk, parse_n
-from .netlist import BANK, FF, Block
+from ..cells import catalogue
+from .netlist import BANK, Block
 
 CLK_NS = 20
 SETTLE = 64        # clocks after a change before sampling (beyond every divider's transient)
@@ -53,7 +54,8 @@ def testbench(full: Block, cut: Block, spec: str = BANK, seed: int = 1) -> str:
     ports = set(cut.inputs) | set(cut.outputs)
     kept = {i.name for i in cut.insts}
     gone = [i for i in full.insts if i.name not in kept]
-    if any(i.cell != FF and not i.cell.startswith("sl_ebuf") for i in gone):
+    kind = {n: s.kind for n, s in catalogue().items()}
+    if any(kind.get(i.cell) not in ("seq", "tristate") for i in gone):
         raise SiloopError("the testbench models only cut flip-flops and bus drivers")
     nets = sorted({n for i in gone for n in i.pins.values()} | ports)
     lines = ["`timescale 1ns/10ps", "module tb;", "  reg clk = 0;", "  reg mc = 0;", "  reg [2:0] sel = 0;"]
@@ -61,13 +63,16 @@ def testbench(full: Block, cut: Block, spec: str = BANK, seed: int = 1) -> str:
     conns = sorted({re.sub(r"\[\d+\]$", "", p) for p in ports})
     lines.append(f"  divbank dut ({', '.join(f'.{p}({p})' for p in conns)});")
     for i in gone:                       # stand-in: the cut cells, modelled here
-        if i.cell.startswith("sl_ebuf"):
-            lines.append(f"  assign {i.pins['Z']} = {i.pins['E']} ? {i.pins['A']} : 1'bz;")
+        if kind[i.cell] == "tristate":
+            spec = catalogue()[i.cell]
+            z = spec.outputs[0]
+            data = re.sub(r"\b(\w+)\b", lambda m: i.pins.get(m[1], m[1]), spec.function[z])
+            lines.append(f"  assign {i.pins[z]} = {i.pins[spec.enable]} ? ({data}) : 1'bz;")
             continue
         q = f"{i.name}_q"
         lines += [f"  reg {q} = 1'b{rng.randint(0, 1)};", f"  assign {i.pins['Q']} = {q};",
                   f"  always @(posedge clk) {q} <= {i.pins['D']};"]
-    real_ff = [i for i in cut.insts if i.cell == FF]
+    real_ff = [i for i in cut.insts if kind.get(i.cell) == "seq"]
     if real_ff:                          # routed flip-flops: random start through their D nets
         lines.append("  initial begin")
         lines += [f"    force dut.{i.pins['D']} = 1'b{rng.randint(0, 1)};" for i in real_ff]

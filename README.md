@@ -36,7 +36,13 @@ and critical charge beside its kit cell; `docs/reports/cells.md` its area and si
 In a block: `make shuttle` places and routes the demo block (`blocks/divbank/`) with
 OpenROAD-flow-scripts on our own platform, written into `build/shuttle/platform` (config.mk,
 PDN, tracks, tap and fill settings for our SITE), which a block of your own can take as its
-`PLATFORM_DIR`.
+`PLATFORM_DIR`. The block holds every cell of the catalogue: the divider bank's roles take the
+drive variants of each function in turn (`src/siloop/block/netlist.py`), the decaps are netlist
+instances (a decap carries Metal2 of its own, so it cannot be a filler put in after routing) and
+the fill cells are the flow's filler. `siloop shuttle` reads the routed 6_final.v and 6_final.def
+beside the catalogue (`src/siloop/block/coverage.py`) and exits non-zero if a cell is missing.
+The platform's filler is the fill cells only: a block of your own that wants decaps
+instantiates them.
 
 ## Set-up
 
@@ -117,7 +123,7 @@ The damage matrix (`docs/reports/damage.md`) holds every check's verdict on ever
 | `siloop libcheck [--corner typ,slow] [--cells A,B]` | the committed Liberty beside an independent bench (`verify/libcheck/`: its own Liberty reader, decks, linear-ramp stimulus, Gear integration and measurement in Python, on each cell's Magic C-only extraction; it imports nothing of `charlib`), planned from the cell specs (`verify/libcheck/spec.py`: each cell's kind, pins, functions and the arcs they imply, read from its `CellSpec`), never from the groups the file holds: every arc of every cell at the two ends of its table (each `when` group of it), every input pin's capacitance over every arc from it (its charge during its ramp at nine points of each arc's table), every input state's function, three_state and leakage (a flip-flop's stored states held 2 us), a flip-flop's clock arc, setup and hold by bisection, its clock and data pin energies with Q held and its min_pulse_width, timing_sense and timing_type from the simulation, and the file's kind, signal pins and arcs beside the spec's (an arc, pin, group or leakage state the file lacks is a failed row); limits: delay, transition and pin capacitance 10 %, power 25 % or 0.25 fJ, leakage 25 %, setup, hold and pulse width 25 % or 20 ps; and the same bench on sg13g2_inv_1 and sg13g2_nand2_1 beside the kit Liberty (their specs stated in `verify/libcheck/command.py`; reported, not held to our limits); writes build/reports/libcheck.md, non-zero exit if an entry of ours fails. **What it does not bench:** the fast corner (`lib/siloop_fast.lib`): none of its arcs is simulated by the bench in CI, so a wrong fast table (a delay off by 2 included) is left to the characteriser's own tests, which share its code (tests/test_lib_ours.py: at fast a fresh sample of six cells beside the committed tables and the tables of an earlier engine, and cell_rise ordered slow > typ > fast); the fast bench costs about 4 minutes on 2 cores (231 s wall, 459 CPU-s, run once by hand on 2026-12-18, which found 3 fast entries past the 10 %: docs/unmet.md), and the 2-core CI of the same test set has measured from 32.0 min (issue 49) to 53.2 min (issue 20) as this host's speed drifts, against the spec's 60: at the slow end it would not fit with room to spare. At typ and slow the table points between the two ends are not simulated. |
 | `siloop publish` | the only command that writes `lib/`: copies `build/lib/*.lib`, then the regenerated views `build/views/siloop.{cdl,lef,v}` (their specify delays from the typ Liberty), and the reports tests left in `build/reports/` over `docs/reports/` |
 | `siloop release` | `build/release/siloop-<version>/` (+ .tar.gz): LEF, Liberty, GDS, CDL, Verilog, datasheets, MANIFEST of sha256 sums; refused, in one line naming them, while `docs/unmet.md` holds a row or a committed view is not current |
-| `siloop shuttle` / `make shuttle` | the divider bank (`blocks/divbank/`, generated from `ring`) through ORFS with our own platform (written into `build/shuttle/platform`), the kit filler, the kit DRC with density and antenna, the kit LVS (deep), Icarus on the routed netlist and OpenSTA at typ, slow and fast (each corner with its own Liberty and its own OpenRCX extraction by the kit rules SPEC.md pairs with it, `src/siloop/block/corners.py`; the derates of `blocks/divbank/constraint.sdc`, late 1.05 and early 0.95 on cells and nets; setup judged at slow, hold at fast, and no max_transition / max_capacitance violation at any corner, or the command exits non-zero) -> `docs/reports/shuttle.md` (ending in a stamp line; each step's run time is printed, not reported; the tests run the flow again and compare the committed report byte for byte); cells not yet built or characterised are cut and the report says so (`--lib-dir` names the Liberty folder); every cell must pass OpenROAD's own pin access (`verify/drt_access.py`, a test). The block's SDC, derates, limits and corner/RC pairs are held to SPEC.md's table "Demo block constraints and corners", read from SPEC.md itself (`tests/blockspec.py`, which imports nothing of siloop): `tests/test_block_constraints.py` (constraint.sdc as OpenSTA writes it back, the corner table, the verdict's terms; a planted case just past each value on each side, and its twin) and `tests/test_block_timing.py` (the flow's 6_final.sdc; each corner's Liberty and SPEF beside an extraction made in the test with the spec's rules; the reported slacks beside an STA run of the test's own; every cell and net delay of a register path scaled by the derates; OpenSTA's limit on every net equal to the cell's Liberty) |
+| `siloop shuttle` / `make shuttle` | the divider bank (`blocks/divbank/`, generated from `ring`; every catalogue cell in it, read back from the routed 6_final.v and 6_final.def, or the command exits non-zero) through ORFS with our own platform (written into `build/shuttle/platform`), the kit filler, the kit DRC with density and antenna, the kit LVS (deep), Icarus on the routed netlist and OpenSTA at typ, slow and fast (each corner with its own Liberty and its own OpenRCX extraction by the kit rules SPEC.md pairs with it, `src/siloop/block/corners.py`; the derates of `blocks/divbank/constraint.sdc`, late 1.05 and early 0.95 on cells and nets; setup judged at slow, hold at fast, and no max_transition / max_capacitance violation at any corner, or the command exits non-zero) -> `docs/reports/shuttle.md` (ending in a stamp line; each step's run time is printed, not reported; the tests run the flow again and compare the committed report byte for byte); cells not yet built or characterised are cut and the report says so (`--lib-dir` names the Liberty folder); every cell must pass OpenROAD's own pin access (`verify/drt_access.py`, a test). The block's SDC, derates, limits and corner/RC pairs are held to SPEC.md's table "Demo block constraints and corners", read from SPEC.md itself (`tests/blockspec.py`, which imports nothing of siloop): `tests/test_block_constraints.py` (constraint.sdc as OpenSTA writes it back, the corner table, the verdict's terms; a planted case just past each value on each side, and its twin) and `tests/test_block_timing.py` (the flow's 6_final.sdc; each corner's Liberty and SPEF beside an extraction made in the test with the spec's rules; the reported slacks beside an STA run of the test's own; every cell and net delay of a register path scaled by the derates; OpenSTA's limit on every net equal to the cell's Liberty) |
 | `siloop datasheet CELL\|all [--qcrit-budget N]` | `docs/datasheets/CELL.md` + index: each cell beside its kit cell, both through the same engine (delay, transition, energy, leakage, input capacitance at typ/slow, Qcrit at typ), kit Liberty delay beside, KLayout picture |
 | `siloop report` | `docs/reports/cells.md`: area vs the kit cells, each cell's kit DRC/LVS verdict in the sign-off batch |
 

@@ -17,7 +17,6 @@ speed figure names the benchmark that measures it (speed is measured, never asse
 | pin capacitance vs the kit Liberty, sg13g2_ebufn_2 (engine on the kit cell, worst pin and edge) | within 5 % | 20.5 % | tests/test_lib_kit.py::test_pin_capacitance_within_5_percent | 2026-12-16 (issue 7) |
 | engine vs kit Liberty delay at the datasheet point, sg13g2_einvn_4 (sl_einv_4's kit cell) | within 25 % | 30.0 % | tests/test_datasheet.py::test_engine_agrees_with_kit_liberty | 2026-12-16 (issue 8) |
 | critical charge of sl_mux4_1 beside sg13g2_mux4_1 (datasheet) | measured | pending: 480 + 512 strike cases not run | tests/test_datasheet.py::test_kit_liberty_delay_and_summaries | 2026-12-16 (issue 8) |
-| catalogue cells in the routed shuttle block (contract 5) | 26 of 26 | 14 of 26 (the 11 logic cells of the divider bank and sl_fill_1/2/4) | tests/test_block.py::test_shuttle_signs_off | 2026-12-16 (issue 21) |
 | every arc of every cell simulated by a bench independent of the characteriser, within its table (contract 6), slow | no entry failing, 26 of 26 cells | 7 entries failing, in 2 of 26 cells (`siloop libcheck --corner typ,slow`, 2026-12-18, issue 49: every arc benched; before it only the A arcs were, and only they were listed): sl_nor3_1 rise_power internal_power Y <- A (6,6): file 0.002441, bench 0.003743; sl_nor3_1 rise_power internal_power Y <- B (6,6): file 0.00208, bench 0.003439; sl_nor3_1 rise_power internal_power Y <- C (6,6): file 0.001834, bench 0.003204; sl_nor4_1 rise_power internal_power Y <- A (6,6): file -0.002154, bench 0.004506; sl_nor4_1 rise_power internal_power Y <- B (6,6): file -0.002643, bench 0.0042; sl_nor4_1 rise_power internal_power Y <- C (6,6): file -0.003169, bench 0.003869; sl_nor4_1 rise_power internal_power Y <- D (6,6): file -0.003458, bench 0.003592 (pJ, at the slowest slew and the heaviest load). The characteriser's energy window ends before these weak outputs settle at slow (its full-length wait, 2 ns + 40 ns/pF, is never checked for settling). The bench at rows 0, 3 and 6 of the three heaviest loads (2026-12-17, before issue 20, A arcs): sl_nor3_1 off by up to 57 % from 0.18 pF, sl_nor4_1 by up to 214 % from 0.108 pF (negative at 0.3 pF); sl_nor2_1, sl_mux4_1 and sl_inv_1 within 4 % | tests/test_libcheck.py::test_every_arc_of_every_cell_within_its_table | 2026-12-17 (issue 19) |
 | a verdict of every check on every damaged copy (issue 27) | every check on every copy | 1 without a verdict: netgen on sl_tiehi/m1_short (Magic 8.3.629's ext2spice does not return on this copy, whose VDD and VSS are shorted; the kit LVS, the kit DRC and our deck catch it) | tests/test_damage.py::test_every_check_ran_on_every_copy | 2026-12-17 (issue 27) |
 | `siloop lib` cold, 26 cells x 3 corners (CPU-seconds, user + sys) | at most 4,000 | 5,136 user + sys in `siloop lib --corner typ,slow,fast --jobs 8`, cold, 2026-12-18 14:35-14:46 on the tree of 9a47799 (issue 49: the same engine but for its pool size; 647 s wall; the same text of every cell group), the host then faster than in the morning (its 2-core CI took 3,582 CPU-s for the test set that took 5,945 on 56f8690); before it 9,777 (ngspice CPU-s; 9,800 user + sys) in `siloop lib --corner typ,slow,fast --jobs 7`, cold, 2026-12-18 05:48-06:12 on the tree of issue 20 (the flip-flops' clock power and pulse width, setup and hold closed to 2 ps: the two flip-flops' 6 cell-corners take 4,350 of it); before issue 20, 6,762 in bench/speed.py (2026-12-17, 12:20, 6 jobs), 0.32 of the first engine's 21,065 measured beside it; the host then took 210 CPU-s for the first engine's build all against 129 on 2026-12-16 at 05:00 (about 4,150 at that speed) | bench/speed.py | 2026-12-17 (issue 17) |
