@@ -69,4 +69,4 @@ Constraints: the flow's 6_final.sdc (from `blocks/divbank/constraint.sdc`), cloc
 | slow | `siloop_slow_1p08V_125C` | `ihp-sg13g2.max.magic.rules` | setup (met) | 0.971 ns | 0.219 ns | 2.874 ns | 888 MHz | 1.379 ns | 0 / 0 |
 | fast | `siloop_fast_1p32V_m40C` | `ihp-sg13g2.min.magic.rules` | hold (met) | 1.806 ns | 0.061 ns | 3.528 ns | 2120 MHz | 0.544 ns | 0 / 0 |
 
-Made by `siloop shuttle` on 2026-12-20 (tree of 93d3510 with changes); inputs -, sha256 6b7f666731a30bb2.
+Made by `siloop shuttle` on 2026-12-20 (tree of a56bdda); inputs -, sha256 6b7f666731a30bb2.
