@@ -84,7 +84,8 @@ class Cells:
 
     def of_kind(self, kind: str) -> list[str]:
         """Usable cells of one kind, in catalogue order."""
-        return [n for n, s in self.specs.items() if s.kind == kind and n in self.usable]
+        from ..cells import of_kind
+        return [n for n in of_kind(kind) if n in self.usable]
 
 
 @dataclass

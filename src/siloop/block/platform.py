@@ -52,7 +52,8 @@ def _config(lef: Path, gds: Path, libs: dict[str, Path], site_name: str, usable:
     buf = next((b for b in BUFS if b in usable), None)
     if buf is None:
         raise SiloopError(f"none of {', '.join(BUFS)} is usable: the flow needs a buffer")
-    dont_use = sorted(set(kind_cells("decap")) | (set(all_cells()) - usable))
+    from ..cells import of_kind
+    dont_use = sorted(set(of_kind("decap")) | (set(all_cells()) - usable))
     fill = fill_cells(usable)
     if not fill:
         raise SiloopError("no fill cell is usable: the flow needs a filler")
@@ -141,17 +142,13 @@ def all_cells() -> list[str]:
     return list(catalogue())
 
 
-def kind_cells(kind: str) -> list[str]:
-    from ..cells import catalogue
-    return [n for n, s in catalogue().items() if s.kind == kind]
-
-
 def fill_cells(usable: set[str]) -> list[str]:
     """The flow's fillers: every usable fill cell.  Decaps are not among them: a decap carries
     Metal2 of its own (its LEF OBS) and ORFS puts the filler in after detailed routing, so decaps
     are netlist instances (netlist.divbank), placed before the router sees the block, and
     DONT_USE for the resizer."""
-    return [c for c in kind_cells("fill") if c in usable]
+    from ..cells import of_kind
+    return [c for c in of_kind("fill") if c in usable]
 
 
 def write(out: Path, lef: Path, gds: Path, libs: dict[str, Path], usable: set[str]) -> Path:

@@ -54,7 +54,8 @@ def testbench(full: Block, cut: Block, spec: str = BANK, seed: int = 1) -> str:
     ports = set(cut.inputs) | set(cut.outputs)
     kept = {i.name for i in cut.insts}
     gone = [i for i in full.insts if i.name not in kept]
-    kind = {n: s.kind for n, s in catalogue().items()}
+    specs = catalogue()
+    kind = {n: s.kind for n, s in specs.items()}
     if any(kind.get(i.cell) not in ("seq", "tristate") for i in gone):
         raise SiloopError("the testbench models only cut flip-flops and bus drivers")
     nets = sorted({n for i in gone for n in i.pins.values()} | ports)
@@ -64,7 +65,7 @@ def testbench(full: Block, cut: Block, spec: str = BANK, seed: int = 1) -> str:
     lines.append(f"  divbank dut ({', '.join(f'.{p}({p})' for p in conns)});")
     for i in gone:                       # stand-in: the cut cells, modelled here
         if kind[i.cell] == "tristate":
-            spec = catalogue()[i.cell]
+            spec = specs[i.cell]
             z = spec.outputs[0]
             data = re.sub(r"\b(\w+)\b", lambda m: i.pins.get(m[1], m[1]), spec.function[z])
             lines.append(f"  assign {i.pins[z]} = {i.pins[spec.enable]} ? ({data}) : 1'bz;")

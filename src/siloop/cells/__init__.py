@@ -17,6 +17,11 @@ def catalogue() -> dict[str, CellSpec]:
     return dict(sorted(cells.items()))
 
 
+def of_kind(kind: str) -> list[str]:
+    """Names of the catalogue cells of one kind (logic, seq, tristate, tie, fill, decap), in order."""
+    return [n for n, s in catalogue().items() if s.kind == kind]
+
+
 def get(name: str) -> CellSpec:
     cells = catalogue()
     if name not in cells:
