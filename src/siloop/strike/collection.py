@@ -41,6 +41,10 @@ R_DRAIN_UM = 0.37              # half the sl_inv_1 NMOS width (0.74 um): the str
 V_ON = 0.6                     # V: source junction turn-on
 RING_PERIMETER_UM = 2 * (1.44 + 1.50)  # inner perimeter of the ring round one 3-site row (um)
 
+# The constants above that no kit number or measurement gives (the reports print them as such).
+ASSUMED = (f"sharing length {LAMBDA_SHARE_UM} um", "NWell sheet resistance = pwell", "all well current lateral")
+SOURCE = "collection model"    # what every figure of this module is (no layout is struck here)
+
 
 def share_fraction(d_um: float, lam: float = LAMBDA_SHARE_UM) -> float:
     return math.exp(-d_um / lam)

@@ -19,6 +19,8 @@ from .let import DEPTH_UM, let_of
 from .report import DOCS
 
 MARGIN = 2.0
+ENTRIES = ("storage_drain_spacing", "tap_distance", "guard_ring_width")
+STRUCK = "layout strike"       # the source of a row struck in a drawn layout (none is, yet)
 
 
 def _campaign(ff: str, corner: str) -> dict:
@@ -51,17 +53,32 @@ def evidence(ff: str, corner: str, rec: dict | None = None) -> dict:
     def spacing(d):
         l2 = col.let_double(qs, d)
         return {"value": d, "share": col.share_fraction(d), "let2": l2, "ratio": l2 / let1,
-                "ok": l2 >= MARGIN * let1}
+                "ok": l2 >= MARGIN * let1, "source": col.SOURCE}
 
     def bip(t, w):
         q = col.q_bipolar_fc(t, w)
         return {"tap": t, "ring": w, "r_tap": col.r_tap(t, w), "q_bip_fC": q, "ratio": q / qs,
-                "ok": q >= MARGIN * qs}
+                "ok": q >= MARGIN * qs, "source": col.SOURCE}
 
     out["storage_drain_spacing"] = [spacing(sp), spacing(sp / 2)]
     out["tap_distance"] = [bip(tap, ring), bip(2 * tap, ring), bip(10 * tap, ring)]
     out["guard_ring_width"] = [bip(tap, ring), bip(tap, ring / 2)]
     return out
+
+
+def struck_in_layout(ev: dict) -> list[str]:
+    """The table entries all of whose evidence rows come from strikes of a drawn layout."""
+    return [k for k in ENTRIES if ev[k] and all(r["source"] == STRUCK for r in ev[k])]
+
+
+def basis(ev: dict) -> str:
+    """One line: where the rows' numbers come from."""
+    struck = struck_in_layout(ev)
+    sources = sorted({r["source"] for k in ENTRIES for r in ev[k]})
+    return (f"Basis: {len(struck)} of {len(ENTRIES)} entries struck in a layout"
+            + (f" ({', '.join(struck)})" if struck else "")
+            + f"; the rows' sources: {', '.join(sources)}."
+            + ("" if struck else " No layout with a narrower ring, closer drains or farther taps was struck."))
 
 
 def markdown(ev: dict) -> str:
@@ -71,8 +88,8 @@ def markdown(ev: dict) -> str:
          f"{ev['depth_um']:g} um collection depth. Criterion: the geometric mechanism needs at least "
          f"{ev['margin']:g} x the charge/LET of that single-node upset. Model and sources: "
          "src/siloop/strike/collection.py (Amusan 2006 sharing; Olson 2005 and Narasimham 2008 well "
-         f"potential; kit pwell 3 kOhm/sq and ptap1 262.8 Ohm). Assumed: sharing length "
-         f"{col.LAMBDA_SHARE_UM} um, NWell sheet = pwell, all well current lateral.", "",
+         f"potential; kit pwell 3 kOhm/sq and ptap1 262.8 Ohm). Assumed, not calibrated for SG13G2: "
+         f"{', '.join(col.ASSUMED)}.", "", basis(ev), "",
          "## storage_drain_spacing", "", "| spacing (um) | shared fraction | LET2 (MeV cm2/mg) | LET2/LET1 | meets |",
          "|---|---|---|---|---|"]
     for r in ev["storage_drain_spacing"]:

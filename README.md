@@ -2,9 +2,32 @@
 
 siloop is an upset-tolerant standard-cell library for the IHP SG13G2 130 nm open process kit
 (`$PDK_ROOT/ihp-sg13g2`), and the Python tool that draws, verifies, characterises and strike-tests
-it. Every cell carries a closed pSD tap ring round its NMOS and an NWell tap ring round its PMOS,
-tied to the rails; hardening comes from rings, spacing and redundancy, each value justified in
-`rules/hardening.toml` by a strike result. The mission is `../shared/SPEC.md`.
+it. The mission is `../shared/SPEC.md`.
+
+<!-- hardening: written by `python -m siloop.readme_hardening` from lib/siloop.cdl, rules/hardening.toml, docs/reports/strike/hardening.md and docs/unmet.md -->
+Every cell carries a closed pSD tap ring round its NMOS and an NWell tap ring round its PMOS, tied
+to the rails. The hardening today is tap rings and storage-drain spacing: our hardening deck
+(`tech/klayout/siloop_hardening.drc`) holds every cell to closed rings contacted to their rails
+(RING; the template draws their contacted segments 0.30 um wide, from the table's guard_ring_width
+of 0.30 um and the kit's contact rules, a width the deck does not measure), every transistor's Activ
+to within 1.50 um of its ring (TAP), and the drains of each latch's two storage nodes to at least
+1.00 um apart (STOR; the pairs the catalogue names, in sl_dff_1 and sl_dff_2). No cell has
+redundancy (read from `lib/siloop.cdl` by `src/siloop/verify/storage.py`): the flip-flops sl_dff_1
+(24 devices) and sl_dff_2 (26 devices) each hold their bit in one master-slave pair of latches, two
+storage loops of two nets (no loop beyond the two latches a D flip-flop needs, no net restored from
+two places); the 12 cells with parallel branches (sl_buf_2, sl_buf_4, sl_dff_2, sl_ebuf_2,
+sl_ebuf_4, sl_ebuf_8, sl_einv_2, sl_einv_4, sl_inv_2, sl_inv_4, sl_mux2_2 and sl_mux2_4) repeat a
+gate's devices, which is drive, not a second copy of any node. The triple-redundant flip-flop of the
+spec's next release is listed in `docs/unmet.md`, not built. The hardening table
+`rules/hardening.toml` (guard_ring_width 0.30 um, storage_drain_spacing 1.00 um, tap_distance 1.50
+um) gives each value beside the result that justifies it, but none of the 3 was struck in a layout:
+no layout with a narrower ring, closer drains or farther taps was simulated, and `docs/unmet.md`
+lists it. The results come from a stated model, not from strikes of the geometry: the collection
+model (`src/siloop/strike/collection.py`) applied to one measured critical charge, Qs = 25.5 fC, the
+smallest of sl_dff_1 at typ (`docs/reports/strike/hardening.md`), with constants assumed, not
+calibrated for SG13G2: sharing length 1.0 um, NWell sheet resistance = pwell, all well current
+lateral.
+<!-- /hardening -->
 
 ## The cells
 
@@ -268,8 +291,9 @@ src/siloop/   cli.py (parsing only), ring.py (divider definition + state graphs)
               repository's folders), rules.py, layers.py, template.py, cells/ (cell specs),
               layout/ (generator), views/ (CDL, LEF, Verilog; the specify delays read the typ
               Liberty, never the characteriser), verify/ (kit DRC/LVS, Magic, Netgen, our hardening
-              deck, LEF against GDS, XOR against the kit's cells; libcheck/: the Liberty bench
-              independent of the characteriser),
+              deck, LEF against GDS, XOR against the kit's cells; storage.py: each cell's storage
+              loops and redundancy read from the CDL; libcheck/: the Liberty bench independent of
+              the characteriser), readme_hardening.py (README.md's hardening paragraph),
               batch/ (many layouts in one run of each tool: placement, DRC, LVS, deck, Netgen,
               each member's verdict), signoff.py (the library's one sign-off batch), abut.py
               (abutment arrays), damage/ (damage tests: layout and CDL damages, matrix, report), spice/,

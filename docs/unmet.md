@@ -20,6 +20,7 @@ speed figure names the benchmark that measures it (speed is measured, never asse
 | every arc of every cell simulated by a bench independent of the characteriser, within its table (contract 6), slow | no entry failing, 26 of 26 cells | 7 entries failing, in 2 of 26 cells (`siloop libcheck --corner typ,slow`, 2026-12-18, issue 49: every arc benched; before it only the A arcs were, and only they were listed): sl_nor3_1 rise_power internal_power Y <- A (6,6): file 0.002441, bench 0.003743; sl_nor3_1 rise_power internal_power Y <- B (6,6): file 0.00208, bench 0.003439; sl_nor3_1 rise_power internal_power Y <- C (6,6): file 0.001834, bench 0.003204; sl_nor4_1 rise_power internal_power Y <- A (6,6): file -0.002154, bench 0.004506; sl_nor4_1 rise_power internal_power Y <- B (6,6): file -0.002643, bench 0.0042; sl_nor4_1 rise_power internal_power Y <- C (6,6): file -0.003169, bench 0.003869; sl_nor4_1 rise_power internal_power Y <- D (6,6): file -0.003458, bench 0.003592 (pJ, at the slowest slew and the heaviest load). The characteriser's energy window ends before these weak outputs settle at slow (its full-length wait, 2 ns + 40 ns/pF, is never checked for settling). The bench at rows 0, 3 and 6 of the three heaviest loads (2026-12-17, before issue 20, A arcs): sl_nor3_1 off by up to 57 % from 0.18 pF, sl_nor4_1 by up to 214 % from 0.108 pF (negative at 0.3 pF); sl_nor2_1, sl_mux4_1 and sl_inv_1 within 4 % | tests/test_libcheck.py::test_every_arc_of_every_cell_within_its_table | 2026-12-17 (issue 19) |
 | a verdict of every check on every damaged copy (issue 27) | every check on every copy | 1 without a verdict: netgen on sl_tiehi/m1_short (Magic 8.3.629's ext2spice does not return on this copy, whose VDD and VSS are shorted; the kit LVS, the kit DRC and our deck catch it) | tests/test_damage.py::test_every_check_ran_on_every_copy | 2026-12-17 (issue 27) |
 | `siloop lib` cold, 26 cells x 3 corners (CPU-seconds, user + sys) | at most 4,000 | 5,136 user + sys in `siloop lib --corner typ,slow,fast --jobs 8`, cold, 2026-12-18 14:35-14:46 on the tree of 9a47799 (issue 49: the same engine but for its pool size; 647 s wall; the same text of every cell group), the host then faster than in the morning (its 2-core CI took 3,582 CPU-s for the test set that took 5,945 on 56f8690); before it 9,777 (ngspice CPU-s; 9,800 user + sys) in `siloop lib --corner typ,slow,fast --jobs 7`, cold, 2026-12-18 05:48-06:12 on the tree of issue 20 (the flip-flops' clock power and pulse width, setup and hold closed to 2 ps: the two flip-flops' 6 cell-corners take 4,350 of it); before issue 20, 6,762 in bench/speed.py (2026-12-17, 12:20, 6 jobs), 0.32 of the first engine's 21,065 measured beside it; the host then took 210 CPU-s for the first engine's build all against 129 on 2026-12-16 at 05:00 (about 4,150 at that speed) | bench/speed.py | 2026-12-17 (issue 17) |
+| hardening table values justified by strikes of the layout (SPEC: each entry with the strike result that justifies it) | each of the 3 entries of rules/hardening.toml struck in a drawn layout at its value and past it | 0 of 3 entries struck in a layout: each judged by the collection model (src/siloop/strike/collection.py) on one measured critical charge, Qs = 25.5 fC (sl_dff_1's smallest at typ), with constants assumed, not calibrated for SG13G2 (docs/reports/strike/hardening.md, its Basis line); no layout with a narrower ring, closer drains or farther taps was simulated | tests/test_readme_hardening.py::test_hardening_values_struck_in_layout | 2026-12-20 (issue 55) |
 | triple-redundant flip-flop with voter (spec, next release) | sl_tmrdff_1 and sl_maj3_1 built and signed off | not built (issue 30) | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
 | bus keeper (spec, next release) | a keeper cell built and signed off | not built | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
 | 16/17 dual-modulus divider, pulse-swallow (spec, next release) | blocks/div16_17 built ("A New Dual-Modulus Divider Circuit Technique", section 2) | not built | tests/test_next_release.py::test_next_release_built | 2026-12-17 |

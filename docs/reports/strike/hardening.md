@@ -1,6 +1,8 @@
 # Hardening table: strike evidence (sl_dff_1, typ)
 
-Reference: Qs = 25.5 fC, the smallest Qcrit of sl_dff_1 (its weakest storage node; build/strike/sl_dff_1/typ.json), LET1 = 1.23 MeV cm2/mg at a 2 um collection depth. Criterion: the geometric mechanism needs at least 2 x the charge/LET of that single-node upset. Model and sources: src/siloop/strike/collection.py (Amusan 2006 sharing; Olson 2005 and Narasimham 2008 well potential; kit pwell 3 kOhm/sq and ptap1 262.8 Ohm). Assumed: sharing length 1.0 um, NWell sheet = pwell, all well current lateral.
+Reference: Qs = 25.5 fC, the smallest Qcrit of sl_dff_1 (its weakest storage node; build/strike/sl_dff_1/typ.json), LET1 = 1.23 MeV cm2/mg at a 2 um collection depth. Criterion: the geometric mechanism needs at least 2 x the charge/LET of that single-node upset. Model and sources: src/siloop/strike/collection.py (Amusan 2006 sharing; Olson 2005 and Narasimham 2008 well potential; kit pwell 3 kOhm/sq and ptap1 262.8 Ohm). Assumed, not calibrated for SG13G2: sharing length 1.0 um, NWell sheet resistance = pwell, all well current lateral.
+
+Basis: 0 of 3 entries struck in a layout; the rows' sources: collection model. No layout with a narrower ring, closer drains or farther taps was struck.
 
 ## storage_drain_spacing
 
@@ -24,4 +26,4 @@ Reference: Qs = 25.5 fC, the smallest Qcrit of sl_dff_1 (its weakest storage nod
 | 1.50 | 0.30 | 864 | 81.3 | 3.18 | yes |
 | 1.50 | 0.15 | 955 | 73.6 | 2.88 | yes |
 
-Made by `siloop strike hardening --corner typ` on 2026-12-18 (tree of b79ab76); inputs d69cbaa59754abcd, sha256 64c0ab5d2be4159a.
+Made by `siloop strike hardening --corner typ` on 2026-12-20 (tree of d168911 with changes); inputs 618bdba922e04388, sha256 0658b3ad7dd17e25.
