@@ -122,6 +122,8 @@ def test_needed_latches_come_from_the_spec():
     (lambda t: t.replace("MN0 m1 D x1 VSS", "MN0 m1 D", 1), "unparsed device"),
     (lambda t: t.replace("MN1 x1", "R1 x1", 1), "unparsed line"),
     (lambda t: "garbage\n" + t, "unparsed line outside"),
+    (lambda t: t.replace("MN1 x1", ".SUBCKT inner a\nMN1 x1", 1), "inner inside sl_dff_1"),
+    (lambda t: t.replace(".SUBCKT sl_dff_1 Q D CLK VDD VSS", ".SUBCKT", 1), "unparsed line"),
 ])
 def test_garbled_cdl_fails(garble, match):
     text = _subckt("sl_dff_1") + "\n"

@@ -40,6 +40,7 @@ import networkx as nx
 
 from siloop.errors import SiloopError
 
+
 @dataclass(frozen=True)
 class Mos:
     name: str
@@ -75,11 +76,11 @@ def read_cdl(text: str, where: str = "CDL") -> dict[str, Subckt]:
     for line in _lines(text):
         word = line.split()[0].upper()
         if word == ".SUBCKT":
-            if cur is not None:
-                raise SiloopError(f"{where}: .SUBCKT {line.split()[1]} inside {cur['name']}")
             parts = line.split()
             if len(parts) < 2:
                 raise SiloopError(f"{where}: unparsed line {line!r}")
+            if cur is not None:
+                raise SiloopError(f"{where}: .SUBCKT {parts[1]} inside {cur['name']}")
             cur = {"name": parts[1], "ports": tuple(parts[2:]), "rails": None, "devices": []}
         elif cur is None:
             if not line.startswith("*"):

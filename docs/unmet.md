@@ -9,7 +9,6 @@ speed figure names the benchmark that measures it (speed is measured, never asse
 
 | figure | aim | measured | where | since |
 |---|---|---|---|---|
-| CI (.ci/run) on a 2-core machine | 60 min | 77 min on 2 cores: 4,621 s wall, 8,376 CPU-s, 1,328 passed (clean clone of 390de80, empty HOME, `taskset -c 0,1 bash .ci/run`, 2026-12-19 21:12-22:29); again 69 min, 4,139 s wall, 7,483 CPU-s (22:43-23:52). The same test set took 29 min, 1,744 s wall, at 05:20-05:49 the same day on e487db4, which differs from 390de80 only by one function nothing called: this host's speed drifts (`siloop shuttle --cores 2` took 310 s at 22:37, against 151 s for the same steps in README.md's figures: prepare 58 s against 24, ORFS 70 against 38, kit DRC 152 against 73). The slowest setups of the 69-min run: the characterisation sample afresh 786 s, the shuttle 656 s, the kit cells through the engine 569 s, the div7 strikes 541 s, the cells' extraction for Netgen 408 s | .ci/run | 2026-12-19 (issue 53) |
 | pin capacitance vs the kit Liberty, sg13g2_inv_1 (engine on the kit cell, worst pin and edge) | within 5 % | 8.5 % (within 2.3 % before issue 20, on Magic's R+C output that counts a port's couplings twice) | tests/test_lib_kit.py::test_pin_capacitance_within_5_percent | 2026-12-18 (issue 20) |
 | pin capacitance vs the kit Liberty, sg13g2_nor2_1 (engine on the kit cell, worst pin and edge) | within 5 % | 12.0 % (within 3.8 % before issue 20, on Magic's R+C output that counts a port's couplings twice) | tests/test_lib_kit.py::test_pin_capacitance_within_5_percent | 2026-12-18 (issue 20) |
 | pin capacitance vs the kit Liberty, sg13g2_mux2_1 (engine on the kit cell, worst pin and edge) | within 5 % | 31.6 % | tests/test_lib_kit.py::test_pin_capacitance_within_5_percent | 2026-12-16 (issue 7) |
@@ -24,5 +23,5 @@ speed figure names the benchmark that measures it (speed is measured, never asse
 | triple-redundant flip-flop with voter (spec, next release) | sl_tmrdff_1 and sl_maj3_1 built and signed off | not built (issue 30) | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
 | bus keeper (spec, next release) | a keeper cell built and signed off | not built | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
 | 16/17 dual-modulus divider, pulse-swallow (spec, next release) | blocks/div16_17 built ("A New Dual-Modulus Divider Circuit Technique", section 2) | not built | tests/test_next_release.py::test_next_release_built | 2026-12-17 |
-| the fast corner benched by the independent Liberty bench (SPEC.md: "Every corner the library ships is benched") | typ, slow and fast | typ and slow only (siloop libcheck, the damage matrix); not fast. Run once by hand, not in CI (the fast bench costs about 4 minutes on 2 cores; the 2-core CI of the same test set has measured from 32.0 min, issue 49, to 53.2 min, issue 20, as the host's speed drifts, against the spec's 60, and 69 to 77 min on 2026-12-19: the CI row): `taskset -c 0,1 siloop libcheck --corner fast --no-kit --jobs 2` (2026-12-18, the tree of issue 49 before its commit: 231 s wall, 459 CPU-s) failed 3 entries, cell_rise of Z <- E three_state_disable at (6,6): sl_ebuf_4 file 0.02992 ns / bench 0.02717 (10.1 %), sl_ebuf_8 0.03894 / 0.03373 (15.4 %), sl_einv_4 0.02947 / 0.02673 (10.2 %) | tests/test_libcheck_units.py::test_every_shipped_corner_is_benched | 2026-12-18 (issue 20) |
+| the fast corner benched by the independent Liberty bench (SPEC.md: "Every corner the library ships is benched") | typ, slow and fast | typ and slow only (siloop libcheck, the damage matrix); not fast. Run once by hand, not in CI (the fast bench costs about 4 minutes on 2 cores; the 2-core CI of the same test set has measured from 32.0 min, issue 49, to 77 min, 2026-12-19, as the host's speed drifts, against the spec's 60; 56 min on 2026-12-20, issue 55, a clean clone of 8a9fdf6): `taskset -c 0,1 siloop libcheck --corner fast --no-kit --jobs 2` (2026-12-18, the tree of issue 49 before its commit: 231 s wall, 459 CPU-s) failed 3 entries, cell_rise of Z <- E three_state_disable at (6,6): sl_ebuf_4 file 0.02992 ns / bench 0.02717 (10.1 %), sl_ebuf_8 0.03894 / 0.03373 (15.4 %), sl_einv_4 0.02947 / 0.02673 (10.2 %) | tests/test_libcheck_units.py::test_every_shipped_corner_is_benched | 2026-12-18 (issue 20) |
 | datasheet figures held to the current sources (docs/datasheets/data: our delays, energies, leakage, pin capacitances, Qcrit) | each regenerated in CI, or keyed to its inputs and the key checked | 26 of 26 records neither regenerated in CI nor keyed to their inputs: last made for a9f8d7b (2026-12-16), before issue 20's extraction (which counts every capacitor once; Magic's R+C output before it counted a port net's couplings twice, sl_inv_1 net A 1.092 fF against 0.669 fF). The strike reports were re-measured on the current netlist by `make strike` on 2026-12-18 (issue 50) and are checked | tests/test_reports.py::test_datasheet_records_carry_no_input_key | 2026-12-18 (issue 20) |
