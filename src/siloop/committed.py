@@ -51,8 +51,8 @@ ENTRIES = (
     Entry("blocks/divbank/divbank.v", "`siloop shuttle --netlist`", "regenerated, byte for byte",
           ("tests/test_block.py::test_committed_netlist_is_current",)),
     Entry("README.md", "by hand, but for its hardening paragraph: `python -m siloop.readme_hardening`",
-          "the hardening paragraph rendered afresh from lib/siloop.cdl, rules/hardening.toml and "
-          "docs/reports/strike/hardening.md, byte for byte",
+          "the hardening paragraph rendered afresh from lib/siloop.cdl, rules/hardening.toml, "
+          "docs/reports/strike/hardening.md and docs/unmet.md, byte for byte",
           ("tests/test_readme_hardening.py::test_committed_paragraph_is_the_rendering",),
           "the rest of README.md (written by hand; its figures name the runs that made them)"),
     Entry("docs/unmet.md", "by hand", "every row is checked by the test that measures its figure "

@@ -10,7 +10,7 @@ Rendered from `src/siloop/committed.py` (`python -m siloop.committed`); tests/te
 | `docs/template.md` | `siloop template` | rendered afresh, byte for byte | `tests/test_cells_geometry.py::test_template_doc_is_current` | - |
 | `tests/cases/ring.json` | `siloop ring` | regenerated, byte for byte | `tests/test_ring.py::test_committed_ring_json_is_current_and_deterministic` | - |
 | `blocks/divbank/divbank.v` | `siloop shuttle --netlist` | regenerated, byte for byte | `tests/test_block.py::test_committed_netlist_is_current` | - |
-| `README.md` | by hand, but for its hardening paragraph: `python -m siloop.readme_hardening` | the hardening paragraph rendered afresh from lib/siloop.cdl, rules/hardening.toml and docs/reports/strike/hardening.md, byte for byte | `tests/test_readme_hardening.py::test_committed_paragraph_is_the_rendering` | the rest of README.md (written by hand; its figures name the runs that made them) |
+| `README.md` | by hand, but for its hardening paragraph: `python -m siloop.readme_hardening` | the hardening paragraph rendered afresh from lib/siloop.cdl, rules/hardening.toml, docs/reports/strike/hardening.md and docs/unmet.md, byte for byte | `tests/test_readme_hardening.py::test_committed_paragraph_is_the_rendering` | the rest of README.md (written by hand; its figures name the runs that made them) |
 | `docs/unmet.md` | by hand | every row is checked by the test that measures its figure (`siloop.unmet.gate`): a missed aim without a row, a met aim with one, or an old number fail | `tests/test_unmet.py::test_stale_row_fails` | - |
 | `docs/reports/README.md` | `python -m siloop.committed` | this table, rendered afresh | `tests/test_reports.py::test_reports_readme_is_the_registry` | - |
 | `docs/reports/cells.md` | `siloop report` (the tests' copy: `siloop publish`) | regenerated from the sign-off batch of the run, byte for byte | `tests/test_cells_kit.py::test_committed_cells_report_is_this_run` | - |
