@@ -22,24 +22,26 @@ from __future__ import annotations
 
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 from .cells import catalogue
 from .errors import SiloopError
 from .fsio import write_atomic
+from .paths import LIB_DIR, REPO
 from .rules import load_rules
 from .template import derive, load_hardening
 from .unmet import rows as unmet_rows
 from .verify import storage
 
-REPO = Path(__file__).resolve().parents[2]
 README = REPO / "README.md"
-CDL = REPO / "lib" / "siloop.cdl"
+CDL = LIB_DIR / "siloop.cdl"
 EVIDENCE = REPO / "docs" / "reports" / "strike" / "hardening.md"
 BEGIN = ("<!-- hardening: written by `python -m siloop.readme_hardening` from lib/siloop.cdl, "
          "rules/hardening.toml, docs/reports/strike/hardening.md and docs/unmet.md -->")
 END = "<!-- /hardening -->"
 DECK = "`tech/klayout/siloop_hardening.drc`"
+TABLE = ("guard_ring_width", "storage_drain_spacing", "tap_distance")   # the entries, in the order said
 
 REFERENCE = re.compile(r"^Reference: Qs = ([\d.]+) fC, the smallest Qcrit of (\S+) .*?"
                        r"Assumed, not calibrated for SG13G2: (.+?)\.$", re.M)
@@ -111,16 +113,14 @@ def render(specs: dict | None = None, cdl: Path = CDL, evidence_md: Path = EVIDE
     except FileNotFoundError:
         raise SiloopError(f"{evidence_md} is missing: run `siloop strike hardening`") from None
     try:
-        ring, spacing, tap = (table[k]["value"] for k in ("guard_ring_width", "storage_drain_spacing",
-                                                          "tap_distance"))
+        ring, spacing, tap = (table[k]["value"] for k in TABLE)
     except KeyError as e:
         raise SiloopError(f"rules/hardening.toml: no value for {e.args[0]}") from None
     drawn = derive(load_rules(), table).ring_w     # the template's width: the table's, or the kit's least
     cells = storage.library(cdl, specs)
     stored = [n for n, s in specs.items() if s.storage]
     kinds = ["tap rings", "storage-drain spacing"] + (["redundancy"] if any(s.redundant for s in cells.values()) else [])
-    values = ", ".join(f"{k} {table[k]['value']:.2f} um" for k in ("guard_ring_width", "storage_drain_spacing",
-                                                                   "tap_distance"))
+    values = ", ".join(f"{k} {table[k]['value']:.2f} um" for k in TABLE)
     n = ev["entries"]
     model = (f"the {ev['sources']} (`src/siloop/strike/collection.py`) applied to one measured critical "
              f"charge, Qs = {ev['qs']:.1f} fC, the smallest of {ev['ff']} at {ev['corner']} "
@@ -153,14 +153,8 @@ def render(specs: dict | None = None, cdl: Path = CDL, evidence_md: Path = EVIDE
 
 
 def wrap(text: str, width: int = 100) -> str:
-    lines, cur = [], ""
-    for word in text.split():
-        if cur and len(cur) + 1 + len(word) > width:
-            lines.append(cur)
-            cur = word
-        else:
-            cur = f"{cur} {word}" if cur else word
-    return "\n".join(lines + [cur])
+    """Lines of at most `width` characters, broken at spaces only (never inside a word or a name)."""
+    return textwrap.fill(text, width, break_long_words=False, break_on_hyphens=False)
 
 
 def paragraph(readme_text: str, where: str = "README.md") -> str:
