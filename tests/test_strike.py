@@ -252,6 +252,9 @@ def test_committed_strike_reports_regenerated():
         _same_report(f"{FF}.md", planted, sections=("typ",))    # one Qcrit 0.1 fC off fails
     ev = hardening.evidence(FF, "typ", typ)
     _same_report("hardening.md", reportstamp.read(hardening.markdown(ev)).body)
+    finite = sorted(r["qcrit_fC"] for r in typ["results"] if r["qcrit_fC"] is not None)
+    assert ev["qs_fC"] == finite[0] < finite[-1]           # the least of this run's records, not the greatest
+    assert hardening.failing_choices(ev) == []
     table = load_hardening()
     for entry, rows, axis, at in (("storage_drain_spacing", ev["storage_drain_spacing"], "spacing_um", "value"),
                                   ("tap_distance", ev["tap_distance"], "tap_um", "tap"),

@@ -5,7 +5,8 @@ node) from its strike campaign at the corner (``divider.DEFAULT_FF``: sl_dff_1).
 entry is evaluated with the collection model (siloop.strike.collection) at the chosen value and
 at a worse one, against one criterion: the geometric mechanism must need at least ``MARGIN``
 times the charge (or LET) of a plain single-node upset of Qs, so the layout value does not erode
-the cell's measured Qcrit. Writes docs/reports/strike/hardening.md.
+the cell's measured Qcrit. Writes docs/reports/strike/hardening.md, then fails, naming it, if the
+row of a value the table chose fails the criterion.
 """
 
 from __future__ import annotations
@@ -32,7 +33,9 @@ def _campaign(ff: str, corner: str) -> dict:
     return rec
 
 
-def _min_qcrit(rec: dict) -> float:
+def reference_qs(rec: dict) -> float:
+    """Qs: the smallest finite Qcrit of the campaign record's results (None: not sensitive up to
+    the search limit); a record with none finite is an error, never a number."""
     from ..errors import SiloopError
     finite = [r["qcrit_fC"] for r in rec["results"] if r["qcrit_fC"] is not None]
     if not finite:
@@ -44,7 +47,7 @@ def evidence(ff: str, corner: str, rec: dict | None = None) -> dict:
     """The evidence from the flip-flop's campaign record `rec` (default: its json in build/strike)."""
     rec = rec if rec is not None else _campaign(ff, corner)
     hard = load_hardening()
-    qs = _min_qcrit(rec)
+    qs = reference_qs(rec)
     let1 = let_of(qs)
     sp, ring, tap = (hard[k]["value"] for k in ("storage_drain_spacing", "guard_ring_width", "tap_distance"))
     out = {"ff": ff, "corner": corner, "key": keys.hardening(rec.get("key")), "qs_fC": qs, "let1": let1,
@@ -53,16 +56,27 @@ def evidence(ff: str, corner: str, rec: dict | None = None) -> dict:
     def spacing(d):
         l2 = col.let_double(qs, d)
         return {"value": d, "share": col.share_fraction(d), "let2": l2, "ratio": l2 / let1,
-                "ok": l2 >= MARGIN * let1, "source": col.SOURCE}
+                "ok": l2 >= MARGIN * let1, "source": col.SOURCE, "chosen": d == sp}
 
     def bip(t, w):
         q = col.q_bipolar_fc(t, w)
         return {"tap": t, "ring": w, "r_tap": col.r_tap(t, w), "q_bip_fC": q, "ratio": q / qs,
-                "ok": q >= MARGIN * qs, "source": col.SOURCE}
+                "ok": q >= MARGIN * qs, "source": col.SOURCE, "chosen": (t, w) == (tap, ring)}
 
     out["storage_drain_spacing"] = [spacing(sp), spacing(sp / 2)]
     out["tap_distance"] = [bip(tap, ring), bip(2 * tap, ring), bip(10 * tap, ring)]
     out["guard_ring_width"] = [bip(tap, ring), bip(tap, ring / 2)]
+    return out
+
+
+def failing_choices(ev: dict) -> list[str]:
+    """The table's chosen values whose own row fails the criterion, one phrase each (none: all meet)."""
+    out = []
+    for k in ENTRIES:
+        for r in ev[k]:
+            if r["chosen"] and not r["ok"]:
+                what = "LET2/LET1" if k == "storage_drain_spacing" else "Q_bip/Qs"
+                out.append(f"{k} {load_hardening()[k]['value']:.2f} um ({what} {r['ratio']:.2f} < {ev['margin']:g})")
     return out
 
 
@@ -104,6 +118,12 @@ def markdown(ev: dict) -> str:
 
 
 def write(ff: str, corner: str) -> tuple[dict, str]:
+    """Write the evidence; then, if a chosen value fails the criterion, an error that names it
+    (the report stays written: it is the evidence of the failure)."""
+    from ..errors import SiloopError
     ev = evidence(ff, corner)
     p = write_atomic(DOCS / "hardening.md", markdown(ev))
+    bad = failing_choices(ev)
+    if bad:
+        raise SiloopError(f"wrote {p}, but the table's chosen values fail its criterion: {'; '.join(bad)}")
     return ev, str(p)
