@@ -69,15 +69,14 @@ def evidence(ff: str, corner: str, rec: dict | None = None) -> dict:
     return out
 
 
+AXIS = {"storage_drain_spacing": ("value", "LET2/LET1"), "tap_distance": ("tap", "Q_bip/Qs"),
+        "guard_ring_width": ("ring", "Q_bip/Qs")}     # each entry's column in its rows, and its ratio
+
+
 def failing_choices(ev: dict) -> list[str]:
     """The table's chosen values whose own row fails the criterion, one phrase each (none: all meet)."""
-    out = []
-    for k in ENTRIES:
-        for r in ev[k]:
-            if r["chosen"] and not r["ok"]:
-                what = "LET2/LET1" if k == "storage_drain_spacing" else "Q_bip/Qs"
-                out.append(f"{k} {load_hardening()[k]['value']:.2f} um ({what} {r['ratio']:.2f} < {ev['margin']:g})")
-    return out
+    return [f"{k} {r[AXIS[k][0]]:.2f} um ({AXIS[k][1]} {r['ratio']:.2f} < {ev['margin']:g})"
+            for k in ENTRIES for r in ev[k] if r["chosen"] and not r["ok"]]
 
 
 def struck_in_layout(ev: dict) -> list[str]:

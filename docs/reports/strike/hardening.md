@@ -26,4 +26,4 @@ Basis: 0 of 3 entries struck in a layout; the rows' sources: collection model. N
 | 1.50 | 0.30 | 864 | 81.3 | 3.18 | yes |
 | 1.50 | 0.15 | 955 | 73.6 | 2.88 | yes |
 
-Made by `siloop strike hardening --corner typ` on 2026-12-21 (tree of bffbbf6 with changes); inputs d0c1f9ce9371d189, sha256 0658b3ad7dd17e25.
+Made by `siloop strike hardening --corner typ` on 2026-12-21 (tree of a32431b with changes); inputs ff31d74c3e2aa91e, sha256 0658b3ad7dd17e25.
