@@ -86,6 +86,29 @@ def test_failing_choices_named_on_each_side():
     assert all("Q_bip/Qs" in b and "< 2)" in b for b in bad), bad
 
 
+@pytest.mark.parametrize("side", [-1, 1])
+def test_failing_choices_just_past_each_limit(monkeypatch, side):
+    """Just either side of the criterion (factor 2), each kind alone:
+    - Q_bip/Qs: Qs 0.5 % below and above half the chosen row's Q_bip (computed here from the
+      collection model's number at the table's tap and ring); the chosen tap distance and ring
+      width (the same row) meet below and fail above, and the spacing meets on both sides;
+    - LET2/LET1 = exp(d / 1.0 um), so the limit is d = ln 2 = 0.693 um: a table spacing of 0.68 um
+      fails and 0.70 um meets, the tap and ring rows meeting with the flip-flop's Qs."""
+    from siloop.strike import collection as col
+    table = load_hardening()
+    tap, ring = table["tap_distance"]["value"], table["guard_ring_width"]["value"]
+    qs = col.q_bipolar_fc(tap, ring) / 2 * (1 + side * 0.005)
+    bad = hardening.failing_choices(hardening.evidence(FF, "typ", _record([qs, 2 * qs])))
+    assert [b.split(" (")[0] for b in bad] == ([] if side < 0 else
+                                               [f"tap_distance {tap:.2f} um", f"guard_ring_width {ring:.2f} um"]), bad
+    sp = 0.70 if side < 0 else 0.68
+    planted = {k: dict(v) for k, v in table.items()}
+    planted["storage_drain_spacing"]["value"] = sp
+    monkeypatch.setattr(hardening, "load_hardening", lambda: planted)
+    bad = hardening.failing_choices(hardening.evidence(FF, "typ", _record([25.5])))
+    assert bad == ([] if side < 0 else [f"storage_drain_spacing {sp:.2f} um (LET2/LET1 1.97 < 2)"]), bad
+
+
 def test_write_fails_when_a_chosen_value_fails(tmp_path, monkeypatch):
     """`siloop strike hardening` writes the evidence and then fails, naming the value, when a chosen
     value fails its criterion; it passes when all meet. Run on planted records in a temporary
@@ -249,6 +272,25 @@ def _choice_problems(hardening_md: str, ff_md: str, table: dict) -> list[str]:
 def test_chosen_values_meet_the_criterion():
     hmd, ffmd = (STRIKE / "hardening.md").read_text(), (STRIKE / f"{FF}.md").read_text()
     assert _choice_problems(hmd, ffmd, load_hardening()) == []
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_choice_check_just_past_the_factor(side):
+    """This file's own check, one entry at a time: the chosen row's number set 0.5 % below the
+    factor times the reference (Q_bip against Qs, LET2 against LET1) fails that entry alone;
+    0.5 % above passes."""
+    hmd, ffmd, table = (STRIKE / "hardening.md").read_text(), (STRIKE / f"{FF}.md").read_text(), load_hardening()
+    qs = _least(_rows(STRIKE / f"{FF}.md", "typ"))
+    let1 = float(re.search(r"LET1 = ([\d.]+) MeV", hmd)[1])
+    for entry in ("storage_drain_spacing", "tap_distance", "guard_ring_width"):
+        head, body = hmd.split(f"## {entry}\n", 1)
+        first = next(ln for ln in body.splitlines() if re.match(r"\| \d", ln))
+        cells = first.strip("|").split("|")
+        col, ref = (2, let1) if entry == "storage_drain_spacing" else (3, qs)
+        cells[col] = f" {2 * ref * (1 + side * 0.005):.4f} "
+        got = _choice_problems(head + f"## {entry}\n" + body.replace(first, "|" + "|".join(cells) + "|", 1),
+                               ffmd, table)
+        assert [g.split(":")[0] for g in got] == ([entry] if side < 0 else []), (entry, side, got)
 
 
 def test_choice_check_fails_each_entry_alone():
