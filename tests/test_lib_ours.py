@@ -26,13 +26,14 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from siloop.build import LIB_DIR
+from siloop.build import LIB_DIR, build
 from siloop.cells import catalogue
 from siloop.errors import SiloopError
 from siloop.charlib import agree, provenance
 from siloop.charlib.agree import numbers
 from siloop.charlib import run as librun
 from siloop.charlib import seqchar
+from siloop.charlib.characterise import characterise
 from siloop.charlib.corners import parse_corners
 from siloop.charlib.ours import CONSTRAINT_SLEWS
 from siloop.charlib.thresholds import from_kit
@@ -108,8 +109,13 @@ def test_stale_cell_header_and_missing_cell_are_caught(libs, keys):
 
 @pytest.fixture(scope="module")
 def fresh(tmp_path_factory) -> dict[str, object]:
-    """The sample characterised now, each corner's Liberty parsed (the flip-flop: typ only)."""
+    """The sample characterised now, each corner's Liberty parsed (the flip-flop: typ only). Both
+    sets go through one pool first (the flip-flop's long jobs start first and the rest pack round
+    them, where two pools in turn would each end on one job); the two runs then read them back."""
     a, b = tmp_path_factory.mktemp("lib_all"), tmp_path_factory.mktemp("lib_typ")
+    build("all", jobs=JOBS, quiet=True)
+    characterise(librun.tasks_for(list(SAMPLE), parse_corners(",".join(CORNERS)), JOBS)
+                 + librun.tasks_for(list(SAMPLE_TYP), parse_corners("typ"), JOBS), jobs=JOBS, quiet=True)
     librun.run(",".join(CORNERS), list(SAMPLE), jobs=JOBS, quiet=True, out_dir=a)
     librun.run("typ", list(SAMPLE_TYP), jobs=JOBS, quiet=True, out_dir=b)
     return {"all": {c: parse_liberty((a / f"siloop_{c}.lib").read_text()) for c in CORNERS},

@@ -327,3 +327,70 @@ def test_bench_shares_no_code_with_the_characteriser():
                 names = [node.module or ""] + [f"{node.module}.{a.name}" for a in node.names]
             for n in names:
                 assert not any(n == b or n.startswith(b + ".") for b in banned), (f.name, n)
+
+
+def _inv_dut(m):
+    from siloop.verify.libcheck import netlist
+    from siloop.verify.libcheck.bench import our_gds
+    from siloop.verify.libcheck.setup import Dut
+    nl, ports = netlist.c_netlist(our_gds("sl_inv_1"), "sl_inv_1")
+    return Dut("sl_inv_1", "typ", nl, tuple(ports), m.conv)
+
+
+def test_charge_points_in_one_run_are_each_points_own(measured, tmp_path):
+    """The charge probes of one pin share one ngspice process (libcheck/run.py ``_groups``: the
+    drive's ramp and the load altered between runs). Each point's charges equal those of a run
+    of its own to 1e-9 (the same models and steps; altering a load leaves ~1e-13 of difference),
+    and the points differ from each other (an alter that did not take would repeat the first)."""
+    from siloop.verify.libcheck import charge
+    dut = _inv_dut(measured["typ"])
+    at = [(0.0186e-9, 0.001e-12), (2.5074e-9, 0.001e-12), (0.3294e-9, 0.3e-12), (2.5074e-9, 0.3e-12)]
+    together = charge.points(dut, "A", "Y", {}, at, tmp_path / "all")
+    for k, (slew, load) in enumerate(at):
+        alone = charge.point(dut, "A", "Y", {}, slew, load, tmp_path / f"one{k}")
+        for edge in ("rise", "fall"):
+            a, b = together[k][edge]["charge"], alone[edge]["charge"]
+            assert abs(a - b) <= 1e-9 * abs(b), (k, edge, a, b)
+    for edge in ("rise", "fall"):
+        q = [r[edge]["charge"] for r in together]
+        assert len({round(x * 1e18) for x in q}) == len(q), (edge, q)    # four points, four charges (aC)
+
+
+def test_grouped_runs_take_charge_probes_of_one_pin_only(measured):
+    """``_groups``: charge probes of one cell, corner, pin, output and side inputs go together, every
+    other probe alone; a group mixing pins is refused."""
+    from siloop.verify.libcheck import run
+    m = measured["typ"]
+    dut = _inv_dut(m)
+    probes = next(p for p in m.plans if p.cell == "sl_mux2_1").probes
+    todo = [("sl_mux2_1", dut, pr, str(k), None) for k, pr in enumerate(probes)]
+    groups = run._groups(todo)
+    assert sorted(it[3] for g in groups for it in g) == sorted(it[3] for it in todo)
+    for g in groups:
+        kinds = {it[2].kind for it in g}
+        assert len(g) == 1 or (kinds == {"charge"} and len({it[2].args[:3] for it in g}) == 1), g
+    charges = [pr for pr in probes if pr.kind == "charge"]
+    pins = {pr.args[:3] for pr in charges}
+    assert len([g for g in groups if g[0][2].kind == "charge"]) == len(pins) > 1
+    mixed = [next(pr for pr in charges if pr.args[:3] == key) for key in list(pins)[:2]]
+    with pytest.raises(SiloopError, match="share their pin"):
+        run.simulate_charges(dut, mixed, Path("unused"))
+
+
+def test_rerun_alters_only_what_the_deck_has(measured):
+    """A rerun's drive must be a PWL of the deck and its load a load of the deck: else a one-line
+    error, never a silent run of the unaltered circuit."""
+    from siloop.verify.libcheck.spice import Deck, Rerun, pwl
+    dut = _inv_dut(measured["typ"])
+    deck = Deck("sl_inv_1", dut.netlist, list(dut.ports), "typ", 1.2, 25.0)
+    deck.drives = {"A": pwl([(0, 0), (1e-10, 1.2)])}
+    deck.loads = {"Y": 1e-15}
+    text = deck.transient(2e-10, 1e-11, ["v(n_a)"], (Rerun(3e-10, 1e-11, {"A": pwl([(0, 1.2), (1e-10, 0)])}, {"Y": 2e-15}),))
+    assert "alter @va[pwl] = [ 0.000000e+00 1.2 1.000000e-10 0 ]" in text and "alter cly = 2.000000e-15" in text
+    assert "tran 1.0000e-11 3.000000e-10 0 1.0000e-11" in text and "wrdata waves_1.txt v(n_a)" in text
+    deck.drives["B"] = "DC 0"
+    for bad, why in (({"B": pwl([(0, 0)])}, "no PWL drive"), ({"C": pwl([(0, 0)])}, "no PWL drive")):
+        with pytest.raises(SiloopError, match=why):
+            deck.transient(2e-10, 1e-11, ["v(n_a)"], (Rerun(3e-10, 1e-11, bad),))
+    with pytest.raises(SiloopError, match="no load"):
+        deck.transient(2e-10, 1e-11, ["v(n_a)"], (Rerun(3e-10, 1e-11, {}, {"A": 1e-15}),))

@@ -12,6 +12,7 @@ import hashlib
 import json
 import pickle
 import sys
+import threading
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -110,17 +111,24 @@ def names_for(target: str) -> list[str]:
     return [target]
 
 
+_BUILDING = threading.Lock()
+
+
 def build(target: str, jobs: int | None = None, quiet: bool = False) -> list[str]:
+    """Build ``target`` (a cell or "all"). Calls from two threads of one process (the tests' and the
+    sign-off's, which start together) take turns: the second finds the first's cells built,
+    where together both would draw every cell."""
     names = names_for(target)
     jobs = pool_size(jobs)
     done = 0
-    with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:
-        for name, rebuilt, dt in ex.map(build_one, names):
-            done += 1
-            if not quiet:
-                print(f"[{done}/{len(names)}] {name}: {'built' if rebuilt else 'cached'} ({dt:.2f} s)",
-                      file=sys.stderr)
-    write_library()
+    with _BUILDING:
+        with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:
+            for name, rebuilt, dt in ex.map(build_one, names):
+                done += 1
+                if not quiet:
+                    print(f"[{done}/{len(names)}] {name}: {'built' if rebuilt else 'cached'} ({dt:.2f} s)",
+                          file=sys.stderr)
+        write_library()
     return names
 
 

@@ -58,11 +58,14 @@ def fill(gds: Path, top: str, work: Path) -> Path:
 
 
 def drc(gds: Path, top: str, work: Path, threads: int = 3) -> DrcResult:
-    """Kit DRC with density and antenna rules on the filled block (in a fresh folder)."""
+    """Kit DRC with density and antenna rules on the filled block (in a fresh folder): one
+    KLayout run per deck (the main tables, antenna, density, the extra deck), ``threads`` each.
+    Not ``--mp``: that runs each of the main deck's ~38 tables as a KLayout of its own, each
+    reading the filled block again (on 2 cores, 2026-12-21: 240 CPU-s against 78, the same
+    rules and the same clean report)."""
     if work.exists():
         shutil.rmtree(work)
-    return run_drc(gds, top, work, density=True,
-                   extra_args=["--antenna", f"--mp={threads}", f"--density_thr={threads}"])
+    return run_drc(gds, top, work, density=True, extra_args=["--antenna", f"--density_thr={threads}"])
 
 
 def lvs(gds: Path, cdl: Path, top: str, work: Path) -> LvsResult:

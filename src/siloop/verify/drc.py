@@ -2,6 +2,8 @@
 
 The extra deck always stays on (never --disable_extra_rules). Density rules are chip-level:
 ``density=False`` passes --no_density for cell runs; ``density=True`` runs them (filled chips).
+Its threads (``--density_thr``, which sets every deck's) are the cores this process may use,
+unless given.
 """
 
 from __future__ import annotations
@@ -11,6 +13,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from siloop.cores import pool_size
 from siloop.errors import SiloopError
 from siloop.kit import kit_file, python_exe, run_tool
 
@@ -59,6 +62,8 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, density: bool = False,
     if not density:
         cmd.append("--no_density")
     cmd += extra_args or []
+    if not any(a.startswith("--density_thr") for a in cmd):
+        cmd.append(f"--density_thr={pool_size()}")     # the kit's default is every core of the host
     log = run_dir / "siloop_drc.log"
     proc = run_tool(cmd, cwd=run_dir, log=log, timeout=timeout)
     reports = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))

@@ -1,10 +1,12 @@
-"""Run a plan's probes: every simulation in its own run folder, in parallel, cached by input hash.
+"""Run a plan's probes: each ngspice process in its own run folder, in parallel, cached by input hash.
 
 A probe's result is cached under build/libcheck/cache/<corner>/<cell>/ by a hash of the probe,
 the cell's ready netlist, the corner and the Liberty's conventions, and the bench's simulation
 sources (this package's files but the judge and the report): a changed cell or bench simulates
 again, a damaged Liberty (same plan, other numbers) does not. Progress goes to stderr. The pool
 holds one run per core this process may use (``os.sched_getaffinity``), at most ``SILOOP_JOBS``.
+The charge probes of one pin, output and side-input state share one ngspice process (``_groups``:
+the kit's models, most of so short a run, are read once); each is still cached as its own.
 """
 
 from __future__ import annotations
@@ -110,20 +112,45 @@ def run(duts: dict[str, Dut], plans: list[CellPlan], jobs: int | None = None,
                 todo.append((cp.cell, dut, pr, key, cache))
     n = pool_size(jobs)
 
-    def one(item):
-        cell, dut, pr, key, cache = item
-        work = WORK / "work" / dut.corner / cell / key
-        res = simulate(dut, pr, work)
-        write_atomic(cache, json.dumps(res))
-        return cell, pr, res
+    def one(items):
+        cell, dut = items[0][:2]
+        work = WORK / "work" / dut.corner / cell / items[0][3]
+        if len(items) == 1:
+            results = [simulate(dut, items[0][2], work)]
+        else:
+            results = simulate_charges(dut, [it[2] for it in items], work)
+        for (_, _, _, _, cache), res in zip(items, results):
+            write_atomic(cache, json.dumps(res))
+        return [(cell, it[2], res) for it, res in zip(items, results)]
 
     done = 0
     with ThreadPoolExecutor(n) as ex:
-        futs = [ex.submit(one, it) for it in sorted(todo, key=lambda it: it[2].kind not in ("constraint", "pulse"))]
+        futs = [ex.submit(one, g) for g in sorted(_groups(todo), key=lambda g: g[0][2].kind not in ("constraint", "pulse"))]
         for f in as_completed(futs):
-            cell, pr, res = f.result()
-            out[cell][pr] = res
-            done += 1
-            if not quiet:
-                print(f"libcheck: {done}/{len(todo)} {cell} {pr.label}", file=sys.stderr)
+            for cell, pr, res in f.result():
+                out[cell][pr] = res
+                done += 1
+                if not quiet:
+                    print(f"libcheck: {done}/{len(todo)} {cell} {pr.label}", file=sys.stderr)
     return out
+
+
+def _groups(todo: list) -> list[list]:
+    """The items to simulate, one list per ngspice process: the charge probes of one cell, pin,
+    output and side-input state together (their circuit is one, only the drive's ramp and the
+    load differ), every other probe alone."""
+    groups: dict = {}
+    for it in todo:
+        cell, dut, pr = it[:3]
+        key = (cell, dut.corner, pr.kind, *pr.args[:3]) if pr.kind == "charge" else id(it)
+        groups.setdefault(key, []).append(it)
+    return list(groups.values())
+
+
+def simulate_charges(dut: Dut, probes: list[Probe], work: Path) -> list[dict]:
+    """The results of charge probes sharing their pin, output and side inputs, in one ngspice run."""
+    rel, out, side = probes[0].args[:3]
+    if any(p.kind != "charge" or p.args[:3] != (rel, out, side) for p in probes):
+        raise SiloopError("libcheck: charge probes of one run must share their pin, output and side inputs")
+    return charge.points(dut, rel, out, dict(side), [(p.args[3] * dut.conv.time, p.args[4] * dut.conv.cap)
+                                                      for p in probes], work)

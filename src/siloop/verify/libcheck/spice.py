@@ -39,6 +39,14 @@ def pwl(points: list[tuple[float, float]]) -> str:
     return "PWL(" + " ".join(out) + ")"
 
 
+def _pwl_values(text: str) -> str:
+    """The time-value list of a ``pwl`` text, for ngspice's ``alter @v...[pwl]``."""
+    m = re.fullmatch(r"PWL\(([^()]*)\)", text.strip())
+    if not m:
+        raise SiloopError(f"libcheck: not a PWL source text: {text!r}")
+    return m.group(1)
+
+
 class Wave:
     """A piecewise-linear drive built edge by edge: ``move`` ramps linearly to a new level."""
 
@@ -60,6 +68,17 @@ class Wave:
 
     def text(self, stop: float) -> str:
         return pwl(self.pts + [(stop, self.v)])
+
+
+@dataclass(frozen=True)
+class Rerun:
+    """One more transient of a ``Deck`` in the same ngspice run: PWL drives and load capacitors
+    altered, its own stop time and step."""
+
+    stop: float
+    step: float
+    drives: dict[str, str] = field(default_factory=dict)      # pin -> PWL source text
+    loads: dict[str, float] = field(default_factory=dict)     # pin -> F
 
 
 @dataclass
@@ -97,11 +116,24 @@ class Deck:
         lines.append("Xdut " + " ".join(node(p) for p in self.ports) + f" {self.cell}")
         return lines
 
-    def transient(self, stop: float, step: float, vectors: list[str]) -> str:
-        return "\n".join(self.body() + [
-            f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=12", "run", "wrdata waves.txt " + " ".join(vectors), ".endc", ".end"]) + "\n"
+    def transient(self, stop: float, step: float, vectors: list[str], then: tuple["Rerun", ...] = ()) -> str:
+        """One ``.tran``; then, in the same ngspice run (the kit's models read once), one more for
+        each ``Rerun`` of ``then``, each from its own DC operating point as a deck of its own
+        would be. Run k's vectors go to ``waves.txt`` (k = 0), else ``waves_<k>.txt``."""
+        ctl = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               "option numdgt=12", "run", "wrdata waves.txt " + " ".join(vectors)]
+        for k, r in enumerate(then, 1):
+            for pin, text in r.drives.items():
+                if not self.drives.get(pin, "").startswith("PWL("):
+                    raise SiloopError(f"libcheck: {self.cell} pin {pin} has no PWL drive to alter")
+                ctl.append(f"alter @v{pin.lower()}[pwl] = [ {_pwl_values(text)} ]")
+            for pin, c in r.loads.items():
+                if pin not in self.loads:
+                    raise SiloopError(f"libcheck: {self.cell} pin {pin} has no load to alter")
+                ctl.append(f"alter cl{pin.lower()} = {c:.6e}")
+            ctl += [f"tran {r.step:.4e} {r.stop:.6e} 0 {r.step:.4e}", f"wrdata waves_{k}.txt " + " ".join(vectors)]
+        return "\n".join(self.body() + [f".tran {step:.4e} {stop:.6e} 0 {step:.4e}"] + ctl
+                         + [".endc", ".end"]) + "\n"
 
     def op_loop(self, vectors: list[dict[str, float]], prints: list[str]) -> str:
         """``.op`` at each input vector (the DC sources of ``drives`` altered in turn)."""
@@ -136,8 +168,16 @@ def _run(text: str, work: Path) -> subprocess.CompletedProcess:
 
 def run_transient(text: str, work: Path) -> dict[str, np.ndarray]:
     """Run a ``Deck.transient`` text; {vector name (lower case): values}, ``time`` included."""
+    return run_transients(text, work, 1)[0]
+
+
+def run_transients(text: str, work: Path, n: int) -> list[dict[str, np.ndarray]]:
+    """Run a ``Deck.transient`` text of ``n`` runs (``then`` held n - 1); each run's vectors."""
     _run(text, work)
-    out = Path(work) / "waves.txt"
+    return [_waves(Path(work) / ("waves.txt" if k == 0 else f"waves_{k}.txt"), work) for k in range(n)]
+
+
+def _waves(out: Path, work: Path) -> dict[str, np.ndarray]:
     if not out.is_file():
         raise SiloopError(f"libcheck: ngspice wrote no waveforms in {work}")
     with out.open() as fh:
