@@ -1,4 +1,5 @@
-"""Fixtures shared by test modules: the one sign-off batch of the library (``siloop.signoff``).
+"""Fixtures shared by test modules: the one sign-off batch of the library (``siloop.signoff``) and
+the engine's run on the kit's cells, each started in the background.
 
 The batch holds every built cell, the abutment pair array and strip, the storage case and every
 damaged copy of the damage matrix; the kit DRC, the kit LVS, our deck and Magic + Netgen run once
@@ -6,6 +7,10 @@ over it. When the collected tests use it, it starts in a thread as soon as colle
 its long kit DRC runs beside the tests that come first (on two cores one of them would otherwise
 wait on the DRC alone); the ``signoff`` fixture waits for it and raises what it raised. Its
 verdicts are cached by input hash under build/signoff/, so a second session reads them back.
+``kit_cells`` (the characterisation of the kit's cells that tests/test_lib_kit.py judges: its own
+extraction folder and cache files, nothing another test writes) starts the same way, so its pool
+takes the core that the single-threaded tests before it leave idle (on two cores about a third of
+one, 15 to 25 minutes into the run, measured 2026-12-21).
 ``shared_case`` finds a case of ../shared/cases (the issues' known answers) for the tests that run it;
 ``shared_spec`` reads ../shared/SPEC.md for the tests that hold the product to its stated values.
 """
@@ -14,42 +19,88 @@ import threading
 
 import pytest
 
-_RUN: dict = {}
+_JOBS: dict = {}        # background job name -> {"thread", then "result" or "error"}
 
 
-def _start() -> None:
-    if "thread" in _RUN:
+def _signoff_work():
+    from siloop import signoff
+    return signoff.run(quiet=True)
+
+
+def _kit_cells_prepare():
+    """The kit cells' extractions, made before the thread starts (cached under build/lib/extract):
+    a test that reads one while the thread runs (the strike keys of sg13g2_dfrbpq_1) then only reads."""
+    from siloop.charlib.kit_cells import kit_model
+    from siloop.charlib.kit_compare import KIT_CELLS
+    for name in KIT_CELLS:
+        kit_model(name)
+
+
+def _kit_cells_work():
+    import os
+    from siloop.charlib.kit_compare import KIT_CELLS, run_kit
+    return run_kit(KIT_CELLS, jobs=int(os.environ.get("SILOOP_JOBS", "0")) or None)
+
+
+# a session fixture of this name -> the work it waits for, started in a thread of its own as soon
+# as collection ends when a collected test uses the fixture
+BACKGROUND = {"signoff": _signoff_work, "kit_cells": _kit_cells_work}
+PREPARE = {"kit_cells": _kit_cells_prepare}       # run first, in the calling thread
+
+
+def _start(name: str) -> None:
+    if name in _JOBS:
+        return
+    job = _JOBS[name] = {}
+    try:
+        if name in PREPARE:
+            PREPARE[name]()
+    except BaseException as exc:              # raised by the fixture, in the test that asks
+        job["error"] = exc
         return
 
     def work():
-        from siloop import signoff
         try:
-            _RUN["result"] = signoff.run(quiet=True)
+            job["result"] = BACKGROUND[name]()
         except BaseException as exc:          # re-raised in the fixture, in the test that asks
-            _RUN["error"] = exc
-    _RUN["thread"] = threading.Thread(target=work, name="signoff", daemon=True)
-    _RUN["thread"].start()
+            job["error"] = exc
+    job["thread"] = threading.Thread(target=work, name=name, daemon=True)
+    job["thread"].start()
+
+
+def _wait(name: str):
+    _start(name)
+    job = _JOBS[name]
+    if "thread" in job:
+        job["thread"].join()
+    if "error" in job:
+        raise job["error"]
+    return job["result"]
 
 
 @pytest.hookimpl(trylast=True)          # after -m / -k have deselected what will not run
 def pytest_collection_modifyitems(session, config, items):
-    if any("signoff" in getattr(item, "fixturenames", ()) for item in items):
-        _start()
+    for name in BACKGROUND:
+        if any(name in getattr(item, "fixturenames", ()) for item in items):
+            _start(name)
 
 
 def pytest_sessionfinish(session, exitstatus):
     """Leave no tool running behind the session (a run stopped early still waits for it)."""
-    if "thread" in _RUN:
-        _RUN["thread"].join()
+    for job in _JOBS.values():
+        if "thread" in job:
+            job["thread"].join()
 
 
 @pytest.fixture(scope="session")
 def signoff():
-    _start()
-    _RUN["thread"].join()
-    if "error" in _RUN:
-        raise _RUN["error"]
-    return _RUN["result"]
+    return _wait("signoff")
+
+
+@pytest.fixture(scope="session")
+def kit_cells():
+    """The engine on the kit's cells (``charlib.kit_compare.run_kit``), for tests/test_lib_kit.py."""
+    return _wait("kit_cells")
 
 
 def _shared(rel: str, env: str):

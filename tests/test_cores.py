@@ -1,4 +1,5 @@
-"""siloop.cores: every pool of the tool sized by the cores this process may use."""
+"""siloop.cores: every pool of the tool sized by the cores this process may use, and the kit DRC's
+threads with them."""
 
 import pytest
 
@@ -24,3 +25,34 @@ def test_no_pool_counts_the_machines_cores():
     hits = [f"{p.relative_to(root)}:{n}" for p in sorted([*root.glob("src/**/*.py"), *root.glob("tests/*.py")])
             for n, line in enumerate(p.read_text().splitlines(), 1) if "cpu_count(" in line and p.name != "test_cores.py"]
     assert not hits, hits
+
+
+def test_kit_drc_threads_are_the_cores_this_process_may_use(monkeypatch, tmp_path):
+    """run_drc.py's own default for its threads (``--density_thr``, every deck's) is the machine's
+    core count: siloop passes the pool size instead, unless the caller gives one."""
+    import os
+    from siloop.verify import drc
+    seen = []
+
+    def fake_run_tool(cmd, cwd, log, timeout):
+        seen.append(cmd)
+        (tmp_path / "x_full.lyrdb").write_text("<report-database><items/></report-database>")
+        return type("P", (), {"returncode": 0})()
+    monkeypatch.setattr(drc, "run_tool", fake_run_tool)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setenv("SILOOP_JOBS", "")
+    gds = tmp_path / "a.gds"
+    gds.write_bytes(b"")
+    drc.run_drc(gds, "a", tmp_path)
+    drc.run_drc(gds, "a", tmp_path, extra_args=["--density_thr=5"])
+    assert [[a for a in c if a.startswith("--density_thr")] for c in seen] == [["--density_thr=2"], ["--density_thr=5"]]
+
+
+def test_block_drc_runs_one_klayout_per_deck(monkeypatch, tmp_path):
+    """The block's kit DRC (density and antenna on): its threads the cores given, and no --mp
+    (with it run_drc.py runs each rule table as a KLayout of its own, each reading the block)."""
+    from siloop.block import signoff
+    seen = []
+    monkeypatch.setattr(signoff, "run_drc", lambda gds, top, work, density, extra_args: seen.append((density, extra_args)))
+    signoff.drc(tmp_path / "b.gds", "b", tmp_path / "drc", 2)
+    assert seen == [(True, ["--antenna", "--density_thr=2"])]

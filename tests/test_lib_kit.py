@@ -27,10 +27,10 @@ pytestmark = pytest.mark.slow
 
 
 @pytest.fixture(scope="module")
-def kit():
-    res = run_kit(KIT_CELLS, jobs=int(os.environ.get("SILOOP_JOBS", "0")) or None)
-    write_atomic(FRESH, report(res))
-    return res
+def kit(kit_cells):
+    """``run_kit`` on KIT_CELLS (started in the background: tests/conftest.py); its report written."""
+    write_atomic(FRESH, report(kit_cells))
+    return kit_cells
 
 
 def test_committed_report_is_what_the_engine_gives(kit):
