@@ -7,7 +7,6 @@ cell that misses it stands in docs/unmet.md)."""
 
 from __future__ import annotations
 
-import os
 import statistics
 
 import pytest
@@ -17,7 +16,7 @@ from siloop.fsio import write_atomic
 from siloop.charlib.arcs import Arc
 from siloop.charlib.corners import CORNERS
 from siloop.charlib.kit_cells import kit_model
-from siloop.charlib.kit_compare import FRESH, KIT_CELLS, REPORT, report, run_kit
+from siloop.charlib.kit_compare import FRESH, KIT_CELLS, REPORT, report
 from siloop.reportcmp import differences
 from siloop.charlib.nldm import Grid, characterise_arc
 from siloop.charlib.thresholds import from_kit

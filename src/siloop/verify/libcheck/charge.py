@@ -9,11 +9,13 @@ several points of the table (plan.py's ``_spread``), each here.
 
 Each edge is a run of its own from the DC operating point of the side inputs with the pin at the
 edge's start level: the pin ramps (linear over the slew's 0-100 % time) at ``T0`` and the run stops
-``AFTER`` the ramp's end, with the output loaded by the point's load. The two runs share one ngspice
-process (the falling edge's drive altered after the rising run: the kit's models are read once, the
-larger part of so short a run; the waveforms are those of two decks of their own, byte for byte).
-Nothing after the ramp is needed, so no run waits for the output to settle (a 2.4 pF load would hold
-an edge run 145 ns).
+``AFTER`` the ramp's end, with the output loaded by the point's load. Nothing after the ramp is
+needed, so no run waits for the output to settle (a 2.4 pF load would hold an edge run 145 ns).
+``points`` runs every edge of several points of one pin in one ngspice process, the drive's PWL and
+the load altered between runs (the kit's models, most of so short a run, are read once). ``point``
+(one point, its two edges in one process) gives the charges of two decks of their own byte for
+byte; in ``points`` a run after the load was altered differs from its own deck by about 1e-12 of
+its charge (bench/charge_runs.py).
 """
 
 from __future__ import annotations
