@@ -87,6 +87,7 @@ bench: install
 	$(VENV)/bin/python bench/ring_enum.py
 	$(VENV)/bin/python bench/build_check.py
 	$(VENV)/bin/python bench/strike_cell.py
+	$(VENV)/bin/python bench/charge_runs.py
 	$(VENV)/bin/python bench/lib_char.py $(JOBS_ARG)
 
 # The committed strike reports (docs/reports/strike), each by the command src/siloop/strike/committed.py names for it.

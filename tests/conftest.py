@@ -80,6 +80,8 @@ def _wait(name: str):
 
 @pytest.hookimpl(trylast=True)          # after -m / -k have deselected what will not run
 def pytest_collection_modifyitems(session, config, items):
+    if config.option.collectonly:        # nothing will run
+        return
     for name in BACKGROUND:
         if any(name in getattr(item, "fixturenames", ()) for item in items):
             _start(name)

@@ -76,6 +76,10 @@ make          # install (a .venv with the package) and build the library into bu
 make test     # run the tests (CI: .ci/run calls exactly this)
 ```
 
+`.ci/run` does the same on a clean clone and then requires a clean tree and its own time: the
+spec's 60 minutes on 2 cores hold on this host only while its other cores are idle. On a busy
+host the run has ended past 60 min and then fails on that time alone (Times, issue 65).
+
 `make` and `make test` write only under the git-ignored `build/`; only `siloop publish` (`make
 publish`) copies the views and the tests' reports over `lib/` and `docs/reports/`, and `make
 strike`, `siloop shuttle` and `siloop datasheet` write their own. What holds each committed file to
@@ -178,6 +182,54 @@ Heavy output (GDS, extraction, logs) goes to the git-ignored
 `build/`. Our code sets `PDK=ihp-sg13g2` itself (machines may set another kit).
 
 ## Times
+
+CI on 2 cores (issue 65), measured 2026-12-21:
+
+- **What holds.** `.ci/run` on 2 cores of this host ends within the spec's 60 min while the host's
+  other cores are idle: 53 min (3,185 s wall, 5,776 CPU-s, a clean clone of bfad08b), 7 min of room.
+  It does not while they are busy. Before this issue's cuts, clean clones took 61 and 78 min with 2
+  to 6 of the host's other 6 cores busy (issue 65's runs: 3,634 s wall with 6,650 CPU-s, and 4,657 s
+  with 8,360; copies with one deliberate change each, 66 to 85 min), where the idle host gave 3,497
+  s and 6,348 CPU-s (issue 64's run of 3a53231): the load slows each of the two cores, and the
+  CPU-seconds rise with it. The cuts below took 9 % off the idle run, less than that load adds, so
+  on a busy host the run still ends past 60 min and its last step (`python -m siloop.unmet
+  --ci-time`) fails it for the time alone. The time is CPU: the two cores are busy for about 90 % of
+  the run (their idle time read from /proc/stat every 15 s), so it cannot end much before
+  CPU-seconds / 2; nearly all of those CPU-seconds are the simulations and kit decks of the spec's
+  CI contract (the sign-off batch, the block, the Liberty regenerated and benched) and the
+  regenerated reports the README holds itself to (sl_dff_1's strike campaign and the div7 run, the
+  engine on the kit's cells). None of them was dropped or thinned to make room.
+- Where the time went before (a clean clone of 3a53231, every outside tool run under
+  `/usr/bin/time`, `pytest --durations=0`, 02:34-03:33, the host idle but for checks on cores 2-7):
+  3,494 s wall. ngspice 4,599 CPU-s in 4,074 runs: the Liberty bench 1,390 in 2,939 runs (1,944 of
+  them pin-charge runs of about 0.2 s, most of which is ngspice reading the kit's models), the setup
+  and hold searches of sl_dff_1 and sg13g2_dfrbpq_1 924, sl_dff_1's strike campaign at typ 733, the
+  div7 strikes 171. KLayout 979 CPU-s (the block's kit DRC 265 of them, in 42 runs), OpenROAD 105,
+  Magic 66, Netgen 12; about 580 in the rest (Python, the kit's run_drc.py and run_lvs.py wrappers)
+  of the 6,348 CPU-s that the same tree's CI took (issue 64's run). By test: the fresh Liberty
+  sample 704 s, the block 614 s (beside the sign-off batch), the div7 run with its campaign 471 s,
+  the engine on the kit's cells 424 s, the wait for the sign-off batch 356 s.
+- What was cut, the checks and their numbers unchanged (the committed libcheck.md, shuttle.md,
+  Liberty files and lib_vs_kit.md compare as before):
+  - the bench's charge probes of one pin, output and side-input state share one ngspice process (the
+    drive's PWL and the load altered, a `tran` each; `verify/libcheck/run.py`): 1,944 runs become
+    about 110, and the same charges cost 9-33 % of the CPU-seconds, each within 2.3e-12 of its own
+    run's (`bench/charge_runs.py`, 2026-12-21 06:01, the tree of bfad08b, five cells at typ and
+    slow: 14.7 CPU-s against 61.9);
+  - the block's kit DRC runs one KLayout per deck, not one per rule table (`--mp` off): 78 CPU-s
+    against 240 on the filled block, the same rules and the same clean report;
+  - run_drc.py's threads are the cores the process may use (its default is the host's 8);
+  - the tests' and the sign-off's `build("all")`, which start together, take turns instead of both
+    drawing the 26 cells;
+  - the fresh Liberty sample runs in one pool; the engine's run on the kit's cells starts in the
+    background at collection, as the sign-off batch does, and takes the core that the
+    single-threaded tests before it left idle (about a third of one, 15 to 25 min into the run of
+    2adfe30; in the run of bfad08b the idle core came later, 531 core-seconds in all against 615).
+- After: a clean clone of 2adfe30 (all but the last two), `taskset -c 0,1 bash .ci/run`, empty
+  `HOME`, 04:04-05:00: 1,394 passed, 3,328 s wall (55.5 min), 6,014 CPU-s, rc 0 (cores 6 and 7 busy
+  for 8 of its minutes); a clean clone of bfad08b (all), 05:05-05:58, the host otherwise idle (its
+  probe 2.6 s before, 3.1 s after): 1,396 passed, 3,185 s wall (53.1 min), 5,776 CPU-s, rc 0.
+  Against issue 64's run of 3a53231 (3,497 s, 6,348 CPU-s, probe 3.0 s): 9 % less of each.
 
 README's hardening paragraph (issue 55), measured 2026-12-20:
 
