@@ -10,7 +10,8 @@ verdicts are cached by input hash under build/signoff/, so a second session read
 ``kit_cells`` (the characterisation of the kit's cells that tests/test_lib_kit.py judges: its own
 extraction folder and cache files, nothing another test writes) starts the same way, so its pool
 takes the core that the single-threaded tests before it leave idle (on two cores about a third of
-one, 15 to 25 minutes into the run, measured 2026-12-21).
+one; when varies between runs: 15 to 25 minutes into one measured run, 25 to 30 and 40 to 45 into
+another, 2026-12-21).
 ``shared_case`` finds a case of ../shared/cases (the issues' known answers) for the tests that run it;
 ``shared_spec`` reads ../shared/SPEC.md for the tests that hold the product to its stated values.
 """

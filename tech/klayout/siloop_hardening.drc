@@ -44,6 +44,7 @@ siloop_fail('no report: pass -rd report=FILE.lyrdb') if $report.to_s.empty?
 #================================================
 
 # Hardening table: value of each [section] (a tiny TOML subset: we read only `value = <number>`).
+# A value that is not one positive number (a garbled line) is an error, never read in part.
 hard_path = $hardening.to_s.empty? ? (repo + 'rules' + 'hardening.toml').to_s : $hardening.to_s
 siloop_fail("hardening table not found: #{hard_path}") unless File.file?(hard_path)
 hard = {}
@@ -51,8 +52,10 @@ section = nil
 File.readlines(hard_path).each do |line|
   if (m = line.match(/^\s*\[([\w.]+)\]\s*$/))
     section = m[1]
-  elsif section && (m = line.match(/^\s*value\s*=\s*([-+0-9.eE]+)\s*$/))
-    hard[section] = m[1].to_f
+  elsif section && (m = line.match(/^\s*value\s*=(.*)$/))
+    v = Float(m[1].strip, exception: false)
+    siloop_fail("#{hard_path}: [#{section}] value is not a positive number: #{m[1].strip}") unless v && v.finite? && v > 0
+    hard[section] = v
   end
 end
 %w[guard_ring_width storage_drain_spacing tap_distance].each do |k|
@@ -168,11 +171,43 @@ gatpoly_drw.and(ptap.or(ntap)).output('RING.e', 'RING.e : GatPoly over a tap rin
 #---------------- TAP: tap distance -------------
 #================================================
 
-# TAP.a: every point of an NMOS/PMOS Activ within tap_distance of the inner edge of its ring:
-# what is left of a ring hole shrunk by tap_distance must hold no transistor Activ.
-nact.and(ptap.holes.sized(-tap_distance))
+# TAP.a / TAP.b: every point of an NMOS / PMOS Activ within tap_distance of the inner edge of its
+# ring (the edge of the ring hole that holds it), Euclidean. The points of a hole farther than that
+# are the hole less (1) a band of tap_distance along each of its edges and (2) a disk of radius
+# tap_distance round each corner of the ring that juts into the hole (a reflex corner of the hole):
+# the nearest ring point of a point in the hole lies inside an edge or at such a corner. Shrinking
+# the hole by tap_distance instead is exact only for a convex hole: round a jutting corner it cuts
+# a square, not a disk, and passes Activ up to tap_distance * (sqrt(2) - 1) too far.
+# Exact to the database unit along the edges; the disk is a polygon inside the circle (at least
+# 256 vertices, its sides within 0.25 database units of the arc, its vertices rounded toward the
+# centre), so round a jutting corner the rule is strict by less than 2 database units (an Activ
+# that close to the limit is reported), never lenient.
+tap_r = (tap_distance / dbu).round
+siloop_fail("tap_distance #{tap_distance} um is below the database unit") if tap_r < 1
+tap_n = [256, (Math::PI / Math.acos(1.0 - 0.25 / [tap_r, 1].max)).ceil].max
+tap_n = (tap_n / 4.0).ceil * 4                # a vertex on each axis: the sides' offsets exact
+tap_disk = RBA::Polygon.new((0...tap_n).map do |i|
+  a = 2.0 * Math::PI * i / tap_n
+  RBA::Point.new((tap_r * Math.cos(a)).truncate, (tap_r * Math.sin(a)).truncate)
+end)
+far = lambda do |holes|
+  near = holes.edges.extended(:in => tap_distance, :out => tap_distance)
+  disks = RBA::Region.new
+  holes.data.each do |poly|
+    pts = poly.each_point_hull.to_a
+    area2 = 0                             # twice the signed area: the hull's orientation
+    pts.each_with_index { |p, i| q = pts[(i + 1) % pts.size]; area2 += p.x * q.y - q.x * p.y }
+    pts.each_with_index do |p, i|
+      a, b = pts[i - 1], pts[(i + 1) % pts.size]
+      turn = (p.x - a.x) * (b.y - p.y) - (p.y - a.y) * (b.x - p.x)
+      disks.insert(tap_disk.moved(p.x, p.y)) if turn * area2 < 0     # turns against the hull: reflex
+    end
+  end
+  holes.not(near).not(DRC::DRCLayer.new(self, disks))
+end
+nact.and(far.call(ptap.holes))
     .output('TAP.a', "TAP.a : NMOS Activ farther than #{tap_distance} um from its pSD tap ring")
-pact.and(ntap.holes.sized(-tap_distance))
+pact.and(far.call(ntap.holes))
     .output('TAP.b', "TAP.b : PMOS Activ farther than #{tap_distance} um from its NWell tap ring")
 
 #================================================
@@ -193,6 +228,8 @@ prboundary_drw.data.each do |poly|
   b = poly.bbox
   cell_boxes << b if row_height.nil? || (b.height * dbu_um - row_height).abs < 1e-6
 end
+# A layout with no prBoundary one row high is one cell: its extent (else no pair could be judged).
+cell_boxes << source.cell_obj.bbox if cell_boxes.empty?
 one_cell = lambda do |pairs_layer|
   kept = RBA::EdgePairs.new
   pairs_layer.data.each do |ep|

@@ -14,8 +14,8 @@ needed, so no run waits for the output to settle (a 2.4 pF load would hold an ed
 ``points`` runs every edge of several points of one pin in one ngspice process, the drive's PWL and
 the load altered between runs (the kit's models, most of so short a run, are read once). ``point``
 (one point, its two edges in one process) gives the charges of two decks of their own byte for
-byte; in ``points`` a run after the load was altered differs from its own deck by about 1e-12 of
-its charge (bench/charge_runs.py).
+byte; in ``points`` a run after the load was altered differs from its own deck by at most 2.3e-12
+of its charge (bench/charge_runs.py, five cells at typ and slow).
 """
 
 from __future__ import annotations

@@ -123,9 +123,20 @@ each under its own cell name, and each tool runs once over the whole batch:
   read from the run's cross-reference (`klayout.db`): its circuit, its port names (a per-cell
   LVS binds pins by name and cannot see two ports swapped in a `.SUBCKT` line; this does), and for
   a fill cell the devices extracted (none);
-- our hardening deck: one run over the batch, markers attributed the same way (witness: an n+
-  Activ outside any ring, RING.a); a member with storage pairs stays a cell of the batch, so the
-  deck is given its pairs by name (STOR.c), and the cells of the array hold their catalogue cell's;
+- our hardening deck: one run over the batch, markers attributed the same way (witness: an n+ Activ
+  outside any ring, RING.a); a member with storage pairs stays a cell of the batch, so the deck is
+  given its pairs by name (STOR.c), and the cells of the array hold their catalogue cell's. The
+  deck's two distance limits are held by planted layouts whose truth is set by their geometry
+  (`tests/decklimits.py`, which shares no code with the deck): at each limit and one database unit
+  and 10 nm each side of it, drains apart across x, across y and corner to corner (about 3 and 10 nm
+  there), two pairs of which one alone is too close, NMOS and PMOS Activ in a hole whose narrow side
+  runs across x or across y, and Activ about 5 and 10 nm either side of the limit from a ring corner
+  that juts into an L-shaped hole; with the committed table and two others. A copy of the deck that
+  holds both limits 1 % looser, or both 1 % tighter, fails them on each rule, and
+  `../shared/cases/c-deck-limits` gives its stated counts (`tests/test_deck_limits.py`). TAP is
+  Euclidean: round a jutting corner the deck draws the circle as a polygon of 256 or more vertices
+  inside it, so it is strict there by under 2 nm, never lenient. A layout with no prBoundary one row
+  high is one cell for STOR.a;
 - Magic + Netgen: one Magic run extracts every member; Netgen compares each (it takes one pair
   of cells per comparison), in parallel;
 - beside the batch, in a thread of its own, the independent Liberty bench (`siloop libcheck`)
