@@ -16,6 +16,7 @@ from pathlib import Path
 import pytest
 
 import decklimits as dl
+import deckcopy
 from siloop.cores import pool_size
 from siloop.template import HARDENING
 from siloop.verify.hardening import DECK, run_hardening
@@ -31,37 +32,19 @@ TAP_LINE = "tap_distance = hard['tap_distance']\n"
 
 def _table(tmp_path, spacing=None, tap=None) -> Path:
     """rules/hardening.toml with the two limits replaced (the committed one if neither is given)."""
-    if spacing is None and tap is None:
-        return HARDENING
-    text, section, out = HARDENING.read_text(), None, []
-    for line in text.splitlines():
-        if line.startswith("["):
-            section = line.strip("[] ")
-        if line.startswith("value =") and section == "storage_drain_spacing" and spacing is not None:
-            line = f"value = {spacing}"
-        if line.startswith("value =") and section == "tap_distance" and tap is not None:
-            line = f"value = {tap}"
-        out.append(line)
-    p = tmp_path / "hardening.toml"
-    p.write_text("\n".join(out) + "\n")
-    return p
+    values = {"storage_drain_spacing": spacing, "tap_distance": tap}
+    return deckcopy.table(tmp_path, **{k: v for k, v in values.items() if v is not None})
 
 
 def _deck_copy(tmp_path, spacing_factor=1.0, tap_factor=1.0) -> Path:
-    """A copy of the deck beside links to rules/ and lib/, each limit line scaled by its factor."""
-    root = tmp_path / "repo"
-    (root / "tech" / "klayout").mkdir(parents=True)
-    for d in ("rules", "lib"):
-        (root / d).symlink_to(DECK.parents[2] / d)
+    """A copy of the deck (``deckcopy.deck``), each limit line scaled by its factor."""
     text = DECK.read_text()
     for line, f in ((SPACING_LINE, spacing_factor), (TAP_LINE, tap_factor)):
         assert text.count(line) == 1, line
         if f != 1.0:
             text = text.replace(line, line.rstrip("\n") + f" * {f}   # deliberate test bug: not the table's limit\n")
-    deck = root / "tech" / "klayout" / DECK.name
-    deck.write_text("# deliberate test bug: a copy of the hardening deck with a limit scaled (tests/test_deck_limits.py)\n"
-                    + text)
-    return deck
+    return deckcopy.deck(tmp_path, "# deliberate test bug: a copy of the hardening deck with a limit scaled "
+                         "(tests/test_deck_limits.py)\n" + text)
 
 
 def _run_planted(tmp_path, table: Path, deck: Path = DECK) -> list[str]:

@@ -11,12 +11,12 @@ import subprocess
 
 import pytest
 
+import deckcopy
 from siloop.build import build
 from siloop.cells import catalogue
 from siloop.damage.cases import storage_case
 from siloop.errors import SiloopError
 from siloop.signoff import ARRAY
-from siloop.template import HARDENING
 from siloop.verify.hardening import DECK, pairs_arg, run_hardening, storage_arg
 
 pytestmark = pytest.mark.slow
@@ -33,20 +33,6 @@ def test_deck_clean_on_cell(signoff, name):
 def test_deck_clean_on_arrays_and_case(signoff, name):
     v = signoff.verdict("deck", name)
     assert not v.failed, f"{name}: hardening deck {v.detail}"
-
-
-def _table(tmp_path, **values):
-    """A copy of rules/hardening.toml with some `value =` lines replaced."""
-    text, section, out = HARDENING.read_text(), None, []
-    for line in text.splitlines():
-        if line.startswith("["):
-            section = line.strip("[] ")
-        if line.startswith("value =") and section in values:
-            line = f"value = {values[section]}"
-        out.append(line)
-    p = tmp_path / "hardening.toml"
-    p.write_text("\n".join(out) + "\n")
-    return p
 
 
 def _deck(gds, top, report, table=None, pairs=None, storage=None, extra=()):
@@ -74,7 +60,8 @@ def test_deck_reads_spacing_from_table(tmp_path):
     """The same layout fails STOR.a once the table's spacing exceeds the drawn ~1.2 um."""
     c = storage_case()
     rep = tmp_path / "r.lyrdb"
-    p = _deck(c.gds, c.name, rep, table=_table(tmp_path, storage_drain_spacing=2.0), pairs=c.spec.storage)
+    table = deckcopy.table(tmp_path, storage_drain_spacing=2.0)
+    p = _deck(c.gds, c.name, rep, table=table, pairs=c.spec.storage)
     assert p.returncode == 0, p.stderr
     assert _rules(rep).get("STOR.a", 0) >= 2, _rules(rep)
 
@@ -82,7 +69,7 @@ def test_deck_reads_spacing_from_table(tmp_path):
 def test_deck_reads_tap_distance_from_table(tmp_path):
     c = storage_case()
     rep = tmp_path / "r.lyrdb"
-    p = _deck(c.gds, c.name, rep, table=_table(tmp_path, tap_distance=0.2))
+    p = _deck(c.gds, c.name, rep, table=deckcopy.table(tmp_path, tap_distance=0.2))
     assert p.returncode == 0, p.stderr
     got = _rules(rep)
     assert got.get("TAP.a", 0) >= 1 and got.get("TAP.b", 0) >= 1, got
@@ -93,7 +80,8 @@ def test_deck_pairs_limit_the_storage_rule(tmp_path):
     pair it names has no marked drain in the case, so it is reported unmeasured (STOR.c)."""
     c = storage_case()
     rep = tmp_path / "r.lyrdb"
-    p = _deck(c.gds, c.name, rep, table=_table(tmp_path, storage_drain_spacing=2.0), pairs=[("m1", "m2")])
+    table = deckcopy.table(tmp_path, storage_drain_spacing=2.0)
+    p = _deck(c.gds, c.name, rep, table=table, pairs=[("m1", "m2")])
     assert p.returncode == 0, p.stderr
     assert "STOR.a" not in _rules(rep)
     assert _rules(rep).get("STOR.c") == 1 and f"pair m1:m2 of {c.name} not measured" in p.stdout, p.stdout
@@ -150,7 +138,7 @@ def test_storage_rule_pairs_drains_of_one_cell_only(tmp_path):
     assert p.returncode == 0, p.stderr
     assert "STOR.a" not in _rules(rep) and "STOR.c" not in _rules(rep), _rules(rep)
     alone = tmp_path / "alone.lyrdb"
-    big = _table(tmp_path, storage_drain_spacing=4.0)
+    big = deckcopy.table(tmp_path, storage_drain_spacing=4.0)
     assert _deck(cell_dir("sl_dff_1") / "sl_dff_1.gds", "sl_dff_1", alone, table=big, pairs=pairs).returncode == 0
     both = tmp_path / "both.lyrdb"
     assert _deck(gds, "two_ff", both, table=big, storage={"sl_dff_1": pairs}).returncode == 0
@@ -274,15 +262,11 @@ def test_runner_refuses_a_deck_that_does_not_say_what_it_measured(tmp_path, monk
     unmeasured pair, or the line that counts the placements given pairs. The runner refuses the
     result rather than give a verdict that names no pair or counts no placement."""
     from siloop.verify import hardening
-    root = tmp_path / "repo"
-    (root / "tech" / "klayout").mkdir(parents=True)
-    for d in ("rules", "lib"):
-        (root / d).symlink_to(DECK.parents[2] / d)
     lines = DECK.read_text().splitlines(keepends=True)
     hit = [ln for ln in lines if line in ln]
     assert len(hit) == 1, hit
-    (root / "tech" / "klayout" / DECK.name).write_text("".join(ln for ln in lines if ln not in hit))
-    monkeypatch.setattr(hardening, "DECK", root / "tech" / "klayout" / DECK.name)
+    copy = deckcopy.deck(tmp_path, "".join(ln for ln in lines if ln not in hit))
+    monkeypatch.setattr(hardening, "DECK", copy)
     gds, _ = _dff_copy(tmp_path, unmark={"m1"})
     with pytest.raises(SiloopError, match=error):
         run_hardening(gds, DFF, tmp_path / "run")
