@@ -1,7 +1,7 @@
 """`siloop lib` on our cells at typ, slow and fast: the committed Liberty files parse in
 liberty-parser, OpenSTA (no warnings) and Yosys; a netlist synthesised onto the typ library times
-in OpenSTA; the tables are physically sane; the Verilog specify delays are the typ Liberty's; a
-failure leaves no partial .lib.
+in OpenSTA; the tables are physically sane; a failure leaves no partial .lib. (The Verilog specify
+delays are held to the typ Liberty in tests/test_specify.py.)
 
 The committed files are the engine's output for the current layouts, shown three ways:
 - every cell group carries the key of the inputs it was characterised from (its RC extraction,
@@ -37,7 +37,6 @@ from siloop.charlib.characterise import characterise
 from siloop.charlib.corners import parse_corners
 from siloop.charlib.ours import CONSTRAINT_SLEWS
 from siloop.charlib.thresholds import from_kit
-from siloop.views.specify import POINT
 from siloop.tools import require
 from siloop.unmet import gate
 
@@ -384,16 +383,6 @@ def test_synthesised_netlist_times_in_opensta(libs, tmp_path):
     assert m, out
     assert 0.02 < float(m.group(1)) < 2.0, out            # a few gates: tens to hundreds of ps
     assert "sl_" in out and not re.search(r"(?i)warning", out), out
-
-
-def test_verilog_specify_from_typ_liberty(parsed):
-    v = (LIB_DIR / "siloop.v").read_text()
-    for cell in LOGIC:
-        rise = _cell_rise(parsed["typ"], cell)[POINT]
-        body = v.split(f"module {cell} ", 1)[1].split("endmodule", 1)[0]
-        assert "from lib/siloop_typ.lib" in body
-        m = re.search(rf"\({catalogue()[cell].inputs[0]} => \w+\) = \(([\d.]+), ([\d.]+)\);", body)
-        assert m and float(m.group(1)) == pytest.approx(rise, abs=6e-4), cell
 
 
 def test_failure_leaves_no_partial_lib(monkeypatch, tmp_path):

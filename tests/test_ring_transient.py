@@ -8,10 +8,7 @@ applied to a copy of src/siloop, must be caught by the same comparison that pass
 """
 
 import json
-import os
-import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -19,6 +16,7 @@ import pytest
 from siloop.ring import check, dual_divider, divider, parse_n
 
 import ringref
+import srccopy
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -32,11 +30,8 @@ MORE_DUAL = range(2, 21)                    # N/N+1 up to 20/21, K up to 14
 def _run_ring(spec: str, out: Path, src: Path) -> subprocess.CompletedProcess:
     """`siloop ring --n spec --out out`, run from the package under `src` (asserted: not the
     installed one)."""
-    env = {**os.environ, "PYTHONPATH": str(src)}
-    code = ("import sys, siloop, siloop.cli; assert siloop.__file__.startswith(sys.argv[1]), siloop.__file__; "
-            "sys.exit(siloop.cli.main(sys.argv[2:]))")
-    return subprocess.run([sys.executable, "-c", code, str(src), "ring", "--n", spec, "--out", str(out)],
-                          capture_output=True, text=True, env=env, cwd=out.parent)
+    return srccopy.run_from(src, "import siloop.cli; sys.exit(siloop.cli.main(sys.argv[2:]))",
+                            "ring", "--n", spec, "--out", str(out), cwd=out.parent)
 
 
 def _ring(spec: str, out: Path, src: Path = ROOT / "src") -> dict:
@@ -133,19 +128,9 @@ def test_worst_start_needs_exactly_the_longest_transient():
             assert max(clocks(s) for s in range(1 << d.k)) == m["longest_transient"], (d.key, mc)
 
 
-def _copy_with(tmp_path: Path, patch: Path | None) -> Path:
-    src = tmp_path / "src"
-    shutil.copytree(ROOT / "src" / "siloop", src / "siloop", ignore=shutil.ignore_patterns("__pycache__"))
-    if patch is not None:
-        p = subprocess.run(["git", "apply", "--unsafe-paths", str(patch)], cwd=tmp_path,
-                           capture_output=True, text=True)
-        assert p.returncode == 0, f"{patch.name} no longer applies to src/siloop: {p.stderr}"
-    return src
-
-
 def test_unpatched_copy_passes_the_comparison(tmp_path):
     """The twin of the planted faults: the same copy, no patch, nothing found."""
-    data = _ring(COMMITTED_SPEC, tmp_path / "ring.json", _copy_with(tmp_path, None))
+    data = _ring(COMMITTED_SPEC, tmp_path / "ring.json", srccopy.copy_with(tmp_path, None))
     assert _mismatches(data) == []
 
 
@@ -171,7 +156,7 @@ def test_planted_fault_is_caught(tmp_path, fault):
     """`siloop ring` from a copy of src/siloop with one deliberate test bug: the comparison that
     passes the product names the changed figure."""
     spec, key, words = PLANTED[fault]
-    data = _ring(spec, tmp_path / "ring.json", _copy_with(tmp_path, FAULTS / f"{fault}.patch"))
+    data = _ring(spec, tmp_path / "ring.json", srccopy.copy_with(tmp_path, FAULTS / f"{fault}.patch"))
     found = ringref.compare(key, data[key])
     assert any(words in m for m in found), found
 
@@ -181,7 +166,7 @@ def test_planted_fault_never_passes_the_committed_set(tmp_path, fault):
     """Over the dividers of the committed ring.json, each fault either stops `siloop ring` (one
     error line, nothing written) or is named by the comparison: never a clean ring.json."""
     out = tmp_path / "ring.json"
-    p = _run_ring(COMMITTED_SPEC, out, _copy_with(tmp_path, FAULTS / f"{fault}.patch"))
+    p = _run_ring(COMMITTED_SPEC, out, srccopy.copy_with(tmp_path, FAULTS / f"{fault}.patch"))
     if p.returncode:
         assert not out.exists() and "not a correct divider" in p.stderr, p.stderr
     else:

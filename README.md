@@ -56,6 +56,21 @@ and critical charge beside its kit cell; `docs/reports/cells.md` its area and si
 | CDL (transistor netlists) | `lib/siloop.cdl` |
 | GDS | `build/siloop.gds` (written by `make`; GDS is never committed) |
 
+The Verilog's specify delays are a light-load sample, not timing (use the Liberty): each path's
+(rise, fall) is the greatest cell_rise and the greatest cell_fall over the arc's delay timing
+groups in `lib/siloop_typ.lib` (combinational, rising_edge, three_state_enable and
+three_state_disable), each at its tables' second slew and second load index (0.0966 ns,
+0.0234 pF x drive), in ns to 3 decimals (`views/specify.py`); the two greatest may come from
+different groups (a mux select's two `when` groups, a tristate's enable and disable). A
+flip-flop's clock path is written `(posedge CLK => (Q +: D))`. `tests/test_specify.py` holds
+every path of every cell, rise and fall, to that Liberty read by the Liberty bench's own reader,
+with the paths planned from the cell specs (`tests/specifyref.py`), within half the last written
+digit; the shared case c-specify-worst and nine planted three-group arcs (the greatest first,
+middle and last, on each side) go through the writer; ten deliberate test bugs in a copy of the
+writer (`tests/cases/specify_faults/*.patch`: the least for the greatest on either side or both,
+the first or the last group, rise and fall swapped, another table point, the enable paths
+dropped, a clock path at unit delay) must each be caught.
+
 In a block: `make shuttle` places and routes the demo block (`blocks/divbank/`) with
 OpenROAD-flow-scripts on our own platform, written into `build/shuttle/platform` (config.mk,
 PDN, tracks, tap and fill settings for our SITE), which a block of your own can take as its
