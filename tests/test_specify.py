@@ -88,7 +88,7 @@ def _shared_cases(shared_case) -> list[tuple[Path, dict]]:
 def test_shared_case_through_the_writer(shared_case):
     for lib, case in _shared_cases(shared_case):
         cell, arc, want = case["cell"], tuple(case["arc"]), case["expected_ns"]
-        edge, rise, fall = _paths_of(verilog(catalogue()[cell], lib), cell)[arc]
+        _, rise, fall = _paths_of(verilog(catalogue()[cell], lib), cell)[arc]
         assert (rise, fall) == pytest.approx((want["rise"], want["fall"]), abs=specifyref.WRITTEN), lib.name
         assert delays(cell, lib)[arc] == pytest.approx((want["rise"], want["fall"]), abs=1e-12), lib.name
 
@@ -193,8 +193,10 @@ def test_the_writer_refuses_a_group_it_cannot_read(tmp_path, garble):
 
 # --- the judge can fail --------------------------------------------------------------------------
 
-def _written(duties, typ_text) -> dict[str, dict]:
-    """{cell: {path: (edge, rise, fall)}}: the Liberty's exact greatest values, by the reference."""
+@pytest.fixture(scope="module")
+def exact(duties, typ_text) -> dict[str, dict]:
+    """{cell: {path: (edge, rise, fall)}}: the Liberty's exact greatest values, by the reference
+    (tests edit a deep copy)."""
     groups = specifyref.liberty_groups(typ_text)
     return {c: {k: (e, *specifyref.greatest(groups[c][k])) for k, e in plan.items()}
             for c, plan in specifyref.planned(duties).items()}
@@ -212,8 +214,8 @@ def _verilog_of(written: dict) -> str:
     return "\n".join(out) + "\n"
 
 
-def test_the_judge_passes_the_exact_values(duties, typ_text):
-    assert specifyref.judge(_verilog_of(_written(duties, typ_text)), typ_text, duties) == []
+def test_the_judge_passes_the_exact_values(duties, typ_text, exact):
+    assert specifyref.judge(_verilog_of(exact), typ_text, duties) == []
 
 
 @pytest.mark.parametrize("side,sign,step,caught", [
@@ -221,10 +223,10 @@ def test_the_judge_passes_the_exact_values(duties, typ_text):
     (1, +1, 0.0004, False), (1, -1, 0.0004, False), (2, +1, 0.0004, False), (2, -1, 0.0004, False)])
 @pytest.mark.parametrize("cell,path", [("sl_mux2_1", ("S", "X")), ("sl_ebuf_4", ("E", "Z")),
                                         ("sl_dff_1", ("CLK", "Q")), ("sl_nor2_1", ("B", "Y"))])
-def test_one_value_past_the_written_precision(duties, typ_text, side, sign, step, caught, cell, path):
+def test_one_value_past_the_written_precision(duties, typ_text, exact, side, sign, step, caught, cell, path):
     """One path of one cell moved just past (0.6 ps) or just inside (0.4 ps) half the last
     written digit, up or down, on rise or fall; every other path exact."""
-    written = _written(duties, typ_text)
+    written = copy.deepcopy(exact)
     v = list(written[cell][path])
     v[side] += sign * step
     written[cell][path] = tuple(v)
@@ -234,33 +236,33 @@ def test_one_value_past_the_written_precision(duties, typ_text, side, sign, step
     assert bool(found) is caught
 
 
-def _judged(duties, typ_text, edit) -> list[str]:
+def _judged(duties, typ_text, exact, edit) -> list[str]:
     """The judgement of the exact values with one edit made to a copy of them."""
-    written = copy.deepcopy(_written(duties, typ_text))
+    written = copy.deepcopy(exact)
     edit(written)
     return specifyref.judge(_verilog_of(written), typ_text, duties)
 
 
-def test_the_judge_names_each_broken_term(duties, typ_text):
+def test_the_judge_names_each_broken_term(duties, typ_text, exact):
     def swap(w):
         e, r, f = w["sl_and2_1"][("A", "X")]
         assert abs(r - f) > specifyref.WRITTEN
         w["sl_and2_1"][("A", "X")] = (e, f, r)
 
-    assert _judged(duties, typ_text, lambda w: w["sl_ebuf_2"].pop(("E", "Z"))) == \
+    assert _judged(duties, typ_text, exact, lambda w: w["sl_ebuf_2"].pop(("E", "Z"))) == \
         ["sl_ebuf_2 (E => Z): not in the specify block"]
-    assert _judged(duties, typ_text, lambda w: w["sl_inv_1"].update({("B", "Y"): ("", 0.1, 0.1)})) == \
+    assert _judged(duties, typ_text, exact, lambda w: w["sl_inv_1"].update({("B", "Y"): ("", 0.1, 0.1)})) == \
         ["sl_inv_1 (B => Y): not a path of the spec (Verilog)"]
-    assert _judged(duties, typ_text, lambda w: w.pop("sl_mux4_1")) == ["sl_mux4_1: no module"]
-    assert _judged(duties, typ_text, lambda w: w["sl_dff_2"].update(
+    assert _judged(duties, typ_text, exact, lambda w: w.pop("sl_mux4_1")) == ["sl_mux4_1: no module"]
+    assert _judged(duties, typ_text, exact, lambda w: w["sl_dff_2"].update(
         {("CLK", "Q"): ("negedge", *w["sl_dff_2"][("CLK", "Q")][1:])})) == \
         ["sl_dff_2 (CLK => Q): written with edge 'negedge', the spec's is 'posedge'"]
-    assert [f.split(":")[0] for f in _judged(duties, typ_text, swap)] == \
+    assert [f.split(":")[0] for f in _judged(duties, typ_text, exact, swap)] == \
         ["sl_and2_1 (A => X) rise", "sl_and2_1 (A => X) fall"]
 
 
-def test_the_judge_fails_on_garbled_inputs(duties, typ_text):
-    good = _verilog_of(_written(duties, typ_text))
+def test_the_judge_fails_on_garbled_inputs(duties, typ_text, exact):
+    good = _verilog_of(exact)
     found = specifyref.judge(good.replace("(S => X) =", "(S => X) :=", 1), typ_text, duties)
     assert len(found) == 1 and found[0].startswith("unreadable: sl_mux2_1: unparsed specify line '(S => X) :="), found
     line = re.search(r"^    \(A => Y\) = .*$", good, re.M).group(0)
