@@ -20,7 +20,7 @@ import pytest
 from siloop import reportstamp
 from siloop.errors import SiloopError
 from siloop.reportcmp import differences
-from siloop.strike import campaign, committed, deck, divider, hardening, report
+from siloop.strike import campaign, committed, deck, divider, hardening, recovery, report
 from siloop.strike.cellsrc import cell_info
 from siloop.strike.corners import corner, parse_corners
 from siloop.strike.netlist import extracted
@@ -208,10 +208,9 @@ def test_div7_recovers_from_every_q_strike(tmp_path):
     assert rec["loop"] == ring["loop"]
     s = rec["strikes"]
     assert len(s) == 4 * 2 * len(divider.PHASES)
-    for x in s:
-        assert x["corrupted"], x    # the struck node held the state: the strike really changed it
-        assert x["recovered"], x
-        assert x["follows_definition"], x
+    # each strike changed the state (the struck node held it), recovered within the bound and left
+    # the divider stepping as defined: the verdict held at its bound by tests/test_recovery.py
+    assert not recovery.failures(rec), "\n".join(map(str, recovery.failures(rec)))
     assert {x["node"] for x in s if x["phase"] < 0.5}.isdisjoint({x["node"] for x in s if x["phase"] > 0.5})
     _same_report("div7_typ.md", reportstamp.read(fresh).body)
 

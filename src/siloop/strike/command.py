@@ -1,7 +1,9 @@
-"""`siloop strike TARGET`: dispatch to the cell campaign or the divider bench; summary lines."""
+"""`siloop strike TARGET`: dispatch to the cell campaign or the divider bench; summary lines (div7
+fails, its reports written, when any strike fails the recovery verdict)."""
 
 from __future__ import annotations
 
+from ..errors import SiloopError
 from .corners import parse_corners
 
 
@@ -9,11 +11,15 @@ def run(target: str, corners: str = "typ", nodes: list[str] | None = None, jobs:
         quiet: bool = False, charge: float | None = None) -> list[str]:
     cors = parse_corners(corners)           # bad corner names fail before any work
     if target == "div7":
-        from . import divider
-        out = []
+        from . import divider, recovery
+        out, failed = [], []
         for c in cors:
             rec = divider.run(c.name, jobs=jobs, quiet=quiet, charge_fc=charge)
             out.append(divider.summary(rec))
+            failed += [f"{c.name} {f}" for f in recovery.failures(rec)]
+        if failed:                         # the reports are written; the command fails on them
+            print("\n".join(out))
+            raise SiloopError(f"div7: {len(failed)} failed term(s) of the recovery verdict, first {failed[0]}")
         return out
     if target == "hardening":
         from . import hardening

@@ -14,10 +14,12 @@ the clock high the master latch holds the state, with it low the slave). Q itsel
 behind its output inverter a hit on Q is a glitch, not a changed state. ``charge`` defaults to
 twice the largest finite Qcrit of the campaign, so every strike flips the state it hits.
 The state sampled before each later edge is compared with the clean run: the first differing
-state is the corrupted state. Recovery is counted in clock edges from the first sample after
-the strike: by state (first sample in the loop) and from FB_CLK alone (first sample from which
-FB_CLK repeats the loop's FB_CLK pattern to the end of the run, at least one full period).
-Both must be within the longest transient `siloop ring` computes for N=7.
+state is the corrupted state. The verdict on each strike is `recovery.judge`'s: recovery counted
+in clock edges from the first sample after the strike, by state (first sample in the loop) and
+from FB_CLK alone (first sample from which FB_CLK repeats the loop's FB_CLK pattern to the end of
+the run, at least one full period); both must be within the longest transient `siloop ring`
+computes for N=7. The run fails (`recovery.failures`) when any strike did not change the state,
+did not recover, or left the divider stepping otherwise than as defined.
 """
 
 from __future__ import annotations
@@ -33,9 +35,9 @@ from ..cores import pool_size
 from ..errors import SiloopError
 from ..fsio import write_atomic
 from ..reportstamp import stamp
-from ..ring import Divider, analyse_mode, divider, fb_clk
+from ..ring import Divider, analyse_mode, divider
 from ..spice.ngspice import model_lib_line
-from . import keys
+from . import keys, recovery
 from .cellsrc import CellInfo, cell_info
 from .corners import Corner, corner as get_corner
 from .deck import _run
@@ -140,42 +142,14 @@ def simulate(d: Divider, ff: str, cor: Corner, n_edges: int, strike: Strike | No
     return states
 
 
-def fb_recovery(d: Divider, bits: list[int], pattern: str) -> int | None:
-    """First index from which ``bits`` follow the periodic ``pattern`` (in some rotation) to the end."""
-    n = len(pattern)
-    rots = [pattern[r:] + pattern[:r] for r in range(n)]
-    for j in range(len(bits) - n + 1):
-        tail = "".join(map(str, bits[j:]))
-        if any(tail == (rot * (len(tail) // n + 1))[:len(tail)] for rot in rots):
-            return j
-    return None
-
-
 def _one(args) -> dict:
     d_n, ff, corner, strike, clean, n_edges = args
-    d, cor = divider(d_n), get_corner(corner)
-    mode = analyse_mode(d)
-    loop = set(mode.loop)
-    got = simulate(d, ff, cor, n_edges, strike)
-    first = strike.edge             # got[k-1] is the state before edge k; after the strike: k >= edge+1
-    after = got[first:]
-    ref = clean[first:]
-    diff = [j for j, (a, b) in enumerate(zip(after, ref)) if a != b]
+    d = divider(d_n)
+    got = simulate(d, ff, get_corner(corner), n_edges, strike)
     rec = {"ff": strike.ff, "q": f"Q{strike.ff}", "node": strike.node, "polarity": strike.polarity,
            "drain": "nmos" if strike.polarity == "n" else "pmos", "phase": strike.phase,
-           "edge": strike.edge, "charge_fC": strike.charge * 1e15,
-           "states": [d.fmt(s) for s in after], "expected": [d.fmt(s) for s in ref],
-           "bound": mode.longest_transient, "corrupted": bool(diff)}
-    rec["corrupted_state"] = d.fmt(after[diff[0]]) if diff else None
-    rec["cycles_state"] = next((j for j, s in enumerate(after) if s in loop), None)
-    bits = [(s >> (d.k - 1)) & 1 for s in after]
-    rec["fb_clk"] = "".join(map(str, bits))
-    rec["cycles_fb_clk"] = fb_recovery(d, bits, fb_clk(d, mode.loop))
-    j0 = rec["cycles_state"] or 0
-    rec["follows_definition"] = all(d.step(after[j]) == after[j + 1] for j in range(j0, len(after) - 1)) \
-        and all(d.step(after[j]) == after[j + 1] for j in range(diff[0] if diff else 0, len(after) - 1))
-    rec["recovered"] = (rec["cycles_state"] is not None and rec["cycles_fb_clk"] is not None
-                        and rec["cycles_state"] <= rec["bound"] and rec["cycles_fb_clk"] <= rec["bound"])
+           "edge": strike.edge, "charge_fC": strike.charge * 1e15}
+    rec.update(recovery.judge(d, got, clean, strike.edge))
     return rec
 
 
@@ -303,9 +277,10 @@ def markdown(rec: dict) -> str:
 
 def summary(rec: dict) -> str:
     s = rec["strikes"]
-    bad = [x for x in s if not x["recovered"]]
+    bad = sum(not x["recovered"] for x in s)
     cor = sum(x["corrupted"] for x in s)
-    worst = max((x["cycles_state"] or 0) for x in s) if s else 0
+    by_state, by_fb = recovery.worst(rec)
     return (f"div{rec['divider']} {rec['corner']}: {len(s)} strikes of {rec['charge_fC']:.0f} fC, "
-            f"{cor} corrupted the state, worst recovery {worst} cycles (bound {rec['bound']}), "
-            f"{len(bad)} not recovered; wrote {STRIKE_DIR / ('div%d' % rec['divider']) / (rec['corner'] + '.json')}")
+            f"{cor} corrupted the state, worst recovery {by_state}/{by_fb} clock edges (state/FB_CLK; "
+            f"bound {rec['bound']}), {bad} not recovered; wrote "
+            f"{STRIKE_DIR / ('div%d' % rec['divider']) / (rec['corner'] + '.json')}")

@@ -169,7 +169,7 @@ The damage matrix (`docs/reports/damage.md`) holds every check's verdict on ever
 | `siloop rules --kit $PDK_ROOT/ihp-sg13g2` | kit DRC deck values -> `rules/sg13g2.toml` (each with its rule name and source) |
 | `siloop template` | `docs/template.md`: the 5.04 um template and how each number derives from the rules |
 | `siloop build CELL\|all` | GDS + CDL/LEF/Verilog per cell in `build/cells/`, library views in `build/views/` (cached, parallel) |
-| `siloop strike CELL\|div7\|hardening --corner typ` | critical charge per drain node (Magic R+C extraction, double-exponential pulses, bisection, worst over the tau sweep) -> `build/strike/`, `docs/reports/strike/`; `div7`: recovery of the transistor-level divide-by-7 after Q strikes; `hardening`: the collection model's evaluation of `rules/hardening.toml` on the flip-flop's smallest finite Qcrit, failing (after writing the report) when the row of a chosen value fails the table's criterion; each report ends in a stamp line (command, date, tree, input key, digest: `src/siloop/reportstamp.py`, `strike/keys.py`); `make strike` writes every committed one (`strike/committed.py`) |
+| `siloop strike CELL\|div7\|hardening --corner typ` | critical charge per drain node (Magic R+C extraction, double-exponential pulses, bisection, worst over the tau sweep) -> `build/strike/`, `docs/reports/strike/`; `div7`: recovery of the transistor-level divide-by-7 after Q strikes, each strike judged by `strike/recovery.py` from the states sampled before each clock edge (back in the loop by state, and FB_CLK following the loop's pattern to the end of the run, each within the longest transient `siloop ring` computes: 5 clock edges for N = 7); the command fails, after writing its report, when a strike did not recover, did not change the state, or left the divider stepping otherwise than defined. No real strike comes near the bound (docs/reports/strike/div7_typ.md: the worst is 4 by state, 1 from FB_CLK), so tests/test_recovery.py holds the verdict there with planted runs built from the paper's divider (`tests/recoveryplant.py`): each count at the bound and one clock past it, alone, for N = 5, 6, 7, 10 and 16, one failing strike among passing ones, and 17 deliberate test bugs (`tests/cases/recovery_faults/*.patch`, applied to a copy of src/siloop) each caught; `hardening`: the collection model's evaluation of `rules/hardening.toml` on the flip-flop's smallest finite Qcrit, failing (after writing the report) when the row of a chosen value fails the table's criterion; each report ends in a stamp line (command, date, tree, input key, digest: `src/siloop/reportstamp.py`, `strike/keys.py`); `make strike` writes every committed one (`strike/committed.py`) |
 | `siloop hardening CELL\|all\|array\|FILE.gds` | our KLayout deck `tech/klayout/siloop_hardening.drc` against `rules/hardening.toml`: closed, contacted tap rings (RING.*), tap distance (TAP.*), storage-drain spacing between the drains marked `siloop_storage:<net>` on TEXT 63/0 (STOR.a, STOR.b), and every storage pair of every placement of a cell that has pairs measured (STOR.c: a pair with a net that has no marked drain inside the placement's prBoundary fails, the verdict naming the cell and the pair); the pairs are the catalogue's, given to the deck by cell name (a FILE.gds, a block or the array: every placement of sl_dff_1 or sl_dff_2), never read from the layout; non-zero exit on any violation |
 | `siloop damage [--cells A,B]` | damage tests (SPEC.md, CI contract 8): removed gate-pad Cont, an S/D diffusion's only contact removed, an internal net cut, opened/shorted Metal1, wrong W, shifted pin label, removed ring segment, ring gaps, two inputs of an asymmetric cell swapped (mux2 A0/A1, mux4 S0/S1, ebuf and einv A/E, dff D/CLK), squeezed storage drains, one Metal1 and one Activ or GatPoly space 5 nm under its rule (the kit DRC must name the rule; the same edge at exactly the rule, a control, must pass), a LEF pin RECT moved by one site, the kit's sg13g2_inv_1 (and its mirror) written as sl_inv_1, a moved div7 NOR tap, in a copy of the committed Liberty a delay halved (typ and slow), rise and fall swapped, a timing_sense flipped, hold given setup's tables, a pin capacitance doubled, internal power doubled, enable and disable swapped, and one entry of each limit kind just past (damage) and just inside (control) its limit (judged by the independent bench, `siloop libcheck`), and in the CDL alone a W just past each LVS setup's tolerance (with its twin just inside, a control) and two `.SUBCKT` ports swapped; every copy in the sign-off batch beside the undamaged cells, every check on every copy (kit DRC, kit LVS, our deck, Magic + Netgen; the LEF-vs-GDS check `verify/lefcheck.py` and the XOR of Activ, GatPoly and Metal1 against every kit cell `verify/kitxor.py` on every copy of a cell's layout or LEF; the Liberty bench on every Liberty copy; the ring check on divider definitions); writes `docs/reports/damage.md` with each cell's closest kit cell; non-zero exit if a damage survives or a control fails |
 | `siloop lib --corner typ,slow,fast [--update CELL ...]` | Liberty `build/lib/siloop_<corner>.lib` from ngspice on each cell's Magic R+C extraction, every capacitor once (Magic's resistors, and its capacitors from the same `.ext` written without extresist, which with extresist counts a port's couplings twice: `verify/rcmerge.py`) (NLDM, power, leakage, pin caps, setup/hold, tristate; a flip-flop's clock and data pin power with Q held per state, and min_pulse_width high and low); a table is two ngspice runs, its first slew row at the full settling wait and the others as long as that row's output transitions ask (`charlib/settle.py`), setup/hold a search on the first engine's lattice of offsets from a guess, closed to 2 ps (`charlib/seqchar.py`); leakage with each state held 1 ms under Gear integration (a flip-flop's floating node settles in 10-50 us; `charlib/leakage.py`); cached in `build/lib`, parallel, each job in its own run folder; `--update` characterises only the named cells (their layouts changed) and replaces their groups in a copy of the committed files. Each cell group carries a provenance line (the key of its inputs, a digest of its text) that the tests check against the cells as built |

@@ -37,4 +37,4 @@ Divide-by-7 of `siloop.ring.divider(7)`: K=4 x sl_dff_1 (RC-extracted) + sl_nor2
 | Q3 | a_418_280 | pmos | 0.6 | 1000 | 0 | 0 | 5 | yes |
 | Q3 | a_418_280 | pmos | 0.8 | 1000 | 0 | 0 | 5 | yes |
 
-Made by `siloop strike div7 --corner typ` on 2026-12-18 (tree of b79ab76); inputs 7eec177ba537c0a1, sha256 29c53cc1529053d3.
+Made by `siloop strike div7 --corner typ` on 2026-12-21 (tree of a9687a5 with changes); inputs 341d9b6882246c4e, sha256 29c53cc1529053d3.
