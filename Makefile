@@ -6,7 +6,7 @@ SILOOP  := $(VENV)/bin/siloop
 PYTEST  := $(VENV)/bin/pytest
 export PDK := ihp-sg13g2
 
-.PHONY: all install build lib libcheck publish release test check quick ring rules bench speed strike damage hardening shuttle datasheet clean
+.PHONY: all install build lib kitcompare libcheck publish release test check quick ring rules bench speed strike damage hardening shuttle datasheet clean
 
 all: build
 
@@ -33,6 +33,11 @@ build: install
 # Liberty of every cell at the three corners (cached under build/lib; build/lib/siloop_<corner>.lib).
 lib: install
 	$(SILOOP) lib --corner typ,slow,fast $(JOBS_ARG)
+
+# The engine on the kit's cells beside the kit Liberty: docs/reports/lib_vs_kit.{json,md}, whose
+# input key CI recomputes (CI does not run the engine on the kit's cells).
+kitcompare: install
+	$(SILOOP) kitcompare $(JOBS_ARG)
 
 # The committed Liberty beside the independent bench (and the bench on two kit cells beside the
 # kit Liberty): build/reports/libcheck.md; non-zero exit if an entry of ours is outside its limit.

@@ -1,5 +1,5 @@
-"""Fixtures shared by test modules: the one sign-off batch of the library (``siloop.signoff``) and
-the engine's run on the kit's cells, each started in the background.
+"""Fixtures shared by test modules: the one sign-off batch of the library (``siloop.signoff``),
+started in the background.
 
 The batch holds every built cell, the abutment pair array and strip, the storage case and every
 damaged copy of the damage matrix; the kit DRC, the kit LVS, our deck and Magic + Netgen run once
@@ -7,11 +7,6 @@ over it. When the collected tests use it, it starts in a thread as soon as colle
 its long kit DRC runs beside the tests that come first (on two cores one of them would otherwise
 wait on the DRC alone); the ``signoff`` fixture waits for it and raises what it raised. Its
 verdicts are cached by input hash under build/signoff/, so a second session reads them back.
-``kit_cells`` (the characterisation of the kit's cells that tests/test_lib_kit.py judges: its own
-extraction folder and cache files, nothing another test writes) starts the same way, so its pool
-takes the core that the single-threaded tests before it leave idle (on two cores about a third of
-one; when varies between runs: 15 to 25 minutes into one measured run, 25 to 30 and 40 to 45 into
-another, 2026-12-21).
 ``shared_case`` finds a case of ../shared/cases (the issues' known answers) for the tests that run it;
 ``shared_spec`` reads ../shared/SPEC.md for the tests that hold the product to its stated values.
 """
@@ -28,25 +23,10 @@ def _signoff_work():
     return signoff.run(quiet=True)
 
 
-def _kit_cells_prepare():
-    """The kit cells' extractions, made before the thread starts (cached under build/lib/extract):
-    a test that reads one while the thread runs (the strike keys of sg13g2_dfrbpq_1) then only reads."""
-    from siloop.charlib.kit_cells import kit_model
-    from siloop.charlib.kit_compare import KIT_CELLS
-    for name in KIT_CELLS:
-        kit_model(name)
-
-
-def _kit_cells_work():
-    import os
-    from siloop.charlib.kit_compare import KIT_CELLS, run_kit
-    return run_kit(KIT_CELLS, jobs=int(os.environ.get("SILOOP_JOBS", "0")) or None)
-
-
 # a session fixture of this name -> the work it waits for, started in a thread of its own as soon
 # as collection ends when a collected test uses the fixture
-BACKGROUND = {"signoff": _signoff_work, "kit_cells": _kit_cells_work}
-PREPARE = {"kit_cells": _kit_cells_prepare}       # run first, in the calling thread
+BACKGROUND = {"signoff": _signoff_work}
+PREPARE: dict = {}                                # run first, in the calling thread
 
 
 def _start(name: str) -> None:
@@ -98,12 +78,6 @@ def pytest_sessionfinish(session, exitstatus):
 @pytest.fixture(scope="session")
 def signoff():
     return _wait("signoff")
-
-
-@pytest.fixture(scope="session")
-def kit_cells():
-    """The engine on the kit's cells (``charlib.kit_compare.run_kit``), for tests/test_lib_kit.py."""
-    return _wait("kit_cells")
 
 
 def _shared(rel: str, env: str):

@@ -1102,3 +1102,55 @@ def test_op_loop_reads_a_value_past_a_note_on_stderr(tmp_path, monkeypatch):
     with pytest.raises(SiloopError, match="gave 0 of 2 states|out of order|gave 1 of 2"):
         spice.run_op_loop("* deck\n", tmp_path / "run", 2)
 
+
+
+# ------------------------------------------------------------------ the constraint search
+
+@pytest.mark.parametrize("limit", [-2.4999e-9, -1.3e-9, -0.2e-9, -50e-12, -1e-12, 0.0, 1e-12, 49e-12, 50e-12,
+                                   51e-12, 0.137e-9, 0.8e-9, 2.4999e-9, 2.5e-9])
+def test_constraint_search_finds_a_known_limit(limit):
+    """A trial that passes from ``limit`` up: the bracket holds it (lo fails, hi passes) and the
+    bisection lands within the resolution above it, on either side of zero and at the span's ends."""
+    from siloop.verify.libcheck import seq
+    tried = []
+
+    def passes(x):
+        tried.append(x)
+        return x >= limit
+    lo, hi = waves.bracket(passes, seq.STEP, *seq.SPAN)
+    assert lo < limit <= hi and not passes(lo) and passes(hi)
+    got = waves.least_passing(passes, lo, hi, seq.RESOLUTION)
+    assert limit <= got <= limit + seq.RESOLUTION
+    assert tried[0] == 0.0 and all(seq.SPAN[0] <= x <= seq.SPAN[1] for x in tried)
+
+
+@pytest.mark.parametrize("limit,end", [(-2.6e-9, "lo_end"), (-2.5e-9, "lo_end"), (2.6e-9, "hi_end"), (float("inf"), "hi_end"),
+                                       (float("-inf"), "lo_end")])
+def test_constraint_search_past_the_span_is_an_error(limit, end):
+    """No bracket within the span (the trial passes even at its low end, or fails even at its high
+    end) is an error naming the end, never a value."""
+    from siloop.verify.libcheck import seq
+    with pytest.raises(ValueError, match=end):
+        waves.bracket(lambda x: x >= limit, seq.STEP, *seq.SPAN)
+
+
+def test_constraint_search_needs_zero_inside_the_span():
+    with pytest.raises(ValueError, match="lo_end < 0 < hi_end"):
+        waves.bracket(lambda x: x >= 0.1, 50e-12, 0.0, 1.0)
+    with pytest.raises(ValueError, match="positive step"):
+        waves.bracket(lambda x: x >= 0.1, 0.0, -1.0, 1.0)
+
+
+def test_constraint_search_is_shorter_than_the_span_bisection():
+    """At a limit of 120 ps the search takes 4 trials to bracket and 5 to close to 4 ps, where the
+    bisection of the whole span took 2 + 11."""
+    from siloop.verify.libcheck import seq
+    n = []
+
+    def passes(x):
+        n.append(x)
+        return x >= 120e-12
+    lo, hi = waves.bracket(passes, seq.STEP, *seq.SPAN)
+    k = len(n)
+    waves.least_passing(passes, lo, hi, seq.RESOLUTION)
+    assert (k, len(n) - k) == (4, 5)

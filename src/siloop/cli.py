@@ -74,6 +74,12 @@ def _lib(args: argparse.Namespace) -> None:
         print(f"wrote {path}")
 
 
+def _kitcompare(args: argparse.Namespace) -> None:
+    from .charlib.kit_record import write
+    for path in write(jobs=args.jobs, quiet=args.quiet):
+        print(f"wrote {path}")
+
+
 def _hardening(args: argparse.Namespace) -> None:
     from .verify.hardening import run_command
     for line in run_command(args.target, top=args.top):
@@ -210,6 +216,16 @@ def build_parser() -> argparse.ArgumentParser:
                     help="replace only these cells in a copy of the committed lib/siloop_<corner>.lib (the others are kept)")
     _parallel(li)
     li.set_defaults(func=_lib)
+
+    kc = sub.add_parser(
+        "kitcompare", help="the engine on the kit's cells beside the kit Liberty (docs/reports/lib_vs_kit.md)",
+        description="Extract sg13g2_inv_1, nor2_1, mux2_1, dfrbpq_1 and ebufn_2 from the kit GDS with "
+                    "Magic, characterise them at typ with `siloop lib`'s engine on the kit Liberty's own "
+                    "grid, compare every entry with the kit's typ Liberty, and write the record "
+                    "docs/reports/lib_vs_kit.json and its report docs/reports/lib_vs_kit.md (stamped with "
+                    "the input key CI recomputes).")
+    _parallel(kc)
+    kc.set_defaults(func=_kitcompare)
 
     lc = sub.add_parser(
         "libcheck", help="the committed Liberty beside an independent bench (build/reports/libcheck.md)",

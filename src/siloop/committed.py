@@ -66,9 +66,16 @@ ENTRIES = (
     Entry("docs/reports/damage.md", "`siloop damage` (the tests' copy: `siloop publish`)",
           "regenerated from the sign-off batch of the run, byte for byte",
           ("tests/test_damage.py::test_committed_matrix_is_this_run",)),
-    Entry("docs/reports/lib_vs_kit.md", "the tests, then `siloop publish`",
-          "regenerated (the engine on the kit cells), to one unit of each printed digit",
-          ("tests/test_lib_kit.py::test_committed_report_is_what_the_engine_gives",)),
+    Entry("docs/reports/lib_vs_kit.*", "`siloop kitcompare` (`make kitcompare`)",
+          "the record's input key (each kit cell's characterisation key, the kit's typ Liberty, the "
+          "comparison's sources) recomputed; the report is the record rendered, its stamp's key and "
+          "digest; the record's figures judged (medians, pin capacitance, setup and hold, arcs)",
+          ("tests/test_lib_kit.py::test_committed_record_is_from_the_current_inputs",
+           "tests/test_lib_kit.py::test_delay_median_within_5_percent"),
+          "the engine is not run on the kit's cells in CI (1,345 CPU-s of ngspice in a 2026-12-21 "
+          "profile of the CI test set, 1,084 of them sg13g2_dfrbpq_1's): the key shows the record was "
+          "made from the current kit extraction, engine and kit Liberty, and the stamp line gives the "
+          "date of the run"),
     Entry("docs/reports/libcheck.md", "`siloop libcheck` (the tests' copy: `siloop publish`)",
           "regenerated (the bench on the committed Liberty), to one unit of each printed digit",
           ("tests/test_libcheck.py::test_report_is_this_run",)),

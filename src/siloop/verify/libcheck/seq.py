@@ -11,7 +11,8 @@ give the two pins' capacitances.
 Setup (hold) for D rising or falling at (D slew, clock slew): the least data-to-clock
 (clock-to-data) time between the two 50 % points at which the flip-flop still ends with the
 right value and a clock -> Q delay at most ``PUSHOUT`` times the delay with an ample margin
-(``MARGIN``), found by bisection to ``RESOLUTION``; Q's load is ``CONSTRAINT_LOAD``. For hold, Q
+(``MARGIN``), bracketed by trials stepping out from zero (``STEP``, doubling, within ``SPAN``)
+and bisected to ``RESOLUTION``; Q's load is ``CONSTRAINT_LOAD``. For hold, Q
 first holds the new value, D returns to the old one before the edge and moves to the new one
 after it: Q must take the old value.
 
@@ -41,7 +42,8 @@ PUSHOUT = 1.10
 CONSTRAINT_LOAD = 5e-15
 MARGIN = 3e-9
 RESOLUTION = 4e-12
-SPAN = (-2.5e-9, 2.5e-9)      # the bisection's starting bracket of offsets (s)
+SPAN = (-2.5e-9, 2.5e-9)      # the offsets searched (s): past them, no bracket is an error
+STEP = 50e-12                 # the search steps out from zero by STEP, 2 STEP, 4 STEP, ... (s)
 HOLD = 2e-6          # a node between two off transistors creeps for tens of us: after 2 us a
                      # state of sl_dff_1 (typ) is up to 6.3 % above its DC operating point (1 %
                      # after 50 us), inside the 25 % limit; one run holds all eight states, and a
@@ -150,11 +152,12 @@ def constraint(dut: Dut, clk: str, d: str, q: str, kind: str, d_rise: bool, s_d:
         good, delay = _trial(dut, clk, d, q, kind, d_rise, s_d, s_c, off, Path(work) / f"t{n}")
         return good and delay <= PUSHOUT * ref
 
-    lo, hi = SPAN
-    if passes(lo):
-        raise SiloopError(f"libcheck: {dut.cell}: {kind} passes even at {lo * 1e9:g} ns: no bracket")
-    if not passes(hi):
-        raise SiloopError(f"libcheck: {dut.cell}: {kind} fails even at {hi * 1e9:g} ns: no bracket")
+    try:
+        lo, hi = waves.bracket(passes, STEP, *SPAN)
+    except ValueError as exc:
+        end = SPAN[0] if str(exc) == "lo_end" else SPAN[1]
+        how = "passes even" if end < 0 else "fails even"
+        raise SiloopError(f"libcheck: {dut.cell}: {kind} {how} at {end * 1e9:g} ns: no bracket") from None
     return waves.least_passing(passes, lo, hi, RESOLUTION)
 
 

@@ -4,7 +4,9 @@
   linearly interpolated between the two samples around it;
 - ``integral``: the trapezoidal integral of a signal between two times (ngspice's own
   integration rule, so a charge is the one the solver conserved), the ends interpolated;
-- ``mean``: that integral over the interval's length.
+- ``mean``: that integral over the interval's length;
+- ``bracket`` and ``least_passing``: the least passing value of a monotone trial (a setup or hold
+  offset), stepped out from zero and then bisected.
 
 A level never crossed raises SiloopError: a measure that did not happen is never a number.
 """
@@ -65,3 +67,21 @@ def least_passing(passes, lo: float, hi: float, resolution: float) -> float:
         else:
             lo = mid
     return hi
+
+
+def bracket(passes, step: float, lo_end: float, hi_end: float) -> tuple[float, float]:
+    """(lo, hi), lo < hi, with ``passes(lo)`` false and ``passes(hi)`` true (a larger value is taken
+    to pass where a smaller one does): zero is tried first, then the values ``step``, 2 ``step``,
+    4 ``step``, ... away from it on the side the answer lies, the last of them ``lo_end`` or
+    ``hi_end`` itself. None within [``lo_end``, ``hi_end``] is a ValueError naming the end reached."""
+    if not lo_end < 0.0 < hi_end or step <= 0.0:
+        raise ValueError(f"a bracket needs lo_end < 0 < hi_end and a positive step, not {lo_end}, {hi_end}, {step}")
+    up = not passes(0.0)
+    inner, s = 0.0, step
+    while True:
+        x = min(s, hi_end) if up else max(-s, lo_end)
+        if passes(x) == up:
+            return (inner, x) if up else (x, inner)
+        if x in (lo_end, hi_end):
+            raise ValueError("hi_end" if up else "lo_end")
+        inner, s = x, 2 * s

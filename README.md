@@ -173,6 +173,7 @@ The damage matrix (`docs/reports/damage.md`) holds every check's verdict on ever
 | `siloop hardening CELL\|all\|array\|FILE.gds` | our KLayout deck `tech/klayout/siloop_hardening.drc` against `rules/hardening.toml`: closed, contacted tap rings (RING.*), tap distance (TAP.*), storage-drain spacing between the drains marked `siloop_storage:<net>` on TEXT 63/0 (STOR.a, STOR.b), and every storage pair of every placement of a cell that has pairs measured (STOR.c: a pair with a net that has no marked drain inside the placement's prBoundary fails, the verdict naming the cell and the pair); the pairs are the catalogue's, given to the deck by cell name (a FILE.gds, a block or the array: every placement of sl_dff_1 or sl_dff_2), never read from the layout; non-zero exit on any violation |
 | `siloop damage [--cells A,B]` | damage tests (SPEC.md, CI contract 8): removed gate-pad Cont, an S/D diffusion's only contact removed, an internal net cut, opened/shorted Metal1, wrong W, shifted pin label, removed ring segment, ring gaps, two inputs of an asymmetric cell swapped (mux2 A0/A1, mux4 S0/S1, ebuf and einv A/E, dff D/CLK), squeezed storage drains, one Metal1 and one Activ or GatPoly space 5 nm under its rule (the kit DRC must name the rule; the same edge at exactly the rule, a control, must pass), a LEF pin RECT moved by one site, the kit's sg13g2_inv_1 (and its mirror) written as sl_inv_1, a moved div7 NOR tap, in a copy of the committed Liberty a delay halved (typ and slow), rise and fall swapped, a timing_sense flipped, hold given setup's tables, a pin capacitance doubled, internal power doubled, enable and disable swapped, and one entry of each limit kind just past (damage) and just inside (control) its limit (judged by the independent bench, `siloop libcheck`), and in the CDL alone a W just past each LVS setup's tolerance (with its twin just inside, a control) and two `.SUBCKT` ports swapped; every copy in the sign-off batch beside the undamaged cells, every check on every copy (kit DRC, kit LVS, our deck, Magic + Netgen; the LEF-vs-GDS check `verify/lefcheck.py` and the XOR of Activ, GatPoly and Metal1 against every kit cell `verify/kitxor.py` on every copy of a cell's layout or LEF; the Liberty bench on every Liberty copy; the ring check on divider definitions); writes `docs/reports/damage.md` with each cell's closest kit cell; non-zero exit if a damage survives or a control fails |
 | `siloop lib --corner typ,slow,fast [--update CELL ...]` | Liberty `build/lib/siloop_<corner>.lib` from ngspice on each cell's Magic R+C extraction, every capacitor once (Magic's resistors, and its capacitors from the same `.ext` written without extresist, which with extresist counts a port's couplings twice: `verify/rcmerge.py`) (NLDM, power, leakage, pin caps, setup/hold, tristate; a flip-flop's clock and data pin power with Q held per state, and min_pulse_width high and low); a table is two ngspice runs, its first slew row at the full settling wait and the others as long as that row's output transitions ask (`charlib/settle.py`), setup/hold a search on the first engine's lattice of offsets from a guess, closed to 2 ps (`charlib/seqchar.py`); leakage with each state held 1 ms under Gear integration (a flip-flop's floating node settles in 10-50 us; `charlib/leakage.py`); cached in `build/lib`, parallel, each job in its own run folder; `--update` characterises only the named cells (their layouts changed) and replaces their groups in a copy of the committed files. Each cell group carries a provenance line (the key of its inputs, a digest of its text) that the tests check against the cells as built |
+| `siloop kitcompare` / `make kitcompare` | the engine on the kit's own cells (sg13g2_inv_1, nor2_1, mux2_1, dfrbpq_1, ebufn_2: Magic-extracted from the kit GDS, characterised at typ exactly as ours on the kit Liberty's own grid) beside the kit's typ Liberty, entry by entry: writes the record `docs/reports/lib_vs_kit.json` and its report `docs/reports/lib_vs_kit.md` (stamped with the record's input key: each kit cell's characterisation key, the kit Liberty, the comparison's sources). CI does not run it (1,345 CPU-s of ngspice in the profile below, 1,084 of them sg13g2_dfrbpq_1's): tests/test_lib_kit.py recomputes the key (a changed extraction, engine, grid or kit Liberty fails it until the command is run again), holds the report to the record, and judges the record (delay and transition medians within 5 %, pin capacitance against docs/unmet.md, the flip-flop's setup and hold, the arcs found) |
 | `siloop libcheck [--corner typ,slow] [--cells A,B]` | the committed Liberty beside an independent bench (`verify/libcheck/`: its own Liberty reader, decks, linear-ramp stimulus, Gear integration and measurement in Python, on each cell's Magic C-only extraction; it imports nothing of `charlib`), planned from the cell specs (`verify/libcheck/spec.py`: each cell's kind, pins, functions and the arcs they imply, read from its `CellSpec`), never from the groups the file holds: every arc of every cell at the two ends of its table (each `when` group of it), every input pin's capacitance over every arc from it (its charge during its ramp at nine points of each arc's table), every input state's function, three_state and leakage (a flip-flop's stored states held 2 us), a flip-flop's clock arc, setup and hold by bisection, its clock and data pin energies with Q held and its min_pulse_width, timing_sense and timing_type from the simulation, and the file's kind, signal pins and arcs beside the spec's (an arc, pin, group or leakage state the file lacks is a failed row); limits: delay, transition and pin capacitance 10 %, power 25 % or 0.25 fJ, leakage 25 %, setup, hold and pulse width 25 % or 20 ps; and the same bench on sg13g2_inv_1 and sg13g2_nand2_1 beside the kit Liberty (their specs stated in `verify/libcheck/command.py`; reported, not held to our limits); writes build/reports/libcheck.md, non-zero exit if an entry of ours fails. **What it does not bench:** the fast corner (`lib/siloop_fast.lib`): none of its arcs is simulated by the bench in CI, so a wrong fast table (a delay off by 2 included) is left to the characteriser's own tests, which share its code (tests/test_lib_ours.py: at fast a fresh sample of six cells beside the committed tables and the tables of an earlier engine, and cell_rise ordered slow > typ > fast); the fast bench costs about 4 minutes on 2 cores (231 s wall, 459 CPU-s, run once by hand on 2026-12-18, which found 3 fast entries past the 10 %: docs/unmet.md), and the 2-core CI of the same test set has measured from 32.0 min (issue 49) to 77 min (2026-12-19) as this host's speed drifts, against the spec's 60 (56 min on 2026-12-20, issue 55): at the slow end it would not fit with room to spare. At typ and slow the table points between the two ends are not simulated. |
 | `siloop publish` | the only command that writes `lib/`: copies `build/lib/*.lib`, then the regenerated views `build/views/siloop.{cdl,lef,v}` (their specify delays from the typ Liberty), and the reports tests left in `build/reports/` over `docs/reports/` |
 | `siloop release` | `build/release/siloop-<version>/` (+ .tar.gz): LEF, Liberty, GDS, CDL, Verilog, datasheets, MANIFEST of sha256 sums; refused, in one line naming them, while `docs/unmet.md` holds a row or a committed view is not current |
@@ -208,6 +209,27 @@ Heavy output (GDS, extraction, logs) goes to the git-ignored
 `build/`. Our code sets `PDK=ihp-sg13g2` itself (machines may set another kit).
 
 ## Times
+
+CI's CPU-seconds (issue 68), measured 2026-12-21:
+
+- **Why.** The grading CI of issue 67's tree (8 cores) failed on its time gate alone: 8,362
+  CPU-s, so at least 70 min on 2 cores. This host ran at about half its usual speed that day (the
+  probe `python3 -c "sum(i*i for i in range(30_000_000))"` 4.5-6.4 s against 2.0-3.5 s before),
+  and the tree before it had passed at its usual speed (1,256 s wall on 8 cores).
+- **Where the time went** (a clean clone of 30596dd, every outside tool under `/usr/bin/time`,
+  `taskset -c 2-7`, 16:03-16:43, probe about 5 s): the test set took 8,775 CPU-s (user + sys).
+  ngspice 6,230 in 2,140 runs: the fresh Liberty sample 2,049 (its logic cells 1,125, sl_dff_1
+  924), the engine on the kit's cells 1,345 (sg13g2_dfrbpq_1 1,084), sl_dff_1's strike campaign at
+  typ 1,156, the bench's two flip-flops 1,058 (693 runs) and its other cells 442, the div7 strikes
+  340. KLayout 1,156 (the sign-off batch's kit DRC 499), OpenROAD 182, Magic 101, Netgen 18,
+  pytest's own Python 329.
+- **What changed.** The engine on the kit's cells no longer runs in CI: `siloop kitcompare` writes
+  its record and report, and CI recomputes their input key (see the command). The bench's setup
+  and hold search steps out from zero (50 ps, doubling, within +-2.5 ns) before it bisects, where
+  it bisected the whole +-2.5 ns: sl_dff_1's 12 setup and hold points at typ took 6 to 13 trials
+  (10.1 on average) and the reference run, against 13 and the reference before. The bench's
+  values move within its 4 ps resolution: docs/reports/libcheck.md changed in the setup/hold
+  column (the worst error) of the two flip-flops, by 0.4 to 1.6 points, every verdict as before.
 
 CI on 2 cores (issue 65), measured 2026-12-21:
 

@@ -15,7 +15,7 @@ Rendered from `src/siloop/committed.py` (`python -m siloop.committed`); tests/te
 | `docs/reports/README.md` | `python -m siloop.committed` | this table, rendered afresh | `tests/test_reports.py::test_reports_readme_is_the_registry` | - |
 | `docs/reports/cells.md` | `siloop report` (the tests' copy: `siloop publish`) | regenerated from the sign-off batch of the run, byte for byte | `tests/test_cells_kit.py::test_committed_cells_report_is_this_run` | - |
 | `docs/reports/damage.md` | `siloop damage` (the tests' copy: `siloop publish`) | regenerated from the sign-off batch of the run, byte for byte | `tests/test_damage.py::test_committed_matrix_is_this_run` | - |
-| `docs/reports/lib_vs_kit.md` | the tests, then `siloop publish` | regenerated (the engine on the kit cells), to one unit of each printed digit | `tests/test_lib_kit.py::test_committed_report_is_what_the_engine_gives` | - |
+| `docs/reports/lib_vs_kit.*` | `siloop kitcompare` (`make kitcompare`) | the record's input key (each kit cell's characterisation key, the kit's typ Liberty, the comparison's sources) recomputed; the report is the record rendered, its stamp's key and digest; the record's figures judged (medians, pin capacitance, setup and hold, arcs) | `tests/test_lib_kit.py::test_committed_record_is_from_the_current_inputs`<br>`tests/test_lib_kit.py::test_delay_median_within_5_percent` | the engine is not run on the kit's cells in CI (1,345 CPU-s of ngspice in a 2026-12-21 profile of the CI test set, 1,084 of them sg13g2_dfrbpq_1's): the key shows the record was made from the current kit extraction, engine and kit Liberty, and the stamp line gives the date of the run |
 | `docs/reports/libcheck.md` | `siloop libcheck` (the tests' copy: `siloop publish`) | regenerated (the bench on the committed Liberty), to one unit of each printed digit | `tests/test_libcheck.py::test_report_is_this_run` | - |
 | `docs/reports/shuttle.md` | `siloop shuttle` (the tests' copy: `siloop publish`) | the whole flow run again (ORFS, fill, kit DRC and LVS, our deck, Icarus, OpenSTA); the report compared byte for byte but its stamp line | `tests/test_block.py::test_shuttle_signs_off` | the run time of each step (printed by the command, not in the report) |
 | `docs/reports/strike/sl_inv_1.md` | `make strike` | regenerated at every corner it holds, byte for byte but its stamp; its input key and digest | `tests/test_strike.py::test_committed_strike_reports_regenerated`<br>`tests/test_strike.py::test_committed_strike_reports_are_from_the_current_inputs` | - |

@@ -27,8 +27,8 @@ flip-flop's data edge with the clock high is a fraction of a fJ, of either sign)
 | sl_buf_2 | combinational | X <- A combinational | 25 | 1.0 % | 1.4 % | 4.6 % | 0.6 % | 0.0 % | - | - | 6 of 6 | pass |
 | sl_buf_4 | combinational | X <- A combinational | 25 | 1.1 % | 1.7 % | 4.0 % | 0.4 % | 0.0 % | - | - | 6 of 6 | pass |
 | sl_decap_4 | nopins | - | 4 | - | - | - | - | 0.0 % | - | - | 3 of 3 | pass |
-| sl_dff_1 | flipflop | CLK <- CLK min_pulse_width; D <- CLK hold_rising; D <- CLK setup_rising; Q <- CLK rising_edge | 72 | 0.8 % | 1.9 % | 3.2 % | 41.5 % | 5.9 % | 2.1 % | 0.6 % | 11 of 11 | pass |
-| sl_dff_2 | flipflop | CLK <- CLK min_pulse_width; D <- CLK hold_rising; D <- CLK setup_rising; Q <- CLK rising_edge | 72 | 0.7 % | 2.5 % | 3.3 % | 29.8 % | 5.1 % | 3.3 % | 1.7 % | 11 of 11 | pass |
+| sl_dff_1 | flipflop | CLK <- CLK min_pulse_width; D <- CLK hold_rising; D <- CLK setup_rising; Q <- CLK rising_edge | 72 | 0.8 % | 1.9 % | 3.2 % | 41.5 % | 5.9 % | 2.6 % | 0.6 % | 11 of 11 | pass |
+| sl_dff_2 | flipflop | CLK <- CLK min_pulse_width; D <- CLK hold_rising; D <- CLK setup_rising; Q <- CLK rising_edge | 72 | 0.7 % | 2.5 % | 3.3 % | 29.8 % | 5.1 % | 1.7 % | 1.7 % | 11 of 11 | pass |
 | sl_ebuf_2 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 56 | 2.3 % | 0.8 % | 4.7 % | 0.9 % | 0.0 % | - | - | 11 of 11 | pass |
 | sl_ebuf_4 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 56 | 4.6 % | 1.7 % | 3.0 % | 1.0 % | 0.0 % | - | - | 11 of 11 | pass |
 | sl_ebuf_8 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 56 | 5.6 % | 3.7 % | 3.1 % | 1.7 % | 0.0 % | - | - | 11 of 11 | pass |
@@ -64,8 +64,8 @@ No entry fails.
 | sl_buf_2 | combinational | X <- A combinational | 25 | 0.7 % | 0.6 % | 3.5 % | 0.2 % | 0.0 % | - | - | 6 of 6 | pass |
 | sl_buf_4 | combinational | X <- A combinational | 25 | 0.8 % | 1.0 % | 2.5 % | 0.5 % | 0.0 % | - | - | 6 of 6 | pass |
 | sl_decap_4 | nopins | - | 4 | - | - | - | - | 0.0 % | - | - | 3 of 3 | pass |
-| sl_dff_1 | flipflop | CLK <- CLK min_pulse_width; D <- CLK hold_rising; D <- CLK setup_rising; Q <- CLK rising_edge | 72 | 0.5 % | 1.1 % | 1.7 % | 80.2 % | 3.6 % | 0.7 % | 0.4 % | 11 of 11 | pass |
-| sl_dff_2 | flipflop | CLK <- CLK min_pulse_width; D <- CLK hold_rising; D <- CLK setup_rising; Q <- CLK rising_edge | 72 | 0.4 % | 0.9 % | 1.6 % | 57.0 % | 2.9 % | 2.3 % | 0.8 % | 11 of 11 | pass |
+| sl_dff_1 | flipflop | CLK <- CLK min_pulse_width; D <- CLK hold_rising; D <- CLK setup_rising; Q <- CLK rising_edge | 72 | 0.5 % | 1.1 % | 1.7 % | 80.2 % | 3.6 % | 1.1 % | 0.4 % | 11 of 11 | pass |
+| sl_dff_2 | flipflop | CLK <- CLK min_pulse_width; D <- CLK hold_rising; D <- CLK setup_rising; Q <- CLK rising_edge | 72 | 0.4 % | 0.9 % | 1.6 % | 57.0 % | 2.9 % | 1.0 % | 0.8 % | 11 of 11 | pass |
 | sl_ebuf_2 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 56 | 2.2 % | 1.0 % | 3.2 % | 2.1 % | 0.0 % | - | - | 11 of 11 | pass |
 | sl_ebuf_4 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 56 | 2.3 % | 1.8 % | 1.9 % | 3.7 % | 0.0 % | - | - | 11 of 11 | pass |
 | sl_ebuf_8 | tristate | Z <- A combinational; Z <- E three_state_disable; Z <- E three_state_enable | 56 | 2.1 % | 1.0 % | 1.9 % | 8.8 % | 0.0 % | - | - | 11 of 11 | pass |
