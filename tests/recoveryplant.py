@@ -18,10 +18,13 @@ edge ``EDGE``, so sample ``EDGE`` is the first after it and the counts run from 
 
 `CASES` lists the judgements: each count at the bound (recovered) and one past it (not), by state
 and from FB_CLK separately, for five dividers; never recovered either way; the window the judge
-needs (bound + one period, judged; one sample fewer, refused); garbled runs (refused); and whole
-runs of eight strikes in which one planted strike (first, middle or last) fails one term of the
-verdict while the others pass, beside its twin at the bound that must pass; the worst counts over a
-run in both orders. `misjudged(recovery, ring)` runs every case on the modules it is given (the
+needs (bound + one period, judged; one sample fewer, refused); garbled runs (refused); whole runs
+of eight strikes in which one planted strike (first, middle or last) is named while the seven
+stepped as defined are not: one past the bound (named for recovery, and for the definition, which
+no run past the bound can keep), its twin at the bound (named for the definition only), one that
+changed nothing (named for that only), one held a clock within the bound (named for the definition
+only), and one from a worst start stepped as defined (named for nothing); and the worst counts over
+a run in both orders. `misjudged(recovery, ring)` runs every case on the modules it is given (the
 product's, or a patched copy's) and names each case judged otherwise.
 """
 
@@ -184,7 +187,8 @@ def _refused(n: int, run_of: Callable, clean_of: Callable, edge: int = EDGE) -> 
     return check
 
 
-def _strike(recovery, ring, p: Paper, run: list[int], i: int) -> dict:
+def strike_record(recovery, ring, p: Paper, run: list[int], i: int) -> dict:
+    """The i-th strike of a run, as the bench records it: its label fields and the verdict on ``run``."""
     x = {"q": f"Q{i % p.k}", "drain": ("nmos", "pmos")[i % 2], "phase": 0.1 * (i + 1)}
     x.update(recovery.judge(ring.divider(p.n), run, clean(p), EDGE))
     return x
@@ -204,7 +208,7 @@ def _in_a_run(n: int, run_of: Callable, at: int, terms: set[str]) -> Callable:
         p = paper(n)
         runs = _passing_runs(p, 7)
         runs.insert(at, run_of(p))
-        strikes = [_strike(recovery, ring, p, r, i) for i, r in enumerate(runs)]
+        strikes = [strike_record(recovery, ring, p, r, i) for i, r in enumerate(runs)]
         named = {(f.strike, f.term) for f in recovery.failures({"strikes": strikes})}
         s = strikes[at]
         want = {(f"{s['q']} {s['drain']} phase {s['phase']:g}", t) for t in terms}

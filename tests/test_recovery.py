@@ -56,11 +56,7 @@ def test_the_issues_runs_are_planted():
 
 def _run_record(runs: list[list[int]]) -> dict:
     p = recoveryplant.paper(7)
-    strikes = []
-    for i, r in enumerate(runs):
-        x = {"q": f"Q{i % 4}", "drain": ("nmos", "pmos")[i % 2], "phase": 0.1 * (i + 1)}
-        x.update(recovery.judge(ring.divider(7), r, recoveryplant.clean(p), recoveryplant.EDGE))
-        strikes.append(x)
+    strikes = [recoveryplant.strike_record(recovery, ring, p, r, i) for i, r in enumerate(runs)]
     return {"divider": 7, "corner": "typ", "charge_fC": 104.0, "bound": p.bound, "strikes": strikes}
 
 

@@ -230,6 +230,13 @@ CI's CPU-seconds (issue 68), measured 2026-12-21:
   (10.1 on average) and the reference run, against 13 and the reference before. The bench's
   values move within its 4 ps resolution: docs/reports/libcheck.md changed in the setup/hold
   column (the worst error) of the two flip-flops, by 0.4 to 1.6 points, every verdict as before.
+- **After** (a clean clone of e18251b, empty `HOME`, `bash .ci/run` on all 8 cores as the grading
+  CI runs it, 17:27-17:57, probe 5.8 s before): 1,633 passed, the tree clean, rc 0; 1,796 s wall,
+  6,507 CPU-s, so at least 54 min on 2 cores, against 8,362 for issue 67's tree in the grading CI
+  (22 % less) and 8,775 in the profile (26 % less). No 2-core run of this tree is cited here: at
+  this host's speed it cannot end before 54 min (its CPU-seconds / 2), and the earlier 2-core runs
+  kept both cores about 90 % busy, which puts it near 60 min; the gate decides a 2-core run on its
+  wall time.
 
 CI on 2 cores (issue 65), measured 2026-12-21:
 
