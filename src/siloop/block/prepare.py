@@ -54,12 +54,21 @@ def find_libs(lib_dir: Path) -> dict[str, Path]:
 ROUTER_REJECTS: dict[str, str] = {}
 
 
+_REACHABLE: dict[str, frozenset[str]] = {}     # the catalogue's specs (repr) -> its reachable cells
+
+
 def reachable_cells() -> set[str]:
     """Catalogue cells whose every signal pin takes a via (verify.pinaccess) and that the
-    router accepts (not in ROUTER_REJECTS)."""
+    router accepts (not in ROUTER_REJECTS). Each layout is drawn once per process for the same
+    catalogue (the generator is deterministic: tests/test_generator_deterministic.py), so the
+    netlist, the shuttle and their tests share one drawing of the 26 cells."""
     from ..layout.cell import generate
     from ..verify.pinaccess import blocked_pins
-    return {n for n, s in catalogue().items() if not blocked_pins(generate(s)) and n not in ROUTER_REJECTS}
+    cat = catalogue()
+    key = repr(sorted(cat.items())) + repr(sorted(ROUTER_REJECTS.items()))
+    if key not in _REACHABLE:
+        _REACHABLE[key] = frozenset(n for n, s in cat.items() if not blocked_pins(generate(s)) and n not in ROUTER_REJECTS)
+    return set(_REACHABLE[key])
 
 
 def full_block(usable: set[str] | None = None) -> netlist.Block:

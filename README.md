@@ -230,6 +230,9 @@ CI's CPU-seconds (issue 68), measured 2026-12-21:
   (10.1 on average) and the reference run, against 13 and the reference before. The bench's
   values move within its 4 ps resolution: docs/reports/libcheck.md changed in the setup/hold
   column (the worst error) of the two flip-flops, by 0.4 to 1.6 points, every verdict as before.
+  The block's reachable cells (`block/prepare.py`) are found from one drawing of the 26 layouts
+  per process, where the netlist test, the shuttle and the reachability test each drew them again
+  (39 s of Python each at the host's usual speed).
 - **After** (a clean clone of e18251b, empty `HOME`, `bash .ci/run` on all 8 cores as the grading
   CI runs it, 17:27-17:57, probe 5.8 s before): 1,633 passed, the tree clean, rc 0; 1,796 s wall,
   6,507 CPU-s, so at least 54 min on 2 cores, against 8,362 for issue 67's tree in the grading CI
