@@ -26,19 +26,12 @@ def _signoff_work():
 # a session fixture of this name -> the work it waits for, started in a thread of its own as soon
 # as collection ends when a collected test uses the fixture
 BACKGROUND = {"signoff": _signoff_work}
-PREPARE: dict = {}                                # run first, in the calling thread
 
 
 def _start(name: str) -> None:
     if name in _JOBS:
         return
     job = _JOBS[name] = {}
-    try:
-        if name in PREPARE:
-            PREPARE[name]()
-    except BaseException as exc:              # raised by the fixture, in the test that asks
-        job["error"] = exc
-        return
 
     def work():
         try:
