@@ -50,3 +50,11 @@ def test_pair_sequence_covers_every_ordered_pair_of_nodes():
     got = set(zip(seq, seq[1:]))
     nodes = [(n, m) for n in "abc" for m in (False, True)]
     assert got == {(x, y) for x in nodes for y in nodes} and len(seq) == len(nodes) ** 2 + 1
+
+
+@pytest.mark.parametrize("rows", [0, -1])
+def test_no_rows_is_refused(cells, tmp_path, rows):
+    from siloop.errors import SiloopError
+    with pytest.raises(SiloopError, match=f"{rows} rows"):
+        pair_array(cells, tmp_path / "a.gds", rows=rows)
+    assert not (tmp_path / "a.gds").exists()

@@ -2,7 +2,7 @@
 of the abutment pair array, and the kit LVS of each cell, from the one sign-off batch
 (tests/conftest.py: every cell under its own name, one run_drc.py and one run_lvs.py over all).
 
-Slow: the batch runs the kit DRC, the kit LVS, our deck and Magic + Netgen once over ~400 members.
+Slow: the batch runs the kit DRC, the kit LVS, our deck and Magic + Netgen once over all its members.
 """
 
 import pytest

@@ -12,6 +12,10 @@ that can meet in a block meets once:
   so no pair is lost): row 0 as placed (R0 and MY), row 1 flipped (MX and R180) sharing VDD with
   row 0, row 2 as placed sharing VSS with row 1, row 3 flipped sharing VDD with row 2.
 
+So for n cells the sequence is (2n)**2 + 1 nodes long, and the array holds that many instances
+and one more for each row placed after the first (the node that ended the row before, placed
+again). README.md's count is held to the built array by tests/test_readme_signoff.py.
+
 The strip (``strip``) is the small array the damage tests cut into: each cell once in an R0 row
 and once, in reverse order, in an MX row sharing its VDD. ``coverage`` reads back from a GDS
 which orientations, shared rails and ordered pairs (with how they face) an array holds.
@@ -95,9 +99,11 @@ def _write(cell_gds: dict[str, Path], rows: list[list[Node]], out: Path, top: st
     return save_library(lib, out)          # fixed time stamp: the same array, the same bytes
 
 
-def pair_array(cell_gds: dict[str, Path], out: Path, top: str = "sl_abut") -> Path:
-    """Every ordered pair of cells, facing each of the four ways, in four rows sharing rails."""
-    return _write(cell_gds, _split(pair_sequence(sorted(cell_gds)), ROWS), out, top)
+def pair_array(cell_gds: dict[str, Path], out: Path, top: str = "sl_abut", rows: int = ROWS) -> Path:
+    """Every ordered pair of cells, facing each of the four ways, in ``rows`` rows sharing rails."""
+    if rows < 1:
+        raise SiloopError(f"abutment array: {rows} rows")
+    return _write(cell_gds, _split(pair_sequence(sorted(cell_gds)), rows), out, top)
 
 
 def strip(cell_gds: dict[str, Path], out: Path, top: str = "sl_abut_strip") -> Path:

@@ -131,8 +131,12 @@ each under its own cell name, and each tool runs once over the whole batch:
   it lies in, and every member carries a witness (a Metal5 bar under M5.a) whose marker the report
   must show, else that member has no verdict;
 - abutment: the pair array (`abut.py`) holds every ordered pair of the 26 cells side by side,
-  facing each of the four ways (R0, MY, MX, R180), in four rows sharing VDD and VSS: 2,705
-  instances, signed off in the same DRC run;
+  facing each of the four ways (R0, MY, MX, R180), in four rows sharing VDD and VSS: 2,708
+  instances, signed off in the same DRC run. They place an Eulerian circuit over the 52 nodes
+  (each cell as placed or mirrored), 2,705 nodes long (52 x 52 ordered pairs and the first node),
+  cut into the rows, each row after the first starting with the node that ended the row before,
+  placed again (3 more). `tests/test_readme_signoff.py` counts these figures in the built array,
+  and this section's layouts, spacing and rule in the batch's manifest;
 - kit LVS: one `run_lvs.py --run_mode=deep`; the schematic instantiates each member, inside a
   wrapper that names its ports, by the port order of the cell's spec; each member's verdict is
   read from the run's cross-reference (`klayout.db`): its circuit, its port names (a per-cell
