@@ -158,7 +158,8 @@ def stating_all(readme: str, figures: dict[str, int]) -> str:
 
 
 def own_figures(n: int, rows: int) -> dict[str, int]:
-    """The figures an array of ``n`` cells in ``rows`` rows holds, worked out by hand."""
+    """The figures an array of ``n`` cells in ``rows`` rows holds, worked out from the construction
+    abut.py's docstring states (not from its code)."""
     return {"cells": n, "rows": rows, "instances": (2 * n) ** 2 + rows, "nodes": 2 * n,
             "sequence": (2 * n) ** 2 + 1, "pairs": (2 * n) ** 2, "repeated": rows - 1}
 

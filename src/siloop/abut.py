@@ -8,9 +8,10 @@ that can meet in a block meets once:
 
 * the order is an Eulerian circuit of the complete digraph (with self-loops) over the nodes
   (cell, mirrored?): every edge of it, an ordered pair of nodes, stands side by side once;
-* that sequence is cut into four rows (each row starts with the last node of the row before,
-  so no pair is lost): row 0 as placed (R0 and MY), row 1 flipped (MX and R180) sharing VDD with
-  row 0, row 2 as placed sharing VSS with row 1, row 3 flipped sharing VDD with row 2.
+* that sequence is cut into four rows (``ROWS``; ``pair_array`` takes another count), each
+  starting with the last node of the row before, so no pair is lost: row 0 as placed (R0 and
+  MY), row 1 flipped (MX and R180) sharing VDD with row 0, row 2 as placed sharing VSS with
+  row 1, row 3 flipped sharing VDD with row 2.
 
 So for n cells the sequence is (2n)**2 + 1 nodes long, and the array holds that many instances
 and one more for each row placed after the first (the node that ended the row before, placed
