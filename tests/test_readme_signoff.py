@@ -45,10 +45,20 @@ FIGURES = {
 }
 
 
-def bullet(readme: str) -> str:
-    """The abutment bullet of the README's sign-off section (ValueError: there is none)."""
+def section(readme: str) -> str:
+    """The README's sign-off section (ValueError: there is none)."""
     sec = re.search(r"^## How a cell is signed off.*?(?=^## )", readme, re.M | re.S)
-    b = sec and re.search(r"^- abutment:.*?(?=^- |^\S|\Z)", sec[0], re.M | re.S)
+    if not sec:
+        raise ValueError("README.md: no section 'How a cell is signed off'")
+    return sec[0]
+
+
+BULLET = re.compile(r"^- abutment:.*?(?=^- |^\S|\Z)", re.M | re.S)
+
+
+def bullet(readme: str) -> str:
+    """The abutment bullet of the README's sign-off section, on one line (ValueError: there is none)."""
+    b = BULLET.search(section(readme))
     if not b:
         raise ValueError("README.md: no abutment bullet in 'How a cell is signed off'")
     return " ".join(b[0].split())
@@ -116,8 +126,7 @@ def mismatches(stated: dict[str, int], gds: Path, top: str) -> list[str]:
 def batch_mismatches(readme: str, manifest) -> list[str]:
     """The section's batch figures against a batch manifest: the layouts (a figure given "about"
     is the count rounded to ten, halves up), the members' spacing and the kit rule it clears."""
-    sec = re.search(r"^## How a cell is signed off.*?(?=^## )", readme, re.M | re.S)
-    text = " ".join(sec[0].split()) if sec else ""
+    text = " ".join(section(readme).split())
     found = {f: re.findall(rx, text) for f, rx in (
         ("layouts", r"\(about (\d[\d,]*) layouts\)"), ("gap", r"members stand (\d+(?:\.\d+)?) um apart"),
         ("reach", r"checks without density \((\S+), \"[^\"]*\", (\d+(?:\.\d+)?) um"))}
@@ -137,7 +146,7 @@ def batch_mismatches(readme: str, manifest) -> list[str]:
 
 def stating(readme: str, field: str, value: int) -> str:
     """``readme`` with the bullet's ``field`` written as ``value`` (and nothing else changed)."""
-    sec = re.search(r"^- abutment:.*?(?=^- )", readme, re.M | re.S)
+    sec = BULLET.search(readme)
     if field == "rows":
         text = WORDS[value]
     elif field == "pairs":
@@ -290,10 +299,11 @@ def test_deliberate_test_bug_fails_the_readme(cells, tmp_path, patch):
         assert bad == (CAUGHT[patch.stem] if bug else []), f"{name}: {bad}"
 
 
-@pytest.mark.parametrize("garble", ["no bullet", "no instances", "instances twice", "rows not a count"])
+@pytest.mark.parametrize("garble", ["no section", "no bullet", "no instances", "instances twice", "rows not a count"])
 def test_garbled_readme_cannot_be_judged(garble):
-    b = re.search(r"^- abutment:.*?(?=^- )", README, re.M | re.S)[0]
-    text = {"no bullet": README.replace(b, ""),
+    b = BULLET.search(README)[0]
+    text = {"no section": README.replace("## How a cell is signed off", "## How cells are signed off"),
+            "no bullet": README.replace(b, ""),
             "no instances": README.replace(b, b.replace("instances,", "cells,", 1)),
             "instances twice": README.replace(b, b + "  and 9 instances more;\n"),
             "rows not a count": README.replace(b, b.replace("in four rows", "in many rows", 1)),
@@ -301,6 +311,9 @@ def test_garbled_readme_cannot_be_judged(garble):
     assert text != README
     with pytest.raises(ValueError):
         claim(text)
+    if garble == "no section":
+        with pytest.raises(ValueError, match="no section"):
+            batch_mismatches(text, None)
 
 
 def test_unreadable_array_cannot_be_judged(array, tmp_path):
