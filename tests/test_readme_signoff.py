@@ -109,17 +109,22 @@ def counted(gds: Path, top: str) -> dict[str, int]:
     return {"instances": insts, "cells": len(names), "rows": len(bottoms)}
 
 
+def own_figures(n: int, rows: int) -> dict[str, int]:
+    """The figures an array of ``n`` cells in ``rows`` rows holds, worked out from the construction
+    abut.py's docstring states (not from its code)."""
+    return {"cells": n, "rows": rows, "instances": (2 * n) ** 2 + rows, "nodes": 2 * n,
+            "sequence": (2 * n) ** 2 + 1, "pairs": (2 * n) ** 2, "repeated": rows - 1}
+
+
 def mismatches(stated: dict[str, int], gds: Path, top: str) -> list[str]:
     """Each figure the README states that the array does not hold; and the array's instance count
     against the construction (a sequence of (2n)**2 + 1 nodes, one more per row after the first)."""
     got = counted(gds, top)
-    n, rows = got["cells"], got["rows"]
-    sequence = (2 * n) ** 2 + 1
-    want = {"cells": n, "rows": rows, "instances": got["instances"], "nodes": 2 * n,
-            "sequence": sequence, "pairs": (2 * n) ** 2, "repeated": rows - 1}
+    built = own_figures(got["cells"], got["rows"])
+    want = {**built, "instances": got["instances"]}
     out = [f"{f}: README {stated[f]}, array {want[f]}" for f in FIGURES if stated[f] != want[f]]
-    if got["instances"] != sequence + rows - 1:
-        out.append(f"construction: {got['instances']} instances, not {sequence} + {rows} - 1")
+    if got["instances"] != built["instances"]:
+        out.append(f"construction: {got['instances']} instances, not {built['sequence']} + {got['rows']} - 1")
     return out
 
 
@@ -164,13 +169,6 @@ def stating_all(readme: str, figures: dict[str, int]) -> str:
     for f, v in figures.items():
         readme = stating(readme, f, v)
     return readme
-
-
-def own_figures(n: int, rows: int) -> dict[str, int]:
-    """The figures an array of ``n`` cells in ``rows`` rows holds, worked out from the construction
-    abut.py's docstring states (not from its code)."""
-    return {"cells": n, "rows": rows, "instances": (2 * n) ** 2 + rows, "nodes": 2 * n,
-            "sequence": (2 * n) ** 2 + 1, "pairs": (2 * n) ** 2, "repeated": rows - 1}
 
 
 @pytest.fixture(scope="module")
