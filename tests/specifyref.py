@@ -8,8 +8,11 @@ on a path when the output follows it in some state), never from either file.
 The rule held is the README's (Views): a path's (rise, fall), in ns, is the greatest cell_rise
 and the greatest cell_fall over the arc's delay timing groups (combinational, rising_edge,
 three_state_enable, three_state_disable), each at its tables' second index_1 and second index_2
-point. The Verilog writes 3 decimals, so a written value may stand at most 0.0005 ns from the
-Liberty's. A flip-flop's clock path is written `(posedge CLK => (Q +: D))`.
+point, in ns (the Liberty's values times its time_unit: 1, 10 or 100 of ps or ns, 1ns when it
+states none; any other is unreadable here). A group's related_pin may list several pins and a pin
+group may name several: the group is an arc of each pair. The Verilog writes 3 decimals, so a
+written value may stand at most 0.0005 ns from the Liberty's. A flip-flop's clock path is
+written `(posedge CLK => (Q +: D))`.
 
 Every term is judged on every cell: each planned path is in the module and in the Liberty, no
 other path is in either, each written rise and fall is the Liberty's greatest. A line of a
@@ -26,6 +29,7 @@ DELAY_TYPES = {"combinational", "rising_edge", "three_state_enable", "three_stat
 EDGES = {"rising_edge": "posedge"}
 POINT = 1                                   # the second index_1 and the second index_2 entry
 WRITTEN = 0.0005 + 1e-9                     # half the last written digit
+UNITS_NS = {f"{n}{u}": n * per for n in (1, 10, 100) for u, per in (("ps", 0.001), ("ns", 1.0))}
 
 _MODULE = re.compile(r"^module (\w+) \(.*?^endmodule", re.S | re.M)
 _SPECIFY = re.compile(r"^\s*specify\s*$(.*?)^\s*endspecify\s*$", re.S | re.M)
@@ -39,7 +43,13 @@ def liberty_groups(text: str) -> dict[str, dict[tuple[str, str], list[tuple[str,
     delay group, in file order]}}. A delay group without both tables, or with a table too small
     for the point, raises (the bench reader's SiloopError or ValueError)."""
     out: dict[str, dict[tuple[str, str], list[tuple[str, float, float]]]] = {}
-    for cell in libread.parse(text).sub("cell"):
+    top = libread.parse(text)
+    unit = top.value("time_unit", "1ns")
+    if unit not in UNITS_NS:
+        raise ValueError(f"time_unit {unit!r} is not one of {sorted(UNITS_NS)}")
+    for cell in top.sub("cell"):
+        if cell.name in out:
+            raise ValueError(f"cell {cell.name} stated twice")
         arcs = out.setdefault(cell.name, {})
         for pin in cell.sub("pin"):
             for t in pin.sub("timing"):
@@ -52,8 +62,10 @@ def liberty_groups(text: str) -> dict[str, dict[tuple[str, str], list[tuple[str,
                     if len(i1) <= POINT or len(i2) <= POINT:
                         raise ValueError(f"{cell.name} {pin.name} {kind}: a {len(i1)} x {len(i2)} table has no "
                                          f"second slew and second load point")
-                    vals.append(rows[POINT][POINT])
-                arcs.setdefault((t.value("related_pin"), pin.name), []).append((ttype, *vals))
+                    vals.append(rows[POINT][POINT] * UNITS_NS[unit])
+                for related in (t.value("related_pin") or "").split():
+                    for name in pin.args:
+                        arcs.setdefault((related, name), []).append((ttype, *vals))
     return out
 
 

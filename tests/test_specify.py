@@ -22,6 +22,7 @@ from __future__ import annotations
 
 import copy
 import json
+import os
 import re
 from itertools import product
 from pathlib import Path
@@ -116,10 +117,11 @@ def _table(kind: str, value: float, one_point: bool = False) -> str:
 
 
 def _liberty(cell: str, pins: dict[str, str], arcs: dict[tuple[str, str], list[tuple[str, float, float]]],
-             drop: str | None = None, one_point: bool = False) -> str:
+             drop: str | None = None, one_point: bool = False, time_unit: str | None = "1ns") -> str:
     """A one-cell Liberty: ``pins`` {pin: direction}, ``arcs`` {(related, pin): [(timing_type,
-    rise, fall) at the point, one per group]}; ``drop`` leaves that table kind out of every group;
-    ``one_point`` writes 1 x 1 tables."""
+    rise, fall) at the point, one per group]} (a related or a pin may be a list: "A0 A1", "X, Y");
+    ``drop`` leaves that table kind out of every group; ``one_point`` writes 1 x 1 tables;
+    ``time_unit`` is written as given (None: no time_unit line), the values as given."""
     body = []
     for pin, direction in pins.items():
         body.append(f"    pin ({pin}) {{\n      direction : {direction};\n")
@@ -134,7 +136,8 @@ def _liberty(cell: str, pins: dict[str, str], arcs: dict[tuple[str, str], list[t
                     body.append(_table(kind, v, one_point))
                 body.append("      }\n")
         body.append("    }\n")
-    return ("library (planted) {\n  delay_model : table_lookup;\n  time_unit : \"1ns\";\n"
+    unit = "" if time_unit is None else f'  time_unit : "{time_unit}";\n'
+    return ("library (planted) {\n  delay_model : table_lookup;\n" + unit +
             "  lu_table_template (delay_template) {\n    variable_1 : input_net_transition;\n"
             "    variable_2 : total_output_net_capacitance;\n    index_1 (\"0.0186, 0.0966\");\n"
             "    index_2 (\"0.001, 0.0234\");\n  }\n"
@@ -189,6 +192,122 @@ def test_the_writer_refuses_a_group_it_cannot_read(tmp_path, garble):
                             one_point=garble == "one_by_one"))
     with pytest.raises(SiloopError, match="sl_buf_2 A => X"):
         delays("sl_buf_2", lib)
+
+
+# --- how the Liberty is read: its time unit, pin lists, a cell twice, an arc's timing type ---------
+
+MUX_ARCS = {("A0", "X"): [("combinational", 0.15, 0.16)], ("A1", "X"): [("combinational", 0.17, 0.18)],
+            ("S", "X"): [("combinational", 0.31, 0.205), ("combinational", 0.12, 0.321)]}
+MUX_NS = {("A0", "X"): (0.15, 0.16), ("A1", "X"): (0.17, 0.18), ("S", "X"): (0.31, 0.321)}
+
+
+def _scaled(arcs: dict, per_unit_ns: float) -> dict:
+    return {k: [(t, r / per_unit_ns, f / per_unit_ns) for t, r, f in g] for k, g in arcs.items()}
+
+
+@pytest.mark.parametrize("unit,per_unit_ns", [("1ps", 0.001), ("10ps", 0.01), ("100ps", 0.1), ("1ns", 1.0),
+                                              (None, 1.0)])
+def test_values_are_read_in_the_liberty_time_unit(tmp_path, unit, per_unit_ns):
+    """The same delays stated in ps, 10 ps, 100 ps, ns or no unit (Liberty's 1ns) give the same ns,
+    in the writer and in the reference; a writer reading the numbers as ns would be 10x to 1000x off."""
+    lib = tmp_path / "unit.lib"
+    lib.write_text(_liberty("sl_mux2_1", MUX_PINS, _scaled(MUX_ARCS, per_unit_ns), time_unit=unit))
+    assert delays("sl_mux2_1", lib) == {k: pytest.approx(v, abs=1e-9) for k, v in MUX_NS.items()}
+    paths = _paths_of(verilog(catalogue()["sl_mux2_1"], lib), "sl_mux2_1")
+    assert {k: v[1:] for k, v in paths.items()} == {k: pytest.approx(v, abs=specifyref.WRITTEN)
+                                                     for k, v in MUX_NS.items()}
+    groups = specifyref.liberty_groups(lib.read_text())["sl_mux2_1"]
+    assert {k: specifyref.greatest(g) for k, g in groups.items()} == \
+        {k: pytest.approx(v, abs=1e-9) for k, v in MUX_NS.items()}
+
+
+@pytest.mark.parametrize("unit", ["2ns", "1 furlong", "1e-9", "ns"])
+def test_a_time_unit_it_cannot_read_is_refused(tmp_path, unit):
+    lib = tmp_path / "unit.lib"
+    lib.write_text(_liberty("sl_mux2_1", MUX_PINS, MUX_ARCS, time_unit=unit))
+    with pytest.raises(SiloopError, match="time_unit"):
+        delays("sl_mux2_1", lib)
+    with pytest.raises(ValueError, match="time_unit"):
+        specifyref.liberty_groups(lib.read_text())
+
+
+def test_a_related_pin_list_is_an_arc_of_each_pin(tmp_path):
+    """related_pin "A0 A1": the group is the arc A0 => X and the arc A1 => X."""
+    arcs = {("A0 A1", "X"): [("combinational", 0.15, 0.16)], ("A1", "X"): [("combinational", 0.17, 0.11)],
+            ("S", "X"): [("combinational", 0.31, 0.321)]}
+    lib = tmp_path / "list.lib"
+    lib.write_text(_liberty("sl_mux2_1", MUX_PINS, arcs))
+    want = {("A0", "X"): (0.15, 0.16), ("A1", "X"): (0.17, 0.16), ("S", "X"): (0.31, 0.321)}
+    assert delays("sl_mux2_1", lib) == {k: pytest.approx(v, abs=1e-12) for k, v in want.items()}
+    groups = specifyref.liberty_groups(lib.read_text())["sl_mux2_1"]
+    assert {k: specifyref.greatest(g) for k, g in groups.items()} == \
+        {k: pytest.approx(v, abs=1e-12) for k, v in want.items()}
+
+
+def test_a_pin_group_naming_several_pins_is_an_arc_of_each(tmp_path):
+    pins = {"A": "input", "X, Y": "output"}
+    lib = tmp_path / "pins.lib"
+    lib.write_text(_liberty("planted_two", pins, {("A", "X, Y"): [("combinational", 0.13, 0.14)]}))
+    want = {("A", "X"): (0.13, 0.14), ("A", "Y"): (0.13, 0.14)}
+    assert delays("planted_two", lib) == {k: pytest.approx(v, abs=1e-12) for k, v in want.items()}
+    groups = specifyref.liberty_groups(lib.read_text())["planted_two"]
+    assert {k: specifyref.greatest(g) for k, g in groups.items()} == \
+        {k: pytest.approx(v, abs=1e-12) for k, v in want.items()}
+
+
+def test_a_cell_stated_twice_is_refused(tmp_path):
+    one = _liberty("sl_mux2_1", MUX_PINS, MUX_ARCS)
+    cell = one[one.index("  cell (sl_mux2_1)"):one.rindex("}")]
+    lib = tmp_path / "twice.lib"
+    lib.write_text(one[:one.rindex("}")] + cell + "}\n")
+    with pytest.raises(SiloopError, match="sl_mux2_1 is stated twice"):
+        delays("sl_mux2_1", lib)
+    with pytest.raises(ValueError, match="stated twice"):
+        specifyref.liberty_groups(lib.read_text())
+
+
+@pytest.mark.parametrize("cell,path,ttype", [("sl_mux2_1", ("S", "X"), "rising_edge"),
+                                             ("sl_mux2_1", ("A0", "X"), "falling_edge"),
+                                             ("sl_dff_1", ("CLK", "Q"), "falling_edge"),
+                                             ("sl_dff_1", ("CLK", "Q"), "combinational")])
+def test_a_timing_type_unlike_the_written_path_is_refused(tmp_path, cell, path, ttype):
+    """A level path over an edge group, or a posedge clock path over anything but rising_edge, would
+    write the Liberty's numbers under another event: the writer refuses it, naming the path."""
+    pins = MUX_PINS if cell == "sl_mux2_1" else {"D": "input", "CLK": "input", "Q": "output"}
+    arcs = copy.deepcopy(MUX_ARCS) if cell == "sl_mux2_1" else {("CLK", "Q"): [("rising_edge", 0.222, 0.295)]}
+    arcs[path] = arcs[path] + [(ttype, 0.1, 0.1)]
+    lib = tmp_path / "edge.lib"
+    lib.write_text(_liberty(cell, pins, arcs))
+    with pytest.raises(SiloopError, match=rf"{cell} \({path[0]} => {path[1]}\) has {ttype} timing"):
+        verilog(catalogue()[cell], lib)
+
+
+def test_a_cell_missing_one_arc_says_so_and_fails_the_judge(tmp_path, duties):
+    """The Liberty states sl_mux2_1 without A1 => X: that path alone carries unit delays, the module
+    says which, and the judge names it."""
+    arcs = {k: v for k, v in MUX_ARCS.items() if k != ("A1", "X")}
+    lib = tmp_path / "partial.lib"
+    lib.write_text(_liberty("sl_mux2_1", MUX_PINS, arcs))
+    text = verilog(catalogue()["sl_mux2_1"], lib)
+    assert "unit delays where it has no arc: A1 => X\n" in text
+    paths = _paths_of(text, "sl_mux2_1")
+    assert paths[("A1", "X")][1:] == (1.0, 1.0)
+    assert paths[("S", "X")][1:] == pytest.approx(MUX_NS[("S", "X")], abs=specifyref.WRITTEN)
+    problems = specifyref.judge(text, lib.read_text(), {"sl_mux2_1": duties["sl_mux2_1"]})
+    assert problems == ["sl_mux2_1 (A1 => X): no delay group in the Liberty"]
+
+
+def test_a_rewritten_liberty_is_read_again_whatever_its_time(tmp_path):
+    """The parse is cached by the file's text: the same name and modification time with other
+    contents give the new delays."""
+    lib = tmp_path / "same.lib"
+    lib.write_text(_liberty("sl_mux2_1", MUX_PINS, MUX_ARCS))
+    stamp = lib.stat()
+    assert delays("sl_mux2_1", lib)[("S", "X")] == pytest.approx((0.31, 0.321), abs=1e-12)
+    lib.write_text(_liberty("sl_mux2_1", MUX_PINS, {**MUX_ARCS, ("S", "X"): [("combinational", 0.41, 0.421)]}))
+    os.utime(lib, ns=(stamp.st_atime_ns, stamp.st_mtime_ns))
+    assert lib.stat().st_mtime_ns == stamp.st_mtime_ns
+    assert delays("sl_mux2_1", lib)[("S", "X")] == pytest.approx((0.41, 0.421), abs=1e-12)
 
 
 # --- the judge can fail --------------------------------------------------------------------------

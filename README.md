@@ -61,15 +61,22 @@ The Verilog's specify delays are a light-load sample, not timing (use the Libert
 groups in `lib/siloop_typ.lib` (combinational, rising_edge, three_state_enable and
 three_state_disable), each at its tables' second slew and second load index (0.0966 ns,
 0.0234 pF x drive), in ns to 3 decimals (`views/specify.py`); the two greatest may come from
-different groups (a mux select's two `when` groups, a tristate's enable and disable). A
-flip-flop's clock path is written `(posedge CLK => (Q +: D))`. `tests/test_specify.py` holds
+different groups (a mux select's two `when` groups, a tristate's enable and disable). The values
+are read in the Liberty's `time_unit` (1, 10 or 100 of s to fs; 1ns when none is stated; any
+other is refused); a `related_pin` list or a pin group naming several pins is an arc of each
+pair; a cell stated twice is refused. A flip-flop's clock path is written
+`(posedge CLK => (Q +: D))`, and the writer refuses a Liberty whose clock arc holds any group but
+rising_edge, or whose level path holds an edge group. A path the Liberty lacks carries unit
+delays (1 ns), and the module's comment names it. `tests/test_specify.py` holds
 every path of every cell, rise and fall, to that Liberty read by the Liberty bench's own reader,
 with the paths planned from the cell specs (`tests/specifyref.py`), within half the last written
 digit; the shared case c-specify-worst and nine planted three-group arcs (the greatest first,
 middle and last, on each side) go through the writer; ten deliberate test bugs in a copy of the
 writer (`tests/cases/specify_faults/*.patch`: the least for the greatest on either side or both,
 the first or the last group, rise and fall swapped, another table point, the enable paths
-dropped, a clock path at unit delay) must each be caught.
+dropped, a clock path at unit delay) must each be caught. Planted Liberty files in ps, 10 ps,
+100 ps and with no unit, with pin lists, a cell stated twice, a wrong timing type and a missing
+arc go through the writer and the reference too.
 
 In a block: `make shuttle` places and routes the demo block (`blocks/divbank/`) with
 OpenROAD-flow-scripts on our own platform, written into `build/shuttle/platform` (config.mk,
