@@ -10,6 +10,12 @@ judged by tests/specifyref.py (the Liberty bench's reader and planner; nothing s
   greatest fall at each of the three places (nine files, so the greatest is first, middle and
   last on each side and never in a fixed place), through the writer and the reference;
 - the writer refuses a delay group with no cell_fall table and a table too small for the point;
+- how the Liberty is read, through the writer and the reference: the same delays stated in ps,
+  10 ps, 100 ps, ns and with no time_unit give the same ns, and a time_unit it cannot read is
+  refused; a related_pin list and a pin group naming two pins are an arc of each pair; a cell
+  stated twice is refused; an edge group on a level path, and a clock arc group other than
+  rising_edge, are refused by the writer; a cell missing one arc writes that path at unit delay,
+  names it, and fails the judge; a file rewritten under the same name and time is read again;
 - the judge fails on one path's rise or fall just past the written precision on each side (and
   passes it just inside), a path dropped or added, a clock edge changed, an unparsed line, a
   Liberty group without a table, and a missing module;
