@@ -211,6 +211,16 @@ def _scaled(arcs: dict, per_unit_ns: float) -> dict:
     return {k: [(t, r / per_unit_ns, f / per_unit_ns) for t, r, f in g] for k, g in arcs.items()}
 
 
+def _near(want: dict, tol: float) -> dict:
+    """``want`` {path: (rise, fall)} to compare within ``tol``."""
+    return {k: pytest.approx(v, abs=tol) for k, v in want.items()}
+
+
+def _reference(lib: Path, cell: str) -> dict:
+    """{path: (greatest rise, greatest fall)} of ``cell`` by the reference."""
+    return {k: specifyref.greatest(g) for k, g in specifyref.liberty_groups(lib.read_text())[cell].items()}
+
+
 @pytest.mark.parametrize("unit,per_unit_ns", [("1ps", 0.001), ("10ps", 0.01), ("100ps", 0.1), ("1ns", 1.0),
                                               (None, 1.0)])
 def test_values_are_read_in_the_liberty_time_unit(tmp_path, unit, per_unit_ns):
@@ -218,13 +228,10 @@ def test_values_are_read_in_the_liberty_time_unit(tmp_path, unit, per_unit_ns):
     in the writer and in the reference; a writer reading the numbers as ns would be 10x to 1000x off."""
     lib = tmp_path / "unit.lib"
     lib.write_text(_liberty("sl_mux2_1", MUX_PINS, _scaled(MUX_ARCS, per_unit_ns), time_unit=unit))
-    assert delays("sl_mux2_1", lib) == {k: pytest.approx(v, abs=1e-9) for k, v in MUX_NS.items()}
+    assert delays("sl_mux2_1", lib) == _near(MUX_NS, 1e-9)
     paths = _paths_of(verilog(catalogue()["sl_mux2_1"], lib), "sl_mux2_1")
-    assert {k: v[1:] for k, v in paths.items()} == {k: pytest.approx(v, abs=specifyref.WRITTEN)
-                                                     for k, v in MUX_NS.items()}
-    groups = specifyref.liberty_groups(lib.read_text())["sl_mux2_1"]
-    assert {k: specifyref.greatest(g) for k, g in groups.items()} == \
-        {k: pytest.approx(v, abs=1e-9) for k, v in MUX_NS.items()}
+    assert {k: v[1:] for k, v in paths.items()} == _near(MUX_NS, specifyref.WRITTEN)
+    assert _reference(lib, "sl_mux2_1") == _near(MUX_NS, 1e-9)
 
 
 @pytest.mark.parametrize("unit", ["2ns", "1 furlong", "1e-9", "ns"])
@@ -244,10 +251,8 @@ def test_a_related_pin_list_is_an_arc_of_each_pin(tmp_path):
     lib = tmp_path / "list.lib"
     lib.write_text(_liberty("sl_mux2_1", MUX_PINS, arcs))
     want = {("A0", "X"): (0.15, 0.16), ("A1", "X"): (0.17, 0.16), ("S", "X"): (0.31, 0.321)}
-    assert delays("sl_mux2_1", lib) == {k: pytest.approx(v, abs=1e-12) for k, v in want.items()}
-    groups = specifyref.liberty_groups(lib.read_text())["sl_mux2_1"]
-    assert {k: specifyref.greatest(g) for k, g in groups.items()} == \
-        {k: pytest.approx(v, abs=1e-12) for k, v in want.items()}
+    assert delays("sl_mux2_1", lib) == _near(want, 1e-12)
+    assert _reference(lib, "sl_mux2_1") == _near(want, 1e-12)
 
 
 def test_a_pin_group_naming_several_pins_is_an_arc_of_each(tmp_path):
@@ -255,10 +260,8 @@ def test_a_pin_group_naming_several_pins_is_an_arc_of_each(tmp_path):
     lib = tmp_path / "pins.lib"
     lib.write_text(_liberty("planted_two", pins, {("A", "X, Y"): [("combinational", 0.13, 0.14)]}))
     want = {("A", "X"): (0.13, 0.14), ("A", "Y"): (0.13, 0.14)}
-    assert delays("planted_two", lib) == {k: pytest.approx(v, abs=1e-12) for k, v in want.items()}
-    groups = specifyref.liberty_groups(lib.read_text())["planted_two"]
-    assert {k: specifyref.greatest(g) for k, g in groups.items()} == \
-        {k: pytest.approx(v, abs=1e-12) for k, v in want.items()}
+    assert delays("planted_two", lib) == _near(want, 1e-12)
+    assert _reference(lib, "planted_two") == _near(want, 1e-12)
 
 
 def test_a_cell_stated_twice_is_refused(tmp_path):
